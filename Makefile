@@ -1,0 +1,24 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: lane test pytest signoff tables pending
+
+lane:
+	signoff sim signoff/lane.toml lane --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
+
+tables:
+	$(PYTHON) benches/tables/build.py
