@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lane test pytest signoff tables pending
+.PHONY: lane test pytest signoff tables pending eye-doc
 
 lane:
 	signoff sim signoff/lane.toml lane --corner tt
@@ -22,3 +22,7 @@ pending:
 
 tables:
 	$(PYTHON) benches/tables/build.py
+
+eye-doc:
+	signoff sim signoff/lane.toml eye --corner tt --at temp=27
+	$(PYTHON) -m benches.eye --doc build/signoff/lane.sim.eye/spec/eye/tt_temp_27.0
