@@ -1,0 +1,229 @@
+import resource
+import sys
+
+import numpy as np
+
+from model import prbs, rotator_map, sources, spice, words
+from model.eye import measure as measure_eye
+
+UI = 500e-12
+PERIOD = 2e-9
+LANE_BITS = 360
+SETTLE = 40e-9
+TX_START = 1e-9
+STEP = 10e-12
+APERTURE = 0.0
+CHANNELS = {
+    "long": {"subckt": "channel_long", "long": 1},
+    "short": {"subckt": "channel_short", "long": 0},
+}
+INCLUDES = ("circuits/lane.spice", "channels/long.spice", "channels/short.spice", "channels/pad.spice",
+            "channels/die_phases.spice")
+LANE_PORTS = (["pad_p", "pad_n"] + [f"ph{k}" for k in range(8)] + [f"sa{k}" for k in range(4)]
+              + [f"sb{k}" for k in range(4)] + [f"w{k}" for k in range(13)] + [f"code{k}" for k in range(8)]
+              + ["long"] + [f"d{k}" for k in range(16)] + ["clk250", "pd_fine", "pd_coarse", "vdd", "vss"])
+
+
+def controls(levels, vdd):
+    """Static control inputs as sources behind 1 kOhm, as the logic's drivers would hold them."""
+    lines = []
+    for net, level in levels.items():
+        lines.append(f"vctl_{net} ctl_{net} 0 {vdd if level else 0}")
+        lines.append(f"rctl_{net} ctl_{net} {net} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def rotator_levels(code):
+    select_a, select_b, weights = rotator_map.rotator_map(code)
+    levels = {f"sa{k}": select_a[k] for k in range(4)}
+    levels.update({f"sb{k}": select_b[k] for k in range(4)})
+    levels.update({f"w{k}": weights[k] for k in range(13)})
+    return levels
+
+
+def code_levels(code):
+    return {f"code{k}": (code >> k) & 1 for k in range(8)}
+
+
+def lane_instance():
+    return "xlane " + " ".join(LANE_PORTS) + " lane\n"
+
+
+def front_end(ctx, name, channel, bits):
+    """Transmitter, channel and pads into pad_p/pad_n."""
+    return ("".join(f".include {spice.ROOT / path}\n" for path in INCLUDES)
+            + sources.transmitter("tx", bits, "txp", "txn", TX_START)
+            + f"xchannel txp txn pad_p pad_n {CHANNELS[channel]['subckt']}\n"
+            + "xpad pad_p pad_n pad_load\n"
+            + f"vdd vdd 0 {ctx.vdd}\nvss vss 0 0\nvclean vclean 0 {ctx.vdd}\n"
+            + "xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vclean die_phases\n")
+
+
+# CODES FOR THIS CORNER
+
+def pulse_response(ctx, channel):
+    """Differential response at the sampler inputs to one isolated bit, from its launch."""
+    lead = 24
+    bits = [0] * lead + [1] + [0] * 24
+    body = (front_end(ctx, "pulse", channel, bits)
+            + controls({"long": CHANNELS[channel]["long"]} | rotator_levels(0) | code_levels(128), ctx.vdd)
+            + lane_instance()
+            + f".tran {STEP} {TX_START + len(bits) * UI}\n.options interp\n.control\nrun\n"
+            + f"wrdata pulse_{channel}.txt v(xlane.outp)-v(xlane.outn)\nquit\n.endc\n")
+    spice.run(ctx, f"pulse_{channel}", body)
+    wave = spice.read_wrdata(ctx.dir / f"pulse_{channel}.txt", ["diff"])
+    time, diff = wave["time"], wave["diff"]
+    launch = TX_START + lead * UI
+    quiet = (time > launch - 4 * UI) & (time < launch)
+    if not np.any(quiet):
+        raise spice.SimulationError("pulse run too short to read its baseline")
+    low = np.median(diff[quiet])
+    after = time >= launch
+    return time[after] - launch, diff[after] - low, low
+
+
+def eye_centre(time, pulse, low, bits, settle_bits=20):
+    """Middle of the open span at 0 V of the eye that PULSE gives by superposition, as a delay from bit start."""
+    grid = np.arange(0.0, len(bits) * UI + time[-1], STEP)
+    wave = np.full(grid.size, low)
+    for index, bit in enumerate(bits):
+        if bit:
+            wave += np.interp(grid - index * UI, time, pulse, left=0.0, right=0.0)
+    eye = measure_eye(grid, wave, bits, UI, settle_bits=settle_bits, max_delay=time[-1] - UI)
+    open_at_zero = (eye.upper > 0) & (eye.lower < 0)
+    if not np.any(open_at_zero):
+        raise ValueError("the pulse response gives a closed eye")
+    runs = np.flatnonzero(np.diff(np.concatenate(([0], open_at_zero.astype(int), [0]))))
+    starts, stops = runs[0::2], runs[1::2]
+    widest = int(np.argmax(stops - starts))
+    centre = 0.5 * (eye.phases[starts[widest]] + eye.phases[stops[widest] - 1])
+    return centre, eye
+
+
+def clock_times(ctx, dl_code, code):
+    """Rising edges of the data taps t1, t3, t5, t7 with the rotator at CODE, folded into one UI."""
+    bits = prbs.prbs7(40)
+    body = (front_end(ctx, "clock", "short", bits)
+            + controls({"long": 0} | rotator_levels(code) | code_levels(dl_code), ctx.vdd)
+            + lane_instance()
+            + f".tran {STEP} 40n\n.options interp\n.control\nrun\n"
+            + "wrdata clock.txt v(xlane.t1) v(xlane.t3) v(xlane.t5) v(xlane.t7)\nquit\n.endc\n")
+    spice.run(ctx, "clock", body)
+    wave = spice.read_wrdata(ctx.dir / "clock.txt", ["t1", "t3", "t5", "t7"])
+    folded = []
+    for tap in ("t1", "t3", "t5", "t7"):
+        edges = rising_edges(wave["time"], wave[tap], ctx.vdd / 2)
+        edges = edges[edges > 25e-9]
+        if edges.size < 3:
+            raise spice.SimulationError(f"tap {tap} has too few edges in the clock run")
+        folded.extend(list(np.mod(edges, UI)))
+    return circular_mean(np.array(folded), UI)
+
+
+def rising_edges(time, value, level):
+    above = value > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def circular_mean(values, period):
+    angle = 2 * np.pi * np.asarray(values) / period
+    return np.mod(np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi), period)
+
+
+def circular_distance(a, b, period):
+    d = np.mod(np.asarray(a) - b, period)
+    return np.minimum(d, period - d)
+
+
+def choose_code(phases, base_time, base_code, target):
+    """Rotator code whose data-tap edge, folded into one UI, lies nearest TARGET."""
+    phases = np.asarray(phases, dtype=float)
+    times = base_time + (phases - phases[base_code])
+    error = circular_distance(times, target, UI)
+    return int(np.argmin(error)), float(np.min(error))
+
+
+# WHOLE LANE
+
+def lane_deck(ctx, channel, bits, rot_code, dl_code):
+    stop = TX_START + len(bits) * UI
+    outputs = " ".join(f"v(d{k})" for k in range(16))
+    body = (front_end(ctx, f"lane_{channel}", channel, bits)
+            + controls({"long": CHANNELS[channel]["long"]} | rotator_levels(rot_code) | code_levels(dl_code), ctx.vdd)
+            + lane_instance()
+            + f".tran {STEP} {stop}\n.options interp\n.control\nrun\n"
+            + f"meas tran supply avg i(vdd) from={SETTLE} to={stop}\n"
+            + f"wrdata lane_{channel}.txt v(clk250) {outputs}\nquit\n.endc\n")
+    return body
+
+
+def compare(ctx, channel, bits):
+    names = ["clk250"] + [f"d{k}" for k in range(16)]
+    wave = spice.read_wrdata(ctx.dir / f"lane_{channel}.txt", names)
+    outputs = np.array([wave[f"d{k}"] for k in range(16)])
+    read = words.sample_words(wave["time"], wave["clk250"], outputs, ctx.vdd, start=SETTLE)
+    data, edges = words.split_samples(read)
+    lag = prbs.align(bits, list(data))
+    compared = prbs.overlap(bits, list(data), lag)
+    errors = prbs.count_errors(bits, list(data), lag)
+    balance, early, late = words.vote_balance(data, edges)
+    return errors, compared, balance
+
+
+def main():
+    ctx = spice.Context()
+    from benches import delayline, rotator
+
+    dl_code = delayline.calibrate(ctx)
+    phases = rotator.phase_table(ctx)
+    base = clock_times(ctx, dl_code, 0)
+    print(f"dl_code = {dl_code}")
+
+    plan = {}
+    for channel in CHANNELS:
+        time, pulse, low = pulse_response(ctx, channel)
+        centre, eye = eye_centre(time, pulse, low, prbs.prbs7(147))
+        target = np.mod(TX_START + centre - APERTURE, UI)
+        code, miss = choose_code(phases, base, 0, target)
+        plan[channel] = code
+        print(f"centre_{channel}_ps = {centre * 1e12:.1f}")
+        print(f"pulse_eye_{channel}_ui = {eye.width:.3f}")
+        print(f"rot_code_{channel} = {code}")
+        print(f"rot_miss_{channel}_ps = {miss * 1e12:.1f}")
+
+    bits = prbs.prbs7(LANE_BITS)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    jobs = {channel: spice.start(ctx, f"lane_{channel}", lane_deck(ctx, channel, bits, plan[channel], dl_code))
+            for channel in CHANNELS}
+    logs = {channel: spice.finish(job) for channel, job in jobs.items()}
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    total_errors = total_bits = 0
+    power = []
+    for channel in CHANNELS:
+        errors, compared, balance = compare(ctx, channel, bits)
+        total_errors += errors
+        total_bits += compared
+        supply = spice.measures(logs[channel]).get("supply")
+        if supply is None:
+            raise spice.SimulationError(f"no supply current in lane_{channel}.log")
+        power.append(-supply * ctx.vdd)
+        print(f"errors_{channel} = {errors}")
+        print(f"bits_{channel} = {compared}")
+        print(f"vote_balance_{channel} = {balance:.3f}")
+        print(f"power_{channel}_mw = {-supply * ctx.vdd * 1e3:.3f}")
+
+    print(f"prbs_errors = {total_errors}")
+    print(f"prbs_bits = {total_bits}")
+    print(f"energy_pj = {np.mean(power) / 2e9 * 1e12:.3f}")
+    print(f"cpu_s_per_bit = {cpu / (2 * LANE_BITS):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,64 @@
+import numpy as np
+import pytest
+
+from model import prbs
+from model.lane import UI, choose_code, circular_distance, circular_mean, eye_centre, rising_edges
+
+
+def raised_pulse(time, peak, half_width, height):
+    shape = np.where(np.abs(time - peak) < half_width, 0.5 * (1 + np.cos(np.pi * (time - peak) / half_width)), 0.0)
+    return height * shape
+
+
+def test_eye_centre_of_symmetric_pulse():
+    time = np.arange(0, 6e-9, 10e-12)
+    pulse = raised_pulse(time, 1.3e-9, UI, 0.8)
+    centre, eye = eye_centre(time, pulse, -0.4, prbs.prbs7(147))
+    assert centre == pytest.approx(1.3e-9, abs=5e-12)
+    assert eye.width > 0.5
+
+
+def test_eye_centre_follows_delay():
+    time = np.arange(0, 6e-9, 10e-12)
+    early, _ = eye_centre(time, raised_pulse(time, 0.9e-9, UI, 0.8), -0.4, prbs.prbs7(147))
+    late, _ = eye_centre(time, raised_pulse(time, 1.6e-9, UI, 0.8), -0.4, prbs.prbs7(147))
+    assert late - early == pytest.approx(0.7e-9, abs=5e-12)
+
+
+def test_eye_centre_closed_eye_fails():
+    time = np.arange(0, 6e-9, 10e-12)
+    with pytest.raises(ValueError):
+        eye_centre(time, raised_pulse(time, 1.3e-9, UI, 0.2), -0.4, prbs.prbs7(147))
+
+
+def test_choose_code_ideal_table():
+    phases = np.arange(104) * 2e-9 / 104
+    code, miss = choose_code(phases, 0.0, 0, 5 * 2e-9 / 104)
+    assert code % 26 == 5
+    assert miss == pytest.approx(0.0, abs=1e-15)
+    code, miss = choose_code(phases, 100e-12, 0, 100e-12 + 7 * 2e-9 / 104)
+    assert code % 26 == 7
+
+
+def test_choose_code_wraps_within_ui():
+    phases = np.arange(104) * 2e-9 / 104
+    code, miss = choose_code(phases, 0.0, 0, UI - 1e-12)
+    assert code % 26 == 0
+    assert miss == pytest.approx(1e-12, abs=1e-15)
+
+
+def test_circular_helpers():
+    assert circular_distance(490e-12, 10e-12, UI) == pytest.approx(20e-12)
+    assert circular_distance(10e-12, 490e-12, UI) == pytest.approx(20e-12)
+    assert circular_distance(circular_mean(np.array([490e-12, 10e-12]), UI), 0.0, UI) < 1e-15
+    assert circular_mean(np.array([100e-12, 140e-12]), UI) == pytest.approx(120e-12)
+
+
+def test_rising_edges_interpolate():
+    time = np.arange(0, 10e-9, 10e-12)
+    value = np.where((time % 2e-9) < 1e-9, 0.0, 1.8)
+    value = np.convolve(value, np.ones(5) / 5, mode="same")
+    edges = rising_edges(time, value, 0.9)
+    assert np.allclose(np.diff(edges), 2e-9, atol=1e-12)
+    falling = rising_edges(time, 1.8 - value, 0.9)
+    assert np.allclose(np.mod(falling - edges[0], 2e-9), 1e-9, atol=1e-12)
