@@ -16,6 +16,15 @@ xs5 outp outn t5 s5 qb5 vdd vss sampler
 xs6 outp outn t6 s6 qb6 vdd vss sampler
 xs7 outp outn t7 s7 qb7 vdd vss sampler
 xs8 outp outn t8 s8 qb8 vdd vss sampler
+* Sampler outputs to the demux, about 50 um each
+cw_s1 s1 vss 10f
+cw_s2 s2 vss 10f
+cw_s3 s3 vss 10f
+cw_s4 s4 vss 10f
+cw_s5 s5 vss 10f
+cw_s6 s6 vss 10f
+cw_s7 s7 vss 10f
+cw_s8 s8 vss 10f
 xdemux s1 s2 s3 s4 s5 s6 s7 s8 t1 t2 t3 t4 t5 t6 t7 t8
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk250 vdd vss demux
 

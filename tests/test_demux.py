@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from benches.demux import (CAPTURE, RESOLVE_NS, WINDOW_NS, capture_gaps, capture_margin, launch_delays,
+                           launch_glitch, pwl, sampler_changes, word_errors)
+from model.phase import MeasurementError
+from model.prbs import prbs7
+
+VDD = 1.8
+
+
+def ramp_wave(time, edges, start_level, edge_ns=0.04):
+    """Full-swing wave that toggles at each edge midpoint with a linear ramp."""
+    level = np.full(time.size, start_level * VDD)
+    value = start_level
+    for edge in edges:
+        value = 1 - value
+        share = np.clip((time - edge) / edge_ns + 0.5, 0, 1)
+        level = np.where(time >= edge - edge_ns / 2, (1 - value) * VDD + (2 * value - 1) * VDD * share, level)
+    return level
+
+
+def test_word_errors_finds_alignment_and_order():
+    samples = np.array(prbs7(40 * 8)).reshape(40, 8)
+    words = samples[5:5 + 32].reshape(16, 16)
+    assert word_errors(words, samples) == (0, 5)
+    swapped = np.concatenate([words[:, 8:], words[:, :8]], axis=1)
+    assert word_errors(swapped, samples)[0] > 40
+    wrong = words.copy()
+    wrong[3, 7] ^= 1
+    wrong[9, 12] ^= 1
+    assert word_errors(wrong, samples) == (2, 5)
+
+
+def test_word_errors_rejects_short_or_garbled_input():
+    samples = np.array(prbs7(40 * 8)).reshape(40, 8)
+    with pytest.raises(MeasurementError):
+        word_errors(samples[:30].reshape(15, 16), samples)
+    with pytest.raises(MeasurementError):
+        word_errors(np.zeros((16, 15)), samples)
+    with pytest.raises(MeasurementError):
+        word_errors(samples[:40].reshape(20, 16), samples[:30])
+
+
+def test_launch_delays_from_falling_edges():
+    time = np.arange(0, 40, 0.002)
+    clock = ramp_wave(time, np.arange(2, 40, 2.0), 0)
+    outputs = np.array([ramp_wave(time, np.arange(4.1, 40, 8.0), 0),
+                        ramp_wave(time, np.arange(4.3, 40, 4.0), 1)])
+    assert launch_delays(time, clock, outputs, VDD, 3) == pytest.approx((0.1, 0.3), abs=1e-3)
+    assert launch_delays(time, clock, outputs[::-1], VDD, 3) == pytest.approx((0.1, 0.3), abs=1e-3)
+
+
+def test_launch_delays_needs_a_change():
+    time = np.arange(0, 20, 0.002)
+    clock = ramp_wave(time, np.arange(2, 20, 2.0), 0)
+    with pytest.raises(MeasurementError):
+        launch_delays(time, clock, np.zeros((2, time.size)), VDD, 1)
+
+
+def test_launch_glitch_ignores_real_changes():
+    time = np.arange(0, 20, 0.002)
+    clock = ramp_wave(time, np.arange(2, 20, 2.0), 0)
+    steady = np.where((time > 4.1) & (time < 4.2), 0.3, 0.0)
+    toggling = ramp_wave(time, [4.1], 0)
+    assert launch_glitch(time, clock, np.array([steady, toggling]), VDD, 3) == pytest.approx(0.3)
+
+
+def test_capture_margin_picks_the_worse_side():
+    assert capture_margin(0.1, 0.3, 2.0) == pytest.approx(1.7)
+    assert capture_margin(-1.9, 0.3, 2.0) == pytest.approx(0.1)
+    with pytest.raises(MeasurementError):
+        capture_margin(0.3, 0.1, 2.0)
+
+
+def test_capture_gaps_setup_and_hold():
+    time = np.arange(0, 20, 0.002)
+    clock = ramp_wave(time, np.arange(1, 20, 1.0), 0)
+    early = ramp_wave(time, np.arange(2.7, 20, 2.0), 0)
+    late = ramp_wave(time, np.arange(3.2, 20, 2.0), 0)
+    assert capture_gaps(time, clock, [early], VDD, 2, 16) == pytest.approx((0.3, 1.7), abs=1e-3)
+    assert capture_gaps(time, clock, [late], VDD, 2, 16) == pytest.approx((1.8, 0.2), abs=1e-3)
+    assert capture_gaps(time, clock, [late, early], VDD, 2, 16) == pytest.approx((0.3, 0.2), abs=1e-3)
+
+
+def test_capture_gaps_needs_data():
+    time = np.arange(0, 20, 0.002)
+    clock = ramp_wave(time, np.arange(1, 20, 1.0), 0)
+    with pytest.raises(MeasurementError):
+        capture_gaps(time, clock, [np.zeros(time.size)], VDD, 2, 16)
+
+
+def test_sampler_changes_normal_and_window():
+    samples = np.array([[1, 0, 0, 0, 1, 0, 0, 0], [0, 0, 0, 0, 1, 0, 0, 0]])
+    delay = {tap: 0.1 for tap in range(1, 9)}
+    normal = sampler_changes(samples, 5, delay, {0: 0.02, 1: 0.01}, window=False)
+    assert normal[0] == (pytest.approx(1.0 + 1.0 + 0.1 + RESOLVE_NS - 0.01), 1)
+    window = sampler_changes(samples, 5, delay, {0: 0.02, 1: 0.01}, window=True)
+    tap, later = CAPTURE[5]
+    edge = 1.0 + later * 2.0 + (tap - 1) * 0.25 + 0.1
+    assert window[:2] == [(pytest.approx(edge - WINDOW_NS - 0.01), 1), (pytest.approx(edge + WINDOW_NS - 0.02), 0)]
+    assert CAPTURE[1] == (8, 0) and CAPTURE[8] == (4, 1)
+
+
+def test_pwl_skips_repeated_levels():
+    text = pwl([(1.0, 1), (2.0, 1), (3.0, 0)], VDD, 0)
+    values = [float(item) for item in text.replace("n", "").split()]
+    assert len(values) == 2 * 5
+    assert values[1::2] == [0.0, 0.0, 1.8, 1.8, 0.0]
