@@ -177,7 +177,7 @@ def main():
     from benches import delayline, rotator
 
     dl_code = delayline.calibrate(ctx)
-    phases = rotator.phase_table(ctx)
+    phases = np.asarray(rotator.phase_table(ctx)) * 1e-12
     base = clock_times(ctx, dl_code, 0)
     print(f"dl_code = {dl_code}")
 
