@@ -1,0 +1,165 @@
+"""Rotator phase per code over all 104 codes, fed by the bias block and loaded by the delay line's input."""
+
+import resource
+import sys
+
+import numpy as np
+
+from model import phase
+from model.rotator_map import CODES, UNITS, rotator_map
+from model.spice import ROOT, Context, SimulationError, read_wrdata, run
+
+PERIOD_PS = 2000.0
+LSB_PS = PERIOD_PS / CODES
+LEAD_PERIODS = 3
+HOLD_PERIODS = 2
+SETTLE_PS = HOLD_PERIODS * PERIOD_PS - 100.0
+CONTROL_EDGE_PS = 50.0
+DIE_PHASES = ROOT / "channels" / "die_phases.spice"
+
+
+def die_phases(vdd):
+    if not DIE_PHASES.is_file():
+        raise SimulationError(f"missing {DIE_PHASES}")
+    return (f".include {DIE_PHASES}\n"
+            f"vclean vclean 0 {vdd}\n"
+            "xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vclean die_phases\n")
+
+
+def control_waves(starts_ps):
+    """PWL points of every rotator control, code k applied from starts_ps[k] on."""
+    names = [f"sa{i}" for i in range(4)] + [f"sb{i}" for i in range(4)] + [f"w{i}" for i in range(UNITS)]
+    waves = {name: [] for name in names}
+    for code, start in enumerate(starts_ps):
+        sa, sb, w = rotator_map(code)
+        for name, level in zip(names, sa + sb + w):
+            wave = waves[name]
+            if not wave:
+                wave.append((0.0, level))
+            elif wave[-1][1] != level:
+                wave.append((start, wave[-1][1]))
+                wave.append((start + CONTROL_EDGE_PS, level))
+    return waves
+
+
+def deck(ctx, starts_ps, stop_ps, name):
+    vdd = ctx.vdd
+    lines = [
+        "* SUPPLIES",
+        f"vdd vdd 0 {vdd}",
+        f"vrot vdd_rot 0 {vdd}",
+        "",
+        "* DIE PHASES",
+        die_phases(vdd),
+        "* CONTROLS BEHIND 1 KOHM",
+    ]
+    for net, wave in control_waves(starts_ps).items():
+        points = " ".join(f"{t:.1f}p {level * vdd:.4g}" for t, level in wave)
+        lines.append(f"v{net} {net}_source 0 pwl({points})")
+        lines.append(f"r{net} {net}_source {net} 1k")
+    lines += [
+        "",
+        "* BIAS, ITS OTHER OUTPUT INTO A CTLE-LIKE DIODE",
+        "xbias vdd 0 ib_ctle ib_rot bias",
+        "xctle_diode ib_ctle ib_ctle 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        "",
+        "* ROTATOR AND ITS LOAD",
+        "xrot ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3",
+        "+ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 ib_rot clk_rot vdd_rot 0 rotator",
+        "cw_clk_rot clk_rot 0 10f",
+        "* clk_rot meets only the first starved inverter's switches of the delay line. The whole",
+        "* line costs about six CPU minutes per run at ss and adds nothing to the phase.",
+        "xdelayline_input clk_rot vdd 0 delayline_gate",
+        "",
+        ".save v(ph0) v(clk_rot) i(vrot)",
+        f".tran 10p {stop_ps:.0f}p 0 10p",
+        ".control",
+        "run",
+        f"wrdata {name}.dat v(ph0) v(clk_rot) i(vrot)",
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def transient(ctx, name, starts, stop):
+    run(ctx, name, deck(ctx, starts, stop, name))
+    wave = read_wrdata(ctx.dir / f"{name}.dat", ["ph0", "clk_rot", "current"])
+    time_ps = wave["time"] * 1e12
+    half = ctx.vdd / 2
+    return {
+        "time": time_ps,
+        "current": wave["current"],
+        "reference": phase.crossings(time_ps, wave["ph0"], half),
+        "rises": phase.crossings(time_ps, wave["clk_rot"], half),
+        "falls": phase.crossings(time_ps, wave["clk_rot"], half, rising=False),
+    }
+
+
+def simulate(ctx):
+    """Run all codes once; phases in ps per code, duty per code, rotator supply power in W.
+
+    A short run at code 0 finds the delay from ph0 to clk_rot. The sweep then holds code k for
+    HOLD_PERIODS periods plus one step, so that every code's edge comes SETTLE_PS after its own
+    change and the previous code's edge comes just before that change. A side that carries one or
+    two units settles over about 4 ns at ss and -40 C, so one period of settling reads up to 5 ps off.
+    """
+    period = PERIOD_PS
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    lead = LEAD_PERIODS * period
+    probe = transient(ctx, "rotator_probe", [0.0], lead)
+    if probe["rises"].size == 0 or probe["reference"].size == 0:
+        raise phase.MeasurementError("clk_rot or ph0 never rises in the first periods")
+    delay = phase.edge_phases(probe["rises"][-1:], probe["reference"], period)[0]
+
+    dwell = HOLD_PERIODS * period + LSB_PS
+    first_edge = probe["reference"][probe["reference"] < lead][-1] + period + delay
+    while first_edge - SETTLE_PS < lead:
+        first_edge += period
+    expected = first_edge + dwell * np.arange(CODES)
+    windows = expected - SETTLE_PS
+    starts = np.concatenate(([0.0], windows[1:]))
+    sweep = transient(ctx, "rotator", starts, windows[-1] + dwell)
+
+    edges = phase.last_edges(sweep["rises"], windows, windows + dwell)
+    if np.any(np.abs(edges - expected) > period / 8):
+        raise phase.MeasurementError("an edge lies far from where code 0's delay puts it")
+    time_ps = sweep["time"]
+    settled = time_ps >= windows[0]
+    supply = -sweep["current"][settled]
+    power = ctx.vdd * np.trapezoid(supply, time_ps[settled]) / (time_ps[settled][-1] - time_ps[settled][0])
+    return {
+        "phases": phase.edge_phases(edges, sweep["reference"], period),
+        "duty": phase.duty_cycle(edges, sweep["falls"], period),
+        "power": power,
+        "cpu": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started,
+    }
+
+
+def phase_table(ctx):
+    """Phase of clk_rot's rising edge after ph0's, in ps, for codes 0..103 at CTX's corner."""
+    return simulate(ctx)["phases"]
+
+
+def main():
+    try:
+        ctx = Context()
+        result = simulate(ctx)
+        figures = phase.rotator_figures(result["phases"], PERIOD_PS)
+    except (SimulationError, phase.MeasurementError) as error:
+        print(f"rotator bench failed: {error}", file=sys.stderr)
+        return 1
+    np.savetxt(ctx.dir / "phase_table.txt", result["phases"], fmt="%.3f", header="phase_ps per code 0..103")
+    print(f"min_step_ps = {figures['min_step']:.3f}")
+    print(f"max_step_ps = {figures['max_step']:.3f}")
+    print(f"inl_deg = {figures['inl_deg']:.3f}")
+    print(f"duty_pct = {100 * result['duty'].mean():.3f}")
+    print(f"duty_min_pct = {100 * result['duty'].min():.3f}")
+    print(f"duty_max_pct = {100 * result['duty'].max():.3f}")
+    print(f"power_mw = {1e3 * result['power']:.4f}")
+    print(f"ngspice_cpu_s = {result['cpu']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
