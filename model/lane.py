@@ -12,7 +12,6 @@ LANE_BITS = 360
 SETTLE = 40e-9
 TX_START = 1e-9
 STEP = 10e-12
-APERTURE = 0.0
 CHANNELS = {
     "long": {"subckt": "channel_long", "long": 1},
     "short": {"subckt": "channel_short", "long": 0},
@@ -137,6 +136,70 @@ def circular_distance(a, b, period):
     return np.minimum(d, period - d)
 
 
+def aperture_deck(ctx, offsets):
+    """One sampler clocked through an inverter pair; the input flips OFFSETS after each clock source edge."""
+    level = 0.05
+    points, sign, cycles = [(0.0, -level)], -1.0, []
+    for index, offset in enumerate(offsets):
+        edge = (index + 1) * PERIOD + offset
+        points += [(edge - 25e-12, sign * level), (edge + 25e-12, -sign * level)]
+        sign = -sign
+        cycles.append(edge - offset)
+    positive = " ".join(f"{t * 1e12:.2f}p {1.1 + v / 2:.4f}" for t, v in points)
+    negative = " ".join(f"{t * 1e12:.2f}p {1.1 - v / 2:.4f}" for t, v in points)
+    stop = (len(offsets) + 1.5) * PERIOD
+    return (f"vdd vdd 0 {ctx.vdd}\n"
+            f"vclk clock_source 0 pulse(0 {ctx.vdd} {PERIOD - 50e-12} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})\n"
+            "rclk clock_source clock_in 200\n"
+            "xc1p clock_b clock_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+            "xc1n clock_b clock_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n"
+            "xc2p clk clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15\n"
+            "xc2n clk clock_b 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            f"vinp inp_source 0 pwl({positive})\nvinn inn_source 0 pwl({negative})\n"
+            "rinp inp_source inp 500\nrinn inn_source inn 500\ncw_inp inp 0 40f\ncw_inn inn 0 40f\n"
+            "xdut inp inn clk q qb vdd 0 sampler\n"
+            "xload_p qload q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+            "xload_n qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n"
+            f".tran 2p {stop}\n.options interp method=gear\n"
+            ".control\nrun\nwrdata aperture.txt v(clk) v(q)\nquit\n.endc\n")
+
+
+def aperture_from(time, clock, q, offsets, vdd):
+    """Delay from the clock's half-swing crossing to the instant the sampler takes its input.
+
+    Cycle n flips the input OFFSETS[n] after its source edge. The sampler reads the new level when
+    the flip comes before its sampling instant and the old level after it.
+    """
+    crossings = rising_edges(time, clock, vdd / 2)
+    if crossings.size < len(offsets):
+        raise ValueError(f"{crossings.size} clock edges for {len(offsets)} cycles")
+    flips, took_new = [], []
+    for index, offset in enumerate(offsets):
+        edge = crossings[index]
+        flip = (index + 1) * PERIOD + offset
+        decided = np.interp(edge + 0.9e-9, time, q) > vdd / 2
+        new_level_high = index % 2 == 0
+        flips.append(flip - edge)
+        took_new.append(decided == new_level_high)
+    flips, took_new = np.array(flips), np.array(took_new)
+    order = np.argsort(flips)
+    flips, took_new = flips[order], took_new[order]
+    if not took_new[0] or took_new[-1]:
+        raise ValueError("the sweep does not bracket the sampling instant")
+    boundary = np.flatnonzero(took_new[:-1] & ~took_new[1:])
+    if boundary.size != 1 or took_new[boundary[0] + 1:].any() or not took_new[:boundary[0] + 1].all():
+        raise ValueError("the sampler's decisions do not change once across the sweep")
+    index = boundary[0]
+    return 0.5 * (flips[index] + flips[index + 1])
+
+
+def sampler_aperture(ctx):
+    offsets = np.arange(-150e-12, 251e-12, 10e-12)
+    spice.run(ctx, "aperture", aperture_deck(ctx, offsets))
+    wave = spice.read_wrdata(ctx.dir / "aperture.txt", ["clk", "q"])
+    return aperture_from(wave["time"], wave["clk"], wave["q"], offsets, ctx.vdd)
+
+
 def choose_code(phases, base_time, base_code, target):
     """Rotator code whose data-tap edge, folded into one UI, lies nearest TARGET."""
     phases = np.asarray(phases, dtype=float)
@@ -179,13 +242,15 @@ def main():
     dl_code = delayline.calibrate(ctx)
     phases = np.asarray(rotator.phase_table(ctx)) * 1e-12
     base = clock_times(ctx, dl_code, 0)
+    aperture = sampler_aperture(ctx)
     print(f"dl_code = {dl_code}")
+    print(f"aperture_ps = {aperture * 1e12:.1f}")
 
     plan = {}
     for channel in CHANNELS:
         time, pulse, low = pulse_response(ctx, channel)
         centre, eye = eye_centre(time, pulse, low, prbs.prbs7(147))
-        target = np.mod(TX_START + centre - APERTURE, UI)
+        target = np.mod(TX_START + centre - aperture, UI)
         code, miss = choose_code(phases, base, 0, target)
         plan[channel] = code
         print(f"centre_{channel}_ps = {centre * 1e12:.1f}")

@@ -62,3 +62,41 @@ def test_rising_edges_interpolate():
     assert np.allclose(np.diff(edges), 2e-9, atol=1e-12)
     falling = rising_edges(time, 1.8 - value, 0.9)
     assert np.allclose(np.mod(falling - edges[0], 2e-9), 1e-9, atol=1e-12)
+
+
+def aperture_waves(aperture, offsets, delay=60e-12, vdd=1.8, flip_order=None):
+    from model.lane import PERIOD
+    time = np.arange(0, (len(offsets) + 1.5) * PERIOD, 5e-12)
+    clock = np.zeros(time.size)
+    q = np.zeros(time.size)
+    level = 0.0
+    for index, offset in enumerate(offsets):
+        edge = (index + 1) * PERIOD + delay
+        clock[(time >= edge) & (time < edge + PERIOD / 2)] = vdd
+        new_high = index % 2 == 0
+        took_new = (edge - delay + offset) - edge < aperture
+        level = vdd if (new_high if took_new else not new_high) else 0.0
+        q[time >= edge + 0.1e-9] = level
+    return time, clock, q
+
+
+@pytest.mark.parametrize("aperture", [20e-12, 80e-12, -30e-12])
+def test_aperture_known(aperture):
+    from model.lane import aperture_from
+    offsets = np.arange(-150e-12, 251e-12, 10e-12)
+    time, clock, q = aperture_waves(aperture, offsets)
+    assert aperture_from(time, clock, q, offsets, 1.8) == pytest.approx(aperture, abs=6e-12)
+
+
+def test_aperture_needs_bracket_and_one_change():
+    from model.lane import aperture_from
+    offsets = np.arange(-150e-12, 251e-12, 10e-12)
+    time, clock, q = aperture_waves(400e-12, offsets)
+    with pytest.raises(ValueError):
+        aperture_from(time, clock, q, offsets, 1.8)
+    time, clock, q = aperture_waves(20e-12, offsets)
+    q[(time > 12e-9) & (time < 13.9e-9)] = 1.8 - q[(time > 12e-9) & (time < 13.9e-9)]
+    with pytest.raises(ValueError):
+        aperture_from(time, clock, q, offsets, 1.8)
+    with pytest.raises(ValueError):
+        aperture_from(time, clock, q, np.arange(-150e-12, 651e-12, 10e-12), 1.8)
