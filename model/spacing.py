@@ -1,0 +1,98 @@
+"""Sampler clock spacing from the rising edges of the delay-line taps."""
+
+import numpy as np
+
+PERIOD = 2e-9
+SPACING = PERIOD / 8
+
+
+def crossings(time, values, level, rising=True):
+    """Times where VALUES crosses LEVEL in one direction, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("waveform holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    above = values - level
+    if rising:
+        index = np.where((above[:-1] < 0) & (above[1:] >= 0))[0]
+    else:
+        index = np.where((above[:-1] >= 0) & (above[1:] < 0))[0]
+    fraction = -above[index] / (above[index + 1] - above[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def tap_times(edges, start):
+    """One rising edge per tap, t1 first at or after START, each tap the next edge after the one before.
+
+    EDGES holds the rising-edge times of t1..t8 in order. Returns the eight tap times and the
+    following t1.
+    """
+    if len(edges) != 8:
+        raise ValueError(f"expected the edges of 8 taps, got {len(edges)}")
+    times = []
+    after = start
+    for number, tap in enumerate(list(edges) + [edges[0]], start=1):
+        tap = np.asarray(tap, dtype=float)
+        later = tap[tap >= after] if not times else tap[tap > after]
+        if later.size == 0:
+            raise ValueError(f"tap {(number - 1) % 8 + 1} has no rising edge after {after:.4g} s")
+        after = later[0]
+        times.append(after)
+    return np.array(times)
+
+
+def spacings(edges, start):
+    """The eight spacings t1->t2 ... t7->t8 and t8 -> next t1, in seconds."""
+    return np.diff(tap_times(edges, start))
+
+
+def worst_error(values, target=SPACING):
+    """Largest |spacing - target| over all spacings."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no spacings")
+    return float(np.max(np.abs(values - target)))
+
+
+def spread_error(samples, target=SPACING):
+    """Worst over the spacings of |mean - target| + 3 sigma, SAMPLES being one row of spacings a seed."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] < 2 or not np.all(np.isfinite(samples)):
+        raise ValueError("need two or more rows of spacings")
+    mean = samples.mean(axis=0)
+    sigma = samples.std(axis=0, ddof=1)
+    return float(np.max(np.abs(mean - target) + 3 * sigma))
+
+
+def duty(time, values, level):
+    """High time over period, averaged over the whole periods of the waveform."""
+    rises = crossings(time, values, level, rising=True)
+    falls = crossings(time, values, level, rising=False)
+    if rises.size < 2:
+        raise ValueError("fewer than two rising edges")
+    high = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if fall.size != 1:
+            raise ValueError("no single falling edge within a period")
+        high.append((fall[0] - first) / (second - first))
+    return float(np.mean(high))
+
+
+def wander(edges, period=PERIOD):
+    """Peak-to-peak of each edge train about its own ideal grid (mean offset plus n*PERIOD), worst train."""
+    worst = 0.0
+    for train in edges:
+        train = np.asarray(train, dtype=float)
+        if train.size < 2 or not np.all(np.isfinite(train)):
+            raise ValueError("an edge train has fewer than two edges")
+        steps = np.diff(train)
+        if np.any(np.abs(steps - period) > period / 4):
+            raise ValueError("an edge train skips or doubles an edge")
+        offset = train - period * np.arange(train.size)
+        worst = max(worst, float(offset.max() - offset.min()))
+    return worst
