@@ -7,19 +7,20 @@ vdd vdd 0 {vdd}
 vdds vdds 0 {vdd} $ sampler alone, for its power
 
 * CLOCK
-* Stand-in for a delay-line tap buffer, 500 MHz source behind 200 ohm
+* Tap 1 of the delay line at mid code, clk_rot from a 500 MHz source behind 200 ohm and an inverter pair
 vclk clksrc 0 pulse(0 {vdd} 0.9n 100p 100p 0.87n 2n)
 rclk clksrc clkin 200
-xc1p clkb clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1n clkb clkin 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc2p clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xc2n clk clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-cw_clk clk 0 5f
+xc1p clkb clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1n clkb clkin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2p clk_rot clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2n clk_rot clkb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+rcode7 vdd code7 1k
+xdl clk_rot clk t2 t3 t4 t5 t6 t7 t8 0 0 0 0 0 0 0 code7 pd_fine pd_coarse vdd 0 delayline
 
 * INPUT
 * Alternating 10 mV from 1 kohm per side, changing during precharge
-vinp inps 0 pulse({vcm+vd/2} {vcm-vd/2} 2.3n 50p 50p 1.95n 4n)
-vinn inns 0 pulse({vcm-vd/2} {vcm+vd/2} 2.3n 50p 50p 1.95n 4n)
+vinp inps 0 pulse({vcm+vd/2} {vcm-vd/2} 2.6n 50p 50p 1.95n 4n)
+vinn inns 0 pulse({vcm-vd/2} {vcm+vd/2} 2.6n 50p 50p 1.95n 4n)
 rinp inps inp 1k
 rinn inns inn 1k
 

@@ -160,7 +160,7 @@ def aperture_deck(ctx, offsets):
             "xdut inp inn clk q qb vdd 0 sampler\n"
             "xload_p qload q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
             "xload_n qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n"
-            f".tran 2p {stop}\n.options interp method=gear\n"
+            f".tran 5p {stop}\n.options interp method=gear\n"
             ".control\nrun\nwrdata aperture.txt v(clk) v(q)\nquit\n.endc\n")
 
 
