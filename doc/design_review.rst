@@ -86,13 +86,17 @@ built, and the item stands in ``signoff/pending``.
      - The demux launched d0..d15 on the rising edge of clk250, the same edge on which the logic
        captures them after its clock tree, and no row measured the timing.
      - serious
-     - Launch on the falling edge of clk250 and measure the launch delay at each corner, for use as the
-       flow's input delays.
-     - See the ``demux`` bench.
+     - Launch on the falling edge of clk250. The ``demux`` bench measures the launch delay from that edge
+       at each corner (0.08 to 0.16 ns on the schematic), and the flow takes those figures as its input
+       delays with a propagated clock.
+     - Rows ``demux_launch_margin``, ``demux_internal_margin``, ``demux_window`` and ``demux_errors``.
+       The flow's input delays are not yet covered (flow not built).
    * - DR-13
      - Spacing error was judged without mismatch, its main source. Calibration corrects only the sum of
        the eight stage delays.
      - serious
-     - Calibrate and measure the delay line and tap buffers over fixed mismatch seeds, and report the
-       worst 3σ spacing error.
-     - See the ``delayline`` bench.
+     - Calibrate and measure the delay line and tap buffers over fixed mismatch seeds, each with its own
+       transistor detector, and report the worst of |mean − 250 ps| + 3σ per spacing as
+       ``spacing_error_ps``. The model must take the same spread.
+     - Row ``clock_spacing``, which the design misses with mismatch and is listed as pending. The model's
+       spread is not yet covered (model not built).

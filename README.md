@@ -20,7 +20,8 @@ junction temperature −40 to 125 °C.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: written by tools/results.py from signoff's spec/table.md -->
+<!-- results end -->
 
 ## Use
 
