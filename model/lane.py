@@ -235,6 +235,56 @@ def compare(ctx, channel, bits):
     return errors, compared, balance
 
 
+def split_supplies(text):
+    """The lane top with one 0 V ammeter in the supply of each kind of block, as subckt lane_split."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    out, kinds = [], []
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            tokens[1] = "lane_split"
+            line = " ".join(tokens)
+        elif tokens and tokens[0].lower().startswith("x"):
+            kind = tokens[-1]
+            if "vdd" not in tokens[1:-1]:
+                raise ValueError(f"block {tokens[0]} has no vdd port")
+            tokens = [tokens[0]] + [f"vdd_{kind}" if t == "vdd" else t for t in tokens[1:-1]] + [kind]
+            line = " ".join(tokens)
+            if kind not in kinds:
+                kinds.append(kind)
+        elif tokens and tokens[0].lower() == ".ends":
+            out += [f"vsup_{kind} vdd vdd_{kind} 0" for kind in kinds]
+            line = ".ends lane_split"
+        out.append(line)
+    if not kinds:
+        raise ValueError("no block found in the lane top")
+    return "\n".join(out) + "\n", kinds
+
+
+def power_by_block(ctx, rot_code, dl_code, bits):
+    """Supply power of each kind of block with the board trace in long mode, in W."""
+    split, kinds = split_supplies((spice.ROOT / "circuits/lane.spice").read_text())
+    (ctx.dir / "lane_split.spice").write_text(split)
+    stop = TX_START + len(bits) * UI
+    start = stop - 32 * UI
+    meas = "".join(f"meas tran supply_{kind} avg i(v.xlane.vsup_{kind}) from={start} to={stop}\n" for kind in kinds)
+    body = (front_end(ctx, "power", "long", bits)
+            + f".include {ctx.dir / 'lane_split.spice'}\n"
+            + controls({"long": 1} | rotator_levels(rot_code) | code_levels(dl_code), ctx.vdd)
+            + lane_instance().replace(" lane\n", " lane_split\n")
+            + f".tran {STEP} {stop}\n.control\nrun\n{meas}quit\n.endc\n")
+    values = spice.measures(spice.run(ctx, "power", body))
+    missing = [kind for kind in kinds if f"supply_{kind}" not in values]
+    if missing:
+        raise spice.SimulationError("no supply current for " + ", ".join(missing))
+    return {kind: values[f"supply_{kind}"] * ctx.vdd for kind in kinds}
+
+
 def main():
     ctx = spice.Context()
     from benches import delayline, rotator
@@ -279,6 +329,10 @@ def main():
         print(f"bits_{channel} = {compared}")
         print(f"vote_balance_{channel} = {balance:.3f}")
         print(f"power_{channel}_mw = {-supply * ctx.vdd * 1e3:.3f}")
+
+    if ctx.corner == "tt":
+        for kind, watts in power_by_block(ctx, plan["long"], dl_code, prbs.prbs7(80)).items():
+            print(f"power_{kind}_mw = {watts * 1e3:.3f}")
 
     print(f"prbs_errors = {total_errors}")
     print(f"prbs_bits = {total_bits}")

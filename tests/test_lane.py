@@ -100,3 +100,22 @@ def test_aperture_needs_bracket_and_one_change():
         aperture_from(time, clock, q, offsets, 1.8)
     with pytest.raises(ValueError):
         aperture_from(time, clock, q, np.arange(-150e-12, 651e-12, 10e-12), 1.8)
+
+
+def test_split_supplies_gives_each_kind_its_ammeter():
+    from model.lane import split_supplies
+    text = ".subckt lane a b vdd vss\nx1 a m vdd vss ctle\nx2 m b\n+ vdd vss sampler\nx3 b m vdd vss sampler\n.ends lane\n"
+    split, kinds = split_supplies(text)
+    assert kinds == ["ctle", "sampler"]
+    assert ".subckt lane_split a b vdd vss" in split
+    assert "x2 m b vdd_sampler vss sampler" in split
+    assert "vsup_ctle vdd vdd_ctle 0" in split and "vsup_sampler vdd vdd_sampler 0" in split
+    assert split.strip().endswith(".ends lane_split")
+
+
+def test_split_supplies_rejects_block_without_supply():
+    from model.lane import split_supplies
+    with pytest.raises(ValueError):
+        split_supplies(".subckt lane a vdd vss\nx1 a vss ctle\n.ends\n")
+    with pytest.raises(ValueError):
+        split_supplies(".subckt lane a vdd vss\n.ends\n")
