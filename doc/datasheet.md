@@ -47,11 +47,22 @@ capacitance. The board trace is received in long mode and the package route in s
 
 ![Channel loss](channel_loss.png)
 
-DATASHEET_FIGURES
+## Figures by condition
+
+Each row of the specification table and of the project's own demux rows, at each condition that it runs.
+
+<!-- figures: written by tools/results.py from signoff's spec/values.csv -->
+<!-- figures end -->
 
 ## Power by block
 
-POWER_TABLE
+Measured by the lane bench at tt with one 0 V source in the supply of each kind of block, the board trace
+in long mode, over the last 16 ns of an 80-bit PRBS7 run. The bias block carries the tail currents that it
+hands to the CTLE and the rotator, and the delay line carries its tap buffers. The logic is not built and
+not counted.
+
+<!-- power: written by tools/results.py from the lane bench's log at tt -->
+<!-- power end -->
 
 ## Open items
 
