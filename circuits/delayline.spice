@@ -2,17 +2,18 @@
 
 * STARVED INVERTER
 .subckt delayline_inverter in out vbp vbn vdd vss
-* w=24 l=0.5 PMOS (headroom at ss and -40 C) and w=4 l=1 NMOS, each near 1.2 % current spread
-xstarve_p sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xswitch_p out in sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswitch_n out in sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstarve_n sn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide for the switches' gate load, l=0.5 PMOS for headroom at ss and -40 C
+xstarve_p sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=0.5 ad=24.94 as=24.94 pd=172.6 ps=172.6
+* A slow input ramp crosses these thresholds, so their gate area sets the delay spread.
+xswitch_p out in sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch_n out in sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstarve_n sn vbn vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 ad=4.176 as=4.176 pd=29.38 ps=29.38
 .ends delayline_inverter
 
 * GATE LOAD OF ONE INVERTER INPUT
 .subckt delayline_gate in vdd vss
-xload_p vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_n vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_p vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_n vss in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends delayline_gate
 
 * STAGE
@@ -22,20 +23,21 @@ xload_n vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 .subckt delayline_stage in out vbp vbn vdd vss
 xfirst in mid vbp vbn vdd vss delayline_inverter
 xsecond mid out vbp vbn vdd vss delayline_inverter
-xbalance mid vdd vss delayline_buffer_input
+xbalance mid vdd vss delayline_gate
 .ends delayline_stage
 
-* TAP BUFFER
-* gates of a tap buffer's first inverter, also the demux and capture-delay inputs
+* BUFFERED TAP LOAD
+* gates of the demux and capture-delay inputs
 .subckt delayline_buffer_input in vdd vss
 xload_p vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_n vss in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends delayline_buffer_input
 
+* TAP BUFFER
 .subckt delayline_buffer in out vdd vss
-* small first inverter to keep the tap node light
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* first inverter sized as a switch pair, since a slow ramp crosses its trip point
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * w=6/3 for 30 ps edges into 25 fF
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -130,12 +132,13 @@ xcompensation vss sense vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 
 xgain mirror sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfeed source mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout ref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 4.75 times the loop current for the switches' gate load
+xout ref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
 xref_diode ref ref vdd vss delayline_dac_weight w=128
 
 * DAC
-* 180 base units always on, then 1..128 by code
-xbase sum ref vdd vss delayline_dac_weight w=180
+* 160 base units always on, then 1..128 by code, for a 2.6 to 1 current range
+xbase sum ref vdd vss delayline_dac_weight w=160
 xbit0 sum ref code0 vss delayline_dac_weight w=1
 xbit1 sum ref code1 vss delayline_dac_weight w=2
 xbit2 sum ref code2 vss delayline_dac_weight w=4
@@ -147,11 +150,11 @@ xbit7 sum ref code7 vss delayline_dac_weight w=128
 
 * STARVE BIAS
 * the filters stop the inverters' gate kickback at 500 MHz
-xsum_diode sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xfilter_p sum vbp vss sky130_fd_pr__res_high_po w=0.5 l=3
-xmirror_p nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xn_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfilter_n nbias vbn vss sky130_fd_pr__res_high_po w=0.5 l=3
+xsum_diode sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=0.5 ad=24.94 as=24.94 pd=172.6 ps=172.6
+xfilter_p sum vbp vss sky130_fd_pr__res_high_po w=2 l=2
+xmirror_p nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=0.5 ad=24.94 as=24.94 pd=172.6 ps=172.6
+xn_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 ad=4.176 as=4.176 pd=29.38 ps=29.38
+xfilter_n nbias vbn vss sky130_fd_pr__res_high_po w=2 l=2
 
 * LINE
 xstage1 clk_rot tap1 vbp vbn vdd vss delayline_stage

@@ -18,6 +18,29 @@ junction temperature −40 to 125 °C.
  bias ──► tail currents for ctle and rotator (the delay line makes its own from vdd/R)
 ```
 
+## Design
+
+Every block is a hand-written SPICE subcircuit on the kit's devices, sized from gm/ID and delay tables that
+`make tables` builds in ngspice, with junction areas and estimated wire loads (`cw_` capacitors). The lane
+top only wires the blocks.
+
+| Block | First cut |
+|---|---|
+| rx_term | 50 Ω per side in four parallel res_high_po units, centre tap decoupled, 1.1 V divider |
+| bias | Beta-multiplier on res_high_po with start-up, 50 µA to the CTLE and to the rotator |
+| ctle | Two source-degenerated LVT stages, Cs switched in by an NMOS in long mode, zeros near 200 and 270 MHz |
+| sampler | StrongARM with an LVT input pair of 4/0.36 µm and a NAND SR latch, eight instances |
+| demux | TSPC flops: s1..s4 captured on t8, s5..s8 on the next t4, 1:2 onto clk250 (t8 / 2), launched on its falling edge |
+| rotator | Current-mode interpolator with 13 units of 40 µA, two RC poles, differential squarer to clk_rot |
+| delayline | Nine stages of two starved inverters, starve current VGS/R of an NMOS with an 8-bit DAC, symmetric arbiter detectors for pd_fine and pd_coarse, tap buffers |
+
+The lane bench (`model/lane.py`) runs at each corner. It calibrates the delay line with its own transistor
+detectors, takes the rotator's phase table, measures the sampler's aperture delay, derives the eye centre
+of each channel from its pulse response through the termination and CTLE, and picks the rotator code. It
+then runs the whole transistor lane, one ngspice process a channel, 360 PRBS7 bits each, reads the 16-bit
+words on clk250 and compares the data bits with those sent. The logic and the model are not built yet,
+and the lane's controls are held by sources behind 1 kΩ in their place.
+
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
@@ -32,7 +55,7 @@ bash .ci/run     # installs what it uses, then runs make test
 make lane        # the transistor lane at tt, with its figures
 ```
 
-`make test` is the test command. It runs the pytest suite, then `signoff run` on every configuration in
+`make test` is the test command; on 8 cores it took CI_WALL of wall time in the run quoted above. It runs the pytest suite, then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`. Other targets: `make tables` (gm/ID and delay tables into
 `build/tables/`), `make eye-doc` (the eye plots in `doc/`).
 

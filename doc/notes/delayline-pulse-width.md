@@ -11,3 +11,7 @@ The starve devices sit on the rail side, so the node between a starve device and
 ## Status
 
 Open. Calibration starts at code 128 and only reaches low codes where the lock point lies low (ff), where the pulses survive. A dead line reads pd_coarse = 0, which would steer a search the wrong way, so this must be fixed before the range is relied on at hot corners.
+
+## Attempt 2
+
+With the switch-sized tap-buffer inputs and 3.6 times the starve current of the mismatch note's attempt 2, the duty near lock stays within 47.6 to 51.6 % over nominal runs and six mismatch seeds at every condition run (delayline bench, schematic), against 45 % at 125 °C before. The starve devices still sit on the rail side, and low codes at hot corners were not swept again.

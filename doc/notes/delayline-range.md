@@ -17,3 +17,7 @@ A plain NMOS-follower or PMOS-VSG version of the same reference ran out of headr
 In the delayline bench (schematic, detector calibration after the bias has settled) the chosen codes were 56 at ff, 126 at tt and 249 at ss, all at -40 °C. Sweeps of 8d at codes 32, 128 and 224 give at most 6.9 ps of 8d per LSB near lock. The margin at ss, -40 °C is only 6 codes, and three of six mismatch seeds there ended at code 255. About 10 % more reference current (res_high_po l = 68 in place of 75) would centre the range; it has not been simulated.
 
 This departs from the architecture's "starve current from vdd across a res_high_po resistor". The supply dependence is smaller too, since the reference no longer moves with vdd.
+
+## Attempt 2
+
+With the larger switches of the mismatch note's attempt 2 the reference mirror gives 4.75 times the loop current and the DAC base is 160 units, a 2.6 to 1 current range. Calibrated codes (schematic, delayline bench, nominal and six seeds) lie between 17 (ff, -40 °C) and 238 (ss, 125 °C), so the margin is 17 codes at both ends. The LSB near lock at ff, -40 °C is estimated at 7.3 ps of 8d from fixed-code runs at codes 0, 128 and 255.
