@@ -44,6 +44,47 @@ and the lane's controls are held by sources behind 1 kΩ in their place.
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
+From the clean-clone CI run of commit 5bbfe05 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.5 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Board trace insertion loss at 1 GHz, pads excluded | at least 14, at most 14.5 | 14.249 | dB | tt | 14.249 | 14.249 | met |
+| Package route insertion loss at 1 GHz, pads excluded | at least 4, at most 4.5 | 4.2499 | dB | tt | 4.2499 | 4.2499 | met |
+| Channel pulse response against the FFT of its S21, worst of both | at most 5 | 0.122 | % | tt | 0.122 | 0.122 | met |
+| CTLE boost at 1 GHz over DC, long mode, pad included | at least 12 | 13.251 | dB | ff temp=125 | 13.251 | 16.562 | met on the schematic |
+| CTLE boost at 1 GHz over DC, short mode, pad included | at most 4 | 0.080081 | dB | ss temp=125 | -0.19378 | 0.080081 | met on the schematic |
+| Eye height, PRBS7, board trace in long mode | at least 100 | 533.85 | mV | ff temp=125 | 533.85 | 742.19 | met on the schematic |
+| Eye width, PRBS7, board trace in long mode | at least 0.5 | 0.694 | UI | ss temp=125 | 0.694 | 0.854 | met on the schematic |
+| Eye height, PRBS7, package route in short mode | at least 100 | 482.22 | mV | ff temp=125 | 482.22 | 637.01 | met on the schematic |
+| Eye width, PRBS7, package route in short mode | at least 0.5 | 0.922 | UI | ff temp=125 | 0.922 | 0.926 | met on the schematic |
+| Sampler decision time for 10 mV differential | at most 1 | 0.3729 | ns | ss temp=-40 | 0.21541 | 0.3729 | met on the schematic |
+| Untrimmed sampler offset, 3 sigma about the mean | at least -36, at most 36 | -23.254 | mV | tt, 3sigma of 30 samples | -23.254 | 21.187 | met on the schematic |
+| Smallest rotator step over 104 codes (monotonic when not negative) | at least 0 | 16 | ps | ff temp=-40 | 16 | 18.818 | met on the schematic |
+| Largest rotator step over 104 codes | at most 38 | 22.984 | ps | ff temp=-40 | 20.772 | 22.984 | met on the schematic |
+| Rotator integral nonlinearity over 104 codes | at most 16 | 1.285 | deg | ff temp=-40 | 0.278 | 1.285 | met on the schematic |
+| Sampler clock spacing error from 250 ps after calibration | at most 30 | 22.77 | ps | ss temp=125 | 13.94 | 22.77 | met on the schematic |
+| Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 136.03 | ps | ss temp=-40 | 15.98 | 136.03 | missed on the schematic |
+| Sampler edge movement under ripple, stretch | at most 35 | 136.03 | ps | ss temp=-40 | 15.98 | 136.03 | missed on the schematic (stretch) |
+| Model: lock from any rotator code, worst case, both channels, +-300 ppm, SJ and supply noise | at most 20 |  | us |  |  |  | not measured |
+| Model: bit errors after lock, all cases (an estimate) | at most 0 |  |  |  |  |  | not measured |
+| Model: bits compared after lock in the shortest case | at least 1e+07 |  |  |  |  |  | not measured |
+| Transistor lane: PRBS7 bit errors, both channels in their modes, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Transistor lane: PRBS7 bit errors, both channels in their modes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Transistor lane: bits compared, both channels together | at least 500 | 560 |  | ss | 560 | 568 | met on the schematic |
+| Eye height, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
+| Eye width, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
+| Energy per bit of the whole transistor lane | at most 15 | 5.83 | pJ/bit | tt | 5.83 | 5.83 | met on the schematic |
+| Energy per bit, stretch | at most 10 | 5.83 | pJ/bit | tt | 5.83 | 5.83 | met on the schematic (stretch) |
+| Logic: failed cases of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Logic: outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Logic after routing: worst setup or hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Logic after routing: worst setup or hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Logic after routing: DRC, antenna and unrouted-net violations | at most 0 |  |  |  |  |  | not measured |
+| Demux: wrong bits against the sampler pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Demux: wrong bits with each sample held only 0.2 ns either side of its capture edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Demux: bits compared | at least 256 | 336 |  | tt | 336 | 336 | met on the schematic |
+| Demux: half-period margin at the rising clk250 edge, data launched on the falling edge | at least 0.2 | 1.8521 | ns | ss | 1.8521 | 1.9172 | met on the schematic |
+| Demux: least setup or hold gap of the rank 2, hold and launch captures | at least 0.2 | 0.6799 | ns | ss | 0.6799 | 0.786 | met on the schematic |
 <!-- results end -->
 
 ## Use
@@ -55,7 +96,7 @@ bash .ci/run     # installs what it uses, then runs make test
 make lane        # the transistor lane at tt, with its figures
 ```
 
-`make test` is the test command; on 8 cores it took CI_WALL of wall time in the run quoted above. It runs the pytest suite, then `signoff run` on every configuration in
+`make test` is the test command; on 8 cores it took 29.5 minutes of wall time in the run quoted above. It runs the pytest suite, then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`. Other targets: `make tables` (gm/ID and delay tables into
 `build/tables/`), `make eye-doc` (the eye plots in `doc/`).
 

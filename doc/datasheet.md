@@ -47,11 +47,61 @@ capacitance. The board trace is received in long mode and the package route in s
 
 ![Channel loss](channel_loss.png)
 
+## Eye and lane
+
+The eyes at the sampler inputs below come from the `eye` bench at tt and 27 °C (schematic, PRBS7, 127
+bits compared after 20, samplers as the load). At ss and 125 °C the long-mode eye is 0.694 UI wide, just
+under the 0.7 UI design target and well above the specification's 0.5 UI.
+
+![Eye, board trace in long mode](eye_long.png) ![Eye, package route in short mode](eye_short.png)
+
+The whole transistor lane carried 360 PRBS7 bits per channel at tt, ss and ff with no error (560 to 568
+bits compared, both channels together), in the CI run named below. A noiseless 560-bit transient proves no
+error rate. The lane's edge votes lean late at every corner (balance −0.38 to −0.52 on the board trace and
+−1.0 on the package route, where the crossings are narrow), so the hand-off from the pulse response sits
+slightly late of the crossings' centre. Sampler aperture delay, measured in the same bench, is 8.6 ps at
+ff, 15.7 ps at tt and 29.1 ps at ss.
+
+Supply ripple of 50 mVpp at 20 MHz moves the sampler edges by 16 to 136 ps peak to peak over the six
+conditions (row `supply_ripple_edges`), which misses the specification's 70 ps at tt −40 °C, ss at both
+ends. The delay line's starve current still follows the supply.
+
 ## Figures by condition
 
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
+From the clean-clone CI run of commit 5bbfe05 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.5 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+
+| Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| channel_loss_long | dB |  |  |  |  |  |  | 14.25 |  |  |  |
+| channel_loss_short | dB |  |  |  |  |  |  | 4.25 |  |  |  |
+| channel_pulse_check | % |  |  |  |  |  |  | 0.122 |  |  |  |
+| ctle_boost_long | dB | 15.64 | 14.82 | 16.56 | 15.6 | 14.13 | 13.25 |  |  |  |  |
+| ctle_boost_short | dB | -0.07328 | -0.08721 | 0.0736 | 0.08008 | -0.144 | -0.1938 |  |  |  |  |
+| eye_height_long | mV | 645.5 | 650.2 | 716.2 | 742.2 | 543 | 533.9 |  |  |  |  |
+| eye_width_long | UI | 0.8 | 0.778 | 0.716 | 0.694 | 0.854 | 0.84 |  |  |  |  |
+| eye_height_short | mV | 573.3 | 565.2 | 620 | 637 | 514.7 | 482.2 |  |  |  |  |
+| eye_width_short | UI | 0.926 | 0.924 | 0.926 | 0.926 | 0.926 | 0.922 |  |  |  |  |
+| sampler_resolve | ns | 0.2798 | 0.289 | 0.3729 | 0.368 | 0.2154 | 0.2338 |  |  |  |  |
+| rotator_monotonic | ps | 17.07 | 18.14 | 17.87 | 18.82 | 16 | 17.25 |  |  |  |  |
+| rotator_max_step | ps | 22.39 | 20.77 | 21.39 | 21.45 | 22.98 | 21.92 |  |  |  |  |
+| rotator_inl | deg | 0.857 | 0.496 | 0.505 | 0.278 | 1.285 | 0.816 |  |  |  |  |
+| clock_spacing | ps | 13.94 | 19.49 | 15.72 | 22.77 | 14.12 | 17.91 |  |  |  |  |
+| supply_ripple_edges | ps | 96.36 | 56.11 | 136 | 95.38 | 67.55 | 15.98 |  |  |  |  |
+| supply_ripple_edges_stretch | ps | 96.36 | 56.11 | 136 | 95.38 | 67.55 | 15.98 |  |  |  |  |
+| prbs_typical |  |  |  |  |  |  |  | 0 |  |  |  |
+| prbs |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
+| prbs_bits |  |  |  |  |  |  |  | 568 | 560 | 568 |  |
+| energy | pJ/bit |  |  |  |  |  |  | 5.83 |  |  |  |
+| energy_stretch | pJ/bit |  |  |  |  |  |  | 5.83 |  |  |  |
+| demux_errors |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
+| demux_window |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
+| demux_bits |  |  |  |  |  |  |  | 336 | 336 | 336 |  |
+| demux_launch_margin | ns |  |  |  |  |  |  | 1.894 | 1.852 | 1.917 |  |
+| demux_internal_margin | ns |  |  |  |  |  |  | 0.7408 | 0.6799 | 0.786 |  |
+| sampler_offset | mV |  |  |  |  |  |  |  |  |  | -23.25 (tt, 3sigma of 30 samples); 21.19 (tt, 3sigma of 30 samples) |
 <!-- figures end -->
 
 ## Power by block
@@ -62,6 +112,18 @@ hands to the CTLE and the rotator, and the delay line carries its tap buffers. T
 not counted.
 
 <!-- power: written by tools/results.py from the lane bench's log at tt -->
+From the clean-clone CI run of commit 5bbfe05 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.5 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+
+| Block | Power at tt (mW) |
+|---|---|
+| rx_term | 0.044 |
+| bias | 0.275 |
+| ctle | 6.736 |
+| sampler | 0.412 |
+| demux | 0.605 |
+| rotator | 1.654 |
+| delayline | 1.963 |
+| total | 11.689 |
 <!-- power end -->
 
 ## Open items
