@@ -37,6 +37,11 @@ The transistor rotator's phase table (`phase_table()` of the rotator bench, with
 
 The all-transistor run took the delay-line code from `calibrate()` of the delay-line bench (code 87) and the rotator table above. Its clock run placed the data taps 525, 536, 533 and 408 ps apart (t1 to t3 to t5 to t7 and on to the next t1), so eight stages are about 2125 ps against the 2000 ps period and the wrap spacing carries the whole error, the case of the design review's DR-6. Its two lane transients did not finish within the 10-minute limit that `run.py` sets on each (10.5 CPU minutes or more each, at 360 bits), so the all-transistor lane has no error count yet.
 
+The all-transistor lane was then closed in the signoff lane bench itself, where each corner finds its own
+codes. In the clean-clone CI run of commit 5bbfe05 it gave 0 errors in 568, 560 and 568 compared bits at
+tt, ss and ff (schematic, 360 bits a channel, 1.4 to 1.5 CPU seconds a bit). The earlier all-transistor
+stand-in run had been stopped by its 10-minute cap before it gave a count.
+
 ## Failures
 
 **Sampler qb nets short the rotator selects.** The first run on stand-ins aligned no lag. clk250 had edges 0.9 to 4.2 ns apart, because the rotator's side-B select moved with the data. `circuits/lane.spice` names sampler k's qb output `sbk`, so samplers 1 to 3 drive the lane ports sb1, sb2 and sb3, which the rotator reads as its side-B selects. The fix is to name those nets apart from the ports (for example `qb1` .. `qb8`). Until `circuits/lane.spice` changes, `run.py` runs a copy with those nets renamed and says so.
@@ -48,3 +53,8 @@ The all-transistor run took the delay-line code from `calibrate()` of the delay-
 **Calibrated delay line is long by about 6 %.** See the all-transistor run above. The code comes from the delay-line bench's own clock driver and loads, not from the lane.
 
 **clk250 comes from t8 in the transistor demux.** The port table derives clk250 from tap 1, while `circuits/demux.spice` divides t8 so that its edges sit 1 ns from the word change. The lane reads words on rising clk250 either way, and the demux swap ran without error.
+
+**The sampler aperture run stopped with "timestep too small" at ff.** The lane bench measures the sampler's
+aperture delay by flipping its input ever closer to the clock edge. With 2 ps steps ngspice failed at a
+breakpoint next to a flip, at ff in the first CI run. The run now uses 5 ps steps and gear integration, and
+40 fF of wire load on the sampler inputs as in the lane. It gives 8.6, 15.7 and 29.1 ps at ff, tt and ss.
