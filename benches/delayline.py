@@ -1,5 +1,3 @@
-"""Delay-line calibration by its own phase detectors, then tap spacing and duty, nominal and with mismatch."""
-
 import copy
 import re
 import sys

@@ -1,5 +1,3 @@
-"""Demux word check, capture window and launch timing, with tap-buffer and sampler stand-ins."""
-
 import sys
 
 import numpy as np

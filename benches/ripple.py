@@ -1,5 +1,3 @@
-"""Sampler clock edge movement with 50 mVpp at 20 MHz on the supply of the rotator-to-taps clock path."""
-
 import sys
 
 from benches.delayline import (PERIOD_NS, TAPS, calibrate, clock_driver, delay_line, has_cell, real_loads,

@@ -1,5 +1,3 @@
-"""Rotator phase per code over all 104 codes, fed by the bias block and loaded by the delay line's input."""
-
 import resource
 import sys
 

@@ -1,5 +1,3 @@
-"""Edge times to rotator phase per code, and the rotator's step and linearity figures."""
-
 import numpy as np
 
 

@@ -1,5 +1,3 @@
-"""Rotator code to mux selects and unit weights."""
-
 UNITS = 13
 OCTANTS = 8
 CODES = UNITS * OCTANTS

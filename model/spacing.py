@@ -1,5 +1,3 @@
-"""Sampler clock spacing from the rising edges of the delay-line taps."""
-
 import numpy as np
 
 PERIOD = 2e-9

@@ -1,5 +1,3 @@
-"""Run ngspice for the command benches inside the folder that signoff gives each run."""
-
 import os
 import re
 import subprocess

@@ -1,5 +1,3 @@
-"""Whole-lane PRBS run on a mix of transistor blocks and behavioural stand-ins, for bring-up only."""
-
 import argparse
 import os
 import re
@@ -168,7 +166,7 @@ def delayline_code(ctx, transistor, code):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Lane PRBS run on a mix of transistor blocks and behavioural stand-ins")
     parser.add_argument("--transistor", default="", help="blocks taken from circuits/, comma separated")
     parser.add_argument("--dl-code", type=int, help="delay-line code instead of calibrate() or the stand-in's 128")
     parser.add_argument("--phase-table", help="rotator phase per code in ps, one a line, instead of phase_table()")
