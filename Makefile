@@ -3,8 +3,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: lane test pytest signoff tables pending eye-doc
 
-lane:
-	signoff sim signoff/lane.toml lane --corner tt
+VENV := $(CURDIR)/.venv
+
+$(VENV)/bin/activate: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+lane: $(VENV)/bin/activate
+	PATH=$(VENV)/bin:$$PATH signoff sim signoff/lane.toml lane --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
