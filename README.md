@@ -44,7 +44,7 @@ and the lane's controls are held by sources behind 1 kΩ in their place.
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit 5bbfe05 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.5 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 242ce33 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.4 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ bash .ci/run     # installs what it uses, then runs make test
 make lane        # the transistor lane at tt, with its figures
 ```
 
-`make test` is the test command; on 8 cores it took 29.5 minutes of wall time in the run quoted above. It runs the pytest suite, then `signoff run` on every configuration in
+`make test` is the test command; on 8 cores it took 29.4 minutes of wall time in the run quoted above. It runs the pytest suite, then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`. Other targets: `make tables` (gm/ID and delay tables into
 `build/tables/`), `make eye-doc` (the eye plots in `doc/`).
 

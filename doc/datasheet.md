@@ -71,7 +71,7 @@ ends. The delay line's starve current still follows the supply.
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
-From the clean-clone CI run of commit 5bbfe05 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.5 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 242ce33 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.4 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ hands to the CTLE and the rotator, and the delay line carries its tap buffers. T
 not counted.
 
 <!-- power: written by tools/results.py from the lane bench's log at tt -->
-From the clean-clone CI run of commit 5bbfe05 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.5 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 242ce33 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.4 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Block | Power at tt (mW) |
 |---|---|

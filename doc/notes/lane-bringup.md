@@ -38,7 +38,7 @@ The transistor rotator's phase table (`phase_table()` of the rotator bench, with
 The all-transistor run took the delay-line code from `calibrate()` of the delay-line bench (code 87) and the rotator table above. Its clock run placed the data taps 525, 536, 533 and 408 ps apart (t1 to t3 to t5 to t7 and on to the next t1), so eight stages are about 2125 ps against the 2000 ps period and the wrap spacing carries the whole error, the case of the design review's DR-6. Its two lane transients did not finish within the 10-minute limit that `run.py` sets on each (10.5 CPU minutes or more each, at 360 bits), so the all-transistor lane has no error count yet.
 
 The all-transistor lane was then closed in the signoff lane bench itself, where each corner finds its own
-codes. In the clean-clone CI run of commit 5bbfe05 it gave 0 errors in 568, 560 and 568 compared bits at
+codes. In the clean-clone CI run of commit 5bbfe05 (and again in that of 242ce33) it gave 0 errors in 568, 560 and 568 compared bits at
 tt, ss and ff (schematic, 360 bits a channel, 1.4 to 1.5 CPU seconds a bit). The earlier all-transistor
 stand-in run had been stopped by its 10-minute cap before it gave a count.
 
