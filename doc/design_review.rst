@@ -87,7 +87,7 @@ built, and the item stands in ``signoff/pending``.
        captures them after its clock tree, and no row measured the timing.
      - serious
      - Launch on the falling edge of clk250. The ``demux`` bench measures the launch delay from that edge
-       at each corner (0.08 to 0.16 ns on the schematic), and the flow takes those figures as its input
+       at each corner (0.076 to 0.148 ns over tt, ss and ff on the schematic, in the CI run quoted in the README), and the flow takes those figures as its input
        delays with a propagated clock.
      - Rows ``demux_launch_margin``, ``demux_internal_margin``, ``demux_window`` and ``demux_errors``.
        The flow's input delays are not yet covered (flow not built).

@@ -42,7 +42,7 @@ Data samplers are clocked by t1, t3, t5 and t7, edge samplers by t2, t4, t6 and 
 ## Channels and modes
 
 The board trace has 14.25 dB and the package route 4.25 dB of insertion loss at 1 GHz between 50 Ω
-terminations, pads excluded (model, bench `channel`). Each receiver pin carries 200 fF of pad and ESD
+terminations, pads excluded (channel models, bench `channel` in the CI run named below). Each receiver pin carries 200 fF of pad and ESD
 capacitance. The board trace is received in long mode and the package route in short mode.
 
 ![Channel loss](channel_loss.png)
