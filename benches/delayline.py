@@ -4,8 +4,10 @@ import sys
 
 import numpy as np
 
-from model import spacing
-from model.spice import Context, SimulationError, measures, read_wrdata, run
+from benches import spacing
+from benches.sources import clock_source
+from benches.edges import crossings
+from benches.spice import Context, SimulationError, measures, read_wrdata, run
 
 PERIOD_NS = 2.0
 CLOCK_DELAY_NS = 0.2
@@ -26,20 +28,6 @@ def has_cell(ctx, name):
 
 def real_loads(ctx):
     return has_cell(ctx, "sampler") and has_cell(ctx, "demux")
-
-
-def clock_driver(vdd, supply):
-    """Pulse source behind 200 ohm and an inverter pair on SUPPLY, driving clk_rot."""
-    high_ns = PERIOD_NS / 2 - 0.05
-    return "\n".join([
-        "* CLOCK THROUGH AN INVERTER PAIR",
-        f"vclock clock_source 0 pulse(0 {vdd} {CLOCK_DELAY_NS}n 50p 50p {high_ns}n {PERIOD_NS}n)",
-        "rclock clock_source clock_in 200",
-        f"xdrive_p1 clock_b clock_in {supply} {supply} sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xdrive_n1 clock_b clock_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"xdrive_p2 clk_rot clock_b {supply} {supply} sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xdrive_n2 clk_rot clock_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-    ]) + "\n"
 
 
 def delay_line(code=0, high=None):
@@ -88,7 +76,8 @@ def circuit(ctx, loads):
         f"vdl vdd 0 {ctx.vdd}",
         f"vsys vsys 0 {ctx.vdd}",
         "",
-        clock_driver(ctx.vdd, "vsys"),
+        "* CLOCK STAND-IN",
+        clock_source("clk_rot", "vsys", CLOCK_DELAY_NS * 1e-9),
         delay_line(),
         tap_loads(ctx.vdd, loads, "vsys"),
     ])
@@ -200,7 +189,7 @@ def tap_figures(ctx, name):
     data = read_wrdata(ctx.dir / "taps.txt", TAPS)
     (ctx.dir / "taps.txt").rename(ctx.dir / f"{name}_taps.txt")
     level = ctx.vdd / 2
-    edges = [spacing.crossings(data["time"], data[tap], level) for tap in TAPS]
+    edges = [crossings(data["time"], data[tap], level) for tap in TAPS]
     start = (CLOCK_DELAY_NS + PERIOD_NS * SETTLE_PERIODS) * 1e-9
     values = spacing.spacings(edges, start)
     window = data["time"] >= start

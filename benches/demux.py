@@ -2,10 +2,10 @@ import sys
 
 import numpy as np
 
-from model.phase import MeasurementError, crossings
+from benches.edges import MeasurementError, crossings
 from model.prbs import prbs7
-from model.spice import Context, SimulationError, read_wrdata, run
-from model.words import sample_words
+from benches.spice import Context, SimulationError, read_wrdata, run
+from benches.words import sample_words
 
 PERIOD_NS = 2.0
 CLK250_HALF_NS = 2.0

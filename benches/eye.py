@@ -4,10 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from model import sources
-from model.eye import EyeError, measure, plot
+from benches import sources
+from benches.eye_measure import EyeError, measure, plot
 from model.prbs import prbs7
-from model.spice import ROOT, Context, SimulationError, finish, read_wrdata, start
+from benches.spice import ROOT, Context, SimulationError, finish, read_wrdata, start
 
 UI = sources.UI
 SETTLE_BITS = 20

@@ -1,10 +1,12 @@
 import sys
 
-from benches.delayline import (PERIOD_NS, TAPS, calibrate, clock_driver, delay_line, has_cell, real_loads,
+from benches.delayline import (PERIOD_NS, TAPS, CLOCK_DELAY_NS, calibrate, delay_line, has_cell, real_loads,
                                tap_loads)
-from model import spacing
+from benches import spacing
+from benches.sources import clock_source
+from benches.edges import crossings
 from model.rotator_map import UNITS, rotator_map
-from model.spice import ROOT, Context, read_wrdata, run
+from benches.spice import ROOT, Context, read_wrdata, run
 
 RIPPLE_MVPP = 50
 RIPPLE_MHZ = 20
@@ -50,7 +52,7 @@ def body(ctx, code, with_rotator):
     vdd = ctx.vdd
     amplitude = RIPPLE_MVPP / 2000
     stop = SETTLE_NS + WINDOW_NS
-    source = rotator(vdd) if with_rotator else clock_driver(vdd, "vdd")
+    source = rotator(vdd) if with_rotator else clock_source("clk_rot", "vdd", CLOCK_DELAY_NS * 1e-9)
     return "\n".join([
         "* RIPPLED SUPPLY",
         f"vdd vdd 0 sin({vdd} {amplitude} {RIPPLE_MHZ}meg)",
@@ -78,7 +80,7 @@ def main():
     start = SETTLE_NS * 1e-9
     edges = []
     for tap in TAPS:
-        times = spacing.crossings(data["time"], data[tap], ctx.vdd / 2)
+        times = crossings(data["time"], data[tap], ctx.vdd / 2)
         edges.append(times[times >= start])
     print(f"code = {code}")
     print(f"rotator_in_path = {int(with_rotator)}")

@@ -3,9 +3,10 @@ import sys
 
 import numpy as np
 
-from model import phase
+from benches import phase
+from benches.edges import crossings
 from model.rotator_map import CODES, UNITS, rotator_map
-from model.spice import ROOT, Context, SimulationError, read_wrdata, run
+from benches.spice import ROOT, Context, SimulationError, read_wrdata, run
 
 PERIOD_PS = 2000.0
 LSB_PS = PERIOD_PS / CODES
@@ -87,9 +88,9 @@ def transient(ctx, name, starts, stop):
     return {
         "time": time_ps,
         "current": wave["current"],
-        "reference": phase.crossings(time_ps, wave["ph0"], half),
-        "rises": phase.crossings(time_ps, wave["clk_rot"], half),
-        "falls": phase.crossings(time_ps, wave["clk_rot"], half, rising=False),
+        "reference": crossings(time_ps, wave["ph0"], half),
+        "rises": crossings(time_ps, wave["clk_rot"], half),
+        "falls": crossings(time_ps, wave["clk_rot"], half, rising=False),
     }
 
 

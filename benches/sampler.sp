@@ -1,5 +1,6 @@
 sampler resolve time for 10 mV differential
 
+.include channels/clock_source.spice
 .param vcm=1.1 vd=0.01
 
 * SUPPLIES
@@ -7,13 +8,8 @@ vdd vdd 0 {vdd}
 vdds vdds 0 {vdd} $ sampler alone, for its power
 
 * CLOCK
-* Tap 1 of the delay line at mid code, clk_rot from a 500 MHz source behind 200 ohm and an inverter pair
-vclk clksrc 0 pulse(0 {vdd} 0.9n 100p 100p 0.87n 2n)
-rclk clksrc clkin 200
-xc1p clkb clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc1n clkb clkin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2p clk_rot clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc2n clk_rot clkb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Tap 1 of the delay line at mid code
+xclock clk_rot vdd clock_source delay=0.9n edge=100p
 rcode7 vdd code7 1k
 xdl clk_rot clk t2 t3 t4 t5 t6 t7 t8 0 0 0 0 0 0 0 code7 pd_fine pd_coarse vdd 0 delayline
 

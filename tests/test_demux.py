@@ -3,7 +3,7 @@ import pytest
 
 from benches.demux import (CAPTURE, RESOLVE_NS, WINDOW_NS, capture_gaps, capture_margin, launch_delays,
                            launch_glitch, pwl, sampler_changes, word_errors)
-from model.phase import MeasurementError
+from benches.edges import MeasurementError
 from model.prbs import prbs7
 
 VDD = 1.8

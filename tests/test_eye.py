@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.eye import EyeError, measure
+from benches.eye_measure import EyeError, measure
 from model.prbs import prbs7
 
 UI = 500e-12

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import prbs
-from model.lane import UI, choose_code, circular_distance, circular_mean, eye_centre, rising_edges
+from benches.lane import UI, choose_code, circular_distance, circular_mean, eye_centre
 
 
 def raised_pulse(time, peak, half_width, height):
@@ -54,18 +54,8 @@ def test_circular_helpers():
     assert circular_mean(np.array([100e-12, 140e-12]), UI) == pytest.approx(120e-12)
 
 
-def test_rising_edges_interpolate():
-    time = np.arange(0, 10e-9, 10e-12)
-    value = np.where((time % 2e-9) < 1e-9, 0.0, 1.8)
-    value = np.convolve(value, np.ones(5) / 5, mode="same")
-    edges = rising_edges(time, value, 0.9)
-    assert np.allclose(np.diff(edges), 2e-9, atol=1e-12)
-    falling = rising_edges(time, 1.8 - value, 0.9)
-    assert np.allclose(np.mod(falling - edges[0], 2e-9), 1e-9, atol=1e-12)
-
-
 def aperture_waves(aperture, offsets, delay=60e-12, vdd=1.8, flip_order=None):
-    from model.lane import PERIOD
+    from benches.lane import PERIOD
     time = np.arange(0, (len(offsets) + 1.5) * PERIOD, 5e-12)
     clock = np.zeros(time.size)
     q = np.zeros(time.size)
@@ -82,14 +72,14 @@ def aperture_waves(aperture, offsets, delay=60e-12, vdd=1.8, flip_order=None):
 
 @pytest.mark.parametrize("aperture", [20e-12, 80e-12, -30e-12])
 def test_aperture_known(aperture):
-    from model.lane import aperture_from
+    from benches.lane import aperture_from
     offsets = np.arange(-150e-12, 251e-12, 10e-12)
     time, clock, q = aperture_waves(aperture, offsets)
     assert aperture_from(time, clock, q, offsets, 1.8) == pytest.approx(aperture, abs=6e-12)
 
 
 def test_aperture_needs_bracket_and_one_change():
-    from model.lane import aperture_from
+    from benches.lane import aperture_from
     offsets = np.arange(-150e-12, 251e-12, 10e-12)
     time, clock, q = aperture_waves(400e-12, offsets)
     with pytest.raises(ValueError):
@@ -103,7 +93,7 @@ def test_aperture_needs_bracket_and_one_change():
 
 
 def test_split_supplies_gives_each_kind_its_ammeter():
-    from model.lane import split_supplies
+    from benches.lane import split_supplies
     text = ".subckt lane a b vdd vss\nx1 a m vdd vss ctle\nx2 m b\n+ vdd vss sampler\nx3 b m vdd vss sampler\n.ends lane\n"
     split, kinds = split_supplies(text)
     assert kinds == ["ctle", "sampler"]
@@ -114,7 +104,7 @@ def test_split_supplies_gives_each_kind_its_ammeter():
 
 
 def test_split_supplies_rejects_block_without_supply():
-    from model.lane import split_supplies
+    from benches.lane import split_supplies
     with pytest.raises(ValueError):
         split_supplies(".subckt lane a vdd vss\nx1 a vss ctle\n.ends\n")
     with pytest.raises(ValueError):

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model.phase import (MeasurementError, crossings, duty_cycle, edge_phases, last_edges,
+from benches.edges import crossings
+from benches.phase import (MeasurementError, duty_cycle, edge_phases, last_edges,
                          rotator_figures, unwrap_table)
 
 PERIOD = 2000.0

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import sources
+from benches import sources
 
 
 def crossing(points, level):

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model import spacing
+from benches import spacing
+from benches.edges import crossings
 
 PERIOD = 2e-9
 
@@ -16,14 +17,14 @@ def tap_edges(delays, cycles=5):
     edges = []
     for delay in delays:
         time, values = square(delay, cycles=cycles)
-        edges.append(spacing.crossings(time, values, 0.9))
+        edges.append(crossings(time, values, 0.9))
     return edges
 
 
 def test_crossings_of_a_ramp():
     time = np.array([0.0, 1.0, 2.0])
-    assert spacing.crossings(time, [0.0, 1.8, 0.0], 0.9) == pytest.approx([0.5])
-    assert spacing.crossings(time, [0.0, 1.8, 0.0], 0.9, rising=False) == pytest.approx([1.5])
+    assert crossings(time, [0.0, 1.8, 0.0], 0.9) == pytest.approx([0.5])
+    assert crossings(time, [0.0, 1.8, 0.0], 0.9, rising=False) == pytest.approx([1.5])
 
 
 def test_even_taps_give_250_ps():
@@ -79,9 +80,9 @@ def test_missing_tap_raises():
 
 def test_garbled_input_raises():
     with pytest.raises(ValueError):
-        spacing.crossings([0.0, 2.0, 1.0], [0.0, 1.8, 0.0], 0.9)
+        crossings([0.0, 2.0, 1.0], [0.0, 1.8, 0.0], 0.9)
     with pytest.raises(ValueError):
-        spacing.crossings([0.0, 1.0, 2.0], [0.0, np.nan, 0.0], 0.9)
+        crossings([0.0, 1.0, 2.0], [0.0, np.nan, 0.0], 0.9)
     with pytest.raises(ValueError):
         spacing.worst_error([])
     with pytest.raises(ValueError):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.words import sample_words, split_samples, vote_balance
+from benches.words import sample_words, split_samples, vote_balance
 
 
 def square(time, period, delay, vdd):

@@ -3,8 +3,10 @@ import sys
 
 import numpy as np
 
-from model import prbs, rotator_map, sources, spice, words
-from model.eye import measure as measure_eye
+from benches import sources, spice, words
+from benches.edges import crossings
+from model import prbs, rotator_map
+from benches.eye_measure import measure as measure_eye
 
 UI = 500e-12
 PERIOD = 2e-9
@@ -111,19 +113,12 @@ def clock_times(ctx, dl_code, code):
     wave = spice.read_wrdata(ctx.dir / "clock.txt", ["t1", "t3", "t5", "t7"])
     folded = []
     for tap in ("t1", "t3", "t5", "t7"):
-        edges = rising_edges(wave["time"], wave[tap], ctx.vdd / 2)
+        edges = crossings(wave["time"], wave[tap], ctx.vdd / 2)
         edges = edges[edges > 25e-9]
         if edges.size < 3:
             raise spice.SimulationError(f"tap {tap} has too few edges in the clock run")
         folded.extend(list(np.mod(edges, UI)))
     return circular_mean(np.array(folded), UI)
-
-
-def rising_edges(time, value, level):
-    above = value > level
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def circular_mean(values, period):
@@ -137,7 +132,7 @@ def circular_distance(a, b, period):
 
 
 def aperture_deck(ctx, offsets):
-    """One sampler clocked through an inverter pair; the input flips OFFSETS after each clock source edge."""
+    """One sampler clocked through a tap buffer; the input flips OFFSETS after each clock source edge."""
     level = 0.05
     points, sign, cycles = [(0.0, -level)], -1.0, []
     for index, offset in enumerate(offsets):
@@ -149,12 +144,8 @@ def aperture_deck(ctx, offsets):
     negative = " ".join(f"{t * 1e12:.2f}p {1.1 - v / 2:.4f}" for t, v in points)
     stop = (len(offsets) + 1.5) * PERIOD
     return (f"vdd vdd 0 {ctx.vdd}\n"
-            f"vclk clock_source 0 pulse(0 {ctx.vdd} {PERIOD - 50e-12} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})\n"
-            "rclk clock_source clock_in 200\n"
-            "xc1p clock_b clock_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
-            "xc1n clock_b clock_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n"
-            "xc2p clk clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15\n"
-            "xc2n clk clock_b 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            + sources.clock_source("clock_rot", "vdd", PERIOD - 50e-12, 100e-12)
+            + "xtap_buffer clock_rot clk vdd 0 delayline_buffer\n"
             f"vinp inp_source 0 pwl({positive})\nvinn inn_source 0 pwl({negative})\n"
             "rinp inp_source inp 500\nrinn inn_source inn 500\ncw_inp inp 0 40f\ncw_inn inn 0 40f\n"
             "xdut inp inn clk q qb vdd 0 sampler\n"
@@ -170,12 +161,12 @@ def aperture_from(time, clock, q, offsets, vdd):
     Cycle n flips the input OFFSETS[n] after its source edge. The sampler reads the new level when
     the flip comes before its sampling instant and the old level after it.
     """
-    crossings = rising_edges(time, clock, vdd / 2)
-    if crossings.size < len(offsets):
-        raise ValueError(f"{crossings.size} clock edges for {len(offsets)} cycles")
+    clock_edges = crossings(time, clock, vdd / 2)
+    if clock_edges.size < len(offsets):
+        raise ValueError(f"{clock_edges.size} clock edges for {len(offsets)} cycles")
     flips, took_new = [], []
     for index, offset in enumerate(offsets):
-        edge = crossings[index]
+        edge = clock_edges[index]
         flip = (index + 1) * PERIOD + offset
         decided = np.interp(edge + 0.9e-9, time, q) > vdd / 2
         new_level_high = index % 2 == 0

@@ -1,26 +1,9 @@
 import numpy as np
 
+from benches.edges import crossings
+
 PERIOD = 2e-9
 SPACING = PERIOD / 8
-
-
-def crossings(time, values, level, rising=True):
-    """Times where VALUES crosses LEVEL in one direction, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be equal 1-D arrays of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError("waveform holds a non-finite value")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
-    above = values - level
-    if rising:
-        index = np.where((above[:-1] < 0) & (above[1:] >= 0))[0]
-    else:
-        index = np.where((above[:-1] >= 0) & (above[1:] < 0))[0]
-    fraction = -above[index] / (above[index + 1] - above[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def tap_times(edges, start):

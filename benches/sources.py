@@ -1,9 +1,12 @@
+from pathlib import Path
+
 UI = 500e-12
 EDGE = 50e-12
 SWING = 0.4
 COMMON = 1.1
 IMPEDANCE = 50.0
 RAMP_SHARE = 0.6
+CLOCK_SOURCE = Path(__file__).resolve().parent.parent / "channels" / "clock_source.spice"
 
 
 def nrz(bits, start, ui=UI, edge=EDGE, low=-1.0, high=1.0):
@@ -52,3 +55,9 @@ def transmitter(name, bits, outp, outn, start, ui=UI, edge=EDGE, swing=SWING, co
 
 def bit_centre(index, start, ui=UI):
     return start + (index + 0.5) * ui
+
+
+def clock_source(out, supply, delay=0.2e-9, edge=50e-12):
+    """SPICE lines of the clk_rot stand-in: a 500 MHz source behind 200 ohm and an inverter pair on SUPPLY."""
+    return (f".include {CLOCK_SOURCE}\n"
+            f"xclock_source {out} {supply} clock_source delay={delay * 1e9:.4g}n edge={edge * 1e12:.4g}p\n")
