@@ -21,6 +21,8 @@ START_NS = 12.0
 WORDS_MIN = 16
 SAMPLER_OHMS = 1000
 TAP_SOURCE_OHMS = 200
+# Sampler stand-in edges (ns, level) while the tap delays are measured
+TAP_PROBE_CHANGES = [(3.0, 1), (5.0, 0)]
 
 # Capture tap of sampler k and the period it falls in: s1..s4 on t8 of their own period,
 # s5..s8 on t4 of the next one (the rank 1 arithmetic is in the demux netlist).
@@ -213,25 +215,35 @@ def deck(vdd, sources, stop_ns, vectors, data_file):
     return "\n".join(lines) + "\n"
 
 
-def tap_delays(ctx):
-    """Source-to-pin delay of every tap buffer stand-in, and of the sampler output path by level (ns)."""
-    sources = {k: pwl([(3.0, 1), (5.0, 0)], ctx.vdd, 0) for k in range(1, 9)}
-    vectors = [f"v(t{tap})" for tap in range(1, 9)] + ["v(s1)"]
-    run(ctx, "demux_taps", deck(ctx.vdd, sources, 8.0, vectors, "demux_taps.dat"))
-    waves = read_wrdata(ctx.dir / "demux_taps.dat", [f"t{tap}" for tap in range(1, 9)] + ["s1"])
-    time = waves["time"]
+def stand_in_delays(time, waves, vdd):
+    """Delays (ns) of the stand-ins from TAP_PROBE_CHANGES waveforms, times in ns.
+
+    Each tap from its source's rising edge in period 1 to its pin's next rise; the sampler output
+    path from its source edge to its pin's crossing, by the level it moves towards.
+    """
     delay = {}
     for tap in range(1, 9):
-        rises = crossings(time, waves[f"t{tap}"], ctx.vdd / 2, rising=True) * 1e9
+        rises = crossings(time, waves[f"t{tap}"], vdd / 2, rising=True)
+        # from just before the period 1 source edge
         rises = rises[rises > tap_source_ns(tap, 1) - 0.1]
         if rises.size == 0:
             raise MeasurementError(f"tap {tap} never rose")
         delay[tap] = rises[0] - tap_source_ns(tap, 1)
-    rises = crossings(time, waves["s1"], ctx.vdd / 2, rising=True) * 1e9
-    falls = crossings(time, waves["s1"], ctx.vdd / 2, rising=False) * 1e9
+    rises = crossings(time, waves["s1"], vdd / 2, rising=True)
+    falls = crossings(time, waves["s1"], vdd / 2, rising=False)
     if rises.size != 1 or falls.size != 1:
         raise MeasurementError("sampler stand-in did not switch once each way")
-    return delay, {1: rises[0] - 3.0, 0: falls[0] - 5.0}
+    (rise_ns, _), (fall_ns, _) = TAP_PROBE_CHANGES
+    return delay, {1: rises[0] - rise_ns, 0: falls[0] - fall_ns}
+
+
+def tap_delays(ctx):
+    """Source-to-pin delay of every tap buffer stand-in, and of the sampler output path by level (ns)."""
+    sources = {k: pwl(TAP_PROBE_CHANGES, ctx.vdd, 0) for k in range(1, 9)}
+    vectors = [f"v(t{tap})" for tap in range(1, 9)] + ["v(s1)"]
+    run(ctx, "demux_taps", deck(ctx.vdd, sources, 8.0, vectors, "demux_taps.dat"))
+    waves = read_wrdata(ctx.dir / "demux_taps.dat", [f"t{tap}" for tap in range(1, 9)] + ["s1"])
+    return stand_in_delays(waves["time"] * 1e9, waves, ctx.vdd)
 
 
 def simulate(ctx, name, samples, delay, path_delay, window):

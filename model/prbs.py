@@ -32,35 +32,25 @@ def _checked(bits, name):
     return bits.astype(np.int8)
 
 
-def overlap(sent, received, lag):
-    """Number of received bits that have a sent bit at received[i] = sent[i + lag]."""
-    return max(0, min(len(received), len(sent) - lag) - max(0, -lag))
+def check(sent, received, most_errors=0.25, least_bits=32):
+    """Errors over every received bit at the one lag where received[i] = sent[i + lag] fits best.
 
-
-def _mismatches(sent, received, lag):
-    start, stop = max(0, -lag), min(len(received), len(sent) - lag)
-    return int(np.count_nonzero(received[start:stop] != sent[start + lag:stop + lag])) if stop > start else 0
-
-
-def count_errors(sent, received, lag):
-    """Mismatches between received[i] and sent[i + lag] over their overlap."""
-    return _mismatches(_checked(sent, "sent"), _checked(received, "received"), lag)
-
-
-def align(sent, received, least_overlap=32, most_errors=0.25):
-    """The lag with received[i] = sent[i + lag] that fits best; ValueError when none fits.
-
-    A PRBS repeats, so of equal fits the one with the longest overlap and then the smallest lag wins.
-    The search tries every lag, so a long record is aligned on its first few hundred bits.
+    Returns (errors, compared, lag) with compared equal to the number of bits received. The whole record
+    must lie inside the sent bits; ValueError when it is shorter than LEAST_BITS, longer than the sent bits,
+    or its best fit has more than a MOST_ERRORS share of wrong bits.
     """
     sent, received = _checked(sent, "sent"), _checked(received, "received")
-    best = None
-    for lag in range(-len(received) + least_overlap, len(sent) - least_overlap + 1):
-        compared = overlap(sent, received, lag)
-        if compared < least_overlap:
-            continue
-        score = (_mismatches(sent, received, lag) / compared, -compared, abs(lag), lag)
-        best = score if best is None else min(best, score)
-    if best is None or best[0] > most_errors:
-        raise ValueError("received bits match the sent pattern at no lag")
-    return best[-1]
+    if received.size < least_bits:
+        raise ValueError(f"{received.size} received bits, need {least_bits} to trust a fit")
+    if received.size > sent.size:
+        raise ValueError(f"{received.size} received bits cannot lie inside {sent.size} sent")
+    # EVERY LAG WITH THE WHOLE RECORD INSIDE
+    # Lags one period apart over a repeating PRBS compare the same bits and give the same count,
+    # so a tie among them is harmless; the smallest such lag is returned.
+    counts = [int(np.count_nonzero(received != sent[lag:lag + received.size]))
+              for lag in range(sent.size - received.size + 1)]
+    lag = int(np.argmin(counts))
+    if counts[lag] > most_errors * received.size:
+        raise ValueError(f"received bits fit the sent pattern at no lag: best {counts[lag]} wrong "
+                         f"of {received.size} at lag {lag}")
+    return counts[lag], int(received.size), lag

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.demux import (CAPTURE, RESOLVE_NS, WINDOW_NS, capture_gaps, capture_margin, launch_delays,
-                           launch_glitch, pwl, sampler_changes, word_errors)
+                           launch_glitch, pwl, sampler_changes, stand_in_delays, tap_source_ns, word_errors)
 from benches.edges import MeasurementError
 from model.prbs import prbs7
 
@@ -64,6 +64,81 @@ def test_launch_glitch_ignores_real_changes():
     steady = np.where((time > 4.1) & (time < 4.2), 0.3, 0.0)
     toggling = ramp_wave(time, [4.1], 0)
     assert launch_glitch(time, clock, np.array([steady, toggling]), VDD, 3) == pytest.approx(0.3)
+
+
+def glitch_waves():
+    time = np.arange(0, 20, 0.002)
+    clock = ramp_wave(time, np.arange(2, 20, 2.0), 0)
+    pulse = (time > 8.5) & (time < 8.6)
+    low_up = np.where(pulse, 0.35, 0.0)
+    high_down = np.where(pulse, VDD - 0.45, VDD)
+    return time, clock, low_up, high_down
+
+
+def test_launch_glitch_upward_on_a_low_output():
+    time, clock, low_up, _ = glitch_waves()
+    assert launch_glitch(time, clock, np.array([low_up]), VDD, 3) == pytest.approx(0.35)
+
+
+def test_launch_glitch_downward_on_a_high_output():
+    time, clock, _, high_down = glitch_waves()
+    assert launch_glitch(time, clock, np.array([high_down]), VDD, 3) == pytest.approx(0.45)
+
+
+def test_launch_glitch_takes_the_larger_in_either_order():
+    time, clock, low_up, high_down = glitch_waves()
+    assert launch_glitch(time, clock, np.array([low_up, high_down]), VDD, 3) == pytest.approx(0.45)
+    assert launch_glitch(time, clock, np.array([high_down, low_up]), VDD, 3) == pytest.approx(0.45)
+    assert launch_glitch(time, clock, np.array([np.full(time.size, VDD)]), VDD, 3) == 0.0
+
+
+# Unequal tap delays, and a slower first period as a stand-in starting from rest would give
+TAP_DELAY = {tap: 0.05 + 0.013 * tap for tap in range(1, 9)}
+FIRST_PERIOD_EXTRA = 0.07
+
+
+def stand_in_waves(time):
+    waves = {}
+    for tap, delay in TAP_DELAY.items():
+        rises = [tap_source_ns(tap, period) + delay + (FIRST_PERIOD_EXTRA if period == 0 else 0.0)
+                 for period in range(4)]
+        edges = sorted(rises + [rise + 0.9 for rise in rises])
+        waves[f"t{tap}"] = ramp_wave(time, edges, 0)
+    waves["s1"] = ramp_wave(time, [3.03, 5.02], 0)
+    return waves
+
+
+def test_stand_in_delays_per_tap_from_period_one():
+    time = np.arange(0, 8, 0.002)
+    delay, path_delay = stand_in_delays(time, stand_in_waves(time), VDD)
+    assert sorted(delay) == list(range(1, 9))
+    for tap in range(1, 9):
+        assert delay[tap] == pytest.approx(TAP_DELAY[tap], abs=1e-6)
+    assert path_delay[1] == pytest.approx(0.03, abs=1e-6)
+    assert path_delay[0] == pytest.approx(0.02, abs=1e-6)
+
+
+def test_stand_in_delays_need_every_tap_to_rise():
+    time = np.arange(0, 8, 0.002)
+    waves = stand_in_waves(time)
+    waves["t5"] = np.zeros(time.size)
+    with pytest.raises(MeasurementError):
+        stand_in_delays(time, waves, VDD)
+    waves = stand_in_waves(time)
+    waves["t3"] = ramp_wave(time, [tap_source_ns(3, 0) + 0.1], 0)
+    with pytest.raises(MeasurementError):
+        stand_in_delays(time, waves, VDD)
+
+
+def test_stand_in_delays_need_one_sampler_edge_each_way():
+    time = np.arange(0, 8, 0.002)
+    waves = stand_in_waves(time)
+    waves["s1"] = np.zeros(time.size)
+    with pytest.raises(MeasurementError):
+        stand_in_delays(time, waves, VDD)
+    waves["s1"] = ramp_wave(time, [3.03, 5.02, 6.0, 7.0], 0)
+    with pytest.raises(MeasurementError):
+        stand_in_delays(time, waves, VDD)
 
 
 def test_capture_margin_picks_the_worse_side():

@@ -26,41 +26,77 @@ def test_seed_sets_the_start():
         prbs.prbs7(10, seed=1 << 7)
 
 
-def test_align_finds_the_lag_and_counts_errors():
+def review_case():
+    sent = prbs.prbs7(360)
+    received = sent[80:360]
+    return sent, received
+
+
+def test_check_counts_every_bit_of_a_record_that_a_partial_overlap_hides():
+    sent, received = review_case()
+    received[10] ^= 1
+    assert prbs.check(sent, received) == (1, 280, 80)
+
+
+def test_check_counts_errors_in_the_first_bits():
+    sent, received = review_case()
+    for index in (0, 1, 2):
+        received[index] ^= 1
+    assert prbs.check(sent, received) == (3, 280, 80)
+
+
+def test_check_counts_errors_in_the_last_bits():
+    sent, received = review_case()
+    for index in (277, 279):
+        received[index] ^= 1
+    assert prbs.check(sent, received) == (2, 280, 80)
+
+
+def test_check_takes_the_smallest_of_lags_a_period_apart():
+    sent = prbs.prbs7(700)
+    received = sent[157:557]
+    received[200] ^= 1
+    assert prbs.check(sent, received) == (1, 400, 30)
+
+
+def test_check_finds_a_lag_in_prbs31():
     sent = prbs.prbs31(600)
     received = sent[37:437]
     for index in (5, 100, 399):
         received[index] ^= 1
-    assert prbs.align(sent, received) == 37
-    assert prbs.count_errors(sent, received, 37) == 3
-    assert prbs.overlap(sent, received, 37) == 400
-    assert prbs.count_errors(sent, received, 36) > 40
+    assert prbs.check(sent, received) == (3, 400, 37)
+    assert prbs.check(sent, sent[:400]) == (0, 400, 0)
+    assert prbs.check(sent, sent) == (0, 600, 0)
 
 
-def test_align_takes_a_received_stream_that_starts_early():
-    sent = prbs.prbs31(300)
-    received = [1, 0, 1, 1, 0] + sent[:200]
-    assert prbs.align(sent, received) == -5
-    assert prbs.count_errors(sent, received, -5) == 0
-    assert prbs.overlap(sent, received, -5) == 200
+def test_check_rejects_a_record_longer_than_the_sent_bits():
+    sent = prbs.prbs7(300)
+    with pytest.raises(ValueError):
+        prbs.check(sent, prbs.prbs7(301))
+    with pytest.raises(ValueError):
+        prbs.check(sent[80:], sent)
 
 
-def test_align_prefers_the_smallest_full_lag_of_a_repeating_prbs7():
-    sent = prbs.prbs7(700)
-    received = sent[30:530]
-    assert prbs.align(sent, received) == 30
+def test_check_rejects_non_bits():
+    sent = prbs.prbs7(300)
+    with pytest.raises(ValueError):
+        prbs.check(sent, [0, 1, 2] * 50)
+    with pytest.raises(ValueError):
+        prbs.check(sent, [0.5] * 40)
+    with pytest.raises(ValueError):
+        prbs.check([2] * 300, sent[:100])
 
 
-def test_align_rejects_garbage_and_non_bits():
+def test_check_rejects_a_record_with_no_fit():
     sent = prbs.prbs31(400)
     with pytest.raises(ValueError):
-        prbs.align(sent, [1 - bit for bit in sent[10:300]])
+        prbs.check(sent, [1 - bit for bit in sent[10:300]])
     with pytest.raises(ValueError):
-        prbs.align(sent, [0, 1, 2] * 50)
-    with pytest.raises(ValueError):
-        prbs.count_errors(sent, [0.5] * 40, 0)
+        prbs.check(sent, prbs.prbs31(200, seed=0x12345))
 
 
-def test_align_rejects_a_record_too_short_to_trust():
+def test_check_rejects_a_record_too_short_to_trust():
     with pytest.raises(ValueError):
-        prbs.align(prbs.prbs7(200), prbs.prbs7(20))
+        prbs.check(prbs.prbs7(200), prbs.prbs7(20))
+    with pytest.raises(ValueError):
+        prbs.check(prbs.prbs7(200), [])

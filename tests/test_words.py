@@ -21,6 +21,26 @@ def test_words_read_on_rising_edges():
     assert list(words[:, 9]) == [0] * 5 + [1] * 5
 
 
+def test_words_read_on_the_rising_edge_not_the_falling_one():
+    # Outputs change 1 ns after each rising edge, so each falling edge would read the next word
+    vdd = 1.8
+    time = np.arange(0, 40e-9, 10e-12)
+    clock = square(time, 4e-9, 1e-9, vdd)
+    pattern = {2: [1, 0, 0, 1, 1, 0, 1, 0, 1, 1], 11: [0, 1, 1, 1, 0, 0, 1, 0, 0, 1]}
+    outputs = np.zeros((16, time.size))
+    for output, bits in pattern.items():
+        for index, bit in enumerate(bits):
+            outputs[output][time >= 2e-9 + index * 4e-9] = bit * vdd
+    words = sample_words(time, clock, outputs, vdd, start=0.0)
+    assert words.shape == (10, 16)
+    assert list(words[:, 2]) == [0, 1, 0, 0, 1, 1, 0, 1, 0, 1]
+    assert list(words[:, 11]) == [0, 0, 1, 1, 1, 0, 0, 1, 0, 0]
+    assert words.sum() == 9
+    late = sample_words(time, clock, outputs, vdd, start=9e-9)
+    assert late.shape == (8, 16)
+    assert list(late[:, 2]) == [0, 0, 1, 1, 0, 1, 0, 1]
+
+
 def test_words_reject_wrong_shapes():
     time = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(ValueError):
