@@ -1,35 +1,63 @@
-PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
-.PHONY: lane test pytest signoff tables pending eye-doc
-
 VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN := build/signoff/lane
+CROSSED := signoff/crossed/lane.toml
+CROSSED_BENCHES := ctle sampler demux rotator delayline startup
+
+.PHONY: venv lane test pytest signoff pending cpu results tables eye-doc channel-doc crossed lane-crossed
+
+venv: $(VENV)/bin/activate
 
 $(VENV)/bin/activate: requirements.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-lane: $(VENV)/bin/activate
-	PATH=$(VENV)/bin:$$PATH signoff sim signoff/lane.toml lane --corner tt
+# SET-UP AND CI
+lane: venv
+	signoff sim signoff/lane.toml lane --corner tt
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory cpu pending; exit $$status
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 
-tables:
+cpu: venv
+	$(PYTHON) tools/cpu_table.py $(RUN)
+
+# DOCUMENTS
+results: venv
+	$(PYTHON) tools/results.py $(RUN) --run "$(RUN_NAME)"
+
+tables: venv
 	$(PYTHON) benches/tables/build.py
 
-eye-doc:
-	signoff sim signoff/lane.toml eye --corner tt --at temp=27
-	$(PYTHON) -m benches.eye --doc build/signoff/lane.sim.eye/spec/eye/tt_temp_27.0
+eye-doc: venv
+	signoff sim signoff/lane.toml eye --corner tt --at temp=27 --out build/signoff/eye-doc
+	$(PYTHON) -m benches.eye --doc build/signoff/eye-doc/spec/eye/tt_temp_27.0
+
+channel-doc: venv
+	signoff sim signoff/lane.toml channel --corner tt --out build/signoff/channel-doc
+	$(PYTHON) channels/plot_loss.py build/signoff/channel-doc/spec/channel/tt
+
+# CROSSED CORNERS, OUTSIDE CI
+crossed: venv
+	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner ss_cold --at temp=-40 --out build/signoff/crossed/ss_cold
+	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner ff_hot_low --at temp=125 --out build/signoff/crossed/ff_hot_low
+	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner ss_low_rc --out build/signoff/crossed/ss_low_rc
+	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner ff_high_rc --out build/signoff/crossed/ff_high_rc
+
+lane-crossed: venv
+	signoff sim $(CROSSED) lane --corner ss_cold --out build/signoff/crossed/lane_ss_cold
+	signoff sim $(CROSSED) lane --corner ff_hot_low --out build/signoff/crossed/lane_ff_hot_low

@@ -1,9 +1,9 @@
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import sources, spice, words
+from benches import sources, spacing, spice, words
 from benches.edges import crossings
 from model import prbs, rotator_map
 from benches.eye_measure import measure as measure_eye
@@ -11,6 +11,7 @@ from benches.eye_measure import measure as measure_eye
 UI = 500e-12
 PERIOD = 2e-9
 LANE_BITS = 360
+POWER_BITS = 80
 SETTLE = 40e-9
 TX_START = 1e-9
 STEP = 10e-12
@@ -201,29 +202,65 @@ def choose_code(phases, base_time, base_code, target):
 
 # WHOLE LANE
 
+def phase_drive(start, stop):
+    """Control lines: the average power that the die-phase drivers draw to drive the lane's ph0..ph7.
+
+    Each die phase is a source on the clean supply behind 200 ohm. A CMOS phase buffer draws supply
+    current only while it pulls its output up, so the drive power is the clean supply times the
+    positive part of the current into each phase input, about C V^2 f a phase.
+    """
+    currents = [f"(v(xphases.s{k})-v(ph{k}))/200" for k in range(8)]
+    terms = " + ".join(f"({current} + abs({current}))/2" for current in currents)
+    return (f"let phase_drive = v(vclean)*({terms})\n"
+            f"meas tran phase_drive_power avg phase_drive from={start} to={stop}\n")
+
+
 def lane_deck(ctx, channel, bits, rot_code, dl_code):
     stop = TX_START + len(bits) * UI
     outputs = " ".join(f"v(d{k})" for k in range(16))
+    taps = " ".join(f"v(xlane.t{k})" for k in range(1, 9))
     body = (front_end(ctx, f"lane_{channel}", channel, bits)
             + controls({"long": CHANNELS[channel]["long"]} | rotator_levels(rot_code) | code_levels(dl_code), ctx.vdd)
             + lane_instance()
             + f".tran {STEP} {stop}\n.options interp\n.control\nrun\n"
             + f"meas tran supply avg i(vdd) from={SETTLE} to={stop}\n"
-            + f"wrdata lane_{channel}.txt v(clk250) {outputs}\nquit\n.endc\n")
+            + phase_drive(SETTLE, stop)
+            + f"wrdata lane_{channel}.txt v(clk250) {outputs}\n"
+            + f"wrdata lane_{channel}_taps.txt {taps}\nquit\n.endc\n")
     return body
 
 
+def lane_spacings(time, taps, vdd, start):
+    """Mean of each of the eight spacings (t8 to the next t1 last) over every whole period after START, in s."""
+    edges = [crossings(time, wave, vdd / 2) for wave in taps]
+    rows = []
+    while True:
+        try:
+            times = spacing.tap_times(edges, start)
+        except ValueError:
+            break
+        rows.append(np.diff(times))
+        start = times[-1]
+    if len(rows) < 2:
+        raise ValueError(f"{len(rows)} whole clock periods in the lane run, need two or more")
+    return np.mean(rows, axis=0)
+
+
 def compare(ctx, channel, bits):
+    """Errors, bits compared, edge-vote balance and the eight tap spacings of one lane run."""
     names = ["clk250"] + [f"d{k}" for k in range(16)]
     wave = spice.read_wrdata(ctx.dir / f"lane_{channel}.txt", names)
     outputs = np.array([wave[f"d{k}"] for k in range(16)])
     read = words.sample_words(wave["time"], wave["clk250"], outputs, ctx.vdd, start=SETTLE)
     data, edges = words.split_samples(read)
-    lag = prbs.align(bits, list(data))
-    compared = prbs.overlap(bits, list(data), lag)
-    errors = prbs.count_errors(bits, list(data), lag)
+    errors, compared, _ = prbs.check(bits, list(data))
+    if compared != len(data):
+        raise ValueError(f"lane_{channel}: {compared} of {len(data)} received bits compared")
     balance, early, late = words.vote_balance(data, edges)
-    return errors, compared, balance
+    tap_names = [f"t{k}" for k in range(1, 9)]
+    taps = spice.read_wrdata(ctx.dir / f"lane_{channel}_taps.txt", tap_names)
+    spacings = lane_spacings(taps["time"], [taps[name] for name in tap_names], ctx.vdd, SETTLE)
+    return errors, compared, balance, spacings
 
 
 def split_supplies(text):
@@ -258,7 +295,7 @@ def split_supplies(text):
 
 
 def power_by_block(ctx, rot_code, dl_code, bits):
-    """Supply power of each kind of block with the board trace in long mode, in W."""
+    """Supply power of each kind of block, and the die phases' drive, with the board trace in long mode, in W."""
     split, kinds = split_supplies((spice.ROOT / "circuits/lane.spice").read_text())
     (ctx.dir / "lane_split.spice").write_text(split)
     stop = TX_START + len(bits) * UI
@@ -268,28 +305,45 @@ def power_by_block(ctx, rot_code, dl_code, bits):
             + f".include {ctx.dir / 'lane_split.spice'}\n"
             + controls({"long": 1} | rotator_levels(rot_code) | code_levels(dl_code), ctx.vdd)
             + lane_instance().replace(" lane\n", " lane_split\n")
-            + f".tran {STEP} {stop}\n.control\nrun\n{meas}quit\n.endc\n")
+            + f".tran {STEP} {stop}\n.control\nrun\n{meas}{phase_drive(start, stop)}quit\n.endc\n")
     values = spice.measures(spice.run(ctx, "power", body))
     missing = [kind for kind in kinds if f"supply_{kind}" not in values]
-    if missing:
-        raise spice.SimulationError("no supply current for " + ", ".join(missing))
-    return {kind: values[f"supply_{kind}"] * ctx.vdd for kind in kinds}
+    if missing or "phase_drive_power" not in values:
+        raise spice.SimulationError("no supply current for " + ", ".join(missing or ["the phase drive"]))
+    power = {kind: values[f"supply_{kind}"] * ctx.vdd for kind in kinds}
+    power["phase_drive"] = values["phase_drive_power"]
+    return power
+
+
+def clock_plan(ctx):
+    """Delay-line code from its own detectors, and the data taps' mean phase in one UI at rotator code 0."""
+    from benches import delayline
+
+    dl_code = delayline.calibrate(ctx)
+    return dl_code, clock_times(ctx, dl_code, 0)
 
 
 def main():
     ctx = spice.Context()
-    from benches import delayline, rotator
+    from benches import rotator
 
-    dl_code = delayline.calibrate(ctx)
-    phases = np.asarray(rotator.phase_table(ctx)) * 1e-12
-    base = clock_times(ctx, dl_code, 0)
-    aperture = sampler_aperture(ctx)
+    # BLOCK RUNS, IN PARALLEL
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        clock = pool.submit(clock_plan, ctx)
+        table = pool.submit(rotator.phase_table, ctx)
+        sampler = pool.submit(sampler_aperture, ctx)
+        pulses = {channel: pool.submit(pulse_response, ctx, channel) for channel in CHANNELS}
+        dl_code, base = clock.result()
+        phases = np.asarray(table.result()) * 1e-12
+        aperture = sampler.result()
+        responses = {channel: job.result() for channel, job in pulses.items()}
     print(f"dl_code = {dl_code}")
     print(f"aperture_ps = {aperture * 1e12:.1f}")
 
+    # CODES
     plan = {}
     for channel in CHANNELS:
-        time, pulse, low = pulse_response(ctx, channel)
+        time, pulse, low = responses[channel]
         centre, eye = eye_centre(time, pulse, low, prbs.prbs7(147))
         target = np.mod(TX_START + centre - aperture, UI)
         code, miss = choose_code(phases, base, 0, target)
@@ -299,36 +353,48 @@ def main():
         print(f"rot_code_{channel} = {code}")
         print(f"rot_miss_{channel}_ps = {miss * 1e12:.1f}")
 
+    # WHOLE LANE
     bits = prbs.prbs7(LANE_BITS)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = spice.cpu_seconds()
     jobs = {channel: spice.start(ctx, f"lane_{channel}", lane_deck(ctx, channel, bits, plan[channel], dl_code))
             for channel in CHANNELS}
+    simulated = 2 * LANE_BITS
+    if ctx.corner == "tt":
+        split = power_by_block(ctx, plan["long"], dl_code, prbs.prbs7(POWER_BITS))
+        simulated += POWER_BITS
     logs = {channel: spice.finish(job) for channel, job in jobs.items()}
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    lane_cpu = spice.cpu_seconds() - before
 
     total_errors = total_bits = 0
     power = []
     for channel in CHANNELS:
-        errors, compared, balance = compare(ctx, channel, bits)
+        errors, compared, balance, spacings = compare(ctx, channel, bits)
         total_errors += errors
         total_bits += compared
-        supply = spice.measures(logs[channel]).get("supply")
-        if supply is None:
-            raise spice.SimulationError(f"no supply current in lane_{channel}.log")
-        power.append(-supply * ctx.vdd)
+        values = spice.measures(logs[channel])
+        if "supply" not in values or "phase_drive_power" not in values:
+            raise spice.SimulationError(f"lane_{channel}.log lacks the supply or phase-drive measure")
+        lane_power = -values["supply"] * ctx.vdd
+        drive = values["phase_drive_power"]
+        power.append(lane_power + drive)
         print(f"errors_{channel} = {errors}")
         print(f"bits_{channel} = {compared}")
         print(f"vote_balance_{channel} = {balance:.3f}")
-        print(f"power_{channel}_mw = {-supply * ctx.vdd * 1e3:.3f}")
+        print(f"power_{channel}_mw = {lane_power * 1e3:.3f}")
+        print(f"phase_drive_{channel}_mw = {drive * 1e3:.3f}")
+        print(f"spacings_{channel}_ps = " + " ".join(f"{value * 1e12:.1f}" for value in spacings), file=sys.stderr)
+        for index, value in enumerate(spacings, start=1):
+            print(f"spacing_{channel}_{index}_ps = {value * 1e12:.2f}")
+        print(f"spacing_error_{channel}_ps = {spacing.worst_error(spacings) * 1e12:.2f}")
 
     if ctx.corner == "tt":
-        for kind, watts in power_by_block(ctx, plan["long"], dl_code, prbs.prbs7(80)).items():
+        for kind, watts in split.items():
             print(f"power_{kind}_mw = {watts * 1e3:.3f}")
 
     print(f"prbs_errors = {total_errors}")
     print(f"prbs_bits = {total_bits}")
     print(f"energy_pj = {np.mean(power) / 2e9 * 1e12:.3f}")
-    print(f"cpu_s_per_bit = {cpu / (2 * LANE_BITS):.3f}")
+    print(f"cpu_s_per_bit = {lane_cpu / simulated:.3f}")
 
 
 if __name__ == "__main__":

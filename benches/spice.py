@@ -1,5 +1,7 @@
+import atexit
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -17,6 +19,17 @@ set ngbehavior=hsa
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """User and system CPU of this process and the simulations it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def report_cpu():
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
 
 
 class Context:
@@ -39,6 +52,9 @@ class Context:
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
         (self.dir / ".spiceinit").write_text(SPICEINIT)
+        # CPU OF THE WHOLE BENCH RUN, FOR THE CI TIME TABLE
+        atexit.unregister(report_cpu)
+        atexit.register(report_cpu)
 
     def preamble(self):
         return f".include {self.header}\n.include {self.netlist}\n"

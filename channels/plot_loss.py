@@ -11,8 +11,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.channel_post import read_s21  # noqa: E402
 
-RUN = ROOT / "build/signoff/lane.sim.channel/spec/channel/tt"
+RUN = ROOT / "build/signoff/channel-doc/spec/channel/tt"
 OUTPUT = ROOT / "doc/channel_loss.png"
+
+
+def run_name(folder):
+    """The run folder as a path under the project, or as given."""
+    folder = Path(folder).resolve()
+    return str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder)
 
 
 def main(folder=RUN, output=OUTPUT):
@@ -31,8 +37,8 @@ def main(folder=RUN, output=OUTPUT):
     axes.set_ylim(0, 60)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("Channel loss between 50 ohm terminations, pads excluded\n"
-                   "model, .ac of bench channel at tt (signoff sim)", fontsize=9)
+    axes.set_title("Channel loss between 50 ohm terminations, pads excluded (channel models)\n"
+                   f"written by channels/plot_loss.py from {run_name(folder)}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     return 0

@@ -31,6 +31,8 @@ xdemux s1 s2 s3 s4 s5 s6 s7 s8 t1 t2 t3 t4 t5 t6 t7 t8
 * CLOCK PATH
 xrot ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 ib_rot clk_rot vdd vss rotator
+* Rotator output to the delay line input, about 50 um
+cw_clk_rot clk_rot vss 10f
 xdl clk_rot t1 t2 t3 t4 t5 t6 t7 t8 code0 code1 code2 code3 code4 code5 code6 code7
 + pd_fine pd_coarse vdd vss delayline
 .ends lane

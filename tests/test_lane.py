@@ -109,3 +109,55 @@ def test_split_supplies_rejects_block_without_supply():
         split_supplies(".subckt lane a vdd vss\nx1 a vss ctle\n.ends\n")
     with pytest.raises(ValueError):
         split_supplies(".subckt lane a vdd vss\n.ends\n")
+
+
+def tap_waves(delays, period=2e-9, cycles=6, step=2e-12):
+    time = np.arange(0, cycles * period, step)
+    return time, [np.where(((time - delay) % period) < period / 2, 1.8, 0.0) for delay in delays]
+
+
+def test_lane_spacings_unequal_with_wrap():
+    from benches.lane import lane_spacings
+    delays = [0.3e-9 + k * 250e-12 for k in range(8)]
+    delays[3] += 20e-12
+    time, taps = tap_waves(delays)
+    values = lane_spacings(time, taps, 1.8, 1e-9)
+    expected = [250e-12, 250e-12, 270e-12, 230e-12, 250e-12, 250e-12, 250e-12, 250e-12]
+    assert values == pytest.approx(expected, abs=3e-12)
+    longer = [0.3e-9 + k * 260e-12 for k in range(8)]
+    time, taps = tap_waves(longer)
+    values = lane_spacings(time, taps, 1.8, 1e-9)
+    assert values[:7] == pytest.approx([260e-12] * 7, abs=3e-12)
+    assert values[7] == pytest.approx(2e-9 - 7 * 260e-12, abs=3e-12)
+
+
+def test_lane_spacings_need_whole_periods():
+    from benches.lane import lane_spacings
+    time, taps = tap_waves([0.3e-9 + k * 250e-12 for k in range(8)], cycles=2)
+    with pytest.raises(ValueError):
+        lane_spacings(time, taps, 1.8, 1e-9)
+    time, taps = tap_waves([0.3e-9 + k * 250e-12 for k in range(8)])
+    taps[4] = np.zeros(time.size)
+    with pytest.raises(ValueError):
+        lane_spacings(time, taps, 1.8, 1e-9)
+
+
+def test_phase_drive_of_known_capacitors(tmp_path):
+    """Eight 100 fF loads on the die phases draw 8 C V^2 f from their drivers."""
+    import re
+    import shutil
+    import subprocess
+    from benches.lane import phase_drive
+    from benches.spice import ROOT
+
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    loads = "".join(f"c{k} ph{k} 0 100f\n" for k in range(8))
+    deck = (f"phase drive\n.include {ROOT / 'channels' / 'die_phases.spice'}\n"
+            "vclean vclean 0 1.8\nxphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vclean die_phases\n" + loads
+            + ".tran 2p 22n\n.control\nrun\n" + phase_drive(2e-9, 22e-9) + "quit\n.endc\n.end\n")
+    (tmp_path / "drive.sp").write_text(deck)
+    log = subprocess.run(["ngspice", "-b", "drive.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    match = re.search(r"^phase_drive_power\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    assert match, log[-2000:]
+    assert float(match.group(1)) == pytest.approx(8 * 100e-15 * 1.8 ** 2 * 500e6, rel=0.02)

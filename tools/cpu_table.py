@@ -1,0 +1,65 @@
+import re
+import sys
+from pathlib import Path
+
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+OWN = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.MULTILINE)
+
+
+def run_seconds(folder):
+    """CPU seconds of one bench run: the bench's own cpu_s figure, or else ngspice's analysis time of its deck."""
+    command = folder / "command.log"
+    if command.is_file():
+        found = OWN.findall(command.read_text(errors="replace"))
+        if len(found) != 1:
+            raise ValueError(f"{command}: {len(found)} cpu_s lines, expected one")
+        return float(found[0])
+    deck = folder / "run.log"
+    if deck.is_file():
+        found = ANALYSIS.findall(deck.read_text(errors="replace"))
+        if len(found) != 1:
+            raise ValueError(f"{deck}: {len(found)} analysis-time lines, expected one")
+        return float(found[0])
+    raise ValueError(f"{folder}: neither command.log nor run.log")
+
+
+def bench_runs(run):
+    """CPU seconds of every bench run under a signoff output folder, by bench name."""
+    runs = {}
+    for log in sorted(run.rglob("*.log.cmd")):
+        folder = log.parent
+        if log.name not in ("command.log.cmd", "run.log.cmd"):
+            continue
+        parts = folder.relative_to(run).parts
+        if "spec" not in parts or parts.index("spec") + 1 >= len(parts):
+            raise ValueError(f"{folder}: not a bench run folder under spec/")
+        bench = parts[parts.index("spec") + 1]
+        if parts[0] != "spec":
+            bench = f"{bench} ({'/'.join(parts[:parts.index('spec')])})"
+        runs.setdefault(bench, []).append(run_seconds(folder))
+    if not runs:
+        raise ValueError(f"no bench run under {run}")
+    return runs
+
+
+def table(runs):
+    lines = ["| Bench | Runs | CPU minutes | Largest run (minutes) |", "|---|---|---|---|"]
+    total = 0.0
+    for bench, seconds in sorted(runs.items(), key=lambda item: -sum(item[1])):
+        total += sum(seconds)
+        lines.append(f"| {bench} | {len(seconds)} | {sum(seconds) / 60:.1f} | {max(seconds) / 60:.1f} |")
+    lines.append(f"| all benches | {sum(len(s) for s in runs.values())} | {total / 60:.1f} | |")
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: cpu_table.py SIGNOFF_OUTPUT_FOLDER")
+    try:
+        print(table(bench_runs(Path(sys.argv[1]))))
+    except (OSError, ValueError) as error:
+        sys.exit(f"cpu table: {error}")
+
+
+if __name__ == "__main__":
+    main()
