@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it (headroom, range, stability and start-up at
 the worst corner, the logic's sequences, the budgets and the CPU time of the longest run) and reported only
-faults that they could show. A second review of the plan added DR-12 and DR-13. The table keeps each
-finding, the fix taken and what covers it now. "Not yet covered" means that the part it guards is not
+faults that they could show. A second review of the plan added DR-12 and DR-13, and a review of the first
+lane, with the landed netlists, benches and measurement code in hand, added DR-14 to DR-18. The table keeps
+each finding, the fix taken and what covers it now. "Not yet covered" means that the part it guards is not
 built, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -80,8 +81,8 @@ built, and the item stands in ``signoff/pending``.
    * - DR-11
      - The lane bench repeats block runs and the model, so CI time needs a budget.
      - minor
-     - Budget of about 25 CPU-minutes a corner.
-     - The wall time of the CI run quoted in the README.
+     - Budget of about 25 CPU-minutes a corner, tightened by DR-17.
+     - The CPU table in the README.
    * - DR-12
      - The demux launched d0..d15 on the rising edge of clk250, the same edge on which the logic
        captures them after its clock tree, and no row measured the timing.
@@ -98,5 +99,5 @@ built, and the item stands in ``signoff/pending``.
      - Calibrate and measure the delay line and tap buffers over fixed mismatch seeds, each with its own
        transistor detector, and report the worst of |mean − 250 ps| + 3σ per spacing as
        ``spacing_error_ps``. The model must take the same spread.
-     - Row ``clock_spacing``, which the design misses with mismatch and is listed as pending. The model's
-       spread is not yet covered (model not built).
+     - Row ``clock_spacing`` (the second delay-line design meets it with mismatch, see DR-16 for how the
+       figure is now taken). The model's spread is not yet covered (model not built).

@@ -15,12 +15,12 @@ SOURCES = ["benches", "model", "tools", "tests"]
 
 
 def copy_sources(target):
-    """The Python sources and tests, without builds, the venv or byte code."""
+    """The Python sources, bench models and tests, without builds, the venv or byte code."""
     ignore = shutil.ignore_patterns("__pycache__", "*.pyc", ".pytest_cache")
     for name in SOURCES:
         shutil.copytree(ROOT / name, target / name, ignore=ignore)
     (target / "channels").mkdir()
-    for path in (ROOT / "channels").glob("*.py"):
+    for path in list((ROOT / "channels").glob("*.py")) + list((ROOT / "channels").glob("*.spice")):
         shutil.copy2(path, target / "channels" / path.name)
     return target
 
