@@ -1,3 +1,5 @@
+import copy
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -264,19 +266,19 @@ def compare(ctx, channel, bits):
 
 
 def split_supplies(text):
-    """The lane top with one 0 V ammeter in the supply of each kind of block, as subckt lane_split."""
+    """The lane top as subckt lane_split, each kind of block on a supply port of its own (vdd_KIND, added last)."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
-    out, kinds = [], []
+    out, kinds, header = [], [], None
     for line in lines:
         tokens = line.split()
         if tokens and tokens[0].lower() == ".subckt":
-            tokens[1] = "lane_split"
-            line = " ".join(tokens)
+            header = len(out)
+            line = " ".join(["lane_split" if index == 1 else token for index, token in enumerate(tokens)])
         elif tokens and tokens[0].lower().startswith("x"):
             kind = tokens[-1]
             if "vdd" not in tokens[1:-1]:
@@ -286,31 +288,52 @@ def split_supplies(text):
             if kind not in kinds:
                 kinds.append(kind)
         elif tokens and tokens[0].lower() == ".ends":
-            out += [f"vsup_{kind} vdd vdd_{kind} 0" for kind in kinds]
             line = ".ends lane_split"
         out.append(line)
-    if not kinds:
-        raise ValueError("no block found in the lane top")
+    if header is None or not kinds:
+        raise ValueError("no subckt or no block found in the lane top")
+    out[header] += "".join(f" vdd_{kind}" for kind in kinds)
     return "\n".join(out) + "\n", kinds
 
 
+def without_klu(ctx, name):
+    """A copy of CTX whose corner header solves with ngspice's default sparse solver."""
+    header, count = re.subn(r"^(\.options?\s.*?)\s+klu\b", r"\1", ctx.header.read_text(),
+                            flags=re.IGNORECASE | re.MULTILINE)
+    if count != 1:
+        raise spice.SimulationError(f"corner header has {count} klu options, expected one")
+    path = ctx.dir / f"header_{name}.spice"
+    path.write_text(header)
+    plain = copy.copy(ctx)
+    plain.header = path
+    return plain
+
+
 def power_by_block(ctx, rot_code, dl_code, bits):
-    """Supply power of each kind of block, and the die phases' drive, with the board trace in long mode, in W."""
+    """Supply power of each kind of block, and the die phases' drive, with the board trace in long mode, in W.
+
+    Each kind of block has a supply source of its own to ground. This deck runs without KLU, which
+    stopped it at 4.15 ns with a time step too small at tt (the lane decks themselves run with KLU).
+    """
+    ctx = without_klu(ctx, "power")
     split, kinds = split_supplies((spice.ROOT / "circuits/lane.spice").read_text())
     (ctx.dir / "lane_split.spice").write_text(split)
     stop = TX_START + len(bits) * UI
     start = stop - 32 * UI
-    meas = "".join(f"meas tran supply_{kind} avg i(v.xlane.vsup_{kind}) from={start} to={stop}\n" for kind in kinds)
+    supplies = "".join(f"vsup_{kind} vdd_{kind} 0 {ctx.vdd}\n" for kind in kinds)
+    meas = "".join(f"meas tran supply_{kind} avg i(vsup_{kind}) from={start} to={stop}\n" for kind in kinds)
+    instance = lane_instance().replace(" lane\n", "".join(f" vdd_{kind}" for kind in kinds) + " lane_split\n")
     body = (front_end(ctx, "power", "long", bits)
             + f".include {ctx.dir / 'lane_split.spice'}\n"
+            + supplies
             + controls({"long": 1} | rotator_levels(rot_code) | code_levels(dl_code), ctx.vdd)
-            + lane_instance().replace(" lane\n", " lane_split\n")
+            + instance
             + f".tran {STEP} {stop}\n.control\nrun\n{meas}{phase_drive(start, stop)}quit\n.endc\n")
     values = spice.measures(spice.run(ctx, "power", body))
     missing = [kind for kind in kinds if f"supply_{kind}" not in values]
     if missing or "phase_drive_power" not in values:
         raise spice.SimulationError("no supply current for " + ", ".join(missing or ["the phase drive"]))
-    power = {kind: values[f"supply_{kind}"] * ctx.vdd for kind in kinds}
+    power = {kind: -values[f"supply_{kind}"] * ctx.vdd for kind in kinds}
     power["phase_drive"] = values["phase_drive_power"]
     return power
 

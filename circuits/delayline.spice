@@ -112,7 +112,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 
 * BIAS DAC WEIGHT
 .subckt delayline_dac_weight out gate bit vss w=1
-* l=2 source, about 0.09 uA per um of width at tt, weights scaled by width
+* l=2 source, about 0.41 uA per um of width at tt and 27 C (operating point, code 92), weights scaled by width
 xswitch out bit mid vss sky130_fd_pr__nfet_01v8 w={max(0.42,w/2)} l=0.15 ad={0.29*max(0.42,w/2)} as={0.29*max(0.42,w/2)} pd={2*(max(0.42,w/2)+0.29)} ps={2*(max(0.42,w/2)+0.29)}
 xsource mid gate vss vss sky130_fd_pr__nfet_01v8 w={w} l=2 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
 .ends delayline_dac_weight
@@ -121,14 +121,15 @@ xsource mid gate vss vss sky130_fd_pr__nfet_01v8 w={w} l=2 ad={0.29*w} as={0.29*
 
 * REFERENCE
 * A starved node hands over when it reaches the next switch's threshold, so a stage delay goes as
-* C*VT/I. The reference current is VGS/R of an NMOS, which also leaves it independent of vdd.
+* C*VT/I. The reference current is VGS/R of an NMOS. Its sense load is a PMOS whose current follows
+* vdd, so the reference still moves about +1.65 % per 100 mV of vdd (tt, -40 C, code 128).
 * A (vdd - VGS)/R current left ss at -40 C outside the code range.
 xreference source vss vss sky130_fd_pr__res_high_po w=0.5 l=75
 * w=10 l=1 near weak inversion, so VGS tracks VT more than current
 xthreshold sense source vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsense_load sense vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 0.8 pF, the loop's dominant pole
-xcompensation vss sense vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* about 3.4 pF, the loop's dominant pole; 0.85 pF left the loop ringing at tt -40 C and oscillating at ff -40 C
+xcompensation vss sense vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xgain mirror sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfeed source mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

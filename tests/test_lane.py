@@ -92,14 +92,15 @@ def test_aperture_needs_bracket_and_one_change():
         aperture_from(time, clock, q, np.arange(-150e-12, 651e-12, 10e-12), 1.8)
 
 
-def test_split_supplies_gives_each_kind_its_ammeter():
+def test_split_supplies_gives_each_kind_its_port():
     from benches.lane import split_supplies
     text = ".subckt lane a b vdd vss\nx1 a m vdd vss ctle\nx2 m b\n+ vdd vss sampler\nx3 b m vdd vss sampler\n.ends lane\n"
     split, kinds = split_supplies(text)
     assert kinds == ["ctle", "sampler"]
-    assert ".subckt lane_split a b vdd vss" in split
+    assert ".subckt lane_split a b vdd vss vdd_ctle vdd_sampler" in split
+    assert "x1 a m vdd_ctle vss ctle" in split
     assert "x2 m b vdd_sampler vss sampler" in split
-    assert "vsup_ctle vdd vdd_ctle 0" in split and "vsup_sampler vdd vdd_sampler 0" in split
+    assert "x3 b m vdd_sampler vss sampler" in split
     assert split.strip().endswith(".ends lane_split")
 
 
@@ -161,3 +162,19 @@ def test_phase_drive_of_known_capacitors(tmp_path):
     match = re.search(r"^phase_drive_power\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
     assert match, log[-2000:]
     assert float(match.group(1)) == pytest.approx(8 * 100e-15 * 1.8 ** 2 * 500e6, rel=0.02)
+
+
+def test_without_klu_keeps_the_seed(tmp_path):
+    import types
+    from benches.lane import without_klu
+    from benches.spice import SimulationError
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 klu\n.temp 27\n")
+    ctx = types.SimpleNamespace(dir=tmp_path, header=header)
+    plain = without_klu(ctx, "power")
+    text = plain.header.read_text()
+    assert ".option seed=1\n" in text and "klu" not in text
+    assert ctx.header == header and "klu" in header.read_text()
+    header.write_text("* tt\n.option seed=1\n")
+    with pytest.raises(SimulationError):
+        without_klu(ctx, "power")
