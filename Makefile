@@ -3,8 +3,6 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := build/signoff/lane
-CROSSED := signoff/crossed/lane.toml
-CROSSED_BENCHES := ctle sampler demux rotator delayline startup
 
 .PHONY: venv lane test pytest signoff pending cpu results tables eye-doc channel-doc crossed lane-crossed
 
@@ -53,11 +51,7 @@ channel-doc: venv
 
 # CROSSED CORNERS, OUTSIDE CI
 crossed: venv
-	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner ss_cold --at temp=-40 --out build/signoff/crossed/ss_cold
-	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner ff_hot_low --at temp=125 --out build/signoff/crossed/ff_hot_low
-	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner ss_low_rc --out build/signoff/crossed/ss_low_rc
-	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner ff_high_rc --out build/signoff/crossed/ff_high_rc
+	$(PYTHON) tools/crossed.py blocks
 
 lane-crossed: venv
-	signoff sim $(CROSSED) lane --corner ss_cold --out build/signoff/crossed/lane_ss_cold
-	signoff sim $(CROSSED) lane --corner ff_hot_low --out build/signoff/crossed/lane_ff_hot_low
+	$(PYTHON) tools/crossed.py lane
