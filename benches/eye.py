@@ -10,10 +10,15 @@ from model.prbs import prbs7
 from benches.spice import ROOT, Context, SimulationError, finish, read_wrdata, start
 
 UI = sources.UI
+# 10 and 15 settling bits at tt -40 C lower the short eye 17 and 8 mV, and 30 raise the long
+# eye 11 mV, so 20 keeps the figure a little pessimistic
 SETTLE_BITS = 20
-COMPARED_BITS = 127
+COMPARED_BITS = 127  # one whole PRBS7 period
 LATENCY_BITS = 8
 MODES = {"long": ("channel_long", True), "short": ("channel_short", False)}
+# Largest step 10 ps against 5 ps at tt -40 C: heights 0.33 mV (long) and 0.35 mV (short)
+# lower, widths the same, CPU 53 s against 79 s. At 20 ps the short height fell 2.2 mV.
+STEP_PS = 10
 
 
 def junctions(width):
@@ -66,7 +71,7 @@ def deck(ctx, channel, long_mode, bits, stop, data):
         "",
         ".control",
         "save v(outp) v(outn) v(pad_p) v(pad_n) i(vdd)",
-        f"tran 2p {stop * 1e9:.4f}n 0 5p",
+        f"tran 2p {stop * 1e9:.4f}n 0 {STEP_PS}p",
         f"wrdata {data} v(outp) v(outn) v(pad_p) v(pad_n)",
         f"meas tran supply_current avg i(vdd) from={SETTLE_BITS * UI * 1e9:.3f}n to={stop * 1e9:.4f}n",
         ".endc",

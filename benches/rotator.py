@@ -1,5 +1,6 @@
 import resource
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -9,12 +10,54 @@ from model.rotator_map import CODES, UNITS, rotator_map
 from benches.spice import ROOT, Context, SimulationError, read_wrdata, run
 
 PERIOD_PS = 2000.0
-LSB_PS = PERIOD_PS / CODES
 LEAD_PERIODS = 3
+# One period at tt -40 C moved the steps 0.9 ps and the least duty 1.3 % for 27 s of CPU
 HOLD_PERIODS = 2
-SETTLE_PS = HOLD_PERIODS * PERIOD_PS - 100.0
+EARLY_PS = 100.0
 CONTROL_EDGE_PS = 50.0
+# 20 ps against 10 ps at tt -40 C: min step 17.07 to 16.96 ps, max step 22.39 to 22.82 ps,
+# INL 0.86 to 0.92 deg, CPU 46 to 34 s
+STEP_PS = 20
 DIE_PHASES = ROOT / "channels" / "die_phases.spice"
+
+
+@dataclass
+class SweepPlan:
+    starts: np.ndarray  # control change to code k, code 0 from time 0, ps
+    windows: np.ndarray  # start of code k's edge window, ps
+    ends: np.ndarray  # end of code k's edge window, ps
+    expected: np.ndarray  # where code 0's delay puts code k's edge, ps
+    stop: float  # end of the sweep, ps
+
+
+def sweep_plan(reference_ps, delay_ps, lead_ps, hold_periods=HOLD_PERIODS, codes=CODES, period_ps=PERIOD_PS):
+    """Code changes and edge windows of the sweep, from ph0's rising edges and code 0's delay.
+
+    Code k holds for HOLD_PERIODS periods plus one step, so that every code's edge comes
+    HOLD_PERIODS periods less EARLY_PS after its own change and the previous code's last edge
+    comes EARLY_PS plus one step before that change. The first change lies after LEAD_PS.
+    """
+    reference = np.asarray(reference_ps, dtype=float)
+    before = reference[reference < lead_ps]
+    if before.size == 0:
+        raise phase.MeasurementError("no ph0 edge in the lead-in")
+    settle = hold_periods * period_ps - EARLY_PS
+    dwell = hold_periods * period_ps + period_ps / codes
+    first_edge = before[-1] + period_ps + delay_ps
+    while first_edge - settle < lead_ps:
+        first_edge += period_ps
+    expected = first_edge + dwell * np.arange(codes)
+    windows = expected - settle
+    return SweepPlan(starts=np.concatenate(([0.0], windows[1:])), windows=windows, ends=windows + dwell,
+                     expected=expected, stop=float(windows[-1] + dwell))
+
+
+def sweep_edges(rises_ps, plan, period_ps=PERIOD_PS):
+    """Each code's settled edge: the last rising edge of its window, near where it is expected."""
+    edges = phase.last_edges(rises_ps, plan.windows, plan.ends)
+    if np.any(np.abs(edges - plan.expected) > period_ps / 8):
+        raise phase.MeasurementError("an edge lies far from where code 0's delay puts it")
+    return edges
 
 
 def die_phases(vdd):
@@ -66,12 +109,12 @@ def deck(ctx, starts_ps, stop_ps, name):
         "xrot ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3",
         "+ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 ib_rot clk_rot vdd_rot 0 rotator",
         "cw_clk_rot clk_rot 0 10f",
-        "* clk_rot meets only the first starved inverter's switches of the delay line. The whole",
-        "* line costs about six CPU minutes per run at ss and adds nothing to the phase.",
+        "* Delay-line stand-in: clk_rot meets only the first starved inverter's switches of the delay",
+        "* line. The whole line costs about six CPU minutes per run at ss and adds nothing to the phase.",
         "xdelayline_input clk_rot vdd 0 delayline_gate",
         "",
         ".save v(ph0) v(clk_rot) i(vrot)",
-        f".tran 10p {stop_ps:.0f}p 0 10p",
+        f".tran {STEP_PS}p {stop_ps:.0f}p 0 {STEP_PS}p",
         ".control",
         "run",
         f"wrdata {name}.dat v(ph0) v(clk_rot) i(vrot)",
@@ -97,10 +140,9 @@ def transient(ctx, name, starts, stop):
 def simulate(ctx):
     """Run all codes once; phases in ps per code, duty per code, rotator supply power in W.
 
-    A short run at code 0 finds the delay from ph0 to clk_rot. The sweep then holds code k for
-    HOLD_PERIODS periods plus one step, so that every code's edge comes SETTLE_PS after its own
-    change and the previous code's edge comes just before that change. A side that carries one or
-    two units settles over about 4 ns at ss and -40 C, so one period of settling reads up to 5 ps off.
+    A short run at code 0 finds the delay from ph0 to clk_rot, and sweep_plan places the code
+    changes and edge windows from it. A side that carries one or two units settles over about
+    4 ns at ss and -40 C, so one period of settling reads up to 5 ps off.
     """
     period = PERIOD_PS
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -111,20 +153,12 @@ def simulate(ctx):
         raise phase.MeasurementError("clk_rot or ph0 never rises in the first periods")
     delay = phase.edge_phases(probe["rises"][-1:], probe["reference"], period)[0]
 
-    dwell = HOLD_PERIODS * period + LSB_PS
-    first_edge = probe["reference"][probe["reference"] < lead][-1] + period + delay
-    while first_edge - SETTLE_PS < lead:
-        first_edge += period
-    expected = first_edge + dwell * np.arange(CODES)
-    windows = expected - SETTLE_PS
-    starts = np.concatenate(([0.0], windows[1:]))
-    sweep = transient(ctx, "rotator", starts, windows[-1] + dwell)
+    plan = sweep_plan(probe["reference"], delay, lead)
+    sweep = transient(ctx, "rotator", plan.starts, plan.stop)
 
-    edges = phase.last_edges(sweep["rises"], windows, windows + dwell)
-    if np.any(np.abs(edges - expected) > period / 8):
-        raise phase.MeasurementError("an edge lies far from where code 0's delay puts it")
+    edges = sweep_edges(sweep["rises"], plan)
     time_ps = sweep["time"]
-    settled = time_ps >= windows[0]
+    settled = time_ps >= plan.windows[0]
     supply = -sweep["current"][settled]
     power = ctx.vdd * np.trapezoid(supply, time_ps[settled]) / (time_ps[settled][-1] - time_ps[settled][0])
     return {

@@ -32,7 +32,9 @@ rt8 t8s t8 200
 xdemux q 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t8
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk250 vdd 0 demux
 
-.tran 2p 11n
+* 5 ps against 2 ps at tt -40 C: resolve 0.27978 to 0.27971 ns, clock rise and fall
+* 0.25 ps longer, power 51.680 to 51.680 uW, 2.4 times less CPU
+.tran 5p 11n
 
 * MEASURES
 * Edge 3 decides + after -, edge 4 decides - after +
