@@ -36,7 +36,7 @@ cpu: venv
 
 # DOCUMENTS
 results: venv
-	$(PYTHON) tools/results.py $(RUN) --run "$(RUN_NAME)"
+	$(PYTHON) -m tools.results $(RUN) --run "$(RUN_NAME)"
 
 tables: venv
 	$(PYTHON) benches/tables/build.py

@@ -101,3 +101,55 @@ built, and the item stands in ``signoff/pending``.
        ``spacing_error_ps``. The model must take the same spread.
      - Row ``clock_spacing`` (the second delay-line design meets it with mismatch, see DR-16 for how the
        figure is now taken). The model's spread is not yet covered (model not built).
+   * - DR-14
+     - The lane's bit check took the lowest error share over any overlap of 32 bits or more. PRBS7
+       repeats every 127 bits, so 360 bits sent and ``sent[80:360]`` received with bit 10 flipped
+       aligned at lag −47 with 0 errors over 233 bits.
+     - serious
+     - ``model/prbs.py`` ``check`` compares every received bit at the one lag where the whole record
+       lies inside the sent bits, and the lane bench fails unless the count compared equals the count
+       received. The review's case now gives lag 80, one error and 280 bits.
+     - Rows ``prbs_typical``, ``prbs`` and ``prbs_bits``; ``tests/test_prbs.py`` with errors in the
+       first and last bits; ``tests/slips/prbs_best_overlap.patch``, which brings the old alignment
+       back and fails that test.
+   * - DR-15
+     - The delay line's reference is VGS/R of an NMOS with a PMOS sense load, not vdd/R as planned
+       (vdd/R left ss at −40 °C outside the code range). The sense load's current follows vdd
+       (+1.65 % per 100 mV) and the bias nodes follow 20 MHz ripple through their capacitance, so the
+       line moves −1.8 % per % of vdd and ``supply_ripple_edges`` misses.
+     - serious
+     - The change of architecture is kept, because range and spacing hold at six conditions. The
+       netlist comments now say that the reference follows vdd. The ripple fix is a regulated rail
+       for the clock path, once the rest of the lane is built.
+     - Row ``supply_ripple_edges`` at six conditions, now at rotator code 0 and at the mid-octant
+       code 6 (worst of both), listed in ``signoff/pending`` with its best figure.
+   * - DR-16
+     - Clock spacing was judged on stand-ins. The mismatch seeds ran with gate loads and a pulse
+       source in place of the rotator, and the figure was max(nominal, spread), so the real-load
+       offset (17 ps on the wrap at ss 125 °C) never added to 3σ.
+     - serious
+     - Every sample, the nominal one and six seeds, runs with the eight samplers and the demux on the
+       taps and the rotator with its bias as the source, calibrates with its own detectors and is then
+       measured. Each spacing is judged as max(|nominal − 250 ps|, |mean − 250 ps|) + 3σ. The lane
+       bench prints its own eight spacings from its PRBS runs.
+     - Row ``clock_spacing``; ``spacing_*`` figures of the ``lane`` bench; ``tests/test_spacing.py``
+       and ``tests/slips/spread_error_sum.patch``.
+   * - DR-17
+     - CI had no room left: 24.5 to 29.4 minutes on 8 cores before the model, the logic, the flow and
+       two extractions, and a loaded clean-clone run took 74.8 minutes and 442 CPU-minutes, with the
+       lane bench past its limit at ff. The delay-line bench was the critical path.
+     - serious
+     - KLU for every bench, calibration in one stepped run, the delay-line samples and the lane's block
+       runs as parallel processes, and cuts of steps and windows, each with its measured cost beside
+       it.
+     - The CPU table in the README, from the clean-clone CI run.
+   * - DR-18
+     - Start-up was checked nowhere, since every bench starts from an operating point, and the lane
+       never ran at ss −40 °C or ff 125 °C.
+     - serious
+     - The ``startup`` bench ramps the supply from 0 V in 10 ns and in 1 µs at six conditions. It
+       found the delay line's reference loop oscillating at ff −40 °C (62.5 MHz, 7 % peak to peak);
+       four times the compensation fixed it. The blocks' shortest benches and the lane ran at crossed
+       corners outside CI (``doc/crossed-corners.md``).
+     - Rows ``startup_bias``, ``startup_reference`` and ``startup_settle``; ``make crossed`` and
+       ``make lane-crossed``.

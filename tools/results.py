@@ -4,12 +4,16 @@ import re
 import sys
 from pathlib import Path
 
+from tools import cpu_table
+
 BEGIN = "<!-- results: written by tools/results.py from signoff's spec/table.md -->"
 END = "<!-- results end -->"
 FIGURES_BEGIN = "<!-- figures: written by tools/results.py from signoff's spec/values.csv -->"
 FIGURES_END = "<!-- figures end -->"
 POWER_BEGIN = "<!-- power: written by tools/results.py from the lane bench's log at tt -->"
 POWER_END = "<!-- power end -->"
+CPU_BEGIN = "<!-- cpu: written by tools/results.py from the bench logs of the run -->"
+CPU_END = "<!-- cpu end -->"
 CONDITIONS = ["tt temp=-40", "tt temp=125", "ss temp=-40", "ss temp=125", "ff temp=-40", "ff temp=125",
               "tt", "ss", "ff"]
 
@@ -70,7 +74,9 @@ def main():
     spec = args.run_folder / "spec"
     try:
         readme = Path("README.md")
-        readme.write_text(replace(readme.read_text(), BEGIN, END, table_rows((spec / "table.md").read_text()), args.run))
+        text = replace(readme.read_text(), BEGIN, END, table_rows((spec / "table.md").read_text()), args.run)
+        readme.write_text(replace(text, CPU_BEGIN, CPU_END, cpu_table.table(cpu_table.bench_runs(args.run_folder)),
+                                  args.run))
         sheet = Path("doc/datasheet.md")
         text = replace(sheet.read_text(), FIGURES_BEGIN, FIGURES_END, figures((spec / "values.csv").read_text()), args.run)
         text = replace(text, POWER_BEGIN, POWER_END, power((spec / "lane/tt/command.log").read_text()), args.run)

@@ -34,12 +34,14 @@ top only wires the blocks.
 | rotator | Current-mode interpolator with 13 units of 40 µA, two RC poles, differential squarer to clk_rot |
 | delayline | Nine stages of two starved inverters, starve current VGS/R of an NMOS with an 8-bit DAC, symmetric arbiter detectors for pd_fine and pd_coarse, tap buffers |
 
-The lane bench (`model/lane.py`) runs at each corner. It calibrates the delay line with its own transistor
-detectors, takes the rotator's phase table, measures the sampler's aperture delay, derives the eye centre
-of each channel from its pulse response through the termination and CTLE, and picks the rotator code. It
-then runs the whole transistor lane, one ngspice process a channel, 360 PRBS7 bits each, reads the 16-bit
-words on clk250 and compares the data bits with those sent. The logic and the model are not built yet,
-and the lane's controls are held by sources behind 1 kΩ in their place.
+The lane bench (`benches/lane.py`) runs at each corner. Its block runs go in parallel: the delay line
+calibrated by its own transistor detectors with the real rotator, samplers and demux on it, the rotator's
+phase table, the sampler's aperture delay, and each channel's pulse response through the termination and
+CTLE, from which it derives the eye centre and picks the rotator code. It then runs the whole transistor
+lane, one ngspice process a channel, 360 PRBS7 bits each, reads the 16-bit words on clk250 and compares
+every data bit received after 40 ns with those sent, at one alignment. It prints its own eight tap
+spacings and counts the die phases' drive into the lane in its energy. The logic and the model are not
+built yet, and the lane's controls are held by sources behind 1 kΩ in their place.
 
 ## Results
 
@@ -96,23 +98,35 @@ bash .ci/run     # installs what it uses, then runs make test
 make lane        # the transistor lane at tt, with its figures
 ```
 
-`make test` is the test command; on 8 cores it took 29.4 minutes of wall time in the run quoted above. It runs the pytest suite, then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`. Other targets: `make tables` (gm/ID and delay tables into
-`build/tables/`), `make eye-doc` (the eye plots in `doc/`).
+`make test` is the test command. It runs the pytest suite, then `signoff run` on every configuration in
+`signoff/`, and prints the CPU table and `signoff/pending`. Other targets, all on the project's venv:
+
+| Target | What it does |
+|---|---|
+| `make tables` | gm/ID and delay tables into `build/tables/` |
+| `make eye-doc`, `make channel-doc` | the eye and channel-loss plots in `doc/`, each captioned with its run |
+| `make results RUN_NAME="..."` | the results tables of this README and the datasheet from `build/signoff/lane` |
+| `make crossed`, `make lane-crossed` | the blocks' benches and the lane at crossed corners, into `doc/crossed-corners.md` |
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges every row of the
-specification table (`signoff/lane.limits.toml`, a locked copy) from the project's benches at tt, ss and ff,
-and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in `signoff/pending`, each with its reason.
+specification table (`signoff/lane.limits.toml`, a locked copy) and the project's own rows from the
+benches at tt, ss and ff, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`, each with its reason.
+
+## CPU time
+
+<!-- cpu: written by tools/results.py from the bench logs of the run -->
+<!-- cpu end -->
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit a block, and `lane.spice`, which only wires them |
-| `channels/` | RLGC ladders of the two channels, the pad load and the die phases (bench models) |
-| `benches/` | ngspice decks and the Python commands of the block benches, sizing tables, behavioural stand-ins |
-| `model/` | Bench sources, measurements and the lane bench (`model/lane.py`) |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, and planted faults |
-| `doc/` | Datasheet, design review, notes of design failures, plots |
+| `channels/` | RLGC ladders of the two channels, the pad load, the die phases and the clk_rot stand-in (bench models) |
+| `benches/` | ngspice decks and Python commands of the benches, the lane bench, the bench library (ngspice runner, sources, edge and eye measurements), sizing tables |
+| `model/` | PRBS generator and checker, and the rotator code map; the bit-by-bit model is not built yet |
+| `signoff/` | The configuration, the locked limits, the pending list, and the crossed corners (`signoff/crossed/`) |
+| `tests/` | pytest tests of the measurement code, planted faults, and measurement slips kept as patches that the tests must catch |
+| `tools/` | Writers of the results, CPU and crossed-corner tables |
+| `doc/` | Datasheet, design review, crossed corners, notes of design failures, plots |
