@@ -17,6 +17,9 @@ POWER_BITS = 80
 SETTLE = 40e-9
 TX_START = 1e-9
 STEP = 10e-12
+# Whole-lane runs at 20 ps against 10 ps (tt, board trace, 360 bits): the same 280 data bits, one edge
+# sample of 280 changed, spacings within 1.3 ps, supply power within 0.04 %, for 27 % less CPU.
+LANE_STEP = 20e-12
 CHANNELS = {
     "long": {"subckt": "channel_long", "long": 1},
     "short": {"subckt": "channel_short", "long": 0},
@@ -102,26 +105,6 @@ def eye_centre(time, pulse, low, bits, settle_bits=20):
     widest = int(np.argmax(stops - starts))
     centre = 0.5 * (eye.phases[starts[widest]] + eye.phases[stops[widest] - 1])
     return centre, eye
-
-
-def clock_times(ctx, dl_code, code):
-    """Rising edges of the data taps t1, t3, t5, t7 with the rotator at CODE, folded into one UI."""
-    bits = prbs.prbs7(40)
-    body = (front_end(ctx, "clock", "short", bits)
-            + controls({"long": 0} | rotator_levels(code) | code_levels(dl_code), ctx.vdd)
-            + lane_instance()
-            + f".tran {STEP} 40n\n.options interp\n.control\nrun\n"
-            + "wrdata clock.txt v(xlane.t1) v(xlane.t3) v(xlane.t5) v(xlane.t7)\nquit\n.endc\n")
-    spice.run(ctx, "clock", body)
-    wave = spice.read_wrdata(ctx.dir / "clock.txt", ["t1", "t3", "t5", "t7"])
-    folded = []
-    for tap in ("t1", "t3", "t5", "t7"):
-        edges = crossings(wave["time"], wave[tap], ctx.vdd / 2)
-        edges = edges[edges > 25e-9]
-        if edges.size < 3:
-            raise spice.SimulationError(f"tap {tap} has too few edges in the clock run")
-        folded.extend(list(np.mod(edges, UI)))
-    return circular_mean(np.array(folded), UI)
 
 
 def circular_mean(values, period):
@@ -224,7 +207,7 @@ def lane_deck(ctx, channel, bits, rot_code, dl_code):
     body = (front_end(ctx, f"lane_{channel}", channel, bits)
             + controls({"long": CHANNELS[channel]["long"]} | rotator_levels(rot_code) | code_levels(dl_code), ctx.vdd)
             + lane_instance()
-            + f".tran {STEP} {stop}\n.options interp\n.control\nrun\n"
+            + f".tran {LANE_STEP} {stop}\n.options interp\n.control\nrun\n"
             + f"meas tran supply avg i(vdd) from={SETTLE} to={stop}\n"
             + phase_drive(SETTLE, stop)
             + f"wrdata lane_{channel}.txt v(clk250) {outputs}\n"
@@ -328,7 +311,7 @@ def power_by_block(ctx, rot_code, dl_code, bits):
             + supplies
             + controls({"long": 1} | rotator_levels(rot_code) | code_levels(dl_code), ctx.vdd)
             + instance
-            + f".tran {STEP} {stop}\n.control\nrun\n{meas}{phase_drive(start, stop)}quit\n.endc\n")
+            + f".tran {LANE_STEP} {stop}\n.control\nrun\n{meas}{phase_drive(start, stop)}quit\n.endc\n")
     values = spice.measures(spice.run(ctx, "power", body))
     missing = [kind for kind in kinds if f"supply_{kind}" not in values]
     if missing or "phase_drive_power" not in values:
@@ -339,11 +322,17 @@ def power_by_block(ctx, rot_code, dl_code, bits):
 
 
 def clock_plan(ctx):
-    """Delay-line code from its own detectors, and the data taps' mean phase in one UI at rotator code 0."""
+    """Delay-line code from its own detectors, and the data taps' mean phase in one UI at rotator code 0.
+
+    The delay line's sample runs with the rotator, the eight samplers and the demux on it, as in the
+    lane, and gives the rising edges of t1..t8 against the die phases, which start as the lane's do.
+    """
     from benches import delayline
 
-    dl_code = delayline.calibrate(ctx)
-    return dl_code, clock_times(ctx, dl_code, 0)
+    result = delayline.sample(ctx, "clock")
+    edges = np.asarray(result.edges, dtype=float)
+    data = edges[:, [index - 1 for index in words.DATA_TAPS]]
+    return result.code, circular_mean(np.mod(data.ravel(), UI), UI)
 
 
 def main():

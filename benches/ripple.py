@@ -100,7 +100,9 @@ def main():
         ctx = Context()
         if not (has_cell(ctx, "rotator") and has_cell(ctx, "bias") and DIE_PHASES.is_file()):
             raise SimulationError("the ripple bench needs the rotator, the bias and the die phases")
-        code = calibrate(ctx, loads=False)
+        # The clock stand-in drives only the first stage, ahead of t1, so it calibrates to the rotator's
+        # code (95 against 95 at tt -40 C, ripple and delayline benches) for less CPU.
+        code = calibrate(ctx, loads=False, with_rotator=False)
         print(f"ripple with delay-line code {code}, rotator codes "
               + " and ".join(str(each) for each in ROTATOR_CODES), file=sys.stderr)
 

@@ -49,6 +49,21 @@ def spread_error(samples, target=SPACING):
     return float(np.max(np.abs(mean - target) + 3 * sigma))
 
 
+def spacing_figure(nominal, samples, target=SPACING):
+    """Worst over the spacings of max(|nominal - target|, |mean - target|) + 3 sigma.
+
+    NOMINAL is one row of spacings, SAMPLES one row a mismatch seed; sigma over the seeds, ddof=1.
+    """
+    nominal = np.asarray(nominal, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] < 2 or not np.all(np.isfinite(samples)):
+        raise ValueError("need two or more rows of spacings")
+    if nominal.shape != samples.shape[1:] or not np.all(np.isfinite(nominal)):
+        raise ValueError("the nominal row does not match the seeds' rows")
+    offset = np.maximum(np.abs(nominal - target), np.abs(samples.mean(axis=0) - target))
+    return float(np.max(offset + 3 * samples.std(axis=0, ddof=1)))
+
+
 def duty(time, values, level):
     """High time over period, averaged over the whole periods of the waveform."""
     rises = crossings(time, values, level, rising=True)

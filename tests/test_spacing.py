@@ -60,8 +60,48 @@ def test_spread_error_is_mean_offset_plus_three_sigma():
     rows[:, 2] += np.array([-2, 2, -2, 2]) * 1e-12
     rows[:, 5] += 10e-12
     sigma = np.std([-2, 2, -2, 2], ddof=1) * 1e-12
-    assert spacing.spread_error(rows) == pytest.approx(max(3 * sigma, 10e-12))
-    assert spacing.spread_error(rows[::-1]) == pytest.approx(spacing.spread_error(rows))
+    assert spacing.spread_error(rows) == pytest.approx(max(3 * sigma, 10e-12), rel=1e-9, abs=1e-18)
+    assert spacing.spread_error(rows[::-1]) == pytest.approx(spacing.spread_error(rows), rel=1e-9, abs=1e-18)
+
+
+def offset_and_spread_rows():
+    """Four seeds whose spacing 3 is 8 ps long on average with a spread, and a nominal 10 ps long at spacing 6."""
+    nominal = np.full(8, 250e-12)
+    nominal[2] = 254e-12
+    nominal[5] = 260e-12
+    rows = np.full((4, 8), 250e-12)
+    rows[:, 2] += np.array([6, 10, 6, 10]) * 1e-12
+    rows[:, 5] += np.array([-1, 1, -1, 1]) * 1e-12
+    return nominal, rows
+
+
+def test_spacing_figure_adds_three_sigma_to_the_offset():
+    nominal, rows = offset_and_spread_rows()
+    sigma = np.std([6, 10, 6, 10], ddof=1) * 1e-12
+    expected = 8e-12 + 3 * sigma
+    assert expected == pytest.approx(14.928e-12, abs=1e-15)
+    assert spacing.spacing_figure(nominal, rows) == pytest.approx(expected, rel=1e-9, abs=1e-18)
+    assert spacing.spacing_figure(nominal, rows[::-1]) == pytest.approx(expected, rel=1e-9, abs=1e-18)
+    assert spacing.spacing_figure(nominal[::-1], rows[:, ::-1]) == pytest.approx(expected, rel=1e-9, abs=1e-18)
+
+
+def test_spacing_figure_takes_the_nominal_offset_where_it_is_larger():
+    nominal, rows = offset_and_spread_rows()
+    nominal[5] = 265e-12
+    expected = 15e-12 + 3 * np.std([-1, 1, -1, 1], ddof=1) * 1e-12
+    assert spacing.spacing_figure(nominal, rows) == pytest.approx(expected, rel=1e-9, abs=1e-18)
+    assert spacing.spacing_figure(nominal, rows[::-1]) == pytest.approx(expected, rel=1e-9, abs=1e-18)
+
+
+def test_spacing_figure_rejects_garbled_rows():
+    nominal, rows = offset_and_spread_rows()
+    with pytest.raises(ValueError):
+        spacing.spacing_figure(nominal, rows[:1])
+    with pytest.raises(ValueError):
+        spacing.spacing_figure(nominal[:7], rows)
+    rows[1, 4] = np.nan
+    with pytest.raises(ValueError):
+        spacing.spacing_figure(nominal, rows)
 
 
 def test_duty_of_a_40_percent_wave():

@@ -55,7 +55,7 @@ def document(names):
     corners = "\n".join(f"| {corner} | {words} |" for corner, words in CORNERS.items())
     sections = "\n".join(section(name, OUT / name) for name in names)
     return ("# Crossed corners\n\n"
-            f"Written by tools/crossed.py from the runs named below (`make crossed` and `make lane-crossed`, "
+            "Written by tools/crossed.py from the runs named below (`make crossed` and `make lane-crossed`, "
             "outside CI, schematic). The locked corners of CI stay as they are. These runs cross slow and "
             "cold, fast and hot at low supply, and the kit's resistor and capacitor corners against the "
             "transistor corner.\n\n"

@@ -16,7 +16,7 @@ A plain NMOS-follower or PMOS-VSG version of the same reference ran out of headr
 
 In the delayline bench (schematic, detector calibration after the bias has settled) the chosen codes were 56 at ff, 126 at tt and 249 at ss, all at -40 °C. Sweeps of 8d at codes 32, 128 and 224 give at most 6.9 ps of 8d per LSB near lock. The margin at ss, -40 °C is only 6 codes, and three of six mismatch seeds there ended at code 255. About 10 % more reference current (res_high_po l = 68 in place of 75) would centre the range; it has not been simulated.
 
-This departs from the architecture's "starve current from vdd across a res_high_po resistor". The supply dependence is smaller too, since the reference no longer moves with vdd.
+This departs from the architecture's "starve current from vdd across a res_high_po resistor". The supply dependence is smaller too, though not gone: the reference's sense load is a PMOS whose current follows vdd, and the reference still moves about +1.65 % per 100 mV (see the supply note).
 
 ## Attempt 2
 
