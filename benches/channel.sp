@@ -41,5 +41,7 @@ let far_long = v(long_outp)-v(long_outn)
 let source_short = v(short_sp)-v(short_sn)
 let far_short = v(short_outp)-v(short_outn)
 wrdata channel_tran.txt source_long far_long source_short far_short
+* CPU of the analyses, for the CI time table
+rusage time
 .endc
 .end

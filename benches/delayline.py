@@ -585,9 +585,13 @@ def code_range(codes):
 
 
 def workers():
-    """Parallel ngspice runs: BENCH_WORKERS when set, else one per core."""
+    """Parallel ngspice runs: BENCH_WORKERS when set, else two.
+
+    signoff runs one bench a core, and an ngspice run of this deck holds about 0.85 GB: one worker a
+    core across six conditions ran the machine's 24 GB out of memory.
+    """
     value = os.environ.get("BENCH_WORKERS", "")
-    count = int(value) if value else (os.cpu_count() or 1)
+    count = int(value) if value else 2
     if count < 1:
         raise ValueError(f"BENCH_WORKERS={value} is not a positive count")
     return count

@@ -339,8 +339,9 @@ def main():
     ctx = spice.Context()
     from benches import rotator
 
-    # BLOCK RUNS, IN PARALLEL
-    with ThreadPoolExecutor(max_workers=5) as pool:
+    # BLOCK RUNS, THREE AT A TIME
+    # signoff runs one bench a core, and each ngspice run of the lane holds close to 1 GB
+    with ThreadPoolExecutor(max_workers=3) as pool:
         clock = pool.submit(clock_plan, ctx)
         table = pool.submit(rotator.phase_table, ctx)
         sampler = pool.submit(sampler_aperture, ctx)

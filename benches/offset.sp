@@ -75,6 +75,8 @@ end
 let hysteresis = 1000*(vin_up - vin_down) - 1
 echo "offset_mv = $&offset"
 echo "hysteresis_mv = $&hysteresis"
+* CPU of the analyses, for the CI time table
+rusage time
 .endc
 
 .end

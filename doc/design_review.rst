@@ -128,9 +128,12 @@ built, and the item stands in ``signoff/pending``.
        source in place of the rotator, and the figure was max(nominal, spread), so the real-load
        offset (17 ps on the wrap at ss 125 °C) never added to 3σ.
      - serious
-     - Every sample, the nominal one and six seeds, runs with the eight samplers and the demux on the
-       taps and the rotator with its bias as the source, calibrates with its own detectors and is then
-       measured. Each spacing is judged as max(|nominal − 250 ps|, |mean − 250 ps|) + 3σ. The lane
+     - Every sample, the nominal one and six seeds, is driven by the rotator with its bias. It
+       calibrates with its own detectors in one stepped run (gate stand-ins on the taps during the
+       search) and is then measured from that run's end state with the eight samplers and the demux on
+       the taps, with a check that both runs give the same eight-stage delay. Each spacing is judged as
+       max(|nominal − 250 ps|, |mean − 250 ps|) + 3σ. With the clock stand-in in place of the rotator
+       the wrap's σ read 1.3 ps against 4.7 ps (tt −40 °C), so the seeds keep the rotator. The lane
        bench prints its own eight spacings from its PRBS runs.
      - Row ``clock_spacing``; ``spacing_*`` figures of the ``lane`` bench; ``tests/test_spacing.py``
        and ``tests/slips/spread_error_sum.patch``.
@@ -153,3 +156,22 @@ built, and the item stands in ``signoff/pending``.
        corners outside CI (``doc/crossed-corners.md``).
      - Rows ``startup_bias``, ``startup_reference`` and ``startup_settle``; ``make crossed`` and
        ``make lane-crossed``.
+   * - Minor
+     - Seven measurement slips passed every test: words read on the falling clk250 edge, the spacing
+       figure as max(offset, 3σ) or with ddof=0, the ``abs`` dropped from the demux's launch glitch,
+       ngspice measures read doubled, the delay line's code range reversed, the rotator sweep's
+       windows shifted, and the demux's tap delays taken from the wrong edge or period.
+     - minor
+     - A test with a known answer for each, and each slip kept as a patch in ``tests/slips/`` that
+       ``tests/test_slips.py`` applies to a copy, where the named test file must fail while it passes
+       unpatched.
+     - ``tests/test_slips.py`` in every CI run.
+   * - Minor
+     - Energy left out the die phases' drive of the rotator, clk_rot had no wire load in the lane,
+       and the ripple bench ran at rotator code 0 only, where nothing is interpolated.
+     - minor
+     - The lane bench measures the phase drive into the lane and counts it, and the datasheet states
+       what energy leaves out; ``cw_clk_rot`` in the lane top; the ripple bench runs code 0 and the
+       mid-octant code 6 and takes the worse.
+     - Rows ``energy`` and ``supply_ripple_edges``; ``tests/test_lane.py`` checks the phase-drive
+       measure on known capacitors.

@@ -51,3 +51,15 @@ def test_deck_without_analysis_time_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(ValueError):
         bench_runs(tmp_path)
+
+
+def test_fault_runs_and_a_folder_with_two_commands(tmp_path):
+    make_run(tmp_path, "ctle", "tt_temp_27", deck="Total analysis time (seconds) = 3\n")
+    fault = tmp_path / "faults" / "switch_gate"
+    make_run(fault / "run", "ctle", "tt_temp_27", deck="Total analysis time (seconds) = 4\n")
+    (fault / "run.log.cmd").write_text("signoff run ...\n")
+    (fault / "run.log").write_text("SIGNOFF FAIL\n")
+    channel = make_run(tmp_path, "channel", "tt", deck="Total analysis time (seconds) = 6\n")
+    (channel / "post.log.cmd").write_text("python3 -m benches.channel_post\n")
+    runs = bench_runs(tmp_path)
+    assert runs == {"ctle": [3.0], "ctle (fault switch_gate)": [4.0], "channel": [6.0]}

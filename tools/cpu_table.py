@@ -24,18 +24,21 @@ def run_seconds(folder):
 
 
 def bench_runs(run):
-    """CPU seconds of every bench run under a signoff output folder, by bench name."""
+    """CPU seconds of every bench run under a signoff output folder (spec/BENCH/CONDITION), by bench name.
+
+    A fault's runs, under faults/NAME/, are named after the fault.
+    """
     runs = {}
-    for log in sorted(run.rglob("*.log.cmd")):
-        folder = log.parent
-        if log.name not in ("command.log.cmd", "run.log.cmd"):
-            continue
+    folders = sorted({log.parent for log in run.rglob("*.log.cmd")})
+    for folder in folders:
         parts = folder.relative_to(run).parts
-        if "spec" not in parts or parts.index("spec") + 1 >= len(parts):
-            raise ValueError(f"{folder}: not a bench run folder under spec/")
-        bench = parts[parts.index("spec") + 1]
-        if parts[0] != "spec":
-            bench = f"{bench} ({'/'.join(parts[:parts.index('spec')])})"
+        if len(parts) < 3 or parts[-3] != "spec":
+            continue
+        bench = parts[-2]
+        if parts[0] == "faults" and len(parts) > 3:
+            bench = f"{bench} (fault {parts[1]})"
+        elif len(parts) != 3:
+            raise ValueError(f"{folder}: a bench run folder outside spec/ and faults/")
         runs.setdefault(bench, []).append(run_seconds(folder))
     if not runs:
         raise ValueError(f"no bench run under {run}")

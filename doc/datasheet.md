@@ -62,9 +62,37 @@ error rate. The lane's edge votes lean late at every corner (balance −0.38 to 
 slightly late of the crossings' centre. Sampler aperture delay, measured in the same bench, is 8.6 ps at
 ff, 15.7 ps at tt and 29.1 ps at ss.
 
-Supply ripple of 50 mVpp at 20 MHz moves the sampler edges by 16 to 136 ps peak to peak over the six
-conditions (row `supply_ripple_edges`), which misses the specification's 70 ps at tt −40 °C, ss at both
-ends. The delay line's starve current still follows the supply.
+## Clock spacing
+
+The delay line is calibrated by its own phase detectors and then measured with the rotator as its
+source and the eight samplers and the demux on its taps. The `delayline` bench does this for the
+nominal sample and six fixed mismatch seeds, each calibrating itself, and judges each of the eight
+spacings (the wrap from t8 to the next t1 included) as the larger of its nominal and mean offset from
+250 ps plus three standard deviations over the seeds. The worst spacing is the figure of row
+`clock_spacing`: SPACING_RANGE over the six conditions. The lane bench prints its own eight spacings
+from its PRBS runs, at the code its own sample chose (LANE_SPACING).
+
+## Supply ripple
+
+With 50 mVpp at 20 MHz on the supply, the sampler edges move RIPPLE_RANGE peak to peak over the six
+conditions, worst at RIPPLE_WORST, at rotator code 0 and at the mid-octant code 6 (the worse of both is
+the figure). This misses the specification's 70 ps at RIPPLE_MISSES. The delay line's starve current
+follows the supply through its reference's PMOS sense load and through the capacitance of its bias
+nodes (design review, DR-15), and the row is listed in `signoff/pending` with its best figure.
+
+## Start-up
+
+The `startup` bench ramps the supply from 0 V in 10 ns and in 1 µs at each of the six conditions and
+watches for 2 µs after the ramp. The CTLE and rotator bias currents end within STARTUP_BIAS of their
+operating point and the delay line's reference and starve currents within STARTUP_REF, and every current
+stays within its band (2 % for the bias, 0.5 % for the reference) from STARTUP_SETTLE after the supply
+reaches 95 %, against the 1 µs that reset is held.
+
+## Crossed corners
+
+Outside CI, the blocks' benches and the whole lane ran at ss −40 °C, at ff 125 °C with 1.71 V, and with
+the kit's resistors and capacitors crossed against the transistors (ss with low, ff with high). The
+tables, with the command of each run, are in `crossed-corners.md`.
 
 ## Figures by condition
 
@@ -106,10 +134,16 @@ From the clean-clone CI run of commit 242ce33 (`bash .ci/run`, which runs `signo
 
 ## Power by block
 
-Measured by the lane bench at tt with one 0 V source in the supply of each kind of block, the board trace
+Measured by the lane bench at tt with a supply source of its own for each kind of block, the board trace
 in long mode, over the last 16 ns of an 80-bit PRBS7 run. The bias block carries the tail currents that it
-hands to the CTLE and the rotator, and the delay line carries its tap buffers. The logic is not built and
-not counted.
+hands to the CTLE and the rotator, and the delay line carries its tap buffers. The phase drive is what the
+die's phase buffers draw to drive the lane's eight phase inputs (the clean supply times the current that
+charges them, about C·V²·f a phase).
+
+The energy row counts the lane's supply and the phase drive, from each channel's PRBS run. It leaves out
+the logic, which is not built (about 2 mW in the plan's budget), the drivers of the rotator, delay-line
+and mode controls, which the logic's outputs will be and which hold still in these runs, the transmitter
+and channel, and the die's phase generation and distribution up to the lane's phase inputs.
 
 <!-- power: written by tools/results.py from the lane bench's log at tt -->
 From the clean-clone CI run of commit 242ce33 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.4 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
