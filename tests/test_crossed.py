@@ -25,7 +25,10 @@ def test_table_rows_reject_garbled_table():
 def test_section_names_its_command_and_a_missing_run(tmp_path):
     (tmp_path / "spec").mkdir()
     (tmp_path / "spec" / "table.md").write_text(TABLE)
+    for bench in ("ctle", "sampler"):
+        (tmp_path / "spec" / bench).mkdir()
     text = section("ss_cold", tmp_path)
+    assert "Benches in this run: ctle, sampler. Not run: demux, rotator, delayline, startup." in text
     assert "`signoff sim signoff/crossed/lane.toml ctle" in text and "--corner ss_cold --at temp=-40`" in text
     assert "| missed on the schematic |" in text
     missing = section("ff_hot_low", tmp_path / "nothing")

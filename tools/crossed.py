@@ -46,7 +46,11 @@ def section(name, folder):
     if not table.is_file():
         return f"### {name}\n\n`{shown}` left no results table ({table} missing): the run failed or was not made.\n"
     rows = table_rows(table.read_text())
-    return (f"### {name}\n\n`{shown}`\n\n"
+    benches, _, _ = RUNS[name]
+    ran = sorted(path.name for path in (folder / "spec").iterdir() if path.is_dir())
+    missing = [bench for bench in benches if bench not in ran]
+    note = f"Benches in this run: {', '.join(ran)}." + (f" Not run: {', '.join(missing)}." if missing else "")
+    return (f"### {name}\n\n`{shown}`\n\n{note}\n\n"
             "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
             "|---|---|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
 
@@ -64,8 +68,11 @@ def document(names):
 
 def main():
     parser = argparse.ArgumentParser(description="Run the crossed corners and write their tables into doc/")
-    parser.add_argument("groups", nargs="*", choices=list(GROUPS), help="runs to make before writing")
+    parser.add_argument("groups", nargs="*", help="runs to make before writing: " + " ".join(GROUPS))
     args = parser.parse_args()
+    unknown = [group for group in args.groups if group not in GROUPS]
+    if unknown:
+        parser.error("unknown group " + ", ".join(unknown))
     status = 0
     for group in args.groups:
         for name in GROUPS[group]:

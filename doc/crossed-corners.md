@@ -1,0 +1,98 @@
+# Crossed corners
+
+Written by tools/crossed.py from the runs named below (`make crossed` and `make lane-crossed`, outside CI, schematic). The locked corners of CI stay as they are. These runs cross slow and cold, fast and hot at low supply, and the kit's resistor and capacitor corners against the transistor corner.
+
+| Corner | Process, supply, temperature, passives |
+|---|---|
+| ss_cold | ss, 1.71 V, -40 °C, high resistors and capacitors |
+| ff_hot_low | ff, 1.71 V, 125 °C, low resistors and capacitors |
+| ss_low_rc | ss, 1.71 V, low resistors and capacitors, -40 and 125 °C |
+| ff_high_rc | ff, 1.89 V, high resistors and capacitors, -40 and 125 °C |
+
+### ss_cold
+
+`signoff sim signoff/crossed/lane.toml ctle sampler demux rotator delayline startup --corner ss_cold --at temp=-40`
+
+Benches in this run: ctle, demux, sampler, startup. Not run: rotator, delayline.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| CTLE boost at 1 GHz over DC, long mode, pad included | at least 12 | 16.562 | dB | ss_cold temp=-40.0 | 16.562 | 16.562 | met on the schematic |
+| CTLE boost at 1 GHz over DC, short mode, pad included | at most 4 | 0.07357 | dB | ss_cold temp=-40.0 | 0.07357 | 0.07357 | met on the schematic |
+| Sampler decision time for 10 mV differential | at most 1 | 0.37276 | ns | ss_cold temp=-40.0 | 0.37276 | 0.37276 | met on the schematic |
+| Demux: wrong bits against the sampler pattern | at most 0 | 0 |  | ss_cold temp=-40.0 | 0 | 0 | met on the schematic |
+| Demux: wrong bits with each sample held only 0.2 ns either side of its capture edge | at most 0 | 0 |  | ss_cold temp=-40.0 | 0 | 0 | met on the schematic |
+| Demux: bits compared | at least 256 | 336 |  | ss_cold temp=-40.0 | 336 | 336 | met on the schematic |
+| Demux: half-period margin at the rising clk250 edge, data launched on the falling edge | at least 0.2 | 1.844 | ns | ss_cold temp=-40.0 | 1.844 | 1.844 | met on the schematic |
+| Demux: least setup or hold gap of the rank 2, hold and launch captures | at least 0.2 | 0.6799 | ns | ss_cold temp=-40.0 | 0.6799 | 0.6799 | met on the schematic |
+| Start-up: CTLE and rotator bias currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 2 | 0.0001 | % | ss_cold temp=-40.0 | 0.0001 | 0.0001 | met on the schematic |
+| Start-up: delay-line reference and mid-code starve currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 0.5 | 0.0002 | % | ss_cold temp=-40.0 | 0.0002 | 0.0002 | met on the schematic |
+| Start-up: supply at 95 % until every bias current stays within 2 % and every reference current within 0.5 % of its operating point, worst of both ramps | at most 1000 | 738.73 | ns | ss_cold temp=-40.0 | 738.73 | 738.73 | met on the schematic |
+
+### ff_hot_low
+
+`signoff sim signoff/crossed/lane.toml ctle sampler demux rotator delayline startup --corner ff_hot_low --at temp=125`
+
+Benches in this run: ctle, demux, sampler, startup. Not run: rotator, delayline.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| CTLE boost at 1 GHz over DC, long mode, pad included | at least 12 | 13.06 | dB | ff_hot_low temp=125.0 | 13.06 | 13.06 | met on the schematic |
+| CTLE boost at 1 GHz over DC, short mode, pad included | at most 4 | -0.18373 | dB | ff_hot_low temp=125.0 | -0.18373 | -0.18373 | met on the schematic |
+| Sampler decision time for 10 mV differential | at most 1 | 0.26149 | ns | ff_hot_low temp=125.0 | 0.26149 | 0.26149 | met on the schematic |
+| Demux: wrong bits against the sampler pattern | at most 0 | 0 |  | ff_hot_low temp=125.0 | 0 | 0 | met on the schematic |
+| Demux: wrong bits with each sample held only 0.2 ns either side of its capture edge | at most 0 | 0 |  | ff_hot_low temp=125.0 | 0 | 0 | met on the schematic |
+| Demux: bits compared | at least 256 | 336 |  | ff_hot_low temp=125.0 | 336 | 336 | met on the schematic |
+| Demux: half-period margin at the rising clk250 edge, data launched on the falling edge | at least 0.2 | 1.9082 | ns | ff_hot_low temp=125.0 | 1.9082 | 1.9082 | met on the schematic |
+| Demux: least setup or hold gap of the rank 2, hold and launch captures | at least 0.2 | 0.7434 | ns | ff_hot_low temp=125.0 | 0.7434 | 0.7434 | met on the schematic |
+| Start-up: CTLE and rotator bias currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 2 | 0 | % | ff_hot_low temp=125.0 | 0 | 0 | met on the schematic |
+| Start-up: delay-line reference and mid-code starve currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 0.5 | 0.0002 | % | ff_hot_low temp=125.0 | 0.0002 | 0.0002 | met on the schematic |
+| Start-up: supply at 95 % until every bias current stays within 2 % and every reference current within 0.5 % of its operating point, worst of both ramps | at most 1000 | 627.48 | ns | ff_hot_low temp=125.0 | 627.48 | 627.48 | met on the schematic |
+
+### ss_low_rc
+
+`signoff sim signoff/crossed/lane.toml ctle sampler demux rotator delayline startup --corner ss_low_rc`
+
+Benches in this run: ctle, demux, sampler, startup. Not run: rotator, delayline.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| CTLE boost at 1 GHz over DC, long mode, pad included | at least 12 | 13.173 | dB | ss_low_rc temp=125 | 13.173 | 14.113 | met on the schematic |
+| CTLE boost at 1 GHz over DC, short mode, pad included | at most 4 | 0.05101 | dB | ss_low_rc temp=125 | 0.048325 | 0.05101 | met on the schematic |
+| Sampler decision time for 10 mV differential | at most 1 | 0.37251 | ns | ss_low_rc temp=-40 | 0.36757 | 0.37251 | met on the schematic |
+| Demux: wrong bits against the sampler pattern | at most 0 | 0 |  | ss_low_rc | 0 | 0 | met on the schematic |
+| Demux: wrong bits with each sample held only 0.2 ns either side of its capture edge | at most 0 | 0 |  | ss_low_rc | 0 | 0 | met on the schematic |
+| Demux: bits compared | at least 256 | 336 |  | ss_low_rc | 336 | 336 | met on the schematic |
+| Demux: half-period margin at the rising clk250 edge, data launched on the falling edge | at least 0.2 | 1.844 | ns | ss_low_rc | 1.844 | 1.844 | met on the schematic |
+| Demux: least setup or hold gap of the rank 2, hold and launch captures | at least 0.2 | 0.6799 | ns | ss_low_rc | 0.6799 | 0.6799 | met on the schematic |
+| Start-up: CTLE and rotator bias currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 2 | 0.0001 | % | ss_low_rc temp=-40 | 0 | 0.0001 | met on the schematic |
+| Start-up: delay-line reference and mid-code starve currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 0.5 | 0.0003 | % | ss_low_rc temp=125 | 0.0002 | 0.0003 | met on the schematic |
+| Start-up: supply at 95 % until every bias current stays within 2 % and every reference current within 0.5 % of its operating point, worst of both ramps | at most 1000 | 854.86 | ns | ss_low_rc temp=125 | 785.25 | 854.86 | met on the schematic |
+
+### ff_high_rc
+
+`signoff sim signoff/crossed/lane.toml ctle sampler demux rotator delayline startup --corner ff_high_rc`
+
+Benches in this run: ctle, demux, sampler, startup. Not run: rotator, delayline.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| CTLE boost at 1 GHz over DC, long mode, pad included | at least 12 | 15.459 | dB | ff_high_rc temp=125 | 15.459 | 16.614 | met on the schematic |
+| CTLE boost at 1 GHz over DC, short mode, pad included | at most 4 | -0.2466 | dB | ff_high_rc temp=-40 | -0.32099 | -0.2466 | met on the schematic |
+| Sampler decision time for 10 mV differential | at most 1 | 0.23378 | ns | ff_high_rc temp=125 | 0.21532 | 0.23378 | met on the schematic |
+| Demux: wrong bits against the sampler pattern | at most 0 | 0 |  | ff_high_rc | 0 | 0 | met on the schematic |
+| Demux: wrong bits with each sample held only 0.2 ns either side of its capture edge | at most 0 | 0 |  | ff_high_rc | 0 | 0 | met on the schematic |
+| Demux: bits compared | at least 256 | 336 |  | ff_high_rc | 336 | 336 | met on the schematic |
+| Demux: half-period margin at the rising clk250 edge, data launched on the falling edge | at least 0.2 | 1.9195 | ns | ff_high_rc | 1.9195 | 1.9195 | met on the schematic |
+| Demux: least setup or hold gap of the rank 2, hold and launch captures | at least 0.2 | 0.7679 | ns | ff_high_rc | 0.7679 | 0.7679 | met on the schematic |
+| Start-up: CTLE and rotator bias currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 2 | 0.0001 | % | ff_high_rc temp=-40 | 0.0001 | 0.0001 | met on the schematic |
+| Start-up: delay-line reference and mid-code starve currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 0.5 | 0.0003 | % | ff_high_rc temp=-40 | 0.0001 | 0.0003 | met on the schematic |
+| Start-up: supply at 95 % until every bias current stays within 2 % and every reference current within 0.5 % of its operating point, worst of both ramps | at most 1000 | 464.7 | ns | ff_high_rc temp=125 | 416.52 | 464.7 | met on the schematic |
+
+### lane_ss_cold
+
+`signoff sim signoff/crossed/lane.toml lane --corner ss_cold` left no results table (build/signoff/crossed/lane_ss_cold/spec/table.md missing): the run failed or was not made.
+
+### lane_ff_hot_low
+
+`signoff sim signoff/crossed/lane.toml lane --corner ff_hot_low` left no results table (build/signoff/crossed/lane_ff_hot_low/spec/table.md missing): the run failed or was not made.
