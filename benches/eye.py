@@ -128,11 +128,12 @@ def document(run):
     """Redraw the eyes of a typical-corner run folder into doc/, captioned with that run."""
     bits = prbs7(SETTLE_BITS + COMPARED_BITS + LATENCY_BITS)
     folder = Path(run).resolve()
-    name = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    name = folder.relative_to(ROOT / "build" / "signoff") if folder.is_relative_to(ROOT / "build" / "signoff") else folder
+    name = f"signoff run folder {name}"
     for mode in MODES:
         wave, diff, eye = figures(folder, mode, bits)
         plot(ROOT / "doc" / f"eye_{mode}.png", wave["time"], diff, eye, UI,
-             f"{mode} channel, {mode} mode, schematic\nwritten by benches/eye.py from {name}", settle_bits=SETTLE_BITS)
+             f"{mode} channel, {mode} mode, schematic, written by benches/eye.py\nfrom {name}", settle_bits=SETTLE_BITS)
 
 
 if __name__ == "__main__":
