@@ -135,9 +135,9 @@ def tap_loads(vdd, loads, supply):
     return "\n".join(lines) + "\n"
 
 
-def rotator(vdd, supply):
-    """Die phases on a clean supply, the bias block and the rotator at ROTATOR_CODE, as in the lane."""
-    sa, sb, w = rotator_map(ROTATOR_CODE)
+def rotator(vdd, supply, code=ROTATOR_CODE):
+    """Die phases on a clean supply, the bias block and the rotator on SUPPLY at rotator CODE, as in the lane."""
+    sa, sb, w = rotator_map(code)
     names = [f"sa{i}" for i in range(4)] + [f"sb{i}" for i in range(4)] + [f"w{i}" for i in range(UNITS)]
     lines = [
         "* DIE PHASES ON A CLEAN SUPPLY",

@@ -1,11 +1,10 @@
 import math
 import sys
 
-from benches.delayline import PERIOD_NS, TAPS, calibrate, delay_line, has_cell, tap_loads
+from benches.delayline import PERIOD_NS, TAPS, calibrate, delay_line, rotator, rotator_source, tap_loads
 from benches import spacing
 from benches.edges import crossings
-from model.rotator_map import UNITS, rotator_map
-from benches.spice import ROOT, Context, SimulationError, finish, read_wrdata, start
+from benches.spice import Context, SimulationError, finish, read_wrdata, start
 
 RIPPLE_MVPP = 50
 RIPPLE_MHZ = 20
@@ -20,34 +19,6 @@ STEP_PS = 10
 # Code 0 blends nothing. Code 6 puts six of the thirteen units on ph1 and seven on ph0, one of
 # the two blends nearest the middle of the octant (7 is the other), with the selects of code 0.
 ROTATOR_CODES = (0, 6)
-DIE_PHASES = ROOT / "channels" / "die_phases.spice"
-
-
-def rotator(vdd, code):
-    """Die phases on a clean supply, then bias and rotator on the rippled one, at rotator CODE."""
-    sa, sb, w = rotator_map(code)
-    names = [f"sa{i}" for i in range(4)] + [f"sb{i}" for i in range(4)] + [f"w{i}" for i in range(UNITS)]
-    lines = [
-        "* DIE PHASES ON THE CLEAN SUPPLY",
-        f".include {DIE_PHASES}",
-        f"vclean vclean 0 {vdd}",
-        "xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vclean die_phases",
-        "",
-        "* ROTATOR CONTROLS BEHIND 1 KOHM",
-    ]
-    lines += [f"r{name} {'vdd' if level else 0} {name} 1k" for name, level in zip(names, sa + sb + w)]
-    lines += [
-        "",
-        "* BIAS, ITS OTHER OUTPUT INTO A CTLE-LIKE DIODE",
-        "xbias vdd 0 ib_ctle ib_rot bias",
-        "xctle_diode ib_ctle ib_ctle 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58",
-        "",
-        "* ROTATOR",
-        "xrot ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3",
-        "+ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 ib_rot clk_rot vdd 0 rotator",
-        "cw_clk_rot clk_rot 0 10f",
-    ]
-    return "\n".join(lines) + "\n"
 
 
 def body(ctx, code, rotator_code, data):
@@ -58,7 +29,7 @@ def body(ctx, code, rotator_code, data):
         "* RIPPLED SUPPLY",
         f"vdd vdd 0 sin({vdd} {amplitude} {RIPPLE_MHZ}meg)",
         "",
-        rotator(vdd, rotator_code),
+        rotator(vdd, "vdd", rotator_code),
         delay_line(code, high="vdd"),
         # Gate stand-ins for the samplers and the demux on the taps. Against the cells at code 0
         # and 10 ps: 96.33 against 96.31 ps at tt -40 C, 135.01 against 134.97 ps at ss -40 C,
@@ -98,7 +69,7 @@ def worst_code(figures, codes=ROTATOR_CODES):
 def main():
     try:
         ctx = Context()
-        if not (has_cell(ctx, "rotator") and has_cell(ctx, "bias") and DIE_PHASES.is_file()):
+        if not rotator_source(ctx):
             raise SimulationError("the ripple bench needs the rotator, the bias and the die phases")
         # The clock stand-in drives only the first stage, ahead of t1, so it calibrates to the rotator's
         # code (95 against 95 at tt -40 C, ripple and delayline benches) for less CPU.
