@@ -91,8 +91,32 @@ Benches in this run: ctle, demux, sampler, startup. Not run: rotator, delayline.
 
 ### lane_ss_cold
 
-`signoff sim signoff/crossed/lane.toml lane --corner ss_cold` left no results table (build/signoff/crossed/lane_ss_cold/spec/table.md missing): the run failed or was not made.
+`signoff sim signoff/crossed/lane.toml lane --corner ss_cold`
+
+Benches in this run: lane.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transistor lane: PRBS7 bit errors, both channels in their modes, typical corner | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
+| Transistor lane: PRBS7 bit errors, both channels in their modes | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
+| Transistor lane: bits compared, both channels together | at least 500 | 560 |  | ss_cold | 560 | 560 | met on the schematic |
+| Eye height, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
+| Eye width, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
+| Energy per bit of the whole transistor lane | at most 15 | 4.361 | pJ/bit | ss_cold | 4.361 | 4.361 | met on the schematic |
+| Energy per bit, stretch | at most 10 | 4.361 | pJ/bit | ss_cold | 4.361 | 4.361 | met on the schematic (stretch) |
 
 ### lane_ff_hot_low
 
-`signoff sim signoff/crossed/lane.toml lane --corner ff_hot_low` left no results table (build/signoff/crossed/lane_ff_hot_low/spec/table.md missing): the run failed or was not made.
+`signoff sim signoff/crossed/lane.toml lane --corner ff_hot_low`
+
+Benches in this run: lane.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transistor lane: PRBS7 bit errors, both channels in their modes, typical corner | at most 0 | 0 |  | ff_hot_low | 0 | 0 | met on the schematic |
+| Transistor lane: PRBS7 bit errors, both channels in their modes | at most 0 | 0 |  | ff_hot_low | 0 | 0 | met on the schematic |
+| Transistor lane: bits compared, both channels together | at least 500 | 568 |  | ff_hot_low | 568 | 568 | met on the schematic |
+| Eye height, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
+| Eye width, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
+| Energy per bit of the whole transistor lane | at most 15 | 7.398 | pJ/bit | ff_hot_low | 7.398 | 7.398 | met on the schematic |
+| Energy per bit, stretch | at most 10 | 7.398 | pJ/bit | ff_hot_low | 7.398 | 7.398 | met on the schematic (stretch) |

@@ -56,11 +56,12 @@ under the 0.7 UI design target and well above the specification's 0.5 UI.
 ![Eye, board trace in long mode](eye_long.png) ![Eye, package route in short mode](eye_short.png)
 
 The whole transistor lane carried 360 PRBS7 bits per channel at tt, ss and ff with no error (560 to 568
-bits compared, both channels together), in the CI run named below. A noiseless 560-bit transient proves no
-error rate. The lane's edge votes lean late at every corner (balance −0.38 to −0.52 on the board trace and
-−1.0 on the package route, where the crossings are narrow), so the hand-off from the pulse response sits
-slightly late of the crossings' centre. Sampler aperture delay, measured in the same bench, is 8.6 ps at
-ff, 15.7 ps at tt and 29.1 ps at ss.
+bits compared, both channels together, every bit received after 40 ns compared at one alignment), in the
+CI run named below. A noiseless 560-bit transient proves no error rate. The lane's edge votes balance at tt
+on the board trace (−0.01) and lean late at ss (−0.51); on the package route, where the crossings are
+narrow, every transition votes late (−1.0). The hand-off from the pulse response therefore sits slightly
+late of the crossings' centre at ss. Sampler aperture delay, measured in the same bench through a tap
+buffer, is 15.5 ps at tt.
 
 ## Clock spacing
 
@@ -69,30 +70,34 @@ source and the eight samplers and the demux on its taps. The `delayline` bench d
 nominal sample and six fixed mismatch seeds, each calibrating itself, and judges each of the eight
 spacings (the wrap from t8 to the next t1 included) as the larger of its nominal and mean offset from
 250 ps plus three standard deviations over the seeds. The worst spacing is the figure of row
-`clock_spacing`: SPACING_RANGE over the six conditions. The lane bench prints its own eight spacings
-from its PRBS runs, at the code its own sample chose (LANE_SPACING).
+`clock_spacing`: 11.0 to 29.7 ps over the six conditions, worst at ss 125 °C, where the wrap spacing carries the detector's offset. The lane bench prints its own eight spacings
+from its PRBS runs, at the code its own sample chose (worst spacing 4.7 ps off 250 ps at tt on the board trace and 14.8 ps at ss).
 
 ## Supply ripple
 
-With 50 mVpp at 20 MHz on the supply, the sampler edges move RIPPLE_RANGE peak to peak over the six
-conditions, worst at RIPPLE_WORST, at rotator code 0 and at the mid-octant code 6 (the worse of both is
-the figure). This misses the specification's 70 ps at RIPPLE_MISSES. The delay line's starve current
+With 50 mVpp at 20 MHz on the supply, the sampler edges move 18.8 to 135.0 ps peak to peak over the six
+conditions, worst at ss −40 °C, at rotator code 0 and at the mid-octant code 6 (the worse of both is
+the figure). This misses the specification's 70 ps at tt −40 °C (96.9 ps) and at ss at both ends (135.0 and 97.2 ps). The delay line's starve current
 follows the supply through its reference's PMOS sense load and through the capacitance of its bias
 nodes (design review, DR-15), and the row is listed in `signoff/pending` with its best figure.
 
 ## Start-up
 
 The `startup` bench ramps the supply from 0 V in 10 ns and in 1 µs at each of the six conditions and
-watches for 2 µs after the ramp. The CTLE and rotator bias currents end within STARTUP_BIAS of their
-operating point and the delay line's reference and starve currents within STARTUP_REF, and every current
-stays within its band (2 % for the bias, 0.5 % for the reference) from STARTUP_SETTLE after the supply
-reaches 95 %, against the 1 µs that reset is held.
+watches for 2 µs after the ramp. The CTLE and rotator bias currents end within 0.0001 % of their
+operating point and the delay line's reference and starve currents within 0.0002 %, and every current
+stays within its band (2 % for the bias, 0.5 % for the reference) from 406 to 793 ns after the supply
+reaches 95 %, against a bound of 1 µs, the time the sequencer must wait after power-up before it
+calibrates the delay line.
 
 ## Crossed corners
 
-Outside CI, the blocks' benches and the whole lane ran at ss −40 °C, at ff 125 °C with 1.71 V, and with
-the kit's resistors and capacitors crossed against the transistors (ss with low, ff with high). The
-tables, with the command of each run, are in `crossed-corners.md`.
+Outside CI, the ctle, sampler, demux and startup benches ran at ss −40 °C, at ff 125 °C with 1.71 V,
+and with the kit's resistors and capacitors crossed against the transistors (ss with low, ff with high),
+and met every row. The whole transistor lane ran at ss −40 °C and at ff 125 °C with 1.71 V and carried
+PRBS7 through both channels with no error (560 and 568 bits compared). The rotator and delay-line benches
+were not run at the crossed corners. The tables, with the command of each run, are in
+`crossed-corners.md`.
 
 ## Figures by condition
 
