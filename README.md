@@ -116,11 +116,12 @@ means that everything that failed is listed in `signoff/pending`, each with its 
 ## CPU time
 
 CI's budget is 20 minutes of wall time on 8 cores and 150 CPU-minutes, to leave room for the model, the
-logic, the flow and two extractions. The first clean-clone run of this design took 44.4 minutes and 292 CPU-minutes (with one ngspice per core in each delay-line condition, which also ran the machine out of memory), so the budget is not met; the delay-line bench, with the rotator and the cells on every sample, and the lane bench take most of it (design review, DR-17). The table gives each bench's CPU, user plus system, as
+logic, the flow and two extractions. The first clean-clone run of this design took 44.4 minutes and 292 CPU-minutes (with one ngspice per core in each delay-line condition, which also ran the machine out of memory), so the budget is not met; the delay-line bench, with the rotator and the cells on every sample, and the lane bench take most of it (design review, DR-17). `make test` prints a table of each bench's CPU, user plus system, as
 its runs report it (the benches' own figure, or ngspice's analysis time for a deck); the whole run's
 figures come from `time` around `bash .ci/run`.
 
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
+No whole clean-clone run of the final commit has been read into this table yet.
 <!-- cpu end -->
 
 ## Layout of the repository
