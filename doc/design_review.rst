@@ -145,7 +145,7 @@ built, and the item stands in ``signoff/pending``.
      - KLU for every bench, calibration in one stepped run, the delay-line samples and the lane's block
        runs as parallel processes (two and three at a time: one a core ran the machine out of memory),
        and cuts of steps and windows, each with its measured cost beside it. Not met: the clean-clone
-       run took 44.4 minutes and 292 CPU-minutes against 20 and 150. The delay-line bench, now
+       run took 52.9 minutes and 303 CPU-minutes against 20 and 150. The delay-line bench, now
        with the rotator and the cells on every sample (DR-16), is the largest part; its starve bias
        settles with about 8 ns and its DAC glitches on every weight that turns on, so each trial holds
        tens of ns. A thermometer segment for the top DAC bits or less gate capacitance on the starve

@@ -46,7 +46,7 @@ built yet, and the lane's controls are held by sources behind 1 kΩ in their pla
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit 242ce33 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.4 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit f9ca2b2 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run signoff/lane.toml`), 52.9 minutes of wall time and 303 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,19 +54,19 @@ From the clean-clone CI run of commit 242ce33 (`bash .ci/run`, which runs `signo
 | Package route insertion loss at 1 GHz, pads excluded | at least 4, at most 4.5 | 4.2499 | dB | tt | 4.2499 | 4.2499 | met |
 | Channel pulse response against the FFT of its S21, worst of both | at most 5 | 0.122 | % | tt | 0.122 | 0.122 | met |
 | CTLE boost at 1 GHz over DC, long mode, pad included | at least 12 | 13.251 | dB | ff temp=125 | 13.251 | 16.562 | met on the schematic |
-| CTLE boost at 1 GHz over DC, short mode, pad included | at most 4 | 0.080081 | dB | ss temp=125 | -0.19378 | 0.080081 | met on the schematic |
-| Eye height, PRBS7, board trace in long mode | at least 100 | 533.85 | mV | ff temp=125 | 533.85 | 742.19 | met on the schematic |
-| Eye width, PRBS7, board trace in long mode | at least 0.5 | 0.694 | UI | ss temp=125 | 0.694 | 0.854 | met on the schematic |
-| Eye height, PRBS7, package route in short mode | at least 100 | 482.22 | mV | ff temp=125 | 482.22 | 637.01 | met on the schematic |
-| Eye width, PRBS7, package route in short mode | at least 0.5 | 0.922 | UI | ff temp=125 | 0.922 | 0.926 | met on the schematic |
-| Sampler decision time for 10 mV differential | at most 1 | 0.3729 | ns | ss temp=-40 | 0.21541 | 0.3729 | met on the schematic |
-| Untrimmed sampler offset, 3 sigma about the mean | at least -36, at most 36 | -23.254 | mV | tt, 3sigma of 30 samples | -23.254 | 21.187 | met on the schematic |
-| Smallest rotator step over 104 codes (monotonic when not negative) | at least 0 | 16 | ps | ff temp=-40 | 16 | 18.818 | met on the schematic |
-| Largest rotator step over 104 codes | at most 38 | 22.984 | ps | ff temp=-40 | 20.772 | 22.984 | met on the schematic |
-| Rotator integral nonlinearity over 104 codes | at most 16 | 1.285 | deg | ff temp=-40 | 0.278 | 1.285 | met on the schematic |
-| Sampler clock spacing error from 250 ps after calibration | at most 30 | 22.77 | ps | ss temp=125 | 13.94 | 22.77 | met on the schematic |
-| Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 136.03 | ps | ss temp=-40 | 15.98 | 136.03 | missed on the schematic |
-| Sampler edge movement under ripple, stretch | at most 35 | 136.03 | ps | ss temp=-40 | 15.98 | 136.03 | missed on the schematic (stretch) |
+| CTLE boost at 1 GHz over DC, short mode, pad included | at most 4 | 0.080081 | dB | ss temp=125 | -0.18327 | 0.080081 | met on the schematic |
+| Eye height, PRBS7, board trace in long mode | at least 100 | 533.83 | mV | ff temp=125 | 533.83 | 741.89 | met on the schematic |
+| Eye width, PRBS7, board trace in long mode | at least 0.5 | 0.694 | UI | ss temp=125 | 0.694 | 0.856 | met on the schematic |
+| Eye height, PRBS7, package route in short mode | at least 100 | 481.93 | mV | ff temp=125 | 481.93 | 636.17 | met on the schematic |
+| Eye width, PRBS7, package route in short mode | at least 0.5 | 0.922 | UI | tt temp=125 | 0.922 | 0.926 | met on the schematic |
+| Sampler decision time for 10 mV differential | at most 1 | 0.37276 | ns | ss temp=-40 | 0.21533 | 0.37276 | met on the schematic |
+| Untrimmed sampler offset, 3 sigma about the mean | at least -36, at most 36 | -23.349 | mV | tt, 3sigma of 30 samples | -23.349 | 21.249 | met on the schematic |
+| Smallest rotator step over 104 codes (monotonic when not negative) | at least 0 | 16.131 | ps | ff temp=-40 | 16.131 | 18.696 | met on the schematic |
+| Largest rotator step over 104 codes | at most 38 | 22.819 | ps | tt temp=-40 | 20.821 | 22.819 | met on the schematic |
+| Rotator integral nonlinearity over 104 codes | at most 16 | 1.244 | deg | ff temp=-40 | 0.278 | 1.244 | met on the schematic |
+| Sampler clock spacing error from 250 ps after calibration | at most 30 | 29.71 | ps | ss temp=125 | 11.04 | 29.71 | met on the schematic |
+| Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 135.01 | ps | ss temp=-40 | 18.77 | 135.01 | missed on the schematic |
+| Sampler edge movement under ripple, stretch | at most 35 | 135.01 | ps | ss temp=-40 | 18.77 | 135.01 | missed on the schematic (stretch) |
 | Model: lock from any rotator code, worst case, both channels, +-300 ppm, SJ and supply noise | at most 20 |  | us |  |  |  | not measured |
 | Model: bit errors after lock, all cases (an estimate) | at most 0 |  |  |  |  |  | not measured |
 | Model: bits compared after lock in the shortest case | at least 1e+07 |  |  |  |  |  | not measured |
@@ -75,8 +75,8 @@ From the clean-clone CI run of commit 242ce33 (`bash .ci/run`, which runs `signo
 | Transistor lane: bits compared, both channels together | at least 500 | 560 |  | ss | 560 | 568 | met on the schematic |
 | Eye height, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
 | Eye width, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
-| Energy per bit of the whole transistor lane | at most 15 | 5.83 | pJ/bit | tt | 5.83 | 5.83 | met on the schematic |
-| Energy per bit, stretch | at most 10 | 5.83 | pJ/bit | tt | 5.83 | 5.83 | met on the schematic (stretch) |
+| Energy per bit of the whole transistor lane | at most 15 | 5.948 | pJ/bit | tt | 5.948 | 5.948 | met on the schematic |
+| Energy per bit, stretch | at most 10 | 5.948 | pJ/bit | tt | 5.948 | 5.948 | met on the schematic (stretch) |
 | Logic: failed cases of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Logic: outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Logic after routing: worst setup or hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
@@ -87,6 +87,9 @@ From the clean-clone CI run of commit 242ce33 (`bash .ci/run`, which runs `signo
 | Demux: bits compared | at least 256 | 336 |  | tt | 336 | 336 | met on the schematic |
 | Demux: half-period margin at the rising clk250 edge, data launched on the falling edge | at least 0.2 | 1.8521 | ns | ss | 1.8521 | 1.9172 | met on the schematic |
 | Demux: least setup or hold gap of the rank 2, hold and launch captures | at least 0.2 | 0.6799 | ns | ss | 0.6799 | 0.786 | met on the schematic |
+| Start-up: CTLE and rotator bias currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 2 | 0.0001 | % | tt temp=125 | 0 | 0.0001 | met on the schematic |
+| Start-up: delay-line reference and mid-code starve currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 0.5 | 0.0002 | % | tt temp=125 | 0.0001 | 0.0002 | met on the schematic |
+| Start-up: supply at 95 % until every bias current stays within 2 % and every reference current within 0.5 % of its operating point, worst of both ramps | at most 1000 | 792.94 | ns | ss temp=125 | 406.06 | 792.94 | met on the schematic |
 <!-- results end -->
 
 ## Use
@@ -116,12 +119,28 @@ means that everything that failed is listed in `signoff/pending`, each with its 
 ## CPU time
 
 CI's budget is 20 minutes of wall time on 8 cores and 150 CPU-minutes, to leave room for the model, the
-logic, the flow and two extractions. The first clean-clone run of this design took 44.4 minutes and 292 CPU-minutes (with one ngspice per core in each delay-line condition, which also ran the machine out of memory), so the budget is not met; the delay-line bench, with the rotator and the cells on every sample, and the lane bench take most of it (design review, DR-17). `make test` prints a table of each bench's CPU, user plus system, as
+logic, the flow and two extractions. The clean-clone CI run named below took 52.9 minutes and 303 CPU-minutes, so the budget is not met; the delay-line bench, with the rotator and the cells on every sample, and the lane bench take most of it (design review, DR-17). `make test` prints a table of each bench's CPU, user plus system, as
 its runs report it (the benches' own figure, or ngspice's analysis time for a deck); the whole run's
 figures come from `time` around `bash .ci/run`.
 
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
-No whole clean-clone run of the final commit has been read into this table yet.
+From the clean-clone CI run of commit f9ca2b2 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run signoff/lane.toml`), 52.9 minutes of wall time and 303 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+
+| Bench | Runs | CPU minutes | Largest run (minutes) |
+|---|---|---|---|
+| delayline | 6 | 150.2 | 31.0 |
+| lane | 3 | 79.8 | 35.2 |
+| ripple | 6 | 32.6 | 5.9 |
+| demux | 3 | 10.4 | 3.7 |
+| eye | 6 | 9.5 | 1.6 |
+| sampler | 6 | 8.0 | 1.8 |
+| offset | 30 | 6.1 | 0.3 |
+| startup | 6 | 5.8 | 1.2 |
+| rotator | 6 | 5.3 | 0.9 |
+| channel | 1 | 0.1 | 0.1 |
+| ctle | 6 | 0.1 | 0.0 |
+| ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
+| all benches | 85 | 307.9 | |
 <!-- cpu end -->
 
 ## Layout of the repository

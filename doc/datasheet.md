@@ -104,7 +104,7 @@ were not run at the crossed corners. The tables, with the command of each run, a
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
-From the clean-clone CI run of commit 242ce33 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.4 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit f9ca2b2 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run signoff/lane.toml`), 52.9 minutes of wall time and 303 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -112,29 +112,32 @@ From the clean-clone CI run of commit 242ce33 (`bash .ci/run`, which runs `signo
 | channel_loss_short | dB |  |  |  |  |  |  | 4.25 |  |  |  |
 | channel_pulse_check | % |  |  |  |  |  |  | 0.122 |  |  |  |
 | ctle_boost_long | dB | 15.64 | 14.82 | 16.56 | 15.6 | 14.13 | 13.25 |  |  |  |  |
-| ctle_boost_short | dB | -0.07328 | -0.08721 | 0.0736 | 0.08008 | -0.144 | -0.1938 |  |  |  |  |
-| eye_height_long | mV | 645.5 | 650.2 | 716.2 | 742.2 | 543 | 533.9 |  |  |  |  |
-| eye_width_long | UI | 0.8 | 0.778 | 0.716 | 0.694 | 0.854 | 0.84 |  |  |  |  |
-| eye_height_short | mV | 573.3 | 565.2 | 620 | 637 | 514.7 | 482.2 |  |  |  |  |
-| eye_width_short | UI | 0.926 | 0.924 | 0.926 | 0.926 | 0.926 | 0.922 |  |  |  |  |
-| sampler_resolve | ns | 0.2798 | 0.289 | 0.3729 | 0.368 | 0.2154 | 0.2338 |  |  |  |  |
-| rotator_monotonic | ps | 17.07 | 18.14 | 17.87 | 18.82 | 16 | 17.25 |  |  |  |  |
-| rotator_max_step | ps | 22.39 | 20.77 | 21.39 | 21.45 | 22.98 | 21.92 |  |  |  |  |
-| rotator_inl | deg | 0.857 | 0.496 | 0.505 | 0.278 | 1.285 | 0.816 |  |  |  |  |
-| clock_spacing | ps | 13.94 | 19.49 | 15.72 | 22.77 | 14.12 | 17.91 |  |  |  |  |
-| supply_ripple_edges | ps | 96.36 | 56.11 | 136 | 95.38 | 67.55 | 15.98 |  |  |  |  |
-| supply_ripple_edges_stretch | ps | 96.36 | 56.11 | 136 | 95.38 | 67.55 | 15.98 |  |  |  |  |
+| ctle_boost_short | dB | -0.07328 | -0.1022 | 0.07357 | 0.08008 | -0.144 | -0.1833 |  |  |  |  |
+| eye_height_long | mV | 645.2 | 650.1 | 716.1 | 741.9 | 543 | 533.8 |  |  |  |  |
+| eye_width_long | UI | 0.8 | 0.778 | 0.716 | 0.694 | 0.856 | 0.842 |  |  |  |  |
+| eye_height_short | mV | 573 | 565 | 619.2 | 636.2 | 513 | 481.9 |  |  |  |  |
+| eye_width_short | UI | 0.926 | 0.922 | 0.926 | 0.926 | 0.926 | 0.922 |  |  |  |  |
+| sampler_resolve | ns | 0.2797 | 0.2889 | 0.3728 | 0.3678 | 0.2153 | 0.2337 |  |  |  |  |
+| rotator_monotonic | ps | 16.96 | 18.26 | 17.69 | 18.7 | 16.13 | 17.23 |  |  |  |  |
+| rotator_max_step | ps | 22.82 | 20.82 | 21.51 | 21.39 | 22.65 | 21.74 |  |  |  |  |
+| rotator_inl | deg | 0.915 | 0.467 | 0.533 | 0.278 | 1.244 | 0.806 |  |  |  |  |
+| clock_spacing | ps | 18.71 | 18.18 | 11.04 | 29.71 | 14.53 | 12.62 |  |  |  |  |
+| supply_ripple_edges | ps | 96.88 | 57.98 | 135 | 97.19 | 66.3 | 18.77 |  |  |  |  |
+| supply_ripple_edges_stretch | ps | 96.88 | 57.98 | 135 | 97.19 | 66.3 | 18.77 |  |  |  |  |
 | prbs_typical |  |  |  |  |  |  |  | 0 |  |  |  |
 | prbs |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | prbs_bits |  |  |  |  |  |  |  | 568 | 560 | 568 |  |
-| energy | pJ/bit |  |  |  |  |  |  | 5.83 |  |  |  |
-| energy_stretch | pJ/bit |  |  |  |  |  |  | 5.83 |  |  |  |
+| energy | pJ/bit |  |  |  |  |  |  | 5.948 |  |  |  |
+| energy_stretch | pJ/bit |  |  |  |  |  |  | 5.948 |  |  |  |
 | demux_errors |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_window |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_bits |  |  |  |  |  |  |  | 336 | 336 | 336 |  |
 | demux_launch_margin | ns |  |  |  |  |  |  | 1.894 | 1.852 | 1.917 |  |
 | demux_internal_margin | ns |  |  |  |  |  |  | 0.7408 | 0.6799 | 0.786 |  |
-| sampler_offset | mV |  |  |  |  |  |  |  |  |  | -23.25 (tt, 3sigma of 30 samples); 21.19 (tt, 3sigma of 30 samples) |
+| startup_bias | % | 0 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0 |  |  |  |  |
+| startup_reference | % | 0.0001 | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0001 |  |  |  |  |
+| startup_settle | ns | 537.2 | 588.8 | 738.7 | 792.9 | 406.1 | 458.2 |  |  |  |  |
+| sampler_offset | mV |  |  |  |  |  |  |  |  |  | -23.35 (tt, 3sigma of 30 samples); 21.25 (tt, 3sigma of 30 samples) |
 <!-- figures end -->
 
 ## Power by block
@@ -151,18 +154,19 @@ and mode controls, which the logic's outputs will be and which hold still in the
 and channel, and the die's phase generation and distribution up to the lane's phase inputs.
 
 <!-- power: written by tools/results.py from the lane bench's log at tt -->
-From the clean-clone CI run of commit 242ce33 (`bash .ci/run`, which runs `signoff run signoff/lane.toml`), 29.4 minutes of wall time on 8 cores. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit f9ca2b2 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run signoff/lane.toml`), 52.9 minutes of wall time and 303 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Block | Power at tt (mW) |
 |---|---|
 | rx_term | 0.044 |
 | bias | 0.275 |
-| ctle | 6.736 |
-| sampler | 0.412 |
-| demux | 0.605 |
-| rotator | 1.654 |
-| delayline | 1.963 |
-| total | 11.689 |
+| ctle | 6.735 |
+| sampler | 0.410 |
+| demux | 0.606 |
+| rotator | 1.670 |
+| delayline | 1.982 |
+| phase_drive | 0.211 |
+| total | 11.933 |
 <!-- power end -->
 
 ## Open items
