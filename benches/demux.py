@@ -16,7 +16,14 @@ FIRST_TAP_NS = 1.0
 TAP_EDGE_NS = 0.04
 DATA_EDGE_NS = 0.06
 PERIODS = 52
-SIMULATED_PERIODS = 48
+# Stop at 81 ns: clk250 rises every 4 ns after START_NS, so 17 words (272 bits) in either divider
+# phase. 40 against 48 periods (demux, tt): 17 words against 21, the same timing figures, CPU
+# 200 to 163 s
+SIMULATED_PERIODS = 40
+# 40 ps against 20 ps (demux, tt, 40 periods): errors 0 and 0 alike, capture margin 1.8940 to
+# 1.8929 ns, internal margin 0.7408 to 0.7389 ns, rank 1 gaps up to 5 ps less, launch glitch
+# 3.3 to 3.8 mV, power 0.5995 to 0.5998 mW, CPU 163 to 106 s
+MAX_STEP_PS = 40
 START_NS = 12.0
 WORDS_MIN = 16
 SAMPLER_OHMS = 1000
@@ -210,7 +217,7 @@ def deck(vdd, sources, stop_ns, vectors, data_file):
     for bit in range(16):
         lines.append(f"xlogic{bit} d{bit} logic{bit} vdd vss bench_inverter wn=0.42 wp=0.64")
     lines += ["xlogic_clock clk250 logic_clock vdd vss bench_inverter wn=2 wp=4", "",
-              f".tran 5p {stop_ns}n 0 20p", ".control", "run",
+              f".tran 5p {stop_ns}n 0 {MAX_STEP_PS}p", ".control", "run",
               f"wrdata {data_file} " + " ".join(vectors), ".endc"]
     return "\n".join(lines) + "\n"
 

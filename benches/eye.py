@@ -17,8 +17,11 @@ COMPARED_BITS = 127  # one whole PRBS7 period
 LATENCY_BITS = 8
 MODES = {"long": ("channel_long", True), "short": ("channel_short", False)}
 # Largest step 10 ps against 5 ps at tt -40 C: heights 0.33 mV (long) and 0.35 mV (short)
-# lower, widths the same, CPU 53 s against 79 s. At 20 ps the short height fell 2.2 mV.
-STEP_PS = 10
+# lower, widths the same, CPU 53 s against 79 s. 40 ps against 10 ps (eye, tt -40 C): heights
+# 645.20 to 645.07 and 572.99 to 569.33 mV, widths 0.800 to 0.798 and 0.926 to 0.924 UI, CPU 76 to
+# 40 s; (eye, ss 125 C): heights 741.89 to 737.42 and 636.17 to 629.16 mV, widths alike (0.694 and
+# 0.926 UI), CPU 65 to 32 s.
+STEP_PS = 40
 
 
 def junctions(width):

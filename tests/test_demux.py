@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
 
-from benches.demux import (CAPTURE, RESOLVE_NS, WINDOW_NS, capture_gaps, capture_margin, launch_delays,
-                           launch_glitch, pwl, sampler_changes, stand_in_delays, tap_source_ns, word_errors)
+from benches.demux import (CAPTURE, RESOLVE_NS, SIMULATED_PERIODS, START_NS, WINDOW_NS, WORDS_MIN, capture_gaps,
+                           capture_margin, launch_delays, launch_glitch, pwl, sampler_changes, stand_in_delays,
+                           tap_source_ns, word_errors)
 from benches.edges import MeasurementError
+from benches.words import sample_words
 from model.prbs import prbs7
 
 VDD = 1.8
@@ -182,3 +184,13 @@ def test_pwl_skips_repeated_levels():
     values = [float(item) for item in text.replace("n", "").split()]
     assert len(values) == 2 * 5
     assert values[1::2] == [0.0, 0.0, 1.8, 1.8, 0.0]
+
+
+@pytest.mark.parametrize("first_rise", [5.32, 7.32])
+def test_run_reads_enough_words_in_either_divider_phase(first_rise):
+    stop = tap_source_ns(1, SIMULATED_PERIODS)
+    time = np.arange(0, stop, 0.002)
+    clock = ramp_wave(time, np.arange(first_rise, stop, 2.0), 0)
+    words = sample_words(time, clock, np.zeros((16, time.size)), VDD, start=START_NS)
+    assert words.shape[0] == 17
+    assert words.shape[0] >= WORDS_MIN and words.size >= 256
