@@ -1,5 +1,3 @@
-import copy
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,7 +11,6 @@ from benches.eye_measure import measure as measure_eye
 UI = 500e-12
 PERIOD = 2e-9
 LANE_BITS = 360
-POWER_BITS = 80
 SETTLE = 40e-9
 TX_START = 1e-9
 STEP = 10e-12
@@ -68,13 +65,64 @@ def front_end(ctx, name, channel, bits):
 
 # CODES FOR THIS CORNER
 
-def pulse_response(ctx, channel):
-    """Differential response at the sampler inputs to one isolated bit, from its launch."""
+def without_demux(text):
+    """The lane top as subckt lane_front: the demux gives way to copies of its input inverters.
+
+    The pulse runs need the samplers' kickback on the CTLE output and their clocks from the real
+    rotator and delay line, not the demux behind them. Each sampler output and each tap keeps the
+    demux's input inverter and what that inverter drives next, so both see their real load.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    out, found = [], 0
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            line = " ".join(["lane_front" if index == 1 else token for index, token in enumerate(tokens)])
+        elif tokens and tokens[0].lower() == ".ends":
+            line = ".ends lane_front"
+        elif tokens and tokens[0].lower().startswith("x") and tokens[-1] == "demux":
+            if len(tokens) != 37:
+                raise ValueError(f"demux instance {tokens[0]} has {len(tokens) - 2} ports, expected 35")
+            found += 1
+            samples, taps, vdd, vss = tokens[1:9], tokens[9:17], tokens[-3], tokens[-2]
+            out.append("* DEMUX STAND-INS")
+            out.append("* copies of the demux's sample and tap input inverters and their next stages")
+            for index, (sample, tap) in enumerate(zip(samples, taps), start=1):
+                out.append(f"xsample{index} {sample} sample{index}b {vdd} {vss} demux_inverter_small")
+                out.append(f"xdelay{index} sample{index}b sample{index} {vdd} {vss} demux_inverter_delay")
+                out.append(f"xtap{index} {tap} tap{index}b {vdd} {vss} demux_inverter_small")
+            out.append(f"xclock4 tap4b clock4 {vdd} {vss} demux_inverter_large")
+            out.append(f"xclock8 tap8b clock8 {vdd} {vss} demux_inverter_large")
+            continue
+        out.append(line)
+    if found != 1:
+        raise ValueError(f"{found} demux instances in the lane top, expected one")
+    return "\n".join(out) + "\n"
+
+
+def pulse_response(ctx, channel, front):
+    """Differential response at the sampler inputs to one isolated bit, from its launch.
+
+    The deck is the lane less its demux (lane_front, from without_demux). Against the whole-lane
+    deck (bench lane, tt, both channels) the CTLE output stayed within 0.14 mV and every figure
+    came out the same: centre_long_ps 1764.0, centre_short_ps 626.0, pulse_eye_long_ui 0.778,
+    pulse_eye_short_ui 0.878, rot_code_long 53, rot_code_short 98; about 45 s of CPU a channel
+    against 100 s. The samplers' kickback moves the centre by several ps, so their clocks come
+    from the real rotator and delay line: the die phases through tap-buffer copies gave
+    centre_short_ps 671.5 and pulse_eye_short_ui 0.672 at tt, since the taps at code 128 lie
+    about 226 ps apart.
+    """
     lead = 24
     bits = [0] * lead + [1] + [0] * 24
     body = (front_end(ctx, "pulse", channel, bits)
+            + f".include {front}\n"
             + controls({"long": CHANNELS[channel]["long"]} | rotator_levels(0) | code_levels(128), ctx.vdd)
-            + lane_instance()
+            + lane_instance().replace(" lane\n", " lane_front\n")
             + f".tran {STEP} {TX_START + len(bits) * UI}\n.options interp\n.control\nrun\n"
             + f"wrdata pulse_{channel}.txt v(xlane.outp)-v(xlane.outn)\nquit\n.endc\n")
     spice.run(ctx, f"pulse_{channel}", body)
@@ -200,15 +248,27 @@ def phase_drive(start, stop):
             f"meas tran phase_drive_power avg phase_drive from={start} to={stop}\n")
 
 
-def lane_deck(ctx, channel, bits, rot_code, dl_code):
+def lane_deck(ctx, channel, bits, rot_code, dl_code, split=None):
+    """Whole-lane PRBS deck. SPLIT, the path of lane_split and its kinds, gives each kind of block a supply of its own."""
     stop = TX_START + len(bits) * UI
     outputs = " ".join(f"v(d{k})" for k in range(16))
     taps = " ".join(f"v(xlane.t{k})" for k in range(1, 9))
+    if split:
+        path, kinds = split
+        supplies = f".include {path}\n" + "".join(f"vsup_{kind} vdd_{kind} 0 {ctx.vdd}\n" for kind in kinds)
+        instance = lane_instance().replace(" lane\n", "".join(f" vdd_{kind}" for kind in kinds) + " lane_split\n")
+        meas = ("let supply_total = " + " + ".join(f"i(vsup_{kind})" for kind in kinds) + "\n"
+                + f"meas tran supply avg supply_total from={SETTLE} to={stop}\n"
+                + "".join(f"meas tran supply_{kind} avg i(vsup_{kind}) from={SETTLE} to={stop}\n" for kind in kinds))
+    else:
+        supplies, instance = "", lane_instance()
+        meas = f"meas tran supply avg i(vdd) from={SETTLE} to={stop}\n"
     body = (front_end(ctx, f"lane_{channel}", channel, bits)
+            + supplies
             + controls({"long": CHANNELS[channel]["long"]} | rotator_levels(rot_code) | code_levels(dl_code), ctx.vdd)
-            + lane_instance()
+            + instance
             + f".tran {LANE_STEP} {stop}\n.options interp\n.control\nrun\n"
-            + f"meas tran supply avg i(vdd) from={SETTLE} to={stop}\n"
+            + meas
             + phase_drive(SETTLE, stop)
             + f"wrdata lane_{channel}.txt v(clk250) {outputs}\n"
             + f"wrdata lane_{channel}_taps.txt {taps}\nquit\n.endc\n")
@@ -279,44 +339,13 @@ def split_supplies(text):
     return "\n".join(out) + "\n", kinds
 
 
-def without_klu(ctx, name):
-    """A copy of CTX whose corner header solves with ngspice's default sparse solver."""
-    header, count = re.subn(r"^(\.options?\s.*?)\s+klu\b", r"\1", ctx.header.read_text(),
-                            flags=re.IGNORECASE | re.MULTILINE)
-    if count != 1:
-        raise spice.SimulationError(f"corner header has {count} klu options, expected one")
-    path = ctx.dir / f"header_{name}.spice"
-    path.write_text(header)
-    plain = copy.copy(ctx)
-    plain.header = path
-    return plain
-
-
-def power_by_block(ctx, rot_code, dl_code, bits):
-    """Supply power of each kind of block, and the die phases' drive, with the board trace in long mode, in W.
-
-    Each kind of block has a supply source of its own to ground. This deck runs without KLU, which
-    stopped it at 4.15 ns with a time step too small at tt (the lane decks themselves run with KLU).
-    """
-    ctx = without_klu(ctx, "power")
-    split, kinds = split_supplies((spice.ROOT / "circuits/lane.spice").read_text())
-    (ctx.dir / "lane_split.spice").write_text(split)
-    stop = TX_START + len(bits) * UI
-    start = stop - 32 * UI
-    supplies = "".join(f"vsup_{kind} vdd_{kind} 0 {ctx.vdd}\n" for kind in kinds)
-    meas = "".join(f"meas tran supply_{kind} avg i(vsup_{kind}) from={start} to={stop}\n" for kind in kinds)
-    instance = lane_instance().replace(" lane\n", "".join(f" vdd_{kind}" for kind in kinds) + " lane_split\n")
-    body = (front_end(ctx, "power", "long", bits)
-            + f".include {ctx.dir / 'lane_split.spice'}\n"
-            + supplies
-            + controls({"long": 1} | rotator_levels(rot_code) | code_levels(dl_code), ctx.vdd)
-            + instance
-            + f".tran {LANE_STEP} {stop}\n.control\nrun\n{meas}{phase_drive(start, stop)}quit\n.endc\n")
-    values = spice.measures(spice.run(ctx, "power", body))
-    missing = [kind for kind in kinds if f"supply_{kind}" not in values]
-    if missing or "phase_drive_power" not in values:
-        raise spice.SimulationError("no supply current for " + ", ".join(missing or ["the phase drive"]))
-    power = {kind: -values[f"supply_{kind}"] * ctx.vdd for kind in kinds}
+def power_by_block(values, kinds, vdd):
+    """Supply power of each kind of block, and the die phases' drive, from a split lane run's measures, in W."""
+    missing = [f"supply_{kind}" for kind in kinds if f"supply_{kind}" not in values]
+    missing += [] if "phase_drive_power" in values else ["phase_drive_power"]
+    if missing or not kinds:
+        raise spice.SimulationError("split lane run lacks " + ", ".join(missing or ["its kinds of block"]))
+    power = {kind: -values[f"supply_{kind}"] * vdd for kind in kinds}
     power["phase_drive"] = values["phase_drive_power"]
     return power
 
@@ -339,13 +368,17 @@ def main():
     ctx = spice.Context()
     from benches import rotator
 
+    # PULSE DECK TOP
+    front = ctx.dir / "lane_front.spice"
+    front.write_text(without_demux((spice.ROOT / "circuits/lane.spice").read_text()))
+
     # BLOCK RUNS, THREE AT A TIME
     # signoff runs one bench a core, and each ngspice run of the lane holds close to 1 GB
     with ThreadPoolExecutor(max_workers=3) as pool:
         clock = pool.submit(clock_plan, ctx)
         table = pool.submit(rotator.phase_table, ctx)
         sampler = pool.submit(sampler_aperture, ctx)
-        pulses = {channel: pool.submit(pulse_response, ctx, channel) for channel in CHANNELS}
+        pulses = {channel: pool.submit(pulse_response, ctx, channel, front) for channel in CHANNELS}
         dl_code, base = clock.result()
         phases = np.asarray(table.result()) * 1e-12
         aperture = sampler.result()
@@ -368,13 +401,20 @@ def main():
 
     # WHOLE LANE
     bits = prbs.prbs7(LANE_BITS)
+    # POWER BY BLOCK
+    # At tt the long run gives each kind of block a supply of its own. With KLU it ran through
+    # (bench lane, tt) with its other figures unchanged; over its 282 bits after SETTLE the kinds
+    # moved by at most 0.018 mW from the former 80-bit run's last 32 UI, and they now add up to power_long_mw.
+    split = {}
+    if ctx.corner == "tt":
+        text, kinds = split_supplies((spice.ROOT / "circuits/lane.spice").read_text())
+        (ctx.dir / "lane_split.spice").write_text(text)
+        split["long"] = (ctx.dir / "lane_split.spice", kinds)
     before = spice.cpu_seconds()
-    jobs = {channel: spice.start(ctx, f"lane_{channel}", lane_deck(ctx, channel, bits, plan[channel], dl_code))
+    jobs = {channel: spice.start(ctx, f"lane_{channel}",
+                                 lane_deck(ctx, channel, bits, plan[channel], dl_code, split.get(channel)))
             for channel in CHANNELS}
     simulated = 2 * LANE_BITS
-    if ctx.corner == "tt":
-        split = power_by_block(ctx, plan["long"], dl_code, prbs.prbs7(POWER_BITS))
-        simulated += POWER_BITS
     logs = {channel: spice.finish(job) for channel, job in jobs.items()}
     lane_cpu = spice.cpu_seconds() - before
 
@@ -401,7 +441,8 @@ def main():
         print(f"spacing_error_{channel}_ps = {spacing.worst_error(spacings) * 1e12:.2f}")
 
     if ctx.corner == "tt":
-        for kind, watts in split.items():
+        kinds = split["long"][1]
+        for kind, watts in power_by_block(spice.measures(logs["long"]), kinds, ctx.vdd).items():
             print(f"power_{kind}_mw = {watts * 1e3:.3f}")
 
     print(f"prbs_errors = {total_errors}")

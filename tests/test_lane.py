@@ -164,17 +164,89 @@ def test_phase_drive_of_known_capacitors(tmp_path):
     assert float(match.group(1)) == pytest.approx(8 * 100e-15 * 1.8 ** 2 * 500e6, rel=0.02)
 
 
-def test_without_klu_keeps_the_seed(tmp_path):
-    import types
-    from benches.lane import without_klu
+FAKE_LANE = """* lane
+.subckt lane a b vdd vss
+xsa a b c1 s1 q1 vdd vss sampler
+xdemux s1 s2 s3 s4 s5 s6 s7 s8 c1 c2 c3 c4 c5 c6 c7 c8
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk250 vdd vss demux
+xdl clk c1 c2 c3 c4 c5 c6 c7 c8 vdd vss delayline
+.ends lane
+"""
+
+
+def test_without_demux_keeps_the_rest_and_loads_each_input():
+    from benches.lane import without_demux
+    text = without_demux(FAKE_LANE)
+    lines = text.splitlines()
+    assert lines[1] == ".subckt lane_front a b vdd vss"
+    assert lines[-1] == ".ends lane_front"
+    assert "xsa a b c1 s1 q1 vdd vss sampler" in lines
+    assert "xdl clk c1 c2 c3 c4 c5 c6 c7 c8 vdd vss delayline" in lines
+    assert not any(line.split()[-1] == "demux" for line in lines if line.strip())
+    for index in range(1, 9):
+        assert f"xsample{index} s{index} sample{index}b vdd vss demux_inverter_small" in lines
+        assert f"xdelay{index} sample{index}b sample{index} vdd vss demux_inverter_delay" in lines
+        assert f"xtap{index} c{index} tap{index}b vdd vss demux_inverter_small" in lines
+    assert "xclock4 tap4b clock4 vdd vss demux_inverter_large" in lines
+    assert "xclock8 tap8b clock8 vdd vss demux_inverter_large" in lines
+
+
+def test_without_demux_of_the_lane_top():
+    from benches.lane import without_demux
+    from benches.spice import ROOT
+    text = without_demux((ROOT / "circuits" / "lane.spice").read_text())
+    kinds = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+    assert "demux" not in kinds
+    assert kinds.count("sampler") == 8 and kinds.count("rotator") == 1 and kinds.count("delayline") == 1
+    assert kinds.count("demux_inverter_small") == 16
+
+
+def test_without_demux_needs_one_whole_demux():
+    from benches.lane import without_demux
+    with pytest.raises(ValueError):
+        without_demux(FAKE_LANE.replace(" demux\n", " other\n"))
+    doubled = FAKE_LANE.replace("xdl", "xdemux2 s1 s2 s3 s4 s5 s6 s7 s8 c1 c2 c3 c4 c5 c6 c7 c8 d0 d1 d2 d3 d4 d5 d6 d7 "
+                                "d8 d9 d10 d11 d12 d13 d14 d15 clk250 vdd vss demux\nxdl")
+    with pytest.raises(ValueError):
+        without_demux(doubled)
+    with pytest.raises(ValueError):
+        without_demux(FAKE_LANE.replace(" clk250 vdd", " vdd"))
+
+
+def test_power_by_block_from_measures():
+    from benches.lane import power_by_block
+    values = {"supply_ctle": -3.0e-3, "supply_demux": -0.5e-3, "phase_drive_power": 0.2e-3, "supply": -3.5e-3}
+    power = power_by_block(values, ["ctle", "demux"], 1.8)
+    assert power == pytest.approx({"ctle": 5.4e-3, "demux": 0.9e-3, "phase_drive": 0.2e-3})
+    assert list(power) == ["ctle", "demux", "phase_drive"]
+
+
+def test_power_by_block_needs_every_measure():
+    from benches.lane import power_by_block
     from benches.spice import SimulationError
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 klu\n.temp 27\n")
-    ctx = types.SimpleNamespace(dir=tmp_path, header=header)
-    plain = without_klu(ctx, "power")
-    text = plain.header.read_text()
-    assert ".option seed=1\n" in text and "klu" not in text
-    assert ctx.header == header and "klu" in header.read_text()
-    header.write_text("* tt\n.option seed=1\n")
+    values = {"supply_ctle": -3.0e-3, "phase_drive_power": 0.2e-3}
     with pytest.raises(SimulationError):
-        without_klu(ctx, "power")
+        power_by_block(values, ["ctle", "demux"], 1.8)
+    with pytest.raises(SimulationError):
+        power_by_block({"supply_ctle": -3.0e-3}, ["ctle"], 1.8)
+    with pytest.raises(SimulationError):
+        power_by_block(values, [], 1.8)
+
+
+def test_lane_deck_split_supplies(tmp_path):
+    import types
+    from model import prbs
+    from benches.lane import lane_deck, SETTLE
+    ctx = types.SimpleNamespace(vdd=1.8)
+    bits = prbs.prbs7(40)
+    plain = lane_deck(ctx, "long", bits, 5, 90)
+    assert f"meas tran supply avg i(vdd) from={SETTLE}" in plain and "vsup_" not in plain
+    assert " lane\n" in plain
+    split = lane_deck(ctx, "long", bits, 5, 90, (tmp_path / "lane_split.spice", ["ctle", "demux"]))
+    assert f".include {tmp_path / 'lane_split.spice'}" in split
+    assert "vsup_ctle vdd_ctle 0 1.8\nvsup_demux vdd_demux 0 1.8\n" in split
+    assert " vdd vss vdd_ctle vdd_demux lane_split\n" in split
+    assert "let supply_total = i(vsup_ctle) + i(vsup_demux)\n" in split
+    assert f"meas tran supply avg supply_total from={SETTLE}" in split
+    assert f"meas tran supply_demux avg i(vsup_demux) from={SETTLE}" in split
+    assert "i(vdd)" not in split
