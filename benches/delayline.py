@@ -35,34 +35,39 @@ MEASURE_STEP_PS = 10
 # current starts about 3 ns late, and every DAC weight that turns on first pulls its discharged
 # source node up from the diode node: 96 to 95 (31 units on) threw the eight-stage delay 18 ps
 # short, 95 to 96 (32 on) 16 ps, about 0.5 ps a unit, and both took 10 to 15 ns to recover (tt
-# -40 C, gate stand-ins). A trial is therefore held as for a step of the larger of its own size and
-# an eighth of the units it turns on, about 8 ns * ln(size * 8 ps / 4 ps) plus 3 ns, to leave under
-# half a code. An earlier fixed table held twice as long gave the same trials and code (nominal,
-# tt -40 C, CPU 140 s against 65 s); the bracket below settles the last code.
+# -40 C, gate stand-ins). A change is therefore held as for a step of the larger of its own size
+# and an eighth of the units it turns on, about 8 ns * ln(size * 8 ps / 4 ps) plus 3 ns.
 GLITCH_UNITS = 8
 SETTLE_NS = {1: 8, 2: 12, 4: 18, 8: 24, 16: 30, 32: 36, 64: 42, 128: 48, 256: 54}
-# The coarse steps need only land within the fine window of +-32 codes around the coarse region.
-# From 128 to 64 the line was still 200 ps short of its final 2.22 ns after 12 ns (tt -40 C), and
-# pd_coarse read short; these leave under a tenth of the step.
-COARSE_SETTLE_NS = {1: 4, 2: 4, 4: 6, 8: 8, 16: 10, 32: 14, 64: 20, 128: 24, 256: 28}
 READ_NS = PERIOD_NS
-COARSE_BITS = 4
-COARSE_FIRST_READ_NS = 8
-FINE_BITS = 6
-# Seeds search around the nominal code a window of +-125 ps of the eight-stage delay, which goes as
-# 1/(160 units + code): 32 codes at tt and ff, 64 at ss. They landed 11 codes below to 9 above it
-# at tt -40 C (86 to 70 ps), and one seed more than 16 codes below at ss -40 C.
-WINDOW_PS = 125
+# The search reads the eight-stage delay of the run's last whole period: at the start code, then
+# after a jump to the code that a delay going as 1/(DAC_BASE_UNITS + code) puts on T, then after
+# each jump that a delay a + b/(DAC_BASE_UNITS + code) through the last two reads gives. The
+# bracket below starts where a jump would move a code or less.
 DAC_BASE_UNITS = 160
-# A start from the nominal's switching state left seed 101 14 ps slow, 5 ps still at 11 ns, and a
-# read at 12 ns took its start code as long where it settles short (tt -40 C); 1 ps is left at 24 ns.
-WINDOW_FIRST_READ_NS = 24
+START_CODE = 128
+# From the operating point the line runs 90 ps short of its switching state and closes on it with
+# the bias's 8 ns (code 95, tt -40 C). A read at 16 ns is still 27 ps short; against a first jump
+# of 30 codes or more (300 ps) that tilts the fit by under a tenth, a fraction of a code.
+FIRST_READ_NS = 16
+# Later reads are held as the bracket's are, under 1 ps left, and the first one may still miss by
+# 20 ps or more: two reads closer than this give the fit too little to go on, and the last read
+# alone decides.
+FIT_MIN_CODES = 16
+# At ss -40 C the delay falls faster with code than the fit through codes 128 and 158 says: it
+# put 241 for a line that locks at 208 (ripple, scratch run), so the reads go on while a jump
+# moves more than a code.
+MAX_READS = 5
+# From another sample's switching state, with this sample's own operating point on the bias, the
+# line starts about 90 ps short as from the operating point; a read at 12 ns still misses by about
+# 20 ps, two or three codes, which the second read puts right.
+START_READ_NS = 12
 # A hold of the table leaves up to half a code at -40 C and more at 125 C: seed 101 read code 92
 # short 8 ns after a step down from 93 (tt -40 C), and the nominal at tt 125 C read 92 short 18 ns
 # after a step down from 96 where it settles long. So the search ends with a bracket: the next
 # code up and then the code itself are each held this much longer, under 1 ps left, until the
-# code reads long and the next one short. The bracket walked up to 5 codes (tt 125 C), and a code
-# on the edge may read long from below and short from above. The measurement then starts settled.
+# code reads long and the next one short. A code on the edge may read long from below and short
+# from above. The measurement then starts settled.
 FINAL_EXTRA_NS = 12
 BRACKET_STEPS = 10
 RUN_LIMIT_NS = 400
@@ -76,7 +81,7 @@ MEASURE_PERIODS = 2
 MEASURE_START_NS = PERIOD_NS
 # Delay-line nodes set by the code, whose state a seed takes from its own operating point
 BIAS_NODES = re.compile(r"^(ib_ctle|ib_rot|xbias\..*|xdl\.(vbp|vbn|sum|nbias|ref|mirror|sense|source|x(base|bit\d|ref_diode|filter_[pn]|reference)\..*))$")
-SOURCE_NODES = re.compile(r"^(vdd|vsys|vclean|inp|inn|code\d(_source)?|s[ab]\d|w\d+|ph\d|xphases\..*|xclock_source\.source|load\d|xload_.*|\d+)$")
+SOURCE_NODES = re.compile(r"^(tick|vdd|vsys|vclean|inp|inn|code\d(_source)?|s[ab]\d|w\d+|ph\d|xphases\..*|xclock_source\..*|load\d|xload_.*|\d+)$")
 # Calibration against measurement run of one sample. With the same draws, gate stand-ins and cells
 # gave eight-stage delays within 1 ps (tt -40 C, seed 101, code 92, both at 20 ps), and the finer
 # measurement step reads about 2 ps shorter: up to 3.1 ps apart over seven samples at tt -40 C.
@@ -184,39 +189,32 @@ def circuit(ctx, code, loads, with_rotator):
     ])
 
 
-# SEARCH PLAN
+# SEARCH
 
-@dataclass(frozen=True)
-class Step:
-    detector: str
-    bit: int
+def first_jump(code, delay, period=PERIOD_NS * 1e-9):
+    """Code that puts the eight-stage delay on PERIOD when it goes as 1/(DAC_BASE_UNITS + code)."""
+    return (DAC_BASE_UNITS + code) * delay / period - DAC_BASE_UNITS
 
 
-def full_plan():
-    """Coarse successive approximation on pd_coarse over the top bits, then fine on pd_fine.
+def fitted_jump(first, second, period=PERIOD_NS * 1e-9):
+    """Code that puts the delay on PERIOD when a + b/(DAC_BASE_UNITS + code) goes through two (code, delay) reads.
 
-    pd_coarse = 1 means eight stages are longer than T (over 0 to 2 T), pd_fine = 0 the same near T,
-    and a higher code gives more current and a shorter delay.
+    Reads under FIT_MIN_CODES apart, or a fit that does not shorten with code or never reaches
+    PERIOD, fall back to first_jump from the second read.
     """
-    coarse = [Step("pd_coarse", CODES >> (k + 1)) for k in range(COARSE_BITS)]
-    return coarse + [Step("pd_fine", 2 ** (FINE_BITS - 1 - k)) for k in range(FINE_BITS)]
+    (code0, delay0), (code1, delay1) = first, second
+    if abs(code1 - code0) >= FIT_MIN_CODES:
+        spread = 1 / (DAC_BASE_UNITS + code0) - 1 / (DAC_BASE_UNITS + code1)
+        slope = (delay0 - delay1) / spread
+        fixed = delay1 - slope / (DAC_BASE_UNITS + code1)
+        if slope > 0 and fixed < period:
+            return slope / (period - fixed) - DAC_BASE_UNITS
+    return first_jump(code1, delay1, period)
 
 
-def window_bits(centre):
-    """Bits of a window of +-WINDOW_PS of the eight-stage delay around code CENTRE, at least 5."""
-    codes = 2 * WINDOW_PS * (DAC_BASE_UNITS + centre) / (PERIOD_NS * 1000)
-    return max(5, int(np.ceil(np.log2(codes))))
-
-
-def window_plan(bits):
-    """Fine successive approximation over 2^BITS codes, the first trial at the window's middle."""
-    return [Step("pd_fine", 2 ** (bits - 1 - k)) for k in range(bits)]
-
-
-def window_low(centre, bits):
-    """Lowest code of the 2^BITS window whose first trial is CENTRE, kept inside 0..255."""
-    size = 2 ** bits
-    return min(max(centre - size // 2, 0), CODES - size)
+def start_code(target):
+    """Code that the bracket starts from: the highest one at or below TARGET, inside 0..254."""
+    return int(min(max(np.floor(target), 0), CODES - 2))
 
 
 def change_size(new, old):
@@ -260,53 +258,80 @@ def wait_control(new, old, table):
     return lines
 
 
-def search_control(plan, vdd, first_read_ns, low=None):
-    """Control lines of a search in one transient: each trial is set, held by its change, and judged.
+def hold_control(variable, extra_ns=0):
+    """Control lines that put the code in VARIABLE on, hold it as its change needs and stop there."""
+    lines = wait_control(variable, "applied", SETTLE_NS)
+    lines += set_code(variable, "vdd_level")
+    lines += [f"let tnext = now + wait + {extra_ns}e-9", f"let applied = {variable}", "stop when time > $&tnext",
+              "resume", "delete all", "let now = time[length(time) - 1]"]
+    return lines
 
-    With LOW the search is fine only, over the window from LOW; without it, the coarse steps of
-    PLAN pick the region and the fine window of 2^FINE_BITS codes is centred on it. Successive
-    trials of a successive approximation lie the current bit apart. The run ends on a whole period
-    once the final code has settled.
+
+def read_control(vdd, t9):
+    """Control lines that leave in 'delay' the rise from the last whole t1 period to t9's same edge,
+    print it as read number 'reads', or on a failed measure leave 'done' at 4."""
+    period = PERIOD_NS * 1e-9
+    return ["let early = -1", "let late = -1",
+            f"let from = now - {2.5 * period:.6g}", f"let to = now - {1.5 * period:.6g}",
+            f"meas tran early when v(t1)={vdd / 2} rise=1 from=$&from to=$&to",
+            f"let from = early + {0.5 * period:.6g}", f"let to = early + {1.5 * period:.6g}",
+            f"meas tran late when {t9}={vdd / 2} rise=1 from=$&from to=$&to",
+            "if early lt 0", "let done = 4", "end", "if late lt 0", "let done = 4", "end",
+            "let delay = late - early",
+            'echo "read $&reads $&applied $&delay $&now"', "let reads = reads + 1"]
+
+
+def search_control(vdd, start, first_read_ns, t9="v(xdl.t9)"):
+    """Control lines of a search in one transient from code START.
+
+    The delay is read after FIRST_READ_NS and after each jump, each jump held as the bracket's
+    are. The first jump takes the delay as 1/(base + code), each later one the fit through the
+    last two reads, as fitted_jump gives it, until a jump would move one code or less or MAX_READS
+    are taken. The bracket starts there. The run ends on a whole period once the final code has
+    settled.
     """
-    fine_bits = sum(1 for step in plan if step.detector == "pd_fine")
-    lines = [f"let code = {0 if low is None else low}"]
-    for index, step in enumerate(plan):
-        if low is None and step.detector == "pd_fine" and plan[index - 1].detector == "pd_coarse":
-            # fine window around the coarse region
-            window = 2 ** fine_bits
-            lines += [f"let low = code + {CODES >> (COARSE_BITS + 1)} - {window // 2}",
-                      "if low lt 0", "let low = 0", "end",
-                      f"if low gt {CODES - window}", f"let low = {CODES - window}", "end",
-                      "let code = low", 'echo "fine_low = $&low"']
-        lines.append(f"let trial = code + {step.bit}")
-        if index == 0:
-            lines.append(f"let tnext = {first_read_ns}e-9")
-        else:
-            table = COARSE_SETTLE_NS if step.detector == "pd_coarse" else SETTLE_NS
-            lines += wait_control("trial", "applied", table)
-            lines.append("let tnext = now + wait")
-        lines += set_code("trial", vdd)
-        lines += ["let applied = trial", "stop when time > $&tnext"]
-        lines.append(f"tran {PERIOD_NS}n {RUN_LIMIT_NS}n 0 {STEP_PS}p" if index == 0 else "resume")
-        lines += ["delete all", "let now = time[length(time) - 1]", f"let from = now - {READ_NS}e-9"]
-        lines.append(f"meas tran vote{index} avg v({step.detector}) from=$&from to=$&now")
-        longer = "gt" if step.detector == "pd_coarse" else "lt"
-        lines += [f"if vote{index} {longer} {vdd / 2}", "let code = trial", "end",
-                  f'echo "search {step.detector} $&trial $&vote{index} $&now"']
+    period = PERIOD_NS * 1e-9
+    base = DAC_BASE_UNITS
+    lines = [f"let vdd_level = {vdd}", "let done = 0", "let reads = 0", f"let code = {start}"]
+    lines += set_code("code", "vdd_level")
+    lines += ["let applied = code", f"let tnext = {first_read_ns}e-9", "stop when time > $&tnext",
+              f"tran {PERIOD_NS}n {RUN_LIMIT_NS}n 0 {STEP_PS}p", "delete all", "let now = time[length(time) - 1]"]
+    lines += read_control(vdd, t9)
+    lines += ["let last_code = applied", "let last_delay = delay", "let prev_code = -1000", "let prev_delay = 0",
+              "let moving = 1", "while moving eq 1",
+              # the delay as 1/(base + code) from the last read, or the fit through the last two
+              f"let target = last_code + (last_delay/{period:.6g} - 1)*({base} + last_code)",
+              f"if abs(last_code - prev_code) ge {FIT_MIN_CODES}",
+              f"let slope = (prev_delay - last_delay)/(1/({base} + prev_code) - 1/({base} + last_code))",
+              f"let fixed = last_delay - slope/({base} + last_code)",
+              "if slope gt 0", f"if fixed lt {period:.6g}", f"let target = slope/({period:.6g} - fixed) - {base}",
+              "end", "end", "end"]
+    lines += clamp_control("target", "jump")
+    lines += ["if abs(jump - last_code) le 1", "let moving = 0", "end",
+              f"if reads ge {MAX_READS}", "let moving = 0", "end",
+              "if done ne 0", "let moving = 0", "end",
+              "if moving eq 1"]
+    lines += hold_control("jump", FINAL_EXTRA_NS)
+    lines += read_control(vdd, t9)
+    lines += ["let prev_code = last_code", "let prev_delay = last_delay", "let last_code = applied",
+              "let last_delay = delay", "end", "end", "let code = jump",
+              'echo "bracket_start = $&code"']
     # bracket: the code reads long and the next one up short, each after a full hold
-    lines += ["let probe = code + 1", "let walks = 0", "let done = 0", "while done eq 0"]
-    lines += wait_control("probe", "applied", SETTLE_NS)
-    lines += set_code("probe", vdd)
-    lines += [f"let tnext = now + wait + {FINAL_EXTRA_NS}e-9", "let applied = probe", "stop when time > $&tnext",
-              "resume", "delete all", "let now = time[length(time) - 1]", f"let from = now - {READ_NS}e-9",
-              "meas tran vote avg v(pd_fine) from=$&from to=$&now",
+    lines += ["let probe = code + 1", "let walks = 0", "while done eq 0"]
+    lines += hold_control("probe", FINAL_EXTRA_NS)
+    lines += [f"let from = now - {READ_NS}e-9", "meas tran vote avg v(pd_fine) from=$&from to=$&now",
               'echo "bracket $&probe $&vote $&now"',
               "if probe gt code",
               f"if vote lt {vdd / 2}", "let code = probe", "let probe = code + 1", "else", "let probe = code", "end",
               "else",
               f"if vote lt {vdd / 2}", "let done = 1", "else", "let code = code - 1", "let probe = code", "end",
               "end",
-              "let walks = walks + 1", "if done eq 0", f"if walks ge {BRACKET_STEPS}", "let done = 2", "end", "end",
+              "let walks = walks + 1",
+              "if done eq 0",
+              f"if walks ge {BRACKET_STEPS}", "let done = 2", "end",
+              f"if probe gt {CODES - 1}", "let done = 3", "end",
+              "if probe lt 0", "let done = 3", "end",
+              "end",
               "end"]
     # ended on a period
     lines += [f"let tend = {PERIOD_NS}e-9*(floor(now/{PERIOD_NS}e-9) + 1)", "let tbefore = tend - 1e-15",
@@ -315,32 +340,46 @@ def search_control(plan, vdd, first_read_ns, low=None):
     return lines
 
 
+def clamp_control(source, variable):
+    """Control lines that set VARIABLE to the highest code at or below SOURCE, inside 0..254, as start_code does."""
+    return [f"let {variable} = floor({source})", f"if {variable} lt 0", f"let {variable} = 0", "end",
+            f"if {variable} gt {CODES - 2}", f"let {variable} = {CODES - 2}", "end"]
+
+
 def search_log(text):
-    """Trials, their reads, the fine window's low end, the code and the end time that a calibration log shows."""
+    """The delay reads (code, delay) in order, the bracket's start, the code and the end time that a calibration log shows."""
     values = measures(text)
-    for key in ("calibrated_code", "end_time", "bracket_done"):
+    for key in ("calibrated_code", "end_time", "bracket_done", "bracket_start"):
         if key not in values:
             raise SimulationError(f"calibration printed no {key}")
+    if values["bracket_done"] == 3:
+        raise SimulationError("the bracket ran out of the code range")
+    if values["bracket_done"] == 4:
+        raise SimulationError("a delay read found no t1 or t9 edge")
     if values["bracket_done"] != 1:
         raise SimulationError(f"no code read long with the next one short within {BRACKET_STEPS} bracket steps")
     if "change_too_large" in values:
         raise SimulationError(f"a change of {values['change_too_large']:g} codes has no settling time")
-    trials = [(detector, int(trial), float(vote))
-              for detector, trial, vote in re.findall(r"^search (pd_\w+) (\d+) (\S+)", text, re.MULTILINE)]
-    return int(round(values["calibrated_code"])), values.get("fine_low"), trials, values["end_time"]
-
-
-def check_window(code, low, bits):
-    """CODE must lie strictly inside the window of 2^BITS codes from LOW, else the search ran out of it."""
-    high = low + 2 ** bits - 1
-    if not low < code < high:
-        raise SimulationError(f"code {code} at the edge of its search window {low}..{high}")
+    reads = {}
+    for index, code, delay in re.findall(r"^read (\d+) (\S+) (\S+) \S+\s*$", text, re.MULTILINE):
+        try:
+            reads[int(index)] = (int(round(float(code))), float(delay))
+        except ValueError:
+            raise SimulationError(f"unreadable delay read: {code} {delay}") from None
+    if len(reads) < 1 or sorted(reads) != list(range(len(reads))):
+        raise SimulationError(f"delay reads {sorted(reads)} in the log, not 0 onwards")
+    period = PERIOD_NS * 1e-9
+    for code, delay in reads.values():
+        if not period / 2 < delay < 1.5 * period:
+            raise SimulationError(f"delay read {delay:.4g} s at code {code} is not near one period")
+    return (int(round(values["calibrated_code"])), [reads[index] for index in sorted(reads)],
+            int(round(values["bracket_start"])), values["end_time"])
 
 
 # STATE HANDOVER
 
-def read_state(path, at):
-    """Node voltages at time AT (s) of an ASCII raw file, by node name."""
+def read_state(path, at=None):
+    """Node voltages at time AT (s) of an ASCII raw file, or at its last point, by node name."""
     lines = path.read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -353,7 +392,7 @@ def read_state(path, at):
     if len(values) != count * points or points < 1 or names[0] != "time":
         raise SimulationError(f"{path.name}: {len(values)} values for {count} vectors of {points} points")
     rows = np.array(values).reshape(points, count)
-    index = np.flatnonzero(np.abs(rows[:, 0] - at) < 1e-13)
+    index = np.array([points - 1]) if at is None else np.flatnonzero(np.abs(rows[:, 0] - at) < 1e-13)
     if index.size != 1:
         raise SimulationError(f"{path.name}: no point at {at:.4g} s")
     state = {}
@@ -399,10 +438,13 @@ def eight_stage_delay(time, t1, t9, vdd, after):
 
 # CALIBRATION RUN
 
-def calibration_body(ctx, name, plan, loads, with_rotator, low=None, start=None):
+TICK = ["* A TIME POINT ON EVERY PERIOD, WHERE A RUN ENDS OR HANDS OVER",
+        f"vtick tick 0 pulse(0 1 0 1p 1p {PERIOD_NS / 2 - 0.001}n {PERIOD_NS}n)", "rtick tick 0 1meg", ""]
+
+
+def calibration_body(ctx, name, loads, with_rotator, code=START_CODE, first_read_ns=FIRST_READ_NS, start=None):
     """Deck of one search in one transient; the state at its end goes to NAME_state.raw."""
-    first_read = WINDOW_FIRST_READ_NS if low is not None else COARSE_FIRST_READ_NS
-    control = [".control", "set filetype=ascii"] + search_control(plan, ctx.vdd, first_read, low)
+    control = [".control", "set filetype=ascii"] + search_control(ctx.vdd, code, first_read_ns)
     control += [
         f"wrdata {name}_taps.txt v(t1) v(xdl.t9) v(pd_fine) v(pd_coarse)",
         # one point a period
@@ -410,32 +452,24 @@ def calibration_body(ctx, name, plan, loads, with_rotator, low=None, start=None)
         f"write {name}_state.raw",
         ".endc",
     ]
-    tick = ["* A TIME POINT ON EVERY PERIOD, WHERE THE RUN ENDS",
-            f"vtick tick 0 pulse(0 1 0 1p 1p {PERIOD_NS / 2 - 0.001}n {PERIOD_NS}n)", "rtick tick 0 1meg", ""]
-    return (circuit(ctx, None, loads, with_rotator) + "\n".join(tick) + (start or "")
+    return (circuit(ctx, None, loads, with_rotator) + "\n".join(TICK) + (start or "")
             + "\n".join(control) + "\n")
 
 
-def run_calibration(ctx, name, plan, loads=False, with_rotator=None, low=None, start=None):
-    """Code, fine window low end, end state and final eight-stage delay of one calibration run."""
+def run_calibration(ctx, name, loads=False, with_rotator=None, code=START_CODE, first_read_ns=FIRST_READ_NS,
+                    start=None):
+    """Code, delay reads, end state and final eight-stage delay of one calibration run from CODE."""
     with_rotator = rotator_source(ctx) if with_rotator is None else with_rotator
-    text = run(ctx, name, calibration_body(ctx, name, plan, loads, with_rotator, low, start))
-    code, fine_low, trials, end = search_log(text)
+    text = run(ctx, name, calibration_body(ctx, name, loads, with_rotator, code, first_read_ns, start))
+    code, reads, _, end = search_log(text)
     if end > RUN_LIMIT_NS * 1e-9:
         raise SimulationError(f"{name}: the search needs {end * 1e9:.0f} ns, over {RUN_LIMIT_NS} ns")
-    if len(trials) != len(plan):
-        raise SimulationError(f"{name}: {len(trials)} of {len(plan)} search steps ran")
-    window = low if low is not None else fine_low
-    if window is None:
-        raise SimulationError(f"{name}: no fine window in the log")
-    fine_bits = sum(1 for step in plan if step.detector == "pd_fine")
-    check_window(code, int(round(window)), fine_bits)
     state = read_state(ctx.dir / f"{name}_state.raw", end)
     taps = read_wrdata(ctx.dir / f"{name}_taps.txt", ["t1", "t9", "pd_fine", "pd_coarse"])
     if abs(taps["time"][-1] - end) > PERIOD_NS * 1e-9 / 10:
         raise SimulationError(f"{name}: the run ends at {taps['time'][-1]:.4g} s, not {end:.4g} s")
     delay = eight_stage_delay(taps["time"], taps["t1"], taps["t9"], ctx.vdd, end - 2.5 * PERIOD_NS * 1e-9)
-    return code, int(round(window)), state, delay, trials
+    return code, reads, state, delay
 
 
 def calibrate(ctx, loads=False, with_rotator=None):
@@ -446,35 +480,40 @@ def calibrate(ctx, loads=False, with_rotator=None):
     rotator drives the line where its cells are in the netlist, unless WITH_ROTATOR is False, and
     else the clock stand-in.
     """
-    code, _, _, _, _ = run_calibration(ctx, "delayline_calibration", full_plan(), loads=loads,
-                                       with_rotator=with_rotator)
+    code, _, _, _ = run_calibration(ctx, "delayline_calibration", loads=loads, with_rotator=with_rotator)
     return code
 
 
 # MEASUREMENT RUN
 
-def measurement_body(ctx, name, code, nodes, with_rotator=True):
+def measurement_body(ctx, name, code, nodes, with_rotator=True, write_cells=False):
+    """Deck of one measurement from the initial conditions NODES; with WRITE_CELLS the state one
+    period in goes to NAME_cells.raw."""
     start = MEASURE_START_NS
     stop = start + PERIOD_NS * (MEASURE_PERIODS + 1.5)
     end = start + PERIOD_NS * MEASURE_PERIODS
     saves = " ".join(f"v({tap})" for tap in TAPS)
-    control = [
-        ".control",
-        f"save {saves} v(xdl.t9) v(pd_fine) i(vdl)",
-        f"tran {MEASURE_STEP_PS}p {stop}n",
+    control = [".control", "set filetype=ascii"]
+    if write_cells:
+        control += [f"stop when time > {PERIOD_NS * 1e-9 - 1e-15:.9g}", f"tran {MEASURE_STEP_PS}p {stop}n",
+                    f"write {name}_cells.raw", "delete all", "resume"]
+    else:
+        control += [f"save {saves} v(xdl.t9) v(pd_fine) i(vdl)", f"tran {MEASURE_STEP_PS}p {stop}n"]
+    control += [
         f"meas tran supply_current avg i(vdl) from={start}n to={end}n",
         f"meas tran pd_fine_read avg v(pd_fine) from={start}n to={end}n",
         f"wrdata {name}.txt {saves} v(xdl.t9)",
         ".endc",
     ]
-    return circuit(ctx, code, True, with_rotator) + initial_conditions(nodes) + "\n".join(control) + "\n"
+    return (circuit(ctx, code, True, with_rotator) + "\n".join(TICK) + initial_conditions(nodes)
+            + "\n".join(control) + "\n")
 
 
 @dataclass
 class Sample:
     name: str
     code: int
-    window: tuple
+    reads: list
     spacings: np.ndarray
     edges: np.ndarray
     duties: list
@@ -483,6 +522,7 @@ class Sample:
     calibration_delay: float
     short_with_cells: bool
     state: dict
+    cells: dict
 
 
 def measure_taps(time, waves, vdd, start, periods=MEASURE_PERIODS):
@@ -502,8 +542,8 @@ def measure_taps(time, waves, vdd, start, periods=MEASURE_PERIODS):
     return rows, np.diff(rows, axis=1).mean(axis=0), duties
 
 
-def run_measurement(ctx, name, code, nodes, with_rotator=True):
-    text = run(ctx, name, measurement_body(ctx, name, code, nodes, with_rotator))
+def run_measurement(ctx, name, code, nodes, with_rotator=True, write_cells=False):
+    text = run(ctx, name, measurement_body(ctx, name, code, nodes, with_rotator, write_cells))
     data = read_wrdata(ctx.dir / f"{name}.txt", TAPS + ["t9"])
     values = measures(text)
     for key in ("supply_current", "pd_fine_read"):
@@ -516,7 +556,18 @@ def run_measurement(ctx, name, code, nodes, with_rotator=True):
         raise SimulationError(f"{name}: {error}") from None
     delay = eight_stage_delay(data["time"], data["t1"], data["t9"], ctx.vdd, start)
     short = values["pd_fine_read"] > ctx.vdd / 2
-    return rows[:, :8], spacings, duties, -values["supply_current"] * ctx.vdd, delay, short
+    # the run stops within a femtosecond after one period
+    cells = read_state(ctx.dir / f"{name}_cells.raw") if write_cells else None
+    return rows[:, :8], spacings, duties, -values["supply_current"] * ctx.vdd, delay, short, cells
+
+
+def cell_nodes(measured, calibrated):
+    """Nodes of a measurement state that its calibration run lacks (the samplers' and the demux's), without sources."""
+    nodes = {node: value for node, value in measured.items()
+             if node not in calibrated and not SOURCE_NODES.match(node)}
+    if not any(node.startswith("xdemux.") for node in nodes):
+        raise SimulationError("the measurement state holds no demux node")
+    return nodes
 
 
 def mismatch_context(ctx, seed):
@@ -537,41 +588,44 @@ def mismatch_context(ctx, seed):
     return seeded
 
 
-def sample(ctx, name, seed=None, centre=None, start_state=None, with_rotator=True):
+def sample(ctx, name, seed=None, code=None, start_state=None, cells=None, with_rotator=True):
     """One sample: calibration by its own detectors, then the taps measured from its end state.
 
     The calibration sees gate stand-ins on the taps, the measurement the samplers and the demux.
-    The rotator drives the line in both runs, or with WITH_ROTATOR False the clock stand-in, which
-    drives only the first stage, ahead of t1, so the spacings do not depend on it. Both runs draw
-    the same mismatch (SEED, or none). The calibration searches the whole range, or with CENTRE the
-    window of window_bits(CENTRE) around it, starting from the switching state START_STATE of
-    another run of the same circuit when given. The measurement
-    starts from the calibration's end state, so it needs no settling, and checks that its own
-    eight-stage delay agrees with the calibration's. Returns a Sample: code, search window, mean
-    spacings of t1->t2 ... t8->next t1 (s), absolute rising edges of t1..t8 for each measured
-    period (s, the die phases' ph0 rising at 100 ps + k * 2 ns), tap duties, the delay line's power
-    (W), the eight-stage delays of both runs (s), and whether pd_fine reads short at the code with
-    the cells on the taps.
+    The rotator drives the line in both runs, or with WITH_ROTATOR False the clock stand-in. A
+    calibration on the stand-in and a measurement on the rotator gave the same seven codes but the
+    wrap's sigma 2.7 ps against 4.7 ps (tt -40 C): the line had not settled to the rotator's edges
+    in the measurement's 9 ns. Both runs draw the same mismatch (SEED, or none). The calibration starts from START_CODE and the operating
+    point, or from CODE and the switching state START_STATE of another sample, with this one's own
+    operating point on the bias nodes. The measurement starts from the calibration's end state, so
+    it needs no settling, with the samplers and the demux in the state CELLS of another sample's
+    measurement when given, else from their operating point, and checks that its own eight-stage
+    delay agrees with the calibration's. Returns a Sample: code, delay reads, mean spacings of
+    t1->t2 ... t8->next t1 (s), absolute rising edges of t1..t8 for each measured period (s, the
+    die phases' ph0 rising at 100 ps + k * 2 ns), tap duties, the delay line's power (W), the
+    eight-stage delays of both runs (s), whether pd_fine reads short at the code with the cells on
+    the taps, the calibration's end state and the cells' state one period into the measurement.
     """
     if not real_loads(ctx) or (with_rotator and not rotator_source(ctx)):
         raise SimulationError("a sample needs the sampler and demux cells, and the rotator, bias and die phases")
     run_ctx = ctx if seed is None else mismatch_context(ctx, seed)
-    if centre is None:
-        plan, low, start = full_plan(), None, None
+    if start_state is None:
+        options = {}
     else:
-        bits = window_bits(centre)
-        plan, low = window_plan(bits), window_low(centre, bits)
-        start = initial_conditions(handover(start_state, with_bias=False)) if start_state is not None else None
-    code, window, state, calibration_delay, _ = run_calibration(run_ctx, f"{name}_calibration", plan,
-                                                                with_rotator=with_rotator, low=low, start=start)
-    edges, spacings, duties, power, delay, short = run_measurement(run_ctx, f"{name}_taps", code,
-                                                                   handover(state, with_bias=True), with_rotator)
+        options = {"code": code, "first_read_ns": START_READ_NS,
+                   "start": initial_conditions(handover(start_state, with_bias=False))}
+    code, reads, state, calibration_delay = run_calibration(run_ctx, f"{name}_calibration",
+                                                            with_rotator=with_rotator, **options)
+    nodes = handover(state, with_bias=True)
+    if cells is not None:
+        nodes.update(cells)
+    edges, spacings, duties, power, delay, short, measured = run_measurement(
+        run_ctx, f"{name}_taps", code, nodes, with_rotator, write_cells=cells is None)
     if abs(delay - calibration_delay) > HANDOVER_PS * 1e-12:
         raise SimulationError(f"{name}: eight-stage delay {delay * 1e12:.1f} ps against "
                               f"{calibration_delay * 1e12:.1f} ps in its calibration run")
-    size = 2 ** (window_bits(centre) if centre is not None else FINE_BITS)
-    return Sample(name, code, (window, window + size - 1), spacings, edges, duties, power, delay,
-                  calibration_delay, short, state)
+    cells = cell_nodes(measured, state) if measured is not None else cells
+    return Sample(name, code, reads, spacings, edges, duties, power, delay, calibration_delay, short, state, cells)
 
 
 # FIGURES
@@ -597,6 +651,10 @@ def workers():
     return count
 
 
+def reads(each):
+    return ", ".join(f"{code}: {delay * 1e12:.1f} ps" for code, delay in each.reads)
+
+
 def ps(values):
     return " ".join(f"{value * 1e12:.1f}" for value in values)
 
@@ -605,17 +663,18 @@ def main():
     try:
         ctx = Context()
         nominal = sample(ctx, "nominal")
-        print(f"nominal: code {nominal.code}, spacings in ps: {ps(nominal.spacings)}", file=sys.stderr)
+        print(f"nominal: code {nominal.code} after reads {reads(nominal)}, spacings in ps: {ps(nominal.spacings)}",
+              file=sys.stderr)
 
         # MISMATCH SEEDS
-        # On the rotator, as the nominal sample. With the clock stand-in in its place the wrap spacing's
-        # sigma read 1.3 ps in place of 4.7 ps (tt -40 C, the same six seeds), for 12 % less CPU.
+        # Measured on the rotator, as the nominal sample. With the clock stand-in in its place the wrap
+        # spacing's sigma read 1.3 ps in place of 4.7 ps (tt -40 C, the same six seeds).
         with ThreadPoolExecutor(max_workers=workers()) as pool:
-            jobs = [pool.submit(sample, ctx, f"seed{seed}", seed, nominal.code, nominal.state)
+            jobs = [pool.submit(sample, ctx, f"seed{seed}", seed, nominal.code, nominal.state, nominal.cells)
                     for seed in MISMATCH_SEEDS]
             seeds = [job.result() for job in jobs]
         for seed, each in zip(MISMATCH_SEEDS, seeds):
-            print(f"seed {seed}: code {each.code} in {each.window[0]}..{each.window[1]}, spacings in ps: "
+            print(f"seed {seed}: code {each.code} after reads {reads(each)}, spacings in ps: "
                   f"{ps(each.spacings)}", file=sys.stderr)
         rows = np.array([each.spacings for each in seeds])
         figure = spacing.spacing_figure(nominal.spacings, rows)

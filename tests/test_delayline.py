@@ -34,32 +34,42 @@ def test_code_range_of_no_codes_fails():
 
 # SEARCH PLAN
 
-def test_window_low_stays_inside_the_code_range():
-    assert delayline.window_low(100, 5) == 84
-    assert delayline.window_low(5, 5) == 0
-    assert delayline.window_low(250, 5) == 224
+# SEARCH
+
+def line_delay(code, lock, intrinsic=0.2):
+    """Eight-stage delay of a line whose starved part goes as 1/(160 + code), on T between LOCK and LOCK + 1."""
+    return PERIOD * (intrinsic + (1 - intrinsic) * (160 + lock + 0.5) / (160 + code))
 
 
-def test_check_window_rejects_both_edges():
-    delayline.check_window(85, 84, 5)
-    delayline.check_window(114, 84, 5)
-    for code in (84, 115, 83, 116):
-        with pytest.raises(SimulationError):
-            delayline.check_window(code, 84, 5)
+def test_first_jump_lands_on_a_line_without_intrinsic_delay():
+    assert delayline.first_jump(128, line_delay(128, 95, 0.0)) == pytest.approx(95.5)
+    assert delayline.first_jump(40, line_delay(40, 207, 0.0)) == pytest.approx(207.5)
 
 
-def test_plans_halve_the_bit_each_step():
-    full = delayline.full_plan()
-    assert [step.bit for step in full] == [128, 64, 32, 16, 32, 16, 8, 4, 2, 1]
-    assert [step.detector for step in full] == ["pd_coarse"] * 4 + ["pd_fine"] * 6
-    assert [step.bit for step in delayline.window_plan(5)] == [16, 8, 4, 2, 1]
+def test_fitted_jump_lands_where_the_first_jump_misses():
+    lock = 150
+    first = (128, line_delay(128, lock))
+    jump = delayline.first_jump(*first)
+    second = (int(jump), line_delay(int(jump), lock))
+    assert abs(jump - 150.5) > 2
+    assert delayline.fitted_jump(first, second) == pytest.approx(150.5, abs=0.3)
+    # the same from above
+    first = (230, line_delay(230, 60))
+    second = (int(delayline.first_jump(*first)), line_delay(int(delayline.first_jump(*first)), 60))
+    assert delayline.fitted_jump(first, second) == pytest.approx(60.5, abs=0.3)
 
 
-def test_window_is_wider_where_a_code_moves_the_line_less():
-    assert delayline.window_bits(20) == 5
-    assert delayline.window_bits(95) == 5
-    assert delayline.window_bits(207) == 6
-    assert delayline.window_bits(238) == 6
+def test_fitted_jump_falls_back_on_close_reads_and_a_wrong_slope():
+    second = (97, line_delay(97, 95))
+    assert delayline.fitted_jump((95, line_delay(95, 95)), second) == delayline.first_jump(*second)
+    assert delayline.fitted_jump((130, line_delay(80, 95)), second) == delayline.first_jump(*second)
+
+
+def test_start_code_floors_and_stays_inside_the_range():
+    assert delayline.start_code(95.7) == 95
+    assert delayline.start_code(95.0) == 95
+    assert delayline.start_code(-3.2) == 0
+    assert delayline.start_code(300) == 254
 
 
 def test_change_size_counts_the_bits_that_turn_on():
@@ -85,7 +95,6 @@ def test_settle_takes_the_next_entry_up():
         delayline.settle_ns(5, table)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_wait_control_matches_settle_ns(tmp_path):
     pairs = [(95, 96), (96, 95), (100, 92), (92, 100), (93, 92), (92, 92), (0, 255), (255, 0), (127, 128), (64, 63)]
     lines = ["* wait", "r1 a 0 1k", "v1 a 0 1", ".control"]
@@ -99,48 +108,66 @@ def test_wait_control_matches_settle_ns(tmp_path):
     assert waits == pytest.approx([delayline.settle_ns(delayline.change_size(new, old)) * 1e-9 for new, old in pairs])
 
 
-def fake_line_deck(lock, control):
-    """Code sources and detectors that read long up to code LOCK, then CONTROL."""
+def fake_line_deck(lock, control, power=1):
+    """Code sources, a t1 and a t9 whose delay follows line_delay (its starved part to POWER), and a
+    detector that reads long up to code LOCK."""
     lines = ["* fake line"]
     for bit in range(8):
         lines += [f"vcode{bit} code{bit}_source 0 0", f"rcode{bit} code{bit}_source code{bit} 1k",
                   f"ccode{bit} code{bit} 0 10f"]
-    code = " + ".join(f"{2 ** bit}*v(code{bit})/1.8" for bit in range(8))
-    lines += [f"bfine pd_fine 0 v = ({code}) > {lock + 0.5} ? 1.8 : 0",
-              f"bcoarse pd_coarse 0 v = ({code}) > {lock + 0.5} ? 0 : 1.8",
+    code = "(" + " + ".join(f"{2 ** bit}*v(code{bit})/1.8" for bit in range(8)) + ")"
+    delay = f"({PERIOD}*(0.2 + 0.8*pow({160 + lock + 0.5}/(160 + {code}), {power})))"
+    lines += [f"bt1 t1 0 v = 0.9 + 0.9*tanh(20*sin(2*pi*time/{PERIOD}))",
+              f"bt9 t9 0 v = 0.9 + 0.9*tanh(20*sin(2*pi*(time - {delay})/{PERIOD}))",
+              f"bfine pd_fine 0 v = {code} > {lock + 0.5} ? 1.8 : 0",
               "vtick tick 0 pulse(0 1 0 1p 1p 0.999n 2n)", "rtick tick 0 1meg",
               ".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-@pytest.mark.parametrize("lock, low", [(92, 79), (80, 79), (109, 79), (37, None), (200, None)])
-def test_search_finds_the_highest_long_code(tmp_path, lock, low):
-    plan = delayline.full_plan() if low is None else delayline.window_plan(5)
-    control = delayline.search_control(plan, 1.8, 8, low)
-    (tmp_path / "fake.sp").write_text(fake_line_deck(lock, control))
-    out = subprocess.run(["ngspice", "-b", "fake.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120).stdout
-    code, fine_low, trials, end = delayline.search_log(out)
+def run_fake(tmp_path, lock, start, first_read_ns=16, power=1):
+    control = delayline.search_control(1.8, start, first_read_ns, t9="v(t9)")
+    (tmp_path / "fake.sp").write_text(fake_line_deck(lock, control, power))
+    return subprocess.run(["ngspice", "-b", "fake.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=120).stdout
+
+
+@pytest.mark.parametrize("lock, start", [(95, 128), (207, 128), (37, 128), (200, 128), (92, 95), (101, 90), (70, 83)])
+def test_search_finds_the_highest_long_code(tmp_path, lock, start):
+    out = run_fake(tmp_path, lock, start)
+    code, reads, bracket_start, end = delayline.search_log(out)
     assert code == lock
-    assert len(trials) == len(plan)
-    assert end / (delayline.PERIOD_NS * 1e-9) == pytest.approx(round(end / (delayline.PERIOD_NS * 1e-9)), abs=1e-6)
-    if low is None:
-        assert fine_low <= lock < fine_low + 2 ** delayline.FINE_BITS
+    assert reads[0][0] == start
+    assert reads[0][1] == pytest.approx(line_delay(start, lock), abs=2e-12)
+    assert reads[1][1] == pytest.approx(line_delay(reads[1][0], lock), abs=2e-12)
+    assert abs(bracket_start - lock) <= 1
+    assert end / PERIOD == pytest.approx(round(end / PERIOD), abs=1e-6)
 
 
-def test_search_control_accepts_the_longer_line():
-    lines = delayline.search_control(delayline.window_plan(5), 1.8, 12, low=76)
-    assert lines[0] == "let code = 76"
+@pytest.mark.parametrize("lock", [208, 60])
+def test_search_reads_again_where_the_fit_misses(tmp_path, lock):
+    code, reads, bracket_start, _ = delayline.search_log(run_fake(tmp_path, lock, 128, power=1.5))
+    assert code == lock
+    assert len(reads) >= 3
+    assert abs(bracket_start - lock) <= 1
+
+
+def test_search_out_of_the_code_range_fails(tmp_path):
+    with pytest.raises(SimulationError, match="code range"):
+        delayline.search_log(run_fake(tmp_path, 262, 128))
+
+
+def test_search_control_holds_each_change():
+    lines = delayline.search_control(1.8, 76, 24)
+    assert "let code = 76" in lines
+    assert "let tnext = 24e-9" in lines
     assert sum(line.startswith("tran ") for line in lines) == 1
-    # one resume a later trial, one for the bracket's holds (in a loop) and one to the period's end
-    assert sum(line == "resume" for line in lines) == len(delayline.window_plan(5)) + 1
-    assert "if vote0 lt 0.9" in lines
-    assert "let tnext = 12e-9" in lines
-    full = delayline.search_control(delayline.full_plan(), 1.8, 8)
-    assert "if vote0 gt 0.9" in full
-    assert "if vote4 lt 0.9" in full
-    assert sum(line == 'echo "fine_low = $&low"' for line in full) == 1
+    # one resume for the jump, one for the bracket's holds (in a loop) and one to the period's end
+    assert sum(line == "resume" for line in lines) == 3
+    assert sum(line.startswith("meas tran early") for line in lines) == 2
+    assert f"if abs(last_code - prev_code) ge {delayline.FIT_MIN_CODES}" in lines
+    assert f"if reads ge {delayline.MAX_READS}" in lines
+    assert sum(line.startswith("let target = slope/") for line in lines) == 1
 
 
 def test_set_code_puts_each_bit_on_its_source():
@@ -150,18 +177,25 @@ def test_set_code_puts_each_bit_on_its_source():
     assert len(lines) == 16
 
 
-def test_search_log_reads_the_code_and_the_steps():
-    text = ("search pd_coarse 128 0.0 8e-9\nsearch pd_coarse 64 1.8 2.8e-8\nfine_low = 40\n"
-            "search pd_fine 72 1.8E-3 5e-8\nbracket_done = 1\ncalibrated_code = 72\nend_time = 1.2e-07\n")
-    code, low, trials, end = delayline.search_log(text)
-    assert code == 72 and low == 40 and end == pytest.approx(120e-9)
-    assert trials == [("pd_coarse", 128, 0.0), ("pd_coarse", 64, 1.8), ("pd_fine", 72, 1.8e-3)]
+def test_search_log_reads_the_code_and_the_reads():
+    text = ("read 0 128 1.52e-09 1.6e-08\nread 1 95 1.99e-09 5.2e-08\nbracket_start = 95\n"
+            "bracket 96 1.8 7.4e-08\nbracket 95 0 9.6e-08\nbracket_done = 1\ncalibrated_code = 95\n"
+            "end_time = 9.8e-08\n")
+    code, reads, start, end = delayline.search_log(text)
+    assert code == 95 and start == 95 and end == pytest.approx(98e-9)
+    assert reads == [(128, pytest.approx(1.52e-9)), (95, pytest.approx(1.99e-9))]
     with pytest.raises(SimulationError):
-        delayline.search_log("search pd_fine 72 0\ncalibrated_code = 72\n")
+        delayline.search_log(text.replace("read 0 128 1.52e-09 1.6e-08\n", ""))
+    with pytest.raises(SimulationError, match="no t1 or t9 edge"):
+        delayline.search_log(text.replace("bracket_done = 1", "bracket_done = 4"))
+    with pytest.raises(SimulationError):
+        delayline.search_log(text.replace("1.99e-09", "3.5e-09"))
     with pytest.raises(SimulationError):
         delayline.search_log(text + "change_too_large = 300\n")
     with pytest.raises(SimulationError):
         delayline.search_log(text.replace("bracket_done = 1", "bracket_done = 2"))
+    with pytest.raises(SimulationError):
+        delayline.search_log(text.replace("bracket_start = 95\n", ""))
 
 
 # HEADER AND STATE
@@ -205,11 +239,20 @@ def test_read_state_takes_the_last_point(tmp_path):
     path.write_text(RAW)
     assert delayline.read_state(path, 2e-9) == {"xdl.vbp": 0.6, "t1": 1.7}
     assert delayline.read_state(path, 0.0) == {"xdl.vbp": 0.5, "t1": 0.1}
+    assert delayline.read_state(path) == {"xdl.vbp": 0.6, "t1": 1.7}
     with pytest.raises(SimulationError):
         delayline.read_state(path, 1e-9)
     path.write_text(RAW.replace("\t-2e-3\n", ""))
     with pytest.raises(SimulationError):
         delayline.read_state(path, 2e-9)
+
+
+def test_cell_nodes_are_those_the_calibration_lacks():
+    measured = {"t1": 1.7, "xdl.vbp": 0.6, "xdemux.clock4": 1.8, "xs1.x": 0.3, "inp": 1.2, "tick": 1.0}
+    calibrated = {"t1": 1.6, "xdl.vbp": 0.59, "tick": 0.0}
+    assert delayline.cell_nodes(measured, calibrated) == {"xdemux.clock4": 1.8, "xs1.x": 0.3}
+    with pytest.raises(SimulationError):
+        delayline.cell_nodes({"t1": 1.7, "xs1.x": 0.3}, calibrated)
 
 
 def test_handover_leaves_out_sources_and_on_request_the_bias():

@@ -142,8 +142,9 @@ From the clean-clone CI run of commit f9ca2b2 (`bash .ci/run` with an empty HOME
 
 ## Power by block
 
-Measured by the lane bench at tt with a supply source of its own for each kind of block, the board trace
-in long mode, over the last 16 ns of an 80-bit PRBS7 run. The bias block carries the tail currents that it
+Measured by the lane bench at tt in the long channel's PRBS7 run (board trace, long mode), which gives
+each kind of block a supply source of its own, from 40 ns to the run's end (282 bits); the blocks add up
+to that run's supply power. The bias block carries the tail currents that it
 hands to the CTLE and the rotator, and the delay line carries its tap buffers. The phase drive is what the
 die's phase buffers draw to drive the lane's eight phase inputs (the clean supply times the current that
 charges them, about C·V²·f a phase).
