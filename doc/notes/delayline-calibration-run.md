@@ -34,3 +34,50 @@ Schematic, `signoff sim signoff/lane.toml delayline --corner C [--at temp=T] -j 
 | ss, -40 °C | 207, 191..223 | 11.04 | t5 to t6, spread | 46.0 to 53.6 | 1.867 | 741 |
 
 The wrap spacing carries the detector's offset: at tt 125 °C pd_fine reads long at code 94 with an eight-stage delay of 1991 ps (t1 to t9 at half swing) and short at 95, so the nominal wrap is 11.5 ps long. The CPU is two to three times what CI allows the bench (about 300 s a condition): a run with the cells and the rotator costs about 1.3 s a ns after 12 s of set-up, and the die phases' edges double the time points against the pulse stand-in.
+
+## Second search: read delays, then the bracket
+
+CI's budget (DR-17) made the delayline bench the largest item: 150 of 303 CPU-minutes in the clean-clone
+run of f9ca2b2, almost all of it calibration holds. The successive approximation spent ten trials and
+the bracket's two holds on every sample (nominal 230 ns at tt -40 °C, seeds 120 to 300 ns).
+
+The search now reads the eight-stage delay (t1 to t9 of the run's last whole period) from the run
+itself. From the start code it jumps to the code that a delay going as 1/(160 + code) puts on one
+period, and then to the code that a fit a + b/(160 + code) through the last two reads gives, until a jump
+would move a code or less; every read after a jump is held as the bracket's holds are. The bracket on
+pd_fine then settles the last code as before, so the detector still chooses it.
+
+What went wrong on the way, each from a `signoff sim signoff/lane.toml BENCH --at temp=T -j 1` run:
+
+- Two reads and one fit were not enough at ss -40 °C: from codes 128 and 158 the fit put 241 for a line
+  that locks at 207, and the bracket ran out of its ten steps (ripple bench, ss). The reads now go on,
+  up to five, while a jump moves more than a code; the same run then locked at 207 after four reads.
+- A second read taken at a plain hold after a jump that turns on a DAC weight read the line up to 9 ps
+  short, and the fit then missed by two or three codes (seeds 102, 105 and 106, delayline, tt -40 °C).
+  Reads after a jump are now held as long as the bracket's.
+- A read that finds no t1 or t9 edge leaves the search with `bracket_done = 4`, and the bench fails.
+
+The bracket still walks where a seed's detector has a large offset: its boundary sits up to 15 ps from
+the delay that the reads aim at, two to eight codes at ss -40 °C, where a code moves the line about
+4 ps (seed 103, eight bracket steps).
+
+Two other cuts were tried and not kept:
+
+- Calibrating on the clock stand-in and measuring on the rotator gave the same seven codes at tt -40 °C
+  but the wrap's sigma 2.7 ps against 4.7 ps, and the figure 12.9 against 19.0 ps: the line had not
+  settled to the rotator's edges within the measurement's 9 ns. Both runs keep the rotator.
+- Without the 0.5 kΩ filters between the starve diodes and the starve gates the bias settled about 1.6
+  times faster and the spacings moved under 0.4 ps (tt -40 °C, cells on the taps), but the supply-ripple
+  figure rose from 135.0 to 141.1 ps at ss -40 °C. The filters stay.
+
+The seeds' measurement runs take the samplers' and the demux's state one period into the nominal's
+measurement as initial conditions: the operating point then needs no gmin stepping (47 against 28 s of
+analysis, tap edges within 0.02 ps, nominal, tt -40 °C).
+
+| Run (delayline, -j 1) | Codes | spacing_error_ps | CPU (s) | Before, in CI of f9ca2b2 |
+|---|---|---|---|---|
+| tt, -40 °C | 95, 84..104 | 18.97 | 685 | 18.71 ps, 1388 s |
+| tt, 125 °C (two reads, before the loop) | 94, 84..100 | 18.17 | 796 | 18.18 ps, 1416 s |
+| ss, -40 °C | 207, 191..223 | 11.05 | 989 | 11.04 ps, 1483 s |
+
+CI's figures came from a loaded machine; these runs shared it with one or two other benches.
