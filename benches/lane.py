@@ -65,6 +65,17 @@ def front_end(ctx, name, channel, bits):
 
 # CODES FOR THIS CORNER
 
+def joined_lines(text):
+    """Lines of a netlist with each '+' continuation joined to the line before it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def without_demux(text):
     """The lane top as subckt lane_front: the demux gives way to copies of its input inverters.
 
@@ -72,12 +83,7 @@ def without_demux(text):
     rotator and delay line, not the demux behind them. Each sampler output and each tap keeps the
     demux's input inverter and what that inverter drives next, so both see their real load.
     """
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     out, found = [], 0
     for line in lines:
         tokens = line.split()
@@ -310,12 +316,7 @@ def compare(ctx, channel, bits):
 
 def split_supplies(text):
     """The lane top as subckt lane_split, each kind of block on a supply port of its own (vdd_KIND, added last)."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     out, kinds, header = [], [], None
     for line in lines:
         tokens = line.split()

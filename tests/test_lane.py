@@ -250,3 +250,10 @@ def test_lane_deck_split_supplies(tmp_path):
     assert f"meas tran supply avg supply_total from={SETTLE}" in split
     assert f"meas tran supply_demux avg i(vsup_demux) from={SETTLE}" in split
     assert "i(vdd)" not in split
+
+
+def test_joined_lines_joins_continuations():
+    from benches.lane import joined_lines
+
+    text = "xa 1 2\n+ 3 4 cell\n* note\nxb 5\n+6 cell\n"
+    assert joined_lines(text) == ["xa 1 2 3 4 cell", "* note", "xb 5 6 cell"]
