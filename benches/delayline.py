@@ -69,7 +69,9 @@ START_READ_NS = 12
 # code reads long and the next one short. A code on the edge may read long from below and short
 # from above. The measurement then starts settled.
 FINAL_EXTRA_NS = 12
-BRACKET_STEPS = 10
+# The detector can sit 20 ps from the delay that the reads aim at, seven codes or more where a code
+# moves the line 2 to 3 ps (ss, low resistors and capacitors, 125 C)
+BRACKET_STEPS = 16
 RUN_LIMIT_NS = 400
 
 # MEASUREMENT
@@ -316,28 +318,56 @@ def search_control(vdd, start, first_read_ns, t9="v(xdl.t9)"):
     lines += ["let prev_code = last_code", "let prev_delay = last_delay", "let last_code = applied",
               "let last_delay = delay", "end", "end", "let code = jump",
               'echo "bracket_start = $&code"']
-    # bracket: the code reads long and the next one up short, each after a full hold
-    lines += ["let probe = code + 1", "let walks = 0", "while done eq 0"]
-    lines += hold_control("probe", FINAL_EXTRA_NS)
-    lines += [f"let from = now - {READ_NS}e-9", "meas tran vote avg v(pd_fine) from=$&from to=$&now",
-              'echo "bracket $&probe $&vote $&now"',
-              "if probe gt code",
-              f"if vote lt {vdd / 2}", "let code = probe", "let probe = code + 1", "else", "let probe = code", "end",
-              "else",
-              f"if vote lt {vdd / 2}", "let done = 1", "else", "let code = code - 1", "let probe = code", "end",
-              "end",
-              "let walks = walks + 1",
-              "if done eq 0",
-              f"if walks ge {BRACKET_STEPS}", "let done = 2", "end",
-              f"if probe gt {CODES - 1}", "let done = 3", "end",
-              "if probe lt 0", "let done = 3", "end",
-              "end",
-              "end"]
+    # bracket: the next code up reads short and then the code itself long, each after a full hold
+    lines += bracket_control(vdd)
     # ended on a period
     lines += [f"let tend = {PERIOD_NS}e-9*(floor(now/{PERIOD_NS}e-9) + 1)", "let tbefore = tend - 1e-15",
               "stop when time > $&tbefore", "resume", 'echo "bracket_done = $&done"',
               'echo "calibrated_code = $&code"', 'echo "end_time = $&tend"']
     return lines
+
+
+def bracket_control(vdd):
+    """Control lines of the bracket from 'code': done when a code reads long right after the next one
+    up read short, each after a full hold.
+
+    Reads that stay on one side step away from the start one code at a time, and after three such
+    steps by 2, 4 and then 8 codes; once codes on both sides are known, the bracket halves the gap
+    between the highest long and the lowest short code. A code that reads long from below and short
+    from above counts as short from then on.
+    """
+    long = f"vote lt {vdd / 2}"
+    return ["let probe = code + 1", "let walks = 0", "let low = -1", "let high = -1", "let ups = 0", "let downs = 0",
+            "let last = -1", "let last_short = 0", "while done eq 0"] + hold_control("probe", FINAL_EXTRA_NS) + [
+        f"let from = now - {READ_NS}e-9", "meas tran vote avg v(pd_fine) from=$&from to=$&now",
+        'echo "bracket $&probe $&vote $&now"',
+        "let walks = walks + 1",
+        # the pair that ends the search
+        f"if {long}", "if last eq probe + 1", "if last_short eq 1", "let done = 1", "let code = probe", "end", "end", "end",
+        "let last = probe",
+        f"if {long}", "let last_short = 0", "let low = probe", "else", "let last_short = 1", "let high = probe", "end",
+        # a code read long from below and short from above
+        "if high ge 0", "if low ge high", "let low = -1", "end", "end",
+        "if done eq 0",
+        "if low ge 0",
+        "if high ge 0",
+        "if high - low eq 1", "if last_short eq 1", "let probe = low", "else", "let probe = high", "end",
+        "else", "let probe = floor((low + high)/2)", "end",
+        "else", "let ups = ups + 1"] + stride_control("ups") + ["let probe = low + stride", "end",
+        "else",
+        "let downs = downs + 1"] + stride_control("downs") + ["let probe = high - stride",
+        "end",
+        f"if walks ge {BRACKET_STEPS}", "let done = 2", "end",
+        f"if probe gt {CODES - 1}", "let done = 3", "end",
+        "if probe lt 0", "let done = 3", "end",
+        "end",
+        "end"]
+
+
+def stride_control(count):
+    """Control lines that leave in 'stride' the step after COUNT reads on one side: 1, 1, 1, 2, 4, then 8."""
+    return ["let stride = 1", f"if {count} gt 3", "let stride = 2", "end", f"if {count} gt 4", "let stride = 4", "end",
+            f"if {count} gt 5", "let stride = 8", "end"]
 
 
 def clamp_control(source, variable):

@@ -108,9 +108,10 @@ def test_wait_control_matches_settle_ns(tmp_path):
     assert waits == pytest.approx([delayline.settle_ns(delayline.change_size(new, old)) * 1e-9 for new, old in pairs])
 
 
-def fake_line_deck(lock, control, power=1):
-    """Code sources, a t1 and a t9 whose delay follows line_delay (its starved part to POWER), and a
-    detector that reads long up to code LOCK."""
+def fake_line_deck(lock, control, power=1, detector=None):
+    """Code sources, a t1 and a t9 whose delay follows line_delay (its starved part to POWER) and
+    reaches T between LOCK and LOCK + 1, and a detector that reads long up to code DETECTOR (LOCK)."""
+    detector = lock if detector is None else detector
     lines = ["* fake line"]
     for bit in range(8):
         lines += [f"vcode{bit} code{bit}_source 0 0", f"rcode{bit} code{bit}_source code{bit} 1k",
@@ -119,15 +120,15 @@ def fake_line_deck(lock, control, power=1):
     delay = f"({PERIOD}*(0.2 + 0.8*pow({160 + lock + 0.5}/(160 + {code}), {power})))"
     lines += [f"bt1 t1 0 v = 0.9 + 0.9*tanh(20*sin(2*pi*time/{PERIOD}))",
               f"bt9 t9 0 v = 0.9 + 0.9*tanh(20*sin(2*pi*(time - {delay})/{PERIOD}))",
-              f"bfine pd_fine 0 v = {code} > {lock + 0.5} ? 1.8 : 0",
+              f"bfine pd_fine 0 v = {code} > {detector + 0.5} ? 1.8 : 0",
               "vtick tick 0 pulse(0 1 0 1p 1p 0.999n 2n)", "rtick tick 0 1meg",
               ".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_fake(tmp_path, lock, start, first_read_ns=16, power=1):
+def run_fake(tmp_path, lock, start, first_read_ns=16, power=1, detector=None):
     control = delayline.search_control(1.8, start, first_read_ns, t9="v(t9)")
-    (tmp_path / "fake.sp").write_text(fake_line_deck(lock, control, power))
+    (tmp_path / "fake.sp").write_text(fake_line_deck(lock, control, power, detector))
     return subprocess.run(["ngspice", "-b", "fake.sp"], cwd=tmp_path, capture_output=True, text=True,
                           timeout=120).stdout
 
@@ -150,6 +151,16 @@ def test_search_reads_again_where_the_fit_misses(tmp_path, lock):
     assert code == lock
     assert len(reads) >= 3
     assert abs(bracket_start - lock) <= 1
+
+
+@pytest.mark.parametrize("detector", [107, 84, 96, 94])
+def test_bracket_follows_the_detector_away_from_the_reads(tmp_path, detector):
+    out = run_fake(tmp_path, 95, 128, detector=detector)
+    code, _, bracket_start, _ = delayline.search_log(out)
+    assert code == detector
+    steps = out.count("\nbracket ")
+    # one code a read near the start, then the strides
+    assert steps <= abs(detector - bracket_start) + 2 or steps < abs(detector - bracket_start)
 
 
 def test_search_out_of_the_code_range_fails(tmp_path):
