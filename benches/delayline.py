@@ -72,7 +72,8 @@ FINAL_EXTRA_NS = 12
 # The detector can sit 20 ps from the delay that the reads aim at, seven codes or more where a code
 # moves the line 2 to 3 ps (ss, low resistors and capacitors, 125 C)
 BRACKET_STEPS = 16
-RUN_LIMIT_NS = 400
+# the bracket may walk 16 reads of 20 to 30 ns each after the reads
+RUN_LIMIT_NS = 600
 
 # MEASUREMENT
 # The demux's divide-by-two loads the taps differently on alternate periods (about 0.8 ps on
