@@ -69,8 +69,8 @@ START_READ_NS = 12
 # code reads long and the next one short. A code on the edge may read long from below and short
 # from above. The measurement then starts settled.
 FINAL_EXTRA_NS = 12
-# The detector can sit 20 ps from the delay that the reads aim at, seven codes or more where a code
-# moves the line 2 to 3 ps (ss, low resistors and capacitors, 125 C)
+# A seed's detector can sit several ps from the delay that the reads aim at, several codes where a
+# code moves the line 2 to 3 ps (ss at 125 C)
 BRACKET_STEPS = 16
 # the bracket may walk 16 reads of 20 to 30 ns each after the reads
 RUN_LIMIT_NS = 600

@@ -189,11 +189,15 @@ xt9_precharge vdd t9 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xt9_demux t9 vdd vss delayline_buffer_input
 
 * DETECTORS
-* Capture about 150 ps after t1, once the arbiters have settled.
+* Capture after four small inverters and two drivers, once the arbiters have settled. With two
+* small inverters an arbiter that had not settled read long until t9 led t1 by 8 to 12 ps at tt
+* -40 C and by 24 to 28 ps at ss 125 C; with four, 0 to 4 ps at tt, ss and ff, -40 and 125 C.
 xcapture_delay1 t1 capture1 vdd vss delayline_inverter_small
 xcapture_delay2 capture1 capture2 vdd vss delayline_inverter_small
-xcapture_delay3 capture2 clkb vdd vss delayline_gate_driver
-xcapture_delay4 clkb clk vdd vss delayline_gate_driver
+xcapture_delay3 capture2 capture3 vdd vss delayline_inverter_small
+xcapture_delay4 capture3 capture4 vdd vss delayline_inverter_small
+xcapture_delay5 capture4 clkb vdd vss delayline_gate_driver
+xcapture_delay6 clkb clk vdd vss delayline_gate_driver
 xfine t1 t9 pd_fine clk clkb vdd vss delayline_detector
 xcoarse t1 t5 pd_coarse clk clkb vdd vss delayline_detector
 

@@ -33,7 +33,7 @@ channel models, which have no kit device.
 | d0..d15 | out | Samples, d[8p + k − 1] is sampler k in period p of the clk250 cycle, p = 0 the older |
 | clk250 | out | Tap 8 divided by 2; d0..d15 change after its falling edge |
 | pd_fine | out | Tap 9 sampled on tap 1 (1 when eight stages exceed one period) |
-| pd_coarse | out | Tap 5 sampled on tap 1 (which side of T a delay between 0 and 2 T lies) |
+| pd_coarse | out | Tap 5 sampled on the detectors' capture clock, about 170 to 270 ps after tap 1: long only when the eight-stage delay exceeds T by about twice that delay |
 | vdd, vss | supply | 1.8 V and ground |
 
 Data samplers are clocked by t1, t3, t5 and t7, edge samplers by t2, t4, t6 and t8. The rotator code map

@@ -10,4 +10,4 @@ An arbiter hands its grant to the other input when the winner falls while the ot
 
 ## Fix
 
-A master-slave flop captures the arbiter 150 ps after t1 rises (a four-inverter delay from t1), before either input falls. Both grants carry an identical flop, so the arbiter stays symmetric. A first version of the delay with long-gate inverters captured 650 ps late and repeated the fault.
+A master-slave flop captures the arbiter after a six-inverter delay from t1 (about 170 ps at ff -40 °C and 270 ps at ss 125 °C), before either input falls; the first version's four-inverter delay captured before the flop could take a near tie (doc/notes/delayline-detector-capture.md). Both grants carry an identical flop, so the arbiter stays symmetric. A first version of the delay with long-gate inverters captured 650 ps late and repeated the fault.
