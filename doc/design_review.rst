@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 requirements and the plan. They worked concrete cases through it (headroom, range, stability and start-up at
 the worst corner, the logic's sequences, the budgets and the CPU time of the longest run) and reported only
 faults that they could show. A second review of the plan added DR-12 and DR-13, and a review of the first
-lane, with the landed netlists, benches and measurement code in hand, added DR-14 to DR-18. The table keeps
+lane, with the landed netlists, benches and measurement code in hand, added DR-14 to DR-18. DR-19 came
+from the crossed corners, with the findings of a review of its fix. The table keeps
 each finding, the fix taken and what covers it now. "Not yet covered" means that the part it guards is not
 built, and the item stands in ``signoff/pending``.
 
@@ -144,12 +145,17 @@ built, and the item stands in ``signoff/pending``.
      - serious
      - KLU for every bench, calibration in one stepped run, the delay-line samples and the lane's block
        runs as parallel processes (two and three at a time: one a core ran the machine out of memory),
-       and cuts of steps and windows, each with its measured cost beside it. Not met: the clean-clone
-       run took 52.9 minutes and 303 CPU-minutes against 20 and 150. The delay-line bench, now
-       with the rotator and the cells on every sample (DR-16), is the largest part; its starve bias
-       settles with about 8 ns and its DAC glitches on every weight that turns on, so each trial holds
-       tens of ns. A thermometer segment for the top DAC bits or less gate capacitance on the starve
-       lines would shorten it, in silicon as in the bench.
+       and cuts of steps and windows, each with its measured cost beside it. Then a delay-line search on
+       the line's own delay reads ahead of the bracket, the seeds' measurements started from the cells'
+       state, the lane's pulse decks without the demux and its power by block from the long PRBS run,
+       and stand-ins and shorter runs in the sampler, offset, demux and eye benches
+       (``doc/notes/ci-budget.md``). Not met: the clean-clone run of 14a8a40 took 31.6 minutes and 203
+       CPU-minutes against 20 and 150 (the run of f9ca2b2: 52.9 and 303). The delay-line bench (91
+       CPU-minutes) and the lane bench (64) are most of it: the starve bias settles with about 8 ns, so
+       every calibration hold waits 20 ns or more over seven samples at six conditions, and the lane's
+       PRBS runs are fixed by the locked row's 500 bits. The lane bench took 12 to 17 minutes a corner,
+       within half of its limit. A faster starve bias or a DAC that steers its weights would shorten
+       the calibration, in silicon as in the bench.
      - The CPU table in the README, from the clean-clone CI run.
    * - DR-18
      - Start-up was checked nowhere, since every bench starts from an operating point, and the lane
@@ -158,9 +164,28 @@ built, and the item stands in ``signoff/pending``.
      - The ``startup`` bench ramps the supply from 0 V in 10 ns and in 1 µs at six conditions. It
        found the delay line's reference loop oscillating at ff −40 °C (62.5 MHz, 7 % peak to peak);
        four times the compensation fixed it. The blocks' shortest benches and the lane ran at crossed
-       corners outside CI (``doc/crossed-corners.md``).
+       corners outside CI (``doc/crossed-corners.md``): they found DR-19, and at ff with high resistors
+       and capacitors and 125 °C the delayline bench stops on one seed that the line cannot slow to
+       2 ns near the nominal's code (listed in ``signoff/pending``).
      - Rows ``startup_bias``, ``startup_reference`` and ``startup_settle``; ``make crossed`` and
        ``make lane-crossed``.
+   * - DR-19
+     - Found at the crossed corners, outside CI: at ss with low resistors and capacitors and 125 °C
+       the fine detector read long ten codes past the delay at which the line crosses 2 ns, and the
+       nominal's wrap spacing read 266.9 ps; in CI the wrap read 266.0 ps at ss 125 °C and the
+       clock-spacing figure 29.71 ps against 30. The detectors' capture flops took a near tie as long
+       until t9 led t1 by 24 to 28 ps at ss 125 °C (8 to 12 ps at tt −40 °C).
+     - serious
+     - Two more small inverters in the capture chain: the flops now decide within 4 ps of the crossing
+       at tt, ss and ff, −40 and 125 °C, and the figure at ss 125 °C reads 16.88 ps
+       (``doc/notes/delayline-detector-capture.md``). A review of the change found the flop's
+       long-gate keeper, not the arbiter, behind the late decision (setup near a tie about 100 ps at
+       ss 125 °C) and proposed a keeper of normal speed; not done yet. It also found that the later
+       capture moves pd_coarse's threshold to about T plus twice the capture delay and pd_fine's
+       lower limit to about 1.2 ns, which the logic's calibration must take, and that the near-tie
+       decision has not been checked over mismatch seeds in 1 ps steps.
+     - Row ``clock_spacing`` at every corner; the crossed-corner table. Still open from the review:
+       the keeper, the two limits in the logic's calibration, and the seeded near-tie check.
    * - Minor
      - Seven measurement slips passed every test: words read on the falling clk250 edge, the spacing
        figure as max(offset, 3σ) or with ddof=0, the ``abs`` dropped from the demux's launch glitch,

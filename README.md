@@ -46,7 +46,7 @@ built yet, and the lane's controls are held by sources behind 1 kΩ in their pla
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit f9ca2b2 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run signoff/lane.toml`), 52.9 minutes of wall time and 303 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 14a8a40 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run signoff/lane.toml`), 31.6 minutes of wall time and 203 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,18 +55,18 @@ From the clean-clone CI run of commit f9ca2b2 (`bash .ci/run` with an empty HOME
 | Channel pulse response against the FFT of its S21, worst of both | at most 5 | 0.122 | % | tt | 0.122 | 0.122 | met |
 | CTLE boost at 1 GHz over DC, long mode, pad included | at least 12 | 13.251 | dB | ff temp=125 | 13.251 | 16.562 | met on the schematic |
 | CTLE boost at 1 GHz over DC, short mode, pad included | at most 4 | 0.080081 | dB | ss temp=125 | -0.18327 | 0.080081 | met on the schematic |
-| Eye height, PRBS7, board trace in long mode | at least 100 | 533.83 | mV | ff temp=125 | 533.83 | 741.89 | met on the schematic |
-| Eye width, PRBS7, board trace in long mode | at least 0.5 | 0.694 | UI | ss temp=125 | 0.694 | 0.856 | met on the schematic |
-| Eye height, PRBS7, package route in short mode | at least 100 | 481.93 | mV | ff temp=125 | 481.93 | 636.17 | met on the schematic |
-| Eye width, PRBS7, package route in short mode | at least 0.5 | 0.922 | UI | tt temp=125 | 0.922 | 0.926 | met on the schematic |
-| Sampler decision time for 10 mV differential | at most 1 | 0.37276 | ns | ss temp=-40 | 0.21533 | 0.37276 | met on the schematic |
+| Eye height, PRBS7, board trace in long mode | at least 100 | 532.96 | mV | ff temp=125 | 532.96 | 737.42 | met on the schematic |
+| Eye width, PRBS7, board trace in long mode | at least 0.5 | 0.694 | UI | ss temp=125 | 0.694 | 0.852 | met on the schematic |
+| Eye height, PRBS7, package route in short mode | at least 100 | 481.33 | mV | ff temp=125 | 481.33 | 629.16 | met on the schematic |
+| Eye width, PRBS7, package route in short mode | at least 0.5 | 0.924 | UI | tt temp=-40 | 0.924 | 0.93 | met on the schematic |
+| Sampler decision time for 10 mV differential | at most 1 | 0.37274 | ns | ss temp=-40 | 0.21539 | 0.37274 | met on the schematic |
 | Untrimmed sampler offset, 3 sigma about the mean | at least -36, at most 36 | -23.349 | mV | tt, 3sigma of 30 samples | -23.349 | 21.249 | met on the schematic |
 | Smallest rotator step over 104 codes (monotonic when not negative) | at least 0 | 16.131 | ps | ff temp=-40 | 16.131 | 18.696 | met on the schematic |
 | Largest rotator step over 104 codes | at most 38 | 22.819 | ps | tt temp=-40 | 20.821 | 22.819 | met on the schematic |
 | Rotator integral nonlinearity over 104 codes | at most 16 | 1.244 | deg | ff temp=-40 | 0.278 | 1.244 | met on the schematic |
-| Sampler clock spacing error from 250 ps after calibration | at most 30 | 29.71 | ps | ss temp=125 | 11.04 | 29.71 | met on the schematic |
-| Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 135.01 | ps | ss temp=-40 | 18.77 | 135.01 | missed on the schematic |
-| Sampler edge movement under ripple, stretch | at most 35 | 135.01 | ps | ss temp=-40 | 18.77 | 135.01 | missed on the schematic (stretch) |
+| Sampler clock spacing error from 250 ps after calibration | at most 30 | 22.05 | ps | tt temp=-40 | 12.99 | 22.05 | met on the schematic |
+| Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 135.02 | ps | ss temp=-40 | 18.58 | 135.02 | missed on the schematic |
+| Sampler edge movement under ripple, stretch | at most 35 | 135.02 | ps | ss temp=-40 | 18.58 | 135.02 | missed on the schematic (stretch) |
 | Model: lock from any rotator code, worst case, both channels, +-300 ppm, SJ and supply noise | at most 20 |  | us |  |  |  | not measured |
 | Model: bit errors after lock, all cases (an estimate) | at most 0 |  |  |  |  |  | not measured |
 | Model: bits compared after lock in the shortest case | at least 1e+07 |  |  |  |  |  | not measured |
@@ -75,8 +75,8 @@ From the clean-clone CI run of commit f9ca2b2 (`bash .ci/run` with an empty HOME
 | Transistor lane: bits compared, both channels together | at least 500 | 560 |  | ss | 560 | 568 | met on the schematic |
 | Eye height, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
 | Eye width, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
-| Energy per bit of the whole transistor lane | at most 15 | 5.948 | pJ/bit | tt | 5.948 | 5.948 | met on the schematic |
-| Energy per bit, stretch | at most 10 | 5.948 | pJ/bit | tt | 5.948 | 5.948 | met on the schematic (stretch) |
+| Energy per bit of the whole transistor lane | at most 15 | 5.971 | pJ/bit | tt | 5.971 | 5.971 | met on the schematic |
+| Energy per bit, stretch | at most 10 | 5.971 | pJ/bit | tt | 5.971 | 5.971 | met on the schematic (stretch) |
 | Logic: failed cases of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Logic: outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Logic after routing: worst setup or hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
@@ -84,9 +84,9 @@ From the clean-clone CI run of commit f9ca2b2 (`bash .ci/run` with an empty HOME
 | Logic after routing: DRC, antenna and unrouted-net violations | at most 0 |  |  |  |  |  | not measured |
 | Demux: wrong bits against the sampler pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Demux: wrong bits with each sample held only 0.2 ns either side of its capture edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Demux: bits compared | at least 256 | 336 |  | tt | 336 | 336 | met on the schematic |
-| Demux: half-period margin at the rising clk250 edge, data launched on the falling edge | at least 0.2 | 1.8521 | ns | ss | 1.8521 | 1.9172 | met on the schematic |
-| Demux: least setup or hold gap of the rank 2, hold and launch captures | at least 0.2 | 0.6799 | ns | ss | 0.6799 | 0.786 | met on the schematic |
+| Demux: bits compared | at least 256 | 272 |  | tt | 272 | 272 | met on the schematic |
+| Demux: half-period margin at the rising clk250 edge, data launched on the falling edge | at least 0.2 | 1.8491 | ns | ss | 1.8491 | 1.9167 | met on the schematic |
+| Demux: least setup or hold gap of the rank 2, hold and launch captures | at least 0.2 | 0.6782 | ns | ss | 0.6782 | 0.7849 | met on the schematic |
 | Start-up: CTLE and rotator bias currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 2 | 0.0001 | % | tt temp=125 | 0 | 0.0001 | met on the schematic |
 | Start-up: delay-line reference and mid-code starve currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 0.5 | 0.0002 | % | tt temp=125 | 0.0001 | 0.0002 | met on the schematic |
 | Start-up: supply at 95 % until every bias current stays within 2 % and every reference current within 0.5 % of its operating point, worst of both ramps | at most 1000 | 792.94 | ns | ss temp=125 | 406.06 | 792.94 | met on the schematic |
@@ -119,28 +119,28 @@ means that everything that failed is listed in `signoff/pending`, each with its 
 ## CPU time
 
 CI's budget is 20 minutes of wall time on 8 cores and 150 CPU-minutes, to leave room for the model, the
-logic, the flow and two extractions. The clean-clone CI run named below took 52.9 minutes and 303 CPU-minutes, so the budget is not met; the delay-line bench, with the rotator and the cells on every sample, and the lane bench take most of it (design review, DR-17). `make test` prints a table of each bench's CPU, user plus system, as
+logic, the flow and two extractions. The clean-clone CI run named below took 31.6 minutes and 203 CPU-minutes, so the budget is not met; the delay-line bench, which calibrates seven samples at each of six conditions with holds of 20 ns or more, and the lane bench's two PRBS runs a corner take most of it (design review, DR-17; doc/notes/ci-budget.md). The lane bench took 12 to 17 minutes of wall time a corner, within half of its 40-minute limit. `make test` prints a table of each bench's CPU, user plus system, as
 its runs report it (the benches' own figure, or ngspice's analysis time for a deck); the whole run's
 figures come from `time` around `bash .ci/run`.
 
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
-From the clean-clone CI run of commit f9ca2b2 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run signoff/lane.toml`), 52.9 minutes of wall time and 303 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 14a8a40 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run signoff/lane.toml`), 31.6 minutes of wall time and 203 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Bench | Runs | CPU minutes | Largest run (minutes) |
 |---|---|---|---|
-| delayline | 6 | 150.2 | 31.0 |
-| lane | 3 | 79.8 | 35.2 |
-| ripple | 6 | 32.6 | 5.9 |
-| demux | 3 | 10.4 | 3.7 |
-| eye | 6 | 9.5 | 1.6 |
-| sampler | 6 | 8.0 | 1.8 |
-| offset | 30 | 6.1 | 0.3 |
-| startup | 6 | 5.8 | 1.2 |
-| rotator | 6 | 5.3 | 0.9 |
+| delayline | 6 | 90.8 | 18.3 |
+| lane | 3 | 64.2 | 28.8 |
+| ripple | 6 | 22.7 | 4.8 |
+| demux | 3 | 7.8 | 2.8 |
+| startup | 6 | 4.9 | 1.0 |
+| rotator | 6 | 4.7 | 0.9 |
+| eye | 6 | 4.1 | 0.7 |
+| offset | 30 | 1.3 | 0.1 |
+| sampler | 6 | 0.1 | 0.0 |
 | channel | 1 | 0.1 | 0.1 |
-| ctle | 6 | 0.1 | 0.0 |
 | ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
-| all benches | 85 | 307.9 | |
+| ctle | 6 | 0.0 | 0.0 |
+| all benches | 85 | 200.5 | |
 <!-- cpu end -->
 
 ## Layout of the repository
