@@ -35,3 +35,10 @@ sit several codes from the delay that the reads aim at, which the bracket walks 
 lane's two PRBS runs (about 400 s each at tt) are fixed by the 500 bits of the locked row. A faster bias
 (more current in the starve diodes, a smaller filter) or a DAC that steers its weights instead of
 switching them off would shorten both the silicon's calibration and the bench's.
+
+## Two runs of the same benches
+
+Clean-clone runs of 14a8a40 and of d2e455c (which changed only documents and the pending list) gave the
+same figures in 31.6 and 34.4 minutes, 203 and 219 CPU-minutes: the delayline bench took 90.8 and 101.2
+CPU-minutes, the lane bench 64.2 and 65.3. On this machine the CPU of a loaded run moves by about 8 %
+from run to run, and a quiet `signoff sim` of one condition takes about two thirds of its CPU in CI.
