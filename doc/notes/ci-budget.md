@@ -41,4 +41,4 @@ switching them off would shorten both the silicon's calibration and the bench's.
 Clean-clone runs of 14a8a40 and of d2e455c (which changed only documents and the pending list) gave the
 same figures in 31.6 and 34.4 minutes, 203 and 219 CPU-minutes: the delayline bench took 90.8 and 101.2
 CPU-minutes, the lane bench 64.2 and 65.3. On this machine the CPU of a loaded run moves by about 8 %
-from run to run, and a quiet `signoff sim` of one condition takes about two thirds of its CPU in CI.
+from run to run, and a `signoff sim` of one delayline condition on a lightly loaded machine took 0.8 to 0.9 of its CPU in CI (ss 125 °C: 783 against 962 s; tt -40 °C: 762 against 826 s).
