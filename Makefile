@@ -3,6 +3,11 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := build/signoff/lane
+# signoff starts up to this many bench runs at once (more than cores), so that the lane and the
+# condition runs of the delay-line and ripple benches all begin within the first minutes; their ngspice
+# runs share the machine's slots, one run a core (benches/spice.py), and the lane's go first. signoff's
+# own deck benches run outside the slots, at the start.
+SIGNOFF_JOBS := 16
 
 .PHONY: venv lane test pytest signoff pending cpu results tables eye-doc channel-doc crossed lane-crossed
 
@@ -19,14 +24,14 @@ lane: venv
 
 test: venv
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	$(MAKE) --no-print-directory cpu pending; exit $$status
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true

@@ -26,9 +26,13 @@ ROTATOR_CODE = 0
 # delay 2.4 ps longer than 5 ps does, a third of a code, for 40 % less CPU (measurement runs of the
 # nominal at code 95 from the same state, tt -40 C); the search takes that bias.
 STEP_PS = 20
-# From that state 10 ps against 5 ps: spacings within 0.2 ps, the wrap 0.6 ps shorter, CPU 28
-# against 36 s (20 ps: the wrap 2.3 ps shorter, 22 s)
-MEASURE_STEP_PS = 10
+# With the die phases as functions of time (channels/die_phases.spice), seed 101's measurement at tt
+# -40 C from its calibration's end state read every spacing within 1.0 ps of a 5 ps run at 20 ps (the
+# wrap within 0.1 ps), and within 0.2 ps at 10 ps, for 15.0 and 25.1 s of CPU against 36.5 s. Over
+# whole signoff runs from the same calibrations, 20 ps moved the spacing figure by -2.5 to +0.6 ps
+# (ss 125 C 13.68 against 16.16 ps), against a figure of 17.7 ps or less and a limit of 30 ps, so 20
+# ps. (With pulse sources for the die phases 20 ps had read the wrap 2.3 ps short.)
+MEASURE_STEP_PS = 20
 
 # SEARCH
 # The starve bias settles with a time constant near 8 ns after a change of code. A step down in
@@ -670,13 +674,13 @@ def code_range(codes):
 
 
 def workers():
-    """Parallel ngspice runs: BENCH_WORKERS when set, else two.
+    """Seeds side by side: BENCH_WORKERS when set, else all of them.
 
-    signoff runs one bench a core, and an ngspice run of this deck holds about 0.85 GB: one worker a
-    core across six conditions ran the machine's 24 GB out of memory.
+    An ngspice run of this deck holds about 0.85 GB. One worker a core across six conditions once
+    ran the machine's 24 GB out of memory; the machine's slots (one run a core) now bound them.
     """
     value = os.environ.get("BENCH_WORKERS", "")
-    count = int(value) if value else 2
+    count = int(value) if value else len(MISMATCH_SEEDS)
     if count < 1:
         raise ValueError(f"BENCH_WORKERS={value} is not a positive count")
     return count

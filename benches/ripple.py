@@ -14,7 +14,10 @@ RIPPLE_MHZ = 20
 SETTLE_NS = 40
 WINDOW_NS = 51  # one ripple period and one edge
 # 10 ps against 5 ps: tt -40 C code 0 96.36 to 96.31 ps and code 6 96.50 to 97.52 ps, ss -40 C
-# code 0 135.29 to 135.01 ps, for half the CPU. 20 ps read 97.45 ps at tt -40 C code 0.
+# code 0 135.29 to 135.01 ps, for half the CPU. With the die phases as functions of time
+# (channels/die_phases.spice), 20 ps against 10 ps at code 0 read 95.44 against 95.70 ps at tt -40 C
+# and 135.76 against 135.43 ps at ss -40 C, for 37 and 34 s of CPU against 64 and 61 s, but in a whole
+# signoff run ff -40 C read 70.05 against 66.91 ps, across the row's 70 ps, so 10 ps stays.
 STEP_PS = 10
 # Code 0 blends nothing. Code 6 puts six of the thirteen units on ph1 and seven on ph0, one of
 # the two blends nearest the middle of the octant (7 is the other), with the selects of code 0.

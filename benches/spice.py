@@ -1,8 +1,13 @@
 import atexit
+import contextlib
+import fcntl
 import os
 import re
 import resource
 import subprocess
+import tempfile
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +24,72 @@ set ngbehavior=hsa
 
 class SimulationError(RuntimeError):
     pass
+
+
+# NGSPICE SLOTS
+# signoff gives each bench one core, and a bench runs several ngspice decks side by side, so a whole
+# run can hold twice as many simulations as cores. Sixteen copies of one deck on eight cores took
+# 1.4 times the CPU of eight copies (23.4 against 17.1 s each), so every run of every bench takes one
+# of the machine's slots, a lock file a core, for its whole life. Waiting runs queue in the order in
+# which they asked, and runs of an urgent bench (the lane, the longest chain) ahead of the others.
+POLL_S = 0.2
+
+
+class Slots:
+    """One lock file a core in FOLDER, shared by every bench on the machine, and a queue of waiters."""
+
+    def __init__(self, folder=None, count=None):
+        self.folder = Path(folder or Path(tempfile.gettempdir()) / "lemur-rotator-ngspice-slots")
+        self.count = count or len(os.sched_getaffinity(0))
+
+    def _head(self):
+        """The name of the first live waiter; markers of ended processes are removed."""
+        for marker in sorted(self.folder.glob("wait-*")):
+            try:
+                with open(marker, "a") as handle:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return marker.name
+            except FileNotFoundError:
+                continue
+            with contextlib.suppress(FileNotFoundError):
+                marker.unlink()
+        return None
+
+    def _try(self):
+        for index in range(self.count):
+            handle = open(self.folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        return None
+
+    @contextlib.contextmanager
+    def hold(self, urgent=False):
+        """Wait in the queue for a free slot and hold it until the block ends."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        name = f"wait-{0 if urgent else 1}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+        marker = open(self.folder / name, "a")
+        fcntl.flock(marker, fcntl.LOCK_EX)
+        try:
+            while True:
+                slot = self._try() if self._head() == name else None
+                if slot:
+                    break
+                time.sleep(POLL_S)
+        finally:
+            with contextlib.suppress(FileNotFoundError):
+                os.unlink(marker.name)
+            marker.close()
+        try:
+            yield
+        finally:
+            slot.close()
+
+
+SLOTS = Slots()
 
 
 def cpu_seconds():
@@ -48,6 +119,8 @@ class Context:
         self.vdd = float(env["SIGNOFF_VDD"])
         self.temp = float(env["SIGNOFF_TEMP"])
         self.seed = env.get("SIGNOFF_SEED", "")
+        # the lane bench sets this, so that its runs take free slots first
+        self.urgent = False
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
@@ -65,7 +138,7 @@ def run(ctx, name, body, timeout=3600):
     deck = ctx.dir / f"{name}.sp"
     deck.write_text(f"* {name}\n" + ctx.preamble() + body.rstrip() + "\n.end\n")
     log = ctx.dir / f"{name}.log"
-    with open(log, "w") as out:
+    with SLOTS.hold(getattr(ctx, "urgent", False)), open(log, "w") as out:
         proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=ctx.dir, stdout=out,
                               stderr=subprocess.STDOUT, timeout=timeout)
     text = log.read_text(errors="replace")
@@ -73,22 +146,40 @@ def run(ctx, name, body, timeout=3600):
     return text
 
 
+class Job(threading.Thread):
+    """One deck run in the background: it waits for a slot, runs, and keeps its exit code."""
+
+    def __init__(self, ctx, deck, log):
+        super().__init__(daemon=True)
+        self.ctx, self.deck, self.log = ctx, deck, log
+        self.code, self.error = None, None
+
+    def run(self):
+        try:
+            with SLOTS.hold(getattr(self.ctx, "urgent", False)), open(self.log, "w") as out:
+                self.code = subprocess.run(["ngspice", "-b", str(self.deck)], cwd=self.ctx.dir, stdout=out,
+                                           stderr=subprocess.STDOUT).returncode
+        except OSError as error:
+            self.error = error
+
+
 def start(ctx, name, body):
-    """Start a deck without waiting; finish() collects it."""
+    """Start a deck without waiting (it runs once a slot is free); finish() collects it."""
     deck = ctx.dir / f"{name}.sp"
     deck.write_text(f"* {name}\n" + ctx.preamble() + body.rstrip() + "\n.end\n")
-    log = ctx.dir / f"{name}.log"
-    out = open(log, "w")
-    proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=ctx.dir, stdout=out, stderr=subprocess.STDOUT)
-    return proc, out, log
+    job = Job(ctx, deck, ctx.dir / f"{name}.log")
+    job.start()
+    return job
 
 
 def finish(job, timeout=7200):
-    proc, out, log = job
-    code = proc.wait(timeout=timeout)
-    out.close()
-    text = log.read_text(errors="replace")
-    check_log(text, code, log)
+    job.join(timeout)
+    if job.is_alive():
+        raise SimulationError(f"{job.log} still running after {timeout} s")
+    if job.error:
+        raise SimulationError(f"ngspice did not start: {job.error}")
+    text = job.log.read_text(errors="replace")
+    check_log(text, job.code, job.log)
     return text
 
 

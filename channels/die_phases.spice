@@ -2,24 +2,25 @@
 * ph_k rises through half swing at 100 ps + k*250 ps, with 100 ps ramps from 0 to 100 %
 * ph4..ph7 start high as complements of ph0..ph3, so every phase is periodic from t = 0
 .param die_period=2n die_edge=100p die_width={die_period/2-die_edge} die_origin=100p
-vu0 u0 0 pulse(0 1 {die_origin-die_edge/2} {die_edge} {die_edge} {die_width} {die_period})
-vu1 u1 0 pulse(0 1 {die_origin+250p-die_edge/2} {die_edge} {die_edge} {die_width} {die_period})
-vu2 u2 0 pulse(0 1 {die_origin+500p-die_edge/2} {die_edge} {die_edge} {die_width} {die_period})
-vu3 u3 0 pulse(0 1 {die_origin+750p-die_edge/2} {die_edge} {die_edge} {die_width} {die_period})
-vu4 u4 0 pulse(1 0 {die_origin-die_edge/2} {die_edge} {die_edge} {die_width} {die_period})
-vu5 u5 0 pulse(1 0 {die_origin+250p-die_edge/2} {die_edge} {die_edge} {die_width} {die_period})
-vu6 u6 0 pulse(1 0 {die_origin+500p-die_edge/2} {die_edge} {die_edge} {die_width} {die_period})
-vu7 u7 0 pulse(1 0 {die_origin+750p-die_edge/2} {die_edge} {die_edge} {die_width} {die_period})
 
-* SWING FROM THE CLEAN SUPPLY
-b0 s0 0 v=v(vclean)*v(u0)
-b1 s1 0 v=v(vclean)*v(u1)
-b2 s2 0 v=v(vclean)*v(u2)
-b3 s3 0 v=v(vclean)*v(u3)
-b4 s4 0 v=v(vclean)*v(u4)
-b5 s5 0 v=v(vclean)*v(u5)
-b6 s6 0 v=v(vclean)*v(u6)
-b7 s7 0 v=v(vclean)*v(u7)
+* TRAPEZOIDS FROM TIME
+* The same waveforms as pulse sources, written as functions of time, so that they set no breakpoints:
+* with pulse sources every one of their 32 corners a period forced a time point and a restart of the
+* step. A delay line at a fixed code read its eight-stage delay 2001.07 ps at a 20 ps step against
+* 1998.01 ps at 5 ps, and from these sources 1998.69 against 1997.95 ps, for a fifth less CPU
+* (tt -40 C, code 94, 60 ns from the operating point, rotator code 0).
+* into(t0): time since the latest rise that started at t0 + n * die_period
+.func into(t0) {time - t0 - die_period*floor((time - t0)/die_period)}
+* trapezoid(p): rise over die_edge, high for die_width, fall over die_edge, low to the period's end
+.func trapezoid(p) {max(0, min(min(1, p/die_edge), (2*die_edge + die_width - p)/die_edge))}
+b0 s0 0 v = v(vclean)*trapezoid(into(die_origin - die_edge/2))
+b1 s1 0 v = v(vclean)*trapezoid(into(die_origin + 250p - die_edge/2))
+b2 s2 0 v = v(vclean)*trapezoid(into(die_origin + 500p - die_edge/2))
+b3 s3 0 v = v(vclean)*trapezoid(into(die_origin + 750p - die_edge/2))
+b4 s4 0 v = v(vclean)*(1 - trapezoid(into(die_origin - die_edge/2)))
+b5 s5 0 v = v(vclean)*(1 - trapezoid(into(die_origin + 250p - die_edge/2)))
+b6 s6 0 v = v(vclean)*(1 - trapezoid(into(die_origin + 500p - die_edge/2)))
+b7 s7 0 v = v(vclean)*(1 - trapezoid(into(die_origin + 750p - die_edge/2)))
 
 * SOURCE IMPEDANCE
 r0 s0 ph0 200

@@ -55,3 +55,129 @@ def test_read_wrdata_rejects_a_missing_file_or_wrong_columns(tmp_path):
     np.savetxt(path, np.zeros((3, 4)))
     with pytest.raises(SimulationError):
         read_wrdata(path, ["clock"])
+
+
+# NGSPICE SLOTS
+
+import threading
+import time
+import types
+
+from benches import spice
+from benches.spice import Slots
+
+
+def test_slots_hold_no_more_runs_than_slots(tmp_path):
+    slots = Slots(tmp_path, count=2)
+    lock = threading.Lock()
+    state = {"now": 0, "most": 0, "done": 0}
+
+    def work():
+        with slots.hold():
+            with lock:
+                state["now"] += 1
+                state["most"] = max(state["most"], state["now"])
+            time.sleep(0.3)
+            with lock:
+                state["now"] -= 1
+                state["done"] += 1
+
+    threads = [threading.Thread(target=work) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(10)
+    assert state == {"now": 0, "most": 2, "done": 6}
+
+
+def test_slots_serve_an_urgent_run_first(tmp_path):
+    slots = Slots(tmp_path, count=1)
+    order = []
+    release = threading.Event()
+
+    def holder():
+        with slots.hold():
+            release.wait(10)
+
+    def waiter(name, urgent):
+        with slots.hold(urgent):
+            order.append(name)
+
+    first = threading.Thread(target=holder)
+    first.start()
+    time.sleep(0.3)
+    plain = threading.Thread(target=waiter, args=("plain", False))
+    plain.start()
+    time.sleep(0.5)
+    urgent = threading.Thread(target=waiter, args=("urgent", True))
+    urgent.start()
+    time.sleep(0.5)
+    release.set()
+    for thread in (first, plain, urgent):
+        thread.join(10)
+    assert order == ["urgent", "plain"]
+
+
+def test_slots_serve_waiters_in_order(tmp_path):
+    slots = Slots(tmp_path, count=1)
+    order = []
+    release = threading.Event()
+
+    def holder():
+        with slots.hold():
+            release.wait(10)
+
+    def waiter(name):
+        with slots.hold():
+            order.append(name)
+            time.sleep(0.3)
+
+    threads = [threading.Thread(target=holder)]
+    threads[0].start()
+    time.sleep(0.3)
+    for name in ("first", "second", "third"):
+        threads.append(threading.Thread(target=waiter, args=(name,)))
+        threads[-1].start()
+        time.sleep(0.3)
+    release.set()
+    for thread in threads:
+        thread.join(10)
+    assert order == ["first", "second", "third"]
+
+
+def test_slots_ignore_the_marker_of_an_ended_run(tmp_path):
+    slots = Slots(tmp_path, count=1)
+    (tmp_path / "wait-0-00000000000000000001-1-1").write_text("")
+    done = []
+
+    def take():
+        with slots.hold():
+            done.append(1)
+
+    thread = threading.Thread(target=take)
+    thread.start()
+    thread.join(5)
+    assert done == [1]
+    assert not (tmp_path / "wait-0-00000000000000000001-1-1").exists()
+
+
+def fake_context(folder):
+    return types.SimpleNamespace(dir=folder, preamble=lambda: "", urgent=False)
+
+
+def test_a_started_deck_runs_and_finishes(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", Slots(tmp_path / "slots", count=1))
+    job = spice.start(fake_context(tmp_path), "divider", "v1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n")
+    text = spice.finish(job)
+    assert "v(b) = 7.500000e-01" in text
+
+
+def test_a_deck_that_cannot_start_or_fails_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", Slots(tmp_path / "slots", count=1))
+    job = spice.start(fake_context(tmp_path), "broken", "r1 a 0 1k\nx1 a nothing\n.op\n")
+    with pytest.raises(SimulationError):
+        spice.finish(job)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    job = spice.start(fake_context(tmp_path), "lost", ".op\n")
+    with pytest.raises(SimulationError, match="did not start"):
+        spice.finish(job)
