@@ -273,6 +273,10 @@ def outputs(waves):
 
 def main():
     ctx = Context()
+    # Its runs are among the longest after the lane's, and signoff starts this bench late (its rows
+    # come after the specification's), so they take free ngspice slots ahead of the queued seeds of
+    # the delay-line bench rather than end the whole run.
+    ctx.urgent = True
     vdd = ctx.vdd
     samples = np.array(prbs7(PERIODS * 8)).reshape(PERIODS, 8)
     delay, path_delay = tap_delays(ctx)

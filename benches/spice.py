@@ -31,7 +31,8 @@ class SimulationError(RuntimeError):
 # run can hold twice as many simulations as cores. Sixteen copies of one deck on eight cores took
 # 1.4 times the CPU of eight copies (23.4 against 17.1 s each), so every run of every bench takes one
 # of the machine's slots, a lock file a core, for its whole life. Waiting runs queue in the order in
-# which they asked, and runs of an urgent bench (the lane, the longest chain) ahead of the others.
+# which they asked, and runs of an urgent bench (the lane, the longest chain, and the demux, which
+# signoff starts late) ahead of the others.
 POLL_S = 0.2
 
 
@@ -119,7 +120,7 @@ class Context:
         self.vdd = float(env["SIGNOFF_VDD"])
         self.temp = float(env["SIGNOFF_TEMP"])
         self.seed = env.get("SIGNOFF_SEED", "")
-        # the lane bench sets this, so that its runs take free slots first
+        # the lane and demux benches set this, so that their runs take free slots first
         self.urgent = False
         for path in (self.header, self.netlist):
             if not path.is_file():

@@ -14,6 +14,30 @@ f9ca2b2 took 52.9 minutes and 303 CPU-minutes: delayline 150, lane 80, ripple 33
 - Delayline bench: a search on the line's own delay reads ahead of the bracket, and the seeds'
   measurements start with the cells' state (doc/notes/delayline-calibration-run.md; 685 s at tt -40 °C
   and 989 s at ss -40 °C against 1388 and 1483 s in CI).
+- One ngspice run a core across all benches (`benches/spice.py`, `Slots`). signoff gives each bench one
+  core, but the delay-line, lane, ripple, eye and start-up benches each ran two to five decks side by
+  side, so a whole run held 12 to 20 simulations on 8 cores. Sixteen copies of one deck on 8 cores took
+  23.4 s of CPU each against 17.1 s for eight copies and 15.6 s for one (a delayline measurement deck,
+  ss -40 °C, the machine otherwise idle). Now every deck takes one of the machine's slots, a lock file a
+  core under the temporary folder, for its whole run; waiting runs queue in the order in which they
+  asked, and the lane's runs, the longest chain, ahead of the others. `make test` lets signoff start 16
+  bench runs at once (`signoff run -j 16`), so that the lane and every condition of the delay-line and
+  ripple benches start within the first minutes and the slots stay full; signoff's own deck benches
+  (channel, CTLE, sampler, offset) run outside the slots at the start. With the same benches and figures
+  a signoff run took 21.8 minutes and 167 CPU-minutes (`signoff run -j 24 signoff/lane.toml`, no other
+  work on the machine) against 30.0 and 192 in the last clean-clone CI run.
+- The die phases as functions of time (`channels/die_phases.spice`): the same trapezoids, written as
+  behavioural sources, set no breakpoints, where the pulse sources' 32 corners a period each forced a
+  time point and a restart of the step. At a fixed code (tt -40 °C, code 94, 60 ns) ngspice took 16524
+  Newton iterations in 3703 time points against 20962 in 5173, and the eight-stage delay read 1998.69 ps
+  at a 20 ps step against 1997.95 ps at 5 ps, where the pulse sources read 2001.07 against 1998.01 ps.
+  Every figure moved a little: the spacing figure by up to 7.8 ps at tt -40 °C, where the nominal's and
+  seed 106's calibrations ended one code away and seed 106's wrap read 246.0 in place of 236.0 ps, and
+  the eye heights by up to 2.8 mV. The next signoff run took 20.1 minutes and 158 CPU-minutes (`-j 24`).
+- The delay-line measurement at a 20 ps step in place of 10 ps (comparison beside `MEASURE_STEP_PS`:
+  every spacing within 1.0 ps of a 5 ps run for seed 101 at tt -40 °C; over a whole run the spacing
+  figure moved by -2.5 to +0.6 ps against a limit of 30 ps and figures of 17.7 ps or less). With `-j 16`
+  and this cut the signoff run took 15.6 minutes and 121 CPU-minutes.
 
 ## What did not work
 
@@ -22,6 +46,12 @@ f9ca2b2 took 52.9 minutes and 303 CPU-minutes: delayline 150, lane 80, ripple 33
   within the measurement.
 - Removing the starve bias's 0.5 kΩ filters settles the line about 1.6 times faster, but the supply-ripple
   figure rose from 135.0 to 141.1 ps (ripple, ss -40 °C).
+- The ripple bench at a 20 ps step: 0.3 ps from 10 ps at tt and ss -40 °C for 42 to 45 % less CPU, but ff -40
+  °C read 70.05 against 66.91 ps in a whole run, across the row's 70 ps; it stays at 10 ps.
+- ngspice's own settings on the calibration deck (tt -40 °C, code 94): reltol 2e-3 or 5e-3 took 4 and
+  10 % less CPU a simulated ns, trtol 12 or reltol 3e-3 with vntol 10 µV 1 to 5 % fewer iterations,
+  gear integration 15 % more, and bypass lost the operating point. A largest step of 30 or 40 ps took 12 to 13 % fewer
+  iterations but moved the eight-stage delay from the 5 ps result by up to 1.6 ps; the steps stay.
 - Starting the lane's PRBS runs with the delay line's bias (then also the rotator's and the bias block's
   nodes) from the clock plan's end state, to settle for 20 ns in place of 40 ns: the wrap spacing still
   read 279 ps at 18 ns against 254.7 ps settled, and 264 ps with every node of the three blocks handed
@@ -29,16 +59,21 @@ f9ca2b2 took 52.9 minutes and 303 CPU-minutes: delayline 150, lane 80, ripple 33
 
 ## What is left
 
-The delay line's starve bias settles with about 8 ns, and every calibration hold (a read, or a bracket
-step on pd_fine) waits 20 ns or more; each condition calibrates seven samples, and a seed's detector can
+The delay line's starve bias settles with more than one time constant (about 8 ns, and a tail near 15
+ns: a seed started from the nominal's state read 2002.0 ps at code 93, 1995.4 ps 10 ns later and
+1987.5 ps after 36 ns, tt -40 °C), and every calibration hold (a read, or a bracket step on pd_fine)
+waits 20 ns or more; each condition calibrates seven samples, and a seed's detector can
 sit several codes from the delay that the reads aim at, which the bracket walks one hold a code. The
-lane's two PRBS runs (about 400 s each at tt) are fixed by the 500 bits of the locked row. A faster bias
+lane's two PRBS runs (250 to 350 s each at tt and ff in the runs above) are fixed by the 500 bits of the locked row. A faster bias
 (more current in the starve diodes, a smaller filter) or a DAC that steers its weights instead of
 switching them off would shorten both the silicon's calibration and the bench's.
 
-## Two runs of the same benches
+## Runs of the same benches
 
-Clean-clone runs of 14a8a40 and of d2e455c (which changed only documents and the pending list) gave the
-same figures in 31.6 and 34.4 minutes, 203 and 219 CPU-minutes: the delayline bench took 90.8 and 101.2
+The CPU of one deck moves with the machine's other work: the lane's PRBS run at ff took 412 s in one
+signoff run and 343 s in the next with the same deck and the same slots. A budget figure is one CI run's.
+
+Before the slots: clean-clone runs of 14a8a40 and of d2e455c (which changed only documents and the
+pending list) gave the same figures in 31.6 and 34.4 minutes, 203 and 219 CPU-minutes: the delayline bench took 90.8 and 101.2
 CPU-minutes, the lane bench 64.2 and 65.3. On this machine the CPU of a loaded run moves by about 8 %
 from run to run, and a `signoff sim` of one delayline condition on a lightly loaded machine took 0.8 to 0.9 of its CPU in CI (ss 125 °C: 783 against 962 s; tt -40 °C: 762 against 826 s).
