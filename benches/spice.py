@@ -72,8 +72,10 @@ class Slots:
         """Wait in the queue for a free slot and hold it until the block ends."""
         self.folder.mkdir(parents=True, exist_ok=True)
         name = f"wait-{0 if urgent else 1}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
-        marker = open(self.folder / name, "a")
+        # Locked before it takes its name, so that no other waiter takes it for an ended run's marker.
+        marker = open(self.folder / f"new-{name}", "a")
         fcntl.flock(marker, fcntl.LOCK_EX)
+        os.rename(self.folder / f"new-{name}", self.folder / name)
         try:
             while True:
                 slot = self._try() if self._head() == name else None
@@ -82,7 +84,7 @@ class Slots:
                 time.sleep(POLL_S)
         finally:
             with contextlib.suppress(FileNotFoundError):
-                os.unlink(marker.name)
+                os.unlink(self.folder / name)
             marker.close()
         try:
             yield

@@ -144,18 +144,21 @@ built, and the item stands in ``signoff/pending``.
        lane bench past its limit at ff. The delay-line bench was the critical path.
      - serious
      - KLU for every bench, calibration in one stepped run, the delay-line samples and the lane's block
-       runs as parallel processes (two and three at a time: one a core ran the machine out of memory),
-       and cuts of steps and windows, each with its measured cost beside it. Then a delay-line search on
-       the line's own delay reads ahead of the bracket, the seeds' measurements started from the cells'
-       state, the lane's pulse decks without the demux and its power by block from the long PRBS run,
-       and stand-ins and shorter runs in the sampler, offset, demux and eye benches
-       (``doc/notes/ci-budget.md``). Not met: the clean-clone run of 14a8a40 took 31.6 minutes and 203
-       CPU-minutes against 20 and 150 (the run of f9ca2b2: 52.9 and 303). The delay-line bench (91
-       CPU-minutes) and the lane bench (64) are most of it: the starve bias settles with about 8 ns, so
-       every calibration hold waits 20 ns or more over seven samples at six conditions, and the lane's
-       PRBS runs are fixed by the locked row's 500 bits. The lane bench took 12 to 17 minutes a corner,
-       within half of its limit. A faster starve bias or a DAC that steers its weights would shorten
-       the calibration, in silicon as in the bench.
+       runs as parallel processes, and cuts of steps and windows, each with its measured cost beside it.
+       Then a delay-line search on the line's own delay reads ahead of the bracket, the seeds'
+       measurements started from the cells' state, the lane's pulse decks without the demux and its
+       power by block from the long PRBS run, and stand-ins and shorter runs in the sampler, offset,
+       demux and eye benches. The clean-clone run of 14a8a40 still took 31.6 minutes and 203
+       CPU-minutes: the benches' side-by-side decks held 12 to 20 simulations on 8 cores, and sixteen
+       copies of one deck on 8 cores take 1.4 times the CPU of eight. So every ngspice run now takes
+       one of the machine's slots, one run a core, queued in order with the lane's and the demux's runs
+       first, and signoff starts 16 bench runs at once (``-j 16``) to keep the slots full; the die
+       phases are the same trapezoids written as functions of time, which set no breakpoints (a fifth
+       fewer Newton iterations, and a delay read at 20 ps nearer the 5 ps one); the delay-line
+       measurement runs at 20 ps (figure moved by −2.5 to +0.6 ps). ``doc/notes/ci-budget.md`` has
+       each step with its run. Met: the clean-clone CI run of 4673d28 took 17.0 minutes and 127.5
+       CPU-minutes (delayline 60.5, lane 35.6, ripple 13.7), and the lane bench 5.5 to 8.6 minutes a
+       corner, within half of its 40-minute limit.
      - The CPU table in the README, from the clean-clone CI run.
    * - DR-18
      - Start-up was checked nowhere, since every bench starts from an operating point, and the lane
@@ -177,7 +180,8 @@ built, and the item stands in ``signoff/pending``.
        until t9 led t1 by 24 to 28 ps at ss 125 °C (8 to 12 ps at tt −40 °C).
      - serious
      - Two more small inverters in the capture chain: the flops now decide within 4 ps of the crossing
-       at tt, ss and ff, −40 and 125 °C, and the figure at ss 125 °C reads 16.88 ps
+       at tt, ss and ff, −40 and 125 °C, and the figure at ss 125 °C read 16.88 ps in the CI run of
+       14a8a40 (13.68 ps in that of 4673d28)
        (``doc/notes/delayline-detector-capture.md``). A review of the change found the flop's
        long-gate keeper, not the arbiter, behind the late decision (setup near a tie about 100 ps at
        ss 125 °C) and proposed a keeper of normal speed; not done yet. It also found that the later

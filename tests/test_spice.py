@@ -59,6 +59,7 @@ def test_read_wrdata_rejects_a_missing_file_or_wrong_columns(tmp_path):
 
 # NGSPICE SLOTS
 
+import fcntl
 import threading
 import time
 import types
@@ -181,3 +182,33 @@ def test_a_deck_that_cannot_start_or_fails_raises(tmp_path, monkeypatch):
     job = spice.start(fake_context(tmp_path), "lost", ".op\n")
     with pytest.raises(SimulationError, match="did not start"):
         spice.finish(job)
+
+
+
+def test_a_marker_being_made_is_not_taken_for_an_ended_runs(tmp_path, monkeypatch):
+    """A waiter whose marker another waiter took for an ended run's (and removed) would wait for ever."""
+    slots = Slots(tmp_path, count=1)
+    real = fcntl.flock
+    made, go = threading.Event(), threading.Event()
+
+    def slow_flock(handle, operation):
+        # the waiter's own lock of its new marker comes late
+        if operation == fcntl.LOCK_EX and not made.is_set():
+            made.set()
+            go.wait(5)
+        return real(handle, operation)
+
+    monkeypatch.setattr(fcntl, "flock", slow_flock)
+    done = []
+
+    def waiter():
+        with slots.hold():
+            done.append(1)
+
+    thread = threading.Thread(target=waiter, daemon=True)
+    thread.start()
+    assert made.wait(5)
+    slots._head()
+    go.set()
+    thread.join(5)
+    assert done == [1]

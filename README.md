@@ -46,7 +46,7 @@ built yet, and the lane's controls are held by sources behind 1 kΩ in their pla
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit 14a8a40 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run signoff/lane.toml`), 31.6 minutes of wall time and 203 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 4673d28 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 17.0 minutes of wall time and 127.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,28 +55,28 @@ From the clean-clone CI run of commit 14a8a40 (`bash .ci/run` with an empty HOME
 | Channel pulse response against the FFT of its S21, worst of both | at most 5 | 0.122 | % | tt | 0.122 | 0.122 | met |
 | CTLE boost at 1 GHz over DC, long mode, pad included | at least 12 | 13.251 | dB | ff temp=125 | 13.251 | 16.562 | met on the schematic |
 | CTLE boost at 1 GHz over DC, short mode, pad included | at most 4 | 0.080081 | dB | ss temp=125 | -0.18327 | 0.080081 | met on the schematic |
-| Eye height, PRBS7, board trace in long mode | at least 100 | 532.96 | mV | ff temp=125 | 532.96 | 737.42 | met on the schematic |
-| Eye width, PRBS7, board trace in long mode | at least 0.5 | 0.694 | UI | ss temp=125 | 0.694 | 0.852 | met on the schematic |
-| Eye height, PRBS7, package route in short mode | at least 100 | 481.33 | mV | ff temp=125 | 481.33 | 629.16 | met on the schematic |
-| Eye width, PRBS7, package route in short mode | at least 0.5 | 0.924 | UI | tt temp=-40 | 0.924 | 0.93 | met on the schematic |
+| Eye height, PRBS7, board trace in long mode | at least 100 | 533.21 | mV | ff temp=125 | 533.21 | 737.71 | met on the schematic |
+| Eye width, PRBS7, board trace in long mode | at least 0.5 | 0.694 | UI | ss temp=125 | 0.694 | 0.854 | met on the schematic |
+| Eye height, PRBS7, package route in short mode | at least 100 | 484.17 | mV | ff temp=125 | 484.17 | 626.79 | met on the schematic |
+| Eye width, PRBS7, package route in short mode | at least 0.5 | 0.926 | UI | tt temp=125 | 0.926 | 0.928 | met on the schematic |
 | Sampler decision time for 10 mV differential | at most 1 | 0.37274 | ns | ss temp=-40 | 0.21539 | 0.37274 | met on the schematic |
 | Untrimmed sampler offset, 3 sigma about the mean | at least -36, at most 36 | -23.349 | mV | tt, 3sigma of 30 samples | -23.349 | 21.249 | met on the schematic |
-| Smallest rotator step over 104 codes (monotonic when not negative) | at least 0 | 16.131 | ps | ff temp=-40 | 16.131 | 18.696 | met on the schematic |
-| Largest rotator step over 104 codes | at most 38 | 22.819 | ps | tt temp=-40 | 20.821 | 22.819 | met on the schematic |
-| Rotator integral nonlinearity over 104 codes | at most 16 | 1.244 | deg | ff temp=-40 | 0.278 | 1.244 | met on the schematic |
-| Sampler clock spacing error from 250 ps after calibration | at most 30 | 22.05 | ps | tt temp=-40 | 12.99 | 22.05 | met on the schematic |
-| Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 135.02 | ps | ss temp=-40 | 18.58 | 135.02 | missed on the schematic |
-| Sampler edge movement under ripple, stretch | at most 35 | 135.02 | ps | ss temp=-40 | 18.58 | 135.02 | missed on the schematic (stretch) |
+| Smallest rotator step over 104 codes (monotonic when not negative) | at least 0 | 14.766 | ps | ff temp=-40 | 14.766 | 18.49 | met on the schematic |
+| Largest rotator step over 104 codes | at most 38 | 22.794 | ps | ff temp=-40 | 20.666 | 22.794 | met on the schematic |
+| Rotator integral nonlinearity over 104 codes | at most 16 | 1.284 | deg | ff temp=-40 | 0.358 | 1.284 | met on the schematic |
+| Sampler clock spacing error from 250 ps after calibration | at most 30 | 16.33 | ps | tt temp=125 | 12.47 | 16.33 | met on the schematic |
+| Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 135.59 | ps | ss temp=-40 | 18.65 | 135.59 | missed on the schematic |
+| Sampler edge movement under ripple, stretch | at most 35 | 135.59 | ps | ss temp=-40 | 18.65 | 135.59 | missed on the schematic (stretch) |
 | Model: lock from any rotator code, worst case, both channels, +-300 ppm, SJ and supply noise | at most 20 |  | us |  |  |  | not measured |
 | Model: bit errors after lock, all cases (an estimate) | at most 0 |  |  |  |  |  | not measured |
 | Model: bits compared after lock in the shortest case | at least 1e+07 |  |  |  |  |  | not measured |
 | Transistor lane: PRBS7 bit errors, both channels in their modes, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor lane: PRBS7 bit errors, both channels in their modes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Transistor lane: bits compared, both channels together | at least 500 | 560 |  | ss | 560 | 568 | met on the schematic |
+| Transistor lane: bits compared, both channels together | at least 500 | 568 |  | tt | 568 | 568 | met on the schematic |
 | Eye height, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
 | Eye width, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
-| Energy per bit of the whole transistor lane | at most 15 | 5.971 | pJ/bit | tt | 5.971 | 5.971 | met on the schematic |
-| Energy per bit, stretch | at most 10 | 5.971 | pJ/bit | tt | 5.971 | 5.971 | met on the schematic (stretch) |
+| Energy per bit of the whole transistor lane | at most 15 | 5.979 | pJ/bit | tt | 5.979 | 5.979 | met on the schematic |
+| Energy per bit, stretch | at most 10 | 5.979 | pJ/bit | tt | 5.979 | 5.979 | met on the schematic (stretch) |
 | Logic: failed cases of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Logic: outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Logic after routing: worst setup or hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
@@ -101,7 +101,7 @@ bash .ci/run     # installs what it uses, then runs make test
 make lane        # the transistor lane at tt, with its figures
 ```
 
-`make test` is the test command. It runs the pytest suite, then `signoff run` on every configuration in
+`make test` is the test command. It runs the pytest suite, then `signoff run -j 16` on every configuration in
 `signoff/`, and prints the CPU table and `signoff/pending`. Other targets, all on the project's venv:
 
 | Target | What it does |
@@ -119,28 +119,35 @@ means that everything that failed is listed in `signoff/pending`, each with its 
 ## CPU time
 
 CI's budget is 20 minutes of wall time on 8 cores and 150 CPU-minutes, to leave room for the model, the
-logic, the flow and two extractions. The clean-clone CI run named below took 31.6 minutes and 203 CPU-minutes, so the budget is not met; the delay-line bench, which calibrates seven samples at each of six conditions with holds of 20 ns or more, and the lane bench's two PRBS runs a corner take most of it (design review, DR-17; doc/notes/ci-budget.md). The lane bench took 12 to 17 minutes of wall time a corner, within half of its 40-minute limit. `make test` prints a table of each bench's CPU, user plus system, as
+logic, the flow and two extractions. The clean-clone CI run named below took 17.0 minutes and 127.5
+CPU-minutes, within the budget. Every ngspice run of every bench takes one of the machine's slots, one run a core
+(`benches/spice.py`), so that no core holds two of the benches' simulations (signoff's own deck benches
+run outside the slots, at the start; sixteen copies of one deck on 8 cores took
+1.4 times the CPU of eight). Waiting runs queue in the order in which they asked, the lane's and the
+demux's first. `make test` therefore lets signoff start 16 bench runs at once (`signoff run -j 16`), more
+than the cores, so that the slots stay full (design review, DR-17; doc/notes/ci-budget.md). The lane
+bench took 5.5 to 8.6 minutes of wall time a corner, within half of its 40-minute limit. `make test` prints a table of each bench's CPU, user plus system, as
 its runs report it (the benches' own figure, or ngspice's analysis time for a deck); the whole run's
 figures come from `time` around `bash .ci/run`.
 
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
-From the clean-clone CI run of commit 14a8a40 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run signoff/lane.toml`), 31.6 minutes of wall time and 203 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 4673d28 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 17.0 minutes of wall time and 127.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Bench | Runs | CPU minutes | Largest run (minutes) |
 |---|---|---|---|
-| delayline | 6 | 90.8 | 18.3 |
-| lane | 3 | 64.2 | 28.8 |
-| ripple | 6 | 22.7 | 4.8 |
-| demux | 3 | 7.8 | 2.8 |
-| startup | 6 | 4.9 | 1.0 |
-| rotator | 6 | 4.7 | 0.9 |
-| eye | 6 | 4.1 | 0.7 |
-| offset | 30 | 1.3 | 0.1 |
-| sampler | 6 | 0.1 | 0.0 |
+| delayline | 6 | 60.5 | 12.4 |
+| lane | 3 | 35.6 | 14.9 |
+| ripple | 6 | 13.7 | 2.6 |
+| demux | 3 | 5.0 | 1.7 |
+| rotator | 6 | 3.1 | 0.6 |
+| startup | 6 | 3.0 | 0.6 |
+| eye | 6 | 3.0 | 0.8 |
+| offset | 30 | 2.4 | 0.1 |
+| sampler | 6 | 0.2 | 0.0 |
 | channel | 1 | 0.1 | 0.1 |
-| ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
 | ctle | 6 | 0.0 | 0.0 |
-| all benches | 85 | 200.5 | |
+| ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
+| all benches | 85 | 126.6 | |
 <!-- cpu end -->
 
 ## Layout of the repository

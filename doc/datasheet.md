@@ -57,8 +57,8 @@ under the 0.7 UI design target and well above the specification's 0.5 UI.
 
 The whole transistor lane carried 360 PRBS7 bits per channel at tt, ss and ff with no error (560 to 568
 bits compared, both channels together, every bit received after 40 ns compared at one alignment), in the
-CI run named below. A noiseless 560-bit transient proves no error rate. The lane's edge votes lean late
-on the board trace (−0.23 at tt, −0.75 at ss, −0.44 at ff); on the package route, where the crossings are
+CI run named below (568 at each corner). A noiseless 568-bit transient proves no error rate. The lane's edge votes lean late
+on the board trace (−0.01 at tt, −0.68 at ss, −0.46 at ff); on the package route, where the crossings are
 narrow, every transition votes late (−1.0). The hand-off from the pulse response therefore sits late of
 the crossings' centre. Sampler aperture delay, measured in the same bench through a tap
 buffer, is 15.5 ps at tt.
@@ -70,26 +70,27 @@ source and the eight samplers and the demux on its taps. The `delayline` bench d
 nominal sample and six fixed mismatch seeds, each calibrating itself, and judges each of the eight
 spacings (the wrap from t8 to the next t1 included) as the larger of its nominal and mean offset from
 250 ps plus three standard deviations over the seeds. The worst spacing is the figure of row
-`clock_spacing`: 13.0 to 22.1 ps over the six conditions in the CI run named below, worst at tt −40 °C
-(the wrap spacing, nominal 252.0 ps, sigma 6.1 ps over the seeds). Before the detectors' capture was
+`clock_spacing`: 12.5 to 16.3 ps over the six conditions in the CI run named below, worst at tt 125 °C
+(the wrap spacing, nominal 254.0 ps, sigma 4.1 ps over the seeds). Before the detectors' capture was
 moved later (design review, DR-19) the wrap carried the detectors' offset, 266 ps at ss 125 °C, and the
 figure reached 29.7 ps there. The lane bench prints its own eight spacings from its PRBS runs, at the
-code its own sample chose (worst spacing 6.3 ps off 250 ps at tt on the board trace, 3.4 ps at ss and
-5.5 ps at ff).
+code its own sample chose (worst spacing 5.2 ps off 250 ps at tt on the board trace, 5.2 ps at ss and
+5.1 ps at ff).
 
-The taps' duty over the seven samples spans 47.7 to 58.7 % in that run, outside the plan's 50 ± 2 %:
-all eight taps of one seed sit together (57.6 to 58.7 % for seed 104 at ss −40 °C), so the offset comes
-in at clk_rot or the first stage. At tt −40 °C the same seed at the same code read 54.7 % in that run and
-51.4 % in a `signoff sim` run before the detectors' capture change, which reached the code by another
+The taps' duty over the seven samples spans 47.7 to 58.6 % in that run, outside the plan's 50 ± 2 %. In
+the CI run of 14a8a40 all eight taps of one seed sat together (57.6 to 58.7 % for seed 104 at ss −40 °C),
+so the offset comes in at clk_rot or the first stage, and at tt −40 °C the same seed at the same code read
+54.7 % there and 51.4 % in a `signoff sim` run before the detectors' capture change, which reached the code by another
 search path and changes nothing on the taps. The duty seems to depend on the run's history, through a
 node in the rotator or the line that settles slowly or has two states, not found yet, and a seed's
 spacings may carry part of it. This is listed in `signoff/pending`.
 
 ## Supply ripple
 
-With 50 mVpp at 20 MHz on the supply, the sampler edges move 18.6 to 135.0 ps peak to peak over the six
+With 50 mVpp at 20 MHz on the supply, the sampler edges move 18.7 to 135.6 ps peak to peak over the six
 conditions, worst at ss −40 °C, at rotator code 0 and at the mid-octant code 6 (the worse of both is
-the figure). This misses the specification's 70 ps at tt −40 °C (96.9 ps) and at ss at both ends (135.0 and 96.9 ps). The delay line's starve current
+the figure). This misses the specification's 70 ps at tt −40 °C (95.7 ps) and at ss at both ends (135.6
+and 96.8 ps). The delay line's starve current
 follows the supply through its reference's PMOS sense load and through the capacitance of its bias
 nodes (design review, DR-15), and the row is listed in `signoff/pending` with its best figure.
 
@@ -124,7 +125,7 @@ channels with no error (560 and 568 bits compared). The tables, with the command
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
-From the clean-clone CI run of commit 14a8a40 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run signoff/lane.toml`), 31.6 minutes of wall time and 203 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 4673d28 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 17.0 minutes of wall time and 127.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -133,22 +134,22 @@ From the clean-clone CI run of commit 14a8a40 (`bash .ci/run` with an empty HOME
 | channel_pulse_check | % |  |  |  |  |  |  | 0.122 |  |  |  |
 | ctle_boost_long | dB | 15.64 | 14.82 | 16.56 | 15.6 | 14.13 | 13.25 |  |  |  |  |
 | ctle_boost_short | dB | -0.07328 | -0.1022 | 0.07357 | 0.08008 | -0.144 | -0.1833 |  |  |  |  |
-| eye_height_long | mV | 645.1 | 648.6 | 714.7 | 737.4 | 542.6 | 533 |  |  |  |  |
-| eye_width_long | UI | 0.798 | 0.776 | 0.714 | 0.694 | 0.852 | 0.84 |  |  |  |  |
-| eye_height_short | mV | 569.3 | 564.1 | 613.1 | 629.2 | 509.4 | 481.3 |  |  |  |  |
-| eye_width_short | UI | 0.924 | 0.924 | 0.93 | 0.926 | 0.928 | 0.924 |  |  |  |  |
+| eye_height_long | mV | 643.6 | 647.3 | 714.1 | 737.7 | 542.7 | 533.2 |  |  |  |  |
+| eye_width_long | UI | 0.796 | 0.778 | 0.714 | 0.694 | 0.854 | 0.84 |  |  |  |  |
+| eye_height_short | mV | 571 | 566.8 | 612.2 | 626.8 | 509.5 | 484.2 |  |  |  |  |
+| eye_width_short | UI | 0.928 | 0.926 | 0.928 | 0.928 | 0.928 | 0.926 |  |  |  |  |
 | sampler_resolve | ns | 0.2797 | 0.2887 | 0.3727 | 0.3675 | 0.2154 | 0.2337 |  |  |  |  |
-| rotator_monotonic | ps | 16.96 | 18.26 | 17.69 | 18.7 | 16.13 | 17.23 |  |  |  |  |
-| rotator_max_step | ps | 22.82 | 20.82 | 21.51 | 21.39 | 22.65 | 21.74 |  |  |  |  |
-| rotator_inl | deg | 0.915 | 0.467 | 0.533 | 0.278 | 1.244 | 0.806 |  |  |  |  |
-| clock_spacing | ps | 22.05 | 16.8 | 12.99 | 16.88 | 14.63 | 18.33 |  |  |  |  |
-| supply_ripple_edges | ps | 96.87 | 57.95 | 135 | 96.9 | 66.38 | 18.58 |  |  |  |  |
-| supply_ripple_edges_stretch | ps | 96.87 | 57.95 | 135 | 96.9 | 66.38 | 18.58 |  |  |  |  |
+| rotator_monotonic | ps | 17.64 | 17.98 | 17.78 | 18.49 | 14.77 | 17.23 |  |  |  |  |
+| rotator_max_step | ps | 22.12 | 20.67 | 21.2 | 21.36 | 22.79 | 21.79 |  |  |  |  |
+| rotator_inl | deg | 0.787 | 0.504 | 0.571 | 0.358 | 1.284 | 0.769 |  |  |  |  |
+| clock_spacing | ps | 14.91 | 16.33 | 12.66 | 13.68 | 14.72 | 12.47 |  |  |  |  |
+| supply_ripple_edges | ps | 95.7 | 57.72 | 135.6 | 96.84 | 66.91 | 18.65 |  |  |  |  |
+| supply_ripple_edges_stretch | ps | 95.7 | 57.72 | 135.6 | 96.84 | 66.91 | 18.65 |  |  |  |  |
 | prbs_typical |  |  |  |  |  |  |  | 0 |  |  |  |
 | prbs |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
-| prbs_bits |  |  |  |  |  |  |  | 568 | 560 | 568 |  |
-| energy | pJ/bit |  |  |  |  |  |  | 5.971 |  |  |  |
-| energy_stretch | pJ/bit |  |  |  |  |  |  | 5.971 |  |  |  |
+| prbs_bits |  |  |  |  |  |  |  | 568 | 568 | 568 |  |
+| energy | pJ/bit |  |  |  |  |  |  | 5.979 |  |  |  |
+| energy_stretch | pJ/bit |  |  |  |  |  |  | 5.979 |  |  |  |
 | demux_errors |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_window |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_bits |  |  |  |  |  |  |  | 272 | 272 | 272 |  |
@@ -175,19 +176,19 @@ and mode controls, which the logic's outputs will be and which hold still in the
 and channel, and the die's phase generation and distribution up to the lane's phase inputs.
 
 <!-- power: written by tools/results.py from the lane bench's log at tt -->
-From the clean-clone CI run of commit 14a8a40 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run signoff/lane.toml`), 31.6 minutes of wall time and 203 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 4673d28 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 17.0 minutes of wall time and 127.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Block | Power at tt (mW) |
 |---|---|
 | rx_term | 0.044 |
 | bias | 0.275 |
 | ctle | 6.737 |
-| sampler | 0.408 |
-| demux | 0.584 |
-| rotator | 1.673 |
-| delayline | 2.013 |
-| phase_drive | 0.211 |
-| total | 11.945 |
+| sampler | 0.409 |
+| demux | 0.588 |
+| rotator | 1.669 |
+| delayline | 2.019 |
+| phase_drive | 0.220 |
+| total | 11.961 |
 <!-- power end -->
 
 ## Open items
