@@ -91,8 +91,8 @@ def test_slots_hold_no_more_runs_than_slots(tmp_path):
     assert state == {"now": 0, "most": 2, "done": 6}
 
 
-def test_slots_serve_an_urgent_run_first(tmp_path):
-    slots = Slots(tmp_path, count=1)
+def served_order(slots, waiters):
+    """The order in which WAITERS (name, urgent), queued 0.3 s apart behind a held slot, got it."""
     order = []
     release = threading.Event()
 
@@ -104,46 +104,26 @@ def test_slots_serve_an_urgent_run_first(tmp_path):
         with slots.hold(urgent):
             order.append(name)
 
-    first = threading.Thread(target=holder)
-    first.start()
-    time.sleep(0.3)
-    plain = threading.Thread(target=waiter, args=("plain", False))
-    plain.start()
-    time.sleep(0.5)
-    urgent = threading.Thread(target=waiter, args=("urgent", True))
-    urgent.start()
-    time.sleep(0.5)
-    release.set()
-    for thread in (first, plain, urgent):
-        thread.join(10)
-    assert order == ["urgent", "plain"]
-
-
-def test_slots_serve_waiters_in_order(tmp_path):
-    slots = Slots(tmp_path, count=1)
-    order = []
-    release = threading.Event()
-
-    def holder():
-        with slots.hold():
-            release.wait(10)
-
-    def waiter(name):
-        with slots.hold():
-            order.append(name)
-            time.sleep(0.3)
-
     threads = [threading.Thread(target=holder)]
     threads[0].start()
     time.sleep(0.3)
-    for name in ("first", "second", "third"):
-        threads.append(threading.Thread(target=waiter, args=(name,)))
+    for name, urgent in waiters:
+        threads.append(threading.Thread(target=waiter, args=(name, urgent)))
         threads[-1].start()
         time.sleep(0.3)
     release.set()
     for thread in threads:
         thread.join(10)
-    assert order == ["first", "second", "third"]
+    return order
+
+
+def test_slots_serve_an_urgent_run_first(tmp_path):
+    assert served_order(Slots(tmp_path, count=1), [("plain", False), ("urgent", True)]) == ["urgent", "plain"]
+
+
+def test_slots_serve_waiters_in_order(tmp_path):
+    waiters = [("first", False), ("second", False), ("third", False)]
+    assert served_order(Slots(tmp_path, count=1), waiters) == ["first", "second", "third"]
 
 
 def test_slots_ignore_the_marker_of_an_ended_run(tmp_path):
