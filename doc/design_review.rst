@@ -156,9 +156,11 @@ built, and the item stands in ``signoff/pending``.
        phases are the same trapezoids written as functions of time, which set no breakpoints (a fifth
        fewer Newton iterations, and a delay read at 20 ps nearer the 5 ps one); the delay-line
        measurement runs at 20 ps (figure moved by −2.5 to +0.6 ps). ``doc/notes/ci-budget.md`` has
-       each step with its run. Met: the clean-clone CI run of 4673d28 took 17.0 minutes and 127.5
+       each step with its run. The clean-clone CI run of 4673d28 took 17.0 minutes and 127.5
        CPU-minutes (delayline 60.5, lane 35.6, ripple 13.7), and the lane bench 5.5 to 8.6 minutes a
-       corner, within half of its 40-minute limit.
+       corner, within half of its 40-minute limit; that of 06b1a01, with the same simulations, took 21.6
+       minutes and 162.2 CPU-minutes on a busier machine (the same decks a quarter to two fifths slower),
+       so the budget holds only on a quiet machine.
      - The CPU table in the README, from the clean-clone CI run.
    * - DR-18
      - Start-up was checked nowhere, since every bench starts from an operating point, and the lane

@@ -120,7 +120,10 @@ means that everything that failed is listed in `signoff/pending`, each with its 
 
 CI's budget is 20 minutes of wall time on 8 cores and 150 CPU-minutes, to leave room for the model, the
 logic, the flow and two extractions. The clean-clone CI run named below took 17.0 minutes and 127.5
-CPU-minutes, within the budget. Every ngspice run of every bench takes one of the machine's slots, one run a core
+CPU-minutes, within the budget. A second clean-clone run, of 06b1a01 (the same simulations, with a race in
+the slot queue fixed), gave the same figures in 21.6 minutes and 162.2 CPU-minutes, over the budget: the
+same decks took a quarter to two fifths more CPU (the lane's PRBS run at ff 476 against 343 s), so the
+machine's other work moves a run by about a third, and the budget is met only when the machine is quiet. Every ngspice run of every bench takes one of the machine's slots, one run a core
 (`benches/spice.py`), so that no core holds two of the benches' simulations (signoff's own deck benches
 run outside the slots, at the start; sixteen copies of one deck on 8 cores took
 1.4 times the CPU of eight). Waiting runs queue in the order in which they asked, the lane's and the

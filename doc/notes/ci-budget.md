@@ -52,6 +52,10 @@ f9ca2b2 took 52.9 minutes and 303 CPU-minutes: delayline 150, lane 80, ripple 33
   10 % less CPU a simulated ns, trtol 12 or reltol 3e-3 with vntol 10 µV 1 to 5 % fewer iterations,
   gear integration 15 % more, and bypass lost the operating point. A largest step of 30 or 40 ps took 12 to 13 % fewer
   iterations but moved the eight-stage delay from the 5 ps result by up to 1.6 ps; the steps stay.
+- Starting a seed's calibration with the nominal's starve-bias nodes (sum, vbp, nbias, vbn and the
+  filters' inner nodes) in place of its own operating point: seed 101 at code 93 (tt -40 °C) started at
+  2014.5 ps against 2002.0 ps, and at 2018.1 ps with every bias node handed over, all settling to about
+  1988 ps; the seeds keep their own operating point.
 - Starting the lane's PRBS runs with the delay line's bias (then also the rotator's and the bias block's
   nodes) from the clock plan's end state, to settle for 20 ns in place of 40 ns: the wrap spacing still
   read 279 ps at 18 ns against 254.7 ps settled, and 264 ps with every node of the three blocks handed
@@ -71,7 +75,10 @@ switching them off would shorten both the silicon's calibration and the bench's.
 ## Runs of the same benches
 
 The CPU of one deck moves with the machine's other work: the lane's PRBS run at ff took 412 s in one
-signoff run and 343 s in the next with the same deck and the same slots. A budget figure is one CI run's.
+signoff run and 343 s in the next with the same deck and the same slots. A budget figure is one CI run's. The clean-clone CI run of 4673d28 took 17.0 minutes and 127.5
+CPU-minutes; that of 06b1a01, with the same simulations (only the slot queue's race fixed), gave the same
+figures in 21.6 minutes and 162.2 CPU-minutes, its lane PRBS runs taking 304 to 476 s against 233 to 349 s
+in a signoff run an hour before.
 
 Before the slots: clean-clone runs of 14a8a40 and of d2e455c (which changed only documents and the
 pending list) gave the same figures in 31.6 and 34.4 minutes, 203 and 219 CPU-minutes: the delayline bench took 90.8 and 101.2
