@@ -156,11 +156,12 @@ built, and the item stands in ``signoff/pending``.
        phases are the same trapezoids written as functions of time, which set no breakpoints (a fifth
        fewer Newton iterations, and a delay read at 20 ps nearer the 5 ps one); the delay-line
        measurement runs at 20 ps (figure moved by −2.5 to +0.6 ps). ``doc/notes/ci-budget.md`` has
-       each step with its run. The clean-clone CI run of 4673d28 took 17.0 minutes and 127.5
-       CPU-minutes (delayline 60.5, lane 35.6, ripple 13.7), and the lane bench 5.5 to 8.6 minutes a
-       corner, within half of its 40-minute limit; that of 06b1a01, with the same simulations, took 21.6
-       minutes and 162.2 CPU-minutes on a busier machine (the same decks a quarter to two fifths slower),
-       so the budget holds only on a quiet machine.
+       each step with its run. Met: the clean-clone CI run of 2f4cd92 took 18.5 minutes and 137.6
+       CPU-minutes (delayline 58.0, lane 43.1, ripple 16.4) and the lane bench 7.0 to 9.6 minutes a
+       corner, within half of its 40-minute limit. Of three clean-clone runs with the same simulations
+       and figures, 4673d28 took 17.0 minutes and 127.5 CPU-minutes and 06b1a01 21.6 and 162.2 on a
+       busier machine (the same decks a quarter to two fifths slower): the budget holds with little
+       room when the machine is busy.
      - The CPU table in the README, from the clean-clone CI run.
    * - DR-18
      - Start-up was checked nowhere, since every bench starts from an operating point, and the lane

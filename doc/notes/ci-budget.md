@@ -78,7 +78,8 @@ The CPU of one deck moves with the machine's other work: the lane's PRBS run at 
 signoff run and 343 s in the next with the same deck and the same slots. A budget figure is one CI run's. The clean-clone CI run of 4673d28 took 17.0 minutes and 127.5
 CPU-minutes; that of 06b1a01, with the same simulations (only the slot queue's race fixed), gave the same
 figures in 21.6 minutes and 162.2 CPU-minutes, its lane PRBS runs taking 304 to 476 s against 233 to 349 s
-in a signoff run an hour before.
+in a signoff run an hour before. The run of 2f4cd92, which changed only documents, took 18.5 minutes and
+137.6 CPU-minutes with the same figures.
 
 Before the slots: clean-clone runs of 14a8a40 and of d2e455c (which changed only documents and the
 pending list) gave the same figures in 31.6 and 34.4 minutes, 203 and 219 CPU-minutes: the delayline bench took 90.8 and 101.2
