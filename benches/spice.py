@@ -136,51 +136,60 @@ class Context:
         return f".include {self.header}\n.include {self.netlist}\n"
 
 
-def run(ctx, name, body, timeout=3600):
-    """Write deck NAME.sp from BODY after the corner's models and cells, run it, return its log."""
+def write_deck(ctx, name, body):
+    """Deck NAME.sp from BODY after the corner's models and cells; its path and its log's."""
     deck = ctx.dir / f"{name}.sp"
     deck.write_text(f"* {name}\n" + ctx.preamble() + body.rstrip() + "\n.end\n")
-    log = ctx.dir / f"{name}.log"
+    return deck, ctx.dir / f"{name}.log"
+
+
+def simulate(ctx, deck, log, timeout):
+    """ngspice on DECK into LOG once a slot is free; its exit code."""
     with SLOTS.hold(getattr(ctx, "urgent", False)), open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=ctx.dir, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=timeout)
+        try:
+            return subprocess.run(["ngspice", "-b", str(deck)], cwd=ctx.dir, stdout=out,
+                                  stderr=subprocess.STDOUT, timeout=timeout).returncode
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{log} still running after {timeout} s") from None
+
+
+def run(ctx, name, body, timeout=3600):
+    """Write deck NAME.sp from BODY, run it, return its log."""
+    deck, log = write_deck(ctx, name, body)
+    code = simulate(ctx, deck, log, timeout)
     text = log.read_text(errors="replace")
-    check_log(text, proc.returncode, log)
+    check_log(text, code, log)
     return text
 
 
 class Job(threading.Thread):
-    """One deck run in the background: it waits for a slot, runs, and keeps its exit code."""
+    """One deck run in the background: it waits for a slot, runs, and keeps its exit code or error."""
 
-    def __init__(self, ctx, deck, log):
+    def __init__(self, ctx, deck, log, timeout):
         super().__init__(daemon=True)
-        self.ctx, self.deck, self.log = ctx, deck, log
+        self.ctx, self.deck, self.log, self.timeout = ctx, deck, log, timeout
         self.code, self.error = None, None
 
     def run(self):
         try:
-            with SLOTS.hold(getattr(self.ctx, "urgent", False)), open(self.log, "w") as out:
-                self.code = subprocess.run(["ngspice", "-b", str(self.deck)], cwd=self.ctx.dir, stdout=out,
-                                           stderr=subprocess.STDOUT).returncode
+            self.code = simulate(self.ctx, self.deck, self.log, self.timeout)
         except OSError as error:
+            self.error = SimulationError(f"ngspice did not start: {error}")
+        except SimulationError as error:
             self.error = error
 
 
-def start(ctx, name, body):
+def start(ctx, name, body, timeout=7200):
     """Start a deck without waiting (it runs once a slot is free); finish() collects it."""
-    deck = ctx.dir / f"{name}.sp"
-    deck.write_text(f"* {name}\n" + ctx.preamble() + body.rstrip() + "\n.end\n")
-    job = Job(ctx, deck, ctx.dir / f"{name}.log")
+    job = Job(ctx, *write_deck(ctx, name, body), timeout)
     job.start()
     return job
 
 
-def finish(job, timeout=7200):
-    job.join(timeout)
-    if job.is_alive():
-        raise SimulationError(f"{job.log} still running after {timeout} s")
+def finish(job):
+    job.join()
     if job.error:
-        raise SimulationError(f"ngspice did not start: {job.error}")
+        raise job.error
     text = job.log.read_text(errors="replace")
     check_log(text, job.code, job.log)
     return text

@@ -7,8 +7,8 @@
 * The same waveforms as pulse sources, written as functions of time, so that they set no breakpoints:
 * with pulse sources every one of their 32 corners a period forced a time point and a restart of the
 * step. A delay line at a fixed code read its eight-stage delay 2001.07 ps at a 20 ps step against
-* 1998.01 ps at 5 ps, and from these sources 1998.69 against 1997.95 ps, for a fifth less CPU
-* (tt -40 C, code 94, 60 ns from the operating point, rotator code 0).
+* 1998.01 ps at 5 ps, and from these sources 1998.69 against 1997.95 ps, in a fifth fewer Newton
+* iterations (tt -40 C, code 94, 60 ns from the operating point, rotator code 0).
 * into(t0): time since the latest rise that started at t0 + n * die_period
 .func into(t0) {time - t0 - die_period*floor((time - t0)/die_period)}
 * trapezoid(p): rise over die_edge, high for die_width, fall over die_edge, low to the period's end

@@ -192,3 +192,12 @@ def test_a_marker_being_made_is_not_taken_for_an_ended_runs(tmp_path, monkeypatc
     go.set()
     thread.join(5)
     assert done == [1]
+
+
+def test_a_deck_past_its_time_out_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", Slots(tmp_path / "slots", count=1))
+    body = "v1 a 0 sin(0 1 1g)\nr1 a 0 1k\nc1 a 0 1p\n.control\ntran 1p 1u\n.endc\n"
+    with pytest.raises(SimulationError, match="still running"):
+        spice.finish(spice.start(fake_context(tmp_path), "long", body, timeout=0.5))
+    with pytest.raises(SimulationError, match="still running"):
+        spice.run(fake_context(tmp_path), "long", body, timeout=0.5)
