@@ -156,12 +156,11 @@ built, and the item stands in ``signoff/pending``.
        phases are the same trapezoids written as functions of time, which set no breakpoints (a fifth
        fewer Newton iterations, and a delay read at 20 ps nearer the 5 ps one); the delay-line
        measurement runs at 20 ps (figure moved by −2.5 to +0.6 ps). ``doc/notes/ci-budget.md`` has
-       each step with its run. Met: the clean-clone CI run of 2f4cd92 took 18.5 minutes and 137.6
-       CPU-minutes (delayline 58.0, lane 43.1, ripple 16.4) and the lane bench 7.0 to 9.6 minutes a
-       corner, within half of its 40-minute limit. Of three clean-clone runs with the same simulations
-       and figures, 4673d28 took 17.0 minutes and 127.5 CPU-minutes and 06b1a01 21.6 and 162.2 on a
-       busier machine (the same decks a quarter to two fifths slower): the budget holds with little
-       room when the machine is busy.
+       each step with its run. Not met on every run: four clean-clone CI runs with the same
+       simulations and figures took 17.0 and 127.5 (4673d28), 21.6 and 162.2 (06b1a01), 18.5 and
+       137.6 (2f4cd92) and 25.0 and 186.5 (53308d4) minutes and CPU-minutes; the same decks took up to
+       half as much CPU again on the busier runs. The lane bench took 9.2 to 13.0 minutes a corner in
+       the last, within half of its 40-minute limit. Listed in ``signoff/pending`` (``ci_budget``).
      - The CPU table in the README, from the clean-clone CI run.
    * - DR-18
      - Start-up was checked nowhere, since every bench starts from an operating point, and the lane

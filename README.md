@@ -46,7 +46,7 @@ built yet, and the lane's controls are held by sources behind 1 kΩ in their pla
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit 2f4cd92 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 18.5 minutes of wall time and 137.6 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 25.0 minutes of wall time and 186.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -119,40 +119,41 @@ means that everything that failed is listed in `signoff/pending`, each with its 
 ## CPU time
 
 CI's budget is 20 minutes of wall time on 8 cores and 150 CPU-minutes, to leave room for the model, the
-logic, the flow and two extractions. The clean-clone CI run named below took 18.5 minutes and 137.6
-CPU-minutes, within the budget. Three clean-clone runs made these simulations, with the same figures:
-4673d28 in 17.0 minutes and 127.5 CPU-minutes, 06b1a01 (a race in the slot queue fixed) in 21.6 and
-162.2, over the budget, and 2f4cd92 (documents only) in 18.5 and 137.6. The same decks took a quarter to
-two fifths more CPU in the second run (the lane's PRBS run at ff 476 against 343 s), so the machine's
-other work moves a run by about a third, and the budget holds with little room on a busy machine.
+logic, the flow and two extractions. The clean-clone CI run named below took 25.0 minutes and 186.5
+CPU-minutes, over this budget (within the 30 minutes and 200 CPU-minutes that CI has today). Four
+clean-clone runs made the same simulations with the same figures: 4673d28 in 17.0 minutes and 127.5
+CPU-minutes, 06b1a01 in 21.6 and 162.2, 2f4cd92 in 18.5 and 137.6, and 53308d4 (the runner's deck code
+tidied) in 25.0 and 186.5. The same decks took up to half as much CPU again in the slower runs (the
+lane's PRBS run at ff 528 s against 343 s), so the machine's other work decides whether a run meets the
+budget; it is listed in `signoff/pending`.
 Every ngspice run of every bench takes one of the machine's slots, one run a core
 (`benches/spice.py`), so that no core holds two of the benches' simulations (signoff's own deck benches
 run outside the slots, at the start; sixteen copies of one deck on 8 cores took
 1.4 times the CPU of eight). Waiting runs queue in the order in which they asked, the lane's and the
 demux's first. `make test` therefore lets signoff start 16 bench runs at once (`signoff run -j 16`), more
 than the cores, so that the slots stay full (design review, DR-17; doc/notes/ci-budget.md). The lane
-bench took 7.0 to 9.6 minutes of wall time a corner, within half of its 40-minute limit. `make test` prints a table of each bench's CPU, user plus system, as
+bench took 9.2 to 13.0 minutes of wall time a corner, within half of its 40-minute limit. `make test` prints a table of each bench's CPU, user plus system, as
 its runs report it (the benches' own figure, or ngspice's analysis time for a deck); the whole run's
 figures come from `time` around `bash .ci/run`.
 
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
-From the clean-clone CI run of commit 2f4cd92 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 18.5 minutes of wall time and 137.6 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 25.0 minutes of wall time and 186.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Bench | Runs | CPU minutes | Largest run (minutes) |
 |---|---|---|---|
-| delayline | 6 | 58.0 | 13.2 |
-| lane | 3 | 43.1 | 16.8 |
-| ripple | 6 | 16.4 | 3.0 |
-| demux | 3 | 6.3 | 2.6 |
-| startup | 6 | 3.8 | 0.7 |
+| delayline | 6 | 82.2 | 17.0 |
+| lane | 3 | 54.7 | 22.6 |
+| ripple | 6 | 23.5 | 4.3 |
+| demux | 3 | 8.6 | 2.9 |
+| startup | 6 | 6.4 | 1.3 |
+| rotator | 6 | 4.0 | 0.8 |
 | eye | 6 | 3.2 | 0.9 |
-| rotator | 6 | 2.9 | 0.6 |
 | offset | 30 | 2.4 | 0.1 |
 | sampler | 6 | 0.2 | 0.0 |
 | channel | 1 | 0.1 | 0.1 |
 | ctle | 6 | 0.1 | 0.0 |
 | ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
-| all benches | 85 | 136.4 | |
+| all benches | 85 | 185.2 | |
 <!-- cpu end -->
 
 ## Layout of the repository

@@ -125,7 +125,7 @@ channels with no error (560 and 568 bits compared). The tables, with the command
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
-From the clean-clone CI run of commit 2f4cd92 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 18.5 minutes of wall time and 137.6 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 25.0 minutes of wall time and 186.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -176,7 +176,7 @@ and mode controls, which the logic's outputs will be and which hold still in the
 and channel, and the die's phase generation and distribution up to the lane's phase inputs.
 
 <!-- power: written by tools/results.py from the lane bench's log at tt -->
-From the clean-clone CI run of commit 2f4cd92 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 18.5 minutes of wall time and 137.6 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 25.0 minutes of wall time and 186.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
 
 | Block | Power at tt (mW) |
 |---|---|

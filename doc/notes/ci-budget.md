@@ -1,6 +1,7 @@
 # CI's budget: where the CPU goes
 
-CI's budget is 20 minutes on 8 cores and 150 CPU-minutes (design review, DR-17). The clean-clone run of
+CI's budget is 20 minutes on 8 cores and 150 CPU-minutes (design review, DR-17). Every run named
+here simulates the schematic. The clean-clone run of
 f9ca2b2 took 52.9 minutes and 303 CPU-minutes: delayline 150, lane 80, ripple 33, the other benches 45.
 
 ## What was cut
@@ -80,6 +81,8 @@ CPU-minutes; that of 06b1a01, with the same simulations (only the slot queue's r
 figures in 21.6 minutes and 162.2 CPU-minutes, its lane PRBS runs taking 304 to 476 s against 233 to 349 s
 in a signoff run an hour before. The run of 2f4cd92, which changed only documents, took 18.5 minutes and
 137.6 CPU-minutes with the same figures.
+The run of 53308d4 (the runner's deck code tidied, no deck changed) took 25.0 minutes and 186.5
+CPU-minutes with the same figures, its lane PRBS runs at ff taking 528 and 523 s.
 
 Before the slots: clean-clone runs of 14a8a40 and of d2e455c (which changed only documents and the
 pending list) gave the same figures in 31.6 and 34.4 minutes, 203 and 219 CPU-minutes: the delayline bench took 90.8 and 101.2
