@@ -1,10 +1,12 @@
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
 from benches import phase
+from benches.delayline import MISMATCH_SEEDS, mismatch_context, workers
 from benches.edges import crossings
 from model.rotator_map import CODES, UNITS, rotator_map
 from benches.spice import ROOT, Context, SimulationError, read_wrdata, run
@@ -19,6 +21,13 @@ CONTROL_EDGE_PS = 50.0
 # INL 0.86 to 0.92 deg, CPU 46 to 34 s
 STEP_PS = 20
 DIE_PHASES = ROOT / "channels" / "die_phases.spice"
+
+# DUTY OVER SEEDS
+# The code-0 probe doubles as the nominal duty run, and each seed runs the same deck. A full sweep of
+# seeds 101 and 104 moved clk_rot's duty by 0.2 % or less over all 104 codes (tt -40 C), so one code
+# is enough; its duty settles within 0.02 % after two periods. ngspice draws mismatch in netlist
+# order, so a seed's duty here is not the same sample as that seed in the delay-line bench.
+DUTY_PERIODS = 2
 
 
 @dataclass
@@ -137,20 +146,53 @@ def transient(ctx, name, starts, stop):
     }
 
 
+def settled_duty(rises, falls, after_ps, periods=DUTY_PERIODS, period_ps=PERIOD_PS):
+    """Mean duty of the first PERIODS periods that end at a rise after AFTER_PS."""
+    rises = np.asarray(rises, dtype=float)
+    if not np.all(np.isfinite(rises)):
+        raise phase.MeasurementError("a rising edge is not finite")
+    late = np.sort(rises[rises > after_ps])
+    if late.size < periods:
+        raise phase.MeasurementError(f"{late.size} rises after {after_ps:.0f} ps, need {periods}")
+    return float(np.mean(phase.duty_cycle(late[:periods], falls, period_ps)))
+
+
+def duty_spread(duties):
+    """Least and greatest duty of the seeds, and their standard deviation."""
+    duties = np.asarray(duties, dtype=float)
+    if duties.ndim != 1 or duties.size < 2 or not np.all(np.isfinite(duties)):
+        raise phase.MeasurementError(f"need two or more finite duties, got {duties!r}")
+    if np.any((duties <= 0) | (duties >= 1)):
+        raise phase.MeasurementError("a duty lies outside 0 to 1")
+    return float(duties.min()), float(duties.max()), float(duties.std(ddof=1))
+
+
+def code_zero_duty(ctx, name):
+    """clk_rot's settled duty at code 0 in a run of LEAD_PERIODS plus DUTY_PERIODS, and the run's waves."""
+    lead = LEAD_PERIODS * PERIOD_PS
+    wave = transient(ctx, name, [0.0], lead + (DUTY_PERIODS + 0.5) * PERIOD_PS)
+    if wave["rises"].size == 0 or wave["reference"].size == 0:
+        raise phase.MeasurementError(f"{name}: clk_rot or ph0 never rises")
+    return settled_duty(wave["rises"], wave["falls"], lead), wave
+
+
+def seed_duties(ctx, seeds=MISMATCH_SEEDS):
+    """clk_rot's settled duty at code 0 for each mismatch seed, from the probe's deck."""
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        jobs = [pool.submit(code_zero_duty, mismatch_context(ctx, seed), f"rotator_seed{seed}") for seed in seeds]
+        return [job.result()[0] for job in jobs]
+
+
 def simulate(ctx):
-    """Run all codes once; phases in ps per code, duty per code, rotator supply power in W.
+    """Run all codes once; phases in ps per code, duty per code, code 0's settled duty, supply power in W.
 
     A short run at code 0 finds the delay from ph0 to clk_rot, and sweep_plan places the code
     changes and edge windows from it. A side that carries one or two units settles over about
     4 ns at ss and -40 C, so one period of settling reads up to 5 ps off.
     """
     period = PERIOD_PS
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
     lead = LEAD_PERIODS * period
-    probe = transient(ctx, "rotator_probe", [0.0], lead)
-    if probe["rises"].size == 0 or probe["reference"].size == 0:
-        raise phase.MeasurementError("clk_rot or ph0 never rises in the first periods")
+    nominal_duty, probe = code_zero_duty(ctx, "rotator_probe")
     delay = phase.edge_phases(probe["rises"][-1:], probe["reference"], period)[0]
 
     plan = sweep_plan(probe["reference"], delay, lead)
@@ -164,8 +206,8 @@ def simulate(ctx):
     return {
         "phases": phase.edge_phases(edges, sweep["reference"], period),
         "duty": phase.duty_cycle(edges, sweep["falls"], period),
+        "code_zero_duty": nominal_duty,
         "power": power,
-        "cpu": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started,
     }
 
 
@@ -177,8 +219,12 @@ def phase_table(ctx):
 def main():
     try:
         ctx = Context()
+        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         result = simulate(ctx)
         figures = phase.rotator_figures(result["phases"], PERIOD_PS)
+        seeds = seed_duties(ctx)
+        low, high, sigma = duty_spread(seeds)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     except (SimulationError, phase.MeasurementError) as error:
         print(f"rotator bench failed: {error}", file=sys.stderr)
         return 1
@@ -189,8 +235,14 @@ def main():
     print(f"duty_pct = {100 * result['duty'].mean():.3f}")
     print(f"duty_min_pct = {100 * result['duty'].min():.3f}")
     print(f"duty_max_pct = {100 * result['duty'].max():.3f}")
+    for seed, duty in zip(MISMATCH_SEEDS, seeds):
+        print(f"seed {seed}: clk_rot duty {100 * duty:.3f} % at code 0", file=sys.stderr)
+    print(f"clk_rot_duty_pct = {100 * result['code_zero_duty']:.3f}")
+    print(f"clk_rot_duty_min_pct = {100 * low:.3f}")
+    print(f"clk_rot_duty_max_pct = {100 * high:.3f}")
+    print(f"clk_rot_duty_sigma_pct = {100 * sigma:.3f}")
     print(f"power_mw = {1e3 * result['power']:.4f}")
-    print(f"ngspice_cpu_s = {result['cpu']:.1f}")
+    print(f"ngspice_cpu_s = {cpu:.1f}")
     return 0
 
 

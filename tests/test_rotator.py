@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.phase import MeasurementError, edge_phases
-from benches.rotator import EARLY_PS, HOLD_PERIODS, sweep_edges, sweep_plan
+from benches.rotator import EARLY_PS, HOLD_PERIODS, duty_spread, settled_duty, sweep_edges, sweep_plan
 
 PERIOD = 2000.0
 CODES = 104
@@ -104,3 +104,54 @@ def test_missing_or_misplaced_edges_raise():
         sweep_edges(rises + PERIOD / 4, plan)
     with pytest.raises(MeasurementError):
         sweep_plan(REFERENCE[REFERENCE > LEAD], DELAY, LEAD)
+
+
+# CLK_ROT DUTY
+
+def square_edges(high_ps, count=8, first=950.0):
+    rises = first + PERIOD * np.arange(count)
+    return rises, rises + high_ps
+
+
+def test_settled_duty_known_answer():
+    rises, falls = square_edges(1040.0)
+    assert settled_duty(rises, falls, 6000.0) == pytest.approx(0.52)
+    rises, falls = square_edges(880.0)
+    assert settled_duty(rises, falls, 6000.0) == pytest.approx(0.44)
+
+
+def test_settled_duty_takes_the_periods_after_the_lead():
+    # the period that ends at rise k falls at falls[k - 1]: a start-up period at 30 % ends before the
+    # lead, the third period after it runs at 70 % and the fourth at 30 %
+    rises, falls = square_edges(1000.0)
+    falls[1] = rises[1] + 600.0
+    falls[4] = rises[4] + 1400.0
+    falls[5] = rises[5] + 600.0
+    assert settled_duty(rises, falls, 6000.0, periods=2) == pytest.approx(0.5)
+    assert settled_duty(rises, falls, 6000.0, periods=3) == pytest.approx((0.5 + 0.5 + 0.7) / 3)
+    assert settled_duty(rises, falls, 4000.0, periods=2) == pytest.approx((0.3 + 0.5) / 2)
+
+
+def test_settled_duty_of_too_few_or_garbled_edges_fails():
+    rises, falls = square_edges(1000.0, count=4)
+    with pytest.raises(MeasurementError):
+        settled_duty(rises, falls, 6000.0)
+    rises, falls = square_edges(1000.0)
+    with pytest.raises(MeasurementError):
+        settled_duty(rises, [], 6000.0)
+    with pytest.raises(MeasurementError):
+        settled_duty(np.where(rises > 7000, np.nan, rises), falls, 6000.0)
+
+
+def test_duty_spread_of_unequal_duties_in_both_orders():
+    duties = [0.481, 0.521, 0.503, 0.462, 0.547, 0.499]
+    low, high, sigma = duty_spread(duties)
+    assert (low, high) == (0.462, 0.547)
+    assert sigma == pytest.approx(np.std(duties, ddof=1))
+    assert duty_spread(duties[::-1])[:2] == (0.462, 0.547)
+
+
+def test_duty_spread_of_garbled_duties_fails():
+    for duties in ([0.5], [], [0.48, np.nan, 0.52], [48.1, 52.2], [[0.48, 0.52]]):
+        with pytest.raises(MeasurementError):
+            duty_spread(duties)
