@@ -1,0 +1,273 @@
+// Bang-bang loop filter with a threshold accumulator, a frequency integrator and NCO, one step a word.
+`timescale 1ns / 1ps
+module cdr_filter #(
+    parameter int NCO_WIDTH = 10,       // rate = frequency / 2**NCO_WIDTH steps a word
+    parameter int FREQ_WIDTH = 10,      // signed, at most NCO_WIDTH + 1
+    parameter int FREQ_GAIN = 8,        // frequency change a vote
+    parameter int LOCK_WINDOW = 64,     // words
+    parameter int LOCK_CHANGES = 4,     // vote sign changes a window for lock
+    parameter int CENTRE_SHIFT = 3      // centre average over about 2**CENTRE_SHIFT words
+) (
+    input  logic                         clk,
+    input  logic                         rst_n,
+    input  logic                         vote_up,        // clock early, registered word vote
+    input  logic                         vote_down,      // clock late
+    input  logic [1:0]                   threshold,      // K, 0 reads as 1
+    input  logic                         enable,         // loop running
+    input  logic                         freeze,         // phase path and frequency learning held
+    input  logic                         restart_lock,
+    input  logic signed [4:0]            offset_target,  // scan offset in steps
+    input  logic                         walk,           // walk to walk_code instead
+    input  logic [6:0]                   walk_code,
+    input  logic [6:0]                   code,
+    input  logic                         taken,          // rotator took the request
+    output logic                         request_up,
+    output logic                         request_down,
+    output logic                         prefer_up,
+    output logic                         settled,        // offset reached, nothing pending
+    output logic                         locked,
+    output logic signed [2:0]            centre_offset,  // code less its recent average, in steps
+    output logic signed [FREQ_WIDTH-1:0] frequency
+);
+    localparam int SUM_WIDTH = NCO_WIDTH + 2;
+    localparam int WINDOW_BITS = $clog2(LOCK_WINDOW);
+    localparam int CHANGE_BITS = $clog2(LOCK_CHANGES + 1);
+    localparam logic signed [FREQ_WIDTH:0] FREQ_MAX = (FREQ_WIDTH + 1)'((1 << (FREQ_WIDTH - 1)) - 1);
+    localparam logic signed [FREQ_WIDTH:0] STEP = (FREQ_WIDTH + 1)'(FREQ_GAIN);
+
+    logic signed [2:0]        accumulator, limit, pending, pending_next;
+    logic signed [4:0]        applied, applied_next;
+    logic signed [7:0]        walk_distance;
+    logic [NCO_WIDTH-1:0]     nco;
+    logic signed [SUM_WIDTH-1:0] nco_sum;
+    logic signed [FREQ_WIDTH:0] widened, raised, lowered;
+    logic signed [FREQ_WIDTH-1:0] frequency_up, frequency_down;
+    logic                     phase_active, reach_up, reach_down, phase_up, phase_down, freq_up, freq_down;
+    logic                     external_up, external_down, walk_up, walk_go, offset_up, offset_down;
+    logic [1:0]               walk_tick;
+    logic                     last_up, last_sign, have_sign;
+    logic                     moved_up, moved_down, added_up, added_down, added_both_up, added_both_down;
+    logic [WINDOW_BITS-1:0]   window;
+    logic [CHANGE_BITS-1:0]   changes, changes_next;
+    logic signed [5:0]        position, distance;
+    logic signed [9:0]        average, average_error;
+
+    // PHASE PATH
+    // The registered vote arrives late in the word, so everything it meets is prepared from
+    // registers beforehand and the vote only selects.
+    assign phase_active = enable & ~freeze;
+    assign limit = (threshold == 2'd0) ? 3'sd1 : $signed({1'b0, threshold});
+    assign reach_up = accumulator + 3'sd1 >= limit;
+    assign reach_down = accumulator - 3'sd1 <= -limit;
+    assign phase_up = phase_active & vote_up & reach_up;
+    assign phase_down = phase_active & vote_down & reach_down;
+
+    // EXTERNAL STEPS
+    // One at a time and only with nothing pending, so the offset count stays exact. The scan's
+    // direction is registered from the offset that this word's step leaves. The sequencer moves
+    // its target only once the offset is reached, so a direction a word old never overshoots.
+    // The walk steps every fourth word on registered flags, which by then have seen the last
+    // step land even after a select-only word.
+    always_comb begin
+        walk_distance = $signed({1'b0, walk_code}) - $signed({1'b0, code});
+        if (walk_distance < 0) walk_distance = walk_distance + 8'sd104;
+    end
+
+    assign applied_next = applied + (external_up ? 5'sd1 : 5'sd0) - (external_down ? 5'sd1 : 5'sd0);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            walk_tick <= 2'd0;
+            walk_up <= 1'b1;
+            walk_go <= 1'b0;
+            offset_up <= 1'b0;
+            offset_down <= 1'b0;
+        end else begin
+            walk_tick <= walk_tick + 2'd1;
+            walk_up <= walk_distance <= 8'sd52;
+            walk_go <= walk_distance != 8'sd0;
+            offset_up <= applied_next < offset_target;
+            offset_down <= applied_next > offset_target;
+        end
+    end
+
+    always_comb begin
+        external_up = 1'b0;
+        external_down = 1'b0;
+        if (pending == 3'sd0) begin
+            if (walk) begin
+                external_up = (walk_tick == 2'd0) && walk_go && walk_up;
+                external_down = (walk_tick == 2'd0) && walk_go && !walk_up;
+            end else begin
+                external_up = offset_up;
+                external_down = offset_down;
+            end
+        end
+    end
+
+    // ONE STEP A WORD
+    // Requests that the rotator cannot take this word stay pending and go first next word. The
+    // base is the pending count plus the frequency step, or, when an external step goes (only
+    // with nothing pending), the frequency step plus that one. For each base and each phase step
+    // the request and what stays pending are prepared from registers, and the late signals (the
+    // vote, then the rotator's answer) only choose.
+    function automatic logic signed [2:0] held(input logic signed [3:0] value);
+        if (value > 4'sd3) return 3'sd3;
+        if (value < -4'sd3) return -3'sd3;
+        return 3'(value);
+    endfunction
+
+    logic signed [3:0] frequency_step, total;
+    logic signed [3:0] base [3];                // external step down, none, up
+    logic [2:0]        up_for [3], down_for [3];  // phase step down, none, up
+    logic signed [2:0] stay_for [3][3], after_for [3][3];
+    logic [1:0]        base_index, phase_index;
+
+    assign frequency_step = freq_up ? 4'sd1 : (freq_down ? -4'sd1 : 4'sd0);
+    assign base[0] = frequency_step - 4'sd1;
+    assign base[1] = 4'(pending) + frequency_step;
+    assign base[2] = frequency_step + 4'sd1;
+
+    always_comb begin
+        for (int b = 0; b < 3; b++) begin
+            for (int q = 0; q < 3; q++) begin
+                total = base[b] + 4'(q - 1);
+                up_for[b][q] = total > 4'sd0;
+                down_for[b][q] = total < 4'sd0;
+                stay_for[b][q] = held(total);
+                after_for[b][q] = held(total - ((total > 4'sd0) ? 4'sd1 : -4'sd1));
+            end
+        end
+    end
+
+    assign base_index = external_up ? 2'd2 : (external_down ? 2'd0 : 2'd1);
+    assign phase_index = phase_up ? 2'd2 : (phase_down ? 2'd0 : 2'd1);
+    assign request_up = up_for[base_index][phase_index];
+    assign request_down = down_for[base_index][phase_index];
+    assign pending_next = taken ? after_for[base_index][phase_index] : stay_for[base_index][phase_index];
+
+    assign settled = (applied == offset_target) && (pending == 3'sd0) && !offset_up && !offset_down;
+
+    always_comb begin
+        if (frequency > 0) prefer_up = 1'b1;
+        else if (frequency < 0) prefer_up = 1'b0;
+        else prefer_up = last_up;
+    end
+
+    // FREQUENCY PATH
+    assign widened = {frequency[FREQ_WIDTH-1], frequency};
+    assign raised = widened + STEP;
+    assign lowered = widened - STEP;
+    assign frequency_up = (raised > FREQ_MAX) ? FREQ_MAX[FREQ_WIDTH-1:0] : raised[FREQ_WIDTH-1:0];
+    assign frequency_down = (lowered < -FREQ_MAX) ? FREQ_WIDTH'(-FREQ_MAX) : lowered[FREQ_WIDTH-1:0];
+    assign nco_sum = $signed({2'b00, nco}) + SUM_WIDTH'(frequency);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            accumulator <= 3'sd0;
+            pending <= 3'sd0;
+            applied <= 5'sd0;
+            frequency <= '0;
+            nco <= '0;
+            freq_up <= 1'b0;
+            freq_down <= 1'b0;
+            last_up <= 1'b1;
+        end else begin
+            pending <= pending_next;
+            if (taken) last_up <= request_up;
+            if (!walk) applied <= applied_next;
+
+            if (phase_up || phase_down || !phase_active) accumulator <= 3'sd0;
+            else if (vote_up) accumulator <= accumulator + 3'sd1;
+            else if (vote_down) accumulator <= accumulator - 3'sd1;
+
+            // The frequency learnt in one bring-up does not carry into the next.
+            if (!enable) frequency <= '0;
+            else if (phase_active && vote_up) frequency <= frequency_up;
+            else if (phase_active && vote_down) frequency <= frequency_down;
+
+            if (enable) begin
+                nco <= nco_sum[NCO_WIDTH-1:0];
+                freq_up <= ~nco_sum[SUM_WIDTH-1] & nco_sum[NCO_WIDTH];
+                freq_down <= nco_sum[SUM_WIDTH-1];
+            end else begin
+                freq_up <= 1'b0;
+                freq_down <= 1'b0;
+            end
+        end
+    end
+
+    // CENTRE OF THE DITHER
+    // The phase path dithers a few steps about the crossings, so a scan measures its offsets from
+    // an average of the code instead of the code at the moment of freezing. Steps of the frequency
+    // path and external steps are left out of the position, so that only the dither remains. The
+    // position follows a word late, the arithmetic wraps, and only the small difference between
+    // code and average is used.
+    assign average_error = {position, 4'd0} - average;
+    assign distance = position - average[9:4];
+
+    always_comb begin
+        if (distance > 6'sd3) centre_offset = 3'sd3;
+        else if (distance < -6'sd3) centre_offset = -3'sd3;
+        else centre_offset = 3'(distance);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            moved_up <= 1'b0;
+            moved_down <= 1'b0;
+            added_up <= 1'b0;
+            added_down <= 1'b0;
+            added_both_up <= 1'b0;
+            added_both_down <= 1'b0;
+            position <= 6'sd0;
+            average <= 10'sd0;
+        end else begin
+            moved_up <= taken & request_up;
+            moved_down <= taken & request_down;
+            added_up <= freq_up | external_up;
+            added_down <= freq_down | external_down;
+            added_both_up <= freq_up & external_up;
+            added_both_down <= freq_down & external_down;
+            position <= position + 6'(moved_up) - 6'(moved_down) - 6'(added_up) + 6'(added_down)
+                        - 6'(added_both_up) + 6'(added_both_down);
+            if (phase_active) average <= average + (average_error >>> CENTRE_SHIFT);
+        end
+    end
+
+    // LOCK
+    // Locked when the word votes changed sign at least LOCK_CHANGES times in the last window.
+    always_comb begin
+        changes_next = changes;
+        if ((vote_up || vote_down) && have_sign && (vote_up != last_sign) && (changes != CHANGE_BITS'(LOCK_CHANGES)))
+            changes_next = changes + 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            locked <= 1'b0;
+            window <= '0;
+            changes <= '0;
+            have_sign <= 1'b0;
+            last_sign <= 1'b0;
+        end else if (!enable || restart_lock) begin
+            locked <= 1'b0;
+            window <= '0;
+            changes <= '0;
+            have_sign <= 1'b0;
+        end else if (!freeze) begin
+            if (vote_up || vote_down) begin
+                have_sign <= 1'b1;
+                last_sign <= vote_up;
+            end
+            if (window == WINDOW_BITS'(LOCK_WINDOW - 1)) begin
+                window <= '0;
+                changes <= '0;
+                locked <= changes_next == CHANGE_BITS'(LOCK_CHANGES);
+            end else begin
+                window <= window + 1'b1;
+                changes <= changes_next;
+            end
+        end
+    end
+endmodule

@@ -1,0 +1,156 @@
+// PRBS7 and PRBS31 generator and checker, 16 bits a word, word[0] the oldest bit.
+`timescale 1ns / 1ps
+module prbs #(
+    parameter int SYNC_WORDS = 4,       // clean words in a row before lock, at least 2
+    parameter int BAD_BITS = 4,         // wrong bits that make a word bad
+    parameter int RESYNC_WORDS = 4      // bad words in a row that drop the lock
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:0] rx_word,
+    input  logic        order31,        // 0 = x^7 + x^6 + 1, 1 = x^31 + x^28 + 1
+    input  logic        loopback,       // check the generator instead of rx_word
+    input  logic        inject,         // flip bit 0 of the looped-back word
+    input  logic        clear,
+    output logic        locked,
+    output logic [15:0] errors
+);
+    localparam int SYNC_BITS = $clog2(SYNC_WORDS + 1);
+    localparam int BAD_COUNT_BITS = $clog2(RESYNC_WORDS + 1);
+
+    logic [30:0] generator, received, expected_history;
+    logic [15:0] generated, checked, predicted, expected, wrong;
+    logic [4:0]  wrong_count, counted;
+    logic [16:0] error_sum;
+    logic [1:0]  filled;
+    logic [SYNC_BITS-1:0] clean_words;
+    logic [BAD_COUNT_BITS-1:0] bad_words;
+    logic        order_before, clean, clean_word, locking, live_history;
+
+    // History bit j is the bit j + 1 places before the word, so bit 0 is the newest.
+    function automatic logic tap(input logic [30:0] history, input logic [15:0] bits, input int i, input int back);
+        tap = (i >= back) ? bits[i - back] : history[back - i - 1];
+    endfunction
+
+    // Bits that follow the history, each from the ones before it.
+    function automatic logic [15:0] sequence_word(input logic [30:0] history, input logic long_order);
+        logic [15:0] bits;
+        bits = 16'd0;
+        for (int i = 0; i < 16; i++) begin
+            if (long_order) bits[i] = tap(history, bits, i, 31) ^ tap(history, bits, i, 28);
+            else bits[i] = tap(history, bits, i, 7) ^ tap(history, bits, i, 6);
+        end
+        return bits;
+    endfunction
+
+    // Bits that the recurrence expects from the received bits themselves.
+    function automatic logic [15:0] recurrence(input logic [30:0] history, input logic [15:0] bits,
+                                               input logic long_order);
+        logic [15:0] predicted_bits;
+        for (int i = 0; i < 16; i++) begin
+            if (long_order) predicted_bits[i] = tap(history, bits, i, 31) ^ tap(history, bits, i, 28);
+            else predicted_bits[i] = tap(history, bits, i, 7) ^ tap(history, bits, i, 6);
+        end
+        return predicted_bits;
+    endfunction
+
+    function automatic logic [30:0] shifted(input logic [14:0] older, input logic [15:0] bits);
+        logic [30:0] next;
+        next[30:16] = older;
+        for (int i = 0; i < 16; i++) next[15 - i] = bits[i];
+        return next;
+    endfunction
+
+    function automatic logic [4:0] count16(input logic [15:0] bits);
+        count16 = 5'd0;
+        for (int i = 0; i < 16; i++) count16 = count16 + {4'd0, bits[i]};
+    endfunction
+
+    // GENERATOR
+    // Starts from an all-ones register, as the model's sequences do, and again on a change of order.
+    assign generated = sequence_word(generator, order31);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            generator <= '1;
+            order_before <= 1'b0;
+        end else begin
+            order_before <= order31;
+            if (order31 != order_before) generator <= '1;
+            else generator <= shifted(generator[14:0], generated);
+        end
+    end
+
+    // CHECKER
+    // Unlocked, the checker tests the received bits against their own recurrence. Locked, it
+    // runs its own register, so each wrong bit is counted once. The verdict on a word, its count
+    // of wrong bits and the sum each take a register stage, so lock comes one word after the
+    // last clean word and the error count trails the word by two.
+    assign checked = loopback ? {generated[15:1], generated[0] ^ inject} : rx_word;
+    assign predicted = recurrence(received, checked, order31);
+    assign live_history = order31 ? |received : |received[6:0];
+    assign clean = (predicted == checked) && (filled == 2'd2) && live_history;
+    assign locking = !locked && clean_word && (clean_words == SYNC_BITS'(SYNC_WORDS - 1));
+    assign expected = sequence_word(locked ? expected_history : received, order31);
+    assign wrong_count = count16(wrong);
+    assign error_sum = {1'b0, errors} + {11'd0, counted};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            received <= '0;
+            expected_history <= '0;
+            filled <= 2'd0;
+            clean_word <= 1'b0;
+            clean_words <= '0;
+            bad_words <= '0;
+            locked <= 1'b0;
+            wrong <= 16'd0;
+            counted <= 5'd0;
+            errors <= 16'd0;
+        end else begin
+            received <= shifted(received[14:0], checked);
+            if (filled != 2'd2) filled <= filled + 2'd1;
+            clean_word <= clean;
+
+            if (order31 != order_before) begin
+                locked <= 1'b0;
+                filled <= 2'd0;
+                clean_word <= 1'b0;
+                clean_words <= '0;
+                bad_words <= '0;
+            end else if (!locked) begin
+                bad_words <= '0;
+                if (locking) begin
+                    clean_words <= '0;
+                    locked <= 1'b1;
+                    expected_history <= shifted(received[14:0], expected);
+                end else if (!clean_word) begin
+                    clean_words <= '0;
+                end else begin
+                    clean_words <= clean_words + 1'b1;
+                end
+            end else begin
+                expected_history <= shifted(expected_history[14:0], expected);
+                if (wrong_count < 5'(BAD_BITS)) begin
+                    bad_words <= '0;
+                end else if (bad_words == BAD_COUNT_BITS'(RESYNC_WORDS - 1)) begin
+                    bad_words <= '0;
+                    locked <= 1'b0;
+                    filled <= 2'd0;
+                end else begin
+                    bad_words <= bad_words + 1'b1;
+                end
+            end
+
+            if (clear) begin
+                wrong <= 16'd0;
+                counted <= 5'd0;
+                errors <= 16'd0;
+            end else begin
+                wrong <= (locked || locking) ? expected ^ checked : 16'd0;
+                counted <= wrong_count;
+                errors <= error_sum[16] ? 16'hffff : error_sum[15:0];
+            end
+        end
+    end
+endmodule

@@ -1,0 +1,73 @@
+// Forces the delay-line code to its reset value when clk125 stops, timed on a divided die phase.
+`timescale 1ns / 1ps
+module watchdog #(
+    parameter int RESET_CODE = 128,
+    parameter int DIVIDE_BITS = 3,      // tick = 2**DIVIDE_BITS ph_ref periods
+    parameter int LIMIT = 16            // ticks without a heartbeat change before the force
+) (
+    input  logic       ph_ref,
+    input  logic       rst_n,
+    input  logic       heartbeat,       // clk125 domain, a slow counter bit
+    input  logic       ack,             // clk125 domain, event taken
+    input  logic [7:0] code_in,         // clk125 register
+    output logic [7:0] code_out,
+    output logic       force_code
+);
+    localparam int COUNT_BITS = $clog2(LIMIT + 1);
+    localparam logic [7:0] FORCED = 8'(RESET_CODE);
+
+    logic [DIVIDE_BITS-1:0] divider;
+    logic [COUNT_BITS-1:0]  quiet;
+    logic                   ref_rst_n, tick_clk, tick_rst_n, beat, beat_before, ack_seen, armed;
+
+    // DIVIDED DIE PHASE
+    reset_sync u_ref_reset (.clk(ph_ref), .rst_in_n(rst_n), .rst_out_n(ref_rst_n));
+
+    always_ff @(posedge ph_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n) divider <= '0;
+        else divider <= divider + 1'b1;
+    end
+
+    assign tick_clk = divider[DIVIDE_BITS-1];
+
+    reset_sync u_tick_reset (.clk(tick_clk), .rst_in_n(rst_n), .rst_out_n(tick_rst_n));
+
+    // HEARTBEAT
+    // The heartbeat and the acknowledge are registers in clk125 and pass two flops here.
+    sync2 u_beat (.clk(tick_clk), .rst_n(tick_rst_n), .d(heartbeat), .q(beat));
+    sync2 u_ack (.clk(tick_clk), .rst_n(tick_rst_n), .d(ack), .q(ack_seen));
+
+    // FORCE
+    // Armed by the first heartbeat change, so a clock that has not started yet fires nothing.
+    // The force holds until clk125 runs again and acknowledges, and the next event needs the
+    // acknowledge to fall and a fresh heartbeat change.
+    always_ff @(posedge tick_clk or negedge tick_rst_n) begin
+        if (!tick_rst_n) begin
+            beat_before <= 1'b0;
+            armed <= 1'b0;
+            quiet <= '0;
+            force_code <= 1'b0;
+        end else begin
+            beat_before <= beat;
+            if (force_code) begin
+                if (ack_seen) force_code <= 1'b0;
+                armed <= 1'b0;
+                quiet <= '0;
+            end else if (beat != beat_before) begin
+                armed <= ~ack_seen;
+                quiet <= '0;
+            end else if (armed && quiet == COUNT_BITS'(LIMIT - 1)) begin
+                force_code <= 1'b1;
+            end else if (armed) begin
+                quiet <= quiet + 1'b1;
+            end
+        end
+    end
+
+    // CODE TO THE LINE
+    // Each bit is one gate of force_code and a register bit, and force_code changes only while
+    // the register is static. clk125 has been quiet for LIMIT ticks when the force rises, and the
+    // register holds the forced value before the acknowledge that lets it fall, so the line never
+    // sees a pulse.
+    assign code_out = force_code ? FORCED : code_in;
+endmodule

@@ -1,0 +1,293 @@
+# Lane logic
+
+The logic recovers the lane's data from the demux words, closes the bang-bang CDR through the
+rotator controls, calibrates the delay line and brings the lane up. It is synthesisable
+SystemVerilog in `rtl/`, one module a file, and runs entirely on the recovered clock: clk250 from
+the demux and clk125 = clk250 / 2 made by a divider flop inside `deser2`. A divided die phase
+(ph_ref) clocks only the watchdog. Reset is asserted asynchronously and released synchronously in
+each of the four domains (clk250, clk125, ph_ref and the watchdog tick).
+
+| Module | Function |
+|---|---|
+| lane_logic | Top, wiring and the watchdog heartbeat |
+| deser2 | clk125 divider, 1:2 pairing of demux words, edge votes, data word |
+| cdr_filter | Threshold accumulator, frequency integrator and NCO, one step a word, lock detector, scan offsets |
+| rotator_map | Rotator state (sa, sb, w, code) stepped one unit a word |
+| dl_cal | Detector synchronisers, successive approximation, bracket and guard checks, background trim, watchdog events |
+| watchdog | ph_ref divider, heartbeat monitor, forced delay-line code |
+| prbs | PRBS7 and PRBS31 generator and checker |
+| sequencer | Bring-up states, time-outs, CTLE mode scan |
+| regs | Register port |
+| reset_sync, sync2 | Reset and level synchronisers |
+
+## Ports
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk250 | in | 1 | Demux clock, t8 / 2 |
+| ph_ref | in | 1 | Die phase ph0 (500 MHz), watchdog only |
+| rst_n | in | 1 | Asynchronous reset, active low |
+| d250 | in | 16 | Demux word, launched after the falling clk250 edge, taken on the rising edge |
+| pd_fine | in | 1 | 1 = eight-stage delay short of one period, asynchronous |
+| pd_coarse | in | 1 | 1 = harmonic (long) reading, asynchronous |
+| t9_div | in | 1 | Tap 9 divided by 16, static on a dead line, asynchronous |
+| reg_addr | in | 4 | Register address, synchronous to clk125 |
+| reg_wdata | in | 16 | Write data |
+| reg_write | in | 1 | Write strobe, one clk125 cycle |
+| reg_rdata | out | 16 | Read data of the address seen one clk125 edge earlier |
+| clk125 | out | 1 | Logic clock, a divider flop |
+| word | out | 16 | Recovered data, word[0] the oldest bit |
+| sa, sb | out | 4 each | Rotator side selects, one-hot |
+| w | out | 13 | Rotator units, thermometer, 1 steers a unit to side B |
+| dl_code | out | 8 | Delay-line code, 128 while the watchdog forces it |
+| ctle_long | out | 1 | CTLE long mode |
+| ready, fail | out | 1 each | Sequencer in READY, in FAIL |
+
+Every output comes straight from a flop, except dl_code, which is a flop followed by one gate per
+bit with the watchdog's force (see Watchdog).
+
+## Data path and loop delay
+
+A pair of demux words makes one clk125 word. The older word is taken on the clk250 edge where clk125
+falls, and its eight edge votes are formed at 250 MHz. The newer word is taken by clk125 itself on
+the next edge, with its votes formed on the way in. Edge 0 of each demux word is the t8 sample of
+the word before, so a word never waits for the one after it. At a data transition an edge sample
+equal to the earlier bit votes early (step up) and one equal to the later bit votes late (step
+down).
+
+The next clk125 period counts the 16 votes and registers the word vote: +1 when early votes
+outnumber late ones, -1 for the reverse and 0 on a tie. The loop filter and the rotator map take the
+period after that, so the rotator controls change on the second rising clk125 edge after the one
+that takes the newer word. That is 4 clk250 cycles after the newer word's capture and 5 after the
+older word's. Measured from the clk125 edge that follows the capture of the word holding a sample,
+the controls change two clk125 cycles later, which is the whole two-word budget. Counting, filter
+and map together do not fit one clk125 period at the slow corner.
+
+## CDR
+
+The word vote enters an accumulator with threshold K (1 to 3). Reaching +K or -K requests one step
+and clears it. The frequency path integrates the votes with gain FREQ_GAIN into a signed rate F and
+adds F to an NCO every word, so its carry requests a step at F / 2^NCO_WIDTH steps a word (an offset
+of 300 ppm is |F| = 128 with the defaults). Phase, frequency and scan requests add into one pending
+count, and the rotator takes at most one step a word. A step the rotator cannot take yet stays
+pending and goes first in the next word.
+
+The sequencer can freeze the phase path. A frozen path holds its accumulator and stops the frequency
+learning, while the NCO keeps rotating with the last F. F is cleared while the loop is off, before
+each bring-up.
+
+The loop is locked when the nonzero word votes change sign at least LOCK_CHANGES times in a window
+of LOCK_WINDOW words. With the two-word loop delay the dither runs about 20 words a cycle, so 4
+changes in 64 words holds through lock and fails while the loop slews. The flag is updated at the
+end of each window and cleared by a lock restart, so it is valid from the second window after a mode
+change.
+
+## Rotator map
+
+The rotator state is held in the output registers sa, sb and w, with the octant, the unit count and
+the code kept beside them. For every code the units and the select of each side that carries a unit
+equal the model's code map (`model.rotator_map`). At code 13n one side is empty and its select may
+point either way:
+
+- A word that moves a unit changes no select, and a select changes only in a word of its own while
+  its side is empty before and after.
+- After a step, an idle word sets the empty side's select for the likely next step, the sign of F
+  or, with F at zero, the direction of the last step. With the select prepared for up, the outputs
+  equal the model's map exactly.
+- A step the other way first costs one select-only word.
+
+## Delay-line calibration
+
+pd_fine, pd_coarse and t9_div each pass two flops into clk125. The line counts as alive when the
+synchronised t9_div changed within its last ALIVE_WORDS samples.
+
+The search starts from code 128 and runs successive approximation on pd_fine, the most significant
+bit first. The trial code is the result so far with the next bit set, and the bit is kept when the
+trial reads long (pd_fine = 0 on at least MAJORITY of SAMPLES samples), since a higher code is a
+shorter line. A step holds its code for SETTLE_WORDS + SAMPLES = 18 words. The first sample is read
+two words after the code changes and reflects the detector one word after the change, because the
+synchroniser takes the other word. A trial at which the line is not alive reads long and raises the
+floor to one above that code. No later code, in the search or the background, goes at or below the
+floor, and trials below it read long without a measurement.
+
+The result R must then pass three checks, each on at least BRACKET_AGREE of 16 samples: pd_coarse
+short at R, pd_fine long at R and pd_fine short at R + 1. The search and the checks take 182 words
+(1.46 µs) from the start of DL_CAL, after which the code is R. In the background the code moves up
+one LSB when TRIM_AGREE of TRIM_WINDOW samples read long and down one when as many read short, never
+onto the floor. With a clean detector this alternates between R and R + 1 every 66 words. Register
+bit trim_off stops it.
+
+| Calibration fail | Code | Cause |
+|---|---|---|
+| none | 0 | |
+| timeout | 1 | DL_CAL did not finish within CAL_TIMEOUT words (10 µs) |
+| range high | 2 | R = 255, the line still long at the shortest code |
+| range low | 3 | R = 0 and code 0 reads short |
+| floor | 4 | R at or below a dead code, or the line dead at R or at 255 in the background |
+| coarse | 5 | pd_coarse long at R |
+| bracket | 6 | R not long or R + 1 not short |
+
+On a failure the code returns to 128.
+
+## Watchdog
+
+A dead line at t8 stops clk250 and clk125 with it, so no time-out in those domains can fire. The
+watchdog counts ticks of ph_ref / 2^WATCHDOG_DIVIDE_BITS (16 ns) and watches a heartbeat, bit
+HEARTBEAT_BIT of a free-running clk125 counter (a change every 32 ns). A counter bit is used rather
+than a toggle every cycle so that the slower tick cannot alias it. After WATCHDOG_LIMIT ticks
+(256 ns) without a heartbeat change the watchdog raises force_code, which drives dl_code to 128 at
+once, without any clock of the line. It is armed only by a first heartbeat change, so a clock that has not
+started yet fires nothing.
+
+When clk125 returns, dl_cal sees the synchronised force. The code register still holds the code at
+which the line died, which is kept as the dead code. The floor rises above it, the flag is set and
+the event is counted. The register is set to 128 and the event acknowledged. The force falls when
+the acknowledge arrives, and the calibration resumes only after that, as follows:
+
+- In the search, the dead trial reads long and the next bit is tried.
+- In the checks, calibration fails with reason floor (at R) or bracket (at R + 1).
+- In the background, the code goes to one above the dead code.
+
+So the calibration ends above the dead code or in a calibration fail.
+
+Each dl_code bit is one gate of force_code and its register bit. force_code changes only while the
+register is static (clk125 has been quiet for the whole limit when it rises, and the register
+already holds 128 when it falls), so the line never sees a pulse. The synthesised netlist must keep
+this structure.
+
+## Bring-up
+
+| State | Code | Ends when | Time-out |
+|---|---|---|---|
+| RESET | 0 | start = 1 | |
+| DL_CAL | 1 | calibration done, or a calibration fail | CAL_TIMEOUT = 1250 words |
+| MODE | 2 | both modes scored, or a forced mode | MODE_TIMEOUT = 2500 words |
+| LOCK | 3 | CDR locked | LOCK_TIMEOUT = 2500 words (20 µs) |
+| PRBS_CHECK | 4 | PRBS_WORDS = 250 words (2 µs) | |
+| READY | 5 | | |
+| FAIL | 6 | start = 0 | |
+
+| Fail reason | Code |
+|---|---|
+| none | 0 |
+| calibration (reason in the calibration fail code) | 1 |
+| no eye in either mode | 2 |
+| MODE time-out | 3 |
+| LOCK time-out | 4 |
+| PRBS mismatch, with prbs_fail set | 5 |
+
+start resets to 1, so the lane starts by itself after reset. Writing start = 0 returns the sequencer
+to RESET from any state and a later start = 1 begins again. A calibration fail in a later state (the
+background reaching the floor) ends in FAIL too. The CDR runs from MODE on. In PRBS_CHECK the error
+count is cleared and READY follows when the checker is locked with no error, or at once when
+prbs_fail is clear.
+
+In MODE we lock in each CTLE mode in turn, long first (FIRST_MODE), and measure the eye's width from
+edge votes:
+
+1. Restart the lock detector and wait for lock, at most MODE_LOCK_TIMEOUT words. A mode that does
+   not lock scores zero.
+2. Run MODE_SETTLE words so the frequency path learns the rate.
+3. For each scan point, freeze the phase path, walk to the offset, wait SCAN_SKIP words, count the
+   edge votes over SCAN_WORDS words, walk back by the same steps and run RELOCK_WORDS locked words.
+   Offsets go +1, -1, +2, -2 and so on from the centre of the CDR's dither (an average of the code
+   over about 2^CENTRE_SHIFT words), a side stopping at its first clean offset or after SCAN_MAX.
+4. A visit is clean when it saw at least SCAN_MIN_TRANSITIONS transitions and at most one in
+   2^SCAN_WRONG_SHIFT voted against its offset (late votes are expected at a later clock). An offset
+   is clean after SCAN_REPEATS clean visits in a row, and the first unclean visit moves that side
+   on.
+
+With first clean offsets k+ and k-, the crossings spread over about k+ + k- - 1 steps and the score
+is the width left of one UI, 27 - k+ - k- steps. A side that never turns clean counts at SCAN_MAX +
+1, and a mode with no clean offset on either side scores zero. The second mode must score more than
+the first to win, and its scan stops once it can no longer do so, so its score is then the best it
+could still have reached. When both modes score zero the sequencer fails with reason 2. A visit
+takes about 2k + SCAN_SKIP + SCAN_WORDS + RELOCK_WORDS + 3 words.
+
+The repeats are there for sinusoidal jitter. While the phase path is frozen the crossings keep
+moving (0.3 UIpp at 1 MHz is up to 0.2 steps a word) and the frequency path extrapolates only the
+rate it held at the freeze, so a single visit of a wide eye can look clean.
+
+## PRBS
+
+The generator and the checker follow x^7 + x^6 + 1 or x^31 + x^28 + 1, 16 bits a word with word[0]
+the oldest bit, from an all-ones register as the model's sequences do. The checker first tests each
+received bit against the recurrence of the received bits. After PRBS_SYNC_WORDS clean words in a row
+and a nonzero history it locks and then runs its own register, so every wrong bit is counted once. A
+word with PRBS_BAD_BITS or more wrong bits is bad, and PRBS_RESYNC_WORDS bad words in a row drop the
+lock. A constant stream never locks it, nor does PRBS31 fed to a PRBS7 checker. There the
+recurrence's misses form a shifted PRBS31, whose runs of zeros are at most 30 bits long, shorter
+than two clean words. The error count saturates at 65535. Register bit loopback feeds the checker
+from the generator, and a command bit flips one bit of it.
+
+## Registers
+
+Reads return the register of the address presented one clk125 edge earlier. Addresses 13 to 15 read
+zero.
+
+| Addr | Name | Access | Bits |
+|---|---|---|---|
+| 0 | CONTROL | rw | 0 start (reset 1), 1 mode_force, 2 mode_long, 3 k_force, 5:4 k_value (reset K_DEFAULT, 0 reads as 1), 6 prbs31, 7 prbs_fail, 8 trim_off, 9 loopback, 10 walk |
+| 1 | WALK | rw | 6:0 code to walk the rotator to while in RESET with walk set, one step every four words (above 103 stores 103) |
+| 2 | COMMAND | w | 0 clear the PRBS error count, 1 flip one looped-back bit |
+| 3 | STATUS | r | 2:0 state, 5:3 fail reason, 6 ready, 7 fail, 8 CDR lock, 9 PRBS lock, 10 cal_fail, 11 watchdog flag, 13:12 K in use |
+| 4 | CODES | r | 6:0 rotator code, 15:8 delay-line code register (before the force) |
+| 5 | MODE | r | 4:0 short-mode score, 9:5 long-mode score, 10 short locked, 11 long locked, 12 mode chosen, 13 ctle_long |
+| 6 | PRBS_ERRORS | r | 15:0 wrong bits since the last clear |
+| 7 | WATCHDOG | r | 3:0 event count (saturates at 15), 4 flag, 15:8 last dead code |
+| 8 | CAL | r | 7:0 search result R, 8 done, 9 fail, 12:10 calibration fail code, 13 line alive |
+| 9 | FLOOR | r | 8:0 lowest code allowed (0 when no dead code was seen) |
+| 10 | FREQUENCY | r | F, sign-extended |
+| 11 | ELAPSED | r | words since leaving RESET, held in READY and FAIL, saturating |
+| 12 | SCRATCH | rw | 15:0 free |
+
+## Parameters
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| K_DEFAULT | 2 | K when not forced |
+| NCO_WIDTH | 10 | NCO bits, rate resolution 2^-NCO_WIDTH steps a word |
+| FREQ_WIDTH | 10 | Signed bits of F, at most NCO_WIDTH + 1 |
+| FREQ_GAIN | 8 | Change of F a vote |
+| LOCK_WINDOW, LOCK_CHANGES | 64, 4 | Lock detector |
+| CENTRE_SHIFT | 3 | Dither average over about 2^CENTRE_SHIFT words |
+| DL_RESET_CODE | 128 | Delay-line reset and forced code |
+| SETTLE_WORDS, SAMPLES, MAJORITY | 2, 16, 9 | Search step |
+| BRACKET_AGREE | 12 | Samples that must agree in each check |
+| ALIVE_WORDS | 8 | Samples within which t9_div must change |
+| TRIM_WINDOW, TRIM_AGREE | 64, 48 | Background step (SETTLE_WORDS + TRIM_WINDOW at most 127) |
+| WATCHDOG_DIVIDE_BITS, WATCHDOG_LIMIT, HEARTBEAT_BIT | 3, 16, 2 | Watchdog tick, limit in ticks, heartbeat bit |
+| CAL_TIMEOUT, MODE_TIMEOUT, LOCK_TIMEOUT | 1250, 2500, 2500 | State time-outs in words |
+| MODE_LOCK_TIMEOUT, MODE_SETTLE | 250, 128 | Words to lock a mode, words before its scan |
+| SCAN_SKIP, SCAN_WORDS, RELOCK_WORDS | 3, 4, 8 | Scan visit timing in words, RELOCK_WORDS at least 2 |
+| SCAN_MAX | 10 | Largest scan offset, at most 13 |
+| SCAN_MIN_TRANSITIONS, SCAN_WRONG_SHIFT | 16, 4 | Clean visit |
+| SCAN_REPEATS | 2 | Clean visits in a row for a clean offset, 1 to 3 |
+| FIRST_MODE | 1 | Mode scanned first, which keeps a tie |
+| PRBS_WORDS | 250 | Length of PRBS_CHECK |
+| PRBS_SYNC_WORDS, PRBS_BAD_BITS, PRBS_RESYNC_WORDS | 4, 4, 4 | Checker lock and loss, PRBS_SYNC_WORDS at least 2 |
+
+## Notes for timing and the flow
+
+- clk125 is a divide-by-2 generated clock of clk250. Its source flop in deser2 also enables the
+  older word's register, so the generated clock belongs on the buffer after that flop. ph_ref's
+  divided tick is the top bit of a three-bit counter in watchdog.
+- The older word's register loads only on clk250 edges where clk125 falls and feeds clk125 registers
+  through two gate levels. Static timing sees a 4 ns path and a zero-cycle hold check, while the
+  real hold margin is one clk250 period.
+- The newer word reaches clk125 registers from d250 through two gate levels. Its input delays count
+  from the falling clk250 edge like those of the older word.
+- The longest paths are clk125 to clk125: the 16-vote count into the word vote, and the loop filter
+  into the rotator registers and the pending count. The walk's direction, the scan's direction, the
+  PRBS verdict and error sum, the MODE verdict and score, and the next codes of the calibration are
+  registered a word ahead so that they stay off these paths.
+- A testbench must change d250 away from the rising clk250 edge, as the demux does.
+
+## Checks
+
+- `verilator --lint-only -Wall` and Yosys (`read_slang`, `synth -top lane_logic`) read the RTL with
+  no warning and no latch (`tests/test_rtl.py`). Yosys 0.69 maps the design to 4727 generic cells,
+  702 of them flops, without a liberty file.
+- The reset test (`benches/logic_reset.py`, Icarus) checks every output bit after each rising clk250
+  edge from reset through 100 clk125 cycles, with d250 = 0x3333, pd_fine = 1, pd_coarse = 0 and
+  t9_div = 0, and reads `reset_unknowns = 0`.
