@@ -95,8 +95,13 @@ class DelayLine:
 
     def detectors(self, delay, live, noise):
         """pd_fine and pd_coarse for eight-stage delays DELAY with LIVE taps and detector NOISE (s)."""
-        figures = self.figures
-        alive = live > TAPS
-        fine = alive & (delay + noise < PERIOD - figures.detector_offset)
-        coarse = alive & (delay > PERIOD + figures.coarse_excess) & (delay < 2 * PERIOD)
-        return fine, coarse
+        return detect(delay, live, noise, self.figures.detector_offset, self.figures.coarse_excess)
+
+
+def detect(delay, live, noise, offset, excess):
+    """pd_fine and pd_coarse of lines with eight-stage delays DELAY, LIVE taps, detector NOISE, detector
+    OFFSET and coarse EXCESS (s, each a number or one a line)."""
+    alive = live > TAPS
+    fine = alive & (delay + noise < PERIOD - offset)
+    coarse = alive & (delay > PERIOD + excess) & (delay < 2 * PERIOD)
+    return fine, coarse

@@ -23,6 +23,7 @@ class Case:
     noise_seed: int = 1  # sampler and detector noise
     supply_seed: int = 1  # the neighbours' data
     supply_noise: bool = True
+    delayline: object = None  # model.figures.DelayLineFigures of this case's line, the figures' own by default
 
 
 @dataclass
@@ -92,8 +93,21 @@ class Core:
         self.combo_base = np.array([CHANNELS.index(case.channel) * len(MODES) for case in self.cases])
 
         # BLOCKS
+        # Each case may have a line of its own, so the line's tables are stacked by case.
         self.rotator = clock.Rotator(figures.rotator.phase)
         self.line = clock.DelayLine(figures.delayline)
+        lines = {}
+        for case in self.cases:
+            key = id(case.delayline)
+            if key not in lines:
+                lines[key] = self.line if case.delayline is None else clock.DelayLine(case.delayline)
+        self.lines = [lines[id(case.delayline)] for case in self.cases]
+        self.delay_table = np.stack([line.delay for line in self.lines])
+        self.live_table = np.stack([line.live for line in self.lines])
+        self.detector_offset = np.array([line.figures.detector_offset for line in self.lines])
+        self.coarse_excess = np.array([line.figures.coarse_excess for line in self.lines])
+        self.detector_sigma = np.array([line.figures.detector_noise for line in self.lines])
+        self.rows = np.arange(count)
         self.transmitter = Transmitter([case.link for case in self.cases], groups, self.per_ui + 1)
         self.neighbours = supply.Neighbours([case.supply_seed for case in self.cases], package)
         supply_on = np.array([case.supply_noise for case in self.cases], dtype=float)
@@ -102,11 +116,13 @@ class Core:
 
         # SAMPLERS AND TAPS OF EACH CASE
         self.offset = np.array([sampler.offsets(1, case.sampler_seed)[0] for case in self.cases])
-        tap_sigma = np.sqrt(np.mean(figures.delayline.spacing_sigmas ** 2) / 2)
-        mismatch = np.array([np.random.default_rng(case.mismatch_seed).normal(0.0, tap_sigma, clock.TAPS)
-                             for case in self.cases])
-        fixed, self.tap_slope = self.line.tap_terms()
+        mismatch = np.array([np.random.default_rng(case.mismatch_seed).normal(
+            0.0, np.sqrt(np.mean(line.figures.spacing_sigmas ** 2) / 2), clock.TAPS)
+            for case, line in zip(self.cases, self.lines)])
+        fixed, slope = (np.stack([np.broadcast_to(term, clock.TAPS) for term in terms])
+                        for terms in zip(*(line.tap_terms() for line in self.lines)))
         self.tap_fixed = (fixed + mismatch + figures.sampler.aperture)[:, None, :]
+        self.tap_slope = slope[:, None, :]
         self.rngs = [np.random.default_rng(case.noise_seed) for case in self.cases]
         highs = figures.delayline.duties * clock.PERIOD
         self.least = np.array([sampler.least_amplitude(figures.sampler.amplitudes, figures.sampler.resolve, high)
@@ -116,7 +132,7 @@ class Core:
         self.noise_words = 1024
         self.noise_next = self.noise_words
         self.old = (np.arange(PERIODS) < self.lag).astype(np.int64)
-        retain = self.line.retain
+        retain = np.array([line.retain for line in self.lines])[:, None]
         self.retain_last = retain ** np.arange(1, PERIODS + 1)
         self.retain_step = np.where(self.old, 1.0, retain ** (np.arange(PERIODS) - self.lag + 1))
         self.period_times = clock.DIE_ORIGIN + np.arange(PERIODS) * clock.PERIOD
@@ -149,7 +165,7 @@ class Core:
             self.sampler_noise = np.stack([rng.normal(0.0, sampler.NOISE, (self.noise_words, PERIODS, clock.TAPS))
                                            for rng in self.rngs], axis=1)
             self.detector_noise = np.stack([rng.normal(0.0, 1.0, self.noise_words) for rng in self.rngs], axis=1) \
-                * self.figures.delayline.detector_noise
+                * self.detector_sigma
             self.noise_next = 0
         index = self.noise_next
         self.noise_next += 1
@@ -163,7 +179,8 @@ class Core:
         mode = np.asarray(ctle_long, dtype=np.int64).reshape(count)
         if ((dl >> 8) | (mode >> 1)).any():
             raise clock.ControlError("dl_code outside 0..255 or ctle_long not 0 or 1")
-        target, live_now, combo_now = self.line.delay[dl], self.line.live[dl], self.combo_base + 1 - mode
+        target, live_now = self.delay_table[self.rows, dl], self.live_table[self.rows, dl]
+        combo_now = self.combo_base + 1 - mode
         if self.word == 0:
             self.last_phase, self.last_delay, self.last_target = self.rotator.phase[code], target, target
             self.last_live, self.last_combo = live_now, combo_now
@@ -202,7 +219,7 @@ class Core:
         self.last_d250 = d250
 
         # DETECTORS AT THE WORD'S END
-        fine, coarse = self.line.detectors(delays[:, -1], live[:, -1], detector)
+        fine, coarse = clock.detect(delays[:, -1], live[:, -1], detector, self.detector_offset, self.coarse_excess)
         self.t9_edges += (live > clock.TAPS).sum(axis=1)
 
         # DATA SAMPLES AGAINST THE BITS SENT

@@ -56,6 +56,7 @@ module dl_cal #(
     logic       bits_left;
     logic [6:0] counter, long_count, short_count, coarse_count, long_now, short_now, coarse_now;
     logic       sampling, last_word, event_now, reads_long;
+    logic       slid_down, slid_up;         // a side of the bracket moved once
 
     // SYNCHRONISERS AND LINE ACTIVITY
     sync2 u_fine (.clk(clk), .rst_n(rst_n), .d(pd_fine), .q(fine));
@@ -130,6 +131,8 @@ module dl_cal #(
             resume_kind <= SEARCH;
             bit_index <= 3'd7;
             bits_left <= 1'b1;
+            slid_down <= 1'b0;
+            slid_up <= 1'b0;
             counter <= 7'd0;
             long_count <= 7'd0;
             short_count <= 7'd0;
@@ -171,6 +174,8 @@ module dl_cal #(
                         result <= 8'd0;
                         bit_index <= 3'd7;
                         bits_left <= 1'b1;
+                        slid_down <= 1'b0;
+                        slid_up <= 1'b0;
                         state <= NEXT;
                     end
                 end
@@ -230,11 +235,18 @@ module dl_cal #(
                                     stop(FLOOR);
                                 end else if (coarse_now > COARSE_MAX) begin
                                     stop(COARSE);
-                                end else if (long_now < AGREE) begin
-                                    stop((result == 8'd0) ? RANGE_LOW : BRACKET);
-                                end else begin
+                                end else if (long_now >= AGREE) begin
                                     code <= code_up;
                                     start_step(HIGH);
+                                end else if (!slid_down && can_step_down) begin
+                                    // Detector noise at the crossing can make the search's last read
+                                    // and this one disagree, so the code below is tried once.
+                                    slid_down <= 1'b1;
+                                    result <= code_down;
+                                    code <= code_down;
+                                    start_step(LOW);
+                                end else begin
+                                    stop((result == 8'd0) ? RANGE_LOW : BRACKET);
                                 end
                             end
                             default: begin
@@ -245,6 +257,13 @@ module dl_cal #(
                                     counter <= 7'd0;
                                     long_count <= 7'd0;
                                     short_count <= 7'd0;
+                                end else if (alive && !slid_up && !code_top) begin
+                                    // The same once above: R + 2 must read short, and R + 1 becomes the
+                                    // result if it read long.
+                                    slid_up <= 1'b1;
+                                    if (long_now >= AGREE) result <= code;
+                                    code <= code_up;
+                                    start_step(HIGH);
                                 end else begin
                                     stop(BRACKET);
                                 end

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 module lane_logic #(
     // CDR
-    parameter int K_DEFAULT = 2,
+    parameter int K_DEFAULT = 3,
+    parameter int MODE_K = 2,
     parameter int NCO_WIDTH = 10,
     parameter int FREQ_WIDTH = 10,
     parameter int FREQ_GAIN = 8,
@@ -25,7 +26,7 @@ module lane_logic #(
     parameter int CAL_TIMEOUT = 1250,
     parameter int MODE_TIMEOUT = 2500,
     parameter int MODE_LOCK_TIMEOUT = 250,
-    parameter int MODE_SETTLE = 128,
+    parameter int MODE_SETTLE = 64,
     parameter int SCAN_SKIP = 3,
     parameter int SCAN_WORDS = 4,
     parameter int SCAN_MAX = 10,
@@ -34,6 +35,7 @@ module lane_logic #(
     parameter int SCAN_REPEATS = 2,
     parameter int RELOCK_WORDS = 8,
     parameter int FIRST_MODE = 1,
+    parameter int SHORT_BONUS = 3,
     parameter int LOCK_TIMEOUT = 2500,
     parameter int PRBS_WORDS = 250,
     // PRBS checker
@@ -156,7 +158,8 @@ module lane_logic #(
         .CAL_TIMEOUT(CAL_TIMEOUT), .MODE_TIMEOUT(MODE_TIMEOUT), .MODE_LOCK_TIMEOUT(MODE_LOCK_TIMEOUT),
         .MODE_SETTLE(MODE_SETTLE), .SCAN_SKIP(SCAN_SKIP), .SCAN_WORDS(SCAN_WORDS), .SCAN_MAX(SCAN_MAX),
         .SCAN_MIN_TRANSITIONS(SCAN_MIN_TRANSITIONS), .SCAN_WRONG_SHIFT(SCAN_WRONG_SHIFT), .SCAN_REPEATS(SCAN_REPEATS),
-        .RELOCK_WORDS(RELOCK_WORDS), .FIRST_MODE(FIRST_MODE), .LOCK_TIMEOUT(LOCK_TIMEOUT), .PRBS_WORDS(PRBS_WORDS)
+        .RELOCK_WORDS(RELOCK_WORDS), .FIRST_MODE(FIRST_MODE), .SHORT_BONUS(SHORT_BONUS), .LOCK_TIMEOUT(LOCK_TIMEOUT),
+        .PRBS_WORDS(PRBS_WORDS)
     ) u_sequencer (
         .clk(clk125), .rst_n(rst125_n), .start(start), .mode_force(mode_force), .mode_long(mode_long),
         .prbs_fail_enable(prbs_fail_enable), .cal_done(cal_done), .cal_fail(cal_fail), .cdr_locked(cdr_locked),
@@ -170,11 +173,11 @@ module lane_logic #(
     );
 
     // REGISTERS
-    regs #(.K_DEFAULT(K_DEFAULT), .FREQ_WIDTH(FREQ_WIDTH)) u_regs (
+    regs #(.K_DEFAULT(K_DEFAULT), .MODE_K(MODE_K), .FREQ_WIDTH(FREQ_WIDTH)) u_regs (
         .clk(clk125), .rst_n(rst125_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write),
         .reg_rdata(reg_rdata), .start(start), .mode_force(mode_force), .mode_long(mode_long),
-        .threshold(threshold), .prbs31(prbs31), .prbs_fail_enable(prbs_fail_enable), .trim_off(trim_off),
-        .loopback(loopback), .walk(walk), .walk_code(walk_code), .prbs_clear(prbs_clear_command),
+        .threshold(threshold), .scanning(state == 3'd2), .prbs31(prbs31), .prbs_fail_enable(prbs_fail_enable),
+        .trim_off(trim_off), .loopback(loopback), .walk(walk), .walk_code(walk_code), .prbs_clear(prbs_clear_command),
         .prbs_inject(prbs_inject), .state(state), .fail_reason(fail_reason), .ready(ready), .fail(fail),
         .cdr_locked(cdr_locked), .prbs_locked(prbs_locked), .rotator_code(rotator_code),
         .dl_code(code_register), .score_short(score_short), .score_long(score_long),

@@ -1,7 +1,8 @@
 // Control and status registers on a 16-bit port synchronous to clk125, read data registered.
 `timescale 1ns / 1ps
 module regs #(
-    parameter int K_DEFAULT = 2,
+    parameter int K_DEFAULT = 3,
+    parameter int MODE_K = 2,           // K while the sequencer scans the modes, unless forced
     parameter int FREQ_WIDTH = 10
 ) (
     input  logic                         clk,
@@ -16,6 +17,7 @@ module regs #(
     output logic                         mode_force,
     output logic                         mode_long,
     output logic [1:0]                   threshold,      // K in use
+    input  logic                         scanning,       // sequencer in MODE
     output logic                         prbs31,
     output logic                         prbs_fail_enable,
     output logic                         trim_off,
@@ -113,7 +115,7 @@ module regs #(
     end
 
     always_comb begin
-        if (!k_force) threshold = K_RESET;
+        if (!k_force) threshold = scanning ? 2'(MODE_K) : K_RESET;
         else if (k_value == 2'd0) threshold = 2'd1;
         else threshold = k_value;
     end

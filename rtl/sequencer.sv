@@ -4,7 +4,7 @@ module sequencer #(
     parameter int CAL_TIMEOUT = 1250,        // words, 10 us
     parameter int MODE_TIMEOUT = 2500,       // words for the whole mode choice
     parameter int MODE_LOCK_TIMEOUT = 250,   // words for one mode to lock
-    parameter int MODE_SETTLE = 128,         // locked words before a mode's scan, for the frequency path
+    parameter int MODE_SETTLE = 64,          // locked words before a mode's scan, for the frequency path
     parameter int SCAN_SKIP = 3,             // words between reaching a scan offset and counting
     parameter int SCAN_WORDS = 4,            // words counted at a scan point
     parameter int SCAN_MAX = 10,             // largest scan offset in steps, at most 13
@@ -12,7 +12,8 @@ module sequencer #(
     parameter int SCAN_WRONG_SHIFT = 4,      // clean when wrong votes <= transitions >> shift
     parameter int SCAN_REPEATS = 2,          // clean visits in a row that settle a side, 1 to 3
     parameter int RELOCK_WORDS = 8,          // locked words after each scan point, at least 2
-    parameter int FIRST_MODE = 1,            // mode scanned first, which also wins a tie
+    parameter int FIRST_MODE = 1,            // mode scanned first
+    parameter int SHORT_BONUS = 3,           // steps added to the short mode's score, which wins a tie
     parameter int LOCK_TIMEOUT = 2500,       // words, 20 us
     parameter int PRBS_WORDS = 250           // words of PRBS check, 2 us
 ) (
@@ -74,6 +75,7 @@ module sequencer #(
     localparam logic [5:0]  WIDTH_BASE = 6'd27;      // one UI of 26 steps, plus one for the two clean ends
     localparam logic [9:0]  MIN_TRANSITIONS = 10'(SCAN_MIN_TRANSITIONS);
     localparam logic        FIRST = FIRST_MODE != 0;
+    localparam logic [5:0]  BONUS = 6'(SHORT_BONUS);
 
     logic [15:0] timer;
     logic [11:0] sub_timer;
@@ -134,6 +136,19 @@ module sequencer #(
     assign spread = {1'b0, plus_clean} + {1'b0, minus_clean};
     // Best score the scan in progress can still reach
     assign spread_bound = {1'b0, plus_done ? plus_clean : plus_next} + {1'b0, minus_done ? minus_clean : minus_next};
+
+    // CHOICE
+    // The short mode's score counts SHORT_BONUS more and wins a tie, so that the long mode is chosen only for a
+    // clearly wider eye. A mode that scored zero never wins. The second mode's scan stops once its bound can
+    // no longer win.
+    function automatic logic second_beats(input logic [4:0] second, input logic [4:0] first);
+        logic [5:0] second_weighed, first_weighed;
+        second_weighed = {1'b0, second} + (FIRST ? BONUS : 6'd0);
+        first_weighed = {1'b0, first} + (FIRST ? 6'd0 : BONUS);
+        if (second == 5'd0) return 1'b0;
+        if (first == 5'd0) return 1'b1;
+        return FIRST ? second_weighed >= first_weighed : second_weighed > first_weighed;
+    endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -321,9 +336,8 @@ module sequencer #(
             second_mode <= 1'b1;
             begin_mode(!ctle_long);
         end else begin
-            // A tie keeps the first mode
             mode_done <= 1'b1;
-            if (mode_score > first_score) ctle_long <= ctle_long;
+            if (second_beats(mode_score, first_score)) ctle_long <= ctle_long;
             else ctle_long <= !ctle_long;
             if (mode_score == 5'd0 && first_score == 5'd0) halt(NO_EYE);
         end
@@ -407,7 +421,7 @@ module sequencer #(
 
             M_RELOCK: begin
                 if (sub_timer >= RELOCK_LIMIT - 12'd1) begin
-                    if ((plus_done && minus_done) || (second_mode && bound <= first_score)) begin
+                    if ((plus_done && minus_done) || (second_mode && !second_beats(bound, first_score))) begin
                         record_score(plus_done && minus_done ? score : bound, 1'b1);
                     end else if (pick_minus) begin
                         next_point(1'b1, minus_next);

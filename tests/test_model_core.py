@@ -227,3 +227,29 @@ def test_speed_measure_reports_per_bit_and_per_word():
     assert cpu > 0
     assert per_mbit == pytest.approx(cpu / (20 * 16 * 2) * 1e6)
     assert per_word == pytest.approx(cpu / 20)
+
+
+def test_each_case_may_have_a_delay_line_of_its_own():
+    short = ideal.delayline(delays=(2.44e-9, 1.165e-9))  # one period at code 88, 40 codes below the default's
+    dead = ideal.delayline(dead=[(0, 255, 8)])
+    core = Core(ideal.ideal(), [quiet(), Case(link=Link(rj_rms=0.0), supply_noise=False, delayline=short),
+                                Case(link=Link(rj_rms=0.0), supply_noise=False, delayline=dead)])
+    sa, sb, w = (pack(part) for part in rotator_map(CENTRED))
+    words = [core.step(np.full(3, sa), np.full(3, sb), np.full(3, w), np.full(3, 108), np.ones(3)) for _ in range(40)]
+    # code 108 is 100 ps long on the default line and 100 ps short on the other, and t9 is dead on the third
+    assert words[-1].pd_fine.tolist() == [False, True, False]
+    delays = (words[-1].times[:, -1, 7] - words[-1].times[:, -1, 0]) * 8 / 7
+    assert delays[0] == pytest.approx(2e-9 + 100e-12, abs=0.1e-12)
+    assert delays[1] == pytest.approx(2e-9 - 100e-12, abs=0.1e-12)
+    toggles = np.array([word.t9_div for word in words[20:]])
+    assert all(word.clk250.all() for word in words)
+    assert toggles[:, 0].any() and not toggles[:, 0].all() and not toggles[:, 2].any()
+
+
+def test_a_case_without_a_line_of_its_own_matches_the_figures_line():
+    line = ideal.delayline(sigma=2e-12, detector_noise=1e-12)
+    shared = run(Core(ideal.ideal(delayline=line), [quiet()]), 20, dl_code=120)
+    own = run(Core(ideal.ideal(), [Case(link=Link(rj_rms=0.0), supply_noise=False, delayline=line)]), 20, dl_code=120)
+    for a, b in zip(shared, own):
+        assert np.array_equal(a.times, b.times)
+        assert np.array_equal(a.pd_fine, b.pd_fine)

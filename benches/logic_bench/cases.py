@@ -1,0 +1,153 @@
+import dataclasses
+import os
+
+import numpy as np
+
+from benches.logic_bench import curves
+from model import figures as model_figures
+from model.clock import DL_CODES
+from model.core import Case
+from model.transmitter import Link
+
+# Registers and their fields (doc/logic.md, Registers)
+CONTROL, WALK, COMMAND, STATUS, CODES, MODE, PRBS_ERRORS, WATCHDOG, CAL, FLOOR, FREQUENCY, ELAPSED = range(12)
+START, MODE_FORCE, MODE_LONG, K_FORCE = 1, 1 << 1, 1 << 2, 1 << 3
+PRBS31, PRBS_FAIL, TRIM_OFF, LOOPBACK, WALK_ON = 1 << 6, 1 << 7, 1 << 8, 1 << 9, 1 << 10
+RESET_STATE, DL_CAL, MODE_STATE, LOCK, PRBS_CHECK, READY, FAIL = range(7)
+NO_FAIL, CAL_FAIL, NO_EYE, MODE_TIME, LOCK_TIME, PRBS_MISMATCH = range(6)
+CAL_TIMED_OUT, RANGE_HIGH, RANGE_LOW, FLOOR_FAIL, COARSE, BRACKET = range(1, 7)
+
+# Time-outs of the RTL and the two shortened in the bench (logic_bench_top.sv)
+CAL_TIMEOUT, MODE_TIMEOUT, LOCK_TIMEOUT = 1250, 2500, 2500
+CAL_SHORT_TIMEOUT, MODE_SHORT_TIMEOUT = 150, 400
+
+SJ = {"sj_uipp": 0.3, "sj_hz": 1e6}
+LOCK_CODES = (0, 13, 27, 40, 53, 66, 79, 92, 101)
+PLANT_FIRST, PLANT_SPACING, PLANT_COUNT = 16000, 997, 50
+
+
+def k_value(k):
+    return K_FORCE | (k << 4)
+
+
+@dataclasses.dataclass
+class BenchCase:
+    name: str
+    core: Case
+    control: int = None  # CONTROL written with start = 0 and then with start = 1; None leaves the lane to start from reset
+    walk: int = None  # rotator code walked to before start
+    outcome: str = "ready"  # or "fail"
+    fail_reason: int = NO_FAIL
+    cal_reason: int = 0
+    timeout: tuple = None  # (state, words) whose time-out must end it
+    mode_long: bool = None  # mode that READY must be in
+    cal_code: int = None  # crossing of 2 ns that the calibration must land within one code of
+    above: int = None  # highest dead code, which the calibration must end above
+    watchdog: bool = False  # the watchdog must fire
+    pd_fine: int = None  # detector stuck at this value
+    planted: bool = False  # planted errors, counted exactly
+    prbs_lock: bool = True  # the PRBS checker must lock (or never claim a lock)
+    k: int = None  # K forced
+    short: str = None  # "cal" or "mode": the time-out shortened for this case
+    groups: tuple = ()  # figures the case feeds: "bringup", "lock", "tracking"
+    curve_note: str = ""
+
+
+def seeded(number, channel, **link):
+    """A model case with seeds of its own and the lane's noise: supply, 2 ps rms random jitter, 1 mV sampler
+    noise, sampler offsets drawn at sigma 12 mV. LOGIC_BENCH_SEEDS moves every seed, for tuning on more draws."""
+    number += int(os.environ.get("LOGIC_BENCH_SEEDS", 0))
+    return Case(channel=channel, sampler_seed=number, mismatch_seed=number, noise_seed=number, supply_seed=number,
+                link=Link(jitter_seed=number, **link))
+
+
+def planted_errors():
+    return [PLANT_FIRST + PLANT_SPACING * k for k in range(PLANT_COUNT)]
+
+
+def build(typical=None, folder=curves.CASES):
+    """Every case of the logic bench, in a fixed order."""
+    typical = typical or model_figures.load().delayline
+    made = []
+
+    def add(name, channel, link=None, **options):
+        link = dict(link or {})
+        line = options.pop("line", None)
+        core = seeded(len(made) + 1, channel, **link)
+        if line is not None:
+            core.delayline = line
+        made.append(BenchCase(name, core, **options))
+
+    # BRING-UP AND MODE CHOICE
+    add("bringup_board", "long", control=PRBS_FAIL, mode_long=True, groups=("bringup", "lock", "tracking"))
+    add("bringup_package", "short", control=PRBS_FAIL, mode_long=False, groups=("bringup", "lock", "tracking"))
+    for channel, mode_long in (("long", True), ("short", False)):
+        for ppm in (300, -300):
+            sign = "plus" if ppm > 0 else "minus"
+            add(f"ppm_{sign}300_{'board' if mode_long else 'package'}", channel, dict(ppm=ppm, **SJ),
+                control=PRBS_FAIL, mode_long=mode_long, groups=("bringup", "lock", "tracking"))
+
+    # LOCK FROM CODES SPREAD OVER THE ROTATOR, MODE FORCED
+    for index, code in enumerate(LOCK_CODES):
+        channel = "long" if index % 2 == 0 else "short"
+        ppm = 300 if index % 4 < 2 else -300
+        force = MODE_FORCE | (MODE_LONG if channel == "long" else 0)
+        add(f"lock_from_{code}", channel, dict(ppm=ppm, **SJ), control=force | PRBS_FAIL, walk=code,
+            mode_long=channel == "long", groups=("lock", "tracking"))
+
+    # PRBS
+    add("prbs7_clean", "long", control=PRBS_FAIL, groups=("tracking",))
+    add("prbs31_clean", "short", dict(pattern=31), control=PRBS31 | PRBS_FAIL, groups=("tracking",))
+    add("prbs7_planted", "long", dict(errors=planted_errors()), planted=True)
+    add("prbs31_planted", "short", dict(pattern=31, errors=planted_errors()), control=PRBS31, planted=True)
+    add("prbs31_sent_prbs7_checked", "long", dict(pattern=31), prbs_lock=False)
+    add("prbs31_sent_prbs7_checked_fail", "long", dict(pattern=31), control=PRBS_FAIL, prbs_lock=False,
+        outcome="fail", fail_reason=PRBS_MISMATCH)
+
+    # CALIBRATION ON MEASURED CURVES AND STAND-INS
+    add("cal_model_tt", "long", cal_code=curves.crossing(typical), curve_note=typical.run.command)
+    for curve in curves.found(folder):
+        line = curves.line_figures(typical, curve)
+        dead = max((high for _, high, _ in curve.dead), default=None)
+        add(f"cal_{curve.name}", "long", line=line, cal_code=curves.crossing(line), above=dead,
+            curve_note=("stand-in: " if curve.stand_in else "") + curve.header[0])
+
+    # DEAD LINE: T9 BELOW A CLIFF, AND T8 WITH THE LANE'S CLOCK
+    cliff = dataclasses.replace(typical, dead=[(0, 86, 8)])
+    add("cal_t9_dead_below_86", "long", line=cliff, cal_code=curves.crossing(cliff), above=86)
+    stopped = dataclasses.replace(typical, dead=[(0, 70, 6)])
+    add("cal_t8_dead_below_70", "long", line=stopped, cal_code=curves.crossing(stopped), above=70, watchdog=True)
+
+    # CALIBRATION THAT CANNOT SUCCEED
+    # A pd_fine stuck short walks the search to code 0, where this line is 2.5 ns long and pd_coarse, checked
+    # first, reads long.
+    add("cal_pd_fine_stuck_high", "long", pd_fine=1, outcome="fail", fail_reason=CAL_FAIL, cal_reason=COARSE,
+        timeout=(DL_CAL, CAL_TIMEOUT))
+    add("cal_pd_fine_stuck_low", "long", pd_fine=0, outcome="fail", fail_reason=CAL_FAIL, cal_reason=RANGE_HIGH,
+        timeout=(DL_CAL, CAL_TIMEOUT))
+    codes = np.arange(DL_CODES)
+    too_long = dataclasses.replace(typical, curve_codes=codes, curve_delays=2.3e-9 - codes * 1e-12)
+    too_short = dataclasses.replace(typical, curve_codes=codes, curve_delays=1.95e-9 - codes * 1e-12)
+    add("cal_too_long_at_255", "long", line=too_long, outcome="fail", fail_reason=CAL_FAIL, cal_reason=RANGE_HIGH,
+        timeout=(DL_CAL, CAL_TIMEOUT))
+    add("cal_too_short_at_0", "long", line=too_short, outcome="fail", fail_reason=CAL_FAIL, cal_reason=RANGE_LOW,
+        timeout=(DL_CAL, CAL_TIMEOUT))
+
+    # TIME-OUTS
+    add("timeout_cal", "long", outcome="fail", fail_reason=CAL_FAIL, cal_reason=CAL_TIMED_OUT, short="cal",
+        timeout=(DL_CAL, CAL_SHORT_TIMEOUT))
+    add("timeout_mode", "long", outcome="fail", fail_reason=MODE_TIME, short="mode", timeout=(MODE_STATE, MODE_SHORT_TIMEOUT))
+    add("timeout_lock_idle_line", "long", dict(pattern=[0]), control=MODE_FORCE | MODE_LONG, outcome="fail",
+        fail_reason=LOCK_TIME, timeout=(LOCK, LOCK_TIMEOUT))
+    add("no_eye_idle_line", "long", dict(pattern=[0]), outcome="fail", fail_reason=NO_EYE,
+        timeout=(MODE_STATE, MODE_TIMEOUT))
+
+    # FORCED MODE AND K
+    add("forced_long_on_package", "short", control=MODE_FORCE | MODE_LONG | PRBS_FAIL, mode_long=True,
+        groups=("tracking",))
+    add("forced_short_on_package", "short", dict(ppm=300, **SJ), control=MODE_FORCE | PRBS_FAIL, mode_long=False,
+        groups=("tracking",))
+    for k in (1, 2):
+        add(f"forced_k{k}", "long", dict(ppm=-300, **SJ), control=k_value(k) | PRBS_FAIL, k=k, mode_long=True,
+            groups=("lock",))
+    return made

@@ -65,8 +65,8 @@ and map together do not fit one clk125 period at the slow corner.
 
 ## CDR
 
-The word vote enters an accumulator with threshold K (1 to 3). Reaching +K or -K requests one step
-and clears it. The frequency path integrates the votes with gain FREQ_GAIN into a signed rate F and
+The word vote enters an accumulator with threshold K (1 to 3, K_DEFAULT unless forced, and MODE_K
+while the sequencer scans the modes). Reaching +K or -K requests one step and clears it. The frequency path integrates the votes with gain FREQ_GAIN into a signed rate F and
 adds F to an NCO every word, so its carry requests a step at F / 2^NCO_WIDTH steps a word (an offset
 of 300 ppm is |F| = 128 with the defaults). Phase, frequency and scan requests add into one pending
 count, and the rotator takes at most one step a word. A step the rotator cannot take yet stays
@@ -111,8 +111,14 @@ floor to one above that code. No later code, in the search or the background, go
 floor, and trials below it read long without a measurement.
 
 The result R must then pass three checks, each on at least BRACKET_AGREE of 16 samples: pd_coarse
-short at R, pd_fine long at R and pd_fine short at R + 1. The search and the checks take 182 words
-(1.46 µs) from the start of DL_CAL, after which the code is R. In the background the code moves up
+short at R, pd_fine long at R and pd_fine short at R + 1. Near the crossing the detector's noise
+can make a code read neither way with that agreement, or disagree with the search's majority, so
+each side may move once. When R does not read long, R - 1 (never onto the floor) becomes the result
+and is checked in its place. When R + 1 does not read short, R + 2 must, and R + 1 becomes the
+result if it read long. The calibration therefore ends on a code that read long with agreement
+and has a code reading short with agreement at most two above it. The search and the checks take
+182 words (1.46 µs) from the start of DL_CAL, 218 words when both sides move, after which the code
+is R. In the background the code moves up
 one LSB when TRIM_AGREE of TRIM_WINDOW samples read long and down one when as many read short, never
 onto the floor. With a clean detector this alternates between R and R + 1 every 66 words. Register
 bit trim_off stops it.
@@ -125,7 +131,7 @@ bit trim_off stops it.
 | range low | 3 | R = 0 and code 0 reads short |
 | floor | 4 | R at or below a dead code, or the line dead at R or at 255 in the background |
 | coarse | 5 | pd_coarse long at R |
-| bracket | 6 | R not long or R + 1 not short |
+| bracket | 6 | R not long, or neither R + 1 nor R + 2 short, after the moves above |
 
 On a failure the code returns to 128.
 
@@ -183,7 +189,7 @@ count is cleared and READY follows when the checker is locked with no error, or 
 prbs_fail is clear.
 
 In MODE we lock in each CTLE mode in turn, long first (FIRST_MODE), and measure the eye's width from
-edge votes:
+edge votes, with the loop at K = MODE_K:
 
 1. Restart the lock detector and wait for lock, at most MODE_LOCK_TIMEOUT words. A mode that does
    not lock scores zero.
@@ -199,14 +205,23 @@ edge votes:
 
 With first clean offsets k+ and k-, the crossings spread over about k+ + k- - 1 steps and the score
 is the width left of one UI, 27 - k+ - k- steps. A side that never turns clean counts at SCAN_MAX +
-1, and a mode with no clean offset on either side scores zero. The second mode must score more than
-the first to win, and its scan stops once it can no longer do so, so its score is then the best it
-could still have reached. When both modes score zero the sequencer fails with reason 2. A visit
+1, and a mode with no clean offset on either side scores zero. The short mode's score counts
+SHORT_BONUS steps more and wins a tie, so the long mode is chosen only for an eye at least
+SHORT_BONUS + 1 steps wider, and a mode that scored zero never wins. The second mode's scan stops
+once it can no longer win, so its score is then the best it could still have reached. When both
+modes score zero the sequencer fails with reason 2. A visit
 takes about 2k + SCAN_SKIP + SCAN_WORDS + RELOCK_WORDS + 3 words.
 
 The repeats are there for sinusoidal jitter. While the phase path is frozen the crossings keep
 moving (0.3 UIpp at 1 MHz is up to 0.2 steps a word) and the frequency path extrapolates only the
 rate it held at the freeze, so a single visit of a wide eye can look clean.
+
+The bonus is there because the package route's eye is about as wide in either mode (0.904 UI long
+and 0.922 UI short in the model's typical pulse responses), so its two scores differ by the scan's
+noise. In bring-ups of the logic bench around the model, with ±300 ppm and sinusoidal jitter among
+them, the scan put the package route's long mode at most 2 steps above its short mode, and the board
+trace's long mode 5 or more steps above its short mode (design note, Logic: the package route brought
+up in long mode).
 
 ## PRBS
 
@@ -230,7 +245,7 @@ zero.
 | 0 | CONTROL | rw | 0 start (reset 1), 1 mode_force, 2 mode_long, 3 k_force, 5:4 k_value (reset K_DEFAULT, 0 reads as 1), 6 prbs31, 7 prbs_fail, 8 trim_off, 9 loopback, 10 walk |
 | 1 | WALK | rw | 6:0 code to walk the rotator to while in RESET with walk set, one step every four words (above 103 stores 103) |
 | 2 | COMMAND | w | 0 clear the PRBS error count, 1 flip one looped-back bit |
-| 3 | STATUS | r | 2:0 state, 5:3 fail reason, 6 ready, 7 fail, 8 CDR lock, 9 PRBS lock, 10 cal_fail, 11 watchdog flag, 13:12 K in use |
+| 3 | STATUS | r | 2:0 state, 5:3 fail reason, 6 ready, 7 fail, 8 CDR lock, 9 PRBS lock, 10 cal_fail, 11 watchdog flag, 13:12 K in use (MODE_K in MODE unless forced) |
 | 4 | CODES | r | 6:0 rotator code, 15:8 delay-line code register (before the force) |
 | 5 | MODE | r | 4:0 short-mode score, 9:5 long-mode score, 10 short locked, 11 long locked, 12 mode chosen, 13 ctle_long |
 | 6 | PRBS_ERRORS | r | 15:0 wrong bits since the last clear |
@@ -245,7 +260,8 @@ zero.
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| K_DEFAULT | 2 | K when not forced |
+| K_DEFAULT | 3 | K when not forced |
+| MODE_K | 2 | K in MODE when not forced |
 | NCO_WIDTH | 10 | NCO bits, rate resolution 2^-NCO_WIDTH steps a word |
 | FREQ_WIDTH | 10 | Signed bits of F, at most NCO_WIDTH + 1 |
 | FREQ_GAIN | 8 | Change of F a vote |
@@ -258,12 +274,13 @@ zero.
 | TRIM_WINDOW, TRIM_AGREE | 64, 48 | Background step (SETTLE_WORDS + TRIM_WINDOW at most 127) |
 | WATCHDOG_DIVIDE_BITS, WATCHDOG_LIMIT, HEARTBEAT_BIT | 3, 16, 2 | Watchdog tick, limit in ticks, heartbeat bit |
 | CAL_TIMEOUT, MODE_TIMEOUT, LOCK_TIMEOUT | 1250, 2500, 2500 | State time-outs in words |
-| MODE_LOCK_TIMEOUT, MODE_SETTLE | 250, 128 | Words to lock a mode, words before its scan |
+| MODE_LOCK_TIMEOUT, MODE_SETTLE | 250, 64 | Words to lock a mode, words before its scan |
 | SCAN_SKIP, SCAN_WORDS, RELOCK_WORDS | 3, 4, 8 | Scan visit timing in words, RELOCK_WORDS at least 2 |
 | SCAN_MAX | 10 | Largest scan offset, at most 13 |
 | SCAN_MIN_TRANSITIONS, SCAN_WRONG_SHIFT | 16, 4 | Clean visit |
 | SCAN_REPEATS | 2 | Clean visits in a row for a clean offset, 1 to 3 |
-| FIRST_MODE | 1 | Mode scanned first, which keeps a tie |
+| FIRST_MODE | 1 | Mode scanned first |
+| SHORT_BONUS | 3 | Steps added to the short mode's score, which also wins a tie |
 | PRBS_WORDS | 250 | Length of PRBS_CHECK |
 | PRBS_SYNC_WORDS, PRBS_BAD_BITS, PRBS_RESYNC_WORDS | 4, 4, 4 | Checker lock and loss, PRBS_SYNC_WORDS at least 2 |
 
@@ -286,8 +303,78 @@ zero.
 ## Checks
 
 - `verilator --lint-only -Wall` and Yosys (`read_slang`, `synth -top lane_logic`) read the RTL with
-  no warning and no latch (`tests/test_rtl.py`). Yosys 0.69 maps the design to 4727 generic cells,
-  702 of them flops, without a liberty file.
+  no warning and no latch (`tests/test_rtl.py`). Yosys 0.69 maps the design to 4883 generic cells,
+  704 of them flops, without a liberty file.
 - The reset test (`benches/logic_reset.py`, Icarus) checks every output bit after each rising clk250
   edge from reset through 100 clk125 cycles, with d250 = 0x3333, pd_fine = 1, pd_coarse = 0 and
   t9_div = 0, and reads `reset_unknowns = 0`.
+- The logic bench (`python3 -m benches.logic`) runs the reset test and then the cases below, and
+  prints `reset_unknowns` and `failures`.
+
+## Logic bench
+
+The bench closes the logic's loops around the model's core (`model/core.py`) at its typical
+figures. A wrapper (`benches/logic_bench/logic_bench_top.sv`) holds one lane_logic a case and makes
+clk250, ph_ref and reset. cocotb (`benches/logic_bench/bench.py`) wakes at each falling clk125 edge,
+reads every lane's outputs as one vector, steps the core once for all cases with those controls and
+writes back both demux words of the next clk125 word, the detectors, a clk250 enable and the
+register port. The wrapper launches each demux word after a falling clk250 edge. While the core
+finds t8 dead, the lane's clk250 stops for two edges at a time, so its clk125 keeps the bench's
+phase; this stops the lane half a word later than the line would. A case ends with reads of the
+status registers, after which its clock stops.
+
+On every word of every case the bench checks that:
+
+- the rotator state equals a code of the model's map;
+- a mux select changes only while its side carries no unit before and after the word, and never
+  with a weight;
+- the rotator code is the one that a reference predicts: the word vote and threshold accumulator
+  computed from the demux words the bench sent, the pending count, and the rotator taking one step
+  a word unless an empty side's select is wrong. The frequency and external steps, the loop's enable
+  and freeze and K are read from inside the lane. A vote moves the controls at the second rising
+  clk125 edge after the one that takes the newer demux word (Data path and loop delay).
+
+Each case then checks its outcome: READY, or FAIL with its reason (and calibration fail code) within
+its time-out, the CTLE mode chosen, the calibrated code within one code of the curve's crossing of
+2 ns (the highest live code at one period or more) and above any dead code, a watchdog event, and
+the PRBS count. Planted errors must be counted exactly, as the model's wrong bits between the
+bench's clear of the count in READY and its read, with no wrong bit within 24 words of either end.
+
+| Group | Cases |
+|---|---|
+| Bring-up | Each channel with the mode chosen; each channel at +300 and -300 ppm with 0.3 UIpp at 1 MHz |
+| Lock | Nine rotator codes from 0 to 101 walked with WALK before start, mode forced, ±300 ppm with jitter |
+| PRBS | PRBS7 and PRBS31 clean and with planted errors; PRBS31 sent to a PRBS7 checker, with and without prbs_fail |
+| Calibration | The model's typical curve and every `tests/cases/delay_curve_*.csv`; t9 dead below code 86; t8 dead below code 70 (watchdog) |
+| Cannot calibrate | pd_fine stuck short and stuck long; a line too long at code 255 and too short at code 0 |
+| Time-outs | DL_CAL and MODE with shortened time-outs; LOCK and no eye on an idle line |
+| Forced | Long mode on the package route, short mode with jitter, K = 1 and K = 2 |
+
+Every case carries the model's noise: supply noise from the neighbours, 2 ps rms random jitter,
+1 mV rms sampler noise and sampler offsets drawn at sigma 12 mV, each from its own seed.
+
+Neither state time-out of DL_CAL nor of MODE can fire on a running clock with the default
+parameters: the search and checks end within 218 words, and the visit times above put the scan's
+worst case near 1950 words. Those two cases therefore run one lane each with CAL_TIMEOUT = 150 and MODE_TIMEOUT = 400.
+
+A curve file holds comment lines that name the run, the columns code, delay_ps, t9_alive and one
+row a code. A code with t9_alive = 0 is taken to keep t8, and so the lane's clock, running. Until
+the delayline bench's curves are placed under the same names, the files there are stand-ins that
+scale the typical curve and say so in their first line.
+
+Icarus runs the bench. On the same 43 cases the two simulators gave identical case results. A whole
+run took 92 to 111 s of CPU with Icarus 13 (79 to 94 s of it the simulation) and 146 to 155 s with
+Verilator 5.046 (10 s to verilate, about 120 s to compile the C++ at -O0, 15 to 18 s to simulate).
+Verilator schedules each lane's code apart, so its C++ grows with the number of lanes (14 MB for
+43), and at -Os its compile alone took 200 s. `--simulator verilator` still runs it.
+
+The parameters K_DEFAULT, MODE_K, MODE_SETTLE and SHORT_BONUS were set on this bench (design note,
+Logic: parameters tuned on the model). The figures below come from `python3 -m benches.logic`
+(model, typical figures, Icarus).
+
+| Figure | Value | Cases |
+|---|---|---|
+| Bring-up, reset to READY | 10.4 µs worst | Bring-up group, mode chosen |
+| Lock from the start of LOCK | 1.04 µs worst | Lock and bring-up groups, forced K included |
+| Peak tracking error in READY | 79.3 ps worst | 400 words of READY a case, forced K = 1 and 2 left out |
+
