@@ -60,3 +60,8 @@ crossed: venv
 
 lane-crossed: venv
 	$(PYTHON) tools/crossed.py lane
+
+# MODE CHOICE OVER SEED OFFSETS, OUTSIDE CI
+.PHONY: logic-seeds
+logic-seeds: venv
+	$(PYTHON) -m benches.logic_bench.seeds --first 0 --count 32 --jobs 2

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = "logic_bench_top"
 WRAPPER = ROOT / "benches" / "logic_bench" / f"{TOP}.sv"
 TEST_MODULE = "benches.logic_bench.bench"
-WORDS = 3000  # 24 us, a limit: LOCK's time-out on the idle line ends near word 2720
+WORDS = 4600  # 36.8 us, a limit: the longest cases end near word 4030
 # Verilator, for comparison: timing for the wrapper's clocks, and only the ports that cocotb uses made
 # public. Each lane's code is scheduled apart, about 14 MB of C++ for 43 lanes, so it is compiled at -O0.
 VERILATOR_ARGS = ["--timing", "-fno-inline", "--unroll-count", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
@@ -42,6 +42,11 @@ def parameters(chosen):
             raise BenchError(f"more than one case shortens the {short} time-out")
         if marked:
             found[key] = marked[0]
+    other = [index for index, case in enumerate(chosen) if case.other_pairing]
+    if len(other) > 1:
+        raise BenchError("more than one case pairs the demux words the other way")
+    if other:
+        found["OTHER_PAIRING"] = other[0]
     found["CAL_SHORT_TIMEOUT"] = bench_cases.CAL_SHORT_TIMEOUT
     found["MODE_SHORT_TIMEOUT"] = bench_cases.MODE_SHORT_TIMEOUT
     return found, names
@@ -73,19 +78,27 @@ def build_verilator(sources, given, build_dir, log_path, optimise=VERILATOR_OPTI
                 raise BenchError(f"verilator build: {command[0]} exited with {done.returncode} (see {log_path})")
 
 
-def run_cases(work, simulator="icarus", names=None, words=WORDS, root=ROOT, optimise=VERILATOR_OPTIMISE):
-    """Build the wrapper with the RTL under ROOT, run the cocotb bench and return its log's text."""
+def run_cases(work, simulator="icarus", names=None, words=WORDS, root=ROOT, optimise=VERILATOR_OPTIMISE, sweep=None):
+    """Build the wrapper with the RTL under ROOT, run the cocotb bench and return its log's text. SWEEP, a range of
+    seed offsets, runs the bring-up group at each of them instead of the cases."""
     from cocotb_tools import runner as cocotb_runner
 
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 2
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    chosen = bench_cases.build()
-    if names:
-        chosen = [case for case in chosen if case.name in names]
-        if len(chosen) != len(names):
-            raise BenchError(f"unknown cases among {', '.join(names)}")
+    if sweep is not None:
+        if names or not len(sweep) or list(sweep) != list(range(sweep[0], sweep[0] + len(sweep))):
+            raise BenchError("a sweep takes consecutive seed offsets and no case names")
+        chosen = bench_cases.sweep(sweep)
+    else:
+        chosen = bench_cases.build()
+        if names:
+            chosen = [case for case in chosen if case.name in names]
+            if len(chosen) != len(names):
+                raise BenchError(f"unknown cases among {', '.join(names)}")
     given, chosen_names = parameters(chosen)
+    extra = {"LOGIC_BENCH_SWEEP": f"{sweep[0]}:{len(sweep)}"} if sweep is not None else \
+        {"LOGIC_BENCH_CASES": ",".join(chosen_names)}
     sources = [*map(str, logic_reset.rtl_sources(root)), str(WRAPPER)]
     build_dir = work / f"build_{simulator}"
     log = work / "logic_bench.log"
@@ -99,8 +112,7 @@ def run_cases(work, simulator="icarus", names=None, words=WORDS, root=ROOT, opti
                          timescale=("1ps", "1ps"), log_file=work / f"build_{simulator}.log")
         results = runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
                               build_dir=build_dir, test_dir=work,
-                              extra_env={"LOGIC_BENCH_LOG": str(log), "LOGIC_BENCH_WORDS": str(words),
-                                         "LOGIC_BENCH_CASES": ",".join(chosen_names)},
+                              extra_env={"LOGIC_BENCH_LOG": str(log), "LOGIC_BENCH_WORDS": str(words), **extra},
                               log_file=work / f"sim_{simulator}.log", results_xml=str(work / "results.xml"))
     except (SystemExit, Exception) as error:
         raise BenchError(f"{simulator}: {error}") from None
@@ -148,7 +160,7 @@ def main(argv=None):
     print(f"failures = {sum(1 for reasons in cases.values() if reasons)}")
     print(f"cases = {len(cases)}")
     print(f"words = {words}")
-    for name in ("bringup_us", "lock_us", "track_error_ps"):
+    for name in ("bringup_us", "lock_us", "track_error_ps", "tracking_words", "loop_newest_ns", "loop_oldest_ns"):
         if name in figures:
             print(f"{name} = {figures[name]:.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -10,19 +10,20 @@ module cdr_filter #(
 ) (
     input  logic                         clk,
     input  logic                         rst_n,
-    input  logic                         vote_up,        // clock early, registered word vote
+    input  logic                         vote_up,        // clock early, word vote late in the word
     input  logic                         vote_down,      // clock late
     input  logic [1:0]                   threshold,      // K, 0 reads as 1
     input  logic                         enable,         // loop running
     input  logic                         freeze,         // phase path and frequency learning held
     input  logic                         restart_lock,
-    input  logic signed [4:0]            offset_target,  // scan offset in steps
+    input  logic signed [5:0]            offset_target,  // scan offset in steps
     input  logic                         walk,           // walk to walk_code instead
     input  logic [6:0]                   walk_code,
     input  logic [6:0]                   code,
+    input  logic [2:0]                   taken_for,      // rotator would take each vote's request
     input  logic                         taken,          // rotator took the request
-    output logic                         request_up,
-    output logic                         request_down,
+    output logic [2:0]                   requests_up,    // for a word vote down, none and up
+    output logic [2:0]                   requests_down,
     output logic                         prefer_up,
     output logic                         settled,        // offset reached, nothing pending
     output logic                         locked,
@@ -36,7 +37,8 @@ module cdr_filter #(
     localparam logic signed [FREQ_WIDTH:0] STEP = (FREQ_WIDTH + 1)'(FREQ_GAIN);
 
     logic signed [2:0]        accumulator, limit, pending, pending_next;
-    logic signed [4:0]        applied, applied_next;
+    logic                     request_up, request_down;
+    logic signed [5:0]        applied, applied_next;
     logic signed [7:0]        walk_distance;
     logic [NCO_WIDTH-1:0]     nco;
     logic signed [SUM_WIDTH-1:0] nco_sum;
@@ -53,8 +55,8 @@ module cdr_filter #(
     logic signed [9:0]        average, average_error;
 
     // PHASE PATH
-    // The registered vote arrives late in the word, so everything it meets is prepared from
-    // registers beforehand and the vote only selects.
+    // The word vote is formed late in the word, so everything it meets is prepared from registers
+    // beforehand for each of its three values, and the vote only selects.
     assign phase_active = enable & ~freeze;
     assign limit = (threshold == 2'd0) ? 3'sd1 : $signed({1'b0, threshold});
     assign reach_up = accumulator + 3'sd1 >= limit;
@@ -73,7 +75,7 @@ module cdr_filter #(
         if (walk_distance < 0) walk_distance = walk_distance + 8'sd104;
     end
 
-    assign applied_next = applied + (external_up ? 5'sd1 : 5'sd0) - (external_down ? 5'sd1 : 5'sd0);
+    assign applied_next = applied + (external_up ? 6'sd1 : 6'sd0) - (external_down ? 6'sd1 : 6'sd0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -120,8 +122,8 @@ module cdr_filter #(
     logic signed [3:0] frequency_step, total;
     logic signed [3:0] base [3];                // external step down, none, up
     logic [2:0]        up_for [3], down_for [3];  // phase step down, none, up
-    logic signed [2:0] stay_for [3][3], after_for [3][3];
-    logic [1:0]        base_index, phase_index;
+    logic signed [2:0] stay_for [3][3], after_for [3][3], pending_for [3];
+    logic [1:0]        base_index, phase_for [3];     // phase step for a vote down, none, up
 
     assign frequency_step = freq_up ? 4'sd1 : (freq_down ? -4'sd1 : 4'sd0);
     assign base[0] = frequency_step - 4'sd1;
@@ -141,10 +143,21 @@ module cdr_filter #(
     end
 
     assign base_index = external_up ? 2'd2 : (external_down ? 2'd0 : 2'd1);
-    assign phase_index = phase_up ? 2'd2 : (phase_down ? 2'd0 : 2'd1);
-    assign request_up = up_for[base_index][phase_index];
-    assign request_down = down_for[base_index][phase_index];
-    assign pending_next = taken ? after_for[base_index][phase_index] : stay_for[base_index][phase_index];
+    assign phase_for[0] = (phase_active && reach_down) ? 2'd0 : 2'd1;
+    assign phase_for[1] = 2'd1;
+    assign phase_for[2] = (phase_active && reach_up) ? 2'd2 : 2'd1;
+
+    always_comb begin
+        for (int c = 0; c < 3; c++) begin
+            requests_up[c] = up_for[base_index][phase_for[c]];
+            requests_down[c] = down_for[base_index][phase_for[c]];
+            pending_for[c] = taken_for[c] ? after_for[base_index][phase_for[c]] : stay_for[base_index][phase_for[c]];
+        end
+    end
+
+    assign request_up = vote_up ? requests_up[2] : (vote_down ? requests_up[0] : requests_up[1]);
+    assign request_down = vote_up ? requests_down[2] : (vote_down ? requests_down[0] : requests_down[1]);
+    assign pending_next = vote_up ? pending_for[2] : (vote_down ? pending_for[0] : pending_for[1]);
 
     assign settled = (applied == offset_target) && (pending == 3'sd0) && !offset_up && !offset_down;
 
@@ -166,7 +179,7 @@ module cdr_filter #(
         if (!rst_n) begin
             accumulator <= 3'sd0;
             pending <= 3'sd0;
-            applied <= 5'sd0;
+            applied <= 6'sd0;
             frequency <= '0;
             nco <= '0;
             freq_up <= 1'b0;

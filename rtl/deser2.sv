@@ -7,16 +7,16 @@ module deser2 (
     input  logic [15:0] d250,
     output logic        clk125,
     output logic [15:0] word,           // word[0] the oldest bit
-    output logic [4:0]  early,          // edges that voted early, of 16, one word after the word
+    output logic [4:0]  early,          // edges that voted early, of 16, one word after the vote
     output logic [4:0]  late,
-    output logic        vote_up,        // more early than late votes
+    output logic        vote_up,        // more early than late votes, in the clk125 period after the pair
     output logic        vote_down
 );
     logic        divider;
     logic [15:0] older;
     logic [7:0]  older_early, older_late, newer_early, newer_late;
     logic [1:0]  newer_tail;            // d14 and d15 of the newer word
-    logic [4:0]  early_count, late_count;
+    logic [15:0] older_sorted, newer_sorted;
 
     // Early and late bits of the eight edges that end a demux word. Edge 0 is the t8 sample of
     // the word before, so no edge waits for the next word.
@@ -39,8 +39,8 @@ module deser2 (
     endfunction
 
     // DIVIDER AND OLDER WORD
-    // The older word of a pair is taken on the clk250 edge where clk125 falls. Its votes are
-    // formed at 250 MHz and join the newer word on the next rising clk125 edge.
+    // The older word of a pair is taken on the clk250 edge where clk125 falls and holds until the
+    // clk250 edge after the next rising clk125 edge.
     always_ff @(posedge clk250 or negedge rst250_n) begin
         if (!rst250_n) begin
             divider <= 1'b0;
@@ -54,9 +54,8 @@ module deser2 (
     assign clk125 = divider;
 
     // PAIR
-    // The newer word's votes are formed on its way in and taken on the rising clk125 edge with the
-    // older word's, so the next clk125 period only counts them. The loop filter and the rotator
-    // map take the period after that.
+    // The rising clk125 edge takes the edge votes of both words, the newer word's formed on its
+    // way in.
     always_ff @(posedge clk125 or negedge rst125_n) begin
         if (!rst125_n) begin
             newer_tail <= 2'd0;
@@ -74,20 +73,27 @@ module deser2 (
     end
 
     // WORD VOTE
-    assign early_count = count16({newer_early, older_early});
-    assign late_count = count16({newer_late, older_late});
+    // Formed in the clk125 period after the pair and used by the loop filter in the same period.
+    // An edge votes early, late or not at all, so a word's early bits and inverted late bits hold
+    // 8 plus its early less its late votes in ones. The pair votes up when the newer word's count
+    // exceeds 8 plus the older word's late less early votes, which is the count of the older
+    // word's late bits and inverted early bits. Both counts come from sorting networks as
+    // thermometer codes, in ten levels of two-input gates, where an adder tree and a compare take
+    // about twice as many, and one code exceeds the other where it holds a one over a zero.
+    sort16 u_newer_sort (.bits({newer_early, ~newer_late}), .sorted(newer_sorted));
+    sort16 u_older_sort (.bits({older_late, ~older_early}), .sorted(older_sorted));
 
+    assign vote_up = |(newer_sorted & ~older_sorted);
+    assign vote_down = |(older_sorted & ~newer_sorted);
+
+    // EDGE COUNTS FOR THE SCAN
     always_ff @(posedge clk125 or negedge rst125_n) begin
         if (!rst125_n) begin
             early <= 5'd0;
             late <= 5'd0;
-            vote_up <= 1'b0;
-            vote_down <= 1'b0;
         end else begin
-            early <= early_count;
-            late <= late_count;
-            vote_up <= early_count > late_count;
-            vote_down <= late_count > early_count;
+            early <= count16({newer_early, older_early});
+            late <= count16({newer_late, older_late});
         end
     end
 endmodule

@@ -8,7 +8,8 @@ module dl_cal #(
     parameter int BRACKET_AGREE = 12,   // samples that must agree in the bracket and guard checks
     parameter int ALIVE_WORDS = 8,      // t9_div must change within this many samples, at most 31
     parameter int TRIM_WINDOW = 64,     // background samples a decision
-    parameter int TRIM_AGREE = 48       // background samples that must agree for a step
+    parameter int TRIM_AGREE = 48,      // background samples that must agree for a step
+    parameter int TRIM_PROBE = 32       // background windows between tries of the code above
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -47,6 +48,8 @@ module dl_cal #(
     localparam logic [6:0] COARSE_MAX = 7'(SAMPLES - BRACKET_AGREE);
     localparam logic [6:0] TRIM_MAJORITY = 7'(TRIM_AGREE);
     localparam logic [4:0] ALIVE_LIMIT = 5'(ALIVE_WORDS);
+    localparam int PROBE_BITS = $clog2(TRIM_PROBE);
+    localparam logic [PROBE_BITS-1:0] PROBE_LAST = PROBE_BITS'(TRIM_PROBE - 1);
 
     logic       fine, coarse, t9_now, t9_before;
     logic [4:0] since_change;
@@ -57,6 +60,8 @@ module dl_cal #(
     logic [6:0] counter, long_count, short_count, coarse_count, long_now, short_now, coarse_now;
     logic       sampling, last_word, event_now, reads_long;
     logic       slid_down, slid_up;         // a side of the bracket moved once
+    logic       probing;                    // the background tries the code above for one window
+    logic [PROBE_BITS-1:0] windows;         // background windows since the last try or step
 
     // SYNCHRONISERS AND LINE ACTIVITY
     sync2 u_fine (.clk(clk), .rst_n(rst_n), .d(pd_fine), .q(fine));
@@ -133,6 +138,8 @@ module dl_cal #(
             bits_left <= 1'b1;
             slid_down <= 1'b0;
             slid_up <= 1'b0;
+            probing <= 1'b0;
+            windows <= '0;
             counter <= 7'd0;
             long_count <= 7'd0;
             short_count <= 7'd0;
@@ -254,6 +261,8 @@ module dl_cal #(
                                     code <= result;
                                     done <= 1'b1;
                                     state <= TRIM;
+                                    probing <= 1'b0;
+                                    windows <= '0;
                                     counter <= 7'd0;
                                     long_count <= 7'd0;
                                     short_count <= 7'd0;
@@ -272,21 +281,48 @@ module dl_cal #(
                     end
                 end
 
+                // The calibrated pair (the code long, the code above short) is the dead band. The
+                // code steps down when it reads short, and the code above is tried for one window
+                // every TRIM_PROBE windows and kept only if it reads long. A kept try is followed
+                // at once by a try of the next code, so a slowing line is followed a code a window.
                 TRIM: begin
                     if (!run) begin
                         state <= IDLE;
-                    end else if (!background || last_word) begin
+                    end else if (!background) begin
                         counter <= 7'd0;
                         long_count <= 7'd0;
                         short_count <= 7'd0;
-                        if (background && !alive) begin
+                        windows <= '0;
+                        if (probing) begin
+                            probing <= 1'b0;
+                            code <= code_down;
+                        end
+                    end else if (last_word) begin
+                        counter <= 7'd0;
+                        long_count <= 7'd0;
+                        short_count <= 7'd0;
+                        windows <= '0;
+                        if (!alive) begin
                             lowest <= lowest_if_dead;
+                            probing <= 1'b0;
                             if (code_top) stop(FLOOR);
                             else code <= code_up;
-                        end else if (background && long_now >= TRIM_MAJORITY && !code_top) begin
-                            code <= code_up;
-                        end else if (background && short_now >= TRIM_MAJORITY && can_step_down) begin
+                        end else if (probing) begin
+                            if (long_now < TRIM_MAJORITY) begin
+                                probing <= 1'b0;
+                                code <= code_down;
+                            end else if (code_top) begin
+                                probing <= 1'b0;
+                            end else begin
+                                code <= code_up;
+                            end
+                        end else if (short_now >= TRIM_MAJORITY && can_step_down) begin
                             code <= code_down;
+                        end else if (windows == PROBE_LAST && !code_top) begin
+                            code <= code_up;
+                            probing <= 1'b1;
+                        end else begin
+                            windows <= (windows == PROBE_LAST) ? windows : windows + 1'b1;
                         end
                     end
                 end
@@ -318,6 +354,8 @@ module dl_cal #(
                                     end
                                 end
                                 TRIM: begin
+                                    probing <= 1'b0;
+                                    windows <= '0;
                                     if (dead_code == 8'd255) stop(FLOOR);
                                     else code <= dead_code + 8'd1;
                                 end
@@ -329,6 +367,12 @@ module dl_cal #(
 
                 default: state <= IDLE;
             endcase
+
+            // A stopped calibration leaves no done or fail behind for the next start to read.
+            if (!run) begin
+                done <= 1'b0;
+                fail <= 1'b0;
+            end
         end
     end
 

@@ -19,6 +19,7 @@ module lane_logic #(
     parameter int ALIVE_WORDS = 8,
     parameter int TRIM_WINDOW = 64,
     parameter int TRIM_AGREE = 48,
+    parameter int TRIM_PROBE = 32,
     parameter int WATCHDOG_DIVIDE_BITS = 3,
     parameter int WATCHDOG_LIMIT = 16,
     parameter int HEARTBEAT_BIT = 2,
@@ -33,9 +34,11 @@ module lane_logic #(
     parameter int SCAN_MIN_TRANSITIONS = 16,
     parameter int SCAN_WRONG_SHIFT = 4,
     parameter int SCAN_REPEATS = 2,
+    parameter int SCAN_MISSES = 2,
+    parameter int SCAN_SPACING = 42,
     parameter int RELOCK_WORDS = 8,
     parameter int FIRST_MODE = 1,
-    parameter int SHORT_BONUS = 3,
+    parameter int SHORT_BONUS = 4,
     parameter int LOCK_TIMEOUT = 2500,
     parameter int PRBS_WORDS = 250,
     // PRBS checker
@@ -76,9 +79,10 @@ module lane_logic #(
     logic [2:0]  state, fail_reason, cal_reason;
     logic        cal_run, cal_timeout, cal_done, cal_fail, line_alive;
     logic        cdr_enable, cdr_freeze, lock_restart, walk_enable, cdr_locked, cdr_settled;
-    logic signed [4:0] offset_target;
+    logic signed [5:0] offset_target;
     logic signed [2:0] centre_offset;
-    logic        request_up, request_down, prefer_up, taken;
+    logic [2:0]  requests_up, requests_down, taken_for;
+    logic        prefer_up, taken;
     logic signed [FREQ_WIDTH-1:0] frequency;
     logic [4:0]  score_short, score_long;
     logic        locked_short, locked_long, mode_done, prbs_clear_sequence, prbs_locked;
@@ -106,21 +110,22 @@ module lane_logic #(
     ) u_cdr_filter (
         .clk(clk125), .rst_n(rst125_n), .vote_up(vote_up), .vote_down(vote_down), .threshold(threshold),
         .enable(cdr_enable), .freeze(cdr_freeze), .restart_lock(lock_restart), .offset_target(offset_target),
-        .walk(walk_enable & walk), .walk_code(walk_code), .code(rotator_code), .taken(taken),
-        .request_up(request_up), .request_down(request_down), .prefer_up(prefer_up), .settled(cdr_settled),
+        .walk(walk_enable & walk), .walk_code(walk_code), .code(rotator_code), .taken_for(taken_for), .taken(taken),
+        .requests_up(requests_up), .requests_down(requests_down), .prefer_up(prefer_up), .settled(cdr_settled),
         .locked(cdr_locked), .centre_offset(centre_offset), .frequency(frequency)
     );
 
     rotator_map u_rotator_map (
-        .clk(clk125), .rst_n(rst125_n), .request_up(request_up), .request_down(request_down),
-        .prefer_up(prefer_up), .taken(taken), .sa(sa), .sb(sb), .w(w), .code(rotator_code)
+        .clk(clk125), .rst_n(rst125_n), .request_up(requests_up), .request_down(requests_down), .vote_up(vote_up),
+        .vote_down(vote_down), .prefer_up(prefer_up), .taken_for(taken_for), .taken(taken), .sa(sa), .sb(sb), .w(w),
+        .code(rotator_code)
     );
 
     // DELAY LINE
     dl_cal #(
         .RESET_CODE(DL_RESET_CODE), .SETTLE_WORDS(SETTLE_WORDS), .SAMPLES(SAMPLES), .MAJORITY(MAJORITY),
         .BRACKET_AGREE(BRACKET_AGREE), .ALIVE_WORDS(ALIVE_WORDS), .TRIM_WINDOW(TRIM_WINDOW),
-        .TRIM_AGREE(TRIM_AGREE)
+        .TRIM_AGREE(TRIM_AGREE), .TRIM_PROBE(TRIM_PROBE)
     ) u_dl_cal (
         .clk(clk125), .rst_n(rst125_n), .pd_fine(pd_fine), .pd_coarse(pd_coarse), .t9_div(t9_div),
         .run(cal_run), .timeout(cal_timeout), .background(~trim_off), .force_seen(force_seen), .ack(ack),
@@ -158,6 +163,7 @@ module lane_logic #(
         .CAL_TIMEOUT(CAL_TIMEOUT), .MODE_TIMEOUT(MODE_TIMEOUT), .MODE_LOCK_TIMEOUT(MODE_LOCK_TIMEOUT),
         .MODE_SETTLE(MODE_SETTLE), .SCAN_SKIP(SCAN_SKIP), .SCAN_WORDS(SCAN_WORDS), .SCAN_MAX(SCAN_MAX),
         .SCAN_MIN_TRANSITIONS(SCAN_MIN_TRANSITIONS), .SCAN_WRONG_SHIFT(SCAN_WRONG_SHIFT), .SCAN_REPEATS(SCAN_REPEATS),
+        .SCAN_MISSES(SCAN_MISSES), .SCAN_SPACING(SCAN_SPACING),
         .RELOCK_WORDS(RELOCK_WORDS), .FIRST_MODE(FIRST_MODE), .SHORT_BONUS(SHORT_BONUS), .LOCK_TIMEOUT(LOCK_TIMEOUT),
         .PRBS_WORDS(PRBS_WORDS)
     ) u_sequencer (

@@ -27,39 +27,45 @@ module prbs #(
     logic [BAD_COUNT_BITS-1:0] bad_words;
     logic        order_before, clean, clean_word, locking, live_history;
 
-    // History bit j is the bit j + 1 places before the word, so bit 0 is the newest.
-    function automatic logic tap(input logic [30:0] history, input logic [15:0] bits, input int i, input int back);
-        tap = (i >= back) ? bits[i - back] : history[back - i - 1];
-    endfunction
+    // SEQUENCES
+    // History bit j is the bit j + 1 places before the word, so bit 0 is the newest. PRBS31's taps
+    // reach back past the word, and PRBS7's taps reach bits of the word itself after the sixth.
+    // Each bit is its own net, so that a simulator evaluates only what changed.
+    logic [30:12] history_long;         // the register that expected continues, bits that its taps reach
+    logic [6:0]  history_short;
+    logic [15:0] generated_long, generated_short, expected_long, expected_short, predicted_long, predicted_short;
+    logic [15:0] generated_reversed, checked_reversed, expected_reversed;
 
-    // Bits that follow the history, each from the ones before it.
-    function automatic logic [15:0] sequence_word(input logic [30:0] history, input logic long_order);
-        logic [15:0] bits;
-        bits = 16'd0;
-        for (int i = 0; i < 16; i++) begin
-            if (long_order) bits[i] = tap(history, bits, i, 31) ^ tap(history, bits, i, 28);
-            else bits[i] = tap(history, bits, i, 7) ^ tap(history, bits, i, 6);
+    assign history_long = locked ? expected_history[30:12] : received[30:12];
+    assign history_short = locked ? expected_history[6:0] : received[6:0];
+
+    for (genvar i = 0; i < 16; i++) begin : positions
+        logic short_generated, short_expected;  // PRBS7 bit i
+
+        assign generated_long[i] = generator[30 - i] ^ generator[27 - i];
+        assign expected_long[i] = history_long[30 - i] ^ history_long[27 - i];
+        assign predicted_long[i] = received[30 - i] ^ received[27 - i];
+
+        if (i >= 7) begin : in_word
+            assign short_generated = positions[i - 7].short_generated ^ positions[i - 6].short_generated;
+            assign short_expected = positions[i - 7].short_expected ^ positions[i - 6].short_expected;
+            assign predicted_short[i] = checked[i - 7] ^ checked[i - 6];
+        end else if (i == 6) begin : seventh
+            assign short_generated = generator[0] ^ positions[0].short_generated;
+            assign short_expected = history_short[0] ^ positions[0].short_expected;
+            assign predicted_short[i] = received[0] ^ checked[0];
+        end else begin : in_history
+            assign short_generated = generator[6 - i] ^ generator[5 - i];
+            assign short_expected = history_short[6 - i] ^ history_short[5 - i];
+            assign predicted_short[i] = received[6 - i] ^ received[5 - i];
         end
-        return bits;
-    endfunction
 
-    // Bits that the recurrence expects from the received bits themselves.
-    function automatic logic [15:0] recurrence(input logic [30:0] history, input logic [15:0] bits,
-                                               input logic long_order);
-        logic [15:0] predicted_bits;
-        for (int i = 0; i < 16; i++) begin
-            if (long_order) predicted_bits[i] = tap(history, bits, i, 31) ^ tap(history, bits, i, 28);
-            else predicted_bits[i] = tap(history, bits, i, 7) ^ tap(history, bits, i, 6);
-        end
-        return predicted_bits;
-    endfunction
-
-    function automatic logic [30:0] shifted(input logic [14:0] older, input logic [15:0] bits);
-        logic [30:0] next;
-        next[30:16] = older;
-        for (int i = 0; i < 16; i++) next[15 - i] = bits[i];
-        return next;
-    endfunction
+        assign generated_short[i] = short_generated;
+        assign expected_short[i] = short_expected;
+        assign generated_reversed[15 - i] = generated[i];
+        assign checked_reversed[15 - i] = checked[i];
+        assign expected_reversed[15 - i] = expected[i];
+    end
 
     function automatic logic [4:0] count16(input logic [15:0] bits);
         count16 = 5'd0;
@@ -68,7 +74,7 @@ module prbs #(
 
     // GENERATOR
     // Starts from an all-ones register, as the model's sequences do, and again on a change of order.
-    assign generated = sequence_word(generator, order31);
+    assign generated = order31 ? generated_long : generated_short;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -77,7 +83,7 @@ module prbs #(
         end else begin
             order_before <= order31;
             if (order31 != order_before) generator <= '1;
-            else generator <= shifted(generator[14:0], generated);
+            else generator <= {generator[14:0], generated_reversed};
         end
     end
 
@@ -87,11 +93,11 @@ module prbs #(
     // of wrong bits and the sum each take a register stage, so lock comes one word after the
     // last clean word and the error count trails the word by two.
     assign checked = loopback ? {generated[15:1], generated[0] ^ inject} : rx_word;
-    assign predicted = recurrence(received, checked, order31);
+    assign predicted = order31 ? predicted_long : predicted_short;
     assign live_history = order31 ? |received : |received[6:0];
     assign clean = (predicted == checked) && (filled == 2'd2) && live_history;
     assign locking = !locked && clean_word && (clean_words == SYNC_BITS'(SYNC_WORDS - 1));
-    assign expected = sequence_word(locked ? expected_history : received, order31);
+    assign expected = order31 ? expected_long : expected_short;
     assign wrong_count = count16(wrong);
     assign error_sum = {1'b0, errors} + {11'd0, counted};
 
@@ -108,7 +114,7 @@ module prbs #(
             counted <= 5'd0;
             errors <= 16'd0;
         end else begin
-            received <= shifted(received[14:0], checked);
+            received <= {received[14:0], checked_reversed};
             if (filled != 2'd2) filled <= filled + 2'd1;
             clean_word <= clean;
 
@@ -123,14 +129,14 @@ module prbs #(
                 if (locking) begin
                     clean_words <= '0;
                     locked <= 1'b1;
-                    expected_history <= shifted(received[14:0], expected);
+                    expected_history <= {received[14:0], expected_reversed};
                 end else if (!clean_word) begin
                     clean_words <= '0;
                 end else begin
                     clean_words <= clean_words + 1'b1;
                 end
             end else begin
-                expected_history <= shifted(expected_history[14:0], expected);
+                expected_history <= {expected_history[14:0], expected_reversed};
                 if (wrong_count < 5'(BAD_BITS)) begin
                     bad_words <= '0;
                 end else if (bad_words == BAD_COUNT_BITS'(RESYNC_WORDS - 1)) begin

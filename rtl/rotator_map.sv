@@ -3,9 +3,12 @@
 module rotator_map (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        request_up,
-    input  logic        request_down,
+    input  logic [2:0]  request_up,     // for a word vote down, none and up (bits 0, 1 and 2)
+    input  logic [2:0]  request_down,
+    input  logic        vote_up,        // the word vote, late in the word, chooses among them
+    input  logic        vote_down,
     input  logic        prefer_up,      // likely next direction, for an empty side's select
+    output logic [2:0]  taken_for,      // the rotator takes each vote's request
     output logic        taken,
     output logic [3:0]  sa,
     output logic [3:0]  sb,
@@ -15,8 +18,8 @@ module rotator_map (
     logic [2:0]  octant;
     logic [3:0]  units;                 // code % 13
     logic [1:0]  index_above, index_below;
-    logic [3:0]  select_above, select_below, empty_select, wanted_select;
-    logic        boundary, empty_is_b, wrong_above, wrong_below, step_up, step_down, move_select;
+    logic [3:0]  select_above, select_below, empty_select;
+    logic        boundary, empty_is_b, wrong_above, wrong_below;
 
     function automatic logic [3:0] one_hot(input logic [1:0] index);
         one_hot = 4'b0001 << index;
@@ -35,31 +38,10 @@ module rotator_map (
     assign empty_select = empty_is_b ? sb : sa;
     assign wrong_above = boundary & (empty_select != select_above);
     assign wrong_below = boundary & (empty_select != select_below);
-    assign step_up = request_up & ~wrong_above;
-    assign step_down = request_down & ~request_up & ~wrong_below;
-    assign taken = step_up | step_down;
-
-    // A request that waits moves the select its own way, and an idle word the likely way.
-    always_comb begin
-        if (request_up) begin
-            wanted_select = select_above;
-            move_select = wrong_above;
-        end else if (request_down) begin
-            wanted_select = select_below;
-            move_select = wrong_below;
-        end else if (prefer_up) begin
-            wanted_select = select_above;
-            move_select = wrong_above;
-        end else begin
-            wanted_select = select_below;
-            move_select = wrong_below;
-        end
-    end
 
     // CODES EITHER SIDE
-    // Both neighbours come from the state alone, so the request only chooses between them. Side B
-    // gains a unit going up in an even octant, and going down in an odd octant except at its first
-    // code, or at the first code of an even one.
+    // Both neighbours come from the state alone. Side B gains a unit going up in an even octant,
+    // and going down in an odd octant except at its first code, or at the first code of an even one.
     logic [2:0]  octant_up, octant_down;
     logic [3:0]  units_up, units_down;
     logic [6:0]  code_up, code_down;
@@ -75,6 +57,27 @@ module rotator_map (
     assign w_lose = {1'b0, w[12:1]};
     assign w_up = octant[0] ? w_lose : w_gain;
     assign w_down = (octant[0] ^ boundary) ? w_gain : w_lose;
+
+    // ACTION FOR EACH VOTE
+    // The requests come from registers, so the action for each of the three votes is ready before
+    // the vote, which only chooses. A request that waits moves the select its own way, and an idle
+    // word the likely way.
+    logic [2:0] steps_up, steps_down, moves_select, toward_above;
+    logic [1:0] vote;                   // 0 down, 1 none, 2 up
+    logic       step_up, step_down, move_select, toward;
+
+    assign steps_up = request_up & {3{~wrong_above}};
+    assign steps_down = request_down & ~request_up & {3{~wrong_below}};
+    assign toward_above = request_up | (~request_down & {3{prefer_up}});
+    assign moves_select = (toward_above & {3{wrong_above}}) | (~toward_above & {3{wrong_below}});
+    assign taken_for = steps_up | steps_down;
+
+    assign vote = vote_up ? 2'd2 : (vote_down ? 2'd0 : 2'd1);
+    assign step_up = steps_up[vote];
+    assign step_down = steps_down[vote];
+    assign move_select = moves_select[vote];
+    assign toward = toward_above[vote];
+    assign taken = step_up | step_down;
 
     // STATE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -96,8 +99,8 @@ module rotator_map (
             code <= code_down;
             w <= w_down;
         end else if (move_select) begin
-            if (empty_is_b) sb <= wanted_select;
-            else sa <= wanted_select;
+            if (empty_is_b) sb <= toward ? select_above : select_below;
+            else sa <= toward ? select_above : select_below;
         end
     end
 endmodule

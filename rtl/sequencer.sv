@@ -10,10 +10,12 @@ module sequencer #(
     parameter int SCAN_MAX = 10,             // largest scan offset in steps, at most 13
     parameter int SCAN_MIN_TRANSITIONS = 16, // transitions a clean point needs
     parameter int SCAN_WRONG_SHIFT = 4,      // clean when wrong votes <= transitions >> shift
-    parameter int SCAN_REPEATS = 2,          // clean visits in a row that settle a side, 1 to 3
+    parameter int SCAN_REPEATS = 2,          // clean visits that settle a side, 1 to 4
+    parameter int SCAN_MISSES = 2,           // unclean visits that move a side on, 1 to 4
+    parameter int SCAN_SPACING = 42,         // words from one visit of an offset to the next, at most 127
     parameter int RELOCK_WORDS = 8,          // locked words after each scan point, at least 2
     parameter int FIRST_MODE = 1,            // mode scanned first
-    parameter int SHORT_BONUS = 3,           // steps added to the short mode's score, which wins a tie
+    parameter int SHORT_BONUS = 4,           // steps added to the short mode's score, which wins a tie
     parameter int LOCK_TIMEOUT = 2500,       // words, 20 us
     parameter int PRBS_WORDS = 250           // words of PRBS check, 2 us
 ) (
@@ -41,7 +43,7 @@ module sequencer #(
     output logic             cdr_enable,
     output logic             cdr_freeze,
     output logic             lock_restart,
-    output logic signed [4:0] offset_target,
+    output logic signed [5:0] offset_target,
     output logic             walk_enable,
     output logic             ctle_long,
     output logic             prbs_clear,
@@ -72,6 +74,9 @@ module sequencer #(
     localparam logic [4:0]  FAR = 5'(SCAN_MAX + 1);
     localparam logic [4:0]  NEAREST_MISS = 5'(SCAN_MAX);
     localparam logic [1:0]  REPEAT_LAST = 2'(SCAN_REPEATS - 1);
+    localparam logic [1:0]  MISS_LAST = 2'(SCAN_MISSES - 1);
+    localparam logic [6:0]  SPACING = 7'(SCAN_SPACING);
+    localparam logic [15:0] RESET_WORDS = 16'd2;     // cal_run low before a start, so dl_cal has cleared
     localparam logic [5:0]  WIDTH_BASE = 6'd27;      // one UI of 26 steps, plus one for the two clean ends
     localparam logic [9:0]  MIN_TRANSITIONS = 10'(SCAN_MIN_TRANSITIONS);
     localparam logic        FIRST = FIRST_MODE != 0;
@@ -89,16 +94,23 @@ module sequencer #(
     // later clock (plus side), early for an earlier one. The first clean offsets k+ and k- bound the
     // crossing spread, about k+ + k- - 1 steps, and the score is the eye width left of one UI,
     // 27 - k+ - k- steps. A side with no clean point counts at SCAN_MAX + 1, and a mode with none
-    // on either side scores zero. An offset counts as clean after SCAN_REPEATS clean visits in a
-    // row, since sinusoidal jitter moves the crossings while the phase path is frozen and can
-    // make a single point look clean. The verdict is taken from the sums as the walk back ends, and
-    // the score and the bound are registered, for use at the end of the relock words.
-    logic        clean, plus_open, minus_open, plus_open_next, minus_open_next, pick_minus;
+    // on either side scores zero. Near the eye's edge a single visit is a noisy verdict, and
+    // sinusoidal jitter moves the crossings while the phase path is frozen, so an offset is clean
+    // after SCAN_REPEATS clean visits and is passed after SCAN_MISSES unclean ones, or at once after
+    // one with too few transitions to judge. The visits of one offset start at least SCAN_SPACING
+    // words apart, so that they fall at different phases of a 1 us jitter period. The verdict is
+    // taken from the sums as the walk back ends, and the score and the bound are registered, for use
+    // at the end of the relock words.
+    logic        clean, dirty, plus_open, minus_open, plus_open_next, minus_open_next, pick_minus;
+    logic        plus_ready, minus_ready, go_minus;
+    logic [6:0]  plus_since, minus_since;   // words since the side's last visit began
     logic [4:0]  plus_clean_next, minus_clean_next, plus_next_next, minus_next_next, score, bound;
     logic [1:0]  plus_hits, minus_hits, plus_hits_next, minus_hits_next;
+    logic [1:0]  plus_misses, minus_misses, plus_misses_next, minus_misses_next;
     logic [5:0]  spread, spread_bound;
 
     assign clean = (transitions >= MIN_TRANSITIONS) && (wrong <= (transitions >> SCAN_WRONG_SHIFT));
+    assign dirty = transitions < MIN_TRANSITIONS;
 
     always_comb begin
         plus_clean_next = plus_clean;
@@ -107,19 +119,27 @@ module sequencer #(
         minus_next_next = minus_next;
         plus_hits_next = plus_hits;
         minus_hits_next = minus_hits;
+        plus_misses_next = plus_misses;
+        minus_misses_next = minus_misses;
         if (!minus_side) begin
-            if (!clean) begin
+            if (!clean && (dirty || plus_misses == MISS_LAST)) begin
                 plus_next_next = offset + 5'd1;
                 plus_hits_next = 2'd0;
+                plus_misses_next = 2'd0;
+            end else if (!clean) begin
+                plus_misses_next = plus_misses + 2'd1;
             end else if (plus_hits == REPEAT_LAST) begin
                 plus_clean_next = offset;
             end else begin
                 plus_hits_next = plus_hits + 2'd1;
             end
         end else begin
-            if (!clean) begin
+            if (!clean && (dirty || minus_misses == MISS_LAST)) begin
                 minus_next_next = offset + 5'd1;
                 minus_hits_next = 2'd0;
+                minus_misses_next = 2'd0;
+            end else if (!clean) begin
+                minus_misses_next = minus_misses + 2'd1;
             end else if (minus_hits == REPEAT_LAST) begin
                 minus_clean_next = offset;
             end else begin
@@ -133,6 +153,11 @@ module sequencer #(
     assign plus_open_next = (plus_clean_next == FAR) && (plus_next_next <= NEAREST_MISS);
     assign minus_open_next = (minus_clean_next == FAR) && (minus_next_next <= NEAREST_MISS);
     assign pick_minus = minus_side ? !plus_open : minus_open;
+    // A side waits while the visit it is due repeats an offset too soon, and the other side goes
+    // first if it can.
+    assign plus_ready = plus_open && !((plus_hits != 2'd0 || plus_misses != 2'd0) && plus_since < SPACING);
+    assign minus_ready = minus_open && !((minus_hits != 2'd0 || minus_misses != 2'd0) && minus_since < SPACING);
+    assign go_minus = pick_minus ? minus_ready : minus_ready && !plus_ready;
     assign spread = {1'b0, plus_clean} + {1'b0, minus_clean};
     // Best score the scan in progress can still reach
     assign spread_bound = {1'b0, plus_done ? plus_clean : plus_next} + {1'b0, minus_done ? minus_clean : minus_next};
@@ -174,7 +199,7 @@ module sequencer #(
             cdr_enable <= 1'b0;
             cdr_freeze <= 1'b0;
             lock_restart <= 1'b0;
-            offset_target <= 5'sd0;
+            offset_target <= 6'sd0;
             ctle_long <= 1'b0;
             prbs_clear <= 1'b0;
             score_short <= 5'd0;
@@ -196,6 +221,10 @@ module sequencer #(
             minus_clean <= FAR;
             plus_hits <= 2'd0;
             minus_hits <= 2'd0;
+            plus_misses <= 2'd0;
+            minus_misses <= 2'd0;
+            plus_since <= 7'h7f;
+            minus_since <= 7'h7f;
             first_score <= 5'd0;
             offset <= 5'd1;
             transitions <= 10'd0;
@@ -205,6 +234,8 @@ module sequencer #(
             prbs_clear <= 1'b0;
             if (timer != 16'hffff) timer <= timer + 16'd1;
             if (sub_timer != 12'hfff) sub_timer <= sub_timer + 12'd1;
+            if (plus_since != 7'h7f) plus_since <= plus_since + 7'd1;
+            if (minus_since != 7'h7f) minus_since <= minus_since + 7'd1;
             if (state != RESET && state != READY && state != FAIL && elapsed != 16'hffff) elapsed <= elapsed + 16'd1;
 
             if (!start) begin
@@ -214,7 +245,7 @@ module sequencer #(
                 cal_run <= 1'b0;
                 cdr_enable <= 1'b0;
                 cdr_freeze <= 1'b0;
-                offset_target <= 5'sd0;
+                offset_target <= 6'sd0;
                 timer <= 16'd0;
             end else begin
                 case (state)
@@ -227,9 +258,11 @@ module sequencer #(
                         locked_long <= 1'b0;
                         elapsed <= 16'd0;
                         ctle_long <= mode_force & mode_long;
-                        cal_run <= 1'b1;
-                        timer <= 16'd0;
-                        state <= DL_CAL;
+                        if (timer >= RESET_WORDS) begin
+                            cal_run <= 1'b1;
+                            timer <= 16'd0;
+                            state <= DL_CAL;
+                        end
                     end
 
                     DL_CAL: begin
@@ -303,14 +336,14 @@ module sequencer #(
         ready <= 1'b0;
         fail_reason <= reason;
         cdr_freeze <= 1'b0;
-        offset_target <= 5'sd0;
+        offset_target <= 6'sd0;
     endtask
 
     task automatic enter_lock();
         state <= LOCK;
         timer <= 16'd0;
         cdr_freeze <= 1'b0;
-        offset_target <= 5'sd0;
+        offset_target <= 6'sd0;
         lock_restart <= 1'b1;
     endtask
 
@@ -318,7 +351,7 @@ module sequencer #(
         ctle_long <= long_mode;
         lock_restart <= 1'b1;
         cdr_freeze <= 1'b0;
-        offset_target <= 5'sd0;
+        offset_target <= 6'sd0;
         phase <= M_LOCK;
         sub_timer <= 12'd0;
     endtask
@@ -348,7 +381,10 @@ module sequencer #(
     task automatic next_point(input logic minus, input logic [4:0] distance);
         minus_side <= minus;
         offset <= distance;
-        offset_target <= (minus ? -$signed(distance) : $signed(distance)) - 5'(centre_offset);
+        if (minus) minus_since <= 7'd0;
+        else plus_since <= 7'd0;
+        offset_target <= (minus ? -$signed({1'b0, distance}) : $signed({1'b0, distance}))
+                         - {{3{centre_offset[2]}}, centre_offset};
         cdr_freeze <= 1'b1;
         phase <= M_OUT;
     endtask
@@ -374,6 +410,8 @@ module sequencer #(
                     minus_clean <= FAR;
                     plus_hits <= 2'd0;
                     minus_hits <= 2'd0;
+                    plus_misses <= 2'd0;
+                    minus_misses <= 2'd0;
                     next_point(1'b0, 5'd1);
                 end
             end
@@ -398,7 +436,7 @@ module sequencer #(
                 transitions <= transitions + {5'd0, early} + {5'd0, late};
                 wrong <= wrong + {5'd0, minus_side ? late : early};
                 if (sub_timer >= SCAN_LIMIT - 12'd1) begin
-                    offset_target <= 5'sd0;
+                    offset_target <= 6'sd0;
                     phase <= M_BACK;
                 end
             end
@@ -411,6 +449,8 @@ module sequencer #(
                     minus_next <= minus_next_next;
                     plus_hits <= plus_hits_next;
                     minus_hits <= minus_hits_next;
+                    plus_misses <= plus_misses_next;
+                    minus_misses <= minus_misses_next;
                     plus_done <= !plus_open_next;
                     minus_done <= !minus_open_next;
                     cdr_freeze <= 1'b0;
@@ -423,9 +463,9 @@ module sequencer #(
                 if (sub_timer >= RELOCK_LIMIT - 12'd1) begin
                     if ((plus_done && minus_done) || (second_mode && !second_beats(bound, first_score))) begin
                         record_score(plus_done && minus_done ? score : bound, 1'b1);
-                    end else if (pick_minus) begin
+                    end else if (go_minus) begin
                         next_point(1'b1, minus_next);
-                    end else begin
+                    end else if (plus_ready) begin
                         next_point(1'b0, plus_next);
                     end
                 end

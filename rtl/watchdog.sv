@@ -18,7 +18,7 @@ module watchdog #(
 
     logic [DIVIDE_BITS-1:0] divider;
     logic [COUNT_BITS-1:0]  quiet;
-    logic                   ref_rst_n, tick_clk, tick_rst_n, beat, beat_before, ack_seen, armed;
+    logic                   ref_rst_n, tick_clk, tick_rst_n, beat, beat_before, ack_seen, ack_before, armed;
 
     // DIVIDED DIE PHASE
     reset_sync u_ref_reset (.clk(ph_ref), .rst_in_n(rst_n), .rst_out_n(ref_rst_n));
@@ -39,19 +39,25 @@ module watchdog #(
 
     // FORCE
     // Armed by the first heartbeat change, so a clock that has not started yet fires nothing.
-    // The force holds until clk125 runs again and acknowledges, and the next event needs the
-    // acknowledge to fall and a fresh heartbeat change.
+    // The force holds until clk125 runs again and acknowledges. The fall of the acknowledge
+    // re-arms with the quiet count cleared, because the clock ran to make it, and the next
+    // search trial can stop the line again before another heartbeat change gets through.
     always_ff @(posedge tick_clk or negedge tick_rst_n) begin
         if (!tick_rst_n) begin
             beat_before <= 1'b0;
+            ack_before <= 1'b0;
             armed <= 1'b0;
             quiet <= '0;
             force_code <= 1'b0;
         end else begin
             beat_before <= beat;
+            ack_before <= ack_seen;
             if (force_code) begin
                 if (ack_seen) force_code <= 1'b0;
                 armed <= 1'b0;
+                quiet <= '0;
+            end else if (ack_before && !ack_seen) begin
+                armed <= 1'b1;
                 quiet <= '0;
             end else if (beat != beat_before) begin
                 armed <= ~ack_seen;

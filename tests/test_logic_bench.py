@@ -6,11 +6,13 @@ import pytest
 
 from benches import logic
 from benches.logic import ROOT
-from benches.logic_bench import checks, curves
+from benches.logic_bench import checks, curves, directed, seeds
 from benches.logic_bench.checks import ALL_UNITS, BenchError, LoopReference
-from model import figures
+from model import figures, ideal
 from model.clock import pack
+from model.core import Case, Core
 from model.rotator_map import rotator_map
+from model.transmitter import Link
 
 
 def state(code):
@@ -269,3 +271,128 @@ def test_a_compile_error_raises(tmp_path):
     (tmp_path / "rtl" / "prbs.sv").write_text("module prbs (\n")
     with pytest.raises(BenchError):
         logic.run_cases(tmp_path / "work", "icarus", ["timeout_cal"], words=40, root=tmp_path)
+
+
+# PACKING BY GROUP
+def test_lanes_packed_apart_join_into_the_same_vector():
+    fields = {"first": [0x1234, 0xffff], "run": [1, 0], "reg_addr": [3, 15], "reg_write": [0, 1]}
+    lanes = checks.pack_lanes(fields, 2)
+    assert checks.join_lanes(lanes) == checks.pack_stimulus(fields, 2)
+    assert int(lanes[1]) == 0xffff | (15 << 36) | (1 << 56)
+
+
+# LOOP DELAY
+@pytest.mark.parametrize("misses, lag", [({1: 0, 2: 5, 3: 7}, 1), ({1: 3, 2: 0, 3: 4}, 2), ({1: 9, 2: 4, 3: 0}, 3),
+                                          ({1: 0, 2: 0, 3: 1}, None), ({1: 1, 2: 2, 3: 3}, None)])
+def test_the_loop_delay_is_the_one_lag_without_a_miss(misses, lag):
+    assert checks.explaining_lag(misses) == lag
+
+
+def test_the_first_moved_edge_is_the_control_lag_period_of_the_word():
+    # word 2, period 1: 9 periods after the die's origin, plus the rotator's phase
+    assert checks.first_moved_edge(2, 1, 19.23e-12) == pytest.approx(9 * 2e-9 + 100e-12 + 19.23e-12)
+    assert checks.first_moved_edge(2, 3, 0.0) == pytest.approx(11 * 2e-9 + 100e-12)
+
+
+@pytest.mark.parametrize("code", [4, 60])
+def test_the_first_moved_edge_leads_the_models_tap_1_of_that_period(code):
+    # the ideal figures put tap 1 320 ps after its clk_rot edge, at any code
+    core = Core(ideal.ideal(), [Case(link=Link(rj_rms=0.0), supply_noise=False)])
+    sa, sb, w = state(code).values()
+    for _ in range(3):
+        word = core.step(sa, sb, w, np.array([128]), np.array([1]))
+    edge = checks.first_moved_edge(core.word - 1, core.lag, core.last_phase)
+    assert word.times[0, core.lag, 0] - edge[0] == pytest.approx(320e-12, abs=1e-15)
+
+
+# BACKGROUND TRIM
+@pytest.mark.parametrize("changes, expected", [
+    ([], (0, 0)),
+    ([(0, 88)], (0, 0)),
+    ([(0, 88), (100, 89), (166, 88)], (0, 1)),  # a try of the code above, back after one window
+    ([(0, 88), (100, 89)], (1, 0)),  # kept
+    ([(0, 88), (100, 87)], (1, 0)),  # a step down
+    ([(0, 88), (100, 89), (400, 88)], (2, 0)),  # back only after several windows: two moves
+    ([(0, 88), (10, 89), (76, 90), (142, 89)], (1, 1)),  # a kept try and then one that came back
+    ([(0, 88), (100, 87), (166, 88)], (2, 0)),  # down and up again is not a try
+])
+def test_trim_changes_split_into_moves_and_tries(changes, expected):
+    assert checks.trim_steps(changes, 70) == expected
+
+
+def test_drift_factor_is_linear_between_its_points_and_held_beyond():
+    drift = ((100, 1.0), (400, 0.994), (900, 0.994), (1300, 1.006))
+    assert checks.drift_factor(drift, 0) == 1.0
+    assert checks.drift_factor(drift, 250) == pytest.approx(0.997)
+    assert checks.drift_factor(drift, 1100) == pytest.approx(1.0)
+    assert checks.drift_factor(drift, 5000) == pytest.approx(1.006)
+
+
+# DIRECTED TESTBENCHES
+def test_the_watchdog_rearms_after_two_dead_trials_in_a_row(tmp_path):
+    found = directed.watchdog_sweep(tmp_path)
+    assert found["hung"] == 0 and found["misplaced"] == 0
+    # a quarter of the runs have the crossing below the dead code and must fail, the rest calibrate
+    assert found["failed"] == found["runs"] // 4 and found["done"] == found["runs"] - found["failed"]
+    assert found["events"] >= 2 * found["runs"]
+
+
+def test_the_watchdog_sweep_hangs_a_watchdog_armed_only_by_the_heartbeat(tmp_path):
+    # the re-arm at the fall of the acknowledge taken out again, as the watchdog was first built
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    path = tmp_path / "rtl" / "watchdog.sv"
+    text = path.read_text()
+    rearm = "            end else if (ack_before && !ack_seen) begin\n                armed <= 1'b1;\n                quiet <= '0;\n"
+    assert text.count(rearm) == 1
+    path.write_text(text.replace(rearm, ""))
+    assert directed.watchdog_sweep(tmp_path / "work", root=tmp_path)["hung"] > 0
+
+
+def test_the_scan_walks_to_every_offset_up_to_13_without_wrapping(tmp_path):
+    lanes = directed.scan_offsets(tmp_path, 13)
+    assert [lane["centre"] for lane in lanes] == [-3, 3]
+    for lane in lanes:
+        assert lane["wrong"] == 0 and lane["widest"] == 13 and lane["checks"] > 2 * 13
+        assert (lane["state"], lane["reason"]) == (6, 2)  # no eye in either mode
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "watchdog_sweep runs=4 done=1 failed=1 hung=1 misplaced=0 events=3\nwatchdog_sweep done\n",
+    "watchdog_sweep runs=4 done=2 failed=1 hung=1 misplaced=0 events=3\n",
+    "watchdog_sweep runs=0 done=0 failed=0 hung=0 misplaced=0 events=0\nwatchdog_sweep done\n",
+    "watchdog_sweep runs=4 done=2 failed=1 hung=one misplaced=0 events=3\nwatchdog_sweep done\n",
+])
+def test_a_garbled_watchdog_summary_fails(text):
+    with pytest.raises(BenchError):
+        directed.parse_watchdog(text)
+
+
+def test_the_scan_summary_needs_both_lanes():
+    line = "scan_offset lane=0 centre=-3 checks=51 wrong=0 widest=13 state=6 reason=2\n"
+    both = line + line.replace("lane=0 centre=-3", "lane=1 centre=3") + "scan_offset done\n"
+    assert [lane["centre"] for lane in directed.parse_scan(both)] == [-3, 3]
+    for broken in (line + "scan_offset done\n", both.replace("scan_offset done\n", ""), both.replace("wrong=0", "wrong=x")):
+        with pytest.raises(BenchError):
+            directed.parse_scan(broken)
+
+
+# SEED SWEEP
+SWEEP_LOG = """\
+info bringup_board@3: start 5, ready 1381, fail None, end 1413, lock_words 66, cal 88, mode 0x3e90, scores short 16 long 20, ctle_long_at_ready 1, watchdog 0x0000
+case bringup_board@3 pass
+info bringup_package@3: start 5, ready 1105, fail None, end 1137, lock_words 66, cal 88, mode 0x1ed7, scores short 19 long 23, ctle_long_at_ready 1, watchdog 0x0000
+case bringup_package@3 FAIL: READY in long mode
+logic_bench cases=2 failures=1 words=1414
+logic_bench done
+"""
+
+
+def test_the_seed_sweep_counts_wrong_modes_and_the_slowest_bringup():
+    bringups = seeds.parse(SWEEP_LOG)
+    wrong, failed, worst, margins = seeds.summary(bringups)
+    assert [item["name"] for item in wrong] == ["bringup_package"] and len(failed) == 1
+    assert worst == pytest.approx((1381 - 5) * 8e-3)
+    assert margins == {"board": [4], "package": [4]}
+    with pytest.raises(BenchError):
+        seeds.parse(SWEEP_LOG.replace("info bringup_board@3", "info other"))

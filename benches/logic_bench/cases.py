@@ -9,7 +9,7 @@ from model.clock import DL_CODES
 from model.core import Case
 from model.transmitter import Link
 
-# Registers and their fields (doc/logic.md, Registers)
+# Registers and their fields (Lane logic, Registers)
 CONTROL, WALK, COMMAND, STATUS, CODES, MODE, PRBS_ERRORS, WATCHDOG, CAL, FLOOR, FREQUENCY, ELAPSED = range(12)
 START, MODE_FORCE, MODE_LONG, K_FORCE = 1, 1 << 1, 1 << 2, 1 << 3
 PRBS31, PRBS_FAIL, TRIM_OFF, LOOPBACK, WALK_ON = 1 << 6, 1 << 7, 1 << 8, 1 << 9, 1 << 10
@@ -24,6 +24,14 @@ CAL_SHORT_TIMEOUT, MODE_SHORT_TIMEOUT = 150, 400
 SJ = {"sj_uipp": 0.3, "sj_hz": 1e6}
 LOCK_CODES = (0, 13, 27, 40, 53, 66, 79, 92, 101)
 PLANT_FIRST, PLANT_SPACING, PLANT_COUNT = 16000, 997, 50
+BRINGUP = ("bringup_board", "bringup_package", "ppm_plus300_board", "ppm_minus300_board", "ppm_plus300_package",
+           "ppm_minus300_package")
+# The seed offset at which the package route at +300 ppm came up in long mode before the scan's visits were spread
+SEED_46 = 46
+# Eight-stage delay of the drift case, as a factor on its curve: (words after READY, factor), linear between
+DRIFT = ((100, 1.0), (400, 0.994), (900, 0.994), (1300, 1.006))
+SPARSE = [0] * 8 + [1] * 8  # a transition every eight bits: the loop locks and no scan visit sees enough
+SWEEP_READY_WORDS = 32
 
 
 def k_value(k):
@@ -51,18 +59,53 @@ class BenchCase:
     short: str = None  # "cal" or "mode": the time-out shortened for this case
     groups: tuple = ()  # figures the case feeds: "bringup", "lock", "tracking"
     curve_note: str = ""
+    watchdog_events: int = 1  # least watchdog events when the watchdog must fire
+    ready_words: int = None  # words in READY before the final reads, the bench's default for its groups if None
+    restart: tuple = None  # ("fail" or "ready", words of start = 0): the host restarts the lane once
+    loopback: int = 0  # bits flipped through the looped-back checker in READY, counted exactly
+    burst: bool = False  # a burst of wrong data bits in READY that must drop the PRBS lock, which must return
+    both_locked: bool = False  # both CTLE modes must have locked (MODE register)
+    drift: tuple = None  # (words after READY, factor) of the line's delay, the code following its crossing
+    other_pairing: bool = False  # the lane pairs each model word's two demux words as older and newer
 
 
-def seeded(number, channel, **link):
+def seeded(number, channel, offset=None, **link):
     """A model case with seeds of its own and the lane's noise: supply, 2 ps rms random jitter, 1 mV sampler
-    noise, sampler offsets drawn at sigma 12 mV. LOGIC_BENCH_SEEDS moves every seed, for tuning on more draws."""
-    number += int(os.environ.get("LOGIC_BENCH_SEEDS", 0))
+    noise, sampler offsets drawn at sigma 12 mV. OFFSET, or else LOGIC_BENCH_SEEDS, moves every seed."""
+    number += int(os.environ.get("LOGIC_BENCH_SEEDS", 0)) if offset is None else offset
     return Case(channel=channel, sampler_seed=number, mismatch_seed=number, noise_seed=number, supply_seed=number,
                 link=Link(jitter_seed=number, **link))
 
 
 def planted_errors():
     return [PLANT_FIRST + PLANT_SPACING * k for k in range(PLANT_COUNT)]
+
+
+def bringup(add):
+    """The bring-up group: each channel with the mode chosen, and at +300 and -300 ppm with jitter."""
+    add("bringup_board", "long", control=PRBS_FAIL, mode_long=True, groups=("bringup", "lock", "tracking"))
+    add("bringup_package", "short", control=PRBS_FAIL, mode_long=False, groups=("bringup", "lock", "tracking"))
+    for channel, mode_long in (("long", True), ("short", False)):
+        for ppm in (300, -300):
+            sign = "plus" if ppm > 0 else "minus"
+            add(f"ppm_{sign}300_{'board' if mode_long else 'package'}", channel, dict(ppm=ppm, **SJ),
+                control=PRBS_FAIL, mode_long=mode_long, groups=("bringup", "lock", "tracking"))
+
+
+def sweep(offsets):
+    """The bring-up group once for each seed offset, named case@offset, for the mode choice over many draws. Each
+    case ends SWEEP_READY_WORDS into READY."""
+    made = []
+    for offset in offsets:
+        numbered = []
+
+        def add(name, channel, link=None, **options):
+            numbered.append(name)
+            core = seeded(len(numbered), channel, offset, **dict(link or {}))
+            made.append(BenchCase(f"{name}@{offset}", core, ready_words=SWEEP_READY_WORDS, **options))
+
+        bringup(add)
+    return made
 
 
 def build(typical=None, folder=curves.CASES):
@@ -73,19 +116,14 @@ def build(typical=None, folder=curves.CASES):
     def add(name, channel, link=None, **options):
         link = dict(link or {})
         line = options.pop("line", None)
-        core = seeded(len(made) + 1, channel, **link)
+        number = options.pop("seed", len(made) + 1)
+        core = seeded(number, channel, **link)
         if line is not None:
             core.delayline = line
         made.append(BenchCase(name, core, **options))
 
     # BRING-UP AND MODE CHOICE
-    add("bringup_board", "long", control=PRBS_FAIL, mode_long=True, groups=("bringup", "lock", "tracking"))
-    add("bringup_package", "short", control=PRBS_FAIL, mode_long=False, groups=("bringup", "lock", "tracking"))
-    for channel, mode_long in (("long", True), ("short", False)):
-        for ppm in (300, -300):
-            sign = "plus" if ppm > 0 else "minus"
-            add(f"ppm_{sign}300_{'board' if mode_long else 'package'}", channel, dict(ppm=ppm, **SJ),
-                control=PRBS_FAIL, mode_long=mode_long, groups=("bringup", "lock", "tracking"))
+    bringup(add)
 
     # LOCK FROM CODES SPREAD OVER THE ROTATOR, MODE FORCED
     for index, code in enumerate(LOCK_CODES):
@@ -150,4 +188,40 @@ def build(typical=None, folder=curves.CASES):
     for k in (1, 2):
         add(f"forced_k{k}", "long", dict(ppm=-300, **SJ), control=k_value(k) | PRBS_FAIL, k=k, mode_long=True,
             groups=("lock",))
+
+    # MODE CHOICE AT A LISTED SEED OFFSET
+    add(f"ppm_plus300_package_seed{SEED_46}", "short", dict(ppm=300, **SJ), seed=BRINGUP.index("ppm_plus300_package")
+        + 1 + SEED_46, control=PRBS_FAIL, mode_long=False, groups=("bringup", "lock", "tracking"))
+
+    # T8 DEAD BELOW CODE 100
+    # The curve is slowed so that it crosses 2 ns near code 112: the search's trials at 64 and at 96 both
+    # stop the line, one after the other.
+    slowed = dataclasses.replace(typical, curve_delays=typical.curve_delays * 1.045, dead=[(0, 100, 6)])
+    add("cal_t8_dead_below_100", "long", line=slowed, cal_code=curves.crossing(slowed), above=100, watchdog=True,
+        watchdog_events=2, curve_note="the typical curve times 1.045")
+
+    # RESTART BY THE HOST
+    # A calibration that fails on a stuck detector, the detector mended, start = 0 for 1 and for 20 words;
+    # and a one-word start = 0 from READY. Each must run a fresh DL_CAL and reach READY.
+    forced = MODE_FORCE | MODE_LONG | PRBS_FAIL
+    for words in (1, 20):
+        add(f"retry_after_cal_fail_{words}", "long", control=forced, pd_fine=1, restart=("fail", words),
+            mode_long=True)
+    add("restart_from_ready_1", "long", control=forced, restart=("ready", 1), mode_long=True)
+
+    # BACKGROUND TRIM FOLLOWING A DRIFTING LINE
+    add("trim_drift", "long", control=forced, mode_long=True, drift=DRIFT, ready_words=3400,
+        curve_note="the typical curve times " + " then ".join(f"{factor} at READY + {words}" for words, factor in DRIFT))
+
+    # PRBS CHECKER
+    add("prbs_lock_lost_burst", "long", control=forced, mode_long=True, burst=True, ready_words=400)
+    add("prbs_loopback_inject", "long", control=forced, mode_long=True, loopback=5, ready_words=400)
+
+    # NO EYE FROM MODES THAT LOCK
+    add("no_eye_locked_sparse", "short", dict(pattern=SPARSE), outcome="fail", fail_reason=NO_EYE, both_locked=True,
+        timeout=(MODE_STATE, MODE_TIMEOUT), prbs_lock=False)
+
+    # THE OTHER PAIRING OF DEMUX WORDS
+    add("bringup_other_pairing", "long", dict(ppm=-300, **SJ), control=PRBS_FAIL, mode_long=True, other_pairing=True,
+        groups=("lock", "tracking"))
     return made

@@ -4,7 +4,8 @@ import re
 import numpy as np
 
 from model.rotator_map import CODES, UNITS, rotator_map
-from model.clock import pack
+from model.clock import DIE_ORIGIN, PERIOD, pack
+from model.core import PERIODS
 
 ALL_UNITS = (1 << UNITS) - 1
 WORD_NS = 8.0
@@ -24,15 +25,25 @@ class BenchError(Exception):
 
 
 # PACKING
-def pack_stimulus(fields, count):
-    """One integer holding every case's 64 stimulus bits, case 0 lowest; FIELDS maps names to arrays of COUNT."""
+def pack_lanes(fields, count):
+    """Each case's 64 stimulus bits as a uint64 array of COUNT; FIELDS maps names to arrays of COUNT."""
     lanes = np.zeros(count, dtype=np.uint64)
     for name, (low, width) in STIMULUS.items():
         values = np.asarray(fields.get(name, 0), dtype=np.int64)
         if np.any(values < 0) or np.any(values >> width):
             raise BenchError(f"stimulus {name} does not fit {width} bits")
         lanes |= np.broadcast_to(values, count).astype(np.uint64) << np.uint64(low)
-    return int.from_bytes(lanes.astype("<u8").tobytes(), "little")
+    return lanes
+
+
+def join_lanes(lanes):
+    """One integer holding every case's 64 stimulus bits, case 0 lowest."""
+    return int.from_bytes(np.asarray(lanes, dtype=np.uint64).astype("<u8").tobytes(), "little")
+
+
+def pack_stimulus(fields, count):
+    """One integer holding every case's 64 stimulus bits, case 0 lowest; FIELDS maps names to arrays of COUNT."""
+    return join_lanes(pack_lanes(fields, count))
 
 
 def unpack_observed(value, count):
@@ -85,10 +96,8 @@ def boundary_selects():
 class LoopReference:
     """The phase path's vote, threshold accumulator and pending count, and the rotator taking one step a word,
     for N cases. The frequency and external steps and the loop's enable and freeze are read from the logic.
-
-    The word vote of the clk125 word whose newer half is captured at rising clk125 edge B_n is registered at
-    B_(n+1), so the step it asks for moves the controls at B_(n+2): two clk125 cycles after the edge that
-    takes the newer half (doc/logic.md, Data path and loop delay).
+    The bench feeds each reference the votes of its own loop delay, so the reference knows no delay of the
+    implementation.
     """
 
     def __init__(self, count):
@@ -125,6 +134,47 @@ class LoopReference:
         cleared = phase_up | phase_down | ~active
         self.accumulator = np.where(cleared, 0, self.accumulator + np.where(vote > 0, 1, np.where(vote < 0, -1, 0)))
         return (code + np.where(taken, request, 0)) % CODES
+
+
+def first_moved_edge(word, lag, phase):
+    """Time (s) of clk_rot's edge in period LAG of the model's word WORD at rotator phase PHASE (s), the first
+    edge that runs on the controls given for that word."""
+    return (np.asarray(word) * PERIODS + lag) * PERIOD + DIE_ORIGIN + np.asarray(phase)
+
+
+def explaining_lag(misses):
+    """The one loop delay (words) whose reference missed no word, from {lag: misses}; None when none or more
+    than one did."""
+    clean = [lag for lag, count in misses.items() if count == 0]
+    return clean[0] if len(clean) == 1 else None
+
+
+# BACKGROUND TRIM
+def trim_steps(changes, window):
+    """(moves, tries) of the delay-line code from its changes [(word, code)] in order: a try is a step up by one
+    and back within WINDOW words, every other change is a move."""
+    moves = tries = 0
+    index = 0
+    while index < len(changes):
+        word, code = changes[index]
+        before = changes[index - 1][1] if index else None
+        if before is not None and code == before + 1 and index + 1 < len(changes):
+            back_word, back_code = changes[index + 1]
+            if back_code == before and back_word - word <= window:
+                tries += 1
+                index += 2
+                continue
+        if index:
+            moves += 1
+        index += 1
+    return moves, tries
+
+
+def drift_factor(drift, words):
+    """Factor on the line's delay WORDS after READY, linear between the (words, factor) points of DRIFT and held
+    beyond them."""
+    points = np.array(drift, dtype=float)
+    return float(np.interp(words, points[:, 0], points[:, 1]))
 
 
 # TRACKING AND TIMES

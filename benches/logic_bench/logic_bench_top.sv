@@ -5,7 +5,8 @@ module logic_bench_top #(
     parameter int CAL_SHORT = -1,           // case whose calibration time-out is shortened
     parameter int CAL_SHORT_TIMEOUT = 150,
     parameter int MODE_SHORT = -1,          // case whose MODE time-out is shortened
-    parameter int MODE_SHORT_TIMEOUT = 400
+    parameter int MODE_SHORT_TIMEOUT = 400,
+    parameter int OTHER_PAIRING = -1        // case whose lane pairs the two demux words of one model word
 ) (
     input  logic [64*CASES-1:0] stimulus,   // a case's 64 bits: see the field list below
     output logic [64*CASES-1:0] observed,
@@ -14,7 +15,9 @@ module logic_bench_top #(
     // Stimulus fields of a case, written by the test after each falling clk125 edge:
     // 15:0 d250 for the next rising clk125 edge, 31:16 d250 for the falling edge after it,
     // 32 pd_fine, 33 pd_coarse, 34 t9_div, 35 clk250 runs for those two edges,
-    // 39:36 reg_addr, 55:40 reg_wdata, 56 reg_write.
+    // 39:36 reg_addr, 55:40 reg_wdata, 56 reg_write. The lane of OTHER_PAIRING is written 1 ns after
+    // each rising clk125 edge instead, and takes 15:0 on the next falling clk125 edge and 31:16 on
+    // the rising edge after it.
     // Observed fields: 3:0 sa, 7:4 sb, 20:8 w, 28:21 dl_code, 29 ctle_long, 30 ready, 31 fail,
     // 47:32 reg_rdata, and from inside the lane 48 cdr_enable, 49 cdr_freeze, 50 freq_up,
     // 51 freq_down, 52 external_up, 53 external_down, 55:54 threshold, 56 force_code, and for traces
@@ -67,9 +70,10 @@ module logic_bench_top #(
         assign bits = stimulus[64*i +: 64];
 
         // The demux launches each word after a falling clk250 edge: the first of the pair while
-        // clk125 is low, the second while it is high. The bench writes both half a word earlier.
+        // clk125 is low, the second while it is high (the other pairing the reverse). The bench
+        // writes both half a word earlier.
         always_ff @(negedge clk250) begin
-            if (clk125) begin
+            if (clk125 ^ (i == OTHER_PAIRING)) begin
                 d250 <= second_held;
             end else begin
                 d250 <= bits[15:0];
@@ -91,8 +95,8 @@ module logic_bench_top #(
         end
 
         assign observed[64*i +: 64] = {
-            body.lane.request_down,
-            body.lane.request_up,
+            body.lane.u_cdr_filter.request_down,
+            body.lane.u_cdr_filter.request_up,
             body.lane.taken,
             body.lane.u_cdr_filter.phase_down,
             body.lane.u_cdr_filter.phase_up,

@@ -10,7 +10,8 @@ each of the four domains (clk250, clk125, ph_ref and the watchdog tick).
 | Module | Function |
 |---|---|
 | lane_logic | Top, wiring and the watchdog heartbeat |
-| deser2 | clk125 divider, 1:2 pairing of demux words, edge votes, data word |
+| deser2 | clk125 divider, 1:2 pairing of demux words, edge votes, word vote, data word |
+| sort16 | Sorting network that turns a word's votes into a thermometer count |
 | cdr_filter | Threshold accumulator, frequency integrator and NCO, one step a word, lock detector, scan offsets |
 | rotator_map | Rotator state (sa, sb, w, code) stepped one unit a word |
 | dl_cal | Detector synchronisers, successive approximation, bracket and guard checks, background trim, watchdog events |
@@ -49,19 +50,25 @@ bit with the watchdog's force (see Watchdog).
 ## Data path and loop delay
 
 A pair of demux words makes one clk125 word. The older word is taken on the clk250 edge where clk125
-falls, and its eight edge votes are formed at 250 MHz. The newer word is taken by clk125 itself on
-the next edge, with its votes formed on the way in. Edge 0 of each demux word is the t8 sample of
-the word before, so a word never waits for the one after it. At a data transition an edge sample
-equal to the earlier bit votes early (step up) and one equal to the later bit votes late (step
-down).
+falls and holds until the clk250 edge after the next rising clk125 edge. That rising edge takes the
+edge votes of both words, the newer word's formed on its way in. Edge 0 of each demux word is the t8
+sample of the word before, so a word never waits for the one after it. At a data transition an edge
+sample equal to the earlier bit votes early (step up) and one equal to the later bit votes late
+(step down).
 
-The next clk125 period counts the 16 votes and registers the word vote: +1 when early votes
-outnumber late ones, -1 for the reverse and 0 on a tie. The loop filter and the rotator map take the
-period after that, so the rotator controls change on the second rising clk125 edge after the one
-that takes the newer word. That is 4 clk250 cycles after the newer word's capture and 5 after the
-older word's. Measured from the clk125 edge that follows the capture of the word holding a sample,
-the controls change two clk125 cycles later, which is the whole two-word budget. Counting, filter
-and map together do not fit one clk125 period at the slow corner.
+The word vote is formed in the next clk125 period and goes straight into the loop filter and the
+rotator map: +1 when early votes outnumber late ones, -1 for the reverse and 0 on a tie. A word's
+early bits and inverted late bits hold 8 plus its early less its late votes, so the vote compares
+two 16-bit counts, one a word. Each count is a thermometer code from a sorting network (sort16),
+ten levels of two-input gates. The filter and the map prepare their next state for each of the
+three votes from registers, so the vote only selects. The rotator controls therefore change on the
+first rising clk125 edge after the one that takes the newer word, 2 clk250 cycles after that word's
+capture and 3 after the older word's.
+
+Measured in the logic bench from the model's sampling instants, the newest edge sample of a word
+lies 14.4 ns and the oldest 22.0 ns ahead of the first clk_rot edge that runs on the step it asks
+for (model, typical figures, the run named under Logic bench). The newest sample is therefore
+within the two-word budget.
 
 ## CDR
 
@@ -77,10 +84,10 @@ learning, while the NCO keeps rotating with the last F. F is cleared while the l
 each bring-up.
 
 The loop is locked when the nonzero word votes change sign at least LOCK_CHANGES times in a window
-of LOCK_WINDOW words. With the two-word loop delay the dither runs about 20 words a cycle, so 4
-changes in 64 words holds through lock and fails while the loop slews. The flag is updated at the
-end of each window and cleared by a lock restart, so it is valid from the second window after a mode
-change.
+of LOCK_WINDOW words. The dither about the crossings changes the vote's sign several times a window,
+so 4 changes in 64 words holds through lock and fails while the loop slews. The flag is updated at
+the end of each window and cleared by a lock restart, so it is valid from the second window after a
+mode change.
 
 ## Rotator map
 
@@ -118,10 +125,16 @@ and is checked in its place. When R + 1 does not read short, R + 2 must, and R +
 result if it read long. The calibration therefore ends on a code that read long with agreement
 and has a code reading short with agreement at most two above it. The search and the checks take
 182 words (1.46 µs) from the start of DL_CAL, 218 words when both sides move, after which the code
-is R. In the background the code moves up
-one LSB when TRIM_AGREE of TRIM_WINDOW samples read long and down one when as many read short, never
-onto the floor. With a clean detector this alternates between R and R + 1 every 66 words. Register
-bit trim_off stops it.
+is R.
+
+In the background the calibrated pair, R reading long and R + 1 short, is a dead band. A decision
+takes SETTLE_WORDS + TRIM_WINDOW = 66 words. The code steps down one LSB, never onto the floor, when
+TRIM_AGREE of TRIM_WINDOW samples read short. After TRIM_PROBE windows without a step (2112 words,
+16.9 µs) the code above is tried for one window and kept only when it reads long with the same
+agreement, and then the next code is tried at once. A line that grows shorter is followed within a
+window, and one that grows longer within a probe interval and then a window a code. With a clean
+detector the code stays at R apart from one window every 16.9 µs. Register bit trim_off stops the
+trim, and a code under trial returns to the one below.
 
 | Calibration fail | Code | Cause |
 |---|---|---|
@@ -142,8 +155,10 @@ watchdog counts ticks of ph_ref / 2^WATCHDOG_DIVIDE_BITS (16 ns) and watches a h
 HEARTBEAT_BIT of a free-running clk125 counter (a change every 32 ns). A counter bit is used rather
 than a toggle every cycle so that the slower tick cannot alias it. After WATCHDOG_LIMIT ticks
 (256 ns) without a heartbeat change the watchdog raises force_code, which drives dl_code to 128 at
-once, without any clock of the line. It is armed only by a first heartbeat change, so a clock that has not
-started yet fires nothing.
+once, without any clock of the line. It is armed by a heartbeat change, so a clock that has not
+started yet fires nothing, and again when the acknowledge of an event falls, with the quiet count
+cleared. A search trial that stops the line again before a heartbeat change gets through therefore
+still fires.
 
 When clk125 returns, dl_cal sees the synchronised force. The code register still holds the code at
 which the line died, which is kept as the dead code. The floor rises above it, the flag is set and
@@ -165,7 +180,7 @@ this structure.
 
 | State | Code | Ends when | Time-out |
 |---|---|---|---|
-| RESET | 0 | start = 1 | |
+| RESET | 0 | start = 1, after at least 2 words | |
 | DL_CAL | 1 | calibration done, or a calibration fail | CAL_TIMEOUT = 1250 words |
 | MODE | 2 | both modes scored, or a forced mode | MODE_TIMEOUT = 2500 words |
 | LOCK | 3 | CDR locked | LOCK_TIMEOUT = 2500 words (20 µs) |
@@ -183,10 +198,13 @@ this structure.
 | PRBS mismatch, with prbs_fail set | 5 |
 
 start resets to 1, so the lane starts by itself after reset. Writing start = 0 returns the sequencer
-to RESET from any state and a later start = 1 begins again. A calibration fail in a later state (the
-background reaching the floor) ends in FAIL too. The CDR runs from MODE on. In PRBS_CHECK the error
-count is cleared and READY follows when the checker is locked with no error, or at once when
-prbs_fail is clear.
+to RESET from any state and a later start = 1 begins again. RESET holds the calibration's run signal
+low for at least 2 words, and dl_cal clears its done and fail flags whenever that signal is low, so
+every start runs a fresh DL_CAL however short the start = 0 pulse was. A calibration fail in a later
+state (the background reaching the floor) ends in FAIL too. The CDR runs from MODE on. PRBS_CHECK
+clears the error count and lasts PRBS_WORDS words. READY then follows when the checker is locked
+with no error, and also when prbs_fail is clear, whatever the checker saw. Otherwise the sequencer
+fails with reason 5.
 
 In MODE we lock in each CTLE mode in turn, long first (FIRST_MODE), and measure the eye's width from
 edge votes, with the loop at K = MODE_K:
@@ -198,10 +216,12 @@ edge votes, with the loop at K = MODE_K:
    edge votes over SCAN_WORDS words, walk back by the same steps and run RELOCK_WORDS locked words.
    Offsets go +1, -1, +2, -2 and so on from the centre of the CDR's dither (an average of the code
    over about 2^CENTRE_SHIFT words), a side stopping at its first clean offset or after SCAN_MAX.
+   Visits of one offset start at least SCAN_SPACING words apart, and a side that must wait lets the
+   other side go first.
 4. A visit is clean when it saw at least SCAN_MIN_TRANSITIONS transitions and at most one in
    2^SCAN_WRONG_SHIFT voted against its offset (late votes are expected at a later clock). An offset
-   is clean after SCAN_REPEATS clean visits in a row, and the first unclean visit moves that side
-   on.
+   is clean after SCAN_REPEATS clean visits, and its side moves on after SCAN_MISSES unclean visits,
+   or at once after a visit with too few transitions.
 
 With first clean offsets k+ and k-, the crossings spread over about k+ + k- - 1 steps and the score
 is the width left of one UI, 27 - k+ - k- steps. A side that never turns clean counts at SCAN_MAX +
@@ -212,16 +232,27 @@ once it can no longer win, so its score is then the best it could still have rea
 modes score zero the sequencer fails with reason 2. A visit
 takes about 2k + SCAN_SKIP + SCAN_WORDS + RELOCK_WORDS + 3 words.
 
-The repeats are there for sinusoidal jitter. While the phase path is frozen the crossings keep
-moving (0.3 UIpp at 1 MHz is up to 0.2 steps a word) and the frequency path extrapolates only the
-rate it held at the freeze, so a single visit of a wide eye can look clean.
+The repeats and the spacing are there for sinusoidal jitter. While the phase path is frozen the
+crossings keep moving (0.3 UIpp at 1 MHz is up to 0.2 steps a word) and the frequency path
+extrapolates only the rate it held at the freeze, so a single visit near the eye's edge can read
+either way. SCAN_SPACING = 42 words is a third of the jitter's period, so the visits of an offset
+see different parts of it.
 
 The bonus is there because the package route's eye is about as wide in either mode (0.904 UI long
 and 0.922 UI short in the model's typical pulse responses), so its two scores differ by the scan's
-noise. In bring-ups of the logic bench around the model, with ±300 ppm and sinusoidal jitter among
-them, the scan put the package route's long mode at most 2 steps above its short mode, and the board
-trace's long mode 5 or more steps above its short mode (design note, Logic: the package route brought
-up in long mode).
+noise. The rule is judged by its wrong choices over many draws. `make logic-seeds` runs the six
+bring-ups of the logic bench at 32 seed offsets (model, typical figures, Icarus):
+
+| Figure | Value |
+|---|---|
+| Bring-ups | 192 |
+| Wrong mode chosen | 0 |
+| Package route, long less short score | -2 to +3 steps |
+| Longest MODE | 1527 words |
+| Slowest bring-up, reset to READY | 16.4 µs |
+
+On the board trace the short mode's scan stops as soon as it cannot win, so its score there shows
+only that the long mode won (design note, Logic: the mode choice judged over seed offsets).
 
 ## PRBS
 
@@ -250,7 +281,7 @@ zero.
 | 5 | MODE | r | 4:0 short-mode score, 9:5 long-mode score, 10 short locked, 11 long locked, 12 mode chosen, 13 ctle_long |
 | 6 | PRBS_ERRORS | r | 15:0 wrong bits since the last clear |
 | 7 | WATCHDOG | r | 3:0 event count (saturates at 15), 4 flag, 15:8 last dead code |
-| 8 | CAL | r | 7:0 search result R, 8 done, 9 fail, 12:10 calibration fail code, 13 line alive |
+| 8 | CAL | r | 7:0 search result R, 8 done, 9 fail (both clear in RESET), 12:10 calibration fail code, 13 line alive |
 | 9 | FLOOR | r | 8:0 lowest code allowed (0 when no dead code was seen) |
 | 10 | FREQUENCY | r | F, sign-extended |
 | 11 | ELAPSED | r | words since leaving RESET, held in READY and FAIL, saturating |
@@ -271,16 +302,18 @@ zero.
 | SETTLE_WORDS, SAMPLES, MAJORITY | 2, 16, 9 | Search step |
 | BRACKET_AGREE | 12 | Samples that must agree in each check |
 | ALIVE_WORDS | 8 | Samples within which t9_div must change |
-| TRIM_WINDOW, TRIM_AGREE | 64, 48 | Background step (SETTLE_WORDS + TRIM_WINDOW at most 127) |
+| TRIM_WINDOW, TRIM_AGREE | 64, 48 | Background decision (SETTLE_WORDS + TRIM_WINDOW at most 127) |
+| TRIM_PROBE | 32 | Background windows without a step before the code above is tried, at least 2 |
 | WATCHDOG_DIVIDE_BITS, WATCHDOG_LIMIT, HEARTBEAT_BIT | 3, 16, 2 | Watchdog tick, limit in ticks, heartbeat bit |
 | CAL_TIMEOUT, MODE_TIMEOUT, LOCK_TIMEOUT | 1250, 2500, 2500 | State time-outs in words |
 | MODE_LOCK_TIMEOUT, MODE_SETTLE | 250, 64 | Words to lock a mode, words before its scan |
 | SCAN_SKIP, SCAN_WORDS, RELOCK_WORDS | 3, 4, 8 | Scan visit timing in words, RELOCK_WORDS at least 2 |
 | SCAN_MAX | 10 | Largest scan offset, at most 13 |
 | SCAN_MIN_TRANSITIONS, SCAN_WRONG_SHIFT | 16, 4 | Clean visit |
-| SCAN_REPEATS | 2 | Clean visits in a row for a clean offset, 1 to 3 |
+| SCAN_REPEATS, SCAN_MISSES | 2, 2 | Clean visits for a clean offset, unclean visits that pass it, each 1 to 4 |
+| SCAN_SPACING | 42 | Least words from the start of one visit of an offset to the next, at most 127 |
 | FIRST_MODE | 1 | Mode scanned first |
-| SHORT_BONUS | 3 | Steps added to the short mode's score, which also wins a tie |
+| SHORT_BONUS | 4 | Steps added to the short mode's score, which also wins a tie |
 | PRBS_WORDS | 250 | Length of PRBS_CHECK |
 | PRBS_SYNC_WORDS, PRBS_BAD_BITS, PRBS_RESYNC_WORDS | 4, 4, 4 | Checker lock and loss, PRBS_SYNC_WORDS at least 2 |
 
@@ -294,22 +327,41 @@ zero.
   real hold margin is one clk250 period.
 - The newer word reaches clk125 registers from d250 through two gate levels. Its input delays count
   from the falling clk250 edge like those of the older word.
-- The longest paths are clk125 to clk125: the 16-vote count into the word vote, and the loop filter
-  into the rotator registers and the pending count. The walk's direction, the scan's direction, the
-  PRBS verdict and error sum, the MODE verdict and score, and the next codes of the calibration are
-  registered a word ahead so that they stay off these paths.
+- The longest paths are clk125 to clk125: from the edge votes through both sorting networks and
+  their comparison into the word vote, and on through the vote's selection of the loop filter's,
+  the rotator map's and the lock detector's next states. The walk's direction, the scan's direction,
+  the PRBS verdict and error sum, the MODE verdict and score, and the next codes of the calibration
+  are registered a word ahead so that they stay off these paths.
+- A pre-layout estimate of these paths (Yosys and ABC at a depth target of 3 ns to the ss 100 °C
+  1.60 V library, OpenROAD global placement, repair_design and repair_timing, ideal clocks, 5 % late
+  derate; not the project's flow) gave the slack below. The clk125 paths end at the rotator
+  registers, the lock detector and the dither average, and the vote arrives about 5.4 ns after the
+  clock. The flow decides whether the vote fits one clk125 period at the slow corner.
+
+| Path group | ss 100 °C 1.60 V | ss −40 °C 1.60 V | tt 25 °C 1.80 V | Vote registered (before), ss 100 °C |
+|---|---|---|---|---|
+| clk125 to clk125 | −0.66 ns | −3.50 ns | +1.18 ns | +0.01 ns |
+| clk250 to clk125 | +0.00 ns | −0.31 ns | +0.49 ns | +0.03 ns |
+| d250 to clk250 | +0.11 ns | −0.18 ns | +0.56 ns | +0.11 ns |
 - A testbench must change d250 away from the rising clk250 edge, as the demux does.
 
 ## Checks
 
 - `verilator --lint-only -Wall` and Yosys (`read_slang`, `synth -top lane_logic`) read the RTL with
-  no warning and no latch (`tests/test_rtl.py`). Yosys 0.69 maps the design to 4883 generic cells,
-  704 of them flops, without a liberty file.
+  no warning and no latch (`tests/test_rtl.py`). Yosys 0.69 maps the design to 5419 generic cells,
+  729 of them flops, without a liberty file.
 - The reset test (`benches/logic_reset.py`, Icarus) checks every output bit after each rising clk250
   edge from reset through 100 clk125 cycles, with d250 = 0x3333, pd_fine = 1, pd_coarse = 0 and
   t9_div = 0, and reads `reset_unknowns = 0`.
 - The logic bench (`python3 -m benches.logic`) runs the reset test and then the cases below, and
   prints `reset_unknowns` and `failures`.
+- Two directed Icarus testbenches run from `tests/test_logic_bench.py`. The watchdog testbench
+  (`benches/logic_bench/watchdog_tb.sv`) runs lane_logic on a line that stops t8 below a dead code,
+  over 4 pairs of dead code and crossing, death lags of 1 to 12 ns and 8 reset phases, and every run
+  must end in a calibration done or fail. The scan testbench (`benches/logic_bench/scan_offset_tb.sv`)
+  checks every walk target of the sequencer at SCAN_MAX = 13 with the dither's centre at -3 and +3.
+- `make logic-seeds`, outside CI, runs the bring-up group at 32 seed offsets and fails on any wrong
+  mode or failed bring-up (Bring-up).
 
 ## Logic bench
 
@@ -331,14 +383,25 @@ On every word of every case the bench checks that:
 - the rotator code is the one that a reference predicts: the word vote and threshold accumulator
   computed from the demux words the bench sent, the pending count, and the rotator taking one step
   a word unless an empty side's select is wrong. The frequency and external steps, the loop's enable
-  and freeze and K are read from inside the lane. A vote moves the controls at the second rising
-  clk125 edge after the one that takes the newer demux word (Data path and loop delay).
+  and freeze and K are read from inside the lane. Three references run side by side, for a vote
+  that moves the controls one, two or three words after the word whose stimulus holds its newer
+  demux word, and one of them must explain every code of the case.
+- the loop delay of that reference, from the model's sampling instant of the newest edge sample of
+  a word to the first clk_rot edge that runs on the controls the word moved, is at most 16 ns (two
+  words). The model's control lag sets that edge: the word's second period, or its fourth with the
+  other pairing.
 
 Each case then checks its outcome: READY, or FAIL with its reason (and calibration fail code) within
-its time-out, the CTLE mode chosen, the calibrated code within one code of the curve's crossing of
-2 ns (the highest live code at one period or more) and above any dead code, a watchdog event, and
+its time-out, the CTLE mode chosen, the calibrated code within one code of the curve's crossing
+of 2 ns (the highest live code at one period or more) and above any dead code, the watchdog's events, and
 the PRBS count. Planted errors must be counted exactly, as the model's wrong bits between the
 bench's clear of the count in READY and its read, with no wrong bit within 24 words of either end.
+In READY the background trim must not move the delay-line code, and may try the code above at most
+once a probe interval, except in the drift case, whose code must end within one code of the drifted
+curve's crossing. After a restart by the host a fresh DL_CAL of at least 150 words must run. A case
+that feeds the tracking figure must keep its peak tracking error in READY within the plan's 80 ps
+budget for CDR tracking (lemur-rotator architecture, Budgets), and every case in READY must stay
+there for its planned words.
 
 | Group | Cases |
 |---|---|
@@ -349,32 +412,49 @@ bench's clear of the count in READY and its read, with no wrong bit within 24 wo
 | Cannot calibrate | pd_fine stuck short and stuck long; a line too long at code 255 and too short at code 0 |
 | Time-outs | DL_CAL and MODE with shortened time-outs; LOCK and no eye on an idle line |
 | Forced | Long mode on the package route, short mode with jitter, K = 1 and K = 2 |
+| Mode choice | The package route at +300 ppm with jitter at seed offset 46; no eye from modes that lock, on a pattern with a transition every 8 bits |
+| Watchdog | t8 dead below code 100 on a curve 4.5 % slower, so that the trials at 64 and 96 both stop the line (two events) |
+| Restart | A calibration fail on a stuck pd_fine, the detector mended, then start = 0 for 1 and for 20 words; start = 0 for one word from READY |
+| Background trim | The line 0.6 % faster by READY + 400 words and 0.6 % slower than calibrated by READY + 1300 |
+| PRBS checker | 8 words of wrong bits in READY, which must drop the lock and count, the lock returning; loopback with 5 bits flipped by command |
+| Pairing | The other pairing of demux words into clk125 words, bring-up at -300 ppm with jitter |
 
 Every case carries the model's noise: supply noise from the neighbours, 2 ps rms random jitter,
 1 mV rms sampler noise and sampler offsets drawn at sigma 12 mV, each from its own seed.
 
-Neither state time-out of DL_CAL nor of MODE can fire on a running clock with the default
-parameters: the search and checks end within 218 words, and the visit times above put the scan's
-worst case near 1950 words. Those two cases therefore run one lane each with CAL_TIMEOUT = 150 and MODE_TIMEOUT = 400.
+Neither state time-out of DL_CAL nor of MODE fires on a running clock with the default parameters:
+the search and checks end within 218 words, and the longest MODE took 1527 words in the seed sweep
+and 1244 in the bench, against 2500. Those two cases therefore run one lane each with
+CAL_TIMEOUT = 150 and MODE_TIMEOUT = 400. The lanes of the bring-up group, the lock group, the
+clean PRBS cases, the two forced-mode cases, the case at seed offset 46 and the other pairing stay
+2400 words in READY, so that the tracking figure covers more than two periods of the 1 MHz jitter
+in each. The other cases in READY stay 400 words, the planted errors 800 and the drift case 3400.
 
 A curve file holds comment lines that name the run, the columns code, delay_ps, t9_alive and one
 row a code. A code with t9_alive = 0 is taken to keep t8, and so the lane's clock, running. Until
 the delayline bench's curves are placed under the same names, the files there are stand-ins that
 scale the typical curve and say so in their first line.
 
-Icarus runs the bench. On the same 43 cases the two simulators gave identical case results. A whole
-run took 92 to 111 s of CPU with Icarus 13 (79 to 94 s of it the simulation) and 146 to 155 s with
-Verilator 5.046 (10 s to verilate, about 120 s to compile the C++ at -O0, 15 to 18 s to simulate).
-Verilator schedules each lane's code apart, so its C++ grows with the number of lanes (14 MB for
-43), and at -Os its compile alone took 200 s. `--simulator verilator` still runs it.
+Icarus runs the bench. A whole run of the 53 cases took 153 and 166 s of CPU in two runs with Icarus
+13: 131 and 136 s in the simulation, about a fifth of it the bench's Python and the model, and the
+rest in building the wrapper, the reset test and start-up. The sorting networks and the PRBS
+sequences are written as one net a bit, because Icarus is slow to evaluate loops in functions and to
+build deeply nested generate blocks. An earlier bench of 43 cases gave identical case results in
+Icarus and Verilator 5.046, whose run took 146 to 155 s (10 s to verilate, about 120 s to compile
+the C++ at -O0, 15 to 18 s to simulate). Verilator schedules each lane's code apart, so its C++
+grows with the number of lanes, and it was not run on the 53 cases. `--simulator verilator` still
+runs it.
 
-The parameters K_DEFAULT, MODE_K, MODE_SETTLE and SHORT_BONUS were set on this bench (design note,
-Logic: parameters tuned on the model). The figures below come from `python3 -m benches.logic`
-(model, typical figures, Icarus).
+The parameters K_DEFAULT, MODE_K and MODE_SETTLE were set on this bench (design note, Logic:
+parameters tuned on the model), and SHORT_BONUS on the seed sweep. The figures below come from
+`signoff sim signoff/lane.toml logic --corner tt` (model, typical figures, Icarus), 53 cases, no
+failure.
 
 | Figure | Value | Cases |
 |---|---|---|
-| Bring-up, reset to READY | 10.4 µs worst | Bring-up group, mode chosen |
+| Bring-up, reset to READY | 12.9 µs worst | Bring-up group and seed offset 46, mode chosen |
 | Lock from the start of LOCK | 1.04 µs worst | Lock and bring-up groups, forced K included |
-| Peak tracking error in READY | 79.3 ps worst | 400 words of READY a case, forced K = 1 and 2 left out |
+| Peak tracking error in READY | 78.3 ps worst | 2400 words of READY in each of 21 cases, forced K = 1 and 2 left out |
+| Newest edge sample to the first clk_rot edge it moves | 14.4 ns worst | Every case whose loop ran |
+| Oldest edge sample to the same edge | 22.0 ns worst | Every case whose loop ran |
 
