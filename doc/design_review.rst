@@ -6,7 +6,8 @@ requirements and the plan. They worked concrete cases through it (headroom, rang
 the worst corner, the logic's sequences, the budgets and the CPU time of the longest run) and reported only
 faults that they could show. A second review of the plan added DR-12 and DR-13, and a review of the first
 lane, with the landed netlists, benches and measurement code in hand, added DR-14 to DR-18. DR-19 came
-from the crossed corners, with the findings of a review of its fix. The table keeps
+from the crossed corners, with the findings of a review of its fix, and a review of the corners landing
+added DR-20 to DR-28. The table keeps
 each finding, the fix taken and what covers it now. "Not yet covered" means that the part it guards is not
 built, and the item stands in ``signoff/pending``.
 
@@ -47,12 +48,16 @@ built, and the item stands in ``signoff/pending``.
      - serious
      - Votes at 250 MHz, vote and accumulator into one register, mux select prepared a word ahead, a
        frequency accumulator.
-     - Not yet covered (logic and model not built).
+     - The ``logic`` bench measures from the model's sampling instants to the first clk_rot edge on the
+       new controls (14.4 ns from the newest edge sample, against 16 ns) and holds the peak tracking
+       error of every tracking case within 80 ps over 2400 words of READY (row ``logic_bench``, L-1
+       below). Timing at the slow corner is not yet covered (flow not built).
    * - DR-5
      - A sampler that just meets a 1 ns resolve row can be reset by a 0.9 ns clock high phase.
      - serious
-     - 0.6 ns resolve target at ss, tap duty 50 ± 2 %, resolve bench clocked through a tap buffer.
-     - Row ``sampler_resolve``; tap duty printed by the ``delayline`` bench.
+     - 0.6 ns resolve target at ss, resolve bench clocked through a tap buffer. The plan's tap duty of
+       50 ± 2 % became a window of 23 to 67 % from what the clocked cells need (DR-26).
+     - Row ``sampler_resolve``; the duty rows of DR-26.
    * - DR-6
      - Calibration error lands on the t8 to t1 spacing.
      - serious
@@ -63,7 +68,9 @@ built, and the item stands in ``signoff/pending``.
      - serious
      - Frequency path keeps rotating during the scan, locked words between points, 10 µs calibration
        time-out.
-     - Not yet covered (logic and model not built).
+     - The ``logic`` bench's bring-up cases at +300 and −300 ppm with 0.3 UIpp of sinusoidal jitter at
+       1 MHz, on the model's core with typical figures (row ``logic_bench``). The same at every
+       corner's figures is not yet covered (model bench not built).
    * - DR-8
      - Supply ripple alone nearly fills the 70 ps edge row.
      - serious
@@ -101,7 +108,8 @@ built, and the item stands in ``signoff/pending``.
        transistor detector, and report the worst of |mean − 250 ps| + 3σ per spacing as
        ``spacing_error_ps``. The model must take the same spread.
      - Row ``clock_spacing`` (the second delay-line design meets it with mismatch, see DR-16 for how the
-       figure is now taken). The model's spread is not yet covered (model not built).
+       figure is now taken). The model's core draws each tap's time from the delayline bench's
+       spacing sigmas, typed in from a tt run; the same at every corner is not yet covered.
    * - DR-14
      - The lane's bit check took the lowest error share over any overlap of 32 bits or more. PRBS7
        repeats every 127 bits, so 360 bits sent and ``sent[80:360]`` received with bit 10 flipped
@@ -190,8 +198,113 @@ built, and the item stands in ``signoff/pending``.
        capture moves pd_coarse's threshold to about T plus twice the capture delay and pd_fine's
        lower limit to about 1.2 ns, which the logic's calibration must take, and that the near-tie
        decision has not been checked over mismatch seeds in 1 ps steps.
-     - Row ``clock_spacing`` at every corner; the crossed-corner table. Still open from the review:
-       the keeper, the two limits in the logic's calibration, and the seeded near-tie check.
+     - Row ``clock_spacing`` at every corner; the crossed-corner table. The two limits are taken by the
+       logic's calibration (DR-20). Still open from the review: the keeper and the seeded near-tie
+       check.
+   * - DR-20
+     - The plan's calibration took pd_coarse to read long whenever the eight stages exceed one period.
+       As built it reads long only from about T plus twice the capture delay (T + 107 to 139 ps at tt
+       27 °C in the model's detector, 170 to 270 ps of capture delay at the corners). At ss −40 °C
+       code 128 gives about 2.21 ns, pd_coarse reads short, and the planned search ends at code 127
+       with 276 ps spacings and no cal_fail.
+     - fatal
+     - ``dl_cal`` searches by successive approximation on pd_fine alone from code 128, with a
+       majority of 16 samples a step. At the result pd_coarse must read short (a guard), and a
+       bracket check must read long at the code and short one or two codes above it, each on at least
+       12 of 16 samples, else cal_fail with its code (``doc/notes/logic-calibration-bracket.md``).
+     - The ``logic`` bench's calibration cases on the delayline bench's delay curves at six conditions
+       and at the crossed fast corner, and on stuck and out-of-range detectors (row ``logic_bench``).
+       The row holding the logic's code within one code of the transistor detectors' choice is not
+       yet covered (the hand-off to the transistor lane is the next issue's).
+   * - DR-21
+     - The logic runs on clk250, which comes from tap 8 of the line that it calibrates, and some codes
+       stopped the line: at ff, 1.89 V, high resistors and capacitors and 125 °C one mismatch seed
+       passed no edge to t9 at code 38, and at ss 125 °C code 0 let the pulse narrow stage by stage
+       until it died before t8. A dead line reads pd_fine long and pd_coarse short, so a search could
+       settle on the cliff, and a stopped clk250 stops every time-out.
+     - fatal
+     - In the logic, a t9_div toggle flag marks the line alive, the search never goes below
+       the lowest code at which t9 toggled, and a watchdog counted on the die phase ph0 divided down
+       forces code 128, the middle of the live range, when clk250 stops; it re-arms when its
+       acknowledge falls (L-2 below).
+     - The logic's part: the ``logic`` bench's cases with a dead region below a cliff and with a line
+       that stops (the watchdog must fire), and the directed watchdog testbench of L-2. The line's
+       part (every code live, a ``dead_codes`` row from a sweep of every code at the fastest and
+       slowest conditions, and the t9_div divider in the line) is not yet covered: a repaired line was
+       built and reviewed, and is not landed yet (below).
+   * - DR-22
+     - A carry of the DAC's upper bits threw the line short: at tt −40 °C, seed 104, code 96 to 95
+       the eight-stage delay dipped to 1967 ps and settled near 2003 ps only after about 25 ns, and
+       the same seed settled about 11 ps slower at 96 than at 95, a step the wrong way. An off
+       weight's source node sat at vss and pulled the starve bias when it turned on.
+     - serious
+     - A DAC that steers an off weight into a dummy load, with the upper bits as a thermometer of equal
+       segments made of unit devices, so that mismatch cannot reverse a carry.
+     - Not yet covered: the repaired line is not landed yet (below), and its rows for the transient
+       tap error after a step of one code and the settled steps a code come with it.
+   * - DR-23
+     - The CDR's tracking budget of ±46 ps was the noise-free figure; with two words of loop delay, the
+       select-only word at each octant end and the board trace's crossing spread at ss 125 °C a loop
+       model gave 76 to 79 ps.
+     - serious
+     - The budget is ±80 ps. The logic bench prints the peak tracking error over its READY words
+       (``track_error_ps``), and the model bench will hold it with a project row.
+     - The ``logic`` bench's ``track_error_ps`` on the model's core with typical figures, 78.3 ps worst
+       over 21 cases of 2400 READY words (``signoff sim`` of the bench at tt, run lf2-5).
+       The project row and ``model_errors`` at every corner are not yet covered (model bench not
+       built).
+   * - DR-24
+     - An off-centre hand-off passed every row: the transistor lane's edge votes read −1.0 on the
+       package route at every corner and −0.68 and −0.46 on the board trace at ss and ff, so the code
+       sat 30 to 50 ps late of the crossings, while the agreement rows compare only the eye's size.
+     - serious
+     - Rows holding the logic's delay-line code within one code of the transistor detectors' choice
+       and the transistor lane's median data crossing within 20 ps of the model's, each from the same
+       sampler clock.
+     - Not yet covered: both rows come with the hand-off from the logic to the transistor lane.
+   * - DR-25
+     - The model as planned could not fit CI on a 2-core machine: its block figures cost about 21
+       CPU-minutes a corner, and cocotb awaiting every edge of 10\ :sup:`7` bits in twelve cases adds 13 to
+       63 CPU-minutes.
+     - serious
+     - The model's core (``model/core.py``) steps every case in lock-step in one process, with one
+       await a clk125 word and numpy over each word's samples. Icarus runs the logic bench, because
+       it took 92 to 111 CPU-seconds against 146 to 155 for Verilator on the same 43 cases, most of
+       Verilator's in compiling one C++ model per lane. A faster starve bias, which shortens every
+       calibration hold, comes with the repaired delay line, not landed yet.
+     - The CPU table in the README, from the clean-clone CI run.
+   * - DR-26
+     - The tap duty was blamed on the run's history in the pending list and the datasheet. The cause
+       is mismatch drawn in netlist order: one grounded dummy device ahead of the rotator moved seed
+       104's t1 duty from 54.6 to 46.2 % at tt −40 °C, and the squarer's two edges take different
+       paths, so its duty follows the seed.
+     - moderate
+     - The squarer is kept, and the limit is what the clocked cells need. The ``duty`` bench finds the
+       least and greatest tap duty at 2 ns at which the sampler and the demux flops still work with
+       100 ps of margin on each phase (22.4 to 67.9 % at ss −40 °C, the worst condition), and the
+       rows hold every tap and clk_rot inside 23 to 67 %. The rotator bench prints clk_rot's duty over
+       six seeds at code 0, and seeds are compared only within one netlist
+       (``doc/notes/clock-duty-need.md``).
+     - Rows ``clk_rot_duty_low``, ``clk_rot_duty_high``, ``tap_duty_low``, ``tap_duty_high``,
+       ``duty_need_floor`` and ``duty_need_ceiling``.
+   * - DR-27
+     - The delayline bench's search fitted its first jump through a phantom read at code −1000 and
+       0 ps, so the jump was not the documented 1/(160 + code) (ff 125 °C: 128 to 57, not 72), and at
+       the crossed fast corner its second fit jumped from 88 to the dead code 38.
+     - serious
+     - The search fits only settled reads that saw t9 edges and caps a jump at 16 codes.
+     - Not yet covered: the fix and its test on a known curve with a dead region come with the
+       repaired delay line (below).
+   * - DR-28
+     - The planned regulated rail assumed that the line is as sensitive at the rail's voltage as at
+       the supply's. The ripple on the edges is in phase with vdd and ranks with headroom (ss −40 °C
+       136 ps, ff 125 °C 19 ps), so a rail near 1.5 V puts the line where it is more sensitive, and
+       ss −40 °C has 17 codes of range left.
+     - serious
+     - Before the rail is chosen, the ripple and range benches run at the rail's voltage; the rail is
+       budgeted for 26 dB of rejection at 20 MHz, about 100 pF, and a reference filtered near 1 MHz.
+     - Not yet covered: the rail is not built, and ``supply_ripple_edges`` stays in
+       ``signoff/pending`` with its best figure.
    * - Minor
      - Seven measurement slips passed every test: words read on the falling clk250 edge, the spacing
        figure as max(offset, 3σ) or with ddof=0, the ``abs`` dropped from the demux's launch glitch,
@@ -211,3 +324,149 @@ built, and the item stands in ``signoff/pending``.
        mid-octant code 6 and takes the worse.
      - Rows ``energy`` and ``supply_ripple_edges``; ``tests/test_lane.py`` checks the phase-drive
        measure on known capacitors.
+
+Review of the logic
+-------------------
+
+The logic, its bench and the model's core were reviewed, once built, by a reviewer who had no part in
+them and who ran directed Icarus testbenches and longer bench runs of its own. The findings and their
+fixes are below; the notes under ``doc/notes/logic-*.md`` give each one's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - The word vote was registered a period before the loop filter used it, so the newest edge sample
+       reached the rotator controls 20 ns after it was taken and the oldest about 28 ns, against two
+       words in the plan. The peak tracking error reached 86.2 ps over 2400 READY words against 80 ps,
+       and the bench's loop check used the implementation's own rule, so it could not fail.
+     - serious
+     - Both words' votes are taken on the pair edge and compared through two sorting networks in the
+       next period, with the filter and map choosing among prepared next states, so the controls move
+       one clk125 cycle after the pair.
+     - The bench's loop check from the model's sampling instants (14.4 ns from the newest sample,
+       against 16 ns), and 80 ps of tracking error judged in 21 cases over 2400 READY words (78.3 ps).
+       Not yet covered: timing at the slow corner. A pre-layout estimate outside the flow gave
+       −0.66 ns of slack at ss 100 °C and 1.60 V (+0.01 ns for the registered vote), and the flow
+       decides.
+   * - L-2
+     - When the next search trial after a watchdog event was also dead, the watchdog never re-armed
+       and the lane stopped for good (472 of 2400 directed runs hung).
+     - serious
+     - The watchdog re-arms, with its count cleared, when its acknowledge falls.
+     - A directed testbench over four lines, four death lags and eight reset phases (128 runs, none
+       hung; the old watchdog hangs there), and the bench case ``cal_t8_dead_below_100``.
+   * - L-3
+     - A retry after a calibration fail failed again in its first word, and a one-word start = 0
+       skipped DL_CAL, because stale done and fail flags survived the restart.
+     - serious
+     - dl_cal clears done and fail whenever its run signal is low, and RESET holds it low for at least
+       two words.
+     - Bench cases ``retry_after_cal_fail_1``, ``retry_after_cal_fail_20`` and
+       ``restart_from_ready_1``.
+   * - L-4
+     - At one seed offset the package route came up in long mode, and over 48 package bring-ups the
+       long mode's score reached 4 steps above the short mode's.
+     - moderate
+     - Visits of one offset at least 42 words apart, an offset passed after two unclean visits, and a
+       short-mode bonus of 4.
+     - ``make logic-seeds`` (outside CI): 32 offsets, 192 bring-ups, no wrong mode. The failing offset
+       is a bench case (``ppm_plus300_package_seed46``).
+   * - L-5
+     - The background trim alternated between R and R + 1 every 66 words during data, a DAC step
+       each time.
+     - minor
+     - The calibrated pair is a dead band: the code steps down when it reads short and tries the code
+       above once every 32 windows.
+     - Every READY case counts trim moves (none); the case ``trim_drift`` follows a drifting curve.
+   * - L-6
+     - At SCAN_MAX = 13 with the dither centre at −3 the walk target of 16 wrapped to −16.
+     - minor
+     - A 6-bit offset target and step count.
+     - A directed testbench at SCAN_MAX = 13.
+   * - L-7
+     - The bench had no case for loss of PRBS lock, loopback and inject, no eye from modes that lock,
+       or the other clk125 pairing, and the design note said READY followed at once.
+     - minor
+     - Those cases, and the sentence mended.
+     - The four cases in the ``logic`` bench.
+
+Review of the delay line's repair
+---------------------------------
+
+A repair of the delay line for DR-21, DR-22 and the bias settling was proposed from a prototype and
+reviewed before it was built, by a reviewer who had no part in it, with scratch decks of the line
+alone and one ripple run (schematic). The prototype steered the DAC's off weights into a dummy diode,
+made the upper four bits fifteen equal segments of unit devices, tripled the bias current with a
+smaller filter resistance, and added a divide-by-16 of t9 for the logic's line-alive flag.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DL-1
+     - The prototype did not fix DR-21. At ff with high resistors and capacitors and 125 °C the
+       nominal sample passed no edge to t9 at codes 0 to 30, and the high phase shrank at each stage
+       (932 ps at t1 to 241 ps at t9 at code 38). The stages were unchanged, so the cliff moved up with
+       the larger current.
+     - fatal
+     - Stages that treat both edges alike, a floor current or a range that ends above the cliff.
+     - Not yet covered: a ``dead_codes`` row over every code, and a check of every sample at code 0.
+   * - DL-2
+     - The code range was short at both ends: at ss 125 °C code 255 gave 1976.5 ps with seeds locking
+       up to 246, and at ff −40 °C code 0 gave 2199 ps with one seed needing about code 12.
+     - serious
+     - A range that covers the seeds at both ends with codes to spare.
+     - Not yet covered: the delayline bench's code range over its seeds at every condition.
+   * - DL-3
+     - The proposal's figures came from an earlier netlist than the one proposed, and one run had
+       ended with no message.
+     - serious
+     - Every figure from the netlist that is built.
+     - The delayline bench's runs of the built line.
+   * - DL-4
+     - Skew between the code bits glitches the line: at tt −40 °C, code 127 to 128, the MSB 200 ps
+       late gave +23.8 ps of tap error, past 15 ps (the present line with the MSB early gives
+       −81.8 ps).
+     - moderate
+     - The largest skew that holds the error within 15 ps goes to the flow as an output constraint
+       on dl_code. No retiming latch on the line's own clock, since the watchdog's force must reach a
+       stopped line.
+     - Not yet covered (flow not built).
+   * - DL-5
+     - The divider's toggles had about two gate delays of race margin and missed rises on 81 ps runts.
+     - moderate
+     - Single-phase toggles, or a margin shown at every condition.
+     - Not yet covered: the divider's spans checked over every run of the bench.
+   * - DL-6
+     - The line took 3.44 mW against 2 mW in the plan's budget.
+     - moderate
+     - Accepted if DL-1 needs it, with the lane's energy row deciding.
+     - Row ``energy`` once the line is landed.
+   * - DL-7, DL-8
+     - The dummy diode sat 0.12 to 0.24 V above the summing node at the slow conditions, and the bias
+       filter's pole moved to about 0.2 ns, so its comment no longer held. No failing case.
+     - minor
+     - Comments mended.
+     - None needed.
+   * - DL-9
+     - The ripple bench and the lane top could not take the new port.
+     - minor
+     - t9_div wired wherever the line is placed.
+     - A test that every instance of the line has its ports.
+   * - DL-10
+     - The ripple figure stayed missed: 123.9 ps at ss −40 °C against 135.6 ps today and 70 ps.
+     - moderate
+     - The regulated rail of DR-28.
+     - Row ``supply_ripple_edges``, listed in ``signoff/pending``.

@@ -40,8 +40,15 @@ phase table, the sampler's aperture delay, and each channel's pulse response thr
 CTLE, from which it derives the eye centre and picks the rotator code. It then runs the whole transistor
 lane, one ngspice process a channel, 360 PRBS7 bits each, reads the 16-bit words on clk250 and compares
 every data bit received after 40 ns with those sent, at one alignment. It prints its own eight tap
-spacings and counts the die phases' drive into the lane in its energy. The logic and the model are not
-built yet, and the lane's controls are held by sources behind 1 kΩ in their place.
+spacings and counts the die phases' drive into the lane in its energy. The lane's controls are held by
+sources behind 1 kΩ, at the codes that the bench chose.
+
+The logic (`rtl/`, SystemVerilog, design note Lane logic) calibrates the delay line, chooses the CTLE
+mode, closes the CDR and checks PRBS. Its bench (`benches/logic.py`, cocotb on Icarus) runs 53 cases of
+the logic in lock-step around the core of the bit-by-bit model (`model/core.py`), which stands in for
+the lane with typical tt figures typed in from named bench runs, and its reset test checks every output
+bit after reset. The model's figures at every corner, and the hand-off of the logic's codes to the
+transistor lane, are not built yet.
 
 ## Results
 
@@ -110,6 +117,7 @@ make lane        # the transistor lane at tt, with its figures
 | `make eye-doc`, `make channel-doc` | the eye and channel-loss plots in `doc/`, each captioned with its run |
 | `make results RUN_NAME="..."` | the results tables of this README and the datasheet from `build/signoff/lane` |
 | `make crossed`, `make lane-crossed` | the blocks' benches and the lane at crossed corners, into `doc/crossed-corners.md` |
+| `make logic-seeds` | the logic bench's bring-ups over 32 seed offsets, counting wrong mode choices (outside CI) |
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges every row of the
 specification table (`signoff/lane.limits.toml`, a locked copy) and the project's own rows from the
@@ -163,7 +171,8 @@ From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME
 | `circuits/` | One hand-written SPICE subcircuit a block, and `lane.spice`, which only wires them |
 | `channels/` | RLGC ladders of the two channels, the pad load, the die phases and the clk_rot stand-in (bench models) |
 | `benches/` | ngspice decks and Python commands of the benches, the lane bench, the bench library (ngspice runner, sources, edge and eye measurements), sizing tables |
-| `model/` | PRBS generator and checker, and the rotator code map; the bit-by-bit model is not built yet |
+| `model/` | The bit-by-bit model's core (channel pulse, transmitter, rotator and delay-line clocking, samplers, supply noise, lock-step stepping), PRBS generator and checker, and the rotator code map |
+| `rtl/` | The lane logic in SystemVerilog, one module a file |
 | `signoff/` | The configuration, the locked limits, the pending list, and the crossed corners (`signoff/crossed/`) |
 | `tests/` | pytest tests of the measurement code, planted faults, and measurement slips kept as patches that the tests must catch |
 | `tools/` | Writers of the results, CPU and crossed-corner tables |

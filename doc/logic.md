@@ -23,26 +23,7 @@ each of the four domains (clk250, clk125, ph_ref and the watchdog tick).
 
 ## Ports
 
-| Port | Dir | Width | Function |
-|---|---|---|---|
-| clk250 | in | 1 | Demux clock, t8 / 2 |
-| ph_ref | in | 1 | Die phase ph0 (500 MHz), watchdog only |
-| rst_n | in | 1 | Asynchronous reset, active low |
-| d250 | in | 16 | Demux word, launched after the falling clk250 edge, taken on the rising edge |
-| pd_fine | in | 1 | 1 = eight-stage delay short of one period, asynchronous |
-| pd_coarse | in | 1 | 1 = harmonic (long) reading, asynchronous |
-| t9_div | in | 1 | Tap 9 divided by 16, static on a dead line, asynchronous |
-| reg_addr | in | 4 | Register address, synchronous to clk125 |
-| reg_wdata | in | 16 | Write data |
-| reg_write | in | 1 | Write strobe, one clk125 cycle |
-| reg_rdata | out | 16 | Read data of the address seen one clk125 edge earlier |
-| clk125 | out | 1 | Logic clock, a divider flop |
-| word | out | 16 | Recovered data, word[0] the oldest bit |
-| sa, sb | out | 4 each | Rotator side selects, one-hot |
-| w | out | 13 | Rotator units, thermometer, 1 steers a unit to side B |
-| dl_code | out | 8 | Delay-line code, 128 while the watchdog forces it |
-| ctle_long | out | 1 | CTLE long mode |
-| ready, fail | out | 1 each | Sequencer in READY, in FAIL |
+The ports are a table in the datasheet (section Logic).
 
 Every output comes straight from a flop, except dl_code, which is a flop followed by one gate per
 bit with the watchdog's force (see Watchdog).
@@ -268,24 +249,7 @@ from the generator, and a command bit flips one bit of it.
 
 ## Registers
 
-Reads return the register of the address presented one clk125 edge earlier. Addresses 13 to 15 read
-zero.
-
-| Addr | Name | Access | Bits |
-|---|---|---|---|
-| 0 | CONTROL | rw | 0 start (reset 1), 1 mode_force, 2 mode_long, 3 k_force, 5:4 k_value (reset K_DEFAULT, 0 reads as 1), 6 prbs31, 7 prbs_fail, 8 trim_off, 9 loopback, 10 walk |
-| 1 | WALK | rw | 6:0 code to walk the rotator to while in RESET with walk set, one step every four words (above 103 stores 103) |
-| 2 | COMMAND | w | 0 clear the PRBS error count, 1 flip one looped-back bit |
-| 3 | STATUS | r | 2:0 state, 5:3 fail reason, 6 ready, 7 fail, 8 CDR lock, 9 PRBS lock, 10 cal_fail, 11 watchdog flag, 13:12 K in use (MODE_K in MODE unless forced) |
-| 4 | CODES | r | 6:0 rotator code, 15:8 delay-line code register (before the force) |
-| 5 | MODE | r | 4:0 short-mode score, 9:5 long-mode score, 10 short locked, 11 long locked, 12 mode chosen, 13 ctle_long |
-| 6 | PRBS_ERRORS | r | 15:0 wrong bits since the last clear |
-| 7 | WATCHDOG | r | 3:0 event count (saturates at 15), 4 flag, 15:8 last dead code |
-| 8 | CAL | r | 7:0 search result R, 8 done, 9 fail (both clear in RESET), 12:10 calibration fail code, 13 line alive |
-| 9 | FLOOR | r | 8:0 lowest code allowed (0 when no dead code was seen) |
-| 10 | FREQUENCY | r | F, sign-extended |
-| 11 | ELAPSED | r | words since leaving RESET, held in READY and FAIL, saturating |
-| 12 | SCRATCH | rw | 15:0 free |
+The register map is a table in the datasheet (section Logic).
 
 ## Parameters
 
