@@ -25,7 +25,7 @@ lane: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
-	$(MAKE) --no-print-directory cpu pending; exit $$status
+	$(MAKE) --no-print-directory pending; $(MAKE) --no-print-directory cpu || status=1; exit $$status
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
