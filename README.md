@@ -53,7 +53,7 @@ transistor lane, are not built yet.
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 25.0 minutes of wall time and 186.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 544acd9 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 38.3 minutes of wall time and 259.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,9 +68,9 @@ From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME
 | Eye width, PRBS7, package route in short mode | at least 0.5 | 0.926 | UI | tt temp=125 | 0.926 | 0.928 | met on the schematic |
 | Sampler decision time for 10 mV differential | at most 1 | 0.37274 | ns | ss temp=-40 | 0.21539 | 0.37274 | met on the schematic |
 | Untrimmed sampler offset, 3 sigma about the mean | at least -36, at most 36 | -23.349 | mV | tt, 3sigma of 30 samples | -23.349 | 21.249 | met on the schematic |
-| Smallest rotator step over 104 codes (monotonic when not negative) | at least 0 | 14.766 | ps | ff temp=-40 | 14.766 | 18.49 | met on the schematic |
-| Largest rotator step over 104 codes | at most 38 | 22.794 | ps | ff temp=-40 | 20.666 | 22.794 | met on the schematic |
-| Rotator integral nonlinearity over 104 codes | at most 16 | 1.284 | deg | ff temp=-40 | 0.358 | 1.284 | met on the schematic |
+| Smallest rotator step over 104 codes (monotonic when not negative) | at least 0 | 14.766 | ps | ff temp=-40 | 14.766 | 18.52 | met on the schematic |
+| Largest rotator step over 104 codes | at most 38 | 22.794 | ps | ff temp=-40 | 20.667 | 22.794 | met on the schematic |
+| Rotator integral nonlinearity over 104 codes | at most 16 | 1.283 | deg | ff temp=-40 | 0.343 | 1.283 | met on the schematic |
 | Sampler clock spacing error from 250 ps after calibration | at most 30 | 16.33 | ps | tt temp=125 | 12.47 | 16.33 | met on the schematic |
 | Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 135.59 | ps | ss temp=-40 | 18.65 | 135.59 | missed on the schematic |
 | Sampler edge movement under ripple, stretch | at most 35 | 135.59 | ps | ss temp=-40 | 18.65 | 135.59 | missed on the schematic (stretch) |
@@ -84,8 +84,8 @@ From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME
 | Eye width, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
 | Energy per bit of the whole transistor lane | at most 15 | 5.979 | pJ/bit | tt | 5.979 | 5.979 | met on the schematic |
 | Energy per bit, stretch | at most 10 | 5.979 | pJ/bit | tt | 5.979 | 5.979 | met on the schematic (stretch) |
-| Logic: failed cases of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Logic: outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Logic: failed cases of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Logic: outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic after routing: worst setup or hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Logic after routing: worst setup or hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Logic after routing: DRC, antenna and unrouted-net violations | at most 0 |  |  |  |  |  | not measured |
@@ -97,6 +97,12 @@ From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME
 | Start-up: CTLE and rotator bias currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 2 | 0.0001 | % | tt temp=125 | 0 | 0.0001 | met on the schematic |
 | Start-up: delay-line reference and mid-code starve currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 0.5 | 0.0002 | % | tt temp=125 | 0.0001 | 0.0002 | met on the schematic |
 | Start-up: supply at 95 % until every bias current stays within 2 % and every reference current within 0.5 % of its operating point, worst of both ramps | at most 1000 | 792.94 | ns | ss temp=125 | 406.06 | 792.94 | met on the schematic |
+| Rotator: least clk_rot duty over six mismatch seeds at code 0 | at least 23 | 42.767 | % | ss temp=-40 | 42.767 | 47.535 | met on the schematic |
+| Rotator: greatest clk_rot duty over six mismatch seeds at code 0 | at most 67 | 52.762 | % | ss temp=-40 | 51.567 | 52.762 | met on the schematic |
+| Delay line: least duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at least 23 | 47.65 | % | ss temp=-40 | 47.65 | 47.94 | met on the schematic |
+| Delay line: greatest duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at most 67 | 58.63 | % | ss temp=-40 | 55.81 | 58.63 | met on the schematic |
+| Clocked cells: least tap duty at 2 ns that the sampler and the demux flops work at, plus 100 ps of high time | at most 23 | 22.44 | % | ss temp=-40 | 21.9 | 22.44 | met on the schematic |
+| Clocked cells: greatest tap duty at 2 ns that the sampler and the demux flops work at, less 100 ps of low time | at least 67 | 67.94 | % | ss temp=-40 | 67.94 | 73.13 | met on the schematic |
 <!-- results end -->
 
 ## Use
@@ -126,14 +132,11 @@ means that everything that failed is listed in `signoff/pending`, each with its 
 
 ## CPU time
 
-CI's budget is 20 minutes of wall time on 8 cores and 150 CPU-minutes, to leave room for the model, the
-logic, the flow and two extractions. The clean-clone CI run named below took 25.0 minutes and 186.5
-CPU-minutes, over this budget (within the 30 minutes and 200 CPU-minutes that CI has today). Four
-clean-clone runs made the same simulations with the same figures: 4673d28 in 17.0 minutes and 127.5
-CPU-minutes, 06b1a01 in 21.6 and 162.2, 2f4cd92 in 18.5 and 137.6, and 53308d4 (the runner's deck code
-tidied) in 25.0 and 186.5. The same decks took up to half as much CPU again in the slower runs (the
-lane's PRBS run at ff 528 s against 343 s), so the machine's other work decides whether a run meets the
-budget; it is listed in `signoff/pending`.
+CI's budget is 30 minutes of wall time on 8 cores and 200 CPU-minutes. The clean-clone CI run named
+below took 38.3 minutes and 259.5 CPU-minutes, over this budget, with the logic bench (2.7 CPU-minutes)
+and its fault (3.1) added since the last run; the same delay-line decks took 114.1 CPU-minutes against
+82.2 in the run of 53308d4, so the machine's other work moved this run's CPU too. It is listed in
+`signoff/pending`.
 Every ngspice run of every bench takes one of the machine's slots, one run a core
 (`benches/spice.py`), so that no core holds two of the benches' simulations (signoff's own deck benches
 run outside the slots, at the start; sixteen copies of one deck on 8 cores took
@@ -145,23 +148,26 @@ its runs report it (the benches' own figure, or ngspice's analysis time for a de
 figures come from `time` around `bash .ci/run`.
 
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
-From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 25.0 minutes of wall time and 186.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 544acd9 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 38.3 minutes of wall time and 259.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Bench | Runs | CPU minutes | Largest run (minutes) |
 |---|---|---|---|
-| delayline | 6 | 82.2 | 17.0 |
-| lane | 3 | 54.7 | 22.6 |
-| ripple | 6 | 23.5 | 4.3 |
-| demux | 3 | 8.6 | 2.9 |
-| startup | 6 | 6.4 | 1.3 |
-| rotator | 6 | 4.0 | 0.8 |
-| eye | 6 | 3.2 | 0.9 |
-| offset | 30 | 2.4 | 0.1 |
+| delayline | 6 | 114.1 | 23.2 |
+| lane | 3 | 63.6 | 26.9 |
+| ripple | 6 | 31.7 | 5.7 |
+| demux | 3 | 11.0 | 3.9 |
+| startup | 6 | 10.4 | 2.1 |
+| eye | 6 | 5.7 | 1.5 |
+| rotator | 6 | 5.6 | 1.1 |
+| duty | 2 | 4.5 | 2.3 |
+| offset | 30 | 3.5 | 0.2 |
+| logic (fault logic_select_with_step) | 1 | 3.1 | 3.1 |
+| logic | 1 | 2.7 | 2.7 |
 | sampler | 6 | 0.2 | 0.0 |
 | channel | 1 | 0.1 | 0.1 |
 | ctle | 6 | 0.1 | 0.0 |
-| ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
-| all benches | 85 | 185.2 | |
+| ctle (fault ctle_switch_gate_vdd) | 6 | 0.1 | 0.0 |
+| all benches | 89 | 256.4 | |
 <!-- cpu end -->
 
 ## Layout of the repository

@@ -94,7 +94,11 @@ The `logic` bench closes the logic's loops around the model's core, with the mod
 figures typed in from named runs: 53 cases, among them bring-up on both channels at ±300 ppm with
 0.3 UIpp of sinusoidal jitter at 1 MHz, lock from start codes spread over all 104, calibration on
 the delay curves that the delayline bench measured, dead lines, stuck detectors and every time-out.
-«LOGICFIG» These figures are the model's at typical conditions, not the lane's at its corners.
+In the CI run named in the README every case passed, with no output unknown after reset. The worst
+bring-up from reset release to READY took 12.9 µs, the worst lock from the start of LOCK 1.04 µs, and
+the peak tracking error over 2400 READY words a case was 78.3 ps, against the 80 ps budget. A newest
+edge sample reaches the rotator controls 14.4 ns after it is taken, and the oldest 22.0 ns.
+These figures are the model's at typical conditions, not the lane's at its corners.
 
 ## Channels and modes
 
@@ -137,11 +141,12 @@ code its own sample chose (worst spacing 5.2 ps off 250 ps at tt on the board tr
 The clocks' duty is held to what the clocked cells need rather than to 50 %. The `duty` bench runs the
 sampler and the demux flops from one tap clock at 2 ns with its duty stepped, and finds the least and
 the greatest duty at which they still work with 100 ps of margin on each phase. The slow cold corner
-needs the most («DUTYNEED»), so the rows hold clk_rot and every tap between 23 and 67 %. clk_rot's duty
+needs the most (22.4 to 67.9 % at ss −40 °C), so the rows hold clk_rot and every tap between 23 and 67 %. clk_rot's duty
 follows the mismatch seed, because the squarer's rising and falling edges take different paths, and
 ngspice draws mismatch in netlist order, so a seed's duty is compared only within one netlist. The
 rotator bench prints clk_rot's duty over six seeds at code 0, and the delayline bench the taps' duty
-over its seven samples at their calibrated codes («DUTYFIG»).
+over its seven samples at their calibrated codes (clk_rot 42.8 to 52.8 % and the taps 47.7 to 58.6 % over the six conditions, in the CI run named in
+the README).
 
 ## Supply ripple
 
@@ -183,7 +188,7 @@ channels with no error (560 and 568 bits compared). The tables, with the command
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
-From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 25.0 minutes of wall time and 186.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 544acd9 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 38.3 minutes of wall time and 259.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -197,9 +202,9 @@ From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME
 | eye_height_short | mV | 571 | 566.8 | 612.2 | 626.8 | 509.5 | 484.2 |  |  |  |  |
 | eye_width_short | UI | 0.928 | 0.926 | 0.928 | 0.928 | 0.928 | 0.926 |  |  |  |  |
 | sampler_resolve | ns | 0.2797 | 0.2887 | 0.3727 | 0.3675 | 0.2154 | 0.2337 |  |  |  |  |
-| rotator_monotonic | ps | 17.64 | 17.98 | 17.78 | 18.49 | 14.77 | 17.23 |  |  |  |  |
-| rotator_max_step | ps | 22.12 | 20.67 | 21.2 | 21.36 | 22.79 | 21.79 |  |  |  |  |
-| rotator_inl | deg | 0.787 | 0.504 | 0.571 | 0.358 | 1.284 | 0.769 |  |  |  |  |
+| rotator_monotonic | ps | 17.66 | 17.98 | 17.79 | 18.52 | 14.77 | 17.2 |  |  |  |  |
+| rotator_max_step | ps | 22 | 20.67 | 21.21 | 21.39 | 22.79 | 21.77 |  |  |  |  |
+| rotator_inl | deg | 0.79 | 0.513 | 0.569 | 0.343 | 1.283 | 0.766 |  |  |  |  |
 | clock_spacing | ps | 14.91 | 16.33 | 12.66 | 13.68 | 14.72 | 12.47 |  |  |  |  |
 | supply_ripple_edges | ps | 95.7 | 57.72 | 135.6 | 96.84 | 66.91 | 18.65 |  |  |  |  |
 | supply_ripple_edges_stretch | ps | 95.7 | 57.72 | 135.6 | 96.84 | 66.91 | 18.65 |  |  |  |  |
@@ -208,6 +213,8 @@ From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME
 | prbs_bits |  |  |  |  |  |  |  | 568 | 568 | 568 |  |
 | energy | pJ/bit |  |  |  |  |  |  | 5.979 |  |  |  |
 | energy_stretch | pJ/bit |  |  |  |  |  |  | 5.979 |  |  |  |
+| logic_bench |  |  |  |  |  |  |  | 0 |  |  |  |
+| logic_reset |  |  |  |  |  |  |  | 0 |  |  |  |
 | demux_errors |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_window |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_bits |  |  |  |  |  |  |  | 272 | 272 | 272 |  |
@@ -216,6 +223,12 @@ From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME
 | startup_bias | % | 0 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0 |  |  |  |  |
 | startup_reference | % | 0.0001 | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0001 |  |  |  |  |
 | startup_settle | ns | 537.2 | 588.8 | 738.7 | 792.9 | 406.1 | 458.2 |  |  |  |  |
+| clk_rot_duty_low | % | 45.05 | 46 | 42.77 | 43.94 | 46.89 | 47.53 |  |  |  |  |
+| clk_rot_duty_high | % | 52.07 | 51.78 | 52.76 | 52.07 | 51.57 | 51.59 |  |  |  |  |
+| tap_duty_low | % | 47.67 | 47.88 | 47.65 | 47.72 | 47.89 | 47.94 |  |  |  |  |
+| tap_duty_high | % | 56.55 | 56.82 | 58.63 | 56.88 | 55.81 | 56.92 |  |  |  |  |
+| duty_need_floor | % |  |  | 22.44 | 21.9 |  |  |  |  |  |  |
+| duty_need_ceiling | % |  |  | 67.94 | 73.13 |  |  |  |  |  |  |
 | sampler_offset | mV |  |  |  |  |  |  |  |  |  | -23.35 (tt, 3sigma of 30 samples); 21.25 (tt, 3sigma of 30 samples) |
 <!-- figures end -->
 
@@ -234,7 +247,7 @@ and mode controls, which the logic's outputs will be and which hold still in the
 and channel, and the die's phase generation and distribution up to the lane's phase inputs.
 
 <!-- power: written by tools/results.py from the lane bench's log at tt -->
-From the clean-clone CI run of commit 53308d4 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 25.0 minutes of wall time and 186.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models.
+From the clean-clone CI run of commit 544acd9 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 38.3 minutes of wall time and 259.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Block | Power at tt (mW) |
 |---|---|
