@@ -25,7 +25,7 @@ INCLUDES = ("circuits/lane.spice", "channels/long.spice", "channels/short.spice"
             "channels/die_phases.spice")
 LANE_PORTS = (["pad_p", "pad_n"] + [f"ph{k}" for k in range(8)] + [f"sa{k}" for k in range(4)]
               + [f"sb{k}" for k in range(4)] + [f"w{k}" for k in range(13)] + [f"code{k}" for k in range(8)]
-              + ["long"] + [f"d{k}" for k in range(16)] + ["clk250", "pd_fine", "pd_coarse", "vdd", "vss"])
+              + ["long"] + [f"d{k}" for k in range(16)] + ["clk250", "pd_fine", "pd_coarse", "t9_div", "vdd", "vss"])
 
 
 def controls(levels, vdd):

@@ -2,7 +2,7 @@
 .subckt lane pad_p pad_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12
 + code0 code1 code2 code3 code4 code5 code6 code7 long
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk250 pd_fine pd_coarse vdd vss
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk250 pd_fine pd_coarse t9_div vdd vss
 
 * DATA PATH
 xterm pad_p pad_n vcm vdd vss rx_term
@@ -34,5 +34,5 @@ xrot ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3
 * Rotator output to the delay line input, about 50 um
 cw_clk_rot clk_rot vss 10f
 xdl clk_rot t1 t2 t3 t4 t5 t6 t7 t8 code0 code1 code2 code3 code4 code5 code6 code7
-+ pd_fine pd_coarse vdd vss delayline
++ pd_fine pd_coarse t9_div vdd vss delayline
 .ends lane

@@ -227,11 +227,18 @@ built, and the item stands in ``signoff/pending``.
        the lowest code at which t9 toggled, and a watchdog counted on the die phase ph0 divided down
        forces code 128, the middle of the live range, when clk250 stops; it re-arms when its
        acknowledge falls (L-2 below).
+       In the line, each starved inverter has a sense inverter and finish devices that take its
+       output to the rail once past the sense threshold, and t9 divided by 16 gives t9_div.
      - The logic's part: the ``logic`` bench's cases with a dead region below a cliff and with a line
        that stops (the watchdog must fire), and the directed watchdog testbench of L-2. The line's
-       part (every code live, a ``dead_codes`` row from a sweep of every code at the fastest and
-       slowest conditions, and the t9_div divider in the line) is not yet covered: a repaired line was
-       built and reviewed, and is not landed yet (below).
+       part: rows ``delayline_dead_codes_fast`` and ``delayline_dead_codes_slow`` (every code held in
+       turn at ff −40 °C and ss 125 °C), ``delayline_floor_live`` (every sample held at code 0 at
+       every condition) and ``delayline_divider``. At the crossed fast corner at 125 °C the repaired
+       line passed edges at every code and every sample at code 0 (run lead-x1). Still open: at
+       ss −40 °C mismatch seed 105 passes no edge to t9 at code 0, because the line at its slowest
+       needs its input high for about 800 ps and that seed's clk_rot is high for about 40 % of the
+       period; three attempts on the stage are recorded in ``doc/notes/delayline-dead-codes.md``,
+       and the row is listed in ``signoff/pending``.
    * - DR-22
      - A carry of the DAC's upper bits threw the line short: at tt −40 °C, seed 104, code 96 to 95
        the eight-stage delay dipped to 1967 ps and settled near 2003 ps only after about 25 ns, and
@@ -240,8 +247,11 @@ built, and the item stands in ``signoff/pending``.
      - serious
      - A DAC that steers an off weight into a dummy load, with the upper bits as a thermometer of equal
        segments made of unit devices, so that mismatch cannot reverse a carry.
-     - Not yet covered: the repaired line is not landed yet (below), and its rows for the transient
-       tap error after a step of one code and the settled steps a code come with it.
+     - Rows ``delayline_step_transient`` (at most 15 ps), ``delayline_step_max`` (at most 8 ps) and
+       ``delayline_step_min`` (at least 0) at every condition, from a walk after each sample's
+       calibration: one code up, back, one code down, then the nearest carry of the upper bits and
+       the code below it. Only the nearest carry is walked for each sample; the other carries are
+       stepped only by the sweep, on the nominal line.
    * - DR-23
      - The CDR's tracking budget of ±46 ps was the noise-free figure; with two words of loop delay, the
        select-only word at each octant end and the board trace's crossing spread at ss 125 °C a loop
@@ -270,8 +280,12 @@ built, and the item stands in ``signoff/pending``.
      - The model's core (``model/core.py``) steps every case in lock-step in one process, with one
        await a clk125 word and numpy over each word's samples. Icarus runs the logic bench, because
        it took 92 to 111 CPU-seconds against 146 to 155 for Verilator on the same 43 cases, most of
-       Verilator's in compiling one C++ model per lane. A faster starve bias, which shortens every
-       calibration hold, comes with the repaired delay line, not landed yet.
+       Verilator's in compiling one C++ model per lane. The starve bias now settles with a time
+       constant of 3 to 5.5 ns (``settle_tau_ns``, worst of seven samples) against 6 to 7.5 ns, so a
+       hold is 5 ns for one code and 3 ns more for each doubling of the step
+       (``doc/notes/delayline-bias-speed.md``). The repaired line has about twice the devices, and
+       the delayline bench now walks each sample's codes and holds code 0, so the bench takes more
+       CPU, not less (the CPU table in the README).
      - The CPU table in the README, from the clean-clone CI run.
    * - DR-26
      - The tap duty was blamed on the run's history in the pending list and the datasheet. The cause
@@ -293,8 +307,9 @@ built, and the item stands in ``signoff/pending``.
        the crossed fast corner its second fit jumped from 88 to the dead code 38.
      - serious
      - The search fits only settled reads that saw t9 edges and caps a jump at 16 codes.
-     - Not yet covered: the fix and its test on a known curve with a dead region come with the
-       repaired delay line (below).
+     - The tests run the search's control lines in ngspice on fake lines, one of them with a dead
+       region below a weak curve (``doc/notes/delayline-search-dead-region.md``). At the crossed
+       fast corner at 125 °C seed 104 now calibrates to code 116 (run lead-x1).
    * - DR-28
      - The planned regulated rail assumed that the line is as sensitive at the rail's voltage as at
        the supply's. The ripple on the edges is in phase with vdd and ranks with headroom (ss −40 °C
@@ -421,14 +436,17 @@ smaller filter resistance, and added a divide-by-16 of t9 for the logic's line-a
        (932 ps at t1 to 241 ps at t9 at code 38). The stages were unchanged, so the cliff moved up with
        the larger current.
      - fatal
-     - Stages that treat both edges alike, a floor current or a range that ends above the cliff.
-     - Not yet covered: a ``dead_codes`` row over every code, and a check of every sample at code 0.
+     - A sense inverter and finish devices on each starved output, so that every edge starts from
+       the rail (``doc/notes/delayline-dead-codes.md``).
+     - Rows ``delayline_dead_codes_fast``, ``delayline_dead_codes_slow`` and ``delayline_floor_live``
+       (DR-21 above, with its open case at ss −40 °C).
    * - DL-2
      - The code range was short at both ends: at ss 125 °C code 255 gave 1976.5 ps with seeds locking
        up to 246, and at ff −40 °C code 0 gave 2199 ps with one seed needing about code 12.
      - serious
      - A range that covers the seeds at both ends with codes to spare.
-     - Not yet covered: the delayline bench's code range over its seeds at every condition.
+     - The delayline bench's ``code_min`` and ``code_max`` over its seven samples at every
+       condition, in the datasheet's delay-line section.
    * - DL-3
      - The proposal's figures came from an earlier netlist than the one proposed, and one run had
        ended with no message.
@@ -443,12 +461,16 @@ smaller filter resistance, and added a divide-by-16 of t9 for the logic's line-a
      - The largest skew that holds the error within 15 ps goes to the flow as an output constraint
        on dl_code. No retiming latch on the line's own clock, since the watchdog's force must reach a
        stopped line.
-     - Not yet covered (flow not built).
+     - The largest skew is 150 ps (``doc/notes/delayline-carry-glitch.md``), written into the
+       flow's pending line; not yet covered, since the flow is not built.
    * - DL-5
      - The divider's toggles had about two gate delays of race margin and missed rises on 81 ps runts.
      - moderate
-     - Single-phase toggles, or a margin shown at every condition.
-     - Not yet covered: the divider's spans checked over every run of the bench.
+     - The master of each toggle takes q through one more inverter, so its input moves two gate
+       delays after the slave opens (``doc/notes/delayline-t9-divider.md``).
+     - Row ``delayline_divider``: every span between two changes of t9_div holds exactly eight rises
+       of t9, over every run of the bench (each sample's calibration, walk and code 0, and the
+       sweep), at every condition.
    * - DL-6
      - The line took 3.44 mW against 2 mW in the plan's budget.
      - moderate
@@ -464,7 +486,7 @@ smaller filter resistance, and added a divide-by-16 of t9 for the logic's line-a
      - The ripple bench and the lane top could not take the new port.
      - minor
      - t9_div wired wherever the line is placed.
-     - A test that every instance of the line has its ports.
+     - ``test_every_instance_of_the_line_has_its_ports``.
    * - DL-10
      - The ripple figure stayed missed: 123.9 ps at ss −40 °C against 135.6 ps today and 70 ps.
      - moderate

@@ -11,11 +11,11 @@ PATCHES = sorted(SLIPS.glob("*.patch"))
 OURS = ["words_falling_edge", "measures_doubled", "glitch_no_abs", "demux_tap_delay", "prbs_best_overlap"]
 BUG = "Deliberate test bug: "
 CAUGHT = "Caught by: "
-SOURCES = ["benches", "model", "tools", "tests"]
+SOURCES = ["benches", "model", "tools", "tests", "circuits"]
 
 
 def copy_sources(target):
-    """The Python sources, bench models and tests, without builds, the venv or byte code."""
+    """The Python sources, circuits, bench models and tests, without builds, the venv or byte code."""
     ignore = shutil.ignore_patterns("__pycache__", "*.pyc", ".pytest_cache")
     for name in SOURCES:
         shutil.copytree(ROOT / name, target / name, ignore=ignore)

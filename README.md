@@ -32,7 +32,7 @@ top only wires the blocks.
 | sampler | StrongARM with an LVT input pair of 4/0.36 µm and a NAND SR latch, eight instances |
 | demux | TSPC flops: s1..s4 captured on t8, s5..s8 on the next t4, 1:2 onto clk250 (t8 / 2), launched on its falling edge |
 | rotator | Current-mode interpolator with 13 units of 40 µA, two RC poles, differential squarer to clk_rot |
-| delayline | Nine stages of two starved inverters, starve current VGS/R of an NMOS with an 8-bit DAC, symmetric arbiter detectors for pd_fine and pd_coarse, tap buffers |
+| delayline | Nine stages of two starved inverters, each output finished to the rail past a sense inverter; starve current VGS/R of an NMOS times a DAC of 160 units plus the code (fifteen steered segments and four binary weights); symmetric arbiter detectors for pd_fine and pd_coarse, t9 divided by 16 to t9_div, tap buffers |
 
 The lane bench (`benches/lane.py`) runs at each corner. Its block runs go in parallel: the delay line
 calibrated by its own transistor detectors with the real rotator, samplers and demux on it, the rotator's

@@ -30,12 +30,13 @@ channel models, which have no kit device.
 | ph0..ph7 | in | Die phases, ph_k lagging ph0 by k·250 ps |
 | sa0..sa3, sb0..sb3 | in | Rotator side selects, one-hot per side |
 | w0..w12 | in | Rotator unit steering, thermometer, 1 steers a unit to side B |
-| code0..code7 | in | Delay-line bias code, binary, code7 the MSB |
+| code0..code7 | in | Delay-line bias code, binary, code7 the MSB; a higher code shortens the line |
 | long | in | CTLE long mode when high |
 | d0..d15 | out | Samples, d[8p + k − 1] is sampler k in period p of the clk250 cycle, p = 0 the older |
 | clk250 | out | Tap 8 divided by 2; d0..d15 change after its falling edge |
 | pd_fine | out | Tap 9 sampled on tap 1: 1 (short) when the eight stages are short of one period, 0 (long) when they exceed it |
 | pd_coarse | out | Tap 5 sampled on the detectors' capture clock, about 170 to 270 ps after tap 1: long only when the eight-stage delay exceeds T by about twice that delay |
+| t9_div | out | Tap 9 divided by 16: changes on every eighth rise of tap 9 and holds while the line passes no edge |
 | vdd, vss | supply | 1.8 V and ground |
 
 Data samplers are clocked by t1, t3, t5 and t7, edge samplers by t2, t4, t6 and t8. The rotator code map
@@ -123,6 +124,38 @@ on the board trace (−0.01 at tt, −0.68 at ss, −0.46 at ff); on the package
 narrow, every transition votes late (−1.0). The hand-off from the pulse response therefore sits late of
 the crossings' centre. Sampler aperture delay, measured in the same bench through a tap
 buffer, is 15.5 ps at tt.
+
+## Delay line
+
+The line has nine stages of two current-starved inverters. Taps t1 to t8 are the outputs of stages 1
+to 8 through tap drivers, and tap 9 drives the two detectors and the divider. A stage passes a rising
+and a falling edge each through one NMOS-starved and one PMOS-starved transition, so it delays both
+alike. Each starved output also drives a sense inverter, and once the output has passed its threshold a
+small finish device shorts the starve device, so every edge starts from the rail. Without it a short
+high phase shrank stage by stage at low current until the pulse died (design review, DR-21).
+
+The starve current is the reference current times 160 base units plus the code. The upper four code
+bits turn on fifteen equal segments of 16 units through a thermometer decode, and the lower four bits
+binary weights of 1, 2, 4 and 8 units. Each weight steers its current between the summing diode and a
+dummy diode, so a change of code draws no charge from the bias, and a carry of the upper bits adds one
+segment to those already on (DR-22). Code 0 gives the longest line and code 255 the shortest, 2.6 to 1
+in current. The code bits must reach the line within 150 ps of each other: with code7 200 ps late the
+step from 127 to 128 gave 19.2 ps of tap error at tt −40 °C (line alone, scratch decks), against the
+15 ps that the step rows allow.
+
+t9_div is tap 9 divided by 16 in four toggle flops. It changes on every eighth rise of tap 9 and holds
+while the line passes no edge, so the logic takes a change of t9_div as its sign that the line is alive.
+
+The `delayline` bench checks the line for calibration at each condition. After each of its seven
+samples has calibrated, it steps one code up, back and one code down, then to the nearest carry of the
+upper bits and one code below it, and finally holds code 0. At ff −40 °C and ss 125 °C, the fastest and
+the slowest condition, it also holds every code in turn from 255 down to 0 on the nominal line. Its rows
+(`delayline_*` in the figures table below) count the codes that pass no edge to tap 9, the samples dead
+at code 0 and the divider's miscounts, and bound the tap error after a step of one code at 15 ps and
+the settled step a code between 0 and 8 ps.
+
+<!-- delayline: figures from the runs named here -->
+<!-- delayline end -->
 
 ## Clock spacing
 
