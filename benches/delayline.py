@@ -479,11 +479,13 @@ def walk_control():
     lines += hold_control("target", STEP_EXTRA_NS, on_period=True)
     lines += ["end", "if calibrated gt 0", "let target = calibrated - 1", 'echo "walk $&target $&now"']
     lines += hold_control("target", STEP_EXTRA_NS, on_period=True)
+    # the carry is held already when it is the code or one either side of it
     lines += ["end", "let apart = 1", "if carry eq calibrated", "let apart = 0", "end",
               "if carry eq calibrated + 1", "let apart = 0", "end",
+              "if carry eq calibrated - 1", "let apart = 2", "end",
               "if apart eq 1", "let target = carry", 'echo "walk $&target $&now"']
     lines += hold_control("target", STEP_EXTRA_NS, on_period=True)
-    lines += ["let target = carry - 1", 'echo "walk $&target $&now"']
+    lines += ["end", "if apart ge 1", "let target = carry - 1", 'echo "walk $&target $&now"']
     lines += hold_control("target", STEP_EXTRA_NS, on_period=True)
     return lines + ["end"]
 
@@ -492,7 +494,9 @@ def walk_codes(code):
     """The codes that walk_control holds after a search that ended on CODE, that code first."""
     carry = min(max(CARRY_CODES * int(np.floor(code / CARRY_CODES + 0.5)), CARRY_CODES), CODES - CARRY_CODES)
     codes = [code] + ([code + 1, code] if code < CODES - 1 else []) + ([code - 1] if code > 0 else [])
-    return codes + ([carry, carry - 1] if carry not in (code, code + 1) else [])
+    if carry in (code, code + 1):
+        return codes
+    return codes + ([carry - 1] if carry == code - 1 else [carry, carry - 1])
 
 
 def floor_control():

@@ -185,7 +185,7 @@ def aperture_deck(ctx, offsets):
     stop = (len(offsets) + 1.5) * PERIOD
     return (f"vdd vdd 0 {ctx.vdd}\n"
             + sources.clock_source("clock_rot", "vdd", PERIOD - 50e-12, 100e-12)
-            + "xtap_buffer clock_rot clk vdd 0 delayline_buffer\n"
+            + "xtap_sense clock_rot clock_tap vdd 0 delayline_sense\nxtap_driver clock_tap clk vdd 0 delayline_driver\n"
             f"vinp inp_source 0 pwl({positive})\nvinn inn_source 0 pwl({negative})\n"
             "rinp inp_source inp 500\nrinn inn_source inn 500\ncw_inp inp 0 40f\ncw_inn inn 0 40f\n"
             "xdut inp inn clk q qb vdd 0 sampler\n"

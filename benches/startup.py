@@ -28,13 +28,22 @@ CURRENTS = {
     "reference": ("@m.xdl.xout.msky130_fd_pr__pfet_01v8[id]", "reference"),
     "starve": ("@m.xdl.xsum_diode.msky130_fd_pr__pfet_01v8[id]", "reference"),
 }
-DAC_SOURCES = ["xbase"] + [f"xbit{bit}" for bit in range(8)]
+
+
+def dac_sources(code):
+    """The DAC weights whose current the summing diode takes at CODE: the base, the set lower four
+    bits and the upper bits' segments, each steered to the diode; the others go to the dummy load."""
+    return (["xbase"] + [f"xbit{bit}" for bit in range(4) if (code >> bit) & 1]
+            + [f"xsegment{segment}" for segment in range(1, (code >> 4) + 1)])
+
+
 # the same currents where they leave their node, through gates only in between
 FAR_ENDS = {
     "ib_ctle": "@m.xctle.xdiode.msky130_fd_pr__nfet_01v8[id]",
     "ib_rot": "@m.xrot.xmbias.msky130_fd_pr__nfet_01v8[id]",
     "reference": "@m.xdl.xref_diode.xsource.msky130_fd_pr__nfet_01v8[id]",
-    "starve": " + ".join(f"@m.xdl.{source}.xsource.msky130_fd_pr__nfet_01v8[id]" for source in DAC_SOURCES),
+    "starve": " + ".join(f"@m.xdl.{source}.xsource.msky130_fd_pr__nfet_01v8[id]"
+                         for source in dac_sources(DELAY_LINE_CODE)),
 }
 # Where Newton fails (ff -40 C, with the rotator or the delay line in the deck) ngspice falls back to
 # a transient operating point, which stops in motion if a loop rings, and the two ends of a branch

@@ -64,13 +64,6 @@ xload_p vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xload_n vss in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends delayline_buffer_input
 
-* TAP BUFFER
-* a stage's sense inverter and tap driver, as a tap's load in other benches
-.subckt delayline_buffer in out vdd vss
-xsense in mid vdd vss delayline_sense
-xdriver mid out vdd vss delayline_driver
-.ends delayline_buffer
-
 * PHASE DETECTOR
 * equal minimum devices, the arbiter's two halves are copies
 .subckt delayline_nand a b y vdd vss

@@ -456,6 +456,13 @@ def test_walk_skips_a_carry_inside_its_steps(tmp_path):
         delayline.walk_figures(data, 1.8, 94, end)
 
 
+def test_walk_one_above_the_carry_steps_below_it(tmp_path):
+    (code, _, _, end), data = run_walk(tmp_path, 97)
+    assert [each for each, _ in delayline.code_changes(data, 1.8, after=end - 2e-9)] == [97, 98, 97, 96, 95, 0]
+    steps = delayline.walk_figures(data, 1.8, code, end)
+    assert sorted(steps.delays) == [95, 96, 97, 98]
+
+
 def test_walk_finds_a_line_dead_at_code_0(tmp_path):
     (code, _, _, end), data = run_walk(tmp_path, 40, dead=3, live=6)
     steps = delayline.walk_figures(data, 1.8, code, end)
@@ -473,6 +480,9 @@ def test_walk_codes_follow_walk_control():
     # a carry at the code or one above it is inside the steps
     assert delayline.walk_codes(96) == [96, 97, 96, 95]
     assert delayline.walk_codes(95) == [95, 96, 95, 94]
+    # one above the carry: the step down holds it, and the walk goes on below it
+    assert delayline.walk_codes(97) == [97, 98, 97, 96, 95]
+    assert delayline.walk_codes(49) == [49, 50, 49, 48, 47]
     # the ends of the range
     assert delayline.walk_codes(1) == [1, 2, 1, 0, 16, 15]
     assert delayline.walk_codes(0) == [0, 1, 0, 16, 15]

@@ -246,3 +246,11 @@ def test_ramp_deck_starts_from_zero_and_writes_every_current():
     written = [line for line in deck.splitlines() if line.startswith("wrdata")]
     assert len(written) == 1
     assert all(vector in written[0] for vector, _ in CURRENTS.values())
+
+
+def test_dac_sources_follow_the_segmented_code():
+    from benches.startup import dac_sources
+    assert dac_sources(0) == ["xbase"]
+    assert dac_sources(128) == ["xbase"] + [f"xsegment{k}" for k in range(1, 9)]
+    assert dac_sources(37) == ["xbase", "xbit0", "xbit2", "xsegment1", "xsegment2"]
+    assert dac_sources(255) == ["xbase", "xbit0", "xbit1", "xbit2", "xbit3"] + [f"xsegment{k}" for k in range(1, 16)]

@@ -17,8 +17,17 @@ RUNS = {
     "ff_high_rc": (BLOCK_BENCHES, "ff_high_rc", []),
     "lane_ss_cold": (["lane"], "ss_cold", []),
     "lane_ff_hot_low": (["lane"], "ff_hot_low", []),
+    # benches mended after a block run had failed on them
+    "ss_cold_startup": (["startup"], "ss_cold", ["--at", "temp=-40"]),
+    "ff_hot_low_startup": (["startup"], "ff_hot_low", ["--at", "temp=125"]),
+    "ss_low_rc_startup": (["startup"], "ss_low_rc", []),
+    "ff_high_rc_startup": (["startup"], "ff_high_rc", []),
+    "ff_hot_low_delayline": (["delayline"], "ff_hot_low", ["--at", "temp=125"]),
+    "ss_low_rc_delayline": (["delayline"], "ss_low_rc", ["--at", "temp=-40"]),
 }
-GROUPS = {"blocks": ["ss_cold", "ff_hot_low", "ss_low_rc", "ff_high_rc"], "lane": ["lane_ss_cold", "lane_ff_hot_low"]}
+GROUPS = {"blocks": ["ss_cold", "ff_hot_low", "ss_low_rc", "ff_high_rc"], "lane": ["lane_ss_cold", "lane_ff_hot_low"],
+          "reruns": ["ss_cold_startup", "ff_hot_low_startup", "ss_low_rc_startup", "ff_high_rc_startup",
+                     "ff_hot_low_delayline", "ss_low_rc_delayline"]}
 CORNERS = {
     "ss_cold": "ss, 1.71 V, -40 °C, high resistors and capacitors",
     "ff_hot_low": "ff, 1.71 V, 125 °C, low resistors and capacitors",

@@ -201,20 +201,22 @@ calibrates the delay line.
 
 ## Crossed corners
 
-Outside CI, the ctle, sampler, demux, rotator, delayline and startup benches ran at ss −40 °C, at ff
-125 °C with 1.71 V, and with the kit's resistors and capacitors crossed against the transistors (ss with
-low, ff with high, each at −40 and 125 °C), from commit 14a8a40 with the detectors' later capture. Every
-row was met except one: at ff with high resistors and capacitors and 125 °C the delayline bench failed.
-There one mismatch seed (104) ran 98 ps short at the nominal's code 105 and gained only 20 ps down to
-code 88; the search then jumped to code 38, where the line stopped passing edges to t9, and the bench
-stopped. At −40 °C the same corner read 15.88 ps. This is listed in `signoff/pending`. The clock-spacing
-figure read 12.99 ps (ss −40 °C), 12.25 ps (ff 125 °C at 1.71 V) and 16.28 to 16.92 ps (ss with low
-resistors and capacitors). Before the detectors' capture change, ss with low resistors and capacitors at
-125 °C had failed the same bench: the fine detector read long ten codes past the line's 2 ns crossing
-(design review, DR-19). The whole transistor lane ran at ss −40 °C and at ff 125 °C with 1.71 V, at
-commit 87dd66b, before this session's lane and delay-line changes, and carried PRBS7 through both
-channels with no error (560 and 568 bits compared). The tables, with the command of each run, are in
-`crossed-corners.md`.
+Outside CI, the ctle, sampler, demux, rotator, delayline and startup benches ran at ss −40 °C with
+high resistors and capacitors, at ff 125 °C with 1.71 V, and with the kit's resistors and capacitors
+crossed against the transistors (ss with low, ff with high, each at −40 and 125 °C), on the repaired
+delay line of commit 94aa581 with the bench fixes that came after it. Every row was met except one:
+at ss −40 °C with high resistors and capacitors mismatch seed 105 passed no edge to t9 at code 0, as at
+the locked ss −40 °C (the delay-line section and `signoff/pending`). At ff with high resistors and
+capacitors, where a seed had calibrated onto a dead code before the repair, every code passed edges to
+t9 at both temperatures and the clock-spacing figure read 15.14 ps at −40 °C and 11.75 ps at 125 °C.
+
+The first runs stopped in two benches, for faults of the benches and not of the circuit: the startup
+bench still read the currents of the binary DAC's devices, and the delayline bench's walk did not
+expect a carry one code below the calibrated code. Both were mended, and those benches ran again at
+the conditions where they had stopped; the tables list both runs. The whole transistor lane last ran
+at crossed corners at commit 87dd66b, before the delay line's repair, and carried PRBS7 through both
+channels with no error (560 and 568 bits compared); it has not run there on the repaired line. The
+tables, with the command of each run, are in `crossed-corners.md`.
 
 ## Figures by condition
 
