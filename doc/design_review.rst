@@ -233,9 +233,10 @@ built, and the item stands in ``signoff/pending``.
        that stops (the watchdog must fire), and the directed watchdog testbench of L-2. The line's
        part: rows ``delayline_dead_codes_fast`` and ``delayline_dead_codes_slow`` (every code held in
        turn at ff −40 °C and ss 125 °C), ``delayline_floor_live`` (every sample held at code 0 at
-       every condition) and ``delayline_divider``. At the crossed fast corner at 125 °C the repaired
-       line passed edges at every code and every sample at code 0 (run lead-x1). Still open: at
-       ss −40 °C mismatch seed 105 passes no edge to t9 at code 0, because the line at its slowest
+       every condition) and ``delayline_divider``. At the crossed fast corner the repaired line
+       passed edges at every code at both temperatures, and every crossed condition passed every
+       sample at code 0 but one (``doc/crossed-corners.md``). Still open: at ss −40 °C, locked and
+       with high resistors and capacitors, mismatch seed 105 passes no edge to t9 at code 0, because the line at its slowest
        needs its input high for about 800 ps and that seed's clk_rot is high for about 40 % of the
        period; three attempts on the stage are recorded in ``doc/notes/delayline-dead-codes.md``,
        and the row is listed in ``signoff/pending``.
