@@ -476,7 +476,10 @@ smaller filter resistance, and added a divide-by-16 of t9 for the logic's line-a
      - The line took 3.44 mW against 2 mW in the plan's budget.
      - moderate
      - Accepted if DL-1 needs it, with the lane's energy row deciding.
-     - Row ``energy`` once the line is landed.
+     - Row ``energy``: 6.808 pJ/bit at tt on the repaired line against 5.979 before, within the
+       specification's 15 and the stretch 10 (lane bench, ``signoff sim signoff/lane.toml lane
+       --corner tt``, run lead-lane2, and the clean-clone CI run of 3640e17). The delayline bench's
+       power at tt −40 °C is 3.76 mW for the nominal at its code (run lead-dl1).
    * - DL-7, DL-8
      - The dummy diode sat 0.12 to 0.24 V above the summing node at the slow conditions, and the bias
        filter's pole moved to about 0.2 ns, so its comment no longer held. No failing case.
@@ -492,4 +495,6 @@ smaller filter resistance, and added a divide-by-16 of t9 for the logic's line-a
      - The ripple figure stayed missed: 123.9 ps at ss −40 °C against 135.6 ps today and 70 ps.
      - moderate
      - The regulated rail of DR-28.
-     - Row ``supply_ripple_edges``, listed in ``signoff/pending``.
+     - Row ``supply_ripple_edges``, listed in ``signoff/pending``. On the built line it read 92.1 ps
+       at tt −40 °C against 95.7 ps (``signoff sim signoff/lane.toml ripple --corner tt --at temp=-40``,
+       run lead-chk1); the worst condition, ss −40 °C, has not run to the end on the built line.

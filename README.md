@@ -132,7 +132,12 @@ means that everything that failed is listed in `signoff/pending`, each with its 
 
 ## CPU time
 
-CI's budget is 30 minutes of wall time on 8 cores and 200 CPU-minutes. The clean-clone CI run named
+CI's budget is 30 minutes of wall time on 8 cores and 200 CPU-minutes. The tables of this README and
+of the datasheet's figures come from the clean-clone CI run of 544acd9, before the delay line's
+repair. The clean-clone CI run of 3640e17, with the repaired line, took 74.7 minutes and 536
+CPU-minutes (the delayline bench 344 of them) and failed: four runs of the ripple bench and five of the
+start-up bench ran out of their 30 minutes queueing for the slots, which 9c97a50 raised to 100; its
+other rows were met or listed in `signoff/pending` (doc/notes/ci-budget.md). The clean-clone CI run named
 below took 38.3 minutes and 259.5 CPU-minutes, over this budget, with the logic bench (2.7 CPU-minutes)
 and its fault (3.1) added since the last run; the same delay-line decks took 114.1 CPU-minutes against
 82.2 in the run of 53308d4, so the machine's other work moved this run's CPU too. It is listed in

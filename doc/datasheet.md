@@ -155,6 +155,29 @@ at code 0 and the divider's miscounts, and bound the tap error after a step of o
 the settled step a code between 0 and 8 ps.
 
 <!-- delayline: figures from the runs named here -->
+From the delayline bench on this circuit, schematic: `DELAYLINE_SWEEP=every signoff sim signoff/lane.toml
+delayline` at tt (run dl2-5), ss −40 °C (dl2-2), ss 125 °C (dl2-3) and ff (dl2-1). Those runs walked every
+code between each sample's lock and its nearest carry, where the bench now walks the carry alone; the
+codes, the settling and the power come from the calibration and its first step, which that change did
+not touch (tt −40 °C read the same in run lead-dl1). The columns are the nominal sample's calibrated
+code, the codes that the seven samples chose, the starve bias's settling time constant after a step of
+one code (worst of seven), the line's power for the nominal at its code (line, taps, detectors and
+divider), and the least high time of tap 9 over the samples held at code 0, which the bench does not
+print when a sample is dead there.
+
+| Condition | Nominal code | Codes over seven samples | Settling (ns) | Power (mW) | Least tap 9 high time at code 0 (ps) | Samples dead at code 0 |
+|---|---|---|---|---|---|---|
+| tt −40 °C | 95 | 82 to 98 | 5.11 | 3.756 | 835.3 | 0 |
+| tt 125 °C | 98 | 88 to 99 | 4.20 | 3.615 | 828.4 | 0 |
+| ss −40 °C | 210 | 191 to 213 | 5.13 | 3.484 | | 1 |
+| ss 125 °C | 236 | 218 to 236 | 5.67 | 3.282 | 622.2 | 0 |
+| ff −40 °C | 23 | 14 to 25 | 3.80 | 4.241 | 902.2 | 0 |
+| ff 125 °C | 46 | 38 to 47 | 5.52 | 4.340 | 892.3 | 0 |
+
+The codes leave 14 codes of range below the fastest sample (ff −40 °C) and 19 above the slowest (ss
+125 °C). At ss −40 °C mismatch seed 105 passes no edge to tap 9 at code 0: at the slow corners the line
+at code 0 needs its input high for about 800 ps, and that seed's clk_rot is high for about 40 % of the
+period (`doc/notes/delayline-dead-codes.md`; listed in `signoff/pending`).
 <!-- delayline end -->
 
 ## Clock spacing

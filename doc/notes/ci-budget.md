@@ -1,6 +1,6 @@
 # CI's budget: where the CPU goes
 
-CI's budget is 20 minutes on 8 cores and 150 CPU-minutes (design review, DR-17). Every run named
+CI's budget is 30 minutes on 8 cores and 200 CPU-minutes (design review, DR-17). Every run named
 here simulates the schematic. The clean-clone run of
 f9ca2b2 took 52.9 minutes and 303 CPU-minutes: delayline 150, lane 80, ripple 33, the other benches 45.
 
@@ -62,16 +62,34 @@ f9ca2b2 took 52.9 minutes and 303 CPU-minutes: delayline 150, lane 80, ripple 33
   read 279 ps at 18 ns against 254.7 ps settled, and 264 ps with every node of the three blocks handed
   over (lane, tt; the rotator runs at another code in the lane). The lane keeps its 40 ns.
 
+## The repaired delay line
+
+The delay line fit for calibration (design review, DR-21, DR-22) roughly doubled both the line's
+devices and the delayline bench's simulated time. The line has 623 devices: the thermometer decode of
+the segmented DAC (about 150), the divider (72), and a sense inverter with finish devices on every
+starved output. The bench now follows each sample's calibration with a walk near its code and a hold
+of code 0, and sweeps every code at ff −40 °C and ss 125 °C. The clean-clone CI run of 3640e17 took
+74.7 minutes and 536 CPU-minutes on 8 cores, the delayline bench 344 of them (4588 s at ss 125 °C with
+its sweep, 2335 to 2691 s at tt and at ss −40 °C without), and the start-up and ripple benches ran out
+of their 30 minutes queueing for the slots behind the delay line's decks. Those two benches now wait up
+to 100 minutes.
+
+What was cut before that run, each on scratch decks or single conditions:
+
+- The walk goes to the nearest carry of the DAC's upper bits only, not over every code between it and
+  the calibrated code (seven holds at most, against up to eighteen).
+- The sweep holds each code 1 ns past its settling, not 3 ns, and takes a 40 ps largest step, not 20 ps
+  (quarter of the codes at ss 125 °C: 18 % and 32 % less CPU, delays 1.0 ps short and 0.9 ps long on
+  average, the same live codes; comparison beside `SWEEP_EXTRA_NS`).
+
 ## What is left
 
-The delay line's starve bias settles with more than one time constant (about 8 ns, and a tail near 15
-ns: a seed started from the nominal's state read 2002.0 ps at code 93, 1995.4 ps 10 ns later and
-1987.5 ps after 36 ns, tt -40 °C), and every calibration hold (a read, or a bracket step on pd_fine)
-waits 20 ns or more; each condition calibrates seven samples, and a seed's detector can
-sit several codes from the delay that the reads aim at, which the bracket walks one hold a code. The
-lane's two PRBS runs (250 to 350 s each at tt and ff in the runs above) are fixed by the 500 bits of the locked row. A faster bias
-(more current in the starve diodes, a smaller filter) or a DAC that steers its weights instead of
-switching them off would shorten both the silicon's calibration and the bench's.
+- The DAC's thermometer decode could move into the logic's flops, which removes about 150 devices from
+  every deck that holds the line, at the price of 19 control wires in place of 8.
+- The nominal's search at ff −40 °C starts from code 128 and needs eight capped jumps of 16 codes to
+  reach code 23 (290 ns of simulated time against 180 ns at tt −40 °C); the seeds start from the
+  nominal's code.
+- The lane's two PRBS runs are fixed by the 500 bits of the locked row.
 
 ## Runs of the same benches
 
