@@ -282,7 +282,8 @@ built, and the item stands in ``signoff/pending``.
        await a clk125 word and numpy over each word's samples. Icarus runs the logic bench, because
        it took 92 to 111 CPU-seconds against 146 to 155 for Verilator on the same 43 cases, most of
        Verilator's in compiling one C++ model per lane. The starve bias now settles with a time
-       constant of 3 to 5.5 ns (``settle_tau_ns``, worst of seven samples) against 6 to 7.5 ns, so a
+       constant of 3.8 to 5.7 ns (``settle_tau_ns``, worst of seven samples, delayline runs dl2-1,
+       dl2-2, dl2-3 and dl2-5, schematic) against 6 to 7.5 ns, so a
        hold is 5 ns for one code and 3 ns more for each doubling of the step
        (``doc/notes/delayline-bias-speed.md``). The repaired line has about twice the devices, and
        the delayline bench now walks each sample's codes and holds code 0, so the bench takes more
@@ -310,7 +311,7 @@ built, and the item stands in ``signoff/pending``.
      - The search fits only settled reads that saw t9 edges and caps a jump at 16 codes.
      - The tests run the search's control lines in ngspice on fake lines, one of them with a dead
        region below a weak curve (``doc/notes/delayline-search-dead-region.md``). At the crossed
-       fast corner at 125 °C seed 104 now calibrates to code 116 (run lead-x1).
+       fast corner at 125 °C seed 104 now calibrates to code 116 (run lead-x1, schematic).
    * - DR-28
      - The planned regulated rail assumed that the line is as sensitive at the rail's voltage as at
        the supply's. The ripple on the edges is in phase with vdd and ranks with headroom (ss −40 °C
@@ -478,8 +479,8 @@ smaller filter resistance, and added a divide-by-16 of t9 for the logic's line-a
      - Accepted if DL-1 needs it, with the lane's energy row deciding.
      - Row ``energy``: 6.808 pJ/bit at tt on the repaired line against 5.979 before, within the
        specification's 15 and the stretch 10 (lane bench, ``signoff sim signoff/lane.toml lane
-       --corner tt``, run lead-lane2, and the clean-clone CI run of 3640e17). The delayline bench's
-       power at tt −40 °C is 3.76 mW for the nominal at its code (run lead-dl1).
+       --corner tt``, run lead-lane2, and the clean-clone CI run of 3640e17, schematic). The delayline bench's
+       power at tt −40 °C is 3.76 mW for the nominal at its code (run lead-dl1, schematic).
    * - DL-7, DL-8
      - The dummy diode sat 0.12 to 0.24 V above the summing node at the slow conditions, and the bias
        filter's pole moved to about 0.2 ns, so its comment no longer held. No failing case.
@@ -497,4 +498,5 @@ smaller filter resistance, and added a divide-by-16 of t9 for the logic's line-a
      - The regulated rail of DR-28.
      - Row ``supply_ripple_edges``, listed in ``signoff/pending``. On the built line it read 92.1 ps
        at tt −40 °C against 95.7 ps (``signoff sim signoff/lane.toml ripple --corner tt --at temp=-40``,
-       run lead-chk1); the worst condition, ss −40 °C, has not run to the end on the built line.
+       run lead-chk1, schematic), and 126.2 ps at ss −40 °C, the worst condition, against 135.6 ps
+       (clean-clone CI run of 9c97a50, schematic).

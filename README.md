@@ -53,7 +53,7 @@ transistor lane, are not built yet.
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit 544acd9 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 38.3 minutes of wall time and 259.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 80.7 minutes of wall time and 593.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,19 +71,19 @@ From the clean-clone CI run of commit 544acd9 (`bash .ci/run` with an empty HOME
 | Smallest rotator step over 104 codes (monotonic when not negative) | at least 0 | 14.766 | ps | ff temp=-40 | 14.766 | 18.52 | met on the schematic |
 | Largest rotator step over 104 codes | at most 38 | 22.794 | ps | ff temp=-40 | 20.667 | 22.794 | met on the schematic |
 | Rotator integral nonlinearity over 104 codes | at most 16 | 1.283 | deg | ff temp=-40 | 0.343 | 1.283 | met on the schematic |
-| Sampler clock spacing error from 250 ps after calibration | at most 30 | 16.33 | ps | tt temp=125 | 12.47 | 16.33 | met on the schematic |
-| Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 135.59 | ps | ss temp=-40 | 18.65 | 135.59 | missed on the schematic |
-| Sampler edge movement under ripple, stretch | at most 35 | 135.59 | ps | ss temp=-40 | 18.65 | 135.59 | missed on the schematic (stretch) |
+| Sampler clock spacing error from 250 ps after calibration | at most 30 | 17.3 | ps | ff temp=-40 | 11.3 | 17.3 | met on the schematic |
+| Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 126.22 | ps | ss temp=-40 | 21.6 | 126.22 | missed on the schematic |
+| Sampler edge movement under ripple, stretch | at most 35 | 126.22 | ps | ss temp=-40 | 21.6 | 126.22 | missed on the schematic (stretch) |
 | Model: lock from any rotator code, worst case, both channels, +-300 ppm, SJ and supply noise | at most 20 |  | us |  |  |  | not measured |
 | Model: bit errors after lock, all cases (an estimate) | at most 0 |  |  |  |  |  | not measured |
 | Model: bits compared after lock in the shortest case | at least 1e+07 |  |  |  |  |  | not measured |
 | Transistor lane: PRBS7 bit errors, both channels in their modes, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor lane: PRBS7 bit errors, both channels in their modes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Transistor lane: bits compared, both channels together | at least 500 | 568 |  | tt | 568 | 568 | met on the schematic |
+| Transistor lane: bits compared, both channels together | at least 500 | 560 |  | ss | 560 | 568 | met on the schematic |
 | Eye height, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
 | Eye width, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
-| Energy per bit of the whole transistor lane | at most 15 | 5.979 | pJ/bit | tt | 5.979 | 5.979 | met on the schematic |
-| Energy per bit, stretch | at most 10 | 5.979 | pJ/bit | tt | 5.979 | 5.979 | met on the schematic (stretch) |
+| Energy per bit of the whole transistor lane | at most 15 | 6.808 | pJ/bit | tt | 6.808 | 6.808 | met on the schematic |
+| Energy per bit, stretch | at most 10 | 6.808 | pJ/bit | tt | 6.808 | 6.808 | met on the schematic (stretch) |
 | Logic: failed cases of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic: outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic after routing: worst setup or hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
@@ -95,12 +95,19 @@ From the clean-clone CI run of commit 544acd9 (`bash .ci/run` with an empty HOME
 | Demux: half-period margin at the rising clk250 edge, data launched on the falling edge | at least 0.2 | 1.8491 | ns | ss | 1.8491 | 1.9167 | met on the schematic |
 | Demux: least setup or hold gap of the rank 2, hold and launch captures | at least 0.2 | 0.6782 | ns | ss | 0.6782 | 0.7849 | met on the schematic |
 | Start-up: CTLE and rotator bias currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 2 | 0.0001 | % | tt temp=125 | 0 | 0.0001 | met on the schematic |
-| Start-up: delay-line reference and mid-code starve currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 0.5 | 0.0002 | % | tt temp=125 | 0.0001 | 0.0002 | met on the schematic |
-| Start-up: supply at 95 % until every bias current stays within 2 % and every reference current within 0.5 % of its operating point, worst of both ramps | at most 1000 | 792.94 | ns | ss temp=125 | 406.06 | 792.94 | met on the schematic |
+| Start-up: delay-line reference and mid-code starve currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 0.5 | 0.0002 | % | ss temp=125 | 0.0001 | 0.0002 | met on the schematic |
+| Start-up: supply at 95 % until every bias current stays within 2 % and every reference current within 0.5 % of its operating point, worst of both ramps | at most 1000 | 799.77 | ns | ss temp=125 | 424.37 | 799.77 | met on the schematic |
 | Rotator: least clk_rot duty over six mismatch seeds at code 0 | at least 23 | 42.767 | % | ss temp=-40 | 42.767 | 47.535 | met on the schematic |
 | Rotator: greatest clk_rot duty over six mismatch seeds at code 0 | at most 67 | 52.762 | % | ss temp=-40 | 51.567 | 52.762 | met on the schematic |
-| Delay line: least duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at least 23 | 47.65 | % | ss temp=-40 | 47.65 | 47.94 | met on the schematic |
-| Delay line: greatest duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at most 67 | 58.63 | % | ss temp=-40 | 55.81 | 58.63 | met on the schematic |
+| Delay line: least duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at least 23 | 41.33 | % | ss temp=-40 | 41.33 | 45.86 | met on the schematic |
+| Delay line: greatest duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at most 67 | 51.62 | % | ss temp=-40 | 50.35 | 51.62 | met on the schematic |
+| Delay line: codes of 256 that pass no edge to t9, nominal, each held in turn from code 255 down | at most 0 | 0 |  | ff temp=-40 | 0 | 0 | met on the schematic |
+| Delay line: codes of 256 that pass no edge to t9, nominal, each held in turn from code 255 down | at most 0 | 0 |  | ss temp=125 | 0 | 0 | met on the schematic |
+| Delay line: samples of seven (nominal and six seeds) that pass no edge to t9 at code 0 | at most 0 | 1 |  | ss temp=-40 | 0 | 1 | missed on the schematic |
+| Delay line: spans between changes of t9_div that do not hold exactly eight rises of t9, over every run of the bench | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic |
+| Delay line: largest tap error after a step of one code either way from the calibrated code, over seven samples | at most 15 | 4.74 | ps | tt temp=-40 | 1.45 | 4.74 | met on the schematic |
+| Delay line: largest settled step of the eight-stage delay a code, codes near each sample's lock | at most 8 | 7.88 | ps | ff temp=-40 | 2.14 | 7.88 | met on the schematic |
+| Delay line: least settled step of the eight-stage delay a code, codes near each sample's lock (monotonic when not negative) | at least 0 | 1.01 | ps | ss temp=125 | 1.01 | 5.24 | met on the schematic |
 | Clocked cells: least tap duty at 2 ns that the sampler and the demux flops work at, plus 100 ps of high time | at most 23 | 22.44 | % | ss temp=-40 | 21.9 | 22.44 | met on the schematic |
 | Clocked cells: greatest tap duty at 2 ns that the sampler and the demux flops work at, less 100 ps of low time | at least 67 | 67.94 | % | ss temp=-40 | 67.94 | 73.13 | met on the schematic |
 <!-- results end -->
@@ -132,47 +139,47 @@ means that everything that failed is listed in `signoff/pending`, each with its 
 
 ## CPU time
 
-CI's budget is 30 minutes of wall time on 8 cores and 200 CPU-minutes. The tables of this README and
-of the datasheet's figures come from the clean-clone CI run of 544acd9, before the delay line's
-repair. The clean-clone CI run of 3640e17, with the repaired line, took 74.7 minutes and 536
-CPU-minutes (the delayline bench 344 of them) and failed: four runs of the ripple bench and five of the
-start-up bench ran out of their 30 minutes queueing for the slots, which 9c97a50 raised to 100; its
-other rows were met or listed in `signoff/pending` (doc/notes/ci-budget.md). The clean-clone CI run named
-below took 38.3 minutes and 259.5 CPU-minutes, over this budget, with the logic bench (2.7 CPU-minutes)
-and its fault (3.1) added since the last run; the same delay-line decks took 114.1 CPU-minutes against
-82.2 in the run of 53308d4, so the machine's other work moved this run's CPU too. It is listed in
-`signoff/pending`.
+CI's budget is 30 minutes of wall time on 8 cores and 200 CPU-minutes. The clean-clone CI run named
+below took 80.7 minutes and 593.2 CPU-minutes, far over this budget, and is listed in `signoff/pending`.
+The repaired delay line has about twice the devices, and its bench now walks each sample's codes, holds
+code 0 and sweeps every code at two conditions: it took 348.3 CPU-minutes against 114.1 in the run of
+544acd9 (38.3 minutes, 259.5 CPU-minutes), and every bench that holds the line costs more a simulated
+nanosecond. The clean-clone run of 3640e17, with the same simulations, failed because four runs of the
+ripple bench and five of the start-up bench ran out of their 30 minutes queueing for the slots; they
+now wait up to 100 minutes (doc/notes/ci-budget.md). On a 2-core machine this CI would not finish
+within its 120 minutes.
 Every ngspice run of every bench takes one of the machine's slots, one run a core
 (`benches/spice.py`), so that no core holds two of the benches' simulations (signoff's own deck benches
 run outside the slots, at the start; sixteen copies of one deck on 8 cores took
 1.4 times the CPU of eight). Waiting runs queue in the order in which they asked, the lane's and the
 demux's first. `make test` therefore lets signoff start 16 bench runs at once (`signoff run -j 16`), more
 than the cores, so that the slots stay full (design review, DR-17; doc/notes/ci-budget.md). The lane
-bench took 9.2 to 13.0 minutes of wall time a corner, within half of its 40-minute limit. `make test` prints a table of each bench's CPU, user plus system, as
+bench took 15 to 27 minutes of wall time a corner in the run named below, within its 40-minute limit, and the
+delayline bench up to 73 minutes a condition, within its 100. `make test` prints a table of each bench's CPU, user plus system, as
 its runs report it (the benches' own figure, or ngspice's analysis time for a deck); the whole run's
 figures come from `time` around `bash .ci/run`.
 
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
-From the clean-clone CI run of commit 544acd9 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 38.3 minutes of wall time and 259.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 80.7 minutes of wall time and 593.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Bench | Runs | CPU minutes | Largest run (minutes) |
 |---|---|---|---|
-| delayline | 6 | 114.1 | 23.2 |
-| lane | 3 | 63.6 | 26.9 |
-| ripple | 6 | 31.7 | 5.7 |
-| demux | 3 | 11.0 | 3.9 |
-| startup | 6 | 10.4 | 2.1 |
-| eye | 6 | 5.7 | 1.5 |
-| rotator | 6 | 5.6 | 1.1 |
-| duty | 2 | 4.5 | 2.3 |
-| offset | 30 | 3.5 | 0.2 |
-| logic (fault logic_select_with_step) | 1 | 3.1 | 3.1 |
+| delayline | 6 | 348.3 | 104.0 |
+| lane | 3 | 100.5 | 41.8 |
+| ripple | 6 | 74.6 | 14.3 |
+| startup | 6 | 19.5 | 3.5 |
+| demux | 3 | 14.5 | 5.0 |
+| rotator | 6 | 9.5 | 1.9 |
+| eye | 6 | 7.0 | 1.9 |
+| duty | 2 | 5.0 | 2.6 |
+| offset | 30 | 3.9 | 0.2 |
+| logic (fault logic_select_with_step) | 1 | 3.0 | 3.0 |
 | logic | 1 | 2.7 | 2.7 |
-| sampler | 6 | 0.2 | 0.0 |
+| sampler | 6 | 0.2 | 0.1 |
 | channel | 1 | 0.1 | 0.1 |
 | ctle | 6 | 0.1 | 0.0 |
-| ctle (fault ctle_switch_gate_vdd) | 6 | 0.1 | 0.0 |
-| all benches | 89 | 256.4 | |
+| ctle (fault ctle_switch_gate_vdd) | 6 | 0.1 | 0.1 |
+| all benches | 89 | 589.0 | |
 <!-- cpu end -->
 
 ## Layout of the repository

@@ -140,7 +140,8 @@ binary weights of 1, 2, 4 and 8 units. Each weight steers its current between th
 dummy diode, so a change of code draws no charge from the bias, and a carry of the upper bits adds one
 segment to those already on (DR-22). Code 0 gives the longest line and code 255 the shortest, 2.6 to 1
 in current. The code bits must reach the line within 150 ps of each other: with code7 200 ps late the
-step from 127 to 128 gave 19.2 ps of tap error at tt −40 °C (line alone, scratch decks), against the
+step from 127 to 128 gave 19.2 ps of tap error at tt −40 °C (schematic, the line alone on the clock
+stand-in in scratch decks, `doc/notes/delayline-carry-glitch.md`), against the
 15 ps that the step rows allow.
 
 t9_div is tap 9 divided by 16 in four toggle flops. It changes on every eighth rise of tap 9 and holds
@@ -155,30 +156,24 @@ at code 0 and the divider's miscounts, and bound the tap error after a step of o
 the settled step a code between 0 and 8 ps.
 
 <!-- delayline: figures from the runs named here -->
-From the delayline bench on this circuit, schematic: `DELAYLINE_SWEEP=every signoff sim signoff/lane.toml
-delayline` at tt (run dl2-5), ss −40 °C (dl2-2), ss 125 °C (dl2-3) and ff (dl2-1). Those runs walked every
-code between each sample's lock and its nearest carry, where the bench now walks the carry alone; the
-codes, the settling and the power come from the calibration and its first step, which that change did
-not touch (tt −40 °C read the same in run lead-dl1). The columns are the nominal sample's calibrated
-code, the codes that the seven samples chose, the starve bias's settling time constant after a step of
-one code (worst of seven), the line's power for the nominal at its code (line, taps, detectors and
-divider), and the least high time of tap 9 over the samples held at code 0, which the bench does not
-print when a sample is dead there.
+From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 80.7 minutes of wall time and 593.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, schematic: the nominal sample's calibrated code, the codes that the seven samples chose, the starve bias's settling time constant after a step of one code (worst of seven), the line's power for the nominal at its code (line, taps, detectors and divider), and the least high time of tap 9 over the samples held at code 0.
 
 | Condition | Nominal code | Codes over seven samples | Settling (ns) | Power (mW) | Least tap 9 high time at code 0 (ps) | Samples dead at code 0 |
 |---|---|---|---|---|---|---|
-| tt −40 °C | 95 | 82 to 98 | 5.11 | 3.756 | 835.3 | 0 |
-| tt 125 °C | 98 | 88 to 99 | 4.20 | 3.615 | 828.4 | 0 |
-| ss −40 °C | 210 | 191 to 213 | 5.13 | 3.484 | | 1 |
-| ss 125 °C | 236 | 218 to 236 | 5.67 | 3.282 | 622.2 | 0 |
-| ff −40 °C | 23 | 14 to 25 | 3.80 | 4.241 | 902.2 | 0 |
-| ff 125 °C | 46 | 38 to 47 | 5.52 | 4.340 | 892.3 | 0 |
+| tt -40 °C | 95 | 82 to 98 | 5.11 | 3.756 | 835.4 | 0 |
+| tt 125 °C | 98 | 88 to 99 | 4.20 | 3.615 | 828.7 | 0 |
+| ss -40 °C | 210 | 191 to 213 | 5.13 | 3.484 | — | 1 |
+| ss 125 °C | 236 | 218 to 236 | 5.67 | 3.282 | 623.4 | 0 |
+| ff -40 °C | 23 | 14 to 25 | 3.80 | 4.241 | 902.9 | 0 |
+| ff 125 °C | 46 | 38 to 47 | 5.52 | 4.340 | 892.7 | 0 |
+<!-- delayline end -->
 
 The codes leave 14 codes of range below the fastest sample (ff −40 °C) and 19 above the slowest (ss
-125 °C). At ss −40 °C mismatch seed 105 passes no edge to tap 9 at code 0: at the slow corners the line
-at code 0 needs its input high for about 800 ps, and that seed's clk_rot is high for about 40 % of the
-period (`doc/notes/delayline-dead-codes.md`; listed in `signoff/pending`).
-<!-- delayline end -->
+125 °C). At ss −40 °C mismatch seed 105 passes no edge to tap 9 at code 0, and the bench then prints no
+least high time: at the slow corners the line at code 0 needs its input high for about 800 ps, and that
+seed's clk_rot is high for about 40 % of the period (`doc/notes/delayline-dead-codes.md`; listed in
+`signoff/pending`). The delayline runs dl2-1, dl2-2, dl2-3 and dl2-5 before that CI run, made with the
+bench's earlier walk, gave the same codes, settling and power.
 
 ## Clock spacing
 
@@ -187,12 +182,12 @@ source and the eight samplers and the demux on its taps. The `delayline` bench d
 nominal sample and six fixed mismatch seeds, each calibrating itself, and judges each of the eight
 spacings (the wrap from t8 to the next t1 included) as the larger of its nominal and mean offset from
 250 ps plus three standard deviations over the seeds. The worst spacing is the figure of row
-`clock_spacing`: 12.5 to 16.3 ps over the six conditions in the CI run named below, worst at tt 125 °C
-(the wrap spacing, nominal 254.0 ps, sigma 4.1 ps over the seeds). Before the detectors' capture was
+`clock_spacing`: 11.3 to 17.3 ps over the six conditions in the CI run named below (schematic), worst
+at ff −40 °C (the wrap spacing, nominal 247.5 ps, sigma 4.3 ps over the seeds). Before the detectors' capture was
 moved later (design review, DR-19) the wrap carried the detectors' offset, 266 ps at ss 125 °C, and the
 figure reached 29.7 ps there. The lane bench prints its own eight spacings from its PRBS runs, at the
-code its own sample chose (worst spacing 5.2 ps off 250 ps at tt on the board trace, 5.2 ps at ss and
-5.1 ps at ff).
+code its own sample chose (worst spacing 2.3 ps off 250 ps at tt, 3.8 ps at ss and 3.6 ps at ff, the
+worse of both channels).
 
 The clocks' duty is held to what the clocked cells need rather than to 50 %. The `duty` bench runs the
 sampler and the demux flops from one tap clock at 2 ns with its duty stepped, and finds the least and
@@ -201,24 +196,25 @@ needs the most (22.4 to 67.9 % at ss −40 °C), so the rows hold clk_rot and ev
 follows the mismatch seed, because the squarer's rising and falling edges take different paths, and
 ngspice draws mismatch in netlist order, so a seed's duty is compared only within one netlist. The
 rotator bench prints clk_rot's duty over six seeds at code 0, and the delayline bench the taps' duty
-over its seven samples at their calibrated codes (clk_rot 42.8 to 52.8 % and the taps 47.7 to 58.6 % over the six conditions, in the CI run named in
-the README).
+over its seven samples at their calibrated codes (clk_rot 42.8 to 52.8 % and the taps 41.3 to 51.6 % over the six conditions, in the CI run named in
+the README, schematic).
 
 ## Supply ripple
 
-With 50 mVpp at 20 MHz on the supply, the sampler edges move 18.7 to 135.6 ps peak to peak over the six
-conditions, worst at ss −40 °C, at rotator code 0 and at the mid-octant code 6 (the worse of both is
-the figure). This misses the specification's 70 ps at tt −40 °C (95.7 ps) and at ss at both ends (135.6
-and 96.8 ps). The delay line's starve current
+With 50 mVpp at 20 MHz on the supply, the sampler edges move 21.6 to 126.2 ps peak to peak over the six
+conditions in the CI run named in the README (schematic), worst at ss −40 °C, at rotator code 0 and at
+the mid-octant code 6 (the worse of both is the figure). This misses the specification's 70 ps at tt
+−40 °C (92.1 ps) and at ss at both ends (126.2 and 94.4 ps). The repaired delay line's faster bias cost
+nothing here: before it the same bench read 18.7 to 135.6 ps (CI run of 544acd9). The delay line's starve current
 follows the supply through its reference's PMOS sense load and through the capacitance of its bias
 nodes (design review, DR-15), and the row is listed in `signoff/pending` with its best figure.
 
 ## Start-up
 
-The `startup` bench ramps the supply from 0 V in 10 ns and in 1 µs at each of the six conditions and
+The `startup` bench (CI run named in the README, schematic) ramps the supply from 0 V in 10 ns and in 1 µs at each of the six conditions and
 watches for 2 µs after the ramp. The CTLE and rotator bias currents end within 0.0001 % of their
 operating point and the delay line's reference and starve currents within 0.0002 %, and every current
-stays within its band (2 % for the bias, 0.5 % for the reference) from 406 to 793 ns after the supply
+stays within its band (2 % for the bias, 0.5 % for the reference) from 424 to 800 ns after the supply
 reaches 95 %, against a bound of 1 µs, the time the sequencer must wait after power-up before it
 calibrates the delay line.
 
@@ -231,7 +227,8 @@ delay line of commit 94aa581 with the bench fixes that came after it. Every row 
 at ss −40 °C with high resistors and capacitors mismatch seed 105 passed no edge to t9 at code 0, as at
 the locked ss −40 °C (the delay-line section and `signoff/pending`). At ff with high resistors and
 capacitors, where a seed had calibrated onto a dead code before the repair, every code passed edges to
-t9 at both temperatures and the clock-spacing figure read 15.14 ps at −40 °C and 11.75 ps at 125 °C.
+t9 at both temperatures and the clock-spacing figure read 15.14 ps at −40 °C and 11.75 ps at 125 °C
+(schematic).
 
 The first runs stopped in two benches, for faults of the benches and not of the circuit: the startup
 bench still read the currents of the binary DAC's devices, and the delayline bench's walk did not
@@ -246,7 +243,7 @@ tables, with the command of each run, are in `crossed-corners.md`.
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
-From the clean-clone CI run of commit 544acd9 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 38.3 minutes of wall time and 259.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 80.7 minutes of wall time and 593.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -263,14 +260,14 @@ From the clean-clone CI run of commit 544acd9 (`bash .ci/run` with an empty HOME
 | rotator_monotonic | ps | 17.66 | 17.98 | 17.79 | 18.52 | 14.77 | 17.2 |  |  |  |  |
 | rotator_max_step | ps | 22 | 20.67 | 21.21 | 21.39 | 22.79 | 21.77 |  |  |  |  |
 | rotator_inl | deg | 0.79 | 0.513 | 0.569 | 0.343 | 1.283 | 0.766 |  |  |  |  |
-| clock_spacing | ps | 14.91 | 16.33 | 12.66 | 13.68 | 14.72 | 12.47 |  |  |  |  |
-| supply_ripple_edges | ps | 95.7 | 57.72 | 135.6 | 96.84 | 66.91 | 18.65 |  |  |  |  |
-| supply_ripple_edges_stretch | ps | 95.7 | 57.72 | 135.6 | 96.84 | 66.91 | 18.65 |  |  |  |  |
+| clock_spacing | ps | 13.82 | 14.9 | 13.59 | 16.01 | 17.3 | 11.3 |  |  |  |  |
+| supply_ripple_edges | ps | 92.14 | 56.11 | 126.2 | 94.41 | 61.41 | 21.6 |  |  |  |  |
+| supply_ripple_edges_stretch | ps | 92.14 | 56.11 | 126.2 | 94.41 | 61.41 | 21.6 |  |  |  |  |
 | prbs_typical |  |  |  |  |  |  |  | 0 |  |  |  |
 | prbs |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
-| prbs_bits |  |  |  |  |  |  |  | 568 | 568 | 568 |  |
-| energy | pJ/bit |  |  |  |  |  |  | 5.979 |  |  |  |
-| energy_stretch | pJ/bit |  |  |  |  |  |  | 5.979 |  |  |  |
+| prbs_bits |  |  |  |  |  |  |  | 568 | 560 | 568 |  |
+| energy | pJ/bit |  |  |  |  |  |  | 6.808 |  |  |  |
+| energy_stretch | pJ/bit |  |  |  |  |  |  | 6.808 |  |  |  |
 | logic_bench |  |  |  |  |  |  |  | 0 |  |  |  |
 | logic_reset |  |  |  |  |  |  |  | 0 |  |  |  |
 | demux_errors |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
@@ -279,12 +276,19 @@ From the clean-clone CI run of commit 544acd9 (`bash .ci/run` with an empty HOME
 | demux_launch_margin | ns |  |  |  |  |  |  | 1.893 | 1.849 | 1.917 |  |
 | demux_internal_margin | ns |  |  |  |  |  |  | 0.7389 | 0.6782 | 0.7849 |  |
 | startup_bias | % | 0 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0 |  |  |  |  |
-| startup_reference | % | 0.0001 | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0001 |  |  |  |  |
-| startup_settle | ns | 537.2 | 588.8 | 738.7 | 792.9 | 406.1 | 458.2 |  |  |  |  |
+| startup_reference | % | 0.0001 | 0.0001 | 0.0001 | 0.0002 | 0.0002 | 0.0002 |  |  |  |  |
+| startup_settle | ns | 551.2 | 596.7 | 750.5 | 799.8 | 424.4 | 461.9 |  |  |  |  |
 | clk_rot_duty_low | % | 45.05 | 46 | 42.77 | 43.94 | 46.89 | 47.53 |  |  |  |  |
 | clk_rot_duty_high | % | 52.07 | 51.78 | 52.76 | 52.07 | 51.57 | 51.59 |  |  |  |  |
-| tap_duty_low | % | 47.67 | 47.88 | 47.65 | 47.72 | 47.89 | 47.94 |  |  |  |  |
-| tap_duty_high | % | 56.55 | 56.82 | 58.63 | 56.88 | 55.81 | 56.92 |  |  |  |  |
+| tap_duty_low | % | 43.54 | 44.57 | 41.33 | 43.18 | 45.32 | 45.86 |  |  |  |  |
+| tap_duty_high | % | 51.05 | 50.62 | 51.62 | 51.04 | 50.57 | 50.35 |  |  |  |  |
+| delayline_dead_codes_fast |  |  |  |  |  | 0 |  |  |  |  |  |
+| delayline_dead_codes_slow |  |  |  |  | 0 |  |  |  |  |  |  |
+| delayline_floor_live |  | 0 | 0 | 1 | 0 | 0 | 0 |  |  |  |  |
+| delayline_divider |  | 0 | 0 | 0 | 0 | 0 | 0 |  |  |  |  |
+| delayline_step_transient | ps | 4.74 | 1.83 | 2.09 | 2.16 | 4.39 | 1.45 |  |  |  |  |
+| delayline_step_max | ps | 5.12 | 4.13 | 3.78 | 2.14 | 7.88 | 6.68 |  |  |  |  |
+| delayline_step_min | ps | 2.85 | 2.68 | 1.99 | 1.01 | 5.24 | 4.2 |  |  |  |  |
 | duty_need_floor | % |  |  | 22.44 | 21.9 |  |  |  |  |  |  |
 | duty_need_ceiling | % |  |  | 67.94 | 73.13 |  |  |  |  |  |  |
 | sampler_offset | mV |  |  |  |  |  |  |  |  |  | -23.35 (tt, 3sigma of 30 samples); 21.25 (tt, 3sigma of 30 samples) |
@@ -305,19 +309,19 @@ and mode controls, which the logic's outputs will be and which hold still in the
 and channel, and the die's phase generation and distribution up to the lane's phase inputs.
 
 <!-- power: written by tools/results.py from the lane bench's log at tt -->
-From the clean-clone CI run of commit 544acd9 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 38.3 minutes of wall time and 259.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 80.7 minutes of wall time and 593.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Block | Power at tt (mW) |
 |---|---|
 | rx_term | 0.044 |
 | bias | 0.275 |
 | ctle | 6.737 |
-| sampler | 0.409 |
+| sampler | 0.407 |
 | demux | 0.588 |
-| rotator | 1.669 |
-| delayline | 2.019 |
-| phase_drive | 0.220 |
-| total | 11.961 |
+| rotator | 1.668 |
+| delayline | 3.680 |
+| phase_drive | 0.219 |
+| total | 13.618 |
 <!-- power end -->
 
 ## Open items

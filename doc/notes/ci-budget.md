@@ -72,7 +72,10 @@ of code 0, and sweeps every code at ff −40 °C and ss 125 °C. The clean-clone
 74.7 minutes and 536 CPU-minutes on 8 cores, the delayline bench 344 of them (4588 s at ss 125 °C with
 its sweep, 2335 to 2691 s at tt and at ss −40 °C without), and the start-up and ripple benches ran out
 of their 30 minutes queueing for the slots behind the delay line's decks. Those two benches now wait up
-to 100 minutes.
+to 100 minutes, and the clean-clone run of 9c97a50 passed in 80.7 minutes and 593.2 CPU-minutes: delayline
+348.3 (6242 s at ff −40 °C and 4764 s at ss 125 °C with their sweeps, 2315 to 2655 s elsewhere), lane
+100.5, ripple 74.6, the other benches 65.6 (the benches' own figures). The lane took up to 27 minutes of wall time a corner and the
+delayline bench up to 73 minutes a condition.
 
 What was cut before that run, each on scratch decks or single conditions:
 
