@@ -15,6 +15,11 @@ def test_table_goes_between_markers_with_its_run():
     assert "| Energy per bit | at most 15 | 5.4 |" in text
 
 
+def test_later_sections_name_no_run():
+    text = replace(f"{BEGIN}\nold\n{END}", BEGIN, END, "body")
+    assert text == f"{BEGIN}\nbody\n{END}"
+
+
 def test_garbled_table_or_missing_section_fails():
     with pytest.raises(ValueError):
         table_rows("no table here")

@@ -59,11 +59,13 @@ def power(log):
     return "\n".join(lines)
 
 
-def replace(text, begin, end, body, run):
+def replace(text, begin, end, body, run=None):
+    """TEXT with BODY between BEGIN and END, after the sentence RUN where given (a document names its run once)."""
     pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.DOTALL)
     if not pattern.search(text):
         raise ValueError(f"no section {begin}")
-    return pattern.sub(lambda _: f"{begin}\n{run}\n\n{body}\n{end}", text)
+    head = f"{run}\n\n" if run else ""
+    return pattern.sub(lambda _: f"{begin}\n{head}{body}\n{end}", text)
 
 
 def main():
@@ -75,11 +77,10 @@ def main():
     try:
         readme = Path("README.md")
         text = replace(readme.read_text(), BEGIN, END, table_rows((spec / "table.md").read_text()), args.run)
-        readme.write_text(replace(text, CPU_BEGIN, CPU_END, cpu_table.table(cpu_table.bench_runs(args.run_folder)),
-                                  args.run))
+        readme.write_text(replace(text, CPU_BEGIN, CPU_END, cpu_table.table(cpu_table.bench_runs(args.run_folder))))
         sheet = Path("doc/datasheet.md")
         text = replace(sheet.read_text(), FIGURES_BEGIN, FIGURES_END, figures((spec / "values.csv").read_text()), args.run)
-        text = replace(text, POWER_BEGIN, POWER_END, power((spec / "lane/tt/command.log").read_text()), args.run)
+        text = replace(text, POWER_BEGIN, POWER_END, power((spec / "lane/tt/command.log").read_text()))
         sheet.write_text(text)
     except (OSError, ValueError) as error:
         sys.exit(f"results: {error}")

@@ -139,25 +139,14 @@ means that everything that failed is listed in `signoff/pending`, each with its 
 
 ## CPU time
 
-CI's budget is 30 minutes of wall time on 8 cores and 200 CPU-minutes. The clean-clone CI run named
-below took 80.7 minutes and 593.2 CPU-minutes, far over this budget, and is listed in `signoff/pending`.
-The repaired delay line has about twice the devices, and its bench now walks each sample's codes, holds
-code 0 and sweeps every code at two conditions: it took 348.3 CPU-minutes against 114.1 in the run of
-544acd9 (38.3 minutes, 259.5 CPU-minutes), and every bench that holds the line costs more a simulated
-nanosecond. The clean-clone run of 3640e17, with the same simulations, failed because four runs of the
-ripple bench and five of the start-up bench ran out of their 30 minutes queueing for the slots; they
-now wait up to 100 minutes (doc/notes/ci-budget.md). On a 2-core machine this CI would not finish
-within its 120 minutes.
-Every ngspice run of every bench takes one of the machine's slots, one run a core
-(`benches/spice.py`), so that no core holds two of the benches' simulations (signoff's own deck benches
-run outside the slots, at the start; sixteen copies of one deck on 8 cores took
-1.4 times the CPU of eight). Waiting runs queue in the order in which they asked, the lane's and the
-demux's first. `make test` therefore lets signoff start 16 bench runs at once (`signoff run -j 16`), more
-than the cores, so that the slots stay full (design review, DR-17; doc/notes/ci-budget.md). The lane
-bench took 15 to 27 minutes of wall time a corner in the run named below, within its 40-minute limit, and the
-delayline bench up to 73 minutes a condition, within its 100. `make test` prints a table of each bench's CPU, user plus system, as
-its runs report it (the benches' own figure, or ngspice's analysis time for a deck); the whole run's
-figures come from `time` around `bash .ci/run`.
+CI's budget is 30 minutes of wall time on 8 cores and 200 CPU-minutes. Every ngspice run of every bench
+takes one of the machine's slots, one run a core (`benches/spice.py`), so that no core holds two of the
+benches' simulations. Waiting runs queue in the order in which they asked, the lane's and the demux's
+first, and `make test` lets signoff start 16 bench runs at once (`signoff run -j 16`) so that the slots
+stay full (design review, DR-17). signoff's own deck benches run outside the slots, at the start. `make
+test` prints a table of each bench's CPU, user plus system, as its runs report it (the benches' own
+figure, or ngspice's analysis time for a deck). The whole run's figures come from `time` around `bash
+.ci/run`, and the history of CI's time is in `doc/notes/ci-budget.md`.
 
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
 From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 80.7 minutes of wall time and 593.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.

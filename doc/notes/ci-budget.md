@@ -109,3 +109,14 @@ Before the slots: clean-clone runs of 14a8a40 and of d2e455c (which changed only
 pending list) gave the same figures in 31.6 and 34.4 minutes, 203 and 219 CPU-minutes: the delayline bench took 90.8 and 101.2
 CPU-minutes, the lane bench 64.2 and 65.3. On this machine the CPU of a loaded run moves by about 8 %
 from run to run, and a `signoff sim` of one delayline condition on a lightly loaded machine took 0.8 to 0.9 of its CPU in CI (ss 125 °C: 783 against 962 s; tt -40 °C: 762 against 826 s).
+
+## The repaired delay line in CI
+
+The repaired delay line has about twice the devices, and until its search left CI its bench walked each
+sample's codes, held code 0 and swept every code at two conditions. The clean-clone CI run of 544acd9
+took 38.3 minutes and 259.5 CPU-minutes (delayline 114.1). That of 3640e17 failed because four runs of the
+ripple bench and five of the start-up bench ran out of their 30 minutes queueing for the slots behind the
+delay line's decks, so they were given 100 minutes. That of 9c97a50 took 80.7 minutes and 593.2
+CPU-minutes (delayline 348.3, lane 100.5, ripple 74.6), and on a 2-core machine it would not have finished
+within CI's 120 minutes. The lane bench took 15 to 27 minutes of wall time a corner there and the delayline
+bench up to 73 minutes a condition.
