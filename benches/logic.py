@@ -9,6 +9,7 @@ from pathlib import Path
 
 from benches import logic_reset
 from benches.logic_bench import cases as bench_cases
+from benches.logic_bench import jobs
 from benches.logic_bench.checks import BenchError, parse_log
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,15 +79,20 @@ def build_verilator(sources, given, build_dir, log_path, optimise=VERILATOR_OPTI
                 raise BenchError(f"verilator build: {command[0]} exited with {done.returncode} (see {log_path})")
 
 
-def run_cases(work, simulator="icarus", names=None, words=WORDS, root=ROOT, optimise=VERILATOR_OPTIMISE, sweep=None):
+def run_cases(work, simulator="icarus", names=None, words=WORDS, root=ROOT, optimise=VERILATOR_OPTIMISE, sweep=None,
+              job=None):
     """Build the wrapper with the RTL under ROOT, run the cocotb bench and return its log's text. SWEEP, a range of
-    seed offsets, runs the bring-up group at each of them instead of the cases."""
+    seed offsets, runs the bring-up group at each of them instead of the cases; JOB, a job file, its lanes."""
     from cocotb_tools import runner as cocotb_runner
 
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 2
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    if sweep is not None:
+    if job is not None:
+        if names or sweep is not None:
+            raise BenchError("a job takes no case names or sweep")
+        chosen = jobs.build(jobs.read(job))
+    elif sweep is not None:
         if names or not len(sweep) or list(sweep) != list(range(sweep[0], sweep[0] + len(sweep))):
             raise BenchError("a sweep takes consecutive seed offsets and no case names")
         chosen = bench_cases.sweep(sweep)
@@ -97,8 +103,12 @@ def run_cases(work, simulator="icarus", names=None, words=WORDS, root=ROOT, opti
             if len(chosen) != len(names):
                 raise BenchError(f"unknown cases among {', '.join(names)}")
     given, chosen_names = parameters(chosen)
-    extra = {"LOGIC_BENCH_SWEEP": f"{sweep[0]}:{len(sweep)}"} if sweep is not None else \
-        {"LOGIC_BENCH_CASES": ",".join(chosen_names)}
+    if job is not None:
+        extra = {"LOGIC_BENCH_JOB": str(Path(job).resolve())}
+    elif sweep is not None:
+        extra = {"LOGIC_BENCH_SWEEP": f"{sweep[0]}:{len(sweep)}"}
+    else:
+        extra = {"LOGIC_BENCH_CASES": ",".join(chosen_names)}
     sources = [*map(str, logic_reset.rtl_sources(root)), str(WRAPPER)]
     build_dir = work / f"build_{simulator}"
     log = work / "logic_bench.log"
@@ -160,7 +170,8 @@ def main(argv=None):
     print(f"failures = {sum(1 for reasons in cases.values() if reasons)}")
     print(f"cases = {len(cases)}")
     print(f"words = {words}")
-    for name in ("bringup_us", "lock_us", "track_error_ps", "tracking_words", "loop_newest_ns", "loop_oldest_ns"):
+    for name in ("bringup_us", "lock_us", "track_error_ps", "phase_error_ps", "tracking_words", "loop_newest_ns",
+                 "loop_oldest_ns"):
         if name in figures:
             print(f"{name} = {figures[name]:.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

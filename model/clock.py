@@ -95,13 +95,22 @@ class DelayLine:
 
     def detectors(self, delay, live, noise):
         """pd_fine and pd_coarse for eight-stage delays DELAY with LIVE taps and detector NOISE (s)."""
-        return detect(delay, live, noise, self.figures.detector_offset, self.figures.coarse_excess)
+        figures = self.figures
+        return detect(delay, live, noise, figures.detector_offset, figures.coarse_excess, figures.capture)
 
 
-def detect(delay, live, noise, offset, excess):
+def detect(delay, live, noise, offset, excess, capture):
     """pd_fine and pd_coarse of lines with eight-stage delays DELAY, LIVE taps, detector NOISE, detector
-    OFFSET and coarse EXCESS (s, each a number or one a line)."""
+    OFFSET, coarse EXCESS and CAPTURE delay (s, each a number or one a line).
+
+    Each detector's arbiter grants whichever of its two taps rose first, hands the grant over when the
+    winner falls while the other is still high, and is read a CAPTURE delay after t1's rise. pd_fine so
+    reads short only while t9's last rise before t1 is still high at the capture, which is right for an
+    eight-stage delay between T/2 + CAPTURE and 3T/2 + CAPTURE and repeats every period. pd_coarse
+    compares t5, half the delay after t1, so its window repeats every two periods: it reads long from
+    T + EXCESS to 2T.
+    """
     alive = live > TAPS
-    fine = alive & (delay + noise < PERIOD - offset)
-    coarse = alive & (delay > PERIOD + excess) & (delay < 2 * PERIOD)
+    fine = alive & (np.mod(delay + noise + offset, PERIOD) >= PERIOD / 2 + capture)
+    coarse = alive & (np.mod(delay, 2 * PERIOD) > PERIOD + excess)
     return fine, coarse

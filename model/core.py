@@ -23,6 +23,8 @@ class Case:
     noise_seed: int = 1  # sampler and detector noise
     supply_seed: int = 1  # the neighbours' data
     supply_noise: bool = True
+    sampler_offsets: bool = True  # offsets drawn from sampler_seed, or every sampler at 0
+    tap_mismatch: bool = True  # tap offsets drawn from mismatch_seed, or none
     delayline: object = None  # model.figures.DelayLineFigures of this case's line, the figures' own by default
 
 
@@ -42,6 +44,7 @@ class Word:
     line: np.ndarray  # (N, 16) that bit on the line, planted errors included
     sent: np.ndarray  # (N, 16) that bit of the pattern
     phase: np.ndarray  # (N, 16) sampling instant less that bit's eye centre, s
+    track: np.ndarray  # (N, 16) the same without random jitter, supply shift and tap mismatch: the CDR's own error
     valid: np.ndarray  # (N, 16) the data sample was clocked, the demux ran, and the bit was sent
     code: np.ndarray  # (N,) rotator code decoded from the controls
 
@@ -106,6 +109,7 @@ class Core:
         self.live_table = np.stack([line.live for line in self.lines])
         self.detector_offset = np.array([line.figures.detector_offset for line in self.lines])
         self.coarse_excess = np.array([line.figures.coarse_excess for line in self.lines])
+        self.capture = np.array([line.figures.capture for line in self.lines])
         self.detector_sigma = np.array([line.figures.detector_noise for line in self.lines])
         self.rows = np.arange(count)
         self.transmitter = Transmitter([case.link for case in self.cases], groups, self.per_ui + 1)
@@ -115,13 +119,15 @@ class Core:
         self.supply_shift = supply_on[:, None] * np.tile(figures.supply.shift_per_volt, PERIODS)[None, :]
 
         # SAMPLERS AND TAPS OF EACH CASE
-        self.offset = np.array([sampler.offsets(1, case.sampler_seed)[0] for case in self.cases])
+        self.offset = np.array([sampler.offsets(1, case.sampler_seed)[0] if case.sampler_offsets
+                                else np.zeros(clock.TAPS) for case in self.cases])
         mismatch = np.array([np.random.default_rng(case.mismatch_seed).normal(
-            0.0, np.sqrt(np.mean(line.figures.spacing_sigmas ** 2) / 2), clock.TAPS)
-            for case, line in zip(self.cases, self.lines)])
+            0.0, np.sqrt(np.mean(line.figures.spacing_sigmas ** 2) / 2), clock.TAPS) if case.tap_mismatch
+            else np.zeros(clock.TAPS) for case, line in zip(self.cases, self.lines)])
         fixed, slope = (np.stack([np.broadcast_to(term, clock.TAPS) for term in terms])
                         for terms in zip(*(line.tap_terms() for line in self.lines)))
         self.tap_fixed = (fixed + mismatch + figures.sampler.aperture)[:, None, :]
+        self.tap_nominal = (fixed + figures.sampler.aperture)[:, None, :]
         self.tap_slope = slope[:, None, :]
         self.rngs = [np.random.default_rng(case.noise_seed) for case in self.cases]
         highs = figures.delayline.duties * clock.PERIOD
@@ -219,13 +225,23 @@ class Core:
         self.last_d250 = d250
 
         # DETECTORS AT THE WORD'S END
-        fine, coarse = clock.detect(delays[:, -1], live[:, -1], detector, self.detector_offset, self.coarse_excess)
+        fine, coarse = clock.detect(delays[:, -1], live[:, -1], detector, self.detector_offset, self.coarse_excess,
+                                    self.capture)
         self.t9_edges += (live > clock.TAPS).sum(axis=1)
 
         # DATA SAMPLES AGAINST THE BITS SENT
         tx = self.transmitter
-        offset = place[:, self.data_columns] - self.centre[combo][:, self.data_periods]
+        centre = self.centre[combo][:, self.data_periods]
+        offset = place[:, self.data_columns] - centre
         bit = np.rint(offset).astype(np.int64)
+
+        # The CDR's own error: the data taps' nominal instants against the received bits' centres, which move
+        # with the transmitter's frequency and sinusoidal jitter only
+        own = (edges[..., None] + delays[..., None] * self.tap_slope + self.tap_nominal).reshape(count, -1)
+        own = own[:, self.data_columns]
+        if self.sinusoidal:
+            own = own - self.sj_amplitude * np.sin(self.sj_omega * own + self.sj_phase)
+        track = ((own - START) * self.inverse_ui - centre - bit) * tx.ui[:, None]
         where = (self.block_rows - tx.start[:, None]) + bit
         valid = bit >= 0
         if not everywhere:
@@ -237,7 +253,8 @@ class Core:
         return Word(d250=d250, clk250=running, pd_fine=fine, pd_coarse=coarse, t9_div=(self.t9_edges & 8) > 0,
                     samples=bits, inputs=inputs.reshape(count, PERIODS, clock.TAPS),
                     times=times.reshape(count, PERIODS, clock.TAPS), bit=bit, line=tx.line.ravel()[where],
-                    sent=tx.sent.ravel()[where], phase=(offset - bit) * tx.ui[:, None], valid=valid, code=code)
+                    sent=tx.sent.ravel()[where], phase=(offset - bit) * tx.ui[:, None], track=track, valid=valid,
+                    code=code)
 
     def _inputs(self, times, combo):
         """Sampler inputs (N, S) at TIMES under channel-and-mode tables COMBO (N, 4), and each time's

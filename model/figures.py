@@ -1,3 +1,4 @@
+import json
 import math
 import tomllib
 from dataclasses import dataclass
@@ -5,14 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
-TYPICAL = {
-    "pulse": CASES / "model_tt_pulse.toml",
-    "rotator": CASES / "model_tt_rotator.toml",
-    "delayline": CASES / "model_tt_delayline.toml",
-    "sampler": CASES / "model_tt_sampler.toml",
-    "supply": CASES / "model_tt_supply.toml",
-}
+from model.clock import PERIOD
+
+PARTS = ("pulse", "rotator", "delayline", "sampler", "supply")
 RUN_KEYS = {"command": str, "corner": str, "temperature": (int, float), "commit": str, "netlist": str}
 NETLISTS = ("schematic", "extracted", "model")
 CHANNELS = ("long", "short")
@@ -70,6 +66,7 @@ class DelayLineFigures:
     detector_offset: float  # pd_fine reads short only for delays this far under one period, s
     detector_noise: float  # rms, s
     coarse_excess: float  # pd_coarse reads long for eight-stage delays this far over one period, s
+    capture: float = 0.0  # detectors' capture clock after t1's rise, s; 0 for a detector that decides on t1's edge
 
 
 @dataclass
@@ -196,9 +193,12 @@ def load_delayline(path):
         settle=_number(table, "settle_ns", path, positive=True) * 1e-9,
         detector_offset=_number(table, "detector_offset_ps", path) * 1e-12,
         detector_noise=_number(table, "detector_noise_ps", path) * 1e-12,
-        coarse_excess=_number(table, "coarse_excess_ps", path, positive=True) * 1e-12)
+        coarse_excess=_number(table, "coarse_excess_ps", path, positive=True) * 1e-12,
+        capture=_number(table, "capture_ps", path) * 1e-12)
     if np.any(figures.spacing_sigmas < 0) or figures.detector_noise < 0:
         raise FigureError(f"{path}: a sigma is negative")
+    if not 0 <= figures.capture < PERIOD / 2:
+        raise FigureError(f"{path}: capture_ps must lie in 0 to half a period")
     if np.any(figures.duties >= 1):
         raise FigureError(f"{path}: a duty is 100 % or more")
     return figures
@@ -231,8 +231,122 @@ class Figures:
     supply: SupplyFigures
 
 
-def load(paths=None):
-    """Every figure the core needs; PATHS maps a kind to its file, the typical files by default."""
-    paths = dict(TYPICAL, **(paths or {}))
+def load(paths):
+    """Every figure the core needs; PATHS maps each kind (PARTS) to its file."""
+    missing = [kind for kind in PARTS if kind not in (paths or {})]
+    if missing:
+        raise FigureError(f"no figure file given for {', '.join(missing)}")
     return Figures(load_pulses(paths["pulse"]), load_rotator(paths["rotator"]), load_delayline(paths["delayline"]),
                    load_sampler(paths["sampler"]), load_supply(paths["supply"]))
+
+
+# WRITERS
+KINDS = {"pulse": PulseFigures, "rotator": RotatorFigures, "delayline": DelayLineFigures, "sampler": SamplerFigures,
+         "supply": SupplyFigures}
+LOADERS = {"pulse": load_pulses, "rotator": load_rotator, "delayline": load_delayline, "sampler": load_sampler,
+           "supply": load_supply}
+PER_LINE = 12
+DIGITS = 12  # significant digits written, far past any measurement's
+
+
+def _value(value):
+    """VALUE as TOML: a string, a whole number, a float to DIGITS significant digits, or a list of these."""
+    if isinstance(value, str):
+        return json.dumps(value, ensure_ascii=False)
+    if isinstance(value, (bool, np.bool_)):
+        raise FigureError("a figure cannot be a truth value")
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if isinstance(value, (list, tuple, np.ndarray)):
+        items = [_value(item) for item in value]
+        if len(items) <= PER_LINE:
+            return "[" + ", ".join(items) + "]"
+        rows = [", ".join(items[start:start + PER_LINE]) for start in range(0, len(items), PER_LINE)]
+        return "[\n" + "".join(f"    {row},\n" for row in rows) + "]"
+    number = float(value)
+    if not math.isfinite(number):
+        raise FigureError(f"a figure is not finite ({number})")
+    return repr(float(f"{number:.{DIGITS}g}"))
+
+
+def _scaled(values, scale):
+    return [float(value) / scale for value in np.asarray(values, dtype=float).ravel()]
+
+
+def _tables(part):
+    """The tables of PART, a figures object, each as (name, {key: value}), in its loader's units."""
+    if isinstance(part, PulseFigures):
+        tables = [("channel", {"ui_ps": part.ui / 1e-12})]
+        for channel in CHANNELS:
+            for mode in MODES:
+                pulse = part.pulses.get((channel, mode))
+                if pulse is None:
+                    raise FigureError(f"no pulse for the {channel} channel in {mode} mode")
+                tables.append((f"{channel}_{mode}", {"step_ps": pulse.step / 1e-12, "low_mv": pulse.low / 1e-3,
+                                                     "values_mv": _scaled(pulse.values, 1e-3)}))
+        return tables
+    if isinstance(part, RotatorFigures):
+        return [("rotator", {"phase_ps": _scaled(part.phase, 1e-12)})]
+    if isinstance(part, DelayLineFigures):
+        return [("delayline", {
+            "curve_code": [int(code) for code in np.asarray(part.curve_codes).ravel()],
+            "curve_delay_ps": _scaled(part.curve_delays, 1e-12),
+            "dead": [[int(low), int(high), int(live)] for low, high, live in part.dead],
+            "calibrated_code": int(part.calibrated_code),
+            "calibrated_delay_ps": part.calibrated_delay / 1e-12,
+            "first_tap_ps": part.first_tap / 1e-12,
+            "spacing_ps": _scaled(part.spacings, 1e-12),
+            "sigma_spacing_ps": _scaled(part.spacing_sigmas, 1e-12),
+            "duty_pct": _scaled(part.duties, 1e-2),
+            "settle_ns": part.settle / 1e-9,
+            "detector_offset_ps": part.detector_offset / 1e-12,
+            "detector_noise_ps": part.detector_noise / 1e-12,
+            "coarse_excess_ps": part.coarse_excess / 1e-12,
+            "capture_ps": part.capture / 1e-12,
+        })]
+    if isinstance(part, SamplerFigures):
+        return [("sampler", {"amplitude_mv": _scaled(part.amplitudes, 1e-3), "resolve_ns": _scaled(part.resolve, 1e-9),
+                             "aperture_ps": part.aperture / 1e-12})]
+    if isinstance(part, SupplyFigures):
+        return [("supply", {"shift_ps_per_mv": _scaled(part.shift_per_volt, 1e-12 / 1e-3)})]
+    raise FigureError(f"no writer for {type(part).__name__}")
+
+
+def kind_of(part):
+    for kind, cls in KINDS.items():
+        if isinstance(part, cls):
+            return kind
+    raise FigureError(f"no writer for {type(part).__name__}")
+
+
+def dump(part, path, note=()):
+    """Write PART (pulse, rotator, delay-line, sampler or supply figures with its run) to the TOML file PATH
+    in its loader's format, NOTE's lines first as comments, and read it back; FigureError if it does not load."""
+    kind = kind_of(part)
+    run = part.run
+    if not isinstance(run, Run):
+        raise FigureError(f"the {kind} figures name no run")
+    lines = [f"# {line}".rstrip() for text in ([note] if isinstance(note, str) else note) for line in text.splitlines()]
+    if lines:
+        lines.append("")
+    lines.append("[run]")
+    for key in RUN_KEYS:
+        value = getattr(run, key)
+        lines.append(f"{key} = {_value(float(value) if key == 'temperature' else value)}")
+    for name, table in _tables(part):
+        lines += ["", f"[{name}]"]
+        lines += [f"{key} = {_value(value)}" for key, value in table.items()]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return LOADERS[kind](path)
+
+
+def dump_all(figures, folder, note=()):
+    """Write every part of FIGURES into FOLDER, one file a kind; {kind: path}, which load() reads back."""
+    folder = Path(folder)
+    paths = {}
+    for kind in KINDS:
+        paths[kind] = folder / f"{kind}.toml"
+        dump(getattr(figures, kind), paths[kind], note)
+    return paths

@@ -3,7 +3,7 @@ import time
 
 import numpy as np
 
-from model import figures
+from benches.logic_bench import typical
 from model.clock import pack
 from model.core import Case, Core
 from model.rotator_map import rotator_map
@@ -26,7 +26,7 @@ def cases(count):
 def measure(words=4000, count=16, loaded=None):
     """CPU seconds of COUNT cases stepped together for WORDS words at fixed controls, without the logic,
     and that time per 10^6 bits of all cases together and per word."""
-    core = Core(loaded or figures.load(), cases(count))
+    core = Core(loaded or typical.load(), cases(count))
     sa, sb, w = (np.full(count, pack(part)) for part in rotator_map(0))
     dl_code = np.full(count, core.figures.delayline.calibrated_code)
     long = np.array([case.channel == "long" for case in core.cases], dtype=int)

@@ -6,6 +6,8 @@ module cdr_filter #(
     parameter int FREQ_GAIN = 8,        // frequency change a vote
     parameter int LOCK_WINDOW = 64,     // words
     parameter int LOCK_CHANGES = 4,     // vote sign changes a window for lock
+    parameter int SLEW_LEAK = 4,        // words a step of the slew sum leaks back
+    parameter int SLEW_LIMIT = 8,       // slew sum that keeps a window from lock, at most 15
     parameter int CENTRE_SHIFT = 3      // centre average over about 2**CENTRE_SHIFT words
 ) (
     input  logic                         clk,
@@ -33,6 +35,8 @@ module cdr_filter #(
     localparam int SUM_WIDTH = NCO_WIDTH + 2;
     localparam int WINDOW_BITS = $clog2(LOCK_WINDOW);
     localparam int CHANGE_BITS = $clog2(LOCK_CHANGES + 1);
+    localparam int LEAK_BITS = $clog2(SLEW_LEAK);
+    localparam logic signed [4:0] SLEW_MAX = 5'(SLEW_LIMIT);
     localparam logic signed [FREQ_WIDTH:0] FREQ_MAX = (FREQ_WIDTH + 1)'((1 << (FREQ_WIDTH - 1)) - 1);
     localparam logic signed [FREQ_WIDTH:0] STEP = (FREQ_WIDTH + 1)'(FREQ_GAIN);
 
@@ -51,6 +55,9 @@ module cdr_filter #(
     logic                     moved_up, moved_down, added_up, added_down, added_both_up, added_both_down;
     logic [WINDOW_BITS-1:0]   window;
     logic [CHANGE_BITS-1:0]   changes, changes_next;
+    logic signed [4:0]        slew, slew_sum;   // the rotator's steps, leaking back to zero
+    logic [LEAK_BITS-1:0]     leak;
+    logic                     slewing, slewed;
     logic signed [5:0]        position, distance;
     logic signed [9:0]        average, average_error;
 
@@ -249,7 +256,34 @@ module cdr_filter #(
     end
 
     // LOCK
-    // Locked when the word votes changed sign at least LOCK_CHANGES times in the last window.
+    // Locked when the word votes changed sign at least LOCK_CHANGES times in the last window and the
+    // rotator did not slew in it. Far from its crossing the loop steps nearly every word, and noisy
+    // edges still change the vote's sign now and then. Every step of the rotator adds to a sum that
+    // leaks one step back every SLEW_LEAK words, so tracking the transmitter's offset and jitter (at
+    // most about a third of a step a word) keeps it small, while a slew fills it to SLEW_LIMIT. The
+    // sum takes the registered steps, a word late, off the vote's path.
+    always_comb begin
+        slew_sum = slew + 5'(moved_up) - 5'(moved_down);
+        if (leak == '0 && slew_sum > 5'sd0) slew_sum = slew_sum - 5'sd1;
+        if (leak == '0 && slew_sum < 5'sd0) slew_sum = slew_sum + 5'sd1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            slew <= 5'sd0;
+            leak <= '0;
+        end else if (!enable) begin
+            slew <= 5'sd0;
+        end else begin
+            leak <= leak + 1'b1;
+            if (slew_sum > SLEW_MAX) slew <= SLEW_MAX;
+            else if (slew_sum < -SLEW_MAX) slew <= -SLEW_MAX;
+            else slew <= slew_sum;
+        end
+    end
+
+    assign slewing = (slew == SLEW_MAX) || (slew == -SLEW_MAX);
+
     always_comb begin
         changes_next = changes;
         if ((vote_up || vote_down) && have_sign && (vote_up != last_sign) && (changes != CHANGE_BITS'(LOCK_CHANGES)))
@@ -263,11 +297,13 @@ module cdr_filter #(
             changes <= '0;
             have_sign <= 1'b0;
             last_sign <= 1'b0;
+            slewed <= 1'b0;
         end else if (!enable || restart_lock) begin
             locked <= 1'b0;
             window <= '0;
             changes <= '0;
             have_sign <= 1'b0;
+            slewed <= 1'b0;
         end else if (!freeze) begin
             if (vote_up || vote_down) begin
                 have_sign <= 1'b1;
@@ -276,10 +312,12 @@ module cdr_filter #(
             if (window == WINDOW_BITS'(LOCK_WINDOW - 1)) begin
                 window <= '0;
                 changes <= '0;
-                locked <= changes_next == CHANGE_BITS'(LOCK_CHANGES);
+                slewed <= 1'b0;
+                locked <= changes_next == CHANGE_BITS'(LOCK_CHANGES) && !slewed && !slewing;
             end else begin
                 window <= window + 1'b1;
                 changes <= changes_next;
+                if (slewing) slewed <= 1'b1;
             end
         end
     end

@@ -1,6 +1,7 @@
 // Bring-up sequencer through delay-line calibration, CTLE mode choice, lock and PRBS check.
 `timescale 1ns / 1ps
 module sequencer #(
+    parameter int BIAS_WORDS = 125,          // words from reset release before the first calibration, 1 us
     parameter int CAL_TIMEOUT = 1250,        // words, 10 us
     parameter int MODE_TIMEOUT = 2500,       // words for the whole mode choice
     parameter int MODE_LOCK_TIMEOUT = 250,   // words for one mode to lock
@@ -77,6 +78,8 @@ module sequencer #(
     localparam logic [1:0]  MISS_LAST = 2'(SCAN_MISSES - 1);
     localparam logic [6:0]  SPACING = 7'(SCAN_SPACING);
     localparam logic [15:0] RESET_WORDS = 16'd2;     // cal_run low before a start, so dl_cal has cleared
+    localparam int BIAS_BITS = $clog2(BIAS_WORDS + 1);
+    localparam logic [BIAS_BITS-1:0] BIAS_LIMIT = BIAS_BITS'(BIAS_WORDS);
     localparam logic [5:0]  WIDTH_BASE = 6'd27;      // one UI of 26 steps, plus one for the two clean ends
     localparam logic [9:0]  MIN_TRANSITIONS = 10'(SCAN_MIN_TRANSITIONS);
     localparam logic        FIRST = FIRST_MODE != 0;
@@ -84,6 +87,8 @@ module sequencer #(
 
     logic [15:0] timer;
     logic [11:0] sub_timer;
+    logic [BIAS_BITS-1:0] bias_count;
+    logic        bias_settled;
     logic [2:0]  phase;
     logic        second_mode, minus_side, plus_done, minus_done;
     logic [4:0]  plus_next, minus_next, plus_clean, minus_clean, first_score, offset;
@@ -186,6 +191,17 @@ module sequencer #(
         end
     end
 
+    // BIAS HOLD
+    // The delay line's starve bias settles within 800 ns of the supply reaching 95 %, and reset may
+    // be released then, so the first calibration waits BIAS_WORDS at the reset code. A restart by
+    // the host finds the bias settled.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) bias_count <= '0;
+        else if (!bias_settled) bias_count <= bias_count + 1'b1;
+    end
+
+    assign bias_settled = bias_count == BIAS_LIMIT;
+
     // SEQUENCE
     // A lock restart takes effect one word after its pulse, so the lock flag is read from the
     // second word of LOCK and of each mode on.
@@ -258,7 +274,7 @@ module sequencer #(
                         locked_long <= 1'b0;
                         elapsed <= 16'd0;
                         ctle_long <= mode_force & mode_long;
-                        if (timer >= RESET_WORDS) begin
+                        if (timer >= RESET_WORDS && bias_settled) begin
                             cal_run <= 1'b1;
                             timer <= 16'd0;
                             state <= DL_CAL;

@@ -7,8 +7,9 @@ import pytest
 from benches import logic
 from benches.logic import ROOT
 from benches.logic_bench import checks, curves, directed, seeds
+from benches.logic_bench import typical as bench_figures
 from benches.logic_bench.checks import ALL_UNITS, BenchError, LoopReference
-from model import figures, ideal
+from model import ideal
 from model.clock import pack
 from model.core import Case, Core
 from model.rotator_map import rotator_map
@@ -210,7 +211,7 @@ def write_curve(path, rows, header="# run: a named run"):
 
 
 def test_curve_crossing_is_the_highest_live_code_at_one_period_or_more(tmp_path):
-    typical = figures.load().delayline
+    typical = bench_figures.load().delayline
     curve = curves.read(write_curve(tmp_path / "delay_curve_x.csv",
                                     [(0, 2600.0, 0), (20, 2500.0, 0), (40, 2400.0, 1), (240, 1400.0, 1)]))
     assert curve.dead == [(0, 20, 8)] and curve.name == "x" and not curve.stand_in
@@ -320,6 +321,13 @@ def test_trim_changes_split_into_moves_and_tries(changes, expected):
     assert checks.trim_steps(changes, 70) == expected
 
 
+@pytest.mark.parametrize("end, expected", [(130, (0, 1)), (170, (0, 1)), (171, (1, 0)), (None, (1, 0))])
+def test_a_try_still_open_when_the_case_ends_is_a_try(end, expected):
+    # the step up at word 100 has not come back by END; within one window it is a try, not a move
+    assert checks.trim_steps([(0, 88), (100, 89)], 70, end) == expected
+    assert checks.trim_steps([(0, 88), (100, 87)], 70, end) == (1, 0)
+
+
 def test_drift_factor_is_linear_between_its_points_and_held_beyond():
     drift = ((100, 1.0), (400, 0.994), (900, 0.994), (1300, 1.006))
     assert checks.drift_factor(drift, 0) == 1.0
@@ -354,6 +362,23 @@ def test_the_scan_walks_to_every_offset_up_to_13_without_wrapping(tmp_path):
     for lane in lanes:
         assert lane["wrong"] == 0 and lane["widest"] == 13 and lane["checks"] > 2 * 13
         assert (lane["state"], lane["reason"]) == (6, 2)  # no eye in either mode
+
+
+def test_the_lock_flag_stays_low_while_the_loop_slews(tmp_path):
+    counts = directed.slew_lock(tmp_path)
+    # three early votes and one late step the rotator on most words, and the vote changes sign every fourth
+    assert counts["steps"] > 0.8 * counts["words"]
+    assert counts["slew_locked"] == 0
+    # dithering from a cleared loop locks at the end of the first 64-word window
+    assert counts["dither_locked"] >= counts["words"] - 66
+
+
+@pytest.mark.parametrize("text", ["", "slew_lock words=256 steps=200 slew_locked=0 dither_locked=190\n",
+                                  "slew_lock words=0 steps=0 slew_locked=0 dither_locked=0\nslew_lock done\n",
+                                  "slew_lock words=256 steps=x slew_locked=0 dither_locked=190\nslew_lock done\n"])
+def test_a_garbled_slew_summary_fails(text):
+    with pytest.raises(BenchError):
+        directed.parse_slew(text)
 
 
 @pytest.mark.parametrize("text", [

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -65,10 +67,37 @@ def test_detectors_read_short_above_the_lock_code_and_long_below():
 
 def test_coarse_reads_long_only_between_its_excess_over_t_and_2t():
     line = DelayLine(ideal.delayline(codes=(0, 255), delays=(4.2e-9, 1.2e-9)))
-    delays = np.array([2.39e-9, 2.41e-9, 3.99e-9, 4.01e-9, 1.9e-9])
-    fine, coarse = line.detectors(delays, np.full(5, 9), np.zeros(5))
-    assert coarse.tolist() == [False, True, True, False, False]
-    assert fine.tolist() == [False, False, False, False, True]
+    delays = np.array([2.39e-9, 2.41e-9, 3.99e-9, 4.01e-9, 1.9e-9, 6.39e-9, 6.41e-9])
+    _, coarse = line.detectors(delays, np.full(7, 9), np.zeros(7))
+    # t5 lies half the delay after t1, so the window repeats every two periods
+    assert coarse.tolist() == [False, True, True, False, False, False, True]
+
+
+def test_fine_reads_right_only_between_half_a_period_and_one_and_a_half_past_the_capture():
+    line = DelayLine(dataclasses.replace(ideal.delayline(), capture=200e-12))
+    delays = np.array([1.19, 1.21, 1.99, 2.01, 3.19, 3.21, 3.99, 4.01]) * 1e-9
+    fine, _ = line.detectors(delays, np.full(8, 9), np.zeros(8))
+    # below T/2 + c t9 has fallen by the capture and t1 holds the grant; above 3T/2 + c the last t9
+    # is the one before, still high
+    assert fine.tolist() == [False, True, True, False, False, True, True, False]
+
+
+def test_the_capture_delay_moves_the_lower_end_of_the_window():
+    delays = np.array([1.1e-9, 1.3e-9])
+    for capture, expected in ((0.0, [True, True]), (150e-12, [False, True]), (350e-12, [False, False])):
+        line = DelayLine(dataclasses.replace(ideal.delayline(), capture=capture))
+        fine, _ = line.detectors(delays, np.full(2, 9), np.zeros(2))
+        assert fine.tolist() == expected, capture
+
+
+def test_at_ff_cold_code_0_a_short_line_reads_coarse_short_with_its_own_excess():
+    # the ff -40 C curve gives 2177 ps at code 0: long for pd_fine, and pd_coarse short when its threshold
+    # is twice a 170 ps capture; with the typical file's 123 ps it read long, a different fail code
+    delay = np.array([2177.14e-12])
+    for excess, long in ((340e-12, False), (123e-12, True)):
+        figures = dataclasses.replace(ideal.delayline(), capture=170e-12, coarse_excess=excess)
+        fine, coarse = DelayLine(figures).detectors(delay, np.array([9]), np.zeros(1))
+        assert not fine[0] and coarse[0] == long
 
 
 def test_detector_offset_and_noise_move_the_threshold():

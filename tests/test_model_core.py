@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from benches.logic_bench import typical as bench_figures
 from model import figures, ideal, speed, supply
 from model.clock import PERIOD, ControlError, pack
 from model.core import Case, Core
@@ -253,3 +254,30 @@ def test_a_case_without_a_line_of_its_own_matches_the_figures_line():
     for a, b in zip(shared, own):
         assert np.array_equal(a.times, b.times)
         assert np.array_equal(a.pd_fine, b.pd_fine)
+
+
+def test_the_cdrs_own_error_leaves_out_jitter_supply_and_tap_mismatch():
+    typical = bench_figures.load()
+    sj = dict(ppm=300, sj_uipp=0.3, sj_phase=1.1)
+    noisy = Case(link=Link(rj_rms=2e-12, **sj), supply_noise=True, mismatch_seed=5)
+    quiet_case = Case(link=Link(rj_rms=0.0, **sj), supply_noise=False, tap_mismatch=False)
+    core = Core(typical, [noisy, quiet_case])
+    words = run(core, 40, code=0, dl_code=typical.delayline.calibrated_code)
+    for word in words[4:]:
+        keep = word.valid[0] & word.valid[1]
+        # the quiet case's phase is its own error, and the noisy case's own error is the quiet one's
+        assert np.allclose(word.track[1][keep], word.phase[1][keep], atol=1e-16)
+        assert np.allclose(word.track[0][keep], word.track[1][keep], atol=1e-16)
+    spread = np.concatenate([(word.phase[0] - word.track[0])[word.valid[0]] for word in words[4:]])
+    # 2 ps of random jitter, up to a few ps of tap mismatch and the supply's shift remain in the phase
+    assert 1e-12 < np.std(spread) < 10e-12
+
+
+def test_sinusoidal_jitter_stays_in_the_cdrs_own_error():
+    case = quiet(sj_uipp=0.3, sj_hz=1e6)
+    core = Core(ideal.ideal(), [case])
+    words = run(core, 130)
+    track = np.concatenate([word.track[0][word.valid[0]] for word in words])
+    # 0.3 UIpp is 150 ps peak to peak, and 130 words reach past a quarter of its 1 us period
+    assert track.max() - track.min() > 100e-12
+    assert np.allclose(np.concatenate([word.phase[0][word.valid[0]] for word in words]), track, atol=1e-16)

@@ -1,7 +1,10 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
-from model import figures
+from benches.logic_bench import typical as bench_figures
+from model import figures, ideal
 from model.figures import FigureError
 
 RUN = """[run]
@@ -25,7 +28,7 @@ def rotator_text(values=None):
 
 
 def test_every_typical_file_loads_and_names_its_run():
-    loaded = figures.load()
+    loaded = bench_figures.load()
     for part in (loaded.pulse, loaded.rotator, loaded.delayline, loaded.sampler, loaded.supply):
         assert part.run.corner == "tt"
         assert part.run.netlist == "schematic"
@@ -96,6 +99,7 @@ settle_ns = 8.0
 detector_offset_ps = 2.0
 detector_noise_ps = 1.0
 coarse_excess_ps = 123.0
+capture_ps = 210.0
 """
 
 
@@ -103,6 +107,7 @@ def test_a_delay_line_file_reads_its_dead_ranges(tmp_path):
     line = figures.load_delayline(write(tmp_path, DELAYLINE))
     assert line.dead == [(0, 20, 6)]
     assert line.calibrated_code == 89
+    assert line.capture == pytest.approx(210e-12)
     for text in (DELAYLINE.replace("[[0, 20, 6]]", "[[0, 20]]"),
                  DELAYLINE.replace("[[0, 20, 6]]", "[[0, 300, 6]]"),
                  DELAYLINE.replace("[[0, 20, 6]]", "[[0, 20, 9]]"),
@@ -110,7 +115,10 @@ def test_a_delay_line_file_reads_its_dead_ranges(tmp_path):
                  DELAYLINE.replace("[0, 89, 255]", "[0, 89.5, 255]"),
                  DELAYLINE.replace("settle_ns = 8.0", "settle_ns = 0.0"),
                  DELAYLINE.replace("duty_pct = [50,", "duty_pct = [100,"),
-                 DELAYLINE.replace("calibrated_code = 89", "calibrated_code = 89.5")):
+                 DELAYLINE.replace("calibrated_code = 89", "calibrated_code = 89.5"),
+                 DELAYLINE.replace("capture_ps = 210.0\n", ""),
+                 DELAYLINE.replace("capture_ps = 210.0", "capture_ps = -1.0"),
+                 DELAYLINE.replace("capture_ps = 210.0", "capture_ps = 1000.0")):
         with pytest.raises(FigureError):
             figures.load_delayline(write(tmp_path, text))
 
@@ -135,3 +143,68 @@ def test_a_supply_file_needs_eight_shifts(tmp_path):
     assert figures.load_supply(write(tmp_path, text)).shift_per_volt[0] == pytest.approx(-1e-9)
     with pytest.raises(FigureError):
         figures.load_supply(write(tmp_path, text.replace("-1.7]", "]").replace(", ]", "]")))
+
+
+# WRITERS
+def same(first, second):
+    """Every field of two figures objects equal, arrays and floats to 1e-11."""
+    assert type(first) is type(second)
+    for field in dataclasses.fields(first):
+        a, b = getattr(first, field.name), getattr(second, field.name)
+        if field.name == "pulses":
+            assert set(a) == set(b)
+            for key in a:
+                same(a[key], b[key])
+        elif isinstance(a, np.ndarray) or isinstance(a, float):
+            assert np.allclose(a, b, rtol=1e-11, atol=0), field.name
+        else:
+            assert a == b, field.name
+
+
+def test_every_typical_file_round_trips_through_its_writer(tmp_path):
+    loaded = bench_figures.load()
+    paths = figures.dump_all(loaded, tmp_path / "written", note="a test of the writers")
+    assert set(paths) == {"pulse", "rotator", "delayline", "sampler", "supply"}
+    again = figures.load(paths)
+    for kind in paths:
+        same(getattr(loaded, kind), getattr(again, kind))
+    assert paths["rotator"].read_text().startswith("# a test of the writers\n")
+
+
+def test_the_writer_keeps_units_and_dead_ranges(tmp_path):
+    line = dataclasses.replace(ideal.delayline(dead=[(0, 20, 6), (30, 31, 8)]), capture=170e-12,
+                               coarse_excess=345e-12, settle=7.5e-9)
+    path = tmp_path / "line.toml"
+    read = figures.dump(line, path)
+    text = path.read_text()
+    assert "capture_ps = 170.0" in text and "coarse_excess_ps = 345.0" in text and "settle_ns = 7.5" in text
+    assert "dead = [[0, 20, 6], [30, 31, 8]]" in text
+    assert "calibrated_delay_ps = 2000.0" in text and "duty_pct = [50.0," in text
+    same(line, read)
+    assert figures.load_delayline(path).capture == pytest.approx(170e-12)
+    supply = figures.dump(ideal.supply(-1.25e-9), tmp_path / "supply.toml")
+    assert "shift_ps_per_mv = [-1.25," in (tmp_path / "supply.toml").read_text()
+    assert supply.shift_per_volt[7] == pytest.approx(-1.25e-9)
+
+
+def test_the_writer_refuses_what_its_loader_would(tmp_path):
+    line = ideal.delayline()
+    for bad in (dataclasses.replace(line, capture=1.2e-9),  # past half a period
+                dataclasses.replace(line, first_tap=float("nan")),
+                dataclasses.replace(line, duties=np.full(8, 1.2)),
+                dataclasses.replace(line, run=None)):
+        with pytest.raises(FigureError):
+            figures.dump(bad, tmp_path / "line.toml")
+    with pytest.raises(FigureError):
+        figures.dump(object(), tmp_path / "x.toml")
+    pulses = ideal.pulses()
+    del pulses.pulses[("long", "short")]
+    with pytest.raises(FigureError):
+        figures.dump(pulses, tmp_path / "pulse.toml")
+
+
+def test_a_run_with_quotes_in_its_command_round_trips(tmp_path):
+    run = figures.Run('signoff sim "a b" --at temp=-40 \\ x', "ss", -40.0, "abcdef0", "schematic")
+    rotator = figures.RotatorFigures(run, ideal.rotator().phase)
+    read = figures.dump(rotator, tmp_path / "rotator.toml")
+    assert read.run == run

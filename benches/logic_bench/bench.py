@@ -1,3 +1,4 @@
+import collections
 import dataclasses
 import os
 import time
@@ -8,13 +9,14 @@ import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from benches.logic_bench import cases as bench_cases
-from benches.logic_bench import checks
+from benches.logic_bench import checks, jobs
+from benches.logic_bench import typical as typical_figures
 from benches.logic_bench.cases import (CAL, CODES, COMMAND, CONTROL, DL_CAL, ELAPSED, FAIL, FLOOR, FREQUENCY, LOCK,
                                        LOOPBACK, MODE, PRBS_CHECK, PRBS_ERRORS, READY, START, STATUS, WALK, WALK_ON,
                                        WATCHDOG)
 from benches.logic_bench.curves import crossing
-from model import figures as model_figures
 from model.core import DATA_TAPS, Core
+from model.rotator_map import CODES as ROTATOR_CODES
 
 FINAL_READS = (STATUS, CAL, MODE, PRBS_ERRORS, WATCHDOG, FLOOR, CODES, FREQUENCY, ELAPSED)
 # The lane's clk125 registers leave reset at the second rising clk125 edge, so writes begin after it
@@ -23,8 +25,9 @@ WALK_LIMIT = 400  # words allowed for a walk over half the codes at one step eve
 WALK_HOLD = 8  # words on the walked code before start
 READY_WORDS = int(os.environ.get("LOGIC_BENCH_READY_WORDS", 400))  # words in READY before the final reads, three periods of the 1 MHz jitter
 TRACKING_WORDS = int(os.environ.get("LOGIC_BENCH_TRACKING_WORDS", 2400))  # the same for the cases that feed the tracking figure
-TRACKING_BUDGET_PS = 80.0  # peak tracking error allowed in READY
+TRACKING_BUDGET_PS = 80.0  # peak of the CDR's own tracking error allowed in READY
 PLANTED_WORDS = 800  # the same for planted errors, about 13 of them
+LOCK_SLEW_WORDS = 8  # the rotator may not have stepped the same way on each of this many words when lock rises
 AFTER_FAIL = 4  # words after FAIL before the final reads
 MIN_COUNTED = 6  # planted errors that must land in the counting window
 ERROR_MARGIN = 24  # words kept clear of wrong bits either side of the counting window's ends
@@ -157,7 +160,8 @@ class Lanes:
         self.checked = [False] * count  # PRBS_CHECK seen
         self.prbs_claims = [0] * count
         self.prbs_lock_seen = [[] for _ in range(count)]  # (word, lock) read in READY
-        self.tracking = np.zeros(count)
+        self.tracking = np.zeros(count)  # peak of the CDR's own error in READY, s
+        self.combined = np.zeros(count)  # the same with random jitter, supply shift and tap mismatch, s
         self.phase_low, self.phase_high = np.zeros(count), np.zeros(count)
         self.phase_sum, self.phase_squares, self.phase_count = np.zeros(count), np.zeros(count), np.zeros(count)
         self.wrong = [[] for _ in range(count)]  # (step, wrong bits) of the model's decisions
@@ -170,6 +174,10 @@ class Lanes:
         self.phase_steps = np.zeros(count, dtype=np.int64)
         self.select_misses = np.zeros(count, dtype=np.int64)
         self.dl_changes = [[] for _ in range(count)]  # (word, code) in READY, the first the code on entry
+        self.ready_codes = [{} for _ in range(count)]  # rotator code: words in READY on it
+        self.recent_codes = [collections.deque(maxlen=LOCK_SLEW_WORDS + 1) for _ in range(count)]
+        self.lock_seen = [0] * count  # the CDR's lock flag in the last STATUS read
+        self.slew_at_lock = [0] * count  # largest run of the rotator's net steps before a rise of the lock flag
 
     def fail(self, index, kind, text):
         """Record TEXT once for each KIND of failure of case INDEX."""
@@ -186,6 +194,7 @@ class Lanes:
         self.checked[index] = False
         self.prbs_lock_seen[index] = []
         self.dl_changes[index] = []
+        self.ready_codes[index] = {}
 
     def status(self, index, step, value):
         state = value & 7
@@ -206,6 +215,19 @@ class Lanes:
         if state == READY:
             self.prbs_lock_seen[index].append((step, (value >> 9) & 1))
 
+    def lock_rise(self, index, step, locked):
+        """Note the rotator's net steps over the words before a rise of the CDR's lock flag; a flag that rises while
+        the rotator still steps one way every word is a failure."""
+        if locked and not self.lock_seen[index]:
+            codes = np.array(self.recent_codes[index])
+            net = int(np.sum((np.diff(codes) + ROTATOR_CODES // 2) % ROTATOR_CODES - ROTATOR_CODES // 2)) \
+                if codes.size > 1 else 0
+            self.slew_at_lock[index] = max(self.slew_at_lock[index], abs(net))
+            if abs(net) >= LOCK_SLEW_WORDS:
+                self.fail(index, "slew", f"word {step}: the lock flag rose with the rotator {net:+d} steps over the "
+                                         f"last {LOCK_SLEW_WORDS} words")
+        self.lock_seen[index] = locked
+
     def ready_words(self, index):
         case = self.cases[index]
         if case.ready_words is not None:
@@ -218,6 +240,11 @@ class Lanes:
         case, program = self.cases[index], self.programs[index]
         ready, failed = self.ready_step[index], self.fail_step[index]
         if case.restart is not None and program.restarted_step is None:
+            return
+        if case.until == "cal":
+            seen = [state for _, state in self.states[index]]
+            if DL_CAL in seen and seen[-1] != DL_CAL:
+                program.finish(step)
             return
         if failed is not None:
             if step >= failed + AFTER_FAIL:
@@ -249,8 +276,11 @@ def selected(all_cases):
 
 
 def chosen_cases(typical=None):
-    """The bench's cases: the sweep's when LOGIC_BENCH_SWEEP gives seed offsets (first:count), else every case or
-    those named in LOGIC_BENCH_CASES."""
+    """The bench's cases: a job's lanes when LOGIC_BENCH_JOB names a job file, the sweep's when LOGIC_BENCH_SWEEP
+    gives seed offsets (first:count), else every case or those named in LOGIC_BENCH_CASES."""
+    job = os.environ.get("LOGIC_BENCH_JOB")
+    if job:
+        return jobs.build(jobs.read(job))
     sweep = os.environ.get("LOGIC_BENCH_SWEEP")
     if sweep:
         first, count = (int(value) for value in sweep.split(":"))
@@ -356,6 +386,9 @@ class Group:
             read = int(seen["reg_rdata"][index])
             address = int(self.addresses[index])
             program = lanes.programs[index]
+            lanes.recent_codes[index].append(int(code[index]))
+            if program.end is None and step > 0 and address == STATUS:
+                lanes.lock_rise(index, step, (read >> 8) & 1)
             if program.end is not None and step > program.end:
                 program.final[address] = read
             elif step > 0 and address == STATUS:
@@ -382,11 +415,13 @@ class Group:
                 self.stuck[index] = -1
         self.addresses = np.array([write[0] for write in writes])
 
-        # LINE DRIFT
+        # LINE DRIFT AND STARVE RAMP
         for index, case in enumerate(self.cases):
             if case.drift is not None and lanes.ready_step[index] is not None:
                 factor = checks.drift_factor(case.drift, step - lanes.ready_step[index])
                 self.core.delay_table[index] = self.base_delay[index] * factor
+            if case.ramp is not None:
+                self.core.delay_table[index] = self.base_delay[index] * checks.ramp_factor(case.ramp, step + 1)
 
         # MODEL
         result = self.core.step(last["sa"], last["sb"], last["w"], seen["dl_code"], seen["ctle_long"])
@@ -431,7 +466,11 @@ class Group:
             lanes.wrong[index].append((step, int(wrong[index])))
         in_ready = np.array([ready is not None and step > ready and program.end is None
                              for ready, program in zip(lanes.ready_step, lanes.programs)])
-        lanes.tracking = np.maximum(lanes.tracking, checks.peak_tracking(result.phase, valid, in_ready))
+        lanes.tracking = np.maximum(lanes.tracking, checks.peak_tracking(result.track, valid, in_ready))
+        lanes.combined = np.maximum(lanes.combined, checks.peak_tracking(result.phase, valid, in_ready))
+        for index in np.flatnonzero(in_ready & running):
+            counts = lanes.ready_codes[index]
+            counts[int(code[index])] = counts.get(int(code[index]), 0) + 1
         chosen_samples = valid & in_ready[:, None]
         lanes.phase_low = np.minimum(lanes.phase_low, np.where(chosen_samples, result.phase, 0).min(axis=1))
         lanes.phase_high = np.maximum(lanes.phase_high, np.where(chosen_samples, result.phase, 0).max(axis=1))
@@ -451,7 +490,8 @@ async def logic_bench(dut):
     log_path = Path(os.environ["LOGIC_BENCH_LOG"])
     words = int(os.environ.get("LOGIC_BENCH_WORDS", "3000"))
     begun = time.process_time()
-    typical = model_figures.load()
+    job = os.environ.get("LOGIC_BENCH_JOB")
+    typical = jobs.figures(jobs.read(job)) if job else typical_figures.load()
     chosen = chosen_cases(typical.delayline)
     count = len(chosen)
     if len(dut.observed) != 64 * count:
@@ -513,7 +553,7 @@ def write_trace(trace, i, step, seen, code, predicted, vote, active, reference, 
 
 def report(groups, chosen, typical, log_path, words, cpu):
     """Judge each case and write the log, cases in the bench's order."""
-    judged, figures = {}, {"bringup": [], "lock": [], "tracking": [], "newest": [], "oldest": []}
+    judged, figures = {}, {"bringup": [], "lock": [], "tracking": [], "combined": [], "newest": [], "oldest": []}
     for group in groups:
         for index, case in enumerate(group.cases):
             judged[case.name] = judge(group.lanes, index, typical, figures)
@@ -522,6 +562,7 @@ def report(groups, chosen, typical, log_path, words, cpu):
         lines.extend(judged[case.name])
     failed_cases = sum(1 for group in groups for reasons in group.lanes.failures if reasons)
     for name, key in (("bringup_us", "bringup"), ("lock_us", "lock"), ("track_error_ps", "tracking"),
+                      ("phase_error_ps", "combined"),
                       ("loop_newest_ns", "newest"), ("loop_oldest_ns", "oldest")):
         if figures[key]:
             lines.append(checks.figure_line(name, max(figures[key])))
@@ -548,7 +589,9 @@ def judge(lanes, index, typical, figures):
     ready, failed = lanes.ready_step[index], lanes.fail_step[index]
 
     # OUTCOME
-    if case.outcome == "ready":
+    if case.until == "cal":
+        pass
+    elif case.outcome == "ready":
         if failed is not None:
             failures.append(f"FAIL with reason {lanes.fail_reason[index]} at word {failed}")
         elif ready is None:
@@ -602,15 +645,17 @@ def judge(lanes, index, typical, figures):
             failures.append(f"calibration not done (CAL {final[CAL]:#06x})")
         elif abs(result - case.cal_code) > 1:
             failures.append(f"calibrated to code {result}, the curve crosses 2 ns at {case.cal_code}")
-    if case.above is not None and result <= case.above:
+    if case.above is not None and result <= case.above and case.outcome == "ready":
         failures.append(f"calibrated to code {result}, at or below the dead code {case.above}")
+    if case.above is not None and not 1 <= final[FLOOR] <= case.above + 1:
+        failures.append(f"floor {final[FLOOR]}, expected past a dead trial and at most {case.above + 1}")
     events = final[WATCHDOG] & 0xf
     if case.watchdog and events < case.watchdog_events:
         failures.append(f"the watchdog fired {events} times, at least {case.watchdog_events} expected")
 
     # BACKGROUND TRIM IN READY
     changes = lanes.dl_changes[index]
-    moves, tries = checks.trim_steps(changes, TRIM_WINDOW_WORDS + 4)
+    moves, tries = checks.trim_steps(changes, TRIM_WINDOW_WORDS + 4, program.end)
     ready_span = (program.end - ready) if ready is not None and program.end is not None else 0
     line_code = final[CODES] >> 8
     if case.drift is not None:
@@ -626,7 +671,7 @@ def judge(lanes, index, typical, figures):
 
     # PRBS
     errors = final[PRBS_ERRORS]
-    if case.outcome == "ready" and not case.planted and case.prbs_lock:
+    if case.outcome == "ready" and case.until is None and not case.planted and case.prbs_lock:
         if case.loopback:
             if errors != case.loopback:
                 failures.append(f"{errors} PRBS errors after {case.loopback} bits flipped in loopback")
@@ -678,27 +723,40 @@ def judge(lanes, index, typical, figures):
         figures["lock"].append(lock_words * checks.WORD_NS / 1000)
     if "tracking" in case.groups and ready is not None:
         figures["tracking"].append(peak)
+        figures["combined"].append(lanes.combined[index] * 1e12)
     mode = final[MODE]
     details = [f"start {start}", f"ready {ready}", f"fail {failed}", f"end {program.end}", f"lock_words {lock_words}",
                f"cal {result}", f"cal_fail_code {(final[CAL] >> 10) & 7}", f"floor {final[FLOOR]}", f"mode {mode:#06x}",
                f"scores short {mode & 31} long {(mode >> 5) & 31}", f"ctle_long_at_ready {lanes.ctle_at_ready[index]}",
                f"watchdog {final[WATCHDOG]:#06x}",
                f"prbs_errors {errors}", f"elapsed {final[ELAPSED]}", f"ready_words {ready_span}",
-               f"tracking_ps {lanes.tracking[index] * 1e12:.1f}",
+               f"tracking_ps {lanes.tracking[index] * 1e12:.1f} combined {lanes.combined[index] * 1e12:.1f}",
                f"phase_ps {lanes.phase_low[index] * 1e12:.1f}..{lanes.phase_high[index] * 1e12:.1f} mean "
                f"{lanes.phase_sum[index] / max(lanes.phase_count[index], 1) * 1e12:.1f} rms "
                f"{np.sqrt(lanes.phase_squares[index] / max(lanes.phase_count[index], 1)) * 1e12:.1f}",
                f"loop_lag {lag}", f"loop_misses {'/'.join(str(misses[lag]) for lag in LOOP_LAGS)}",
                f"loop_ns {newest if newest is None else round(newest, 2)}..{oldest if oldest is None else round(oldest, 2)}",
                f"trim moves {moves} tries {tries}", f"line_code {line_code}",
-               f"select_misses {lanes.select_misses[index]}"]
+               f"select_misses {lanes.select_misses[index]}", f"slew_at_lock {lanes.slew_at_lock[index]}"]
     if fresh is not None:
         details.append(f"fresh_cal_words {fresh}")
     if lanes.first_fail[index] is not None:
         details.append(f"first_fail {lanes.first_fail[index][0]} reason {lanes.first_fail[index][1]}")
     states = " ".join(f"{state}@{steps[0]}" for state, steps in sorted(entered.items(), key=lambda item: item[1][0]))
-    return [f"info {case.name}: " + ", ".join(details) + f"; states {states}"
-            + (f"; curve {case.curve_note}" if case.curve_note else ""), checks.case_line(case.name, failures)]
+    lines = [f"info {case.name}: " + ", ".join(details) + f"; states {states}"
+             + (f"; curve {case.curve_note}" if case.curve_note else ""), checks.case_line(case.name, failures)]
+    if case.trained:
+        count = max(lanes.phase_count[index], 1)
+        fields = {"ready": -1 if ready is None else ready, "fail": lanes.fail_reason[index] or 0,
+                  "state": status["state"], "dl_code": line_code, "cal": result, "cal_done": (final[CAL] >> 8) & 1,
+                  "cal_fail": (final[CAL] >> 9) & 1, "cal_fail_code": (final[CAL] >> 10) & 7, "floor": final[FLOOR],
+                  "ctle_long": -1 if lanes.ctle_at_ready[index] is None else lanes.ctle_at_ready[index],
+                  "bringup_words": -1 if ready is None else ready - start, "ready_words": ready_span,
+                  "phase_mean_ps": lanes.phase_sum[index] / count * 1e12,
+                  "phase_rms_ps": np.sqrt(lanes.phase_squares[index] / count) * 1e12,
+                  "phase_low_ps": lanes.phase_low[index] * 1e12, "phase_high_ps": lanes.phase_high[index] * 1e12}
+        lines.append(checks.trained_line(case.name, fields, lanes.ready_codes[index]))
+    return lines
 
 
 def planted_check(lanes, index, program, errors):

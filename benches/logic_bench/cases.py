@@ -1,10 +1,11 @@
 import dataclasses
+import math
 import os
 
 import numpy as np
 
 from benches.logic_bench import curves
-from model import figures as model_figures
+from benches.logic_bench import typical as typical_figures
 from model.clock import DL_CODES
 from model.core import Case
 from model.transmitter import Link
@@ -32,6 +33,10 @@ SEED_46 = 46
 DRIFT = ((100, 1.0), (400, 0.994), (900, 0.994), (1300, 1.006))
 SPARSE = [0] * 8 + [1] * 8  # a transition every eight bits: the loop locks and no scan visit sees enough
 SWEEP_READY_WORDS = 32
+# The start-up bench puts the delay line's reference currents within 0.5 % of their operating point 424 to 800 ns
+# after the supply reaches 95 %, and reset may be released then. The starve current is taken to rise as
+# 1 - exp(-t / tau) from reset release with its 0.5 % reached at the slow end.
+STARVE_TAU = 800e-9 / math.log(200)
 
 
 def k_value(k):
@@ -67,6 +72,9 @@ class BenchCase:
     both_locked: bool = False  # both CTLE modes must have locked (MODE register)
     drift: tuple = None  # (words after READY, factor) of the line's delay, the code following its crossing
     other_pairing: bool = False  # the lane pairs each model word's two demux words as older and newer
+    until: str = None  # "cal" ends the case when DL_CAL ends, with no outcome judged
+    trained: bool = False  # the log gives the codes that the case settled on
+    ramp: float = None  # time constant of the starve current's rise from reset release, s
 
 
 def seeded(number, channel, offset=None, **link):
@@ -108,9 +116,9 @@ def sweep(offsets):
     return made
 
 
-def build(typical=None, folder=curves.CASES):
+def build(typical=None, folder=curves.FOLDER):
     """Every case of the logic bench, in a fixed order."""
-    typical = typical or model_figures.load().delayline
+    typical = typical or typical_figures.load().delayline
     made = []
 
     def add(name, channel, link=None, **options):
@@ -150,9 +158,19 @@ def build(typical=None, folder=curves.CASES):
         add(f"cal_{curve.name}", "long", line=line, cal_code=curves.crossing(line), above=dead,
             curve_note=("stand-in: " if curve.stand_in else "") + curve.header[0])
 
+    # STARVE BIAS STILL RISING AFTER RESET
+    add("cal_starve_ramp", "long", cal_code=curves.crossing(typical), ramp=STARVE_TAU,
+        curve_note=f"the typical curve over 1 - exp(-t / {STARVE_TAU * 1e9:.1f} ns) from reset release")
+
     # DEAD LINE: T9 BELOW A CLIFF, AND T8 WITH THE LANE'S CLOCK
-    cliff = dataclasses.replace(typical, dead=[(0, 86, 8)])
-    add("cal_t9_dead_below_86", "long", line=cliff, cal_code=curves.crossing(cliff), above=86)
+    # A dead trial reads long, as a live one below the crossing does, so only a cliff above the crossing shows
+    # that the search keeps off dead codes: it must fail on the floor. Each case checks the floor it reports.
+    cross = curves.crossing(typical)
+    cliff = dataclasses.replace(typical, dead=[(0, cross - 2, 8)])
+    add("cal_t9_dead_below_crossing", "long", line=cliff, cal_code=curves.crossing(cliff), above=cross - 2)
+    past = dataclasses.replace(typical, dead=[(0, cross + 2, 8)])
+    add("cal_t9_dead_past_crossing", "long", line=past, above=cross + 2, outcome="fail", fail_reason=CAL_FAIL,
+        cal_reason=FLOOR_FAIL)
     stopped = dataclasses.replace(typical, dead=[(0, 70, 6)])
     add("cal_t8_dead_below_70", "long", line=stopped, cal_code=curves.crossing(stopped), above=70, watchdog=True)
 

@@ -150,9 +150,9 @@ def explaining_lag(misses):
 
 
 # BACKGROUND TRIM
-def trim_steps(changes, window):
+def trim_steps(changes, window, end=None):
     """(moves, tries) of the delay-line code from its changes [(word, code)] in order: a try is a step up by one
-    and back within WINDOW words, every other change is a move."""
+    and back within WINDOW words, or one still open at word END, every other change is a move."""
     moves = tries = 0
     index = 0
     while index < len(changes):
@@ -164,6 +164,10 @@ def trim_steps(changes, window):
                 tries += 1
                 index += 2
                 continue
+        elif before is not None and code == before + 1 and end is not None and end - word <= window:
+            tries += 1
+            index += 1
+            continue
         if index:
             moves += 1
         index += 1
@@ -175,6 +179,12 @@ def drift_factor(drift, words):
     beyond them."""
     points = np.array(drift, dtype=float)
     return float(np.interp(words, points[:, 0], points[:, 1]))
+
+
+def ramp_factor(tau, words):
+    """Factor on the line's delay WORDS after reset release while its starve current rises as 1 - exp(-t / TAU):
+    the stage delay goes as one over the current."""
+    return 1.0 / -math.expm1(-words * WORD_NS * 1e-9 / tau)
 
 
 # TRACKING AND TIMES
@@ -216,6 +226,10 @@ def worst(values):
 CASE_LINE = re.compile(r"^case (\S+) (pass|FAIL)(?:: (.+))?$")
 FIGURE_LINE = re.compile(r"^figure (\w+) = (\S+)$")
 SUMMARY_LINE = re.compile(r"^logic_bench cases=(\d+) failures=(\d+) words=(\d+)$")
+TRAINED_LINE = re.compile(r"^trained (\S+)((?: \w+=-?[0-9.e+-]+)+) codes=((?:\d+:\d+(?:,\d+:\d+)*)?)$")
+TRAINED_FIELDS = ("ready", "fail", "state", "dl_code", "cal", "cal_done", "cal_fail", "cal_fail_code", "floor",
+                  "ctle_long", "bringup_words", "ready_words", "phase_mean_ps", "phase_rms_ps", "phase_low_ps",
+                  "phase_high_ps")
 DONE = "logic_bench done"
 
 
@@ -225,6 +239,48 @@ def case_line(name, reasons):
 
 def figure_line(name, value):
     return f"figure {name} = {value:.6g}"
+
+
+def trained_line(name, fields, codes):
+    """The codes and figures that case NAME settled on: FIELDS {name: number} and the words in READY on each
+    rotator code, CODES {code: words}."""
+    missing = [key for key in TRAINED_FIELDS if key not in fields]
+    if missing:
+        raise BenchError(f"trained line of {name} lacks {', '.join(missing)}")
+    values = " ".join(f"{key}={fields[key]:.6g}" if isinstance(fields[key], float) else f"{key}={int(fields[key])}"
+                      for key in TRAINED_FIELDS)
+    return f"trained {name} {values} codes=" + ",".join(f"{code}:{count}" for code, count in sorted(codes.items()))
+
+
+def parse_trained(text):
+    """{name: (fields, codes)} from the trained lines of a finished log; BenchError when a line is garbled,
+    repeated or lacks a field."""
+    parse_log(text)
+    found = {}
+    for line in (line.strip() for line in text.splitlines()):
+        if not line.startswith("trained "):
+            continue
+        match = TRAINED_LINE.match(line)
+        if not match or match.group(1) in found:
+            raise BenchError(f"garbled or repeated trained line: {line!r}")
+        pairs = [item.split("=") for item in match.group(2).split()]
+        keys = [key for key, _ in pairs]
+        if keys != list(TRAINED_FIELDS):
+            raise BenchError(f"trained line of {match.group(1)} holds {keys}")
+        try:
+            fields = {key: float(value) for key, value in pairs}
+        except ValueError:
+            raise BenchError(f"trained line with a value that is not a number: {line!r}") from None
+        if not all(math.isfinite(value) for value in fields.values()):
+            raise BenchError(f"trained line with a value that is not finite: {line!r}")
+        codes = {}
+        for item in filter(None, match.group(3).split(",")):
+            code, count = (int(value) for value in item.split(":"))
+            if code in codes or not 0 <= code < CODES or count <= 0:
+                raise BenchError(f"trained line with a wrong code count {item!r}")
+            codes[code] = count
+        found[match.group(1)] = (fields, codes)
+    return found
 
 
 def parse_log(text):

@@ -5,7 +5,7 @@ import numpy as np
 
 from model.clock import DL_CODES, PERIOD
 
-CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
+FOLDER = Path(__file__).resolve().parent / "figures"
 PATTERN = "delay_curve_*.csv"
 COLUMNS = ["code", "delay_ps", "t9_alive"]
 
@@ -72,7 +72,7 @@ def dead_ranges(codes, alive):
     return ranges
 
 
-def found(folder=CASES):
+def found(folder=FOLDER):
     """Every curve in FOLDER, by name."""
     return [read(path) for path in sorted(Path(folder).glob(PATTERN))]
 

@@ -66,3 +66,23 @@ def scan_offsets(work, scan_max, root=ROOT):
     """The sequencer's walk targets up to SCAN_MAX with the dither centre at -3 and +3."""
     sources = [path for path in rtl(root) if path.stem == "sequencer"]
     return parse_scan(simulate(HERE / "scan_offset_tb.sv", "scan_offset_tb", sources, work, {"SCAN_MAX": scan_max}))
+
+
+SLEW = re.compile(r"^slew_lock words=(\d+) steps=(-?\d+) slew_locked=(\d+) dither_locked=(\d+)$")
+
+
+def parse_slew(text):
+    """{words, steps, slew_locked, dither_locked} from the slew testbench's output."""
+    found = [SLEW.match(line.strip()) for line in text.splitlines() if line.startswith("slew_lock words")]
+    if len(found) != 1 or found[0] is None or "slew_lock done" not in text:
+        raise BenchError("the slew testbench printed no single summary")
+    values = dict(zip(("words", "steps", "slew_locked", "dither_locked"), map(int, found[0].groups())))
+    if values["words"] == 0:
+        raise BenchError("the slew testbench ran no word")
+    return values
+
+
+def slew_lock(work, root=ROOT):
+    """The loop filter slewing on noisy votes and then dithering: the testbench's counts."""
+    sources = [path for path in rtl(root) if path.stem == "cdr_filter"]
+    return parse_slew(simulate(HERE / "slew_lock_tb.sv", "slew_lock_tb", sources, work))

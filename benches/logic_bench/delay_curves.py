@@ -1,9 +1,11 @@
 import csv
+import subprocess
 import sys
 from pathlib import Path
 
+from benches.logic_bench import typical
+
 ROOT = Path(__file__).resolve().parents[2]
-CASES = Path(__file__).resolve().parent
 SWEEP_FILE = "delayline_sweep.csv"
 
 # RUNS
@@ -51,7 +53,7 @@ def rows(path):
 def curve(command, corner, temperature, folder, root=ROOT):
     source = Path(root) / folder / SWEEP_FILE
     lines = [
-        f"# Written by python3 tests/cases/delay_curves.py from {folder}/{SWEEP_FILE}",
+        f"# Written by python3 -m benches.logic_bench.delay_curves from {folder}/{SWEEP_FILE}",
         f"# Measured by {command} ({corner}, temp={temperature}), schematic, nominal draw:",
         "# every code held in turn, the line clocked by the bench's clock source in place of the rotator",
         "code,delay_ps,t9_alive",
@@ -60,9 +62,16 @@ def curve(command, corner, temperature, folder, root=ROOT):
     return "\n".join(lines) + "\n"
 
 
-def main(names=None):
+def main(names=None, folder=typical.FOLDER):
+    """Write the curves of NAMES (every run by default) into FOLDER, each with the present circuits' hash, on which
+    the sweeps must have been run."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    written = []
     for condition in names or RUNS:
-        (CASES / f"delay_curve_{condition}.csv").write_text(curve(*RUNS[condition]))
+        path = Path(folder) / f"delay_curve_{condition}.csv"
+        path.write_text(curve(*RUNS[condition]))
+        written.append(path.name)
+    typical.record(written, commit.stdout.strip() or "unknown", folder)
     return 0
 
 

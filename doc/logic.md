@@ -65,10 +65,16 @@ learning, while the NCO keeps rotating with the last F. F is cleared while the l
 each bring-up.
 
 The loop is locked when the nonzero word votes change sign at least LOCK_CHANGES times in a window
-of LOCK_WINDOW words. The dither about the crossings changes the vote's sign several times a window,
-so 4 changes in 64 words holds through lock and fails while the loop slews. The flag is updated at
-the end of each window and cleared by a lock restart, so it is valid from the second window after a
-mode change.
+of LOCK_WINDOW words and the rotator did not slew in it. The dither about the crossings changes the
+vote's sign several times a window. Far from its crossing the loop slews at nearly a step a word, and
+noisy edges change the vote's sign now and then there too, so the sign changes alone can read lock
+during a slew. Every step of the rotator therefore adds to a signed sum that leaks one step back
+every SLEW_LEAK words and stops at SLEW_LIMIT. Tracking 300 ppm with 0.3 UIpp at 1 MHz takes at most
+about a third of a step a word and keeps the sum small, while a slew fills it within a few tens of
+words. A window in which the sum reached its limit, or that ends with it there, does not set the
+flag. The sum takes the registered steps, a word late, and is cleared while the loop is off. The flag
+is updated at the end of each window and cleared by a lock restart, so it is valid from the second
+window after a mode change.
 
 ## Rotator map
 
@@ -161,7 +167,7 @@ this structure.
 
 | State | Code | Ends when | Time-out |
 |---|---|---|---|
-| RESET | 0 | start = 1, after at least 2 words | |
+| RESET | 0 | start = 1, after at least 2 words, and BIAS_WORDS = 125 words after reset release | |
 | DL_CAL | 1 | calibration done, or a calibration fail | CAL_TIMEOUT = 1250 words |
 | MODE | 2 | both modes scored, or a forced mode | MODE_TIMEOUT = 2500 words |
 | LOCK | 3 | CDR locked | LOCK_TIMEOUT = 2500 words (20 µs) |
@@ -178,7 +184,11 @@ this structure.
 | LOCK time-out | 4 |
 | PRBS mismatch, with prbs_fail set | 5 |
 
-start resets to 1, so the lane starts by itself after reset. Writing start = 0 returns the sequencer
+start resets to 1, so the lane starts by itself after reset. The first DL_CAL waits BIAS_WORDS = 125
+words (1 µs) from reset release with the delay line at its reset code, because the start-up bench puts
+the line's reference currents within 0.5 % of their operating point up to 800 ns after the supply
+reaches 95 %, and reset may be released then. A calibration on a starve current a few per cent low
+reads the first trial long and fails its bracket check. Writing start = 0 returns the sequencer
 to RESET from any state and a later start = 1 begins again. RESET holds the calibration's run signal
 low for at least 2 words, and dl_cal clears its done and fail flags whenever that signal is low, so
 every start runs a fresh DL_CAL however short the start = 0 pulse was. A calibration fail in a later
@@ -261,6 +271,7 @@ The register map is a table in the datasheet (section Logic).
 | FREQ_WIDTH | 10 | Signed bits of F, at most NCO_WIDTH + 1 |
 | FREQ_GAIN | 8 | Change of F a vote |
 | LOCK_WINDOW, LOCK_CHANGES | 64, 4 | Lock detector |
+| SLEW_LEAK, SLEW_LIMIT | 4, 8 | Words a step of the slew sum leaks back, sum that keeps a window from lock (at most 15) |
 | CENTRE_SHIFT | 3 | Dither average over about 2^CENTRE_SHIFT words |
 | DL_RESET_CODE | 128 | Delay-line reset and forced code |
 | SETTLE_WORDS, SAMPLES, MAJORITY | 2, 16, 9 | Search step |
@@ -269,6 +280,7 @@ The register map is a table in the datasheet (section Logic).
 | TRIM_WINDOW, TRIM_AGREE | 64, 48 | Background decision (SETTLE_WORDS + TRIM_WINDOW at most 127) |
 | TRIM_PROBE | 32 | Background windows without a step before the code above is tried, at least 2 |
 | WATCHDOG_DIVIDE_BITS, WATCHDOG_LIMIT, HEARTBEAT_BIT | 3, 16, 2 | Watchdog tick, limit in ticks, heartbeat bit |
+| BIAS_WORDS | 125 | Words from reset release before the first DL_CAL |
 | CAL_TIMEOUT, MODE_TIMEOUT, LOCK_TIMEOUT | 1250, 2500, 2500 | State time-outs in words |
 | MODE_LOCK_TIMEOUT, MODE_SETTLE | 250, 64 | Words to lock a mode, words before its scan |
 | SCAN_SKIP, SCAN_WORDS, RELOCK_WORDS | 3, 4, 8 | Scan visit timing in words, RELOCK_WORDS at least 2 |
@@ -319,18 +331,36 @@ The register map is a table in the datasheet (section Logic).
   t9_div = 0, and reads `reset_unknowns = 0`.
 - The logic bench (`python3 -m benches.logic`) runs the reset test and then the cases below, and
   prints `reset_unknowns` and `failures`.
-- Two directed Icarus testbenches run from `tests/test_logic_bench.py`. The watchdog testbench
+- Three directed Icarus testbenches run from `tests/test_logic_bench.py`. The watchdog testbench
   (`benches/logic_bench/watchdog_tb.sv`) runs lane_logic on a line that stops t8 below a dead code,
   over 4 pairs of dead code and crossing, death lags of 1 to 12 ns and 8 reset phases, and every run
   must end in a calibration done or fail. The scan testbench (`benches/logic_bench/scan_offset_tb.sv`)
   checks every walk target of the sequencer at SCAN_MAX = 13 with the dither's centre at -3 and +3.
+  The slew testbench (`benches/logic_bench/slew_lock_tb.sv`) feeds cdr_filter three early votes and
+  one late over and over, with K = 1, so that the rotator steps on most words: the lock flag must stay
+  low, and rise at the end of the first window of the dither that follows.
 - `make logic-seeds`, outside CI, runs the bring-up group at 32 seed offsets and fails on any wrong
   mode or failed bring-up (Bring-up).
 
 ## Logic bench
 
 The bench closes the logic's loops around the model's core (`model/core.py`) at its typical
-figures. A wrapper (`benches/logic_bench/logic_bench_top.sv`) holds one lane_logic a case and makes
+figures, which it runs on at no corner. They are typed-in files of named tt 27 °C runs in
+`benches/logic_bench/figures/`, beside the delay-line curves that the calibration cases use. A
+manifest there records, for each file, a hash of every file under circuits/ at the run that made it,
+and a test fails when the present circuits differ (`python3 -m benches.logic_bench.typical check`
+lists the stale files). `python3 -m benches.logic_bench.typical adopt FOLDER` takes the five files
+that a block-figure run writes at tt 27 °C and records the present hash. The files there now come
+from runs before the delay line's repair (circuits of commit 28b8261) and the curves from the
+circuits of commit 94aa581, so that test fails until they are measured again.
+
+The model's detectors follow the circuit's window. pd_fine is right for an eight-stage delay between
+T/2 + c and 3T/2 + c, where c is the capture clock's delay after t1 (capture_ps of the delay-line
+figures), and its reading repeats every period. pd_coarse reads long from T + coarse_excess to 2T
+and repeats every two periods (design note, Model: the delay line's detectors read right at any
+delay).
+
+A wrapper (`benches/logic_bench/logic_bench_top.sv`) holds one lane_logic a case and makes
 clk250, ph_ref and reset. cocotb (`benches/logic_bench/bench.py`) wakes at each falling clk125 edge,
 reads every lane's outputs as one vector, steps the core once for all cases with those controls and
 writes back both demux words of the next clk125 word, the detectors, a clk250 enable and the
@@ -360,19 +390,26 @@ its time-out, the CTLE mode chosen, the calibrated code within one code of the c
 of 2 ns (the highest live code at one period or more) and above any dead code, the watchdog's events, and
 the PRBS count. Planted errors must be counted exactly, as the model's wrong bits between the
 bench's clear of the count in READY and its read, with no wrong bit within 24 words of either end.
-In READY the background trim must not move the delay-line code, and may try the code above at most
-once a probe interval, except in the drift case, whose code must end within one code of the drifted
-curve's crossing. After a restart by the host a fresh DL_CAL of at least 150 words must run. A case
-that feeds the tracking figure must keep its peak tracking error in READY within the plan's 80 ps
-budget for CDR tracking (lemur-rotator architecture, Budgets), and every case in READY must stay
-there for its planned words.
+A case with a dead region must report a floor past a dead trial and at most one above the highest
+dead code. In READY the background trim must not move the delay-line code, and may try the code
+above at most once a probe interval (a step up still open at the case's end, within one window,
+counts as a try), except in the drift case, whose code must end within one code of the drifted
+curve's crossing. After a restart by the host a fresh DL_CAL of at least 150 words must run. At each
+rise of the CDR's lock flag the rotator must not have stepped the same way on each of the last 8
+words. A case that feeds the tracking figure must keep its peak tracking error in READY within the
+plan's 80 ps budget for CDR tracking (lemur-rotator architecture, Budgets), and every case in READY
+must stay there for its planned words. The tracking error is the CDR's own: the data taps' nominal
+instants against the centres of the bits received, with the transmitter's frequency offset and
+sinusoidal jitter but without its random jitter, the neighbours' supply shift or the tap mismatch,
+which the eye budget counts. The combined error, the model's sampling instants against the same
+centres, is printed beside it.
 
 | Group | Cases |
 |---|---|
 | Bring-up | Each channel with the mode chosen; each channel at +300 and -300 ppm with 0.3 UIpp at 1 MHz |
 | Lock | Nine rotator codes from 0 to 101 walked with WALK before start, mode forced, ±300 ppm with jitter |
 | PRBS | PRBS7 and PRBS31 clean and with planted errors; PRBS31 sent to a PRBS7 checker, with and without prbs_fail |
-| Calibration | The model's typical curve and every `tests/cases/delay_curve_*.csv`; t9 dead below code 86; t8 dead below code 70 (watchdog) |
+| Calibration | The model's typical curve and every curve beside the typical figures; t9 dead up to 2 codes below the crossing, and up to 2 codes past it (FAIL on the floor); t8 dead below code 70 (watchdog); the starve current rising as 1 - exp(-t / 151 ns) from reset release, 0.5 % low at 800 ns |
 | Cannot calibrate | pd_fine stuck short and stuck long; a line too long at code 255 and too short at code 0 |
 | Time-outs | DL_CAL and MODE with shortened time-outs; LOCK and no eye on an idle line |
 | Forced | Long mode on the package route, short mode with jitter, K = 1 and K = 2 |
@@ -399,26 +436,54 @@ row a code. A code with t9_alive = 0 is taken to keep t8, and so the lane's cloc
 the delayline bench's curves are placed under the same names, the files there are stand-ins that
 scale the typical curve and say so in their first line.
 
-Icarus runs the bench. A whole run of the 53 cases took 153 and 166 s of CPU in two runs with Icarus
-13: 131 and 136 s in the simulation, about a fifth of it the bench's Python and the model, and the
-rest in building the wrapper, the reset test and start-up. The sorting networks and the PRBS
+Icarus runs the bench. A whole run of the 55 cases took 147.9 s of CPU with Icarus 13 (the run named
+below), 128 s of it in the simulation, and 98 to 127 s in three runs of `python3 -m benches.logic`
+on a busy machine; the rest is building the wrapper, the reset test and start-up. The sorting networks and the PRBS
 sequences are written as one net a bit, because Icarus is slow to evaluate loops in functions and to
 build deeply nested generate blocks. An earlier bench of 43 cases gave identical case results in
 Icarus and Verilator 5.046, whose run took 146 to 155 s (10 s to verilate, about 120 s to compile
 the C++ at -O0, 15 to 18 s to simulate). Verilator schedules each lane's code apart, so its C++
-grows with the number of lanes, and it was not run on the 53 cases. `--simulator verilator` still
+grows with the number of lanes, and it was not run on the whole bench. `--simulator verilator` still
 runs it.
 
 The parameters K_DEFAULT, MODE_K and MODE_SETTLE were set on this bench (design note, Logic:
 parameters tuned on the model), and SHORT_BONUS on the seed sweep. The figures below come from
-`signoff sim signoff/lane.toml logic --corner tt` (model, typical figures, Icarus), 53 cases, no
-failure.
+`signoff sim signoff/lane.toml logic --corner tt --out build/signoff/a-logic` (model, the typical
+figures named above, Icarus), 55 cases, no failure. Bring-up grew by the 1 µs bias hold, and lock
+by one window where a slew ended early in the first.
 
 | Figure | Value | Cases |
 |---|---|---|
-| Bring-up, reset to READY | 12.9 µs worst | Bring-up group and seed offset 46, mode chosen |
-| Lock from the start of LOCK | 1.04 µs worst | Lock and bring-up groups, forced K included |
-| Peak tracking error in READY | 78.3 ps worst | 2400 words of READY in each of 21 cases, forced K = 1 and 2 left out |
+| Bring-up, reset to READY | 15.6 µs worst | Bring-up group and seed offset 46, mode chosen |
+| Lock from the start of LOCK | 1.55 µs worst | Lock and bring-up groups, forced K included |
+| Peak CDR tracking error in READY (track_error_ps) | 72.2 ps worst | 2400 words of READY in each of 21 cases, forced K = 1 and 2 left out |
+| Peak combined phase error in READY (phase_error_ps) | 77.9 ps worst | The same cases |
 | Newest edge sample to the first clk_rot edge it moves | 14.4 ns worst | Every case whose loop ran |
 | Oldest edge sample to the same edge | 22.0 ns worst | Every case whose loop ran |
+
+## Training
+
+The transistor benches hold codes that the logic found on the model and never search. The bench's
+machinery runs these jobs (`benches/training.py`), each one Icarus run with a lane a job's part, on
+figures written into the job's folder:
+
+- The hand-off runs one lane a channel as the transistor lane starts: ph0's first rise at 100 ps,
+  the first bit launched at 1 ns, the channel's delay in its pulse response, at 0 ppm, with no
+  sinusoidal or random jitter, no supply noise, every sampler without offset and no tap mismatch.
+  The logic runs from reset release with its register defaults, so the sequencer chooses the mode,
+  until 256 words into READY. It gives the delay-line code, the most frequent rotator code over
+  those words (a tie goes to the code nearest the middle of the spread), the codes' histogram, the
+  mode, the bring-up time, and the model's data sampling instants against the eye centres.
+- The line codes run the logic's DL_CAL on the model of each sample's own delay-line figures, one
+  lane a sample, each ending when DL_CAL does, and give the calibration's code, its done flag, its
+  fail code and its floor. The lanes' data path runs on the bench's typical figures. DL_CAL reads only
+  the detectors and t9's flag, which come from the lane's own line, and its clk250, which stops only
+  where that line passes no edge to t8.
+
+On the typical figures the hand-off reached READY on both channels in 15 s of CPU (model, Icarus):
+delay-line code 88, the board trace in long mode at rotator code 1 (bring-up 12.8 µs, data samples
+3.6 ps late of the eye centres on average) and the package route in short mode at code 97 (9.7 µs,
+1.3 ps early). The line codes of the typical curve and the seven curves beside it took 14 s of CPU,
+each code within one of its curve's crossing of 2 ns, and a line dead past its crossing in the same
+run ended on the floor (fail code 4, floor 91).
 
