@@ -8,8 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "benches" / "logic_reset_tb.sv"
 TOP = "logic_reset_tb"
-# 100 words cover five steps of the delay-line search at 18 words a step
-CHECK_CYCLES = 100
+# 215 words cover the sequencer's hold of 125 words for the starve bias and five steps of the
+# delay-line search at 18 words a step
+CHECK_CYCLES = 215
 SUMMARY = re.compile(r"^reset_test checks=(\d+) clk125_edges=(\d+) unknown_bits=(\d+)$")
 DONE = "reset_test done"
 

@@ -8,7 +8,7 @@ from benches.logic_reset import CHECK_CYCLES, ROOT, ResetTestError, parse_log, r
 CANNED = """\
 unknown t=3000 ps outputs=000000000000000000000000000000000000000010001000000000000010000000x00
 unknown t=7000 ps outputs=000000000000000000000000000000000000000010001000000000000010000000x00
-reset_test checks=209 clk125_edges=100 unknown_bits=14
+reset_test checks=439 clk125_edges=215 unknown_bits=14
 reset_test done
 """
 
@@ -20,7 +20,7 @@ def test_parse_reads_the_unknown_count():
 
 def test_parse_rejects_an_empty_or_garbled_log():
     for text in ("", "reset_test done\n", CANNED.replace("unknown_bits=14", "unknown_bits=fourteen"),
-                 CANNED.replace("checks=209", "checks=")):
+                 CANNED.replace("checks=439", "checks=")):
         with pytest.raises(ResetTestError):
             parse_log(text)
 
@@ -29,15 +29,15 @@ def test_parse_rejects_an_unfinished_short_or_doubled_run():
     with pytest.raises(ResetTestError):
         parse_log(CANNED.replace("reset_test done\n", ""))
     with pytest.raises(ResetTestError):
-        parse_log(CANNED.replace("clk125_edges=100", "clk125_edges=99"))
+        parse_log(CANNED.replace("clk125_edges=215", "clk125_edges=214"))
     with pytest.raises(ResetTestError):
-        parse_log(CANNED.replace("checks=209", "checks=0"))
+        parse_log(CANNED.replace("checks=439", "checks=0"))
     with pytest.raises(ResetTestError):
         parse_log(CANNED + CANNED)
 
 
-def test_check_covers_the_first_calibration_steps():
-    assert CHECK_CYCLES >= 3 * 18
+def test_check_covers_the_bias_hold_and_the_first_calibration_steps():
+    assert CHECK_CYCLES >= 125 + 3 * 18
 
 
 def test_lane_logic_has_no_unknown_output_after_reset(tmp_path):

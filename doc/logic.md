@@ -327,7 +327,7 @@ The register map is a table in the datasheet (section Logic).
   no warning and no latch (`tests/test_rtl.py`). Yosys 0.69 maps the design to 5419 generic cells,
   729 of them flops, without a liberty file.
 - The reset test (`benches/logic_reset.py`, Icarus) checks every output bit after each rising clk250
-  edge from reset through 100 clk125 cycles, with d250 = 0x3333, pd_fine = 1, pd_coarse = 0 and
+  edge from reset through 215 clk125 cycles (the 125 words of the bias hold and five search steps), with d250 = 0x3333, pd_fine = 1, pd_coarse = 0 and
   t9_div = 0, and reads `reset_unknowns = 0`.
 - The logic bench (`python3 -m benches.logic`) runs the reset test and then the cases below, and
   prints `reset_unknowns` and `failures`.
