@@ -65,3 +65,8 @@ lane-crossed: venv
 .PHONY: logic-seeds
 logic-seeds: venv
 	$(PYTHON) -m benches.logic_bench.seeds --first 0 --count 32 --jobs 2
+
+# DELAY LINE POWER BY PART, OUTSIDE CI
+.PHONY: delayline-power
+delayline-power: venv
+	signoff sim signoff/outside/lane.toml delayline_power --corner tt --at temp=27,-40 --out build/signoff/delayline-power
