@@ -70,3 +70,11 @@ logic-seeds: venv
 .PHONY: delayline-power
 delayline-power: venv
 	signoff sim signoff/outside/lane.toml delayline_power --corner tt --at temp=27,-40 --out build/signoff/delayline-power
+
+# THE LOGIC BENCH'S TYPICAL FIGURES, OUTSIDE CI
+.PHONY: typical-figures
+TYPICAL_RUN := signoff sim signoff/outside/lane.toml model --corner tt --out build/signoff/typical-figures
+typical-figures: venv
+	$(TYPICAL_RUN)
+	$(PYTHON) -m benches.logic_bench.typical adopt build/signoff/typical-figures/spec/model/tt/figures \
+		--command "$(TYPICAL_RUN) (make typical-figures, commit $$(git rev-parse --short HEAD))"

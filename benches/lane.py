@@ -1,26 +1,22 @@
+import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from benches import sources, spacing, spice, words
 from benches.edges import crossings
-from model import prbs, rotator_map
 from benches.eye_measure import measure as measure_eye
+from model import prbs, rotator_map
 
 UI = 500e-12
 PERIOD = 2e-9
 LANE_BITS = 360
 SETTLE = 40e-9
 TX_START = 1e-9
-STEP = 10e-12
 # Whole-lane runs at 20 ps against 10 ps (tt, board trace, 360 bits): the same 280 data bits, one edge
 # sample of 280 changed, spacings within 1.3 ps, supply power within 0.04 %, for 27 % less CPU.
 LANE_STEP = 20e-12
-CHANNELS = {
-    "long": {"subckt": "channel_long", "long": 1},
-    "short": {"subckt": "channel_short", "long": 0},
-}
+CHANNELS = {"long": "channel_long", "short": "channel_short"}  # board trace and package route
 INCLUDES = ("circuits/lane.spice", "channels/long.spice", "channels/short.spice", "channels/pad.spice",
             "channels/die_phases.spice")
 LANE_PORTS = (["pad_p", "pad_n"] + [f"ph{k}" for k in range(8)] + [f"sa{k}" for k in range(4)]
@@ -57,13 +53,13 @@ def front_end(ctx, name, channel, bits):
     """Transmitter, channel and pads into pad_p/pad_n."""
     return ("".join(f".include {spice.ROOT / path}\n" for path in INCLUDES)
             + sources.transmitter("tx", bits, "txp", "txn", TX_START)
-            + f"xchannel txp txn pad_p pad_n {CHANNELS[channel]['subckt']}\n"
+            + f"xchannel txp txn pad_p pad_n {CHANNELS[channel]}\n"
             + "xpad pad_p pad_n pad_load\n"
             + f"vdd vdd 0 {ctx.vdd}\nvss vss 0 0\nvclean vclean 0 {ctx.vdd}\n"
             + "xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vclean die_phases\n")
 
 
-# CODES FOR THIS CORNER
+# LANE TOP LESS ITS DEMUX
 
 def joined_lines(text):
     """Lines of a netlist with each '+' continuation joined to the line before it."""
@@ -111,65 +107,7 @@ def without_demux(text):
     return "\n".join(out) + "\n"
 
 
-def pulse_response(ctx, channel, front):
-    """Differential response at the sampler inputs to one isolated bit, from its launch.
-
-    The deck is the lane less its demux (lane_front, from without_demux). Against the whole-lane
-    deck (bench lane, tt, both channels) the CTLE output stayed within 0.14 mV and every figure
-    came out the same: centre_long_ps 1764.0, centre_short_ps 626.0, pulse_eye_long_ui 0.778,
-    pulse_eye_short_ui 0.878, rot_code_long 53, rot_code_short 98; about 45 s of CPU a channel
-    against 100 s. The samplers' kickback moves the centre by several ps, so their clocks come
-    from the real rotator and delay line: the die phases through tap-buffer copies gave
-    centre_short_ps 671.5 and pulse_eye_short_ui 0.672 at tt, since the taps at code 128 lie
-    about 226 ps apart.
-    """
-    lead = 24
-    bits = [0] * lead + [1] + [0] * 24
-    body = (front_end(ctx, "pulse", channel, bits)
-            + f".include {front}\n"
-            + controls({"long": CHANNELS[channel]["long"]} | rotator_levels(0) | code_levels(128), ctx.vdd)
-            + lane_instance().replace(" lane\n", " lane_front\n")
-            + f".tran {STEP} {TX_START + len(bits) * UI}\n.options interp\n.control\nrun\n"
-            + f"wrdata pulse_{channel}.txt v(xlane.outp)-v(xlane.outn)\nquit\n.endc\n")
-    spice.run(ctx, f"pulse_{channel}", body)
-    wave = spice.read_wrdata(ctx.dir / f"pulse_{channel}.txt", ["diff"])
-    time, diff = wave["time"], wave["diff"]
-    launch = TX_START + lead * UI
-    quiet = (time > launch - 4 * UI) & (time < launch)
-    if not np.any(quiet):
-        raise spice.SimulationError("pulse run too short to read its baseline")
-    low = np.median(diff[quiet])
-    after = time >= launch
-    return time[after] - launch, diff[after] - low, low
-
-
-def eye_centre(time, pulse, low, bits, settle_bits=20):
-    """Middle of the open span at 0 V of the eye that PULSE gives by superposition, as a delay from bit start."""
-    grid = np.arange(0.0, len(bits) * UI + time[-1], STEP)
-    wave = np.full(grid.size, low)
-    for index, bit in enumerate(bits):
-        if bit:
-            wave += np.interp(grid - index * UI, time, pulse, left=0.0, right=0.0)
-    eye = measure_eye(grid, wave, bits, UI, settle_bits=settle_bits, max_delay=time[-1] - UI)
-    open_at_zero = (eye.upper > 0) & (eye.lower < 0)
-    if not np.any(open_at_zero):
-        raise ValueError("the pulse response gives a closed eye")
-    runs = np.flatnonzero(np.diff(np.concatenate(([0], open_at_zero.astype(int), [0]))))
-    starts, stops = runs[0::2], runs[1::2]
-    widest = int(np.argmax(stops - starts))
-    centre = 0.5 * (eye.phases[starts[widest]] + eye.phases[stops[widest] - 1])
-    return centre, eye
-
-
-def circular_mean(values, period):
-    angle = 2 * np.pi * np.asarray(values) / period
-    return np.mod(np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi), period)
-
-
-def circular_distance(a, b, period):
-    d = np.mod(np.asarray(a) - b, period)
-    return np.minimum(d, period - d)
-
+# SAMPLER APERTURE
 
 def aperture_deck(ctx, offsets):
     """One sampler clocked through a tap buffer; the input flips OFFSETS after each clock source edge."""
@@ -231,14 +169,6 @@ def sampler_aperture(ctx):
     return aperture_from(wave["time"], wave["clk"], wave["q"], offsets, ctx.vdd)
 
 
-def choose_code(phases, base_time, base_code, target):
-    """Rotator code whose data-tap edge, folded into one UI, lies nearest TARGET."""
-    phases = np.asarray(phases, dtype=float)
-    times = base_time + (phases - phases[base_code])
-    error = circular_distance(times, target, UI)
-    return int(np.argmin(error)), float(np.min(error))
-
-
 # WHOLE LANE
 
 def phase_drive(start, stop):
@@ -254,8 +184,9 @@ def phase_drive(start, stop):
             f"meas tran phase_drive_power avg phase_drive from={start} to={stop}\n")
 
 
-def lane_deck(ctx, channel, bits, rot_code, dl_code, split=None):
-    """Whole-lane PRBS deck. SPLIT, the path of lane_split and its kinds, gives each kind of block a supply of its own."""
+def lane_deck(ctx, channel, bits, rot_code, dl_code, long_mode, split=None):
+    """Whole-lane PRBS deck at the given codes and CTLE mode. SPLIT, the path of lane_split and its kinds,
+    gives each kind of block a supply of its own."""
     stop = TX_START + len(bits) * UI
     outputs = " ".join(f"v(d{k})" for k in range(16))
     taps = " ".join(f"v(xlane.t{k})" for k in range(1, 9))
@@ -271,13 +202,14 @@ def lane_deck(ctx, channel, bits, rot_code, dl_code, split=None):
         meas = f"meas tran supply avg i(vdd) from={SETTLE} to={stop}\n"
     body = (front_end(ctx, f"lane_{channel}", channel, bits)
             + supplies
-            + controls({"long": CHANNELS[channel]["long"]} | rotator_levels(rot_code) | code_levels(dl_code), ctx.vdd)
+            + controls({"long": int(long_mode)} | rotator_levels(rot_code) | code_levels(dl_code), ctx.vdd)
             + instance
             + f".tran {LANE_STEP} {stop}\n.options interp\n.control\nrun\n"
             + meas
             + phase_drive(SETTLE, stop)
             + f"wrdata lane_{channel}.txt v(clk250) {outputs}\n"
-            + f"wrdata lane_{channel}_taps.txt {taps}\nquit\n.endc\n")
+            + f"wrdata lane_{channel}_taps.txt {taps}\n"
+            + f"wrdata lane_{channel}_eye.txt v(xlane.outp)-v(xlane.outn)\nquit\n.endc\n")
     return body
 
 
@@ -351,58 +283,179 @@ def power_by_block(values, kinds, vdd):
     return power
 
 
-def clock_plan(ctx):
-    """Delay-line code from its own detectors, and the data taps' mean phase in one UI at rotator code 0.
+# MODEL AGAINST TRANSISTORS
+# Both eyes are taken at the sampler inputs over the same bits, from SETTLE to the end of the run less
+# the latency that the eye search needs.
+EYE_SETTLE_BITS = int(np.ceil((SETTLE - TX_START) / UI))
+EYE_LATENCY_BITS = 8
+# Crossings closer than this are one crossing that the samplers' kickback split.
+MERGE = 100e-12
+EDGE_TAPS = (2, 4, 6, 8)
 
-    The delay line's sample runs with the rotator, the eight samplers and the demux on it, as in the
-    lane, and gives the rising edges of t1..t8 against the die phases, which start as the lane's do.
+
+def eye_bits(bits):
+    """The bits that an eye over a lane run compares, and how many lead them."""
+    end = len(bits) - EYE_LATENCY_BITS
+    if end - EYE_SETTLE_BITS < 16:
+        raise ValueError(f"{len(bits)} bits leave too few to compare after {EYE_SETTLE_BITS} settling bits")
+    return list(bits[:end]), EYE_SETTLE_BITS
+
+
+def lane_eye(time, diff, bits):
+    """Eye of DIFF(TIME), the sampler inputs of a run whose bits start at TX_START."""
+    compared, settle = eye_bits(bits)
+    return measure_eye(np.asarray(time) - TX_START, diff, compared, UI, settle_bits=settle,
+                       max_delay=(EYE_LATENCY_BITS - 1) * UI)
+
+
+def gap_pct(model, transistor):
+    """|model - transistor| / transistor in %; the transistors' figure must be positive."""
+    if not transistor > 0 or not np.isfinite(model):
+        raise ValueError(f"no gap against a transistor figure of {transistor!r} and a model figure of {model!r}")
+    return abs(model - transistor) / transistor * 100
+
+
+def worst(values):
+    """The key of the largest value, and that value; the earlier key of equal ones."""
+    if not values:
+        raise ValueError("no channel to compare")
+    key = max(values, key=lambda each: values[each])
+    return key, values[key]
+
+
+def data_crossings(time, diff, start, stop, merge=MERGE):
+    """Zero crossings of DIFF between START and STOP, both ways, those closer than MERGE taken as their middle."""
+    found = np.sort(np.concatenate((crossings(time, diff, 0.0), crossings(time, diff, 0.0, rising=False))))
+    found = found[(found >= start) & (found < stop)]
+    if found.size == 0:
+        raise ValueError("the waveform does not cross zero in the window")
+    groups = np.split(found, np.flatnonzero(np.diff(found) > merge) + 1)
+    return np.array([0.5 * (group[0] + group[-1]) for group in groups])
+
+
+def fold(values, period=UI):
+    """VALUES folded into [-PERIOD/2, PERIOD/2)."""
+    return np.mod(np.asarray(values, dtype=float) + period / 2, period) - period / 2
+
+
+def crossing_offset(crossing_times, clock_edges, period=UI):
+    """Signed median of each crossing less the nearest clock edge, folded into one PERIOD.
+
+    The offsets are first folded about their circular mean, so that a median near half a period does not
+    split into two ends.
     """
-    from benches import delayline
+    crossing_times = np.asarray(crossing_times, dtype=float)
+    clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
+    if crossing_times.size == 0 or clock_edges.size < 2:
+        raise ValueError("no crossings or too few clock edges")
+    if crossing_times.min() < clock_edges[0] - period or crossing_times.max() > clock_edges[-1] + period:
+        raise ValueError("crossings lie outside the clock edges given")
+    index = np.clip(np.searchsorted(clock_edges, crossing_times), 1, clock_edges.size - 1)
+    before, after = clock_edges[index - 1], clock_edges[index]
+    nearest = np.where(crossing_times - before < after - crossing_times, before, after)
+    offsets = crossing_times - nearest
+    centre = np.angle(np.mean(np.exp(2j * np.pi * offsets / period))) * period / (2 * np.pi)
+    return float(fold(np.median(centre + fold(offsets - centre, period)), period))
 
-    result = delayline.sample(ctx, "clock")
-    edges = np.asarray(result.edges, dtype=float)
-    data = edges[:, [index - 1 for index in words.DATA_TAPS]]
-    return result.code, circular_mean(np.mod(data.ravel(), UI), UI)
+
+def edge_clocks(time, taps, vdd, start):
+    """Rising half-swing crossings of the edge taps (t2, t4, t6, t8) after START, sorted."""
+    edges = np.concatenate([crossings(time, taps[tap - 1], vdd / 2) for tap in EDGE_TAPS])
+    edges = np.sort(edges[edges >= start])
+    if edges.size < 8:
+        raise ValueError(f"{edges.size} edge-tap rises after {start:.3g} s")
+    return edges
 
 
-def main():
+def model_clocks(taps, start, stop, origin=None, period=PERIOD):
+    """The model's edge-tap rises (t2, t4, t6, t8) from START to STOP, TAPS being t1..t8's rises after ph0's."""
+    from model.clock import DIE_ORIGIN
+
+    taps = np.asarray(taps, dtype=float)
+    if taps.shape != (8,) or not np.all(np.isfinite(taps)):
+        raise ValueError("the model's taps must be eight finite times")
+    origin = DIE_ORIGIN if origin is None else origin
+    periods = np.arange(np.floor((start - origin - taps.max()) / period) - 1, np.ceil((stop - origin) / period) + 1)
+    edges = (origin + periods[:, None] * period + taps[[tap - 1 for tap in EDGE_TAPS]][None, :]).ravel()
+    return np.sort(edges[(edges >= start - period) & (edges < stop + period)])
+
+
+def model_agreement(ctx, figures, trained, channel, bits):
+    """The model's eye and data crossing against the transistors', for one channel's run at the trained codes."""
+    from model.channel import waveform
+
+    wave = spice.read_wrdata(ctx.dir / f"lane_{channel}_eye.txt", ["diff"])
+    time, diff = wave["time"], wave["diff"]
+    pulse = figures.pulse.pulses[(channel, trained.mode)]
+    model = waveform(pulse, figures.pulse.ui, bits, time, start=TX_START)
+    transistor_eye, model_eye = lane_eye(time, diff, bits), lane_eye(time, model, bits)
+
+    tap_names = [f"t{k}" for k in range(1, 9)]
+    taps = spice.read_wrdata(ctx.dir / f"lane_{channel}_taps.txt", tap_names)
+    stop = time[-1] - UI
+    transistor = crossing_offset(data_crossings(time, diff, SETTLE, stop),
+                                 edge_clocks(taps["time"], [taps[name] for name in tap_names], ctx.vdd, SETTLE - UI))
+    modelled = crossing_offset(data_crossings(time, model, SETTLE, stop), model_clocks(trained.taps, SETTLE, stop))
+    return {
+        "height_mv": transistor_eye.height * 1e3, "model_height_mv": model_eye.height * 1e3,
+        "width_ui": transistor_eye.width, "model_width_ui": model_eye.width,
+        "height_gap_pct": gap_pct(model_eye.height, transistor_eye.height),
+        "width_gap_pct": gap_pct(model_eye.width, transistor_eye.width),
+        "crossing_ps": transistor * 1e12, "model_crossing_ps": modelled * 1e12,
+        "crossing_gap_ps": float(fold(modelled - transistor)) * 1e12,
+    }
+
+
+# HAND-OFF
+
+def handoff(ctx, figures):
+    """The logic's codes and mode for each channel, trained on the model of FIGURES; prints them."""
+    from benches import training
+
+    before = spice.cpu_seconds()
+    trained = training.handoff(ctx.dir / "training", figures, tuple(CHANNELS))
+    cpu = spice.cpu_seconds() - before
+    codes = {channel: trained[channel].dl_code for channel in CHANNELS}
+    if len(set(codes.values())) == 1:
+        print(f"dl_code = {codes['long']}")
+    for channel in CHANNELS:
+        result = trained[channel]
+        print(f"dl_code_{channel} = {result.dl_code}")
+        if result.ready:
+            print(f"rot_code_{channel} = {result.rot_code}")
+            print(f"mode_{channel} = {int(result.ctle_long)}")
+            print(f"bringup_{channel}_us = {result.bringup_us:.3f}")
+        print(f"{channel} channel: {'READY' if result.ready else 'not READY'}, CTLE {result.mode} mode, "
+              f"fail reason {result.fail_reason}, calibration fail code {result.cal_fail_code}, "
+              f"{result.ready_words} words in READY, rotator codes {dict(sorted(result.histogram.items()))}",
+              file=sys.stderr)
+        for remark in result.remarks:
+            print(f"{channel} channel, logic bench check: {remark}", file=sys.stderr)
+    print(f"cpu_training_s = {cpu:.1f}")
+    missing = [channel for channel in CHANNELS if not trained[channel].ready]
+    if missing:
+        raise ValueError("the logic did not reach READY on the model for the " + " and ".join(missing) + " channel")
+    return trained
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches.lane")
+    parser.add_argument("--model-only", action="store_true", help="stop after the hand-off of the logic's codes")
+    options = parser.parse_args(argv)
     ctx = spice.Context()
     # the longest chain of the whole run: its decks take free ngspice slots first
     ctx.urgent = True
-    from benches import rotator
+    from benches import blocks
 
-    # PULSE DECK TOP
-    front = ctx.dir / "lane_front.spice"
-    front.write_text(without_demux((spice.ROOT / "circuits/lane.spice").read_text()))
+    # BLOCKS AT THIS CORNER, THEN THE LOGIC ON THE MODEL
+    figures, cpu, notes = blocks.measure_parts(ctx)
+    for line in blocks.summary(figures, cpu, notes):
+        print(line)
+    trained = handoff(ctx, figures)
+    if options.model_only:
+        return
 
-    # BLOCK RUNS SIDE BY SIDE
-    # Each ngspice run of the lane holds close to 1 GB; the machine's slots (one run a core) bound them.
-    with ThreadPoolExecutor(max_workers=5) as pool:
-        clock = pool.submit(clock_plan, ctx)
-        table = pool.submit(rotator.phase_table, ctx)
-        sampler = pool.submit(sampler_aperture, ctx)
-        pulses = {channel: pool.submit(pulse_response, ctx, channel, front) for channel in CHANNELS}
-        dl_code, base = clock.result()
-        phases = np.asarray(table.result()) * 1e-12
-        aperture = sampler.result()
-        responses = {channel: job.result() for channel, job in pulses.items()}
-    print(f"dl_code = {dl_code}")
-    print(f"aperture_ps = {aperture * 1e12:.1f}")
-
-    # CODES
-    plan = {}
-    for channel in CHANNELS:
-        time, pulse, low = responses[channel]
-        centre, eye = eye_centre(time, pulse, low, prbs.prbs7(147))
-        target = np.mod(TX_START + centre - aperture, UI)
-        code, miss = choose_code(phases, base, 0, target)
-        plan[channel] = code
-        print(f"centre_{channel}_ps = {centre * 1e12:.1f}")
-        print(f"pulse_eye_{channel}_ui = {eye.width:.3f}")
-        print(f"rot_code_{channel} = {code}")
-        print(f"rot_miss_{channel}_ps = {miss * 1e12:.1f}")
-
-    # WHOLE LANE
+    # WHOLE LANE AT THE LOGIC'S CODES
     bits = prbs.prbs7(LANE_BITS)
     # POWER BY BLOCK
     # At tt the long run gives each kind of block a supply of its own. With KLU it ran through
@@ -415,14 +468,15 @@ def main():
         split["long"] = (ctx.dir / "lane_split.spice", kinds)
     before = spice.cpu_seconds()
     jobs = {channel: spice.start(ctx, f"lane_{channel}",
-                                 lane_deck(ctx, channel, bits, plan[channel], dl_code, split.get(channel)))
+                                 lane_deck(ctx, channel, bits, trained[channel].rot_code, trained[channel].dl_code,
+                                           trained[channel].ctle_long, split.get(channel)))
             for channel in CHANNELS}
     simulated = 2 * LANE_BITS
     logs = {channel: spice.finish(job) for channel, job in jobs.items()}
     lane_cpu = spice.cpu_seconds() - before
 
     total_errors = total_bits = 0
-    power = []
+    power, agreement, failed = [], {}, []
     for channel in CHANNELS:
         errors, compared, balance, spacings = compare(ctx, channel, bits)
         total_errors += errors
@@ -442,16 +496,39 @@ def main():
         for index, value in enumerate(spacings, start=1):
             print(f"spacing_{channel}_{index}_ps = {value * 1e12:.2f}")
         print(f"spacing_error_{channel}_ps = {spacing.worst_error(spacings) * 1e12:.2f}")
+        try:
+            agreement[channel] = model_agreement(ctx, figures, trained[channel], channel, bits)
+        except ValueError as error:
+            failed.append(f"{channel} channel, model against transistors: {error}")
+            continue
+        for name, value in agreement[channel].items():
+            stem, unit = name.rsplit("_", 1)
+            print(f"{stem}_{channel}_{unit} = {value:.3f}")
 
     if ctx.corner == "tt":
         kinds = split["long"][1]
         for kind, watts in power_by_block(spice.measures(logs["long"]), kinds, ctx.vdd).items():
             print(f"power_{kind}_mw = {watts * 1e3:.3f}")
 
+    # MODEL AGAINST TRANSISTORS, WORST CHANNEL
+    # A channel whose eye or crossings cannot be measured leaves these rows unprinted, and the bench fails
+    # once its other figures are out.
+    if not failed:
+        for name in ("height_gap_pct", "width_gap_pct"):
+            channel, value = worst({channel: result[name] for channel, result in agreement.items()})
+            print(f"{name} = {value:.2f}")
+            print(f"{name}: worst on the {channel} channel", file=sys.stderr)
+        channel, _ = worst({channel: abs(result["crossing_gap_ps"]) for channel, result in agreement.items()})
+        print(f"crossing_gap_ps = {abs(agreement[channel]['crossing_gap_ps']):.2f}")
+        print(f"crossing_gap_ps: worst on the {channel} channel, the model "
+              f"{agreement[channel]['crossing_gap_ps']:+.2f} ps from the transistors", file=sys.stderr)
+
     print(f"prbs_errors = {total_errors}")
     print(f"prbs_bits = {total_bits}")
     print(f"energy_pj = {np.mean(power) / 2e9 * 1e12:.3f}")
     print(f"cpu_s_per_bit = {lane_cpu / simulated:.3f}")
+    if failed:
+        raise ValueError("; ".join(failed))
 
 
 if __name__ == "__main__":

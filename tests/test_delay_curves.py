@@ -92,6 +92,20 @@ def test_adopted_figures_are_fresh_until_a_circuit_changes(tmp_path):
     assert len(typical.stale(folder, tmp_path / "root")) == len(written)
 
 
+def test_adopt_names_the_run_given(tmp_path):
+    circuits(tmp_path / "root")
+    loaded = typical.load()
+    for kind in figures.KINDS:
+        getattr(loaded, kind).run.temperature = 27.0
+        getattr(loaded, kind).run.corner = "tt"
+    source = tmp_path / "figures"
+    figures.dump_all(loaded, source)
+    typical.adopt(source, tmp_path, tmp_path / "root", command="signoff sim x --corner tt")
+    adopted = typical.load(tmp_path)
+    assert {getattr(adopted, kind).run.command for kind in figures.KINDS} == {"signoff sim x --corner tt"}
+    assert (tmp_path / "tt_rotator.toml").read_text().startswith("# Written by python3 -m benches.logic_bench.typical")
+
+
 def test_adopt_refuses_figures_of_another_corner(tmp_path):
     circuits(tmp_path / "root")
     loaded = typical.load()

@@ -1,57 +1,11 @@
+import types
+
 import numpy as np
 import pytest
 
+from benches import lane
+from benches.lane import UI
 from model import prbs
-from benches.lane import UI, choose_code, circular_distance, circular_mean, eye_centre
-
-
-def raised_pulse(time, peak, half_width, height):
-    shape = np.where(np.abs(time - peak) < half_width, 0.5 * (1 + np.cos(np.pi * (time - peak) / half_width)), 0.0)
-    return height * shape
-
-
-def test_eye_centre_of_symmetric_pulse():
-    time = np.arange(0, 6e-9, 10e-12)
-    pulse = raised_pulse(time, 1.3e-9, UI, 0.8)
-    centre, eye = eye_centre(time, pulse, -0.4, prbs.prbs7(147))
-    assert centre == pytest.approx(1.3e-9, abs=5e-12)
-    assert eye.width > 0.5
-
-
-def test_eye_centre_follows_delay():
-    time = np.arange(0, 6e-9, 10e-12)
-    early, _ = eye_centre(time, raised_pulse(time, 0.9e-9, UI, 0.8), -0.4, prbs.prbs7(147))
-    late, _ = eye_centre(time, raised_pulse(time, 1.6e-9, UI, 0.8), -0.4, prbs.prbs7(147))
-    assert late - early == pytest.approx(0.7e-9, abs=5e-12)
-
-
-def test_eye_centre_closed_eye_fails():
-    time = np.arange(0, 6e-9, 10e-12)
-    with pytest.raises(ValueError):
-        eye_centre(time, raised_pulse(time, 1.3e-9, UI, 0.2), -0.4, prbs.prbs7(147))
-
-
-def test_choose_code_ideal_table():
-    phases = np.arange(104) * 2e-9 / 104
-    code, miss = choose_code(phases, 0.0, 0, 5 * 2e-9 / 104)
-    assert code % 26 == 5
-    assert miss == pytest.approx(0.0, abs=1e-15)
-    code, miss = choose_code(phases, 100e-12, 0, 100e-12 + 7 * 2e-9 / 104)
-    assert code % 26 == 7
-
-
-def test_choose_code_wraps_within_ui():
-    phases = np.arange(104) * 2e-9 / 104
-    code, miss = choose_code(phases, 0.0, 0, UI - 1e-12)
-    assert code % 26 == 0
-    assert miss == pytest.approx(1e-12, abs=1e-15)
-
-
-def test_circular_helpers():
-    assert circular_distance(490e-12, 10e-12, UI) == pytest.approx(20e-12)
-    assert circular_distance(10e-12, 490e-12, UI) == pytest.approx(20e-12)
-    assert circular_distance(circular_mean(np.array([490e-12, 10e-12]), UI), 0.0, UI) < 1e-15
-    assert circular_mean(np.array([100e-12, 140e-12]), UI) == pytest.approx(120e-12)
 
 
 def aperture_waves(aperture, offsets, delay=60e-12, vdd=1.8, flip_order=None):
@@ -239,10 +193,14 @@ def test_lane_deck_split_supplies(tmp_path):
     from benches.lane import lane_deck, SETTLE
     ctx = types.SimpleNamespace(vdd=1.8)
     bits = prbs.prbs7(40)
-    plain = lane_deck(ctx, "long", bits, 5, 90)
+    plain = lane_deck(ctx, "long", bits, 5, 90, True)
     assert f"meas tran supply avg i(vdd) from={SETTLE}" in plain and "vsup_" not in plain
     assert " lane\n" in plain
-    split = lane_deck(ctx, "long", bits, 5, 90, (tmp_path / "lane_split.spice", ["ctle", "demux"]))
+    assert "vctl_long ctl_long 0 1.8" in plain
+    assert "wrdata lane_long_eye.txt v(xlane.outp)-v(xlane.outn)" in plain
+    assert "vctl_long ctl_long 0 0\n" in lane_deck(ctx, "long", bits, 5, 90, False)
+    assert "channel_short" in lane_deck(ctx, "short", bits, 5, 90, False)
+    split = lane_deck(ctx, "long", bits, 5, 90, True, (tmp_path / "lane_split.spice", ["ctle", "demux"]))
     assert f".include {tmp_path / 'lane_split.spice'}" in split
     assert "vsup_ctle vdd_ctle 0 1.8\nvsup_demux vdd_demux 0 1.8\n" in split
     assert " vdd vss vdd_ctle vdd_demux lane_split\n" in split
@@ -257,3 +215,147 @@ def test_joined_lines_joins_continuations():
 
     text = "xa 1 2\n+ 3 4 cell\n* note\nxb 5\n+6 cell\n"
     assert joined_lines(text) == ["xa 1 2 3 4 cell", "* note", "xb 5 6 cell"]
+
+
+# MODEL AGAINST TRANSISTORS
+
+def test_gap_pct_either_side():
+    assert lane.gap_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert lane.gap_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.gap_pct(0.5, 0.25) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        lane.gap_pct(0.5, 0.0)
+    with pytest.raises(ValueError):
+        lane.gap_pct(0.5, -0.2)
+    with pytest.raises(ValueError):
+        lane.gap_pct(float("nan"), 0.2)
+
+
+def test_worst_in_both_orders():
+    assert lane.worst({"long": 12.0, "short": 3.0}) == ("long", 12.0)
+    assert lane.worst({"short": 3.0, "long": 12.0}) == ("long", 12.0)
+    assert lane.worst({"long": 1.0, "short": 4.0}) == ("short", 4.0)
+    with pytest.raises(ValueError):
+        lane.worst({})
+
+
+def test_fold_into_one_ui():
+    assert lane.fold([0.0, 260e-12, -260e-12, 740e-12]) == pytest.approx([0.0, -240e-12, 240e-12, 240e-12])
+
+
+def test_data_crossings_both_ways_and_merged():
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = np.sin(2 * np.pi * time / 2e-9 - 0.3)
+    found = lane.data_crossings(time, wave, 1e-9, 9e-9)
+    expected = (0.3 / (2 * np.pi) + 0.5 * np.arange(20)) * 2e-9
+    expected = expected[(expected >= 1e-9) & (expected < 9e-9)]
+    assert found == pytest.approx(expected, abs=0.5e-12)
+    # a kickback spike that crosses twice more near one crossing
+    spiked = wave + np.where(np.abs(time - expected[2] - 30e-12) < 5e-12, -0.5 * np.sign(wave), 0.0)
+    assert lane.data_crossings(time, spiked, 1e-9, 9e-9).size == expected.size
+    with pytest.raises(ValueError):
+        lane.data_crossings(time, wave + 2.0, 1e-9, 9e-9)
+
+
+def test_crossing_offset_sign_and_fold():
+    clocks = 0.1e-9 + UI * np.arange(40)
+    assert lane.crossing_offset(clocks[2:-2] + 30e-12, clocks) == pytest.approx(30e-12)
+    assert lane.crossing_offset(clocks[2:-2] - 30e-12, clocks) == pytest.approx(-30e-12)
+    spread = clocks[2:-2] + np.where(np.arange(36) % 3 == 0, -40e-12, 20e-12)
+    assert lane.crossing_offset(spread, clocks) == pytest.approx(20e-12)
+    # crossings about half a UI off, some each side of the fold, keep one median
+    half = clocks[2:-2] + np.where(np.arange(36) % 3 != 0, 245e-12, -245e-12 + UI)
+    assert lane.crossing_offset(half, clocks) == pytest.approx(245e-12, abs=1e-15)
+
+
+def test_crossing_offset_fails_on_missing_input():
+    clocks = 0.1e-9 + UI * np.arange(10)
+    with pytest.raises(ValueError):
+        lane.crossing_offset([], clocks)
+    with pytest.raises(ValueError):
+        lane.crossing_offset([1e-9], clocks[:1])
+    with pytest.raises(ValueError):
+        lane.crossing_offset([50e-9], clocks)
+
+
+def test_edge_clocks_take_the_edge_taps():
+    delays = [0.3e-9 + k * 250e-12 for k in range(8)]
+    time, taps = tap_waves(delays, cycles=6)
+    edges = lane.edge_clocks(time, taps, 1.8, 2e-9)
+    expected = np.sort(np.concatenate([delays[k] + 2e-9 * np.arange(6) for k in (1, 3, 5, 7)]))
+    assert edges == pytest.approx(expected[(expected >= 2e-9) & (expected < time[-1])], abs=2e-12)
+    with pytest.raises(ValueError):
+        lane.edge_clocks(time, taps, 1.8, 11e-9)
+
+
+def test_model_clocks_from_the_tap_rises():
+    taps = 0.8e-9 + 250e-12 * np.arange(8)
+    edges = lane.model_clocks(taps, 40e-9, 60e-9, origin=0.1e-9)
+    expected = np.sort((0.1e-9 + 2e-9 * np.arange(40)[:, None] + taps[[1, 3, 5, 7]][None, :]).ravel())
+    expected = expected[(expected >= 38e-9) & (expected < 62e-9)]
+    assert edges == pytest.approx(expected, abs=1e-15)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, UI))
+    with pytest.raises(ValueError):
+        lane.model_clocks(taps[:7], 40e-9, 60e-9)
+
+
+def test_lane_eye_needs_enough_bits():
+    with pytest.raises(ValueError):
+        lane.eye_bits(prbs.prbs7(lane.EYE_SETTLE_BITS + 20))
+    compared, settle = lane.eye_bits(prbs.prbs7(360))
+    assert settle == lane.EYE_SETTLE_BITS and len(compared) == 352
+
+
+def write_wrdata(path, time, *columns):
+    np.savetxt(path, np.column_stack([part for column in columns for part in (time, column)]))
+
+
+def agreement_case(tmp_path, shift=0.0, scale=1.0):
+    """A lane run whose sampler inputs are the model's wave SHIFT later and SCALE larger about zero."""
+    from model.channel import waveform
+    from model.figures import Pulse
+
+    step = 20e-12
+    pulse_time = np.arange(0, 6e-9, step)
+    values = np.where(np.abs(pulse_time - 1.5e-9) < UI, 0.4 * (1 + np.cos(np.pi * (pulse_time - 1.5e-9) / UI)), 0.0)
+    pulse = Pulse("long", "long", step, values, -0.4)
+    bits = prbs.prbs7(200)
+    time = np.arange(0, lane.TX_START + len(bits) * UI, step)
+    diff = scale * waveform(pulse, UI, bits, time - shift, start=lane.TX_START)
+    write_wrdata(tmp_path / "lane_long_eye.txt", time, diff)
+    # the edge taps sit on the model's crossings: half a UI after the bits' eye centre
+    taps = np.mod(1.5e-9 + lane.TX_START + UI / 2 - 0.1e-9 + 250e-12 * np.arange(8) - 250e-12, 2e-9)
+    tap_waves_ = [np.where(np.mod(time - 0.1e-9 - tap, 2e-9) < 1e-9, 1.8, 0.0) for tap in taps]
+    write_wrdata(tmp_path / "lane_long_taps.txt", time, *tap_waves_)
+    ctx = types.SimpleNamespace(dir=tmp_path, vdd=1.8)
+    figures = types.SimpleNamespace(pulse=types.SimpleNamespace(ui=UI, pulses={("long", "long"): pulse}))
+    trained = types.SimpleNamespace(mode="long", taps=taps)
+    return ctx, figures, trained, bits
+
+
+def test_model_agreement_of_equal_waves(tmp_path):
+    ctx, figures, trained, bits = agreement_case(tmp_path)
+    result = lane.model_agreement(ctx, figures, trained, "long", bits)
+    assert result["height_gap_pct"] == pytest.approx(0.0, abs=0.5)
+    assert result["width_gap_pct"] == pytest.approx(0.0, abs=0.5)
+    assert result["crossing_gap_ps"] == pytest.approx(0.0, abs=1.0)
+    assert result["crossing_ps"] == pytest.approx(result["model_crossing_ps"], abs=1.0)
+
+
+def test_model_agreement_sign_and_size(tmp_path):
+    ctx, figures, trained, bits = agreement_case(tmp_path, shift=30e-12, scale=1.25)
+    result = lane.model_agreement(ctx, figures, trained, "long", bits)
+    # the transistors cross 30 ps later, so the model is 30 ps early of them
+    assert result["crossing_gap_ps"] == pytest.approx(-30.0, abs=2.0)
+    assert result["crossing_ps"] - result["model_crossing_ps"] == pytest.approx(30.0, abs=2.0)
+    assert result["height_mv"] == pytest.approx(1.25 * result["model_height_mv"], rel=0.01)
+    assert result["height_gap_pct"] == pytest.approx(20.0, abs=0.5)
+    assert result["width_gap_pct"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_model_agreement_fails_without_its_waveforms(tmp_path):
+    ctx, figures, trained, bits = agreement_case(tmp_path)
+    (tmp_path / "lane_long_taps.txt").unlink()
+    with pytest.raises(Exception) as error:
+        lane.model_agreement(ctx, figures, trained, "long", bits)
+    assert isinstance(error.value, (ValueError, lane.spice.SimulationError))

@@ -1,6 +1,6 @@
 import argparse
+import dataclasses
 import hashlib
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -14,6 +14,8 @@ MANIFEST = "circuits.toml"
 CIRCUITS = "circuits"
 PATHS = {kind: FOLDER / f"tt_{kind}.toml" for kind in model_figures.KINDS}
 CORNER, TEMPERATURE = "tt", 27.0
+NOTE = ("Written by python3 -m benches.logic_bench.typical adopt from a block-figure run at tt, 27 C (make",
+        "typical-figures); the logic bench runs on these figures at no corner.")
 
 
 class StaleError(ValueError):
@@ -97,9 +99,10 @@ def load(folder=FOLDER):
     return model_figures.load({kind: Path(folder) / path.name for kind, path in PATHS.items()})
 
 
-def adopt(source, folder=FOLDER, root=ROOT):
-    """Copy the figure files of a block-figure run (SOURCE/KIND.toml, as model.figures.dump_all writes them at tt,
-    27 C) into FOLDER and record the present circuits' hash for each; the list of files written."""
+def adopt(source, folder=FOLDER, root=ROOT, command=None):
+    """Take the figure files of a block-figure run (SOURCE/KIND.toml, as model.figures.dump_all writes them at tt,
+    27 C) into FOLDER, each run named COMMAND where given, and record the present circuits' hash for each; the
+    list of files written."""
     source = Path(source)
     loaded = model_figures.load({kind: source / f"{kind}.toml" for kind in model_figures.KINDS})
     for kind in model_figures.KINDS:
@@ -112,8 +115,11 @@ def adopt(source, folder=FOLDER, root=ROOT):
     written = []
     for kind, path in PATHS.items():
         target = Path(folder) / path.name
-        shutil.copyfile(source / f"{kind}.toml", target)
-        files[target.name] = {"circuits": present, "commit": getattr(loaded, kind).run.commit}
+        part = getattr(loaded, kind)
+        if command:
+            part = dataclasses.replace(part, run=dataclasses.replace(part.run, command=command))
+        model_figures.dump(part, target, note=NOTE)
+        files[target.name] = {"circuits": present, "commit": part.run.commit}
         written.append(target)
     write_manifest(files, folder)
     return written
@@ -136,10 +142,11 @@ def main(argv=None):
     commands.add_parser("check", help="list the figure files measured on other circuits")
     taking = commands.add_parser("adopt", help="take the five figure files of a block-figure run at tt 27 C")
     taking.add_argument("source", help="folder with pulse.toml, rotator.toml, delayline.toml, sampler.toml, supply.toml")
+    taking.add_argument("--command", help="the command of the run, named in each file's [run] table")
     options = parser.parse_args(argv)
     try:
         if options.command == "adopt":
-            for path in adopt(options.source):
+            for path in adopt(options.source, command=options.command):
                 print(f"wrote {path}")
             return 0
         old = stale()
