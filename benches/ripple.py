@@ -1,9 +1,10 @@
 import math
 import sys
 
-from benches.delayline import PERIOD_NS, TAPS, calibrate, delay_line, rotator, rotator_source, tap_loads
-from benches import spacing
+from benches import spacing, training
 from benches.edges import crossings
+from benches.line_curve import measure_line
+from benches.line_deck import PERIOD_NS, TAPS, delay_line, rotator, rotator_source, tap_loads
 from benches.spice import Context, SimulationError, finish, read_wrdata, start
 
 RIPPLE_MVPP = 50
@@ -69,14 +70,28 @@ def worst_code(figures, codes=ROTATOR_CODES):
     return code, figures[code]
 
 
+def line_code(ctx):
+    """The code that the logic's calibration finds on the model of the nominal line.
+
+    The line is measured with the gates of the samplers and the demux on its taps, as the ripple
+    decks load it.
+    """
+    figures = measure_line(ctx, "ripple_line", loads=False)
+    try:
+        found = training.line_codes(ctx.dir / "line_codes", {"nominal": figures})["nominal"]
+    except (training.TrainingError, KeyError) as error:
+        raise SimulationError(f"the logic's calibration on the nominal curve: {error}") from None
+    if not found.done or found.fail_code:
+        raise SimulationError(f"the logic's calibration fails on the nominal curve (fail code {found.fail_code})")
+    return found.code
+
+
 def main():
     try:
         ctx = Context()
         if not rotator_source(ctx):
             raise SimulationError("the ripple bench needs the rotator, the bias and the die phases")
-        # The clock stand-in drives only the first stage, ahead of t1, so it calibrates to the rotator's
-        # code (95 against 95 at tt -40 C, ripple and delayline benches) for less CPU.
-        code = calibrate(ctx, loads=False, with_rotator=False)
+        code = line_code(ctx)
         print(f"ripple with delay-line code {code}, rotator codes "
               + " and ".join(str(each) for each in ROTATOR_CODES), file=sys.stderr)
 

@@ -1,6 +1,9 @@
+import types
+
 import numpy as np
 import pytest
 
+from benches import ripple, training
 from benches.ripple import ROTATOR_CODES, SETTLE_NS, WINDOW_NS, edge_movement, worst_code
 from benches.spice import SimulationError
 
@@ -66,3 +69,25 @@ def test_missing_or_garbled_file_fails(tmp_path):
     np.savetxt(flat, np.column_stack([column for _ in range(8) for column in (time, np.zeros_like(time))]))
     with pytest.raises(SimulationError):
         edge_movement(flat, VDD)
+
+
+def test_the_line_holds_the_code_the_logic_finds_on_its_curve(monkeypatch, tmp_path):
+    ctx = types.SimpleNamespace(dir=tmp_path)
+    asked = {}
+
+    def measure(context, name, seed=None, loads=True):
+        asked.update(name=name, seed=seed, loads=loads)
+        return "curve"
+
+    found = {"nominal": training.LineCode(95, True, 0, 0, 95, [])}
+    monkeypatch.setattr(ripple, "measure_line", measure)
+    monkeypatch.setattr(training, "line_codes", lambda work, lines: found if lines == {"nominal": "curve"} else {})
+    assert ripple.line_code(ctx) == 95
+    # the nominal line, with the gates of the cells on its taps as the ripple decks have
+    assert asked == {"name": "ripple_line", "seed": None, "loads": False}
+    found["nominal"] = training.LineCode(128, False, 2, 0, 128, [])
+    with pytest.raises(SimulationError):
+        ripple.line_code(ctx)
+    monkeypatch.setattr(training, "line_codes", lambda work, lines: {})
+    with pytest.raises(SimulationError):
+        ripple.line_code(ctx)

@@ -8,7 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SLIPS = ROOT / "tests" / "slips"
 PATCHES = sorted(SLIPS.glob("*.patch"))
-OURS = ["words_falling_edge", "measures_doubled", "glitch_no_abs", "demux_tap_delay", "prbs_best_overlap"]
+OURS = ["words_falling_edge", "measures_doubled", "glitch_no_abs", "demux_tap_delay", "prbs_best_overlap",
+        "delayline_code_range"]
 BUG = "Deliberate test bug: "
 CAUGHT = "Caught by: "
 SOURCES = ["benches", "model", "tools", "tests", "circuits"]
