@@ -78,3 +78,8 @@ typical-figures: venv
 	$(TYPICAL_RUN)
 	$(PYTHON) -m benches.logic_bench.typical adopt build/signoff/typical-figures/spec/model/tt/figures \
 		--command "$(TYPICAL_RUN) (make typical-figures, commit $$(git rev-parse --short HEAD))"
+
+# EVERY CODE OF THE DELAY LINE HELD IN TURN, OUTSIDE CI
+.PHONY: delayline-sweep
+delayline-sweep: venv
+	signoff sim signoff/outside/lane.toml delayline_sweep --corner tt,ss,ff --at temp=-40,125 --out build/signoff/delayline-sweep

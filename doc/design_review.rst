@@ -7,7 +7,8 @@ the worst corner, the logic's sequences, the budgets and the CPU time of the lon
 faults that they could show. A second review of the plan added DR-12 and DR-13, and a review of the first
 lane, with the landed netlists, benches and measurement code in hand, added DR-14 to DR-18. DR-19 came
 from the crossed corners, with the findings of a review of its fix, and a review of the corners landing
-added DR-20 to DR-28. The table keeps
+added DR-20 to DR-28. A review of the logic landing, with the logic, its bench, the model's core and the
+repaired delay line in hand, added DR-29 to DR-34. The table keeps
 each finding, the fix taken and what covers it now. "Not yet covered" means that the part it guards is not
 built, and the item stands in ``signoff/pending``.
 
@@ -24,11 +25,12 @@ built, and the item stands in ``signoff/pending``.
      - The rotator code handed to the transistor lane came from cases at ±300 ppm, where the code never
        settles, so each transistor run sampled at a random phase.
      - fatal
-     - A hand-off at 0 ppm that starts as the transistor lane starts. Until the model exists, the lane
-       bench derives the code from the channel's pulse response and the rotator's phase table at its
-       own corner, and prints its own edge-vote balance.
-     - Rows ``prbs_typical`` and ``prbs``, the printed ``vote_balance_*``. The model's hand-off is not yet
-       covered (model not built).
+     - A hand-off at 0 ppm that starts as the transistor lane starts. The lane bench measures the blocks
+       at its own corner, runs the real logic on the model from reset release to READY for each channel
+       (``benches/training.py``), and holds the most frequent rotator code in READY, the delay-line code
+       and the mode that the logic chose. It prints its own edge-vote balance.
+     - Rows ``prbs_typical``, ``prbs``, ``model_height_agreement``, ``model_width_agreement`` and
+       ``crossing_gap``, the printed ``vote_balance_*``.
    * - DR-2
      - The eye budget spent the same corner of the eye twice; at the old 150 mV, 300 ps target a
        36 mV offset left a negative vertical margin.
@@ -231,8 +233,8 @@ built, and the item stands in ``signoff/pending``.
        output to the rail once past the sense threshold, and t9 divided by 16 gives t9_div.
      - The logic's part: the ``logic`` bench's cases with a dead region below a cliff and with a line
        that stops (the watchdog must fire), and the directed watchdog testbench of L-2. The line's
-       part: rows ``delayline_dead_codes_fast`` and ``delayline_dead_codes_slow`` (every code held in
-       turn at ff −40 °C and ss 125 °C), ``delayline_floor_live`` (every sample held at code 0 at
+       part: rows ``delayline_dead_codes_fast`` and ``delayline_dead_codes_slow`` (at ff −40 °C and ss
+       125 °C both starve currents rise at every code, and code 0, the least, passes edges), ``delayline_code_zero_live`` (every sample held at code 0 at
        every condition) and ``delayline_divider``. At the crossed fast corner the repaired line
        passed edges at every code at both temperatures, and every crossed condition passed every
        sample at code 0 but one (``doc/crossed-corners.md``). Still open: at ss −40 °C, locked and
@@ -272,7 +274,8 @@ built, and the item stands in ``signoff/pending``.
      - Rows holding the logic's delay-line code within one code of the transistor detectors' choice
        and the transistor lane's median data crossing within 20 ps of the model's, each from the same
        sampler clock.
-     - Not yet covered: both rows come with the hand-off from the logic to the transistor lane.
+     - Rows ``dl_code_gap`` (delayline bench, six conditions) and ``crossing_gap`` (lane bench, three
+       corners), on the logic's codes.
    * - DR-25
      - The model as planned could not fit CI on a 2-core machine: its block figures cost about 21
        CPU-minutes a corner, and cocotb awaiting every edge of 10\ :sup:`7` bits in twelve cases adds 13 to
@@ -322,6 +325,65 @@ built, and the item stands in ``signoff/pending``.
        budgeted for 26 dB of rejection at 20 MHz, about 100 pF, and a reference filtered near 1 MHz.
      - Not yet covered: the rail is not built, and ``supply_ripple_edges`` stays in
        ``signoff/pending`` with its best figure.
+   * - DR-29
+     - The sequencer calibrated two words after reset release, while the start-up bench puts the
+       starve bias in its band 424 to 800 ns after the supply reaches 95 %. At tt 125 °C the first
+       trial read long on a bias still 5 % low, bit 7 was kept and the bracket check failed.
+     - serious
+     - The sequencer holds RESET for 125 words (1 µs) after reset release, with dl_cal at its reset
+       code, before the first DL_CAL. A restart by the host waits the usual two words.
+     - The ``logic`` bench case ``cal_starve_ramp``, whose line is slow by 1/(1 − exp(−t/151 ns))
+       after reset (0.5 % at 800 ns). On a copy of the RTL without the hold it ends in FAIL with
+       calibration fail code 6 at word 188 (``doc/notes/logic-bias-hold.md``).
+   * - DR-30
+     - The model's delay line was the line from before its repair. The logic calibrated it to code 88,
+       where the repaired line's detectors choose 95 and 98 at tt, a wrap 33 ps short.
+     - serious
+     - The lane and delayline benches measure the blocks at their own corner (``benches/blocks.py``,
+       ``benches/line_curve.py``), the logic trains on those figures (``benches/training.py``), and the
+       transistor benches hold its codes. The logic bench, at no corner, runs on typical figures typed
+       in beside it from a named run, with a hash of ``circuits/`` that a test checks.
+     - Row ``dl_code_gap`` at six conditions, ``clock_spacing`` on the logic's codes, and
+       ``tests/test_delay_curves.py``, which fails when ``circuits/`` changes under the typed-in figures.
+   * - DR-31
+     - The bench's dead-line case could not fail. Its t9 was dead below the crossing, where a dead
+       trial reads long as a live one does, so with the logic's t9 check removed it still passed.
+     - serious
+     - Two cases set from the curve's crossing C, t9 dead at 0 to C − 2 (must calibrate above the dead
+       codes) and at 0 to C + 2 (must end in FAIL with the floor fail code), and every case with a
+       dead region checks the floor it reports.
+     - The ``logic`` bench cases ``cal_t9_dead_below_crossing`` and ``cal_t9_dead_past_crossing``. With
+       the t9 check removed on a copy of the RTL both fail (``doc/notes/logic-dead-cliff-case.md``).
+   * - DR-32
+     - The bench's 80 ps tracking figure took the model's sampling phase, which carries the
+       transmitter's random jitter, the neighbours' supply shift and the tap mismatch that the eye
+       budget already counts, and it read 78.3 ps at typical.
+     - serious
+     - The model gives the CDR's own error for each data sample (the nominal tap instant against the
+       centre of the bit received without random jitter), and the bench holds it at 80 ps as
+       ``track_error_ps`` with the combined error beside it as ``phase_error_ps``.
+     - The ``logic`` bench on typical figures (model): 72.2 ps of own error and 77.9 ps combined
+       (``doc/notes/logic-tracking-own-error.md``). The project row at every corner comes with the
+       model bench's long cases and is not yet covered.
+   * - DR-33
+     - The model's pd_fine read right at any delay, while the circuit's is right only for 8d between
+       about T/2 + c and 3T/2 + c, and its pd_coarse threshold was T + 123 ps against T + 2c. At ff
+       −40 °C a stuck pd_fine failed with another code on the model than on the circuit.
+     - minor
+     - The model's detectors follow the circuit's window, with the capture delay c among the delay
+       line's figures (``doc/notes/model-detector-window.md``). The datasheet splits the delay line's
+       power by part.
+     - ``tests/test_model_clock.py``; the ff −40 °C code-0 case ends in fail code 3 as on the circuit.
+   * - DR-34
+     - The logic cannot close timing as built. A trial of the stock flow left −4.21 ns of setup slack
+       at ss −40 °C 1.60 V on clk125, and hold missed at every corner because clk125 comes from a
+       divider flop and arrives 4.8 to 5.3 ns after clk250.
+     - serious
+     - One clock tree (the 125 MHz logic on clk250 with an enable), the vote spread over the word's
+       two clk250 cycles, the other paths retimed, within the loop delay that holds the tracking
+       budget.
+     - Not yet covered: the logic still divides clk250, and the pre-layout estimate and the flow are
+       not built (``signoff/pending``).
    * - Minor
      - Seven measurement slips passed every test: words read on the falling clk250 edge, the spacing
        figure as max(offset, 3σ) or with ddof=0, the ``abs`` dropped from the demux's launch glitch,
@@ -440,7 +502,7 @@ smaller filter resistance, and added a divide-by-16 of t9 for the logic's line-a
      - fatal
      - A sense inverter and finish devices on each starved output, so that every edge starts from
        the rail (``doc/notes/delayline-dead-codes.md``).
-     - Rows ``delayline_dead_codes_fast``, ``delayline_dead_codes_slow`` and ``delayline_floor_live``
+     - Rows ``delayline_dead_codes_fast``, ``delayline_dead_codes_slow`` and ``delayline_code_zero_live``
        (DR-21 above, with its open case at ss −40 °C).
    * - DL-2
      - The code range was short at both ends: at ss 125 °C code 255 gave 1976.5 ps with seeds locking
@@ -500,3 +562,31 @@ smaller filter resistance, and added a divide-by-16 of t9 for the logic's line-a
        at tt −40 °C against 95.7 ps (``signoff sim signoff/lane.toml ripple --corner tt --at temp=-40``,
        run lead-chk1, schematic), and 126.2 ps at ss −40 °C, the worst condition, against 135.6 ps
        (clean-clone CI run of 9c97a50, schematic).
+
+Found by the trained hand-off
+-----------------------------
+
+Holding the logic's codes on transistors showed one fault that the line's own search had hidden,
+since a search that reads its own detectors never asks pd_coarse at a code the model chose.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H-1
+     - Mismatch seed 102's pd_coarse reads long at its lock codes, from 19 ps below one period at ss
+       −40 °C and from below one period at tt −40 °C, while the nominal's reads long only from about
+       2110 ps. pd_coarse samples t5, whose high time mismatch moves a long way, and the logic's result
+       check needs it short at the code, so on transistors that sample would end in cal_fail. The
+       model's detector takes only a coarse threshold above one period, so the logic passes there.
+     - serious
+     - Not yet fixed. The coarse detector must read short at every sample's lock, or the result check
+       must not depend on it there, and the model's detector must take the measured threshold on
+       either side of one period.
+     - Row ``delayline_coarse_short``, listed in ``signoff/pending`` (delayline bench, runs dl-c and
+       dl-c-ss, schematic).

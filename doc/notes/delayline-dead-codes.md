@@ -55,10 +55,12 @@ its load, so the two inverters of a stage see the same loads.
 against 2004 ps). The line draws about 0.3 mW more, mostly in the middle nodes' sense inverters, which
 a slow ramp crosses.
 
-The delayline bench sweeps every code at ff −40 °C and ss 125 °C, and at the crossed fast corner, and
-prints `dead_codes`; every sample (the nominal and six seeds) ends its walk on code 0, and the bench
-prints how many passed no edge to t9 there (`floor_dead_samples`) and t9's least high time
-(`floor_t9_high_ps`).
+The delayline bench swept every code at ff −40 °C and ss 125 °C, and at the crossed fast corner, and
+printed `dead_codes`; every sample (the nominal and six seeds) ended its walk on code 0, and the bench
+printed how many passed no edge to t9 there and t9's least high time. The sweep has since become its
+own command (`make delayline-sweep`). The bench now shows every code live from the starve currents of
+every code and a hold of code 0, and prints `code_zero_dead_samples` and `code_zero_t9_high_ps`
+(`doc/notes/delayline-short-holds.md`).
 
 ## Still open: short high phases at the slow end
 
