@@ -142,11 +142,11 @@ def main(argv=None):
     commands.add_parser("check", help="list the figure files measured on other circuits")
     taking = commands.add_parser("adopt", help="take the five figure files of a block-figure run at tt 27 C")
     taking.add_argument("source", help="folder with pulse.toml, rotator.toml, delayline.toml, sampler.toml, supply.toml")
-    taking.add_argument("--command", help="the command of the run, named in each file's [run] table")
+    taking.add_argument("--command", dest="run_command", help="the command of the run, named in each file's [run] table")
     options = parser.parse_args(argv)
     try:
         if options.command == "adopt":
-            for path in adopt(options.source, command=options.command):
+            for path in adopt(options.source, command=options.run_command):
                 print(f"wrote {path}")
             return 0
         old = stale()

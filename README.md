@@ -34,21 +34,30 @@ top only wires the blocks.
 | rotator | Current-mode interpolator with 13 units of 40 µA, two RC poles, differential squarer to clk_rot |
 | delayline | Nine stages of two starved inverters, each output finished to the rail past a sense inverter; starve current VGS/R of an NMOS times a DAC of 160 units plus the code (fifteen steered segments and four binary weights); symmetric arbiter detectors for pd_fine and pd_coarse, t9 divided by 16 to t9_div, tap buffers |
 
-The lane bench (`benches/lane.py`) runs at each corner. Its block runs go in parallel: the delay line
-calibrated by its own transistor detectors with the real rotator, samplers and demux on it, the rotator's
-phase table, the sampler's aperture delay, and each channel's pulse response through the termination and
-CTLE, from which it derives the eye centre and picks the rotator code. It then runs the whole transistor
-lane, one ngspice process a channel, 360 PRBS7 bits each, reads the 16-bit words on clk250 and compares
-every data bit received after 40 ns with those sent, at one alignment. It prints its own eight tap
-spacings and counts the die phases' drive into the lane in its energy. The lane's controls are held by
-sources behind 1 kΩ, at the codes that the bench chose.
+The lane is trained on the model and verified on transistors. At each corner the lane bench
+(`benches/lane.py`) measures the blocks through the corner's netlists (`benches/blocks.py`): each
+channel's pulse response at the sampler inputs in both CTLE modes with the samplers as load, the
+rotator's phase for each of the 104 codes, the delay line's eight-stage delay against code in short
+holds (`benches/line_curve.py`), the sampler's resolve time and aperture delay, and the taps' edge
+shift per mV of supply. The real logic then runs on the bit-by-bit model built from those figures,
+from reset release to READY for each channel (`benches/training.py`, cocotb on Icarus), at 0 ppm and
+started as the transistor lane starts. The whole transistor lane holds the codes that the logic
+settled on (the delay-line code, the most frequent rotator code in READY and the mode), carries 360
+PRBS7 bits a channel, one ngspice process a channel, and compares every data bit received after 40 ns
+with those sent, at one alignment. Its eye at the sampler inputs and its median data crossing are
+compared with the model's for the same bits. The lane's controls are held by sources behind 1 kΩ.
+
+The `delayline` bench does the same for the nominal line and six mismatch seeds at six conditions:
+each sample's curve in short holds, the logic's dl_cal on the model of that curve, and a transistor
+hold of the logic's code, where it reads the detectors and measures the eight spacings with the
+samplers and the demux on the taps. No transistor bench searches for a code of its own.
 
 The logic (`rtl/`, SystemVerilog, design note Lane logic) calibrates the delay line, chooses the CTLE
-mode, closes the CDR and checks PRBS. Its bench (`benches/logic.py`, cocotb on Icarus) runs 53 cases of
-the logic in lock-step around the core of the bit-by-bit model (`model/core.py`), which stands in for
-the lane with typical tt figures typed in from named bench runs, and its reset test checks every output
-bit after reset. The model's figures at every corner, and the hand-off of the logic's codes to the
-transistor lane, are not built yet.
+mode, closes the CDR and checks PRBS. Its bench (`benches/logic.py`, cocotb on Icarus) runs 55 cases of
+the logic in lock-step around the model's core (`model/core.py`) on typical figures kept beside the
+bench (`benches/logic_bench/figures/`, from a named run at tt, checked against a hash of `circuits/`),
+and its reset test checks every output bit after reset. The model's long cases (lock from any code,
+10^7 bits a case) are not built yet.
 
 ## Results
 
@@ -131,6 +140,9 @@ make lane        # the transistor lane at tt, with its figures
 | `make results RUN_NAME="..."` | the results tables of this README and the datasheet from `build/signoff/lane` |
 | `make crossed`, `make lane-crossed` | the blocks' benches and the lane at crossed corners, into `doc/crossed-corners.md` |
 | `make logic-seeds` | the logic bench's bring-ups over 32 seed offsets, counting wrong mode choices (outside CI) |
+| `make typical-figures` | the block figures and hand-off at tt 27 °C, adopted as the logic bench's typical figures (outside CI) |
+| `make delayline-sweep` | every delay-line code held in turn at the six conditions (outside CI) |
+| `make delayline-power` | the delay line's power by part at tt 27 °C and −40 °C, at the logic's code (outside CI) |
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges every row of the
 specification table (`signoff/lane.limits.toml`, a locked copy) and the project's own rows from the
