@@ -7,7 +7,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from benches import spice
+from benches import edges, spice
 from benches.edges import crossings
 from benches.lane import (TX_START, UI, code_levels, controls, front_end, lane_instance, rotator_levels,
                           sampler_aperture, without_demux)
@@ -145,13 +145,11 @@ def pulse_from(time, with_bit, base_time, without_bit, launch, length, step):
 
 
 def _wave(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or value.shape != time.shape or time.size < 2:
-        raise BlockError(f"a waveform needs equal 1-D time and values, got {time.shape} and {value.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise BlockError("a waveform holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
+    try:
+        time, value = edges.waveform(time, value)
+    except edges.MeasurementError as error:
+        raise BlockError(str(error)) from None
+    if np.any(np.diff(time) == 0):
         raise BlockError("a waveform's time does not rise")
     return time, value
 

@@ -13,6 +13,7 @@ SWEEP_FILE = "delayline_sweep.csv"
 # curve is the delayline bench's sweep of every code, nominal draw, on the clock stand-in with the
 # gate stand-ins on the taps. The dl2 runs were made on the same circuit with the sweep's earlier
 # holds (3 ns past the settling, not 1 ns) and a 20 ps step, not 40 ps.
+# The commands are those of the delayline bench of that time; the sweep is now make delayline-sweep.
 SIM = "signoff sim signoff/lane.toml delayline"
 RUNS = {
     "tt_-40": (f"DELAYLINE_SWEEP=every {SIM} --corner tt --out build/signoff/dl2-5", "tt", "-40",
