@@ -4,9 +4,9 @@ lemur-rotator is one differential NRZ receiver lane at 2 Gb/s on SKY130, from pa
 placed many times on one die and shares only the die's eight 500 MHz phases. Each lane rotates those phases
 in steps of 1/26 UI, makes its eight sampler clocks in a calibrated delay line and closes a bang-bang CDR in
 logic. The analog lane and the demux are on the schematic with estimated wire loads, and nothing is drawn
-yet. The logic is RTL, tested around the core of the bit-by-bit model with typical figures; it has not
-been through synthesis to cells and routing, and the transistor lane still runs on codes that its bench
-chooses.
+yet. The logic is RTL, tested around the core of the bit-by-bit model; it has not been through synthesis
+to cells and routing. At each corner the logic trains on the model built from the blocks measured
+there, and the transistor lane and the delay line's samples hold the codes that it found.
 
 Unless a line says otherwise, every figure below comes from the CI run named in the README's results
 section (`signoff run signoff/lane.toml`, schematic), at the condition given. "Model" marks a figure of the
@@ -91,14 +91,24 @@ zero.
 | 11 | ELAPSED | r | words since leaving RESET, held in READY and FAIL, saturating |
 | 12 | SCRATCH | rw | 15:0 free |
 
-The `logic` bench closes the logic's loops around the model's core, with the model's typical tt
-figures typed in from named runs: 53 cases, among them bring-up on both channels at ±300 ppm with
-0.3 UIpp of sinusoidal jitter at 1 MHz, lock from start codes spread over all 104, calibration on
-the delay curves that the delayline bench measured, dead lines, stuck detectors and every time-out.
-In the CI run named in the README every case passed, with no output unknown after reset. The worst
-bring-up from reset release to READY took 12.9 µs, the worst lock from the start of LOCK 1.04 µs, and
-the peak tracking error over 2400 READY words a case was 78.3 ps, against the 80 ps budget. A newest
-edge sample reaches the rotator controls 14.4 ns after it is taken, and the oldest 22.0 ns.
+The `logic` bench closes the logic's loops around the model's core on typical figures kept beside the
+bench (`make typical-figures`, a block-figure run at tt 27 °C on the present circuits, checked against
+a hash of `circuits/`): 55 cases, among them bring-up on both channels at ±300 ppm with 0.3 UIpp of
+sinusoidal jitter at 1 MHz, lock from start codes spread over all 104, calibration on the delay curves
+that the delay line's every-code sweep measured at six conditions, a starve bias that rises after
+reset, dead lines, stuck detectors and every time-out. In the CI run named in the README every case
+passed, with no output unknown after reset (model, typical figures):
+
+| Figure | Value |
+|---|---|
+| Bring-up from reset release to READY, worst | 15.1 µs, of which 1 µs is the hold for the starve bias |
+| Lock from the start of LOCK, worst | 1.55 µs |
+| The CDR's own peak tracking error over 2400 READY words a case (`track_error_ps`) | 71.0 ps, against 80 ps |
+| Combined peak phase error, with random jitter, supply shift and tap mismatch (`phase_error_ps`) | 76.1 ps |
+| Newest and oldest edge sample to the first clk_rot edge that it moves | 14.4 and 21.9 ns |
+
+The bring-up exceeds the plan's 12 µs target by the bias hold and a lock window that waits out a slew;
+the specification bounds lock from any code, which the model's long cases will time at every corner.
 These figures are the model's at typical conditions, not the lane's at its corners.
 
 ## Channels and modes
