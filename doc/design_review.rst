@@ -251,10 +251,11 @@ built, and the item stands in ``signoff/pending``.
      - A DAC that steers an off weight into a dummy load, with the upper bits as a thermometer of equal
        segments made of unit devices, so that mismatch cannot reverse a carry.
      - Rows ``delayline_step_transient`` (at most 15 ps), ``delayline_step_max`` (at most 8 ps) and
-       ``delayline_step_min`` (at least 0) at every condition, from a walk after each sample's
-       calibration: one code up, back, one code down, then the nearest carry of the upper bits and
-       the code below it. Only the nearest carry is walked for each sample; the other carries are
-       stepped only by the sweep, on the nominal line.
+       ``delayline_step_min`` (at least 0) at every condition, from each sample's holds at the logic's
+       code: one code up, back and one code down. The carries of the upper bits away from the
+       logic's codes are stepped only by ``make delayline-sweep``, on the nominal line. On the logic's
+       codes ``delayline_step_max`` reads 9.23 ps at ff −40 °C, where the codes lie at the steep end of
+       the curve and at carries of the binary weights; listed in ``signoff/pending``.
    * - DR-23
      - The CDR's tracking budget of ±46 ps was the noise-free figure; with two words of loop delay, the
        select-only word at each octant end and the board trace's crossing spread at ss 125 °C a loop
@@ -312,9 +313,9 @@ built, and the item stands in ``signoff/pending``.
        the crossed fast corner its second fit jumped from 88 to the dead code 38.
      - serious
      - The search fits only settled reads that saw t9 edges and caps a jump at 16 codes.
-     - The tests run the search's control lines in ngspice on fake lines, one of them with a dead
-       region below a weak curve (``doc/notes/delayline-search-dead-region.md``). At the crossed
-       fast corner at 125 °C seed 104 now calibrates to code 116 (run lead-x1, schematic).
+     - No transistor bench searches any more: the logic's dl_cal runs on the model of each sample's
+       curve, and its floor keeps it above a dead region (DR-31). The search and its tests left with
+       it (``doc/notes/delayline-short-holds.md``).
    * - DR-28
      - The planned regulated rail assumed that the line is as sensitive at the rail's voltage as at
        the supply's. The ripple on the edges is in phase with vdd and ranks with headroom (ss −40 °C
@@ -345,6 +346,8 @@ built, and the item stands in ``signoff/pending``.
        in beside it from a named run, with a hash of ``circuits/`` that a test checks.
      - Row ``dl_code_gap`` at six conditions, ``clock_spacing`` on the logic's codes, and
        ``tests/test_delay_curves.py``, which fails when ``circuits/`` changes under the typed-in figures.
+       ``dl_code_gap`` reads 0 or 1 code at five conditions and 2 at ss 125 °C, where near a tie pd_fine
+       keeps the side it read before and the line moves 1.5 ps a code; listed in ``signoff/pending``.
    * - DR-31
      - The bench's dead-line case could not fail. Its t9 was dead below the crossing, where a dead
        trial reads long as a live one does, so with the logic's t9 check removed it still passed.

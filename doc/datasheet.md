@@ -127,13 +127,36 @@ under the 0.7 UI design target and well above the specification's 0.5 UI.
 
 ![Eye, board trace in long mode](eye_long.png) ![Eye, package route in short mode](eye_short.png)
 
-The whole transistor lane carried 360 PRBS7 bits per channel at tt, ss and ff with no error (560 to 568
-bits compared, both channels together, every bit received after 40 ns compared at one alignment), in the
-CI run named below (568 at each corner). A noiseless 568-bit transient proves no error rate. The lane's edge votes lean late
-on the board trace (−0.01 at tt, −0.68 at ss, −0.46 at ff); on the package route, where the crossings are
-narrow, every transition votes late (−1.0). The hand-off from the pulse response therefore sits late of
-the crossings' centre. Sampler aperture delay, measured in the same bench through a tap
-buffer, is 15.5 ps at tt.
+At each corner the lane bench measures the blocks, trains the logic on the model built from them and
+holds its codes in the whole transistor lane. The figures below come from the CI run named in the
+README (schematic for the lane, model for the hand-off).
+
+| Corner | Delay-line code | Rotator code, board / package | Mode, board / package | Bring-up on the model, board / package (µs) |
+|---|---|---|---|---|
+| tt 27 °C | 90 | 0 / 97 | long / short | 13.38 / 9.78 |
+| ss 125 °C | 237 | 97 / 9 | long / short | 15.38 / 9.81 |
+| ff −40 °C | 23 | 8 / 2 | long / short | 10.47 / 9.18 |
+
+The lane carried 360 PRBS7 bits per channel at each corner with no error (560 bits compared, both
+channels together, every bit received after 40 ns compared at one alignment). A noiseless 560-bit
+transient proves no error rate. The eye at the sampler inputs during those runs and the model's eye for
+the same bits agree within 4.8 % in height and width, and the median data crossing from the edge clocks
+within 12.3 ps (rows `model_height_agreement`, `model_width_agreement` and `crossing_gap`).
+
+| Corner | Channel | Eye height, transistors / model (mV) | Eye width, transistors / model (UI) | Crossing gap (ps) | Edge-vote balance |
+|---|---|---|---|---|---|
+| tt 27 °C | board | 661.8 / 661.1 | 0.800 / 0.826 | 3.0 | 0.000 |
+| tt 27 °C | package | 582.2 / 579.8 | 0.926 / 0.920 | | −1.000 |
+| ss 125 °C | board | 752.7 / 732.9 | 0.704 / 0.738 | 12.3 | −0.493 |
+| ss 125 °C | package | 623.0 / 648.6 | 0.926 / 0.918 | | −1.000 |
+| ff −40 °C | board | 551.3 / 571.6 | 0.870 / 0.872 | 0.7 | −0.486 |
+| ff −40 °C | package | 525.8 / 526.5 | 0.926 / 0.924 | | −0.972 |
+
+The crossing gap is printed for the worse channel of each corner. Most of it at ss is the samplers'
+kickback, which the transistor CTLE output carries and the superposed pulses cancel
+(`doc/notes/lane-crossing-gap-kickback.md`). The handed-off rotator code is the most frequent code of a
+dithering loop, so on the package route, whose crossings are narrow, the edge samplers sit a few ps
+after the crossings and every transition votes late in a noiseless run.
 
 ## Delay line
 
@@ -157,47 +180,86 @@ stand-in in scratch decks, `doc/notes/delayline-carry-glitch.md`), against the
 t9_div is tap 9 divided by 16 in four toggle flops. It changes on every eighth rise of tap 9 and holds
 while the line passes no edge, so the logic takes a change of t9_div as its sign that the line is alive.
 
-The `delayline` bench checks the line for calibration at each condition. After each of its seven
-samples has calibrated, it steps one code up, back and one code down, then to the nearest carry of the
-upper bits and one code below it, and finally holds code 0. At ff −40 °C and ss 125 °C, the fastest and
-the slowest condition, it also holds every code in turn from 255 down to 0 on the nominal line. Its rows
-(`delayline_*` in the figures table below) count the codes that pass no edge to tap 9, the samples dead
-at code 0 and the divider's miscounts, and bound the tap error after a step of one code at 15 ps and
-the settled step a code between 0 and 8 ps.
+The `delayline` bench verifies the line at each of the six conditions on the codes that the logic
+finds. It measures the eight-stage delay of the nominal line and six mismatch seeds against code in
+short holds, coarse over the whole range and fine near the crossing of one period, with the rotator
+driving the line and the samplers and the demux on its taps. The logic's dl_cal then runs on the model
+of each sample's own curve, and each sample holds its code on transistors, one code up, back and one
+code down, where the bench reads the detectors, measures the spacings and duties, and takes the tap
+error after each step and the settled step a code. One more run holds every code for 8 ns on the line
+alone and shows both starve currents rising at every code, so code 0, the least current, is the
+longest line, and a hold of code 0 shows whether it passes edges to tap 9. Its rows (`delayline_*`,
+`dl_code_gap` and `clock_spacing` in the figures table below) bound the logic's code within one code of
+the transistor detectors' flip, the spacings, the tap error after a step of one code at 15 ps and the
+settled step a code between 0 and 8 ps, and count the dead codes, the samples dead at code 0, the
+samples whose pd_coarse reads long at the logic's code, and the divider's miscounts.
 
 <!-- delayline: figures from the runs named here -->
-From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 80.7 minutes of wall time and 593.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, schematic: the nominal sample's calibrated code, the codes that the seven samples chose, the starve bias's settling time constant after a step of one code (worst of seven), the line's power for the nominal at its code (line, taps, detectors and divider), and the least high time of tap 9 over the samples held at code 0.
+From the CI run named in the README, schematic: the logic's code for the nominal and over the seven
+samples, the largest gap between the logic's code and the transistor detectors' flip, the starve
+bias's settling time constant from the curve's holds (worst of seven), the line's power for the
+nominal at its code (line, taps, detectors and divider, two periods), and the least high time of tap 9
+over the samples held at code 0.
 
-| Condition | Nominal code | Codes over seven samples | Settling (ns) | Power (mW) | Least tap 9 high time at code 0 (ps) | Samples dead at code 0 |
-|---|---|---|---|---|---|---|
-| tt -40 °C | 95 | 82 to 98 | 5.11 | 3.756 | 835.4 | 0 |
-| tt 125 °C | 98 | 88 to 99 | 4.20 | 3.615 | 828.7 | 0 |
-| ss -40 °C | 210 | 191 to 213 | 5.13 | 3.484 | — | 1 |
-| ss 125 °C | 236 | 218 to 236 | 5.67 | 3.282 | 623.4 | 0 |
-| ff -40 °C | 23 | 14 to 25 | 3.80 | 4.241 | 902.9 | 0 |
-| ff 125 °C | 46 | 38 to 47 | 5.52 | 4.340 | 892.7 | 0 |
+| Condition | Nominal code | Codes over seven samples | Code gap | Settling (ns) | Power (mW) | Least tap 9 high time at code 0 (ps) | Samples dead at code 0 |
+|---|---|---|---|---|---|---|---|
+| tt −40 °C | 95 | 83 to 98 | 0 | 2.52 | 3.753 | 836.0 | 0 |
+| tt 125 °C | 98 | 88 to 99 | 1 | 3.97 | 3.617 | 828.6 | 0 |
+| ss −40 °C | 210 | 192 to 213 | 0 | 2.79 | 3.491 | — | 1 |
+| ss 125 °C | 237 | 219 to 237 | 2 | 4.08 | 3.295 | 621.8 | 0 |
+| ff −40 °C | 23 | 15 to 25 | 1 | 2.42 | 4.271 | 901.7 | 0 |
+| ff 125 °C | 46 | 38 to 48 | 1 | 3.49 | 4.318 | 893.4 | 0 |
 <!-- delayline end -->
 
-The codes leave 14 codes of range below the fastest sample (ff −40 °C) and 19 above the slowest (ss
-125 °C). At ss −40 °C mismatch seed 105 passes no edge to tap 9 at code 0, and the bench then prints no
-least high time: at the slow corners the line at code 0 needs its input high for about 800 ps, and that
-seed's clk_rot is high for about 40 % of the period (`doc/notes/delayline-dead-codes.md`; listed in
-`signoff/pending`). The delayline runs dl2-1, dl2-2, dl2-3 and dl2-5 before that CI run, made with the
-bench's earlier walk, gave the same codes, settling and power.
+The codes leave 15 codes of range below the fastest sample (ff −40 °C) and 18 above the slowest (ss
+125 °C). Three rows miss and are listed in `signoff/pending`. At ss −40 °C mismatch seed 105 passes
+edges only to tap 8 at code 0, because the line at code 0 of the slow corners needs its input high for
+about 800 ps and that seed's clk_rot is high for about 40 % of the period
+(`doc/notes/delayline-dead-codes.md`). At ss 125 °C the logic's code lies two codes above the
+transistor detectors' flip for seeds 101 and 105, because near a tie pd_fine keeps the side it read
+before and the curve's fine holds approach the crossing from below, while the line moves only 1.5 ps a
+code there. At ff −40 °C the settled step a code reaches 9.23 ps, where the logic's codes (15 to 25)
+lie at the steep end of the curve and at carries of the DAC's binary weights. Seed 102's pd_coarse
+reads long at its code at tt −40 °C and at ss at both ends (design review, H-1).
+
+The line's power by part, at the logic's code with the rotator driving it and the samplers and demux on
+its taps, averaged over 16 periods (`make delayline-power`, runs d-power-tt27 and d-power-tt-40 on the
+working tree before commit 0d2b67c, schematic):
+
+| Part | tt 27 °C (mW) | tt −40 °C (mW) |
+|---|---|---|
+| Starved stages with their finish and sense devices | 1.277 | 1.217 |
+| Reference loop | 0.047 | 0.052 |
+| Reference output mirror and the DAC's reference diode | 0.279 | 0.308 |
+| DAC (base weight, sum and spill diodes) | 0.904 | 0.986 |
+| Mirror into the NMOS starve diode | 0.539 | 0.592 |
+| Segment and bit decode | 0.000 | 0.000 |
+| Detectors and capture delay | 0.155 | 0.134 |
+| t9 divider | 0.063 | 0.061 |
+| Tap drivers | 0.415 | 0.404 |
+| Total | 3.679 | 3.752 |
+
+The bias path (reference, its output mirror, the DAC and the NMOS mirror) takes 48 % of the line at
+27 °C and 52 % at −40 °C. It carries three times its first current, which shortens the holds of the
+benches more than the logic needs, since a calibration step holds 144 ns against a settling time
+constant of 4 ns at most (design review, DR-33).
+
+The every-code transient sweep (`make delayline-sweep`, each code held in turn from 255 down on the
+nominal line with the clock stand-in) last ran in full in the clean-clone CI run of 9c97a50 on the same
+circuits, at ff −40 °C and ss 125 °C, and found no code that passes no edge to tap 9 (schematic). As its
+own command it has been run only on seven codes at ss 125 °C.
 
 ## Clock spacing
 
-The delay line is calibrated by its own phase detectors and then measured with the rotator as its
-source and the eight samplers and the demux on its taps. The `delayline` bench does this for the
-nominal sample and six fixed mismatch seeds, each calibrating itself, and judges each of the eight
-spacings (the wrap from t8 to the next t1 included) as the larger of its nominal and mean offset from
-250 ps plus three standard deviations over the seeds. The worst spacing is the figure of row
-`clock_spacing`: 11.3 to 17.3 ps over the six conditions in the CI run named below (schematic), worst
-at ff −40 °C (the wrap spacing, nominal 247.5 ps, sigma 4.3 ps over the seeds). Before the detectors' capture was
-moved later (design review, DR-19) the wrap carried the detectors' offset, 266 ps at ss 125 °C, and the
-figure reached 29.7 ps there. The lane bench prints its own eight spacings from its PRBS runs, at the
-code its own sample chose (worst spacing 2.3 ps off 250 ps at tt, 3.8 ps at ss and 3.6 ps at ff, the
-worse of both channels).
+Each sample of the delay line holds the code that the logic found on the model of its own curve and is
+measured with the rotator as its source and the eight samplers and the demux on its taps. The
+`delayline` bench does this for the nominal sample and six fixed mismatch seeds, and judges each of
+the eight spacings (the wrap from t8 to the next t1 included) as the larger of its nominal and mean
+offset from 250 ps plus three standard deviations over the seeds. The worst spacing is the figure of
+row `clock_spacing`: 10.4 to 17.3 ps over the six conditions in the CI run named in the README
+(schematic), worst at ss 125 °C. The lane bench prints its own eight spacings from its PRBS runs at the
+logic's code (worst spacing 2.3 ps off 250 ps at tt, 5.0 ps at ss and 2.9 ps at ff, the worse of both
+channels).
 
 The clocks' duty is held to what the clocked cells need rather than to 50 %. The `duty` bench runs the
 sampler and the demux flops from one tap clock at 2 ns with its duty stepped, and finds the least and
@@ -206,8 +268,8 @@ needs the most (22.4 to 67.9 % at ss −40 °C), so the rows hold clk_rot and ev
 follows the mismatch seed, because the squarer's rising and falling edges take different paths, and
 ngspice draws mismatch in netlist order, so a seed's duty is compared only within one netlist. The
 rotator bench prints clk_rot's duty over six seeds at code 0, and the delayline bench the taps' duty
-over its seven samples at their calibrated codes (clk_rot 42.8 to 52.8 % and the taps 41.3 to 51.6 % over the six conditions, in the CI run named in
-the README, schematic).
+over its seven samples at the logic's codes (clk_rot 42.8 to 52.8 % and the taps 41.4 to 51.6 % over
+the six conditions, in the CI run named in the README, schematic).
 
 ## Supply ripple
 
