@@ -62,7 +62,7 @@ and its reset test checks every output bit after reset. The model's long cases (
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 80.7 minutes of wall time and 593.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 5769b5b (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 32.8 minutes of wall time and 241.1 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME
 | Smallest rotator step over 104 codes (monotonic when not negative) | at least 0 | 14.766 | ps | ff temp=-40 | 14.766 | 18.52 | met on the schematic |
 | Largest rotator step over 104 codes | at most 38 | 22.794 | ps | ff temp=-40 | 20.667 | 22.794 | met on the schematic |
 | Rotator integral nonlinearity over 104 codes | at most 16 | 1.283 | deg | ff temp=-40 | 0.343 | 1.283 | met on the schematic |
-| Sampler clock spacing error from 250 ps after calibration | at most 30 | 17.3 | ps | ff temp=-40 | 11.3 | 17.3 | met on the schematic |
+| Sampler clock spacing error from 250 ps after calibration | at most 30 | 17.28 | ps | ss temp=125 | 10.36 | 17.28 | met on the schematic |
 | Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 126.22 | ps | ss temp=-40 | 21.6 | 126.22 | missed on the schematic |
 | Sampler edge movement under ripple, stretch | at most 35 | 126.22 | ps | ss temp=-40 | 21.6 | 126.22 | missed on the schematic (stretch) |
 | Model: lock from any rotator code, worst case, both channels, +-300 ppm, SJ and supply noise | at most 20 |  | us |  |  |  | not measured |
@@ -88,16 +88,18 @@ From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME
 | Model: bits compared after lock in the shortest case | at least 1e+07 |  |  |  |  |  | not measured |
 | Transistor lane: PRBS7 bit errors, both channels in their modes, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor lane: PRBS7 bit errors, both channels in their modes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Transistor lane: bits compared, both channels together | at least 500 | 560 |  | ss | 560 | 568 | met on the schematic |
-| Eye height, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
-| Eye width, model against transistors, worst channel | at most 20 |  | % |  |  |  | not measured |
-| Energy per bit of the whole transistor lane | at most 15 | 6.808 | pJ/bit | tt | 6.808 | 6.808 | met on the schematic |
-| Energy per bit, stretch | at most 10 | 6.808 | pJ/bit | tt | 6.808 | 6.808 | met on the schematic (stretch) |
+| Transistor lane: bits compared, both channels together | at least 500 | 560 |  | tt | 560 | 560 | met on the schematic |
+| Eye height, model against transistors, worst channel | at most 20 | 4.12 | % | ss | 0.41 | 4.12 | met on the schematic |
+| Eye width, model against transistors, worst channel | at most 20 | 4.83 | % | ss | 0.23 | 4.83 | met on the schematic |
+| Energy per bit of the whole transistor lane | at most 15 | 6.807 | pJ/bit | tt | 6.807 | 6.807 | met on the schematic |
+| Energy per bit, stretch | at most 10 | 6.807 | pJ/bit | tt | 6.807 | 6.807 | met on the schematic (stretch) |
 | Logic: failed cases of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic: outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic after routing: worst setup or hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Logic after routing: worst setup or hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Logic after routing: DRC, antenna and unrouted-net violations | at most 0 |  |  |  |  |  | not measured |
+| Delay line: the logic's code on the model of each sample's curve against the code at which its transistor detectors flip, worst of seven samples | at most 1 | 2 |  | ss temp=125 | 0 | 2 | missed on the schematic |
+| Transistor lane: median data crossing against the model's, each from its own sampler clock, worst channel | at most 20 | 12.29 | ps | ss | 0.16 | 12.29 | met on the schematic |
 | Demux: wrong bits against the sampler pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Demux: wrong bits with each sample held only 0.2 ns either side of its capture edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Demux: bits compared | at least 256 | 272 |  | tt | 272 | 272 | met on the schematic |
@@ -108,15 +110,16 @@ From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME
 | Start-up: supply at 95 % until every bias current stays within 2 % and every reference current within 0.5 % of its operating point, worst of both ramps | at most 1000 | 799.77 | ns | ss temp=125 | 424.37 | 799.77 | met on the schematic |
 | Rotator: least clk_rot duty over six mismatch seeds at code 0 | at least 23 | 42.767 | % | ss temp=-40 | 42.767 | 47.535 | met on the schematic |
 | Rotator: greatest clk_rot duty over six mismatch seeds at code 0 | at most 67 | 52.762 | % | ss temp=-40 | 51.567 | 52.762 | met on the schematic |
-| Delay line: least duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at least 23 | 41.33 | % | ss temp=-40 | 41.33 | 45.86 | met on the schematic |
-| Delay line: greatest duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at most 67 | 51.62 | % | ss temp=-40 | 50.35 | 51.62 | met on the schematic |
-| Delay line: codes of 256 that pass no edge to t9, nominal, each held in turn from code 255 down | at most 0 | 0 |  | ff temp=-40 | 0 | 0 | met on the schematic |
-| Delay line: codes of 256 that pass no edge to t9, nominal, each held in turn from code 255 down | at most 0 | 0 |  | ss temp=125 | 0 | 0 | met on the schematic |
-| Delay line: samples of seven (nominal and six seeds) that pass no edge to t9 at code 0 | at most 0 | 1 |  | ss temp=-40 | 0 | 1 | missed on the schematic |
+| Delay line: least duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at least 23 | 41.35 | % | ss temp=-40 | 41.35 | 45.84 | met on the schematic |
+| Delay line: greatest duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at most 67 | 51.63 | % | ss temp=-40 | 50.37 | 51.63 | met on the schematic |
+| Delay line: codes of 256 that pass no edge to t9, nominal (both starve currents rise at every code, and code 0, the least, passes edges) | at most 0 | 0 |  | ff temp=-40 | 0 | 0 | met on the schematic |
+| Delay line: codes of 256 that pass no edge to t9, nominal (both starve currents rise at every code, and code 0, the least, passes edges) | at most 0 | 0 |  | ss temp=125 | 0 | 0 | met on the schematic |
+| Delay line: samples of seven (nominal and six seeds) that pass no edge to t9 at code 0, or whose t9 pulses still narrow after 30 ns there | at most 0 | 1 |  | ss temp=-40 | 0 | 1 | missed on the schematic |
+| Delay line: samples of seven whose pd_coarse reads long at the logic's code, where the logic's result check needs it short | at most 0 | 1 |  | tt temp=-40 | 0 | 1 | missed on the schematic |
 | Delay line: spans between changes of t9_div that do not hold exactly eight rises of t9, over every run of the bench | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic |
-| Delay line: largest tap error after a step of one code either way from the calibrated code, over seven samples | at most 15 | 4.74 | ps | tt temp=-40 | 1.45 | 4.74 | met on the schematic |
-| Delay line: largest settled step of the eight-stage delay a code, codes near each sample's lock | at most 8 | 7.88 | ps | ff temp=-40 | 2.14 | 7.88 | met on the schematic |
-| Delay line: least settled step of the eight-stage delay a code, codes near each sample's lock (monotonic when not negative) | at least 0 | 1.01 | ps | ss temp=125 | 1.01 | 5.24 | met on the schematic |
+| Delay line: largest tap error after a step of one code either way from the calibrated code, over seven samples | at most 15 | 5.51 | ps | ff temp=-40 | 0.29 | 5.51 | met on the schematic |
+| Delay line: largest settled step of the eight-stage delay a code, codes near each sample's lock | at most 8 | 9.23 | ps | ff temp=-40 | 1.95 | 9.23 | missed on the schematic |
+| Delay line: least settled step of the eight-stage delay a code, codes near each sample's lock (monotonic when not negative) | at least 0 | 1.02 | ps | ss temp=125 | 1.02 | 5.7 | met on the schematic |
 | Clocked cells: least tap duty at 2 ns that the sampler and the demux flops work at, plus 100 ps of high time | at most 23 | 22.44 | % | ss temp=-40 | 21.9 | 22.44 | met on the schematic |
 | Clocked cells: greatest tap duty at 2 ns that the sampler and the demux flops work at, less 100 ps of low time | at least 67 | 67.94 | % | ss temp=-40 | 67.94 | 73.13 | met on the schematic |
 <!-- results end -->
@@ -161,26 +164,24 @@ figure, or ngspice's analysis time for a deck). The whole run's figures come fro
 .ci/run`, and the history of CI's time is in `doc/notes/ci-budget.md`.
 
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
-From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 80.7 minutes of wall time and 593.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
-
 | Bench | Runs | CPU minutes | Largest run (minutes) |
 |---|---|---|---|
-| delayline | 6 | 348.3 | 104.0 |
-| lane | 3 | 100.5 | 41.8 |
-| ripple | 6 | 74.6 | 14.3 |
-| startup | 6 | 19.5 | 3.5 |
-| demux | 3 | 14.5 | 5.0 |
-| rotator | 6 | 9.5 | 1.9 |
-| eye | 6 | 7.0 | 1.9 |
-| duty | 2 | 5.0 | 2.6 |
-| offset | 30 | 3.9 | 0.2 |
-| logic (fault logic_select_with_step) | 1 | 3.0 | 3.0 |
-| logic | 1 | 2.7 | 2.7 |
-| sampler | 6 | 0.2 | 0.1 |
+| delayline | 6 | 159.9 | 31.7 |
+| lane | 3 | 39.2 | 15.5 |
+| ripple | 6 | 20.2 | 3.6 |
+| startup | 6 | 4.8 | 0.8 |
+| demux | 3 | 3.7 | 1.3 |
+| rotator | 6 | 3.4 | 0.6 |
+| eye | 6 | 2.0 | 0.5 |
+| duty | 2 | 1.7 | 0.9 |
+| offset | 30 | 1.6 | 0.1 |
+| logic | 1 | 1.2 | 1.2 |
+| logic (fault logic_select_with_step) | 1 | 1.2 | 1.2 |
+| sampler | 6 | 0.1 | 0.0 |
 | channel | 1 | 0.1 | 0.1 |
-| ctle | 6 | 0.1 | 0.0 |
-| ctle (fault ctle_switch_gate_vdd) | 6 | 0.1 | 0.1 |
-| all benches | 89 | 589.0 | |
+| ctle | 6 | 0.0 | 0.0 |
+| ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
+| all benches | 89 | 239.1 | |
 <!-- cpu end -->
 
 ## Layout of the repository

@@ -134,25 +134,25 @@ README (schematic for the lane, model for the hand-off).
 | Corner | Delay-line code | Rotator code, board / package | Mode, board / package | Bring-up on the model, board / package (µs) |
 |---|---|---|---|---|
 | tt 27 °C | 90 | 0 / 97 | long / short | 13.38 / 9.78 |
-| ss 125 °C | 237 | 97 / 9 | long / short | 15.38 / 9.81 |
-| ff −40 °C | 23 | 8 / 2 | long / short | 10.47 / 9.18 |
+| ss 125 °C | 237 | 97 / 9 | long / short | 14.30 / 11.24 |
+| ff −40 °C | 23 | 8 / 2 | long / short | 11.32 / 9.18 |
 
 The lane carried 360 PRBS7 bits per channel at each corner with no error (560 bits compared, both
 channels together, every bit received after 40 ns compared at one alignment). A noiseless 560-bit
 transient proves no error rate. The eye at the sampler inputs during those runs and the model's eye for
-the same bits agree within 4.8 % in height and width, and the median data crossing from the edge clocks
+the same bits agree within 4.9 % in height and width, and the median data crossing from the edge clocks
 within 12.3 ps (rows `model_height_agreement`, `model_width_agreement` and `crossing_gap`).
 
 | Corner | Channel | Eye height, transistors / model (mV) | Eye width, transistors / model (UI) | Crossing gap (ps) | Edge-vote balance |
 |---|---|---|---|---|---|
 | tt 27 °C | board | 661.8 / 661.1 | 0.800 / 0.826 | 3.0 | 0.000 |
-| tt 27 °C | package | 582.2 / 579.8 | 0.926 / 0.920 | | −1.000 |
+| tt 27 °C | package | 582.2 / 579.8 | 0.926 / 0.920 | 1.9 | −1.000 |
 | ss 125 °C | board | 752.7 / 732.9 | 0.704 / 0.738 | 12.3 | −0.493 |
-| ss 125 °C | package | 623.0 / 648.6 | 0.926 / 0.918 | | −1.000 |
-| ff −40 °C | board | 551.3 / 571.6 | 0.870 / 0.872 | 0.7 | −0.486 |
-| ff −40 °C | package | 525.8 / 526.5 | 0.926 / 0.924 | | −0.972 |
+| ss 125 °C | package | 623.0 / 648.6 | 0.926 / 0.918 | 2.0 | −1.000 |
+| ff −40 °C | board | 551.3 / 571.6 | 0.870 / 0.872 | 0.2 | −0.486 |
+| ff −40 °C | package | 525.8 / 526.5 | 0.926 / 0.924 | 0.1 | −0.972 |
 
-The crossing gap is printed for the worse channel of each corner. Most of it at ss is the samplers'
+The crossing gap is the size of the difference, model against transistors. Most of it at ss is the samplers'
 kickback, which the transistor CTLE output carries and the superposed pulses cancel
 (`doc/notes/lane-crossing-gap-kickback.md`). The handed-off rotator code is the most frequent code of a
 dithering loop, so on the package route, whose crossings are narrow, the edge samplers sit a few ps
@@ -275,11 +275,11 @@ the six conditions, in the CI run named in the README, schematic).
 
 With 50 mVpp at 20 MHz on the supply, the sampler edges move 21.6 to 126.2 ps peak to peak over the six
 conditions in the CI run named in the README (schematic), worst at ss −40 °C, at rotator code 0 and at
-the mid-octant code 6 (the worse of both is the figure). This misses the specification's 70 ps at tt
-−40 °C (92.1 ps) and at ss at both ends (126.2 and 94.4 ps). The repaired delay line's faster bias cost
-nothing here: before it the same bench read 18.7 to 135.6 ps (CI run of 544acd9). The delay line's starve current
-follows the supply through its reference's PMOS sense load and through the capacitance of its bias
-nodes (design review, DR-15), and the row is listed in `signoff/pending` with its best figure.
+the mid-octant code 6 (the worse of both is the figure), with the line at the code that the logic finds
+on its model. This misses the specification's 70 ps at tt −40 °C (92.1 ps) and at ss at both ends
+(126.2 and 94.5 ps). The delay line's starve current follows the supply through its reference's PMOS
+sense load and through the capacitance of its bias nodes (design review, DR-15), and the row is listed
+in `signoff/pending` with its best figure.
 
 ## Start-up
 
@@ -315,7 +315,7 @@ tables, with the command of each run, are in `crossed-corners.md`.
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
-From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 80.7 minutes of wall time and 593.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 5769b5b (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 32.8 minutes of wall time and 241.1 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -332,16 +332,20 @@ From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME
 | rotator_monotonic | ps | 17.66 | 17.98 | 17.79 | 18.52 | 14.77 | 17.2 |  |  |  |  |
 | rotator_max_step | ps | 22 | 20.67 | 21.21 | 21.39 | 22.79 | 21.77 |  |  |  |  |
 | rotator_inl | deg | 0.79 | 0.513 | 0.569 | 0.343 | 1.283 | 0.766 |  |  |  |  |
-| clock_spacing | ps | 13.82 | 14.9 | 13.59 | 16.01 | 17.3 | 11.3 |  |  |  |  |
-| supply_ripple_edges | ps | 92.14 | 56.11 | 126.2 | 94.41 | 61.41 | 21.6 |  |  |  |  |
-| supply_ripple_edges_stretch | ps | 92.14 | 56.11 | 126.2 | 94.41 | 61.41 | 21.6 |  |  |  |  |
+| clock_spacing | ps | 12.3 | 13.53 | 16.23 | 17.28 | 10.81 | 10.36 |  |  |  |  |
+| supply_ripple_edges | ps | 92.14 | 56.11 | 126.2 | 94.48 | 61.39 | 21.6 |  |  |  |  |
+| supply_ripple_edges_stretch | ps | 92.14 | 56.11 | 126.2 | 94.48 | 61.39 | 21.6 |  |  |  |  |
 | prbs_typical |  |  |  |  |  |  |  | 0 |  |  |  |
 | prbs |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
-| prbs_bits |  |  |  |  |  |  |  | 568 | 560 | 568 |  |
-| energy | pJ/bit |  |  |  |  |  |  | 6.808 |  |  |  |
-| energy_stretch | pJ/bit |  |  |  |  |  |  | 6.808 |  |  |  |
+| prbs_bits |  |  |  |  |  |  |  | 560 | 560 | 560 |  |
+| model_height_agreement | % |  |  |  |  |  |  | 0.41 | 4.12 | 3.69 |  |
+| model_width_agreement | % |  |  |  |  |  |  | 3.25 | 4.83 | 0.23 |  |
+| energy | pJ/bit |  |  |  |  |  |  | 6.807 |  |  |  |
+| energy_stretch | pJ/bit |  |  |  |  |  |  | 6.807 |  |  |  |
 | logic_bench |  |  |  |  |  |  |  | 0 |  |  |  |
 | logic_reset |  |  |  |  |  |  |  | 0 |  |  |  |
+| dl_code_gap |  | 0 | 1 | 0 | 2 | 1 | 1 |  |  |  |  |
+| crossing_gap | ps |  |  |  |  |  |  | 3 | 12.29 | 0.16 |  |
 | demux_errors |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_window |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_bits |  |  |  |  |  |  |  | 272 | 272 | 272 |  |
@@ -352,15 +356,16 @@ From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME
 | startup_settle | ns | 551.2 | 596.7 | 750.5 | 799.8 | 424.4 | 461.9 |  |  |  |  |
 | clk_rot_duty_low | % | 45.05 | 46 | 42.77 | 43.94 | 46.89 | 47.53 |  |  |  |  |
 | clk_rot_duty_high | % | 52.07 | 51.78 | 52.76 | 52.07 | 51.57 | 51.59 |  |  |  |  |
-| tap_duty_low | % | 43.54 | 44.57 | 41.33 | 43.18 | 45.32 | 45.86 |  |  |  |  |
-| tap_duty_high | % | 51.05 | 50.62 | 51.62 | 51.04 | 50.57 | 50.35 |  |  |  |  |
+| tap_duty_low | % | 43.54 | 44.56 | 41.35 | 43.19 | 45.36 | 45.84 |  |  |  |  |
+| tap_duty_high | % | 51.08 | 50.63 | 51.63 | 51.06 | 50.52 | 50.37 |  |  |  |  |
 | delayline_dead_codes_fast |  |  |  |  |  | 0 |  |  |  |  |  |
 | delayline_dead_codes_slow |  |  |  |  | 0 |  |  |  |  |  |  |
-| delayline_floor_live |  | 0 | 0 | 1 | 0 | 0 | 0 |  |  |  |  |
+| delayline_code_zero_live |  | 0 | 0 | 1 | 0 | 0 | 0 |  |  |  |  |
+| delayline_coarse_short |  | 1 | 0 | 1 | 1 | 0 | 0 |  |  |  |  |
 | delayline_divider |  | 0 | 0 | 0 | 0 | 0 | 0 |  |  |  |  |
-| delayline_step_transient | ps | 4.74 | 1.83 | 2.09 | 2.16 | 4.39 | 1.45 |  |  |  |  |
-| delayline_step_max | ps | 5.12 | 4.13 | 3.78 | 2.14 | 7.88 | 6.68 |  |  |  |  |
-| delayline_step_min | ps | 2.85 | 2.68 | 1.99 | 1.01 | 5.24 | 4.2 |  |  |  |  |
+| delayline_step_transient | ps | 1.27 | 0.9 | 0.59 | 0.4 | 5.51 | 0.29 |  |  |  |  |
+| delayline_step_max | ps | 5.23 | 4.6 | 3.03 | 1.95 | 9.23 | 6.83 |  |  |  |  |
+| delayline_step_min | ps | 3.25 | 2.87 | 2.09 | 1.02 | 5.7 | 5.22 |  |  |  |  |
 | duty_need_floor | % |  |  | 22.44 | 21.9 |  |  |  |  |  |  |
 | duty_need_ceiling | % |  |  | 67.94 | 73.13 |  |  |  |  |  |  |
 | sampler_offset | mV |  |  |  |  |  |  |  |  |  | -23.35 (tt, 3sigma of 30 samples); 21.25 (tt, 3sigma of 30 samples) |
@@ -381,19 +386,17 @@ and mode controls, which the logic's outputs will be and which hold still in the
 and channel, and the die's phase generation and distribution up to the lane's phase inputs.
 
 <!-- power: written by tools/results.py from the lane bench's log at tt -->
-From the clean-clone CI run of commit 9c97a50 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 80.7 minutes of wall time and 593.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the logic rows stand on the RTL around the model's core with typical figures.
-
 | Block | Power at tt (mW) |
 |---|---|
 | rx_term | 0.044 |
 | bias | 0.275 |
 | ctle | 6.737 |
 | sampler | 0.407 |
-| demux | 0.588 |
+| demux | 0.584 |
 | rotator | 1.668 |
-| delayline | 3.680 |
+| delayline | 3.679 |
 | phase_drive | 0.219 |
-| total | 13.618 |
+| total | 13.613 |
 <!-- power end -->
 
 ## Open items

@@ -120,3 +120,11 @@ delay line's decks, so they were given 100 minutes. That of 9c97a50 took 80.7 mi
 CPU-minutes (delayline 348.3, lane 100.5, ripple 74.6), and on a 2-core machine it would not have finished
 within CI's 120 minutes. The lane bench took 15 to 27 minutes of wall time a corner there and the delayline
 bench up to 73 minutes a condition.
+
+## The line on the logic's codes
+
+With the search, the walk and the every-code sweep out of CI, each delayline condition measures seven
+curves in short holds and holds seven codes, and the lane bench measures its blocks and trains the
+logic before its two PRBS runs. The clean-clone CI run of 5769b5b, with no other work on the machine,
+took 32.8 minutes and 241.1 CPU-minutes: delayline 159.9 (23 to 32 a condition), lane 39.2 (11 to 15 a
+corner), ripple 20.2. The largest single run, the delayline bench at ff −40 °C, took 31.7 CPU-minutes.
