@@ -216,8 +216,9 @@ built, and the item stands in ``signoff/pending``.
        12 of 16 samples, else cal_fail with its code (``doc/notes/logic-calibration-bracket.md``).
      - The ``logic`` bench's calibration cases on the delayline bench's delay curves at six conditions
        and at the crossed fast corner, and on stuck and out-of-range detectors (row ``logic_bench``).
-       The row holding the logic's code within one code of the transistor detectors' choice is not
-       yet covered (the hand-off to the transistor lane is the next issue's).
+       Row ``dl_code_gap`` holds the logic's code within one code of the transistor detectors' flip
+       (missed at ss 125 °C, listed), and ``delayline_coarse_short`` the guard at the logic's code
+       (H-1 below).
    * - DR-21
      - The logic runs on clk250, which comes from tap 8 of the line that it calibrates, and some codes
        stopped the line: at ff, 1.89 V, high resistors and capacitors and 125 °C one mismatch seed
