@@ -245,9 +245,11 @@ benches more than the logic needs, since a calibration step holds 144 ns against
 constant of 4 ns at most (design review, DR-33).
 
 The every-code transient sweep (`make delayline-sweep`, each code held in turn from 255 down on the
-nominal line with the clock stand-in) last ran in full in the clean-clone CI run of 9c97a50 on the same
-circuits, at ff −40 °C and ss 125 °C, and found no code that passes no edge to tap 9 (schematic). As its
-own command it has been run only on seven codes at ss 125 °C.
+nominal line with the clock stand-in) ran at the ends of the range after that CI run, on commit c764600
+(`signoff sim signoff/outside/lane.toml delayline_sweep --corner ff --at temp=-40` and `--corner ss
+--at temp=125`, runs sweep-ff and sweep-ss, schematic). Every code passed edges to tap 9 at both (dead
+codes 0), and every span of t9_div held eight rises of tap 9 (128 spans each, no miscount), for 13.1 and
+10.7 CPU-minutes. It has not run at the other four conditions.
 
 ## Clock spacing
 
