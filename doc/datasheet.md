@@ -245,7 +245,7 @@ benches more than the logic needs, since a calibration step holds 144 ns against
 constant of 4 ns at most (design review, DR-33).
 
 The every-code transient sweep (`make delayline-sweep`, each code held in turn from 255 down on the
-nominal line with the clock stand-in) ran at the ends of the range after that CI run, on commit c764600
+nominal line with the clock stand-in) ran at the ends of the range after that CI run, with the benches of commit 5769b5b
 (`signoff sim signoff/outside/lane.toml delayline_sweep --corner ff --at temp=-40` and `--corner ss
 --at temp=125`, runs sweep-ff and sweep-ss, schematic). Every code passed edges to tap 9 at both (dead
 codes 0), and every span of t9_div held eight rises of tap 9 (128 spans each, no miscount), for 13.1 and
