@@ -62,7 +62,7 @@ and its reset test checks every output bit after reset. The model's long cases (
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit 5769b5b (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 32.8 minutes of wall time and 241.1 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit a97d3a3 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 31.2 minutes of wall time and 223.3 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -166,22 +166,22 @@ figure, or ngspice's analysis time for a deck). The whole run's figures come fro
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
 | Bench | Runs | CPU minutes | Largest run (minutes) |
 |---|---|---|---|
-| delayline | 6 | 159.9 | 31.7 |
-| lane | 3 | 39.2 | 15.5 |
-| ripple | 6 | 20.2 | 3.6 |
-| startup | 6 | 4.8 | 0.8 |
-| demux | 3 | 3.7 | 1.3 |
-| rotator | 6 | 3.4 | 0.6 |
-| eye | 6 | 2.0 | 0.5 |
-| duty | 2 | 1.7 | 0.9 |
-| offset | 30 | 1.6 | 0.1 |
-| logic | 1 | 1.2 | 1.2 |
-| logic (fault logic_select_with_step) | 1 | 1.2 | 1.2 |
+| delayline | 6 | 145.6 | 30.1 |
+| lane | 3 | 36.8 | 14.4 |
+| ripple | 6 | 18.9 | 3.4 |
+| startup | 6 | 4.6 | 0.8 |
+| rotator | 6 | 3.5 | 0.7 |
+| demux | 3 | 3.4 | 1.2 |
+| eye | 6 | 2.1 | 0.6 |
+| offset | 30 | 1.7 | 0.1 |
+| duty | 2 | 1.6 | 0.8 |
+| logic (fault logic_select_with_step) | 1 | 1.4 | 1.4 |
+| logic | 1 | 1.3 | 1.3 |
 | sampler | 6 | 0.1 | 0.0 |
 | channel | 1 | 0.1 | 0.1 |
 | ctle | 6 | 0.0 | 0.0 |
 | ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
-| all benches | 89 | 239.1 | |
+| all benches | 89 | 221.2 | |
 <!-- cpu end -->
 
 ## Layout of the repository

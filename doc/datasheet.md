@@ -317,7 +317,7 @@ tables, with the command of each run, are in `crossed-corners.md`.
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
-From the clean-clone CI run of commit 5769b5b (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 32.8 minutes of wall time and 241.1 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit a97d3a3 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 31.2 minutes of wall time and 223.3 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -128,3 +128,5 @@ curves in short holds and holds seven codes, and the lane bench measures its blo
 logic before its two PRBS runs. The clean-clone CI run of 5769b5b, with no other work on the machine,
 took 32.8 minutes and 241.1 CPU-minutes: delayline 159.9 (23 to 32 a condition), lane 39.2 (11 to 15 a
 corner), ripple 20.2. The largest single run, the delayline bench at ff −40 °C, took 31.7 CPU-minutes.
+The run of a97d3a3, with the same simulations (only documents changed), took 31.2 minutes and 223.3
+CPU-minutes: delayline 145.6, lane 36.8, ripple 18.9.
