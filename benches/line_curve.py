@@ -35,9 +35,12 @@ LOWEST_SHRINK_PS = 20
 # code approached from above read short (tt -40 C, seed 101). Each hold passes five edges, so that
 # pd_fine is read close to the code's own delay. Going down through the codes with two or three
 # edges a hold, the model's code came one below the detectors' at three of seven samples (tt -40 C).
+# The first hold follows a step of up to 63 codes from the coarse hold below, and at ss 125 C the
+# line closes on it by a ratio near 0.5 a period: after a step from 192 to 236 the delay was still
+# 1.5 ps long at the sixth edge, so it passes ten edges.
 FINE_ABOVE = 2
 FINE_BELOW = 2
-FIRST_FINE_NS = 14
+FIRST_FINE_NS = 20
 FINE_NS = 12
 # The detectors' offset can put their flip a few codes from the crossing (seed 102 at ss -40 C read
 # long 7.5 ps under one period), so where the fine holds' own reads do not flip between two
@@ -131,6 +134,7 @@ class FineRun:
     holds: list
     reads: list  # HoldRead of each hold
     shares: dict  # code: share of pd_fine's reads at the hold's last edges that were long
+    margins: dict  # code: mean margin of t9 ahead of the next t1 in those reads
     state: object  # the run's state file
 
 # EDGES
@@ -368,18 +372,30 @@ def split(values, above):
     return float((cuts[best[0]] + cuts[best[-1]]) / 2), int(wrong.min())
 
 
-def long_share(races, hold, skip=SETTLE_EDGES, count=READ_RACES, detector="fine"):
-    """Share of long reads of pd_fine (or pd_coarse, DETECTOR "coarse") over the last COUNT of the
-    RACES whose edges HOLD launched after its first SKIP and which end inside it; an unsettled
-    output is no read."""
+def hold_races(races, hold, skip=SETTLE_EDGES, count=READ_RACES, detector="fine"):
+    """The last COUNT of the RACES whose edges HOLD launched after its first SKIP and which end
+    inside it, those with a settled output of pd_fine (or pd_coarse, DETECTOR "coarse")."""
     inside = [race for race in races if hold.start <= race.launch and race.arrival + race.margin <= hold.end][skip:]
-    if detector == "fine":
-        reads = [not race.fine for race in inside[-count:] if race.fine is not None]
-    else:
-        reads = [race.coarse for race in inside[-count:] if race.coarse is not None]
-    if len(inside) < count or not reads:
+    kept = [race for race in inside[-count:] if getattr(race, detector) is not None]
+    if len(inside) < count or not kept:
         raise ValueError(f"code {hold.code}: fewer than {count} settled reads of pd_{detector} in the hold")
+    return kept
+
+
+def long_share(races, hold, skip=SETTLE_EDGES, count=READ_RACES, detector="fine"):
+    """Share of long reads of pd_fine (or pd_coarse) over the races of hold_races."""
+    kept = hold_races(races, hold, skip, count, detector)
+    reads = [not race.fine for race in kept] if detector == "fine" else [race.coarse for race in kept]
     return float(np.mean(reads))
+
+
+def read_margin(races, hold, skip=SETTLE_EDGES, count=READ_RACES):
+    """Mean margin of t9 ahead of the next t1 over the races whose pd_fine reads long_share counts.
+
+    A hold bounds the detectors' offset by the delays that its reads saw, not its settled delay,
+    which a read taken while the bias still moved can miss by more than a code (1.5 ps at ss 125 C).
+    """
+    return float(np.mean([race.margin for race in hold_races(races, hold, skip, count)]))
 
 
 def detector_offset(races, codes=(), window=OFFSET_WINDOW):
@@ -387,8 +403,8 @@ def detector_offset(races, codes=(), window=OFFSET_WINDOW):
     side of it.
 
     Each of the RACES within WINDOW of a tie bounds it; so does each of CODES, (margin, share) of a
-    held code: its settled delay's margin below one period, long where half its own reads or more
-    were long. The offset lies midway in what both leave open. Where the codes' bounds cross the
+    held code: the mean margin of t9 ahead of the next t1 over its reads, long where half of them or
+    more were long. The offset lies midway in what both leave open. Where the codes' bounds cross the
     races', the codes' own decide, since the detectors' choice of code is what the model must copy.
     """
     kept = [(race.margin, race.fine) for race in races if race.fine is not None and abs(race.margin) < window]
@@ -621,10 +637,12 @@ def line_curve(ctx, name, seed=None, loads=True):
         try:
             reads, _ = read_holds(data, holds, vdd, ratio)
             races = detector_reads(data, tap_rises(data, vdd), vdd)
-            shares = {hold.code: long_share(races, hold) for hold, read in zip(holds, reads) if read.alive}
+            alive = [hold for hold, read in zip(holds, reads) if read.alive]
+            shares = {hold.code: long_share(races, hold) for hold in alive}
+            margins = {hold.code: read_margin(races, hold) for hold in alive}
         except ValueError as error:
             raise SimulationError(f"{run_name}: {error}") from None
-        runs.append(FineRun(data, holds, reads, shares, state_path))
+        runs.append(FineRun(data, holds, reads, shares, margins, state_path))
 
         # FURTHER CODES UNTIL PD_FINE FLIPS
         more = next_codes({code: share for run in runs for code, share in run.shares.items()}, centre)
@@ -672,7 +690,7 @@ def line_figures(coarse_data, coarse, runs, ratio, vdd, run_record):
     held = []
     for each in runs:
         races += detector_reads(each.data, tap_rises(each.data, vdd), vdd)
-        held += [(PERIOD - read.delay, each.shares[read.code]) for read in each.reads if read.alive]
+        held += [(each.margins[read.code], each.shares[read.code]) for read in each.reads if read.alive]
     offset, misreads = detector_offset(races, held)
     excess, remark = coarse_excess(races)
     first_run = runs[0]

@@ -99,18 +99,22 @@ xn1 out won_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .ends delayline_detector
 
 * CAPTURE FLOP
-* Master-slave transmission-gate flop, q takes d on the rising edge of clk.
+* Master-slave transmission-gate flop, q takes d on the rising edge of clk. The keepers run at
+* normal speed, since their hold gates are off while the latch is open. Long-gate keepers lagged
+* the master node, so at the capture they put back the value held over the half period before:
+* pd_coarse then read long only from about 90 ps above one period (ss -40 C) in place of twice the
+* capture delay, and below one period for a sample whose taps ran 51 % high.
 .subckt delayline_flop d q clk clkb vdd vss
 xgate_master_n d clkb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgate_master_p d clk a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinv_master a ab vdd vss delayline_inverter_small
-xkeep_master ab af vdd vss delayline_inverter_weak
+xkeep_master ab af vdd vss delayline_inverter_small
 xhold_master_n af clk a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_master_p af clkb a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgate_slave_n ab clk b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgate_slave_p ab clkb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinv_slave b q vdd vss delayline_inverter_small
-xkeep_slave q bf vdd vss delayline_inverter_weak
+xkeep_slave q bf vdd vss delayline_inverter_small
 xhold_slave_n bf clkb b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_slave_p bf clk b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends delayline_flop

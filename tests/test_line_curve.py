@@ -207,6 +207,18 @@ def test_long_share_reads_the_settled_races_only():
     assert line_curve.long_share(coarse, hold, detector="coarse") == 0.5
 
 
+def test_read_margin_is_the_mean_over_the_counted_reads():
+    hold = Hold(95, 10e-9, 20e-9)
+    races = [Race(race.launch, race.arrival, margin, race.fine, False) for race, margin
+             in zip(races_in(hold, [True, True, False, True]), [-9e-12, -5e-12, 1e-12, 3e-12])]
+    assert line_curve.read_margin(races, hold) == pytest.approx(2e-12)
+    # an unsettled output takes its margin out with it
+    races[3] = Race(races[3].launch, races[3].arrival, 3e-12, None, False)
+    assert line_curve.read_margin(races, hold) == pytest.approx(1e-12)
+    with pytest.raises(ValueError):
+        line_curve.read_margin(races[:3], hold)
+
+
 def test_detector_offset_needs_reads_both_ways_near_a_tie():
     races = [Race(0.0, 2e-9, margin, margin > 0, False) for margin in (-3e-12, 4e-12, 60e-12)]
     assert line_curve.detector_offset(races) == (pytest.approx(0.5e-12), 0)
@@ -357,12 +369,13 @@ def test_divider_errors_count_spans_without_eight_rises():
 RUN = model_figures.Run(command="delayline bench", corner="tt", temperature=-40.0, commit="abc1234", netlist="schematic")
 
 
-def fine_run(holds, ratio, **options):
-    data, _ = fake_run(holds, **options)
+def fine_run(holds, ratio, ratio_of_line=0.45, **options):
+    data, _ = fake_run(holds, ratio=ratio_of_line, **options)
     reads, _ = line_curve.read_holds(data, holds, VDD, ratio)
     races = line_curve.detector_reads(data, line_curve.tap_rises(data, VDD), VDD)
     shares = {hold.code: line_curve.long_share(races, hold) for hold in holds}
-    return line_curve.FineRun(data, holds, reads, shares, None)
+    margins = {hold.code: line_curve.read_margin(races, hold) for hold in holds}
+    return line_curve.FineRun(data, holds, reads, shares, margins, None)
 
 
 def test_line_figures_of_a_known_line(tmp_path):
@@ -400,6 +413,20 @@ def test_line_figures_of_a_known_line(tmp_path):
     loaded = model_figures.load_delayline(path)
     assert loaded.calibrated_code == 95 and loaded.curve_delays == pytest.approx(figures.curve_delays, abs=1e-18)
     assert loaded.capture == pytest.approx(figures.capture, abs=1e-18)
+
+
+def test_offset_follows_the_reads_of_a_hold_that_had_not_settled():
+    options = {"offset": 1.5e-12, "excess": 150e-12}
+    coarse_holds = line_deck.schedule(line_curve.COARSE)
+    coarse_data, _ = fake_run(coarse_holds, **options)
+    coarse, ratio = line_curve.read_holds(coarse_data, coarse_holds, VDD)
+    # from code 64 a slow tail leaves 96 (3.3 ps short settled) still reading long at its last edges
+    holds = line_deck.schedule([(64, 12), (96, line_curve.FIRST_FINE_NS), (97, 12), (98, 12)])
+    run = fine_run(holds, ratio, ratio_of_line=0.6, **options)
+    assert run.shares[96] == 1.0 and run.margins[96] < 1.5e-12 < PERIOD - run.reads[1].delay
+    figures, _, _ = line_curve.line_figures(coarse_data, coarse, [run], ratio, VDD, RUN)
+    # between the reads either side of the tie (1.3 and 2.1 ps), not the settled 3.3 ps
+    assert 1.2e-12 < figures.detector_offset < 2.1e-12
 
 
 def test_line_figures_take_the_taps_and_reads_of_every_fine_run():
