@@ -347,8 +347,10 @@ built, and the item stands in ``signoff/pending``.
        in beside it from a named run, with a hash of ``circuits/`` that a test checks.
      - Row ``dl_code_gap`` at six conditions, ``clock_spacing`` on the logic's codes, and
        ``tests/test_delay_curves.py``, which fails when ``circuits/`` changes under the typed-in figures.
-       ``dl_code_gap`` reads 0 or 1 code at five conditions and 2 at ss 125 °C, where near a tie pd_fine
-       keeps the side it read before and the line moves 1.5 ps a code; listed in ``signoff/pending``.
+       ``dl_code_gap`` read 2 codes at ss 125 °C, where the curve's first fine hold, 44 codes from the
+       coarse hold below it, was read before the bias had settled. A held code now bounds the
+       detectors' offset by the margins its reads saw, and the hold passes ten edges; 0 or 1 code at
+       six conditions (runs f1, schematic).
    * - DR-31
      - The bench's dead-line case could not fail. Its t9 was dead below the crossing, where a dead
        trial reads long as a live one does, so with the logic's t9 check removed it still passed.
@@ -589,8 +591,8 @@ since a search that reads its own detectors never asks pd_coarse at a code the m
        check needs it short at the code, so on transistors that sample would end in cal_fail. The
        model's detector takes only a coarse threshold above one period, so the logic passes there.
      - serious
-     - Not yet fixed. The coarse detector must read short at every sample's lock, or the result check
-       must not depend on it there, and the model's detector must take the measured threshold on
-       either side of one period.
-     - Row ``delayline_coarse_short``, listed in ``signoff/pending`` (delayline bench, runs dl-c and
-       dl-c-ss, schematic).
+     - The capture flops' keepers had long gates and lagged the master node, so at the capture they
+       put back the value held over the half period before, and the flop's setup took about 250 of the
+       270 ps capture delay at ss −40 °C. The keepers now run at normal speed (their hold gates are off
+       while the latch is open). Seed 102's threshold now lies 28.5 to 155.3 ps over one period.
+     - Row ``delayline_coarse_short`` at six conditions (delayline bench, runs f1, schematic).
