@@ -139,10 +139,10 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 .subckt delayline_dac_weight out spill gate on off vss units=1
 xsteer_on out on mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={units} mult={units} ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsteer_off spill off mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={units} mult={units} ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Unit source, the reference mirror sets its current. A carry steps 15 or 31 units in and out, so
-* it carries their mismatch, which is VT alone in the kit: at w=1 l=2 (gm/ID 13.5 at ff -40 C) a unit
-* spread 4.3 % and a carry of 15 units at seed 105 stepped 37 % of a unit long. At w=0.5 l=8 the
-* spread is 1.3 %, for twice the gate area on ref.
+* Unit source, the reference mirror sets its current. A carry switches up to 31 units, so its step
+* carries their mismatch, and the kit's mismatch is VT alone. At w=1 l=2 (gm/ID 13.5, ff -40 C) a
+* unit's current spread 4.3 % and seed 105 stepped 37 % of a unit long at a carry of 15 units. At
+* w=0.5 l=8 the spread is 1.3 %, for twice the gate area on ref.
 xsource mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m={units} mult={units} ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends delayline_dac_weight
 
@@ -352,8 +352,8 @@ xcompensation vss sense vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 
 xgain mirror sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfeed source mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 14.5 times the loop current, for a bias that settles within the calibration's holds. 116 in
-* place of 114 since the l=8 DAC units lost the drain-voltage gain of the l=2 ones, which gave 1.9 %
+* 14.5 times the loop current, for a bias that settles within the calibration's holds. It went from
+* 114 to 116 because the l=8 DAC units lost the drain-voltage gain of l=2 ones, which had given 1.9 %
 * more current at ss 125 C, code 255, the top of the range.
 xout ref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=116 l=1 ad=33.64 as=33.64 pd=232.6 ps=232.6
 xref_diode ref ref ref vdd vss vss delayline_dac_weight units=128
