@@ -73,13 +73,14 @@ delayline-power: venv
 
 # THE LOGIC BENCH'S TYPICAL FIGURES, OUTSIDE CI
 .PHONY: typical-figures
-TYPICAL_RUN := signoff sim signoff/outside/lane.toml model --corner tt --out build/signoff/typical-figures
+TYPICAL_RUN := signoff sim signoff/outside/lane.toml typical_figures --corner tt --out build/signoff/typical-figures
 typical-figures: venv
 	$(TYPICAL_RUN)
-	$(PYTHON) -m benches.logic_bench.typical adopt build/signoff/typical-figures/spec/model/tt/figures \
+	$(PYTHON) -m benches.logic_bench.typical adopt build/signoff/typical-figures/spec/typical_figures/tt/figures \
 		--command "$(TYPICAL_RUN) (make typical-figures, commit $$(git rev-parse --short HEAD))"
 
 # EVERY CODE OF THE DELAY LINE HELD IN TURN, OUTSIDE CI
 .PHONY: delayline-sweep
 delayline-sweep: venv
 	signoff sim signoff/outside/lane.toml delayline_sweep --corner tt,ss,ff --at temp=-40,125 --out build/signoff/delayline-sweep
+	signoff sim signoff/outside/crossed.toml delayline_sweep --corner ff_high_rc --out build/signoff/delayline-sweep-crossed

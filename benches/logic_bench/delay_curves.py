@@ -10,28 +10,19 @@ SWEEP_FILE = "delayline_sweep.csv"
 
 # RUNS
 # condition: (command, corner, temperature, the run's folder of that corner and temperature). Each
-# curve is the delayline bench's sweep of every code, nominal draw, on the clock stand-in with the
-# gate stand-ins on the taps. The dl2 runs were made on the same circuit with the sweep's earlier
-# holds (3 ns past the settling, not 1 ns) and a 20 ps step, not 40 ps.
-# The commands are those of the delayline bench of that time; the sweep is now make delayline-sweep.
-SIM = "signoff sim signoff/lane.toml delayline"
+# curve is the sweep of every code of make delayline-sweep, nominal draw, on the clock stand-in with
+# the gate stand-ins on the taps.
+SWEEP = ("make delayline-sweep (signoff sim signoff/outside/lane.toml delayline_sweep --corner tt,ss,ff "
+         "--at temp=-40,125 --out build/signoff/delayline-sweep)")
+CROSSED = ("make delayline-sweep (signoff sim signoff/outside/crossed.toml delayline_sweep --corner ff_high_rc "
+           "--out build/signoff/delayline-sweep-crossed)")
+FOLDER = "build/signoff/delayline-sweep/spec/delayline_sweep"
 RUNS = {
-    "tt_-40": (f"DELAYLINE_SWEEP=every {SIM} --corner tt --out build/signoff/dl2-5", "tt", "-40",
-               "build/signoff/dl2-5/spec/delayline/tt_temp_-40"),
-    "tt_125": (f"DELAYLINE_SWEEP=every {SIM} --corner tt --out build/signoff/dl2-5", "tt", "125",
-               "build/signoff/dl2-5/spec/delayline/tt_temp_125"),
-    "ss_-40": (f"DELAYLINE_SWEEP=every {SIM} --corner ss --out build/signoff/dl2-2", "ss", "-40",
-               "build/signoff/dl2-2/spec/delayline/ss_temp_-40"),
-    "ss_125": (f"DELAYLINE_SWEEP=every {SIM} --corner ss --at temp=125 --out build/signoff/dl2-3", "ss", "125",
-               "build/signoff/dl2-3/spec/delayline/ss_temp_125.0"),
-    "ff_-40": (f"DELAYLINE_SWEEP=every {SIM} --corner ff --out build/signoff/dl2-1", "ff", "-40",
-               "build/signoff/dl2-1/spec/delayline/ff_temp_-40"),
-    "ff_125": (f"DELAYLINE_SWEEP=every {SIM} --corner ff --out build/signoff/dl2-1", "ff", "125",
-               "build/signoff/dl2-1/spec/delayline/ff_temp_125"),
-    "ff_1v89_high_rc_125": ("signoff sim signoff/crossed/lane.toml delayline --corner ff_high_rc --at temp=125 "
-                            "--out build/signoff/lead-x1", "ff_high_rc", "125",
-                            "build/signoff/lead-x1/spec/delayline/ff_high_rc_temp_125.0"),
+    f"{corner}_{temp}": (SWEEP, corner, temp, f"{FOLDER}/{corner}_temp_{temp}")
+    for corner in ("tt", "ss", "ff") for temp in ("-40", "125")
 }
+RUNS["ff_1v89_high_rc_125"] = (CROSSED, "ff_high_rc", "125",
+                               "build/signoff/delayline-sweep-crossed/spec/delayline_sweep/ff_high_rc")
 
 
 def rows(path):
