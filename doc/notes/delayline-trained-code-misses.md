@@ -40,8 +40,12 @@ of the DAC's binary weights (for example 7 to 8). The walk that the bench made b
 near each sample's lock and the nearest carry of the upper bits, and read 7.88 ps in the clean-clone CI
 run of 9c97a50.
 
-Fix: not yet. The levers are the DAC's, a smaller unit or more base units at the fast end, and the
-binary weights' matching.
+The steps spread with the DAC's unit mismatch (doc/notes/delayline-dac-step.md). The unit sources
+went from w=1 l=2 µm to w=0.5 l=8 µm, a third of the spread. First attempt, met: 7.94 ps at ff −40 °C
+on the DAC alone changed (run dac-ff), and 7.81 ps with the capture flops and the fine hold above
+(`signoff sim signoff/lane.toml delayline --corner ff --at temp=-40 --out build/signoff/f2-ff-40`,
+schematic, commit 5f52486), 1.79 ps at ss 125 °C (run f2-ss125). One code near lock is 6.6 to 7.3 ps
+there, so the row keeps less than a picosecond for the bench's reading and the residual mismatch.
 
 ## pd_coarse long at a sample's lock
 
