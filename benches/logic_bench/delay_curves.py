@@ -18,7 +18,7 @@ CROSSED = ("make delayline-sweep (signoff sim signoff/outside/crossed.toml delay
            "--out build/signoff/delayline-sweep-crossed)")
 FOLDER = "build/signoff/delayline-sweep/spec/delayline_sweep"
 RUNS = {
-    f"{corner}_{temp}": (SWEEP, corner, temp, f"{FOLDER}/{corner}_temp_{temp}")
+    f"{corner}_{temp}": (SWEEP, corner, temp, f"{FOLDER}/{corner}_temp_{temp}.0")
     for corner in ("tt", "ss", "ff") for temp in ("-40", "125")
 }
 RUNS["ff_1v89_high_rc_125"] = (CROSSED, "ff_high_rc", "125",
