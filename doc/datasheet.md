@@ -171,7 +171,9 @@ The starve current is the reference current times 160 base units plus the code. 
 bits turn on fifteen equal segments of 16 units through a thermometer decode, and the lower four bits
 binary weights of 1, 2, 4 and 8 units. Each weight steers its current between the summing diode and a
 dummy diode, so a change of code draws no charge from the bias, and a carry of the upper bits adds one
-segment to those already on (DR-22). Code 0 gives the longest line and code 255 the shortest, 2.6 to 1
+segment to those already on (DR-22). The unit source is long (w=0.5 l=8 µm) because a carry steps up
+to 31 units in and out and carries their mismatch. At w=1 l=2 µm one carry stepped 37 % of a code
+long at ff −40 °C, where one code moves the line 6.6 to 7.3 ps (`doc/notes/delayline-dac-step.md`). Code 0 gives the longest line and code 255 the shortest, 2.6 to 1
 in current. The code bits must reach the line within 150 ps of each other: with code7 200 ps late the
 step from 127 to 128 gave 19.2 ps of tap error at tt −40 °C (schematic, the line alone on the clock
 stand-in in scratch decks, `doc/notes/delayline-carry-glitch.md`), against the
@@ -179,6 +181,16 @@ stand-in in scratch decks, `doc/notes/delayline-carry-glitch.md`), against the
 
 t9_div is tap 9 divided by 16 in four toggle flops. It changes on every eighth rise of tap 9 and holds
 while the line passes no edge, so the logic takes a change of t9_div as its sign that the line is alive.
+
+Each detector is an arbiter of two rising edges (t1 against t9 for pd_fine, t1 against t5 for
+pd_coarse) and a master-slave flop that captures it 170 to 280 ps after t1. pd_fine reads long when t9
+comes after the next t1. pd_coarse reads long only while t5, launched a period earlier, is still high
+at the capture, which takes an eight-stage delay above one period plus twice the capture delay less the
+flop's setup and the tap's duty error. The flops keep with inverters of normal speed. With long-gate
+keepers the setup took most of the capture delay, and one mismatch sample's pd_coarse read long below
+one period. It now reads long only from 28.5 to 155.3 ps above one period at the six conditions for
+the worst sample, seed 102, and from 152.7 to 267.9 ps for the nominal (runs f1, `signoff sim
+signoff/lane.toml delayline` at commit 6eb307f, schematic).
 
 The `delayline` bench verifies the line at each of the six conditions on the codes that the logic
 finds. It measures the eight-stage delay of the nominal line and six mismatch seeds against code in
@@ -223,21 +235,21 @@ lie at the steep end of the curve and at carries of the DAC's binary weights. Se
 reads long at its code at tt −40 °C and at ss at both ends (design review, H-1).
 
 The line's power by part, at the logic's code with the rotator driving it and the samplers and demux on
-its taps, averaged over 16 periods (`make delayline-power`, runs d-power-tt27 and d-power-tt-40 on the
-working tree before commit 0d2b67c, schematic):
+its taps, averaged over 16 periods (`make delayline-power`, run delayline-power on the circuits of commit deee119,
+schematic):
 
 | Part | tt 27 °C (mW) | tt −40 °C (mW) |
 |---|---|---|
 | Starved stages with their finish and sense devices | 1.277 | 1.217 |
 | Reference loop | 0.047 | 0.052 |
-| Reference output mirror and the DAC's reference diode | 0.279 | 0.308 |
-| DAC (base weight, sum and spill diodes) | 0.904 | 0.986 |
-| Mirror into the NMOS starve diode | 0.539 | 0.592 |
+| Reference output mirror and the DAC's reference diode | 0.281 | 0.311 |
+| DAC (base weight, sum and spill diodes) | 0.909 | 1.004 |
+| Mirror into the NMOS starve diode | 0.540 | 0.591 |
 | Segment and bit decode | 0.000 | 0.000 |
-| Detectors and capture delay | 0.155 | 0.134 |
+| Detectors and capture delay | 0.139 | 0.134 |
 | t9 divider | 0.063 | 0.061 |
 | Tap drivers | 0.415 | 0.404 |
-| Total | 3.679 | 3.752 |
+| Total | 3.670 | 3.772 |
 
 The bias path (reference, its output mirror, the DAC and the NMOS mirror) takes 48 % of the line at
 27 °C and 52 % at −40 °C. It carries three times its first current, which shortens the holds of the
@@ -245,11 +257,11 @@ benches more than the logic needs, since a calibration step holds 144 ns against
 constant of 4 ns at most (design review, DR-33).
 
 The every-code transient sweep (`make delayline-sweep`, each code held in turn from 255 down on the
-nominal line with the clock stand-in) ran at the ends of the range after that CI run, with the benches of commit 5769b5b
-(`signoff sim signoff/outside/lane.toml delayline_sweep --corner ff --at temp=-40` and `--corner ss
---at temp=125`, runs sweep-ff and sweep-ss, schematic). Every code passed edges to tap 9 at both (dead
-codes 0), and every span of t9_div held eight rises of tap 9 (128 spans each, no miscount), for 13.1 and
-10.7 CPU-minutes. It has not run at the other four conditions.
+nominal line with the clock stand-in) ran at the six conditions and at the crossed fast corner (ff,
+1.89 V, high resistors and capacitors, 125 °C) on the circuits of commit deee119 (runs delayline-sweep and
+delayline-sweep-crossed, schematic). Every code passed edges to tap 9 at all seven (dead codes 0), and
+every span of t9_div held eight rises of tap 9 (no miscount), for 10.2 to 12.7 CPU-minutes a
+condition. The logic bench's delay curves are these sweeps.
 
 ## Clock spacing
 
