@@ -421,3 +421,19 @@ def test_the_seed_sweep_counts_wrong_modes_and_the_slowest_bringup():
     assert margins == {"board": [4], "package": [4]}
     with pytest.raises(BenchError):
         seeds.parse(SWEEP_LOG.replace("info bringup_board@3", "info other"))
+
+
+def test_the_prbs_clear_keeps_clear_of_a_planted_error_past_the_windows_margin():
+    from types import SimpleNamespace
+    from benches.logic_bench import bench
+
+    def program(errors):
+        return bench.Program(SimpleNamespace(control=None, core=SimpleNamespace(link=SimpleNamespace(errors=errors))))
+
+    newest = 21600  # the newest bit decided a word before the clear
+    margin = bench.ERROR_MARGIN * 16
+    # 24 words ahead of the newest bit lay 23 words after the clear's step, inside the window's margin
+    assert not program([newest + margin]).clear_of_errors(newest)
+    assert not program([newest + margin + 16]).clear_of_errors(newest)
+    assert not program([newest - margin - 16]).clear_of_errors(newest)
+    assert program([newest + margin + 3 * 16, newest - margin - 3 * 16]).clear_of_errors(newest)

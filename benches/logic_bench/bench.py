@@ -31,6 +31,10 @@ LOCK_SLEW_WORDS = 8  # the rotator may not have stepped the same way on each of 
 AFTER_FAIL = 4  # words after FAIL before the final reads
 MIN_COUNTED = 6  # planted errors that must land in the counting window
 ERROR_MARGIN = 24  # words kept clear of wrong bits either side of the counting window's ends
+# The bench places the clear and the final reads by the newest bit decided a word earlier, and the
+# window's ends lie a word or two past it, so it keeps this many more words clear: with none, a clear
+# 23 words ahead of a planted error put it one word inside the window's margin.
+CLEAR_SLACK = 2
 STOP_RESYNC = 8  # words of running clock before the loop reference restarts after a stop
 
 # LOOP DELAY
@@ -139,7 +143,7 @@ class Program:
 
     def clear_of_errors(self, bit):
         """No planted error within ERROR_MARGIN words of the bit now sampled."""
-        return not np.any(np.abs(np.asarray(self.case.core.link.errors) - bit) < ERROR_MARGIN * 16)
+        return not np.any(np.abs(np.asarray(self.case.core.link.errors) - bit) < (ERROR_MARGIN + CLEAR_SLACK) * 16)
 
 
 class Lanes:
