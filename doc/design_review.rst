@@ -255,8 +255,10 @@ built, and the item stands in ``signoff/pending``.
        ``delayline_step_min`` (at least 0) at every condition, from each sample's holds at the logic's
        code: one code up, back and one code down. The carries of the upper bits away from the
        logic's codes are stepped only by ``make delayline-sweep``, on the nominal line. On the logic's
-       codes ``delayline_step_max`` reads 9.23 ps at ff −40 °C, where the codes lie at the steep end of
-       the curve and at carries of the binary weights; listed in ``signoff/pending``.
+       codes ``delayline_step_max`` read 9.23 ps at ff −40 °C, where one code moves the line 6.6 to
+       7.3 ps and a carry of 15 units in w=1 l=2 µm sources stepped 37 % long with mismatch. The unit
+       sources are now w=0.5 l=8 µm, a third of the spread, and the row reads 7.81 ps there (run
+       f2-ff-40, schematic).
    * - DR-23
      - The CDR's tracking budget of ±46 ps was the noise-free figure; with two words of loop delay, the
        select-only word at each octant end and the board trace's crossing spread at ss 125 °C a loop
