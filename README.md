@@ -62,7 +62,7 @@ and its reset test checks every output bit after reset. The model's long cases (
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit a97d3a3 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 31.2 minutes of wall time and 223.3 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 231393d (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 28.8 minutes of wall time and 211.1 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,46 +80,46 @@ From the clean-clone CI run of commit a97d3a3 (`bash .ci/run` with an empty HOME
 | Smallest rotator step over 104 codes (monotonic when not negative) | at least 0 | 14.766 | ps | ff temp=-40 | 14.766 | 18.52 | met on the schematic |
 | Largest rotator step over 104 codes | at most 38 | 22.794 | ps | ff temp=-40 | 20.667 | 22.794 | met on the schematic |
 | Rotator integral nonlinearity over 104 codes | at most 16 | 1.283 | deg | ff temp=-40 | 0.343 | 1.283 | met on the schematic |
-| Sampler clock spacing error from 250 ps after calibration | at most 30 | 17.28 | ps | ss temp=125 | 10.36 | 17.28 | met on the schematic |
-| Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 126.22 | ps | ss temp=-40 | 21.6 | 126.22 | missed on the schematic |
-| Sampler edge movement under ripple, stretch | at most 35 | 126.22 | ps | ss temp=-40 | 21.6 | 126.22 | missed on the schematic (stretch) |
+| Sampler clock spacing error from 250 ps after calibration | at most 30 | 20.64 | ps | ff temp=-40 | 12.63 | 20.64 | met on the schematic |
+| Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 119.9 | ps | ss temp=-40 | 12.37 | 119.9 | missed on the schematic |
+| Sampler edge movement under ripple, stretch | at most 35 | 119.9 | ps | ss temp=-40 | 12.37 | 119.9 | missed on the schematic (stretch) |
 | Model: lock from any rotator code, worst case, both channels, +-300 ppm, SJ and supply noise | at most 20 |  | us |  |  |  | not measured |
 | Model: bit errors after lock, all cases (an estimate) | at most 0 |  |  |  |  |  | not measured |
 | Model: bits compared after lock in the shortest case | at least 1e+07 |  |  |  |  |  | not measured |
 | Transistor lane: PRBS7 bit errors, both channels in their modes, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor lane: PRBS7 bit errors, both channels in their modes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor lane: bits compared, both channels together | at least 500 | 560 |  | tt | 560 | 560 | met on the schematic |
-| Eye height, model against transistors, worst channel | at most 20 | 4.12 | % | ss | 0.41 | 4.12 | met on the schematic |
-| Eye width, model against transistors, worst channel | at most 20 | 4.83 | % | ss | 0.23 | 4.83 | met on the schematic |
-| Energy per bit of the whole transistor lane | at most 15 | 6.807 | pJ/bit | tt | 6.807 | 6.807 | met on the schematic |
-| Energy per bit, stretch | at most 10 | 6.807 | pJ/bit | tt | 6.807 | 6.807 | met on the schematic (stretch) |
+| Eye height, model against transistors, worst channel | at most 20 | 4.17 | % | ss | 0.6 | 4.17 | met on the schematic |
+| Eye width, model against transistors, worst channel | at most 20 | 4.83 | % | ss | 0.43 | 4.83 | met on the schematic |
+| Energy per bit of the whole transistor lane | at most 15 | 6.802 | pJ/bit | tt | 6.802 | 6.802 | met on the schematic |
+| Energy per bit, stretch | at most 10 | 6.802 | pJ/bit | tt | 6.802 | 6.802 | met on the schematic (stretch) |
 | Logic: failed cases of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic: outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic after routing: worst setup or hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Logic after routing: worst setup or hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Logic after routing: DRC, antenna and unrouted-net violations | at most 0 |  |  |  |  |  | not measured |
-| Delay line: the logic's code on the model of each sample's curve against the code at which its transistor detectors flip, worst of seven samples | at most 1 | 2 |  | ss temp=125 | 0 | 2 | missed on the schematic |
-| Transistor lane: median data crossing against the model's, each from its own sampler clock, worst channel | at most 20 | 12.29 | ps | ss | 0.16 | 12.29 | met on the schematic |
+| Delay line: the logic's code on the model of each sample's curve against the code at which its transistor detectors flip, worst of seven samples | at most 1 | 1 |  | tt temp=125 | 0 | 1 | met on the schematic |
+| Transistor lane: median data crossing against the model's, each from its own sampler clock, worst channel | at most 20 | 11.29 | ps | ss | 0.63 | 11.29 | met on the schematic |
 | Demux: wrong bits against the sampler pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Demux: wrong bits with each sample held only 0.2 ns either side of its capture edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Demux: bits compared | at least 256 | 272 |  | tt | 272 | 272 | met on the schematic |
 | Demux: half-period margin at the rising clk250 edge, data launched on the falling edge | at least 0.2 | 1.8491 | ns | ss | 1.8491 | 1.9167 | met on the schematic |
 | Demux: least setup or hold gap of the rank 2, hold and launch captures | at least 0.2 | 0.6782 | ns | ss | 0.6782 | 0.7849 | met on the schematic |
 | Start-up: CTLE and rotator bias currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 2 | 0.0001 | % | tt temp=125 | 0 | 0.0001 | met on the schematic |
-| Start-up: delay-line reference and mid-code starve currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 0.5 | 0.0002 | % | ss temp=125 | 0.0001 | 0.0002 | met on the schematic |
-| Start-up: supply at 95 % until every bias current stays within 2 % and every reference current within 0.5 % of its operating point, worst of both ramps | at most 1000 | 799.77 | ns | ss temp=125 | 424.37 | 799.77 | met on the schematic |
+| Start-up: delay-line reference and mid-code starve currents 2 us after 10 ns and 1 us supply ramps from 0 V, off their operating point, worst of both | at most 0.5 | 0.0004 | % | ss temp=125 | 0.0001 | 0.0004 | met on the schematic |
+| Start-up: supply at 95 % until every bias current stays within 2 % and every reference current within 0.5 % of its operating point, worst of both ramps | at most 1000 | 859.73 | ns | ss temp=125 | 446.17 | 859.73 | met on the schematic |
 | Rotator: least clk_rot duty over six mismatch seeds at code 0 | at least 23 | 42.767 | % | ss temp=-40 | 42.767 | 47.535 | met on the schematic |
 | Rotator: greatest clk_rot duty over six mismatch seeds at code 0 | at most 67 | 52.762 | % | ss temp=-40 | 51.567 | 52.762 | met on the schematic |
-| Delay line: least duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at least 23 | 41.35 | % | ss temp=-40 | 41.35 | 45.84 | met on the schematic |
-| Delay line: greatest duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at most 67 | 51.63 | % | ss temp=-40 | 50.37 | 51.63 | met on the schematic |
+| Delay line: least duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at least 23 | 41.31 | % | ss temp=-40 | 41.31 | 45.85 | met on the schematic |
+| Delay line: greatest duty of taps 1 to 8 over the nominal and six mismatch seeds at their calibrated codes | at most 67 | 51.69 | % | ss temp=-40 | 50.37 | 51.69 | met on the schematic |
 | Delay line: codes of 256 that pass no edge to t9, nominal (both starve currents rise at every code, and code 0, the least, passes edges) | at most 0 | 0 |  | ff temp=-40 | 0 | 0 | met on the schematic |
 | Delay line: codes of 256 that pass no edge to t9, nominal (both starve currents rise at every code, and code 0, the least, passes edges) | at most 0 | 0 |  | ss temp=125 | 0 | 0 | met on the schematic |
 | Delay line: samples of seven (nominal and six seeds) that pass no edge to t9 at code 0, or whose t9 pulses still narrow after 30 ns there | at most 0 | 1 |  | ss temp=-40 | 0 | 1 | missed on the schematic |
-| Delay line: samples of seven whose pd_coarse reads long at the logic's code, where the logic's result check needs it short | at most 0 | 1 |  | tt temp=-40 | 0 | 1 | missed on the schematic |
+| Delay line: samples of seven whose pd_coarse reads long at the logic's code, where the logic's result check needs it short | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic |
 | Delay line: spans between changes of t9_div that do not hold exactly eight rises of t9, over every run of the bench | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic |
-| Delay line: largest tap error after a step of one code either way from the calibrated code, over seven samples | at most 15 | 5.51 | ps | ff temp=-40 | 0.29 | 5.51 | met on the schematic |
-| Delay line: largest settled step of the eight-stage delay a code, codes near each sample's lock | at most 8 | 9.23 | ps | ff temp=-40 | 1.95 | 9.23 | missed on the schematic |
-| Delay line: least settled step of the eight-stage delay a code, codes near each sample's lock (monotonic when not negative) | at least 0 | 1.02 | ps | ss temp=125 | 1.02 | 5.7 | met on the schematic |
+| Delay line: largest tap error after a step of one code either way from the calibrated code, over seven samples | at most 15 | 3.07 | ps | ff temp=-40 | 0.28 | 3.07 | met on the schematic |
+| Delay line: largest settled step of the eight-stage delay a code, codes near each sample's lock | at most 8 | 7.81 | ps | ff temp=-40 | 1.79 | 7.81 | met on the schematic |
+| Delay line: least settled step of the eight-stage delay a code, codes near each sample's lock (monotonic when not negative) | at least 0 | 1.2 | ps | ss temp=125 | 1.2 | 5.69 | met on the schematic |
 | Clocked cells: least tap duty at 2 ns that the sampler and the demux flops work at, plus 100 ps of high time | at most 23 | 22.44 | % | ss temp=-40 | 21.9 | 22.44 | met on the schematic |
 | Clocked cells: greatest tap duty at 2 ns that the sampler and the demux flops work at, less 100 ps of low time | at least 67 | 67.94 | % | ss temp=-40 | 67.94 | 73.13 | met on the schematic |
 <!-- results end -->
@@ -166,22 +166,22 @@ figure, or ngspice's analysis time for a deck). The whole run's figures come fro
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
 | Bench | Runs | CPU minutes | Largest run (minutes) |
 |---|---|---|---|
-| delayline | 6 | 145.6 | 30.1 |
-| lane | 3 | 36.8 | 14.4 |
-| ripple | 6 | 18.9 | 3.4 |
-| startup | 6 | 4.6 | 0.8 |
-| rotator | 6 | 3.5 | 0.7 |
-| demux | 3 | 3.4 | 1.2 |
-| eye | 6 | 2.1 | 0.6 |
-| offset | 30 | 1.7 | 0.1 |
-| duty | 2 | 1.6 | 0.8 |
-| logic (fault logic_select_with_step) | 1 | 1.4 | 1.4 |
-| logic | 1 | 1.3 | 1.3 |
+| delayline | 6 | 139.2 | 27.8 |
+| lane | 3 | 34.4 | 13.6 |
+| ripple | 6 | 18.1 | 3.3 |
+| startup | 6 | 4.3 | 0.7 |
+| demux | 3 | 3.2 | 1.1 |
+| rotator | 6 | 3.1 | 0.6 |
+| eye | 6 | 1.7 | 0.5 |
+| duty | 2 | 1.7 | 0.9 |
+| offset | 30 | 1.6 | 0.1 |
+| logic | 1 | 1.0 | 1.0 |
+| logic (fault logic_select_with_step) | 1 | 1.0 | 1.0 |
 | sampler | 6 | 0.1 | 0.0 |
 | channel | 1 | 0.1 | 0.1 |
 | ctle | 6 | 0.0 | 0.0 |
 | ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
-| all benches | 89 | 221.2 | |
+| all benches | 89 | 209.4 | |
 <!-- cpu end -->
 
 ## Layout of the repository

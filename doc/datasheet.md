@@ -215,24 +215,20 @@ over the samples held at code 0.
 
 | Condition | Nominal code | Codes over seven samples | Code gap | Settling (ns) | Power (mW) | Least tap 9 high time at code 0 (ps) | Samples dead at code 0 |
 |---|---|---|---|---|---|---|---|
-| tt −40 °C | 95 | 83 to 98 | 0 | 2.52 | 3.753 | 836.0 | 0 |
-| tt 125 °C | 98 | 88 to 99 | 1 | 3.97 | 3.617 | 828.6 | 0 |
-| ss −40 °C | 210 | 192 to 213 | 0 | 2.79 | 3.491 | — | 1 |
-| ss 125 °C | 237 | 219 to 237 | 2 | 4.08 | 3.295 | 621.8 | 0 |
-| ff −40 °C | 23 | 15 to 25 | 1 | 2.42 | 4.271 | 901.7 | 0 |
-| ff 125 °C | 46 | 38 to 48 | 1 | 3.49 | 4.318 | 893.4 | 0 |
+| tt −40 °C | 90 | 78 to 93 | 0 | 2.47 | 3.766 | 841.4 | 0 |
+| tt 125 °C | 101 | 90 to 102 | 1 | 3.74 | 3.598 | 825.4 | 0 |
+| ss −40 °C | 201 | 182 to 203 | 1 | 2.55 | 3.524 | — | 1 |
+| ss 125 °C | 236 | 219 to 237 | 1 | 4.02 | 3.263 | 614.5 | 0 |
+| ff −40 °C | 21 | 13 to 23 | 1 | 2.39 | 4.234 | 902.9 | 0 |
+| ff 125 °C | 49 | 41 to 50 | 0 | 3.47 | 4.290 | 890.9 | 0 |
 <!-- delayline end -->
 
-The codes leave 15 codes of range below the fastest sample (ff −40 °C) and 18 above the slowest (ss
-125 °C). Three rows miss and are listed in `signoff/pending`. At ss −40 °C mismatch seed 105 passes
+The codes leave 13 codes of range below the fastest sample (ff −40 °C) and 18 above the slowest (ss
+125 °C). One row misses and is listed in `signoff/pending`. At ss −40 °C mismatch seed 105 passes
 edges only to tap 8 at code 0, because the line at code 0 of the slow corners needs its input high for
 about 800 ps and that seed's clk_rot is high for about 40 % of the period
-(`doc/notes/delayline-dead-codes.md`). At ss 125 °C the logic's code lies two codes above the
-transistor detectors' flip for seeds 101 and 105, because near a tie pd_fine keeps the side it read
-before and the curve's fine holds approach the crossing from below, while the line moves only 1.5 ps a
-code there. At ff −40 °C the settled step a code reaches 9.23 ps, where the logic's codes (15 to 25)
-lie at the steep end of the curve and at carries of the DAC's binary weights. Seed 102's pd_coarse
-reads long at its code at tt −40 °C and at ss at both ends (design review, H-1).
+(`doc/notes/delayline-dead-codes.md`). The settled step a code reaches 7.81 ps at ff −40 °C, where
+the logic's codes lie at the steep end of the curve, against 8 ps.
 
 The line's power by part, at the logic's code with the rotator driving it and the samplers and demux on
 its taps, averaged over 16 periods (`make delayline-power`, run delayline-power on the circuits of commit deee119,
@@ -282,16 +278,16 @@ needs the most (22.4 to 67.9 % at ss −40 °C), so the rows hold clk_rot and ev
 follows the mismatch seed, because the squarer's rising and falling edges take different paths, and
 ngspice draws mismatch in netlist order, so a seed's duty is compared only within one netlist. The
 rotator bench prints clk_rot's duty over six seeds at code 0, and the delayline bench the taps' duty
-over its seven samples at the logic's codes (clk_rot 42.8 to 52.8 % and the taps 41.4 to 51.6 % over
+over its seven samples at the logic's codes (clk_rot 42.8 to 52.8 % and the taps 41.3 to 51.7 % over
 the six conditions, in the CI run named in the README, schematic).
 
 ## Supply ripple
 
-With 50 mVpp at 20 MHz on the supply, the sampler edges move 21.6 to 126.2 ps peak to peak over the six
+With 50 mVpp at 20 MHz on the supply, the sampler edges move 12.4 to 119.9 ps peak to peak over the six
 conditions in the CI run named in the README (schematic), worst at ss −40 °C, at rotator code 0 and at
 the mid-octant code 6 (the worse of both is the figure), with the line at the code that the logic finds
-on its model. This misses the specification's 70 ps at tt −40 °C (92.1 ps) and at ss at both ends
-(126.2 and 94.5 ps). The delay line's starve current follows the supply through its reference's PMOS
+on its model. This misses the specification's 70 ps at tt −40 °C (76.4 ps) and at ss at both ends
+(119.9 and 86.2 ps). The delay line's starve current follows the supply through its reference's PMOS
 sense load and through the capacitance of its bias nodes (design review, DR-15), and the row is listed
 in `signoff/pending` with its best figure.
 
@@ -299,8 +295,8 @@ in `signoff/pending` with its best figure.
 
 The `startup` bench (CI run named in the README, schematic) ramps the supply from 0 V in 10 ns and in 1 µs at each of the six conditions and
 watches for 2 µs after the ramp. The CTLE and rotator bias currents end within 0.0001 % of their
-operating point and the delay line's reference and starve currents within 0.0002 %, and every current
-stays within its band (2 % for the bias, 0.5 % for the reference) from 424 to 800 ns after the supply
+operating point and the delay line's reference and starve currents within 0.0004 %, and every current
+stays within its band (2 % for the bias, 0.5 % for the reference) from 446 to 860 ns after the supply
 reaches 95 %, against a bound of 1 µs, the time the sequencer must wait after power-up before it
 calibrates the delay line.
 
@@ -329,7 +325,7 @@ tables, with the command of each run, are in `crossed-corners.md`.
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
-From the clean-clone CI run of commit a97d3a3 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 31.2 minutes of wall time and 223.3 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 231393d (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 28.8 minutes of wall time and 211.1 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -346,40 +342,40 @@ From the clean-clone CI run of commit a97d3a3 (`bash .ci/run` with an empty HOME
 | rotator_monotonic | ps | 17.66 | 17.98 | 17.79 | 18.52 | 14.77 | 17.2 |  |  |  |  |
 | rotator_max_step | ps | 22 | 20.67 | 21.21 | 21.39 | 22.79 | 21.77 |  |  |  |  |
 | rotator_inl | deg | 0.79 | 0.513 | 0.569 | 0.343 | 1.283 | 0.766 |  |  |  |  |
-| clock_spacing | ps | 12.3 | 13.53 | 16.23 | 17.28 | 10.81 | 10.36 |  |  |  |  |
-| supply_ripple_edges | ps | 92.14 | 56.11 | 126.2 | 94.48 | 61.39 | 21.6 |  |  |  |  |
-| supply_ripple_edges_stretch | ps | 92.14 | 56.11 | 126.2 | 94.48 | 61.39 | 21.6 |  |  |  |  |
+| clock_spacing | ps | 12.63 | 16.83 | 15.63 | 15.98 | 20.64 | 13.55 |  |  |  |  |
+| supply_ripple_edges | ps | 76.37 | 45.05 | 119.9 | 86.16 | 46.39 | 12.37 |  |  |  |  |
+| supply_ripple_edges_stretch | ps | 76.37 | 45.05 | 119.9 | 86.16 | 46.39 | 12.37 |  |  |  |  |
 | prbs_typical |  |  |  |  |  |  |  | 0 |  |  |  |
 | prbs |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | prbs_bits |  |  |  |  |  |  |  | 560 | 560 | 560 |  |
-| model_height_agreement | % |  |  |  |  |  |  | 0.41 | 4.12 | 3.69 |  |
-| model_width_agreement | % |  |  |  |  |  |  | 3.25 | 4.83 | 0.23 |  |
-| energy | pJ/bit |  |  |  |  |  |  | 6.807 |  |  |  |
-| energy_stretch | pJ/bit |  |  |  |  |  |  | 6.807 |  |  |  |
+| model_height_agreement | % |  |  |  |  |  |  | 0.6 | 4.17 | 2.74 |  |
+| model_width_agreement | % |  |  |  |  |  |  | 3 | 4.83 | 0.43 |  |
+| energy | pJ/bit |  |  |  |  |  |  | 6.802 |  |  |  |
+| energy_stretch | pJ/bit |  |  |  |  |  |  | 6.802 |  |  |  |
 | logic_bench |  |  |  |  |  |  |  | 0 |  |  |  |
 | logic_reset |  |  |  |  |  |  |  | 0 |  |  |  |
-| dl_code_gap |  | 0 | 1 | 0 | 2 | 1 | 1 |  |  |  |  |
-| crossing_gap | ps |  |  |  |  |  |  | 3 | 12.29 | 0.16 |  |
+| dl_code_gap |  | 0 | 1 | 1 | 1 | 1 | 0 |  |  |  |  |
+| crossing_gap | ps |  |  |  |  |  |  | 2.93 | 11.29 | 0.63 |  |
 | demux_errors |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_window |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_bits |  |  |  |  |  |  |  | 272 | 272 | 272 |  |
 | demux_launch_margin | ns |  |  |  |  |  |  | 1.893 | 1.849 | 1.917 |  |
 | demux_internal_margin | ns |  |  |  |  |  |  | 0.7389 | 0.6782 | 0.7849 |  |
 | startup_bias | % | 0 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0 |  |  |  |  |
-| startup_reference | % | 0.0001 | 0.0001 | 0.0001 | 0.0002 | 0.0002 | 0.0002 |  |  |  |  |
-| startup_settle | ns | 551.2 | 596.7 | 750.5 | 799.8 | 424.4 | 461.9 |  |  |  |  |
+| startup_reference | % | 0.0002 | 0.0003 | 0.0001 | 0.0004 | 0.0002 | 0.0001 |  |  |  |  |
+| startup_settle | ns | 576 | 665.9 | 787.8 | 859.7 | 446.2 | 532.2 |  |  |  |  |
 | clk_rot_duty_low | % | 45.05 | 46 | 42.77 | 43.94 | 46.89 | 47.53 |  |  |  |  |
 | clk_rot_duty_high | % | 52.07 | 51.78 | 52.76 | 52.07 | 51.57 | 51.59 |  |  |  |  |
-| tap_duty_low | % | 43.54 | 44.56 | 41.35 | 43.19 | 45.36 | 45.84 |  |  |  |  |
-| tap_duty_high | % | 51.08 | 50.63 | 51.63 | 51.06 | 50.52 | 50.37 |  |  |  |  |
+| tap_duty_low | % | 43.55 | 44.56 | 41.31 | 43.18 | 45.27 | 45.85 |  |  |  |  |
+| tap_duty_high | % | 51.05 | 50.63 | 51.69 | 51.06 | 50.56 | 50.37 |  |  |  |  |
 | delayline_dead_codes_fast |  |  |  |  |  | 0 |  |  |  |  |  |
 | delayline_dead_codes_slow |  |  |  |  | 0 |  |  |  |  |  |  |
 | delayline_code_zero_live |  | 0 | 0 | 1 | 0 | 0 | 0 |  |  |  |  |
-| delayline_coarse_short |  | 1 | 0 | 1 | 1 | 0 | 0 |  |  |  |  |
+| delayline_coarse_short |  | 0 | 0 | 0 | 0 | 0 | 0 |  |  |  |  |
 | delayline_divider |  | 0 | 0 | 0 | 0 | 0 | 0 |  |  |  |  |
-| delayline_step_transient | ps | 1.27 | 0.9 | 0.59 | 0.4 | 5.51 | 0.29 |  |  |  |  |
-| delayline_step_max | ps | 5.23 | 4.6 | 3.03 | 1.95 | 9.23 | 6.83 |  |  |  |  |
-| delayline_step_min | ps | 3.25 | 2.87 | 2.09 | 1.02 | 5.7 | 5.22 |  |  |  |  |
+| delayline_step_transient | ps | 1.09 | 0.9 | 0.57 | 0.35 | 3.07 | 0.28 |  |  |  |  |
+| delayline_step_max | ps | 5.16 | 4.29 | 3.03 | 1.79 | 7.81 | 6.29 |  |  |  |  |
+| delayline_step_min | ps | 4.05 | 3.27 | 2.14 | 1.2 | 4.85 | 5.69 |  |  |  |  |
 | duty_need_floor | % |  |  | 22.44 | 21.9 |  |  |  |  |  |  |
 | duty_need_ceiling | % |  |  | 67.94 | 73.13 |  |  |  |  |  |  |
 | sampler_offset | mV |  |  |  |  |  |  |  |  |  | -23.35 (tt, 3sigma of 30 samples); 21.25 (tt, 3sigma of 30 samples) |
@@ -405,12 +401,12 @@ and channel, and the die's phase generation and distribution up to the lane's ph
 | rx_term | 0.044 |
 | bias | 0.275 |
 | ctle | 6.737 |
-| sampler | 0.407 |
-| demux | 0.584 |
-| rotator | 1.668 |
-| delayline | 3.679 |
-| phase_drive | 0.219 |
-| total | 13.613 |
+| sampler | 0.408 |
+| demux | 0.581 |
+| rotator | 1.670 |
+| delayline | 3.668 |
+| phase_drive | 0.220 |
+| total | 13.603 |
 <!-- power end -->
 
 ## Open items

@@ -130,3 +130,10 @@ took 32.8 minutes and 241.1 CPU-minutes: delayline 159.9 (23 to 32 a condition),
 corner), ripple 20.2. The largest single run, the delayline bench at ff −40 °C, took 31.7 CPU-minutes.
 The run of a97d3a3, with the same simulations (only documents changed), took 31.2 minutes and 223.3
 CPU-minutes: delayline 145.6, lane 36.8, ripple 18.9.
+
+## The detectors' flops and the DAC's units resized
+
+The clean-clone CI run of 231393d, with no other work on the machine, took 28.8 minutes and 211.1
+CPU-minutes: delayline 139.2 (21 to 28 a condition), lane 34.4, ripple 18.1. The first fine hold of
+each curve grew from 14 to 20 ns, and the faster capture flops and the longer DAC units left the
+decks' cost about as it was.
