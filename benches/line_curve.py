@@ -37,7 +37,7 @@ LOWEST_SHRINK_PS = 20
 # edges a hold, the model's code came one below the detectors' at three of seven samples (tt -40 C).
 # The first hold follows a step of up to 63 codes from the coarse hold below, and at ss 125 C the
 # line closes on it by a ratio near 0.5 a period: after a step from 192 to 236 the delay was still
-# 1.5 ps long at the sixth edge, so it passes ten edges.
+# 1.5 ps long at the fifth edge, so it passes ten edges.
 FINE_ABOVE = 2
 FINE_BELOW = 2
 FIRST_FINE_NS = 20

@@ -144,7 +144,7 @@ make lane        # the transistor lane at tt, with its figures
 | `make crossed`, `make lane-crossed` | the blocks' benches and the lane at crossed corners, into `doc/crossed-corners.md` |
 | `make logic-seeds` | the logic bench's bring-ups over 32 seed offsets, counting wrong mode choices (outside CI) |
 | `make typical-figures` | the block figures and hand-off at tt 27 °C, adopted as the logic bench's typical figures (outside CI) |
-| `make delayline-sweep` | every delay-line code held in turn at the six conditions (outside CI) |
+| `make delayline-sweep` | every delay-line code held in turn at the six conditions and the crossed fast corner, the logic bench's delay curves (outside CI) |
 | `make delayline-power` | the delay line's power by part at tt 27 °C and −40 °C, at the logic's code (outside CI) |
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges every row of the
@@ -195,5 +195,5 @@ figure, or ngspice's analysis time for a deck). The whole run's figures come fro
 | `rtl/` | The lane logic in SystemVerilog, one module a file |
 | `signoff/` | The configuration, the locked limits, the pending list, and the crossed corners (`signoff/crossed/`) |
 | `tests/` | pytest tests of the measurement code, planted faults, and measurement slips kept as patches that the tests must catch |
-| `tools/` | Writers of the results, CPU and crossed-corner tables |
+| `tools/` | Writers of the results, CPU and crossed-corner tables, and the delay-line DAC alone at its carries (`tools/dac_carries.py`) |
 | `doc/` | Datasheet, design review, crossed corners, notes of design failures, plots |

@@ -4,7 +4,7 @@
 
 The delayline bench's largest settled step of the eight-stage delay for one code, over the nominal
 and mismatch seeds 101 to 106 at ±1 code from each sample's calibrated code, read 9.23 ps at ff −40
-°C against the specification's 8 ps (clean-clone CI run of a97d3a3, schematic). The other five
+°C against the row's 8 ps (clean-clone CI run of a97d3a3, schematic). The other five
 conditions read 1.95 to 6.83 ps. At ff −40 °C the samples lock at codes 15 to 25, where one code is
 the largest share of the starve current, and the curves' fine holds give 6.6 to 7.3 ps a code over
 the four codes about each lock. The row therefore leaves 0.7 to 1.4 ps for every error on top.
