@@ -62,7 +62,7 @@ and its reset test checks every output bit after reset. The model's long cases (
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit 231393d (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 28.8 minutes of wall time and 211.1 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 4242826 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 30.4 minutes of wall time and 222.7 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -166,22 +166,22 @@ figure, or ngspice's analysis time for a deck). The whole run's figures come fro
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
 | Bench | Runs | CPU minutes | Largest run (minutes) |
 |---|---|---|---|
-| delayline | 6 | 139.2 | 27.8 |
-| lane | 3 | 34.4 | 13.6 |
-| ripple | 6 | 18.1 | 3.3 |
+| delayline | 6 | 149.1 | 28.8 |
+| lane | 3 | 34.5 | 12.7 |
+| ripple | 6 | 18.6 | 3.2 |
 | startup | 6 | 4.3 | 0.7 |
+| rotator | 6 | 3.3 | 0.6 |
 | demux | 3 | 3.2 | 1.1 |
-| rotator | 6 | 3.1 | 0.6 |
-| eye | 6 | 1.7 | 0.5 |
-| duty | 2 | 1.7 | 0.9 |
-| offset | 30 | 1.6 | 0.1 |
-| logic | 1 | 1.0 | 1.0 |
-| logic (fault logic_select_with_step) | 1 | 1.0 | 1.0 |
+| eye | 6 | 2.1 | 0.5 |
+| offset | 30 | 1.9 | 0.1 |
+| duty | 2 | 1.6 | 0.8 |
+| logic (fault logic_select_with_step) | 1 | 1.1 | 1.1 |
+| logic | 1 | 1.1 | 1.1 |
 | sampler | 6 | 0.1 | 0.0 |
 | channel | 1 | 0.1 | 0.1 |
 | ctle | 6 | 0.0 | 0.0 |
 | ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
-| all benches | 89 | 209.4 | |
+| all benches | 89 | 220.9 | |
 <!-- cpu end -->
 
 ## Layout of the repository

@@ -137,3 +137,6 @@ The clean-clone CI run of 231393d, with no other work on the machine, took 28.8 
 CPU-minutes: delayline 139.2 (21 to 28 a condition), lane 34.4, ripple 18.1. The first fine hold of
 each curve grew from 14 to 20 ns, and the faster capture flops and the longer DAC units left the
 decks' cost about as it was.
+The run of 4242826, whose decks are those of 231393d (only a configuration outside CI, comments and
+documents changed), gave the same figures in 30.4 minutes and 222.7 CPU-minutes (delayline 149.1), with
+no other work on the machine: the run-to-run spread of about 8 % noted above.
