@@ -179,8 +179,11 @@ class Core:
 
     def step(self, sa, sb, w, dl_code, ctle_long):
         """One clk125 word for every case, under the logic's controls for this word (arrays of N)."""
+        return self.step_code(self.rotator.decode(sa, sb, w), dl_code, ctle_long)
+
+    def step_code(self, code, dl_code, ctle_long):
+        """Core.step with the rotator state given as its code (int64 array of N, each 0..103)."""
         count = self.count
-        code = self.rotator.decode(sa, sb, w)
         dl = np.asarray(dl_code, dtype=np.int64).reshape(count)
         mode = np.asarray(ctle_long, dtype=np.int64).reshape(count)
         if ((dl >> 8) | (mode >> 1)).any():

@@ -36,6 +36,7 @@ ERROR_MARGIN = 24  # words kept clear of wrong bits either side of the counting 
 # 23 words ahead of a planted error put it one word inside the window's margin.
 CLEAR_SLACK = 2
 STOP_RESYNC = 8  # words of running clock before the loop reference restarts after a stop
+LEAN_AFTER = 16  # words in READY on the full path before the lean count may take over
 
 # LOOP DELAY
 # Each candidate is the number of words from the one whose stimulus holds a pair's newer demux word to the one
@@ -178,10 +179,15 @@ class Lanes:
         self.phase_steps = np.zeros(count, dtype=np.int64)
         self.select_misses = np.zeros(count, dtype=np.int64)
         self.dl_changes = [[] for _ in range(count)]  # (word, code) in READY, the first the code on entry
-        self.ready_codes = [{} for _ in range(count)]  # rotator code: words in READY on it
+        self.ready_codes = np.zeros((count, ROTATOR_CODES), dtype=np.int64)  # words in READY on each rotator code
         self.recent_codes = [collections.deque(maxlen=LOCK_SLEW_WORDS + 1) for _ in range(count)]
         self.lock_seen = [0] * count  # the CDR's lock flag in the last STATUS read
         self.slew_at_lock = [0] * count  # largest run of the rotator's net steps before a rise of the lock flag
+        self.count_limit = np.array([case.count_words or 0 for case in chosen], dtype=np.int64)
+        self.counted_words = np.zeros(count, dtype=np.int64)  # words of the count after READY
+        self.count_bits = np.zeros(count, dtype=np.int64)  # data bits compared in them
+        self.count_wrong = np.zeros(count, dtype=np.int64)  # and those decided wrong
+        self.left_ready = [None] * count  # first word of the count out of READY
 
     def fail(self, index, kind, text):
         """Record TEXT once for each KIND of failure of case INDEX."""
@@ -198,7 +204,7 @@ class Lanes:
         self.checked[index] = False
         self.prbs_lock_seen[index] = []
         self.dl_changes[index] = []
-        self.ready_codes[index] = {}
+        self.ready_codes[index] = 0
 
     def status(self, index, step, value):
         state = value & 7
@@ -209,6 +215,9 @@ class Lanes:
             return
         if state == READY and self.ready_step[index] is None:
             self.ready_step[index] = step
+        if state != READY and self.ready_step[index] is not None and self.left_ready[index] is None \
+                and self.cases[index].count_words is not None:
+            self.left_ready[index] = step
         if state == FAIL and self.fail_step[index] is None:
             self.fail_step[index] = step
             self.fail_reason[index] = (value >> 3) & 7
@@ -248,6 +257,11 @@ class Lanes:
         if case.until == "cal":
             seen = [state for _, state in self.states[index]]
             if DL_CAL in seen and seen[-1] != DL_CAL:
+                program.finish(step)
+            return
+        if case.until == "lock":
+            seen = [state for _, state in self.states[index]]
+            if failed is not None or (LOCK in seen and seen[-1] != LOCK):
                 program.finish(step)
             return
         if failed is not None:
@@ -311,7 +325,7 @@ class Group:
         self.expected_k = np.array([-1 if case.k is None else case.k for case in self.cases])
         self.addresses = np.full(count, STATUS)
         self.previous_pair = (np.zeros(count, dtype=np.int64), np.zeros(count, dtype=np.int64))
-        self.votes = []
+        self.votes = {}  # word vote of each recent word
         self.sample_times = []  # (newest and oldest edge sample, first clk_rot edge on this word's controls), s
         self.last = None
         self.before = None
@@ -320,6 +334,10 @@ class Group:
         self.bit_now = np.zeros(count, dtype=np.int64)
         self.trace = None
         self.traced = None
+        self.rows = np.arange(count)
+        self.data_taps = np.array(DATA_TAPS)
+        self.counting = any(case.count_words is not None for case in self.cases)
+        self.state_codes = None
 
     @property
     def finished(self):
@@ -375,12 +393,12 @@ class Group:
         self.active = (seen["enable"] == 1) & (seen["freeze"] == 0)
         lanes.phase_steps += (seen["phase_up"] | seen["phase_down"]).astype(np.int64)
         if self.trace is not None:
-            vote = self.votes[step - 1] if step >= 1 else np.zeros(count, dtype=np.int64)
+            vote = self.votes.get(step - 1, np.zeros(count, dtype=np.int64))
             write_trace(self.trace, self.traced, step, seen, code, self.predicted, vote, self.active,
                         self.references[1], self.addresses)
         self.predicted = {}
         for lag, reference in self.references.items():
-            vote = self.votes[step - lag] if step >= lag else np.zeros(count, dtype=np.int64)
+            vote = self.votes.get(step - lag, np.zeros(count, dtype=np.int64))
             self.predicted[lag] = reference.step(vote, self.active, seen["threshold"], seen["freq_up"],
                                                  seen["freq_down"], seen["external_up"], seen["external_down"], code,
                                                  last["sa"], last["sb"])
@@ -438,11 +456,12 @@ class Group:
         core = self.core
         moved = checks.first_moved_edge(core.word - 1, core.lag, core.last_phase)
         if self.other:
-            self.votes.append(checks.word_votes(self.previous_pair[1], first, second))
+            self.votes[step] = checks.word_votes(self.previous_pair[1], first, second)
             self.sample_times.append((result.times[:, 3, 5], result.times[:, 3, 7], moved))
         else:
-            self.votes.append(checks.word_votes(self.previous_pair[0], self.previous_pair[1], first))
+            self.votes[step] = checks.word_votes(self.previous_pair[0], self.previous_pair[1], first)
             self.sample_times.append((result.times[:, 1, 5], result.times[:, 1, 7], moved))
+        self.votes.pop(step - max(LOOP_LAGS) - 1, None)
         del self.sample_times[:-(max(LOOP_LAGS) + 3)]
 
         # The code read in this word was predicted in the last from the votes of the word LAG before it, and
@@ -462,31 +481,123 @@ class Group:
         lanes.reference_ok &= run == 1
         fine = np.where(self.stuck >= 0, self.stuck, result.pd_fine.astype(np.int64))
 
-        valid = result.valid
-        self.bit_now = np.where(valid.any(axis=1), np.where(valid, result.bit, -1).max(axis=1), self.bit_now)
-        decided = result.samples[:, :, list(DATA_TAPS)].reshape(count, 16)
-        wrong = (valid & (decided != result.sent)).sum(axis=1)
-        for index in np.flatnonzero(wrong):
-            lanes.wrong[index].append((step, int(wrong[index])))
         in_ready = np.array([ready is not None and step > ready and program.end is None
                              for ready, program in zip(lanes.ready_step, lanes.programs)])
-        lanes.tracking = np.maximum(lanes.tracking, checks.peak_tracking(result.track, valid, in_ready))
-        lanes.combined = np.maximum(lanes.combined, checks.peak_tracking(result.phase, valid, in_ready))
-        for index in np.flatnonzero(in_ready & running):
-            counts = lanes.ready_codes[index]
-            counts[int(code[index])] = counts.get(int(code[index]), 0) + 1
-        chosen_samples = valid & in_ready[:, None]
-        lanes.phase_low = np.minimum(lanes.phase_low, np.where(chosen_samples, result.phase, 0).min(axis=1))
-        lanes.phase_high = np.maximum(lanes.phase_high, np.where(chosen_samples, result.phase, 0).max(axis=1))
-        lanes.phase_sum += np.where(chosen_samples, result.phase, 0).sum(axis=1)
-        lanes.phase_squares += np.where(chosen_samples, result.phase ** 2, 0).sum(axis=1)
-        lanes.phase_count += chosen_samples.sum(axis=1)
+        self.tally(step, result, code, in_ready, running)
 
         stimulus[self.indices] = checks.pack_lanes(
             {"first": first, "second": second, "pd_fine": fine, "pd_coarse": result.pd_coarse.astype(np.int64),
              "t9_div": result.t9_div.astype(np.int64), "run": run, "reg_addr": self.addresses,
              "reg_wdata": np.array([write[1] for write in writes]),
              "reg_write": np.array([write[2] for write in writes])}, count)
+
+    def tally(self, step, result, code, in_ready, running, ready=None):
+        """Add word STEP's data samples to the bench's sums: wrong bits, the phase errors and rotator codes in
+        READY (IN_READY, of the RUNNING cases), and the counts of the cases that count, READY being the words of
+        their READY as an array where known."""
+        lanes = self.lanes
+        valid = result.valid
+        self.bit_now = np.where(valid.any(axis=1), np.where(valid, result.bit, -1).max(axis=1), self.bit_now)
+        wrong = (valid & (result.samples[:, :, self.data_taps].reshape(self.count, 16) != result.sent)).sum(axis=1)
+        for index in np.flatnonzero(wrong):
+            lanes.wrong[index].append((step, int(wrong[index])))
+        lanes.ready_codes[self.rows, code] += in_ready & running
+        chosen = valid & in_ready[:, None]
+        phase = np.where(chosen, result.phase, 0.0)
+        lanes.tracking = np.maximum(lanes.tracking, np.abs(np.where(chosen, result.track, 0.0)).max(axis=1))
+        lanes.combined = np.maximum(lanes.combined, np.abs(phase).max(axis=1))
+        lanes.phase_low = np.minimum(lanes.phase_low, phase.min(axis=1))
+        lanes.phase_high = np.maximum(lanes.phase_high, phase.max(axis=1))
+        lanes.phase_sum += phase.sum(axis=1)
+        lanes.phase_squares += (phase * phase).sum(axis=1)
+        lanes.phase_count += chosen.sum(axis=1)
+
+        # COUNT AFTER READY
+        if self.counting:
+            if ready is None:
+                ready = np.array([-1 if ready is None else ready for ready in lanes.ready_step])
+            counted = (ready >= 0) & (step > ready) & (step <= ready + lanes.count_limit)
+            lanes.counted_words += counted
+            lanes.count_bits += np.where(counted, valid.sum(axis=1), 0)
+            lanes.count_wrong += np.where(counted, wrong, 0)
+
+    # LEAN COUNT
+    # Once every running case of a group that counts is in READY, the bench steps the model a word at a time with
+    # the controls read, writes the stimulus and adds up the samples, and reads no register and checks no loop
+    # step, until the counts are complete. A case that leaves READY or shows a rotator state of no code hands the
+    # word back to the full path.
+    def lean_ready(self, step):
+        """The lean count may take over from word STEP."""
+        if not self.counting or self.other or self.trace is not None:
+            return False
+        lanes = self.lanes
+        active = [index for index, program in enumerate(lanes.programs) if not program.finished]
+        if not active:
+            return False
+        for index in active:
+            ready = lanes.ready_step[index]
+            if self.cases[index].count_words is None or ready is None or lanes.fail_step[index] is not None \
+                    or lanes.programs[index].end is not None or step <= ready + LEAN_AFTER:
+                return False
+        return any(step <= lanes.ready_step[index] + lanes.count_limit[index] for index in active)
+
+    async def lean(self, dut, step, words, stimulus, total):
+        """Run the lean count from word STEP: (the next word, whether its falling clk125 edge has passed)."""
+        lanes, core, count = self.lanes, self.core, self.count
+        finished = np.array([program.finished for program in lanes.programs])
+        running = ~finished
+        ready = np.array([-1 if ready is None else ready for ready in lanes.ready_step])
+        end = int(np.max((ready + lanes.count_limit)[running]))
+        if self.state_codes is None:
+            # rotator code of each value of an observed lane's low 21 bits (sa, sb, w), -1 for none
+            state = np.arange(1 << 21, dtype=np.int64)
+            self.state_codes = core.rotator.by_key[((state & 15) << 17) | (((state >> 4) & 15) << 13) | (state >> 8)]
+        read_only = np.uint64(STATUS << 36)
+        running_read = np.uint64((STATUS << 36) | (1 << 35))
+        taken = False
+        seen_dl = np.array([changes[-1][1] if changes else -1 for changes in lanes.dl_changes])
+        processed = None
+        while step <= end and step + len(FINAL_READS) + 2 < words:
+            await FallingEdge(dut.clk125)
+            raw = dut.observed.value
+            try:
+                every = np.frombuffer(raw.to_unsigned().to_bytes(8 * total, "little"), dtype="<u8")
+            except ValueError:
+                taken = True
+                break
+            observed = every[self.indices].astype(np.int64)
+            code = self.state_codes[observed & 0x1fffff].astype(np.int64)
+            out = ((code < 0) | (((observed >> 30) & 3) != 1)) & running
+            if out.any():
+                taken = True
+                break
+            dl_code = (observed >> 21) & 0xff
+            for index in np.flatnonzero((dl_code != seen_dl) & running):
+                lanes.dl_changes[index].append((step, int(dl_code[index])))
+                seen_dl[index] = dl_code[index]
+            result = core.step_code(code, dl_code, (observed >> 29) & 1)
+            first, second = result.d250[:, 0], result.d250[:, 1]
+            self.tally(step, result, code, running, running, ready)
+            processed = (observed, code)
+            self.previous_pair = (first, second)
+            run = result.clk250 & running
+            fine = np.where(self.stuck >= 0, self.stuck, result.pd_fine)
+            packed = first.astype(np.uint64) | (second.astype(np.uint64) << np.uint64(16)) \
+                | (fine.astype(np.uint64) << np.uint64(32)) | (result.pd_coarse.astype(np.uint64) << np.uint64(33)) \
+                | (result.t9_div.astype(np.uint64) << np.uint64(34))
+            stimulus[self.indices] = packed | np.where(run, running_read, read_only)
+            dut.stimulus.value = checks.join_lanes(stimulus)
+            step += 1
+
+        # BACK TO THE FULL PATH
+        # The loop references missed the words of the lean count, so they stop for these cases.
+        if processed is not None:
+            observed, code = processed
+            self.last = {"sa": observed & 15, "sb": (observed >> 4) & 15, "w": (observed >> 8) & 0x1fff, "code": code}
+        self.before = None
+        self.predicted = None
+        lanes.reference_ok[:] = False
+        return step, taken
 
 
 @cocotb.test()
@@ -526,8 +637,11 @@ async def logic_bench(dut):
     # Icarus starts clk125 unknown, and its fall to 0 in reset is an edge too
     await RisingEdge(dut.clk125)
     step = 0
+    taken = False  # the lean count has passed this word's falling clk125 edge
     while step < words and not all(group.finished for group in groups):
-        await FallingEdge(dut.clk125)
+        if not taken:
+            await FallingEdge(dut.clk125)
+        taken = False
         for group in groups:
             if group.other:
                 await RisingEdge(dut.clk125)
@@ -535,6 +649,8 @@ async def logic_bench(dut):
             group.word(step, observed(), stimulus, words)
             dut.stimulus.value = checks.join_lanes(stimulus)
         step += 1
+        if len(groups) == 1 and groups[0].lean_ready(step):
+            step, taken = await groups[0].lean(dut, step, words, stimulus, count)
 
     await Timer(1, "ns")
     for group in groups:
@@ -595,6 +711,11 @@ def judge(lanes, index, typical, figures):
     # OUTCOME
     if case.until == "cal":
         pass
+    elif case.until == "lock":
+        if failed is not None:
+            failures.append(f"FAIL with reason {lanes.fail_reason[index]} at word {failed}")
+        elif checks.duration(lanes.states[index], LOCK, PRBS_CHECK) is None:
+            failures.append(f"LOCK did not end (state {status['state']} at the end)")
     elif case.outcome == "ready":
         if failed is not None:
             failures.append(f"FAIL with reason {lanes.fail_reason[index]} at word {failed}")
@@ -719,6 +840,17 @@ def judge(lanes, index, typical, figures):
     if case.outcome == "ready" and ready is not None and not case.planted and ready_span < lanes.ready_words(index):
         failures.append(f"READY judged over {ready_span} words, {lanes.ready_words(index)} planned")
 
+    # COUNT AFTER READY
+    if case.count_words is not None and ready is not None:
+        if lanes.left_ready[index] is not None:
+            failures.append(f"out of READY at word {lanes.left_ready[index]} in the count")
+        if lanes.counted_words[index] < case.count_words:
+            failures.append(f"{lanes.counted_words[index]} words counted, {case.count_words} planned")
+        if lanes.count_wrong[index]:
+            first = ", ".join(f"{word}:{bits}" for word, bits in lanes.wrong[index][:8])
+            failures.append(f"{lanes.count_wrong[index]} wrong bits of {lanes.count_bits[index]} counted "
+                            f"(word:bits {first})")
+
     # FIGURES
     lock_words = checks.duration(lanes.states[index], LOCK, PRBS_CHECK)
     if "bringup" in case.groups and ready is not None:
@@ -746,6 +878,9 @@ def judge(lanes, index, typical, figures):
         details.append(f"fresh_cal_words {fresh}")
     if lanes.first_fail[index] is not None:
         details.append(f"first_fail {lanes.first_fail[index][0]} reason {lanes.first_fail[index][1]}")
+    if case.count_words is not None:
+        details.append(f"counted_words {lanes.counted_words[index]} bits {lanes.count_bits[index]} "
+                       f"wrong {lanes.count_wrong[index]}")
     states = " ".join(f"{state}@{steps[0]}" for state, steps in sorted(entered.items(), key=lambda item: item[1][0]))
     lines = [f"info {case.name}: " + ", ".join(details) + f"; states {states}"
              + (f"; curve {case.curve_note}" if case.curve_note else ""), checks.case_line(case.name, failures)]
@@ -759,7 +894,20 @@ def judge(lanes, index, typical, figures):
                   "phase_mean_ps": lanes.phase_sum[index] / count * 1e12,
                   "phase_rms_ps": np.sqrt(lanes.phase_squares[index] / count) * 1e12,
                   "phase_low_ps": lanes.phase_low[index] * 1e12, "phase_high_ps": lanes.phase_high[index] * 1e12}
-        lines.append(checks.trained_line(case.name, fields, lanes.ready_codes[index]))
+        codes = {int(code): int(words) for code, words in enumerate(lanes.ready_codes[index]) if words}
+        lines.append(checks.trained_line(case.name, fields, codes))
+    if case.model_line:
+        fields = {"walk": -1 if case.walk is None else case.walk, "state": status["state"],
+                  "fail": lanes.fail_reason[index] or 0, "ready": -1 if ready is None else ready,
+                  "lock_words": -1 if lock_words is None else lock_words,
+                  "bringup_words": -1 if ready is None else ready - start,
+                  "ctle_long": -1 if lanes.ctle_at_ready[index] is None else lanes.ctle_at_ready[index],
+                  "count_words": case.count_words or 0, "counted_words": lanes.counted_words[index],
+                  "bits": lanes.count_bits[index], "wrong": lanes.count_wrong[index],
+                  "track_ps": float(lanes.tracking[index] * 1e12), "phase_ps": float(lanes.combined[index] * 1e12),
+                  "left_ready": -1 if lanes.left_ready[index] is None else lanes.left_ready[index],
+                  "prbs_errors": errors, "failures": len(failures)}
+        lines.append(jobs.model_line(case.name, fields))
     return lines
 
 

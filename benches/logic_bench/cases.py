@@ -72,9 +72,11 @@ class BenchCase:
     both_locked: bool = False  # both CTLE modes must have locked (MODE register)
     drift: tuple = None  # (words after READY, factor) of the line's delay, the code following its crossing
     other_pairing: bool = False  # the lane pairs each model word's two demux words as older and newer
-    until: str = None  # "cal" ends the case when DL_CAL ends, with no outcome judged
+    until: str = None  # "cal" or "lock" ends the case when DL_CAL or LOCK ends, with no outcome judged
     trained: bool = False  # the log gives the codes that the case settled on
     ramp: float = None  # time constant of the starve current's rise from reset release, s
+    count_words: int = None  # words from READY over which the model's data bits are counted against those sent
+    model_line: bool = False  # the log gives the case's lock, bring-up and count for the model bench
 
 
 def seeded(number, channel, offset=None, **link):
@@ -243,3 +245,55 @@ def build(typical=None, folder=curves.FOLDER):
     add("bringup_other_pairing", "long", dict(ppm=-300, **SJ), control=PRBS_FAIL, mode_long=True, other_pairing=True,
         groups=("lock", "tracking"))
     return made
+
+
+# MODEL BENCH
+# Four cases, each channel at +300 and -300 ppm with the jitter. A case is one start from reset with the
+# registers' defaults, which goes on to the error count, and lock starts with the mode forced to the channel's,
+# each walked first to a start code.
+MODEL_CASES = (("board", "long", 300), ("board", "long", -300), ("package", "short", 300), ("package", "short", -300))
+MODEL_COUNT_WORDS = 625000  # 10^7 data bits
+COUNT_AFTER = 2  # words in READY after the count before the final reads
+# Each case's spread starts lie 8 codes apart from code 1 + 3 k, thirteen codes that hold every place within a UI
+# (26 codes) of one parity, one mux switch and a code on either side of another; cases of one channel take both
+# parities. The codes on either side of the mux switches at the ends of alternate octants follow.
+SPREAD_STARTS, SPREAD_SPACING = 13, 8
+SWITCH_SIDES = (1, 12)  # codes past an octant's first code and before its last
+
+
+def model_start_codes(index):
+    """Rotator codes that case INDEX of MODEL_CASES walks to before its lock starts, rising."""
+    from model.rotator_map import CODES, UNITS
+
+    spread = {(1 + 3 * index + SPREAD_SPACING * step) % CODES for step in range(SPREAD_STARTS)}
+    sides = {UNITS * octant + side for octant in range(index % 2, CODES // UNITS, 2) for side in SWITCH_SIDES}
+    return sorted(spread | sides)
+
+
+def model_lanes(count_words=MODEL_COUNT_WORDS):
+    """The model bench's lanes as job entries: each case's start from reset first, then its lock starts.
+    Every lane has seeds of its own."""
+    lanes = []
+    for index, (place, channel, ppm) in enumerate(MODEL_CASES):
+        name = f"{place}_{'plus' if ppm > 0 else 'minus'}{abs(ppm)}"
+        lanes.append({"name": f"{name}_bringup", "channel": channel, "ppm": ppm, "walk": None,
+                      "count_words": int(count_words)})
+        for code in model_start_codes(index):
+            lanes.append({"name": f"{name}_from_{code}", "channel": channel, "ppm": ppm, "walk": code,
+                          "count_words": None})
+    for number, lane in enumerate(lanes, start=1):
+        lane["seed"] = number
+        lane["delayline"] = None
+    return lanes
+
+
+def model_case(lane):
+    """The BenchCase of one model bench lane (a job entry of model_lanes)."""
+    core = seeded(lane["seed"], lane["channel"], offset=0, ppm=lane["ppm"], **SJ)
+    mode_long = lane["channel"] == "long"
+    if lane["walk"] is None:
+        return BenchCase(lane["name"], core, mode_long=mode_long, groups=("bringup", "lock", "tracking"),
+                         count_words=lane["count_words"], ready_words=lane["count_words"] + COUNT_AFTER)
+    force = MODE_FORCE | (MODE_LONG if mode_long else 0)
+    return BenchCase(lane["name"], core, control=force | PRBS_FAIL, walk=lane["walk"], mode_long=mode_long,
+                     until="lock", groups=("lock",))
