@@ -30,6 +30,7 @@ MARGIN_WORDS = 64
 # its time-outs allow plus one word, so that it cannot pass a row.
 NEVER_LOCKED_WORDS = bench_cases.LOCK_TIMEOUT + 1
 NEVER_READY_WORDS = BRINGUP_LIMIT + 1
+LOOP_FIGURES = ("loop_newest_ns", "loop_oldest_ns")
 # Shortened counts, for work on the bench only: CI runs the full 625000 words a case (10^7 bits).
 COUNT_VARIABLE = "MODEL_BENCH_COUNT_WORDS"
 
@@ -101,7 +102,7 @@ def count_words(argument=None):
 
 def simulate(work, figures, words):
     """The lock starts and the starts from reset with their counts, side by side: ({lane: fields}, CPU seconds of
-    the count run)."""
+    the count run, the loop delay's figures of both runs {name: worst})."""
     paths = model_figures.dump_all(figures, work / "figures")
     lanes = bench_cases.model_lanes(words)
     parts = {"count": ([lane for lane in lanes if lane["walk"] is None], COUNT_SIMULATOR,
@@ -116,14 +117,17 @@ def simulate(work, figures, words):
             job = jobs.write(work / part / "job.json", jobs.MODEL, paths, chosen)
             futures[part] = pool.submit(run_job, work / part / "bench", simulator, limit, job, optimise)
         results = {part: future.result() for part, future in futures.items()}
-    lines = {}
+    lines, loop = {}, {}
     for part, (chosen, *_) in parts.items():
         text = results[part][0]
         for line in text.splitlines():
             if line.startswith(("info ", "case ")):
                 print(line, file=sys.stderr)
         lines.update(jobs.parse_model(text, [lane["name"] for lane in chosen]))
-    return lines, results["count"][1]
+        for name, value in checks.parse_log(text)[1].items():
+            if name in LOOP_FIGURES:
+                loop[name] = max(loop.get(name, value), value)
+    return lines, results["count"][1], loop
 
 
 def main(argv=None):
@@ -144,14 +148,18 @@ def main(argv=None):
         print(line)
 
     # THE LOGIC ON THE MODEL
-    lines, count_cpu = simulate(ctx.dir / "model", figures, words)
+    lines, count_cpu, loop = simulate(ctx.dir / "model", figures, words)
     found = reduce(lines)
     for name, fields in lines.items():
         print(f"{name}: " + ", ".join(f"{key} {value:g}" for key, value in fields.items()), file=sys.stderr)
     for name, (value, where) in found.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
         if where is not None:
             print(f"{name}: worst in {where}", file=sys.stderr)
+    # the loop delay sets the tracking error more than K does
+    for name in LOOP_FIGURES:
+        if name in loop:
+            print(f"{name} = {loop[name]:.3f}")
     bits = sum(fields["bits"] for fields in lines.values())
     print(f"count_words = {words}")
     print(f"starts = {len(lines)}")

@@ -37,6 +37,7 @@ ERROR_MARGIN = 24  # words kept clear of wrong bits either side of the counting 
 CLEAR_SLACK = 2
 STOP_RESYNC = 8  # words of running clock before the loop reference restarts after a stop
 LEAN_AFTER = 16  # words in READY on the full path before the lean count may take over
+LEAN = os.environ.get("LOGIC_BENCH_LEAN", "1") != "0"  # 0 keeps the counts on the full path, for a comparison
 
 # LOOP DELAY
 # Each candidate is the number of words from the one whose stimulus holds a pair's newer demux word to the one
@@ -528,7 +529,7 @@ class Group:
     # word back to the full path.
     def lean_ready(self, step):
         """The lean count may take over from word STEP."""
-        if not self.counting or self.other or self.trace is not None:
+        if not LEAN or not self.counting or self.other or self.trace is not None:
             return False
         lanes = self.lanes
         active = [index for index, program in enumerate(lanes.programs) if not program.finished]
