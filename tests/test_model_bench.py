@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -207,12 +209,17 @@ def test_a_step_by_code_gives_the_same_words_as_a_step_by_controls():
 # ON THE RTL
 def test_the_lean_count_gives_the_lines_of_the_full_path(tmp_path, monkeypatch):
     paths = figures.dump_all(bench_figures.load(), tmp_path / "figures")
-    lane = [lane for lane in cases.model_lanes(400) if lane["walk"] is None][2]
-    job = jobs.write(tmp_path / "job.json", jobs.MODEL, paths, [lane])
+    # two lanes that reach READY about 280 words apart, so that one waits in READY for the other's count
+    chosen = [lane for lane in cases.model_lanes(400) if lane["walk"] is None][::3]
+    job = jobs.write(tmp_path / "job.json", jobs.MODEL, paths, chosen)
     found = {}
     for lean in ("1", "0"):
         monkeypatch.setenv("LOGIC_BENCH_LEAN", lean)
         text = logic.run_cases(tmp_path / f"lean_{lean}", "icarus", words=2800, job=job)
-        found[lean] = jobs.parse_model(text, [lane["name"]])[lane["name"]]
-    assert found["1"] == found["0"]
-    assert found["1"]["counted_words"] == 400 and found["1"]["bits"] == 6400 and found["1"]["failures"] == 0
+        found[lean] = jobs.parse_model(text, [lane["name"] for lane in chosen])
+        # the phase error's spread over the words judged in READY, from the info lines
+        found[lean + "spread"] = re.findall(r"phase_ps [^,]+", text)
+    assert found["1"] == found["0"] and found["1spread"] == found["0spread"] and len(found["1spread"]) == 2
+    assert abs(found["1"]["board_plus300_bringup"]["ready"] - found["1"]["package_minus300_bringup"]["ready"]) > 100
+    for fields in found["1"].values():
+        assert fields["counted_words"] == 400 and fields["bits"] == 6400 and fields["failures"] == 0

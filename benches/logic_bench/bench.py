@@ -544,11 +544,13 @@ class Group:
 
     async def lean(self, dut, step, words, stimulus, total):
         """Run the lean count from word STEP: (the next word, whether its falling clk125 edge has passed)."""
-        lanes, core, count = self.lanes, self.core, self.count
+        lanes, core = self.lanes, self.core
         finished = np.array([program.finished for program in lanes.programs])
         running = ~finished
         ready = np.array([-1 if ready is None else ready for ready in lanes.ready_step])
         end = int(np.max((ready + lanes.count_limit)[running]))
+        # a case is judged in READY up to its planned final reads, as on the full path
+        judged = ready + np.array([lanes.ready_words(index) for index in range(self.count)])
         if self.state_codes is None:
             # rotator code of each value of an observed lane's low 21 bits (sa, sb, w), -1 for none
             state = np.arange(1 << 21, dtype=np.int64)
@@ -578,7 +580,7 @@ class Group:
                 seen_dl[index] = dl_code[index]
             result = core.step_code(code, dl_code, (observed >> 29) & 1)
             first, second = result.d250[:, 0], result.d250[:, 1]
-            self.tally(step, result, code, running, running, ready)
+            self.tally(step, result, code, running & (step < judged), running, ready)
             processed = (observed, code)
             self.previous_pair = (first, second)
             run = result.clk250 & running
