@@ -19,19 +19,19 @@ WORD_US = checks.WORD_NS / 1000
 # Model bench: the simulators).
 COUNT_SIMULATOR, COUNT_OPTIMISE = "verilator", "-O2"
 LOCK_SIMULATOR = "icarus"
-# Limits in words: every state of a start ending at its time-out, then the count, the final reads and a margin
+# Limits in words, with every state of a start ending at its time-out
 BIAS_WORDS, PRBS_WORDS = 125, 250
+MARGIN_WORDS = 64
 BRINGUP_LIMIT = BIAS_WORDS + bench_cases.CAL_TIMEOUT + bench_cases.MODE_TIMEOUT + bench_cases.LOCK_TIMEOUT \
     + PRBS_WORDS
 LOCK_RUN_WORDS = logic_bench.WALK_LIMIT + logic_bench.WALK_HOLD + BIAS_WORDS + bench_cases.CAL_TIMEOUT \
-    + bench_cases.LOCK_TIMEOUT + 64
-MARGIN_WORDS = 64
+    + bench_cases.LOCK_TIMEOUT + MARGIN_WORDS
 # A start whose LOCK never ended, or a start from reset that never reached READY, is given the longest time that
 # its time-outs allow plus one word, so that it cannot pass a row.
 NEVER_LOCKED_WORDS = bench_cases.LOCK_TIMEOUT + 1
 NEVER_READY_WORDS = BRINGUP_LIMIT + 1
 LOOP_FIGURES = ("loop_newest_ns", "loop_oldest_ns")
-# Shortened counts, for work on the bench only: CI runs the full 625000 words a case (10^7 bits).
+# Shortened counts are for work on the bench only. CI runs the full 625000 words a case (10^7 bits).
 COUNT_VARIABLE = "MODEL_BENCH_COUNT_WORDS"
 
 

@@ -254,9 +254,9 @@ def build(typical=None, folder=curves.FOLDER):
 MODEL_CASES = (("board", "long", 300), ("board", "long", -300), ("package", "short", 300), ("package", "short", -300))
 MODEL_COUNT_WORDS = 625000  # 10^7 data bits
 COUNT_AFTER = 2  # words in READY after the count before the final reads
-# Each case's spread starts lie 8 codes apart from code 1 + 3 k, thirteen codes that hold every place within a UI
-# (26 codes) of one parity, one mux switch and a code on either side of another; cases of one channel take both
-# parities. The codes on either side of the mux switches at the ends of alternate octants follow.
+# The lock starts of case k lie 8 codes apart from code 1 + 3 k. These thirteen codes hold every place of one
+# parity within a UI (26 codes), so the two cases of a channel start from every place. Every code beside a mux
+# switch at the ends of alternate octants is added.
 SPREAD_STARTS, SPREAD_SPACING = 13, 8
 SWITCH_SIDES = (1, 12)  # codes past an octant's first code and before its last
 
