@@ -160,6 +160,9 @@ def main(argv=None):
     for name in LOOP_FIGURES:
         if name in loop:
             print(f"{name} = {loop[name]:.3f}")
+    print("errors: an estimate from the model over the bits counted, with 2 ps rms random jitter, 1 mV rms sampler "
+          "noise, sampler offsets drawn at sigma 12 mV, the neighbours' supply noise, +-300 ppm and 0.3 UIpp of "
+          "sinusoidal jitter at 1 MHz", file=sys.stderr)
     bits = sum(fields["bits"] for fields in lines.values())
     print(f"count_words = {words}")
     print(f"starts = {len(lines)}")
