@@ -45,7 +45,13 @@ Verilator at -O0, nearly all of it the build.
 
 ## The whole bench
 
-`signoff sim signoff/lane.toml model --corner tt` (model, on block figures from the schematic at tt) took 6.8
-minutes of wall time and 573.5 s of CPU: 261 s for the block figures, 282.4 s for the count run (7.06 s a 10^6
-bits, its build included) and the lock starts beside it. At ss 125 °C the same bench took 7.4 minutes and
-600.5 s (count 286.4 s).
+`signoff sim signoff/lane.toml model --corner C` (model, on block figures from the schematic at each corner; tt
+at commit 22de7f5, ss and ff at 61437c4, which differ in one info line) gave:
+
+| Corner | Wall time | CPU in all | Block figures | Count run | Count a 10^6 bits |
+|---|---|---|---|---|---|
+| tt 27 °C | 6.9 min | 578.0 s | 256.9 s | 291.3 s | 7.28 s |
+| ss 125 °C | 7.5 min | 611.6 s | 292.8 s | 286.9 s | 7.17 s |
+| ff −40 °C | 7.8 min | 665.1 s | 349.6 s | 284.3 s | 7.11 s |
+
+The count run's CPU includes its build, and the lock starts run beside it in about 25 s.
