@@ -56,8 +56,12 @@ The logic (`rtl/`, SystemVerilog, design note Lane logic) calibrates the delay l
 mode, closes the CDR and checks PRBS. Its bench (`benches/logic.py`, cocotb on Icarus) runs 55 cases of
 the logic in lock-step around the model's core (`model/core.py`) on typical figures kept beside the
 bench (`benches/logic_bench/figures/`, from a named run at tt, checked against a hash of `circuits/`),
-and its reset test checks every output bit after reset. The model's long cases (lock from any code,
-10^7 bits a case) are not built yet.
+and its reset test checks every output bit after reset. The `model` bench (`benches/model.py`) measures
+the blocks at its own corner as the lane bench does and runs the real logic on that model in the
+specification's cases: both channels at +300 and -300 ppm with sinusoidal jitter, supply noise, random
+jitter, sampler noise and offsets. Eighty lock starts from codes spread over the rotator run in Icarus, and
+four starts from reset each count 10^7 bits after READY in Verilator (design note, Model bench: the
+simulators).
 
 ## Results
 
