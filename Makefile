@@ -84,3 +84,23 @@ typical-figures: venv
 delayline-sweep: venv
 	signoff sim signoff/outside/lane.toml delayline_sweep --corner tt,ss,ff --at temp=-40,125 --out build/signoff/delayline-sweep
 	signoff sim signoff/outside/crossed.toml delayline_sweep --corner ff_high_rc --out build/signoff/delayline-sweep-crossed
+
+# THE MODEL'S BRING-UP TRACE AND BATHTUB, OUTSIDE CI
+.PHONY: training
+TRACE_RUN := signoff sim signoff/outside/lane.toml training_trace --corner tt --out build/signoff/training-trace
+BATHTUB_RUN := signoff sim signoff/outside/lane.toml bathtub --corner ss --out build/signoff/bathtub
+training: venv
+	$(TRACE_RUN)
+	$(BATHTUB_RUN)
+	$(PYTHON) -m benches.model_plots doc-trace build/signoff/training-trace/spec/training_trace/tt \
+		--command "$(TRACE_RUN) (make training)"
+	$(PYTHON) -m benches.model_plots doc-bathtub build/signoff/bathtub/spec/bathtub/ss \
+		--command "$(BATHTUB_RUN) (make training)"
+
+# JITTER TOLERANCE ON THE MODEL, OUTSIDE CI
+.PHONY: jitter-tolerance
+JITTER_RUN := signoff sim signoff/outside/lane.toml jitter_tolerance --corner ss --out build/signoff/jitter-tolerance
+jitter-tolerance: venv
+	$(JITTER_RUN)
+	$(PYTHON) -m benches.model_plots doc-jitter build/signoff/jitter-tolerance/spec/jitter_tolerance/ss \
+		--command "$(JITTER_RUN) (make jitter-tolerance)"

@@ -47,6 +47,16 @@ class Word:
     track: np.ndarray  # (N, 16) the same without random jitter, supply shift and tap mismatch: the CDR's own error
     valid: np.ndarray  # (N, 16) the data sample was clocked, the demux ran, and the bit was sent
     code: np.ndarray  # (N,) rotator code decoded from the controls
+    shifted: object = None  # Shifted, when the data samplers' instants are also taken shifted
+
+
+@dataclass
+class Shifted:
+    """The data samples taken again at instants shifted by each of K fixed phases, for N cases. They judge the
+    same bits as the unshifted samples and never reach the demux, so the loop does not see them."""
+
+    samples: np.ndarray  # (N, K, 16) decisions
+    levels: np.ndarray  # (N, K, 16) sampler inputs less the sampler's offset, noise left out, V
 
 
 class Core:
@@ -159,11 +169,44 @@ class Core:
         self.sj_amplitude = self.transmitter.sj_amplitude[:, None]
         self.inverse_ui = 1 / self.transmitter.ui[:, None]
 
+        # SHIFTED DATA SAMPLES AND RAMPED JITTER, OFF UNLESS ASKED FOR
+        self.shifts = None
+        self.jitter_start = None
+
         # STATE
         self.word = 0
         self.last_bits = np.zeros((count, clock.TAPS), dtype=np.uint8)
         self.last_d250 = np.zeros((count, 2), dtype=np.int64)
         self.t9_edges = np.zeros(count, dtype=np.int64)
+
+    def shift_data_samplers(self, shifts):
+        """Take every data sample again at its instant plus each of SHIFTS (K rising phases, s) from the next step
+        on; Word.shifted holds them."""
+        shifts = np.asarray(shifts, dtype=float).ravel()
+        if not shifts.size or not np.all(np.isfinite(shifts)) or np.any(np.diff(shifts) <= 0) \
+                or np.abs(shifts).max() > self.transmitter.ui.min():
+            raise ValueError("shifts must rise and lie within a UI either way")
+        self.shifts = shifts
+        self.shifted_last = np.zeros((self.count, shifts.size, len(DATA_TAPS)), dtype=np.uint8)
+
+    def hold_jitter(self, held):
+        """Keep the sinusoidal jitter of the cases marked in HELD (N,) at zero until start_jitter ramps it in."""
+        held = np.asarray(held, dtype=bool).reshape(self.count)
+        self.jitter_start = np.where(held, np.inf, -np.inf)
+        self.jitter_ramp = np.ones(self.count)
+
+    def start_jitter(self, index, time, ramp):
+        """Ramp the sinusoidal jitter of case INDEX linearly from zero at TIME to its full amplitude RAMP later (s)."""
+        if self.jitter_start is None or ramp <= 0:
+            raise ValueError("start_jitter needs hold_jitter first and a ramp longer than zero")
+        self.jitter_start[index] = time
+        self.jitter_ramp[index] = ramp
+
+    def _jitter_amplitude(self, times):
+        """Sinusoidal jitter amplitude of each case at TIMES (N, S), s."""
+        if self.jitter_start is None:
+            return self.sj_amplitude
+        return self.sj_amplitude * np.clip((times - self.jitter_start[:, None]) / self.jitter_ramp[:, None], 0.0, 1.0)
 
     def _noise(self):
         """This word's sampler noise (N, 4, 8) and detector noise (N,), in V and s."""
@@ -243,12 +286,13 @@ class Core:
         own = (edges[..., None] + delays[..., None] * self.tap_slope + self.tap_nominal).reshape(count, -1)
         own = own[:, self.data_columns]
         if self.sinusoidal:
-            own = own - self.sj_amplitude * np.sin(self.sj_omega * own + self.sj_phase)
+            own = own - self._jitter_amplitude(own) * np.sin(self.sj_omega * own + self.sj_phase)
         track = ((own - START) * self.inverse_ui - centre - bit) * tx.ui[:, None]
         where = (self.block_rows - tx.start[:, None]) + bit
         valid = bit >= 0
         if not everywhere:
             valid &= clocked.reshape(count, -1)[:, self.data_columns] & running[:, None]
+        shifted = None if self.shifts is None else self._shifted(times, combo, noise, least)
 
         self.last_phase, self.last_delay, self.last_target = phase, delays[:, -1], target
         self.last_live, self.last_combo = live_now, combo_now
@@ -257,15 +301,33 @@ class Core:
                     samples=bits, inputs=inputs.reshape(count, PERIODS, clock.TAPS),
                     times=times.reshape(count, PERIODS, clock.TAPS), bit=bit, line=tx.line.ravel()[where],
                     sent=tx.sent.ravel()[where], phase=(offset - bit) * tx.ui[:, None], track=track, valid=valid,
-                    code=code)
+                    code=code, shifted=shifted)
 
-    def _inputs(self, times, combo):
+    def _shifted(self, times, combo, noise, least):
+        """The data samples at their instants in TIMES (N, 32) plus each shift, with the data samplers' own
+        offsets, noise and resolve limits LEAST; each shift's samplers hold their own last bits."""
+        count, kept, taps = self.count, self.shifts.size, list(DATA_TAPS)
+        moved = (times[:, self.data_columns][:, None, :] + self.shifts[None, :, None]).reshape(count, -1)
+        inputs, _ = self._inputs(moved, combo, np.tile(self.data_periods, kept))
+        inputs = inputs.reshape(count * kept, PERIODS, len(taps))
+        offset = np.repeat(self.offset[:, taps], kept, axis=0)
+        noise = np.repeat(noise[:, :, taps], kept, axis=0)
+        least = least[taps] if np.ndim(least) == 1 else np.repeat(least[:, :, taps], kept, axis=0)
+        bits = sampler.decide(inputs, offset, noise, least, self.shifted_last.reshape(count * kept, len(taps)))
+        self.shifted_last = bits[:, -1].reshape(count, kept, len(taps))
+        levels = inputs - offset[:, None, :]
+        return Shifted(samples=bits.reshape(count, kept, -1), levels=levels.reshape(count, kept, -1))
+
+    def _inputs(self, times, combo, periods=None):
         """Sampler inputs (N, S) at TIMES under channel-and-mode tables COMBO (N, 4), and each time's
-        place in the bit stream (UI from bit 0's launch, random jitter included)."""
+        place in the bit stream (UI from bit 0's launch, random jitter included). PERIODS gives each
+        time's period, the eight taps of each of four by default; the first time must be the earliest
+        and the last the latest."""
         tx = self.transmitter
+        periods = self.sample_periods if periods is None else periods
         if self.sinusoidal:
-            place = (times - (START + self.sj_amplitude * np.sin(self.sj_omega * times + self.sj_phase))) \
-                * self.inverse_ui
+            place = (times - (START + self._jitter_amplitude(times) * np.sin(self.sj_omega * times
+                                                                              + self.sj_phase))) * self.inverse_ui
         else:
             place = (times - START) * self.inverse_ui
         nearest = np.rint(place).astype(np.int64)
@@ -281,7 +343,7 @@ class Core:
         fraction = (shifted - newest) * self.per_ui
         point = np.minimum(fraction.astype(np.int64), self.per_ui - 1)
         offsets = tx.history.ravel()[self.group_rows + (rows + newest.astype(np.int64))]
-        index = offsets + (combo[:, self.sample_periods] * self.combo_stride + point)
+        index = offsets + (combo[:, periods] * self.combo_stride + point)
         low = np.add.reduce(self.table[index], axis=0)
         high = np.add.reduce(self.table[index + 1], axis=0)
         return low + (high - low) * (fraction - point), place

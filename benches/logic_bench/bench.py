@@ -7,6 +7,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from scipy import special
 
 from benches.logic_bench import cases as bench_cases
 from benches.logic_bench import checks, jobs
@@ -15,6 +16,8 @@ from benches.logic_bench.cases import (CAL, CODES, COMMAND, CONTROL, DL_CAL, ELA
                                        LOOPBACK, MODE, PRBS_CHECK, PRBS_ERRORS, READY, START, STATUS, WALK, WALK_ON,
                                        WATCHDOG)
 from benches.logic_bench.curves import crossing
+from model import sampler
+from model.clock import DIE_ORIGIN
 from model.core import DATA_TAPS, Core
 from model.rotator_map import CODES as ROTATOR_CODES
 
@@ -190,6 +193,18 @@ class Lanes:
         self.count_wrong = np.zeros(count, dtype=np.int64)  # and those decided wrong
         self.left_ready = [None] * count  # first word of the count out of READY
 
+        # COUNTS OF THE SHIFTED DATA SAMPLES, (N, K)
+        shifts = {case.shifts for case in chosen if case.shifts is not None}
+        if len(shifts) > 1:
+            raise checks.BenchError("the cases of a group take their data samples at one set of shifts")
+        self.shifts = np.array(shifts.pop()) if shifts else None
+        if self.shifts is not None:
+            kept = self.shifts.size
+            self.shift_bits = np.zeros(count, dtype=np.int64)
+            self.shift_wrong = np.zeros((count, kept), dtype=np.int64)
+            self.shift_tail = np.full((count, kept), -np.inf)  # log of the summed tail probabilities
+            self.shift_least = np.full((count, kept), np.inf)  # least margin to the threshold, V
+
     def fail(self, index, kind, text):
         """Record TEXT once for each KIND of failure of case INDEX."""
         if kind not in self.noted[index]:
@@ -254,6 +269,9 @@ class Lanes:
         case, program = self.cases[index], self.programs[index]
         ready, failed = self.ready_step[index], self.fail_step[index]
         if case.restart is not None and program.restarted_step is None:
+            return
+        if case.stop_on_error and self.count_wrong[index]:
+            program.finish(step)
             return
         if case.until == "cal":
             seen = [state for _, state in self.states[index]]
@@ -339,6 +357,14 @@ class Group:
         self.data_taps = np.array(DATA_TAPS)
         self.counting = any(case.count_words is not None for case in self.cases)
         self.state_codes = None
+        self.records = {}  # case index: open record file
+        self.stopping = np.array([case.stop_on_error for case in self.cases], dtype=bool)
+        if self.lanes.shifts is not None:
+            self.core.shift_data_samplers(self.lanes.shifts)
+        ramped = np.array([case.jitter_ramp is not None for case in self.cases], dtype=bool)
+        if ramped.any():
+            self.core.hold_jitter(ramped)
+        self.jitter_started = ~ramped
 
     @property
     def finished(self):
@@ -438,6 +464,13 @@ class Group:
                 self.stuck[index] = -1
         self.addresses = np.array([write[0] for write in writes])
 
+        # SINUSOIDAL JITTER RAMPED IN FROM READY
+        for index in np.flatnonzero(~self.jitter_started):
+            if lanes.ready_step[index] is not None:
+                start = lanes.ready_step[index] * checks.WORD_NS * 1e-9 + DIE_ORIGIN
+                self.core.start_jitter(index, start, self.cases[index].jitter_ramp * checks.WORD_NS * 1e-9)
+                self.jitter_started[index] = True
+
         # LINE DRIFT AND STARVE RAMP
         for index, case in enumerate(self.cases):
             if case.drift is not None and lanes.ready_step[index] is not None:
@@ -485,6 +518,8 @@ class Group:
         in_ready = np.array([ready is not None and step > ready and program.end is None
                              for ready, program in zip(lanes.ready_step, lanes.programs)])
         self.tally(step, result, code, in_ready, running)
+        for index, record in self.records.items():
+            write_record(record, step, lanes, index, seen, code, result)
 
         stimulus[self.indices] = checks.pack_lanes(
             {"first": first, "second": second, "pd_fine": fine, "pd_coarse": result.pd_coarse.astype(np.int64),
@@ -518,9 +553,28 @@ class Group:
             if ready is None:
                 ready = np.array([-1 if ready is None else ready for ready in lanes.ready_step])
             counted = (ready >= 0) & (step > ready) & (step <= ready + lanes.count_limit)
+            if self.stopping.any():
+                counted &= np.asarray(running, dtype=bool) | ~self.stopping
             lanes.counted_words += counted
             lanes.count_bits += np.where(counted, valid.sum(axis=1), 0)
             lanes.count_wrong += np.where(counted, wrong, 0)
+            if lanes.shifts is not None:
+                self.tally_shifted(result, valid & counted[:, None])
+
+    def tally_shifted(self, result, chosen):
+        """Add the shifted data samples of the CHOSEN (N, 16) samples to their counts: wrong decisions, and the
+        probability that the sampler noise puts each on the wrong side of its threshold."""
+        if not chosen.any():
+            return
+        lanes, shifted = self.lanes, result.shifted
+        mask = chosen[:, None, :]
+        lanes.shift_bits += chosen.sum(axis=1)
+        lanes.shift_wrong += ((shifted.samples != result.sent[:, None, :]) & mask).sum(axis=2)
+        margin = shifted.levels * (2.0 * result.line[:, None, :] - 1.0)
+        with np.errstate(divide="ignore"):
+            tail = special.logsumexp(np.where(mask, special.log_ndtr(-margin / sampler.NOISE), -np.inf), axis=2)
+        lanes.shift_tail = np.logaddexp(lanes.shift_tail, tail)
+        lanes.shift_least = np.minimum(lanes.shift_least, np.where(mask, margin, np.inf).min(axis=2))
 
     # LEAN COUNT
     # Once every running case of a group that counts is in READY, the bench steps the model a word at a time with
@@ -529,7 +583,7 @@ class Group:
     # word back to the full path.
     def lean_ready(self, step):
         """The lean count may take over from word STEP."""
-        if not LEAN or not self.counting or self.other or self.trace is not None:
+        if not LEAN or not self.counting or self.other or self.trace is not None or self.records:
             return False
         lanes = self.lanes
         active = [index for index, program in enumerate(lanes.programs) if not program.finished]
@@ -591,6 +645,9 @@ class Group:
             stimulus[self.indices] = packed | np.where(run, running_read, read_only)
             dut.stimulus.value = checks.join_lanes(stimulus)
             step += 1
+            # a case that stops at its first wrong bit goes back to the full path for its final reads
+            if self.stopping.any() and (self.stopping & running & (lanes.count_wrong > 0)).any():
+                break
 
         # BACK TO THE FULL PATH
         # The loop references missed the words of the lean count, so they stop for these cases.
@@ -626,6 +683,10 @@ async def logic_bench(dut):
         if traced is not None:
             group.traced = traced
             group.trace = open(log_path.with_name(f"trace_{trace_name}.txt"), "w")
+        for index, case in enumerate(group.cases):
+            if case.record:
+                group.records[index] = open(log_path.with_name(f"record_{case.name}.txt"), "w")
+                group.records[index].write("# " + " ".join(RECORD_FIELDS) + "\n")
 
     stimulus = checks.pack_lanes({"run": np.ones(count, dtype=np.int64), "reg_addr": np.full(count, STATUS)}, count)
     dut.stimulus.value = checks.join_lanes(stimulus)
@@ -659,6 +720,8 @@ async def logic_bench(dut):
     for group in groups:
         if group.trace is not None:
             group.trace.close()
+        for record in group.records.values():
+            record.close()
     report(groups, chosen, typical.delayline, log_path, step, time.process_time() - begun)
 
 
@@ -672,6 +735,24 @@ def write_trace(trace, i, step, seen, code, predicted, vote, active, reference, 
                 f"request {seen['request_up'][i] - seen['request_down'][i]} taken {seen['taken'][i]} "
                 f"sa {seen['sa'][i]:x} sb {seen['sb'][i]:x} w {seen['w'][i]:04x} dl {seen['dl_code'][i]} "
                 f"read {seen['reg_rdata'][i]:04x}@{addresses[i]}\n")
+
+
+# RECORD OF A CASE, A LINE A WORD
+# The state is the one in the last STATUS read, so it lags the sequencer by a word. The phase errors are over the
+# word's valid data samples, in ps: the CDR's own (Word.track) and the combined (Word.phase).
+RECORD_FIELDS = ("word", "state", "dl_code", "rotator_code", "ctle_long", "samples", "track_mean_ps",
+                 "track_low_ps", "track_high_ps", "phase_mean_ps", "phase_low_ps", "phase_high_ps")
+
+
+def write_record(record, step, lanes, index, seen, code, result):
+    states = lanes.states[index]
+    keep = result.valid[index]
+    values = [step, states[-1][1] if states else bench_cases.RESET_STATE, int(seen["dl_code"][index]),
+              int(code[index]), int(seen["ctle_long"][index]), int(keep.sum())]
+    for errors in (result.track[index][keep], result.phase[index][keep]):
+        values += [f"{value * 1e12:.3f}" for value in (errors.mean(), errors.min(), errors.max())] if errors.size \
+            else ["nan"] * 3
+    record.write(" ".join(str(value) for value in values) + "\n")
 
 
 def report(groups, chosen, typical, log_path, words, cpu):
@@ -911,6 +992,12 @@ def judge(lanes, index, typical, figures):
                   "left_ready": -1 if lanes.left_ready[index] is None else lanes.left_ready[index],
                   "prbs_errors": errors, "failures": len(failures)}
         lines.append(jobs.model_line(case.name, fields))
+    if case.shifts is not None:
+        for number, shift in enumerate(case.shifts):
+            lines.append(jobs.shifted_line(case.name, number, {
+                "shift_ps": shift * 1e12, "bits": lanes.shift_bits[index], "wrong": lanes.shift_wrong[index, number],
+                "log10_tail": float(lanes.shift_tail[index, number] / np.log(10)),
+                "least_mv": float(lanes.shift_least[index, number] * 1e3)}))
     return lines
 
 

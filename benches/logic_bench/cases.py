@@ -77,6 +77,10 @@ class BenchCase:
     ramp: float = None  # time constant of the starve current's rise from reset release, s
     count_words: int = None  # words from READY over which the model's data bits are counted against those sent
     model_line: bool = False  # the log gives the case's lock, bring-up and count for the model bench
+    record: bool = False  # a file beside the log gives the case's state, codes and phase errors each word
+    shifts: tuple = None  # phases (s) at which the data samples are also taken and counted, none by default
+    jitter_ramp: int = None  # words over which the sinusoidal jitter ramps in from READY, on from reset if None
+    stop_on_error: bool = False  # the final reads begin at the first wrong bit of the count
 
 
 def seeded(number, channel, offset=None, **link):

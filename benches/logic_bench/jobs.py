@@ -10,12 +10,14 @@ from benches.logic_bench.checks import BenchError
 from model import figures as model_figures
 from model.core import Case
 from model.rotator_map import CODES as ROTATOR_CODES
-from model.transmitter import Link
+from model.transmitter import UI, Link
 
-HANDOFF, LINE_CODES, MODEL = "handoff", "line_codes", "model"
-KINDS = (HANDOFF, LINE_CODES, MODEL)
+HANDOFF, LINE_CODES, MODEL, TRIALS = "handoff", "line_codes", "model", "trials"
+KINDS = (HANDOFF, LINE_CODES, MODEL, TRIALS)
 NAME = re.compile(r"^[A-Za-z0-9_.+-]+$")
 MODEL_KEYS = {"name", "channel", "delayline", "ppm", "walk", "seed", "count_words"}
+TRIAL_KEYS = {"name", "channel", "delayline", "ppm", "seed", "count_words", "sj_uipp", "sj_hz", "ramp_words",
+              "shifts_ui", "record", "force_mode", "stop_on_error"}
 
 
 def write(path, kind, figure_paths, lanes, ready_words=0):
@@ -46,6 +48,11 @@ def check(job):
             raise BenchError(f"lane {lane['name']}: no channel {lane.get('channel')!r}")
         if job["kind"] == MODEL:
             check_model_lane(lane)
+        if job["kind"] == TRIALS:
+            check_trial_lane(lane)
+    if job["kind"] == TRIALS and len({json.dumps(lane["shifts_ui"]) for lane in lanes
+                                      if lane["shifts_ui"] is not None}) > 1:
+        raise BenchError("the lanes of a job of trials take their data samples at one set of shifts")
     if job["kind"] == HANDOFF and job.get("ready_words", 0) < 1:
         raise BenchError("a hand-off needs words in READY")
 
@@ -68,6 +75,55 @@ def check_model_lane(lane):
             raise BenchError(f"lane {name}: a start from reset needs words to count, not {count!r}")
     elif isinstance(walk, bool) or not isinstance(walk, int) or not 0 <= walk < ROTATOR_CODES or count is not None:
         raise BenchError(f"lane {name}: a lock start walks to a rotator code and counts no words")
+
+
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def _count(value):
+    return not isinstance(value, bool) and isinstance(value, int) and value >= 1
+
+
+def check_trial_lane(lane):
+    """A trial: a start from reset counting words after READY, at a frequency offset and a sinusoidal jitter of
+    its own, held off until READY and ramped in over RAMP_WORDS or on from reset when None, with its data samples
+    also taken at SHIFTS_UI (rising, within a UI either way) or not when None."""
+    name = lane["name"]
+    if set(lane) != TRIAL_KEYS:
+        raise BenchError(f"lane {name}: a trial holds {', '.join(sorted(TRIAL_KEYS))}")
+    if lane["delayline"] is not None:
+        raise BenchError(f"lane {name}: a trial runs on the job's own delay line")
+    if not _number(lane["ppm"]) or abs(lane["ppm"]) > 1000:
+        raise BenchError(f"lane {name}: frequency offset {lane['ppm']!r} ppm")
+    if not _count(lane["seed"]) or not _count(lane["count_words"]):
+        raise BenchError(f"lane {name}: seed {lane['seed']!r} or words to count {lane['count_words']!r}")
+    if not _number(lane["sj_uipp"]) or lane["sj_uipp"] < 0 or not _number(lane["sj_hz"]) or lane["sj_hz"] <= 0:
+        raise BenchError(f"lane {name}: sinusoidal jitter {lane['sj_uipp']!r} UIpp at {lane['sj_hz']!r} Hz")
+    if lane["ramp_words"] is not None and not _count(lane["ramp_words"]):
+        raise BenchError(f"lane {name}: jitter ramp of {lane['ramp_words']!r} words")
+    shifts = lane["shifts_ui"]
+    if shifts is not None and (not isinstance(shifts, list) or not shifts or not all(map(_number, shifts))
+                               or any(b <= a for a, b in zip(shifts, shifts[1:])) or max(map(abs, shifts)) > 1):
+        raise BenchError(f"lane {name}: shifts {shifts!r} must rise and lie within a UI either way")
+    if any(not isinstance(lane[key], bool) for key in ("record", "force_mode", "stop_on_error")):
+        raise BenchError(f"lane {name}: record, force_mode and stop_on_error are true or false")
+
+
+def trial_case(lane):
+    """The BenchCase of a trial lane: the lane's noise, the channel's mode chosen by the sequencer or forced."""
+    long_mode = lane["channel"] == "long"
+    core = bench_cases.seeded(lane["seed"], lane["channel"], offset=0, ppm=lane["ppm"], sj_uipp=lane["sj_uipp"],
+                              sj_hz=lane["sj_hz"])
+    control = None
+    if lane["force_mode"]:
+        control = bench_cases.MODE_FORCE | (bench_cases.MODE_LONG if long_mode else 0) | bench_cases.PRBS_FAIL
+    shifts = None if lane["shifts_ui"] is None else tuple(shift * UI for shift in lane["shifts_ui"])
+    return bench_cases.BenchCase(lane["name"], core, control=control, mode_long=long_mode,
+                                 count_words=lane["count_words"],
+                                 ready_words=lane["count_words"] + bench_cases.COUNT_AFTER,
+                                 model_line=True, record=lane["record"], shifts=shifts,
+                                 jitter_ramp=lane["ramp_words"], stop_on_error=lane["stop_on_error"])
 
 
 def read(path):
@@ -97,6 +153,8 @@ def build(job):
     """
     if job["kind"] == MODEL:
         return [dataclasses.replace(bench_cases.model_case(lane), model_line=True) for lane in job["lanes"]]
+    if job["kind"] == TRIALS:
+        return [trial_case(lane) for lane in job["lanes"]]
     made = []
     for number, lane in enumerate(job["lanes"], start=1):
         core = Case(channel=lane["channel"], sampler_seed=number, mismatch_seed=number, noise_seed=number,
@@ -154,5 +212,55 @@ def parse_model(text, names):
     extra = sorted(set(found) - set(names))
     if missing or extra:
         raise BenchError(f"model lines missing for {', '.join(missing) or 'no lane'}, not asked for "
+                         f"{', '.join(extra) or 'none'}")
+    return found
+
+
+# SHIFTED LINES
+SHIFTED_FIELDS = ("shift_ps", "bits", "wrong", "log10_tail", "least_mv")
+SHIFTED_LINE = re.compile(r"^shifted (\S+) (\d+)((?: \w+=-?[0-9.e+-]+)+)$")
+
+
+def shifted_line(name, number, fields):
+    """The count of lane NAME's data samples at its shift NUMBER: FIELDS {name: number}, log10_tail being the
+    log of the summed tail probabilities."""
+    missing = [key for key in SHIFTED_FIELDS if key not in fields]
+    if missing:
+        raise BenchError(f"shifted line of {name} lacks {', '.join(missing)}")
+    return f"shifted {name} {int(number)} " + " ".join(
+        f"{key}={fields[key]:.9g}" if isinstance(fields[key], float) else f"{key}={int(fields[key])}"
+        for key in SHIFTED_FIELDS)
+
+
+def parse_shifted(text, names):
+    """{name: [fields of each shift, in order]} from the shifted lines of a finished log, for each of NAMES;
+    BenchError when a line is garbled, repeated, out of order or not finite, or a lane is missing or not asked
+    for."""
+    checks.parse_log(text)
+    found = {}
+    for line in (line.strip() for line in text.splitlines()):
+        if not line.startswith("shifted "):
+            continue
+        match = SHIFTED_LINE.match(line)
+        if not match:
+            raise BenchError(f"garbled shifted line: {line!r}")
+        name, number = match.group(1), int(match.group(2))
+        pairs = [item.split("=") for item in match.group(3).split()]
+        if [key for key, _ in pairs] != list(SHIFTED_FIELDS):
+            raise BenchError(f"shifted line of {name} holds {[key for key, _ in pairs]}")
+        try:
+            fields = {key: float(value) for key, value in pairs}
+        except ValueError:
+            raise BenchError(f"shifted line with a value that is not a number: {line!r}") from None
+        if not all(math.isfinite(value) for value in fields.values()):
+            raise BenchError(f"shifted line with a value that is not finite: {line!r}")
+        rows = found.setdefault(name, [])
+        if number != len(rows):
+            raise BenchError(f"shifted line {number} of {name} out of order or repeated")
+        rows.append(fields)
+    missing = [name for name in names if name not in found]
+    extra = sorted(set(found) - set(names))
+    if missing or extra:
+        raise BenchError(f"shifted lines missing for {', '.join(missing) or 'no lane'}, not asked for "
                          f"{', '.join(extra) or 'none'}")
     return found
