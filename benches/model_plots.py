@@ -281,16 +281,19 @@ def least_by_frequency(found):
 
 
 def judge_trials(text, names):
-    """{name: passed} from a step's log: zero wrong bits over every word planned, in READY throughout and with no
-    failure of the bench's own checks. PlotError when a trial never reached READY, which no jitter reaches."""
+    """({name: passed}, {name: model line fields}, {name: the bench's own failures}) from a step's log. A trial
+    passes with no wrong bit over every word planned, in READY throughout; the bench's other checks, such as the
+    lock flag's, are given beside it and decide nothing. PlotError when a trial never reached READY, which no
+    jitter reaches."""
     lines = jobs.parse_model(text, names)
+    reasons = checks.parse_log(text)[0]
     outcome = {}
     for name, fields in lines.items():
         if fields["ready"] < 0:
             raise PlotError(f"trial {name} never reached READY, before its jitter ramped in")
-        outcome[name] = bool(fields["failures"] == 0 and fields["wrong"] == 0
-                             and fields["counted_words"] == fields["count_words"] and fields["left_ready"] < 0)
-    return outcome, lines
+        outcome[name] = bool(fields["wrong"] == 0 and fields["counted_words"] == fields["count_words"]
+                             and fields["left_ready"] < 0)
+    return outcome, lines, {name: reasons.get(name, []) for name in names}
 
 
 # BENCHES
@@ -358,13 +361,16 @@ def jitter_bench(ctx, figures, run, words):
         lanes = trial_lanes(amplitudes, words)
         text, seconds = run_job(work / f"step{number}", paths, lanes, model.COUNT_SIMULATOR,
                                 limit(RAMP_WORDS + words))
-        outcome, lines = judge_trials(text, names)
+        outcome, lines, reasons = judge_trials(text, names)
         cpu.append(seconds)
         steps.append({name: {"uipp": amplitudes[name], "passed": outcome[name], "wrong": int(lines[name]["wrong"]),
-                             "bits": int(lines[name]["bits"]), "failures": int(lines[name]["failures"])}
-                      for name in names})
+                             "bits": int(lines[name]["bits"]), "reasons": reasons[name]} for name in names})
         print(f"step {number}: {sum(outcome.values())} of {len(names)} trials passed, {seconds:.1f} CPU s",
               file=sys.stderr)
+        for name in names:
+            if outcome[name] and reasons[name]:
+                print(f"step {number}, {name} passed at {amplitudes[name]:.4g} UIpp with the bench's own check "
+                      f"failing: {'; '.join(reasons[name])}", file=sys.stderr)
         return outcome
 
     found = search(trial, names)
@@ -374,6 +380,8 @@ def jitter_bench(ctx, figures, run, words):
     for frequency, (value, name) in table.items():
         print(f"tolerance_{round(frequency / 1e3)}k_uipp = {value:.4g}")
         print(f"tolerance_{round(frequency / 1e3)}k: least in {name}", file=sys.stderr)
+    remarks = sum(1 for step in steps for trial in step.values() if trial["passed"] and trial["reasons"])
+    print(f"passed_with_remarks = {remarks}")
     print(f"cpu_logic_s = {sum(cpu):.1f}")
     write_json(ctx.dir / "jitter.json", {
         "run": run, "bracket_uipp": list(BRACKET_UIPP), "steps": steps, "ramp_words": RAMP_WORDS,
@@ -408,7 +416,7 @@ def plot_trace(folder, command, path):
     record = read_record(Path(folder) / "record.txt")
     data = load_json(folder, "trace.json")
     time_us = record["word"] * checks.WORD_NS / 1000
-    figure, axes = pyplot.subplots(4, 1, sharex=True, figsize=(7.5, 7.2), dpi=90,
+    figure, axes = pyplot.subplots(4, 1, sharex=True, figsize=(7.5, 7.2), dpi=80,
                                    gridspec_kw={"height_ratios": [1, 1, 1, 1.6]})
     axes[0].step(time_us, record["state"], where="post", color="black", linewidth=1)
     axes[0].set_yticks(range(6))
@@ -421,13 +429,15 @@ def plot_trace(folder, command, path):
     axes[2].set_ylabel("rotator\ncode")
     shown = record["samples"] > 0
     axes[3].fill_between(time_us[shown], record["phase_low_ps"][shown], record["phase_high_ps"][shown],
-                         color="tab:orange", alpha=0.35, linewidth=0, label="combined (Word.phase), word's extremes")
-    axes[3].plot(time_us[shown], record["track_mean_ps"][shown], color="tab:red", linewidth=0.7,
+                         color="tab:orange", alpha=0.6, linewidth=0, label="combined (Word.phase), word's extremes")
+    axes[3].plot(time_us[shown], record["track_mean_ps"][shown], color="black", linewidth=0.4,
                  label="CDR's own (Word.track), word's mean")
+    for budget in (-logic_bench.TRACKING_BUDGET_PS, logic_bench.TRACKING_BUDGET_PS):
+        axes[3].axhline(budget, color="tab:blue", linewidth=0.6, linestyle="--")
     axes[3].set_ylim(-260, 260)
     axes[3].set_ylabel("phase error (ps)")
     axes[3].set_xlabel("time from reset release (µs)")
-    axes[3].legend(loc="lower right", fontsize=7)
+    axes[3].legend(loc="lower right", fontsize=7, title="dashed: the 80 ps tracking budget", title_fontsize=7)
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     fields = data["fields"]
@@ -470,7 +480,9 @@ def plot_bathtub(folder, command, path):
     low, high = data["openings_ui"]["1e-12"]
     lane = data["lane"]
     axis.set_title(f"Bathtub of the board trace in long mode on the model, {lane['ppm']:+g} ppm, {lane['sj_uipp']:g} "
-                   f"UIpp at {lane['sj_hz'] / 1e6:g} MHz: {high - low:.3f} UI open at 1e-12 (estimate)", fontsize=8.5)
+                   f"UIpp at {lane['sj_hz'] / 1e6:g} MHz\n{high - low:.3f} UI open at 1e-12 (estimate), "
+                   f"{data['clean_span_ui'][1] - data['clean_span_ui'][0]:.3f} UI of shifts with no error counted",
+                   fontsize=8.5)
     figure.text(0.01, 0.005, caption(data["run"], command), fontsize=6.5, va="bottom")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(path)

@@ -274,9 +274,12 @@ def log(lines):
 def test_a_trial_passes_only_with_no_wrong_bit_over_every_word_planned():
     text = log([jobs.model_line("a", model_fields()), jobs.model_line("b", model_fields(wrong=1, failures=1)),
                 jobs.model_line("c", model_fields(counted_words=9000, failures=1)),
-                jobs.model_line("d", model_fields(failures=1))])
-    outcome, _ = model_plots.judge_trials(text, ["a", "b", "c", "d"])
-    assert outcome == {"a": True, "b": False, "c": False, "d": False}
+                jobs.model_line("d", model_fields(failures=1)), jobs.model_line("e", model_fields(left_ready=900))])
+    text = text.replace("case d pass", "case d FAIL: word 900: the lock flag rose")
+    text = text.replace("failures=0 words", "failures=1 words")
+    outcome, _, reasons = model_plots.judge_trials(text, ["a", "b", "c", "d", "e"])
+    assert outcome == {"a": True, "b": False, "c": False, "d": True, "e": False}
+    assert reasons["d"] == ["word 900: the lock flag rose"] and reasons["a"] == []
     with pytest.raises(model_plots.PlotError):
         model_plots.judge_trials(log([jobs.model_line("a", model_fields(ready=-1, state=6))]), ["a"])
     with pytest.raises(checks.BenchError):

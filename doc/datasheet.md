@@ -158,6 +158,50 @@ kickback, which the transistor CTLE output carries and the superposed pulses can
 dithering loop, so on the package route, whose crossings are narrow, the edge samplers sit a few ps
 after the crossings and every transition votes late in a noiseless run.
 
+## Bring-up and bathtub on the model
+
+`make training` runs the real logic on the model of the block figures measured at the run's corner, on the
+board trace with the specification's noise: +300 ppm, 0.3 UIpp of sinusoidal jitter at 1 MHz, 2 ps rms of
+random jitter, the neighbours' supply noise, 1 mV rms of sampler noise and sampler offsets drawn at 12 mV
+rms. It is the model bench's own start from reset on the board trace, with the same seeds. At tt the lane
+reached READY 13.69 µs after reset release, in long mode at delay-line code 89 (run training-trace,
+`signoff sim signoff/outside/lane.toml training_trace --corner tt` at commit c576a78, model on the
+schematic's block figures).
+
+![Bring-up on the model at tt](training_trace.png)
+
+At ss and 125 °C the same lane reached READY in long mode after 15.66 µs. Each of its data samples was then
+taken again at 81 shifts across the UI, 1/80 UI apart, with its own sampler's offset, noise and resolve
+limit, and judged against the bit of the unshifted sample. The shifted samples never reach the logic, so
+the loop runs as it does without them. The errors are counted over 10^7 bits at every shift, and none was
+counted from −0.225 to +0.225 UI (0.450 UI). Below what the count can show, the rate is an estimate: the
+mean over the counted samples of the probability that the 1 mV rms sampler noise crosses each sample's
+margin to its threshold. The random and sinusoidal jitter, the supply noise, the CDR's tracking and the
+offsets enter as the samples carry them. The estimate gives 0.484 UI open at 10^−6, 0.471 UI at 10^−9 and
+0.467 UI at 10^−12 (run bathtub, `signoff sim signoff/outside/lane.toml bathtub --corner ss` at commit
+c576a78, model on the schematic's block figures). It extrapolates the sampler noise only. The count
+resolves 10^−7, which is 5.2 sigma of the 2 ps rms random jitter, and 10^−12 lies at 7.0 sigma, about
+3.7 ps (0.007 UI) further into each side, which the estimate leaves out.
+
+![Bathtub on the model at ss 125 °C](bathtub_ss.png)
+
+## Jitter tolerance
+
+`make jitter-tolerance` searches for the largest sinusoidal jitter with no error at 100 kHz, 1, 3 and
+10 MHz, with both channels in their modes at +300 and −300 ppm and the rest of the specification's noise,
+on the model of the block figures measured at ss and 125 °C. Each trial forces its channel's mode, comes up
+from reset without sinusoidal jitter, ramps the jitter in from READY over 2500 words (20 µs) and counts
+from READY through the ramp and 10^6 bits at full amplitude. A trial passes with no wrong bit. The search
+bisects each trial's amplitude geometrically between 0.05 and 40 UIpp in eight steps, which leaves the
+last two amplitudes 2.7 % apart, and tries neither end. Each step is one cocotb run of all sixteen trials.
+A count of 10^6 bits proves no low error rate, so these are short-run figures of the model, and an
+amplitude that passed may still fail at a lower rate.
+
+<!-- jitter: written by benches/model_plots.py from make jitter-tolerance -->
+<!-- jitter end -->
+
+![Jitter tolerance on the model at ss 125 °C](jitter_tolerance.png)
+
 ## Delay line
 
 The line has nine stages of two current-starved inverters. Taps t1 to t8 are the outputs of stages 1
