@@ -476,7 +476,7 @@ def plot_bathtub(folder, command, path):
     axis.set_xlabel("data samplers' instants shifted from where the CDR puts them (UI)")
     axis.set_ylabel("bit error rate")
     axis.grid(True, linewidth=0.3)
-    axis.legend(loc="upper center", fontsize=7)
+    axis.legend(loc="lower center", bbox_to_anchor=(0.5, 0.1), fontsize=7)
     low, high = data["openings_ui"]["1e-12"]
     lane = data["lane"]
     axis.set_title(f"Bathtub of the board trace in long mode on the model, {lane['ppm']:+g} ppm, {lane['sj_uipp']:g} "
@@ -541,10 +541,10 @@ def jitter_table(data, command):
     places = [f"{place} {'+' if ppm > 0 else '−'}300 ppm" for place, _, ppm in bench_cases.MODEL_CASES]
     lines = [JITTER_BEGIN,
              f"From `{command}` (model, on block figures measured at {run['corner']} {run['temperature']:g} °C, "
-             f"{run['netlist']}, commit {run['commit']}). Each entry is the largest amplitude that passed with no "
-             f"error in {data['trial_words'] * 16:.0e} bits at full amplitude; the search's top is "
-             f"{data['bracket_uipp'][1]:g} UIpp.", "",
-             "| Frequency | " + " | ".join(places) + " | Least (UIpp) |", "|---" * (len(places) + 2) + "|"]
+             f"{run['netlist']}, commit {run['commit']}). Each entry is the largest amplitude in UIpp that passed "
+             f"with no error in 10^{round(math.log10(data['trial_words'] * 16))} bits at full amplitude, and the "
+             f"search's top is {data['bracket_uipp'][1]:g} UIpp.", "",
+             "| Frequency | " + " | ".join(places) + " | Least |", "|---" * (len(places) + 2) + "|"]
     for frequency in FREQUENCIES:
         row, least = [], None
         for place, channel, ppm in bench_cases.MODEL_CASES:

@@ -371,7 +371,7 @@ def test_the_datasheet_table_gives_each_case_and_the_least(tmp_path):
     assert rows["| 100 kHz"].split(" | ")[1] == "at least 39" and rows["| 100 kHz"].endswith("| 0.2 |")
     assert rows["| 10 MHz"].split(" | ")[4] == "below the bracket" and rows["| 10 MHz"].endswith("| 0 |")
     assert rows["| 1 MHz"].endswith("| 0.5 |")
-    assert "model" in lines[1] and "ss 125 °C" in lines[1] and "1e+06 bits" in lines[1]
+    assert "model" in lines[1] and "ss 125 °C" in lines[1] and "10^6 bits" in lines[1]
     sheet = tmp_path / "datasheet.md"
     sheet.write_text(f"# Sheet\n\n{model_plots.JITTER_BEGIN}\nold\n{model_plots.JITTER_END}\n\nafter\n")
     model_plots.write_table(sheet, table)

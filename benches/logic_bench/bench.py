@@ -650,7 +650,10 @@ class Group:
                 break
 
         # BACK TO THE FULL PATH
-        # The loop references missed the words of the lean count, so they stop for these cases.
+        # The loop references missed the words of the lean count, so they stop for these cases. The lock flag's
+        # check forgets the rotator's codes from before the lean count, which would read as one long slew.
+        for codes in lanes.recent_codes:
+            codes.clear()
         if processed is not None:
             observed, code = processed
             self.last = {"sa": observed & 15, "sb": (observed >> 4) & 15, "w": (observed >> 8) & 0x1fff, "code": code}
