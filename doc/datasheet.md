@@ -198,7 +198,22 @@ A count of 10^6 bits proves no low error rate, so these are short-run figures of
 amplitude that passed may still fail at a lower rate.
 
 <!-- jitter: written by benches/model_plots.py from make jitter-tolerance -->
+From `signoff sim signoff/outside/lane.toml jitter_tolerance --corner ss --out build/signoff/jitter-tolerance (make jitter-tolerance)` (model, on block figures measured at ss 125 °C, schematic, commit 8802108). Each entry is the largest amplitude in UIpp that passed with no error in 10^6 bits at full amplitude, and the search's top is 40 UIpp.
+
+| Frequency | board +300 ppm | board −300 ppm | package +300 ppm | package −300 ppm | Least |
+|---|---|---|---|---|---|
+| 100 kHz | 11.4 | 11.4 | 11.7 | 11.7 | 11.4 |
+| 1 MHz | 0.613 | 0.613 | 0.699 | 0.717 | 0.613 |
+| 3 MHz | 0.46 | 0.472 | 0.646 | 0.646 | 0.46 |
+| 10 MHz | 0.511 | 0.485 | 0.681 | 0.663 | 0.485 |
 <!-- jitter end -->
+
+At 1 MHz the least tolerance, 0.613 UIpp on the board trace, is twice the specification's 0.3 UIpp. It dips
+to 0.460 UIpp at 3 MHz, below the 0.485 UIpp at 10 MHz, which points to peaking of the loop's jitter
+transfer near 3 MHz (the search does not measure the transfer itself). At 100 kHz the loop's slew bounds
+it: one rotator step of 1/26 UI a word, less the 300 ppm, follows at most about 13 UIpp at 100 kHz, and
+11.4 UIpp passed. The board trace in long mode, whose eye is the narrower at ss 125 °C, is the worse
+channel at every frequency.
 
 ![Jitter tolerance on the model at ss 125 °C](jitter_tolerance.png)
 
