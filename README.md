@@ -150,6 +150,8 @@ make lane        # the transistor lane at tt, with its figures
 | `make typical-figures` | the block figures and hand-off at tt 27 °C, adopted as the logic bench's typical figures (outside CI) |
 | `make delayline-sweep` | every delay-line code held in turn at the six conditions and the crossed fast corner, the logic bench's delay curves (outside CI) |
 | `make delayline-power` | the delay line's power by part at tt 27 °C and −40 °C, at the logic's code (outside CI) |
+| `make training` | the bring-up trace at tt and the bathtub at ss 125 °C from the model, `doc/training_trace.png` and `doc/bathtub_ss.png` (outside CI) |
+| `make jitter-tolerance` | the largest sinusoidal jitter with no error at 100 kHz to 10 MHz on the model at ss 125 °C, `doc/jitter_tolerance.png` and the datasheet's table (outside CI) |
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges every row of the
 specification table (`signoff/lane.limits.toml`, a locked copy) and the project's own rows from the
