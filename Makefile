@@ -84,3 +84,8 @@ typical-figures: venv
 delayline-sweep: venv
 	signoff sim signoff/outside/lane.toml delayline_sweep --corner tt,ss,ff --at temp=-40,125 --out build/signoff/delayline-sweep
 	signoff sim signoff/outside/crossed.toml delayline_sweep --corner ff_high_rc --out build/signoff/delayline-sweep-crossed
+
+# PRE-LAYOUT TIMING ESTIMATE OF THE LOGIC, OUTSIDE CI
+.PHONY: timing-estimate
+timing-estimate: venv
+	$(PYTHON) -m tools.timing_estimate --out build/timing-estimate

@@ -1,0 +1,300 @@
+import argparse
+import dataclasses
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FLOW = ROOT / "flow" / "estimate"
+SDC = FLOW / "lane_logic.sdc"
+OUT = ROOT / "build" / "timing-estimate"
+PERIOD_PS = 4000
+UTILIZATION = 40
+DENSITY = 0.6
+# The platform's list of cells kept out of synthesis and repair
+DONT_USE = ("sky130_fd_sc_hd__lpflow_*", "sky130_fd_sc_hd__probe*")
+TIMEOUT_S = 1800
+
+
+@dataclasses.dataclass(frozen=True)
+class Library:
+    name: str
+    condition: str
+    launch_min_ns: float
+    launch_max_ns: float
+
+
+# d250 launch delays after the falling clk250 edge, launch_min_ns and launch_max_ns of the demux bench
+# (clean-clone CI run of commit 4242826, schematic), ss for the slow libraries and ff for the fast one
+LIBRARIES = (
+    Library("ss_n40C_1v60", "ss -40 C 1.60 V", 0.1377, 0.1509),
+    Library("ss_100C_1v60", "ss 100 C 1.60 V", 0.1377, 0.1509),
+    Library("ff_n40C_1v95", "ff -40 C 1.95 V", 0.0756, 0.0833),
+)
+SECTIONS = ("setup", "hold", "worst setup", "worst hold", "clocks", "end")
+
+
+class EstimateError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class TimingPath:
+    group: str
+    start: str
+    end: str
+    slack: float
+
+
+# REPORT PARSING
+SECTION = re.compile(r"^estimate section (.+)$")
+START = re.compile(r"^Startpoint: (\S+)(?: \(.*\))?$")
+END = re.compile(r"^Endpoint: (\S+)(?: \(.*\))?$")
+CONTINUED = re.compile(r"^\s+\((?:(?:rising|falling) edge-triggered flip-flop clocked by \S+"
+                       r"|(?:recovery|removal) check against (?:rising|falling)-edge clock \S+"
+                       r"|(?:input|output) port clocked by \S+)\)$")
+GROUP = re.compile(r"^Path Group: (\S+)$")
+TYPE = re.compile(r"^Path Type: (max|min)$")
+HEADER = re.compile(r"^\s*Delay\s+Time\s+Description$")
+RULE = re.compile(r"^-+$")
+TIMING = re.compile(r"^\s*(?:-?\d+\.\d+\s+)?-?\d+\.\d+\s+(?:[v^] \S+ \((?:sky130_fd_sc_hd__\w+|in|out)\)"
+                    r"|[v^] (?:input|output) external delay|clock \S+ \((?:rise|fall) edge\)"
+                    r"|clock network delay(?: \((?:ideal|propagated)\))?|clock reconvergence pessimism"
+                    r"|library (?:setup|hold|recovery|removal) time|data (?:arrival|required) time)$")
+SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)$")
+WORST = re.compile(r"^worst slack (max|min) (-?\d+\.\d+)$")
+NO_PATHS = "No paths found."
+
+
+def split_sections(text, where):
+    """Lines of each section of a report, in order; a missing, repeated or unknown section raises."""
+    sections, name = {}, None
+    for line in text.splitlines():
+        match = SECTION.match(line)
+        if match:
+            name = match.group(1)
+            if name not in SECTIONS or name in sections:
+                raise EstimateError(f"{where}: unknown or repeated section '{name}'")
+            sections[name] = []
+        elif name is None:
+            if line.strip():
+                raise EstimateError(f"{where}: text before the first section: {line!r}")
+        else:
+            sections[name].append(line)
+    missing = [name for name in SECTIONS if name not in sections]
+    if missing:
+        raise EstimateError(f"{where}: missing section {', '.join(missing)}")
+    if any(line.strip() for line in sections["end"]):
+        raise EstimateError(f"{where}: text after the end")
+    return sections
+
+
+def parse_paths(lines, kind, where):
+    """The worst path of each path group from report_checks -format full; KIND is max or min."""
+    paths, current = [], None
+    for line in lines:
+        if not line.strip() or RULE.match(line) or HEADER.match(line):
+            continue
+        if line.strip() == NO_PATHS:
+            if current is not None:
+                raise EstimateError(f"{where}: '{NO_PATHS}' inside a path")
+            continue
+        match = START.match(line)
+        if match:
+            if current is not None:
+                raise EstimateError(f"{where}: path from {current['start']} has no slack")
+            current = {"start": match.group(1)}
+            continue
+        if current is None:
+            raise EstimateError(f"{where}: line outside a path: {line!r}")
+        if match := END.match(line):
+            current["end"] = match.group(1)
+        elif match := GROUP.match(line):
+            current["group"] = match.group(1)
+        elif match := TYPE.match(line):
+            if match.group(1) != kind:
+                raise EstimateError(f"{where}: a {match.group(1)} path among the {kind} paths")
+            current["type"] = kind
+        elif match := SLACK.match(line):
+            slack = float(match.group(1))
+            if (slack < 0) != (match.group(2) == "VIOLATED"):
+                raise EstimateError(f"{where}: slack {slack} marked {match.group(2)}")
+            missing = [key for key in ("end", "group", "type") if key not in current]
+            if missing:
+                raise EstimateError(f"{where}: path from {current['start']} has no {', '.join(missing)}")
+            paths.append(TimingPath(current["group"], current["start"], current["end"], slack))
+            current = None
+        elif CONTINUED.match(line) or TIMING.match(line):
+            continue
+        else:
+            raise EstimateError(f"{where}: line not understood: {line!r}")
+    if current is not None:
+        raise EstimateError(f"{where}: path from {current['start']} has no slack")
+    groups = [path.group for path in paths]
+    if len(set(groups)) != len(groups):
+        raise EstimateError(f"{where}: a path group appears twice")
+    return {path.group: path for path in paths}
+
+
+def parse_worst(lines, kind, where):
+    values = [line.strip() for line in lines if line.strip()]
+    if len(values) != 1 or not WORST.match(values[0]) or WORST.match(values[0]).group(1) != kind:
+        raise EstimateError(f"{where}: expected one 'worst slack {kind}' line, found {values}")
+    return float(WORST.match(values[0]).group(2))
+
+
+def parse_report(text, where):
+    """Worst setup and hold path of each path group, checked against the report's own worst slacks."""
+    sections = split_sections(text, where)
+    setup = parse_paths(sections["setup"], "max", f"{where}, setup")
+    hold = parse_paths(sections["hold"], "min", f"{where}, hold")
+    if not setup or not hold:
+        raise EstimateError(f"{where}: no setup or no hold path")
+    for name, paths, kind in (("setup", setup, "max"), ("hold", hold, "min")):
+        worst = parse_worst(sections[f"worst {name}"], kind, f"{where}, worst {name}")
+        least = min(path.slack for path in paths.values())
+        if abs(worst - least) > 0.0015:
+            raise EstimateError(f"{where}: worst {name} slack {worst} is not the least of the groups ({least})")
+    problems = [line.strip() for line in sections["clocks"] if line.strip()]
+    if problems:
+        raise EstimateError(f"{where}: the clock checks report {'; '.join(problems[:3])}")
+    return {"setup": setup, "hold": hold}
+
+
+def read_reports(folder, libraries=LIBRARIES):
+    """Parsed report of each library in FOLDER; a missing report raises."""
+    results = {}
+    for library in libraries:
+        path = Path(folder) / f"report_{library.name}.txt"
+        if not path.is_file():
+            raise EstimateError(f"no report for {library.condition} ({path})")
+        results[library.name] = parse_report(path.read_text(), path.name)
+    return results
+
+
+def worst(results, check):
+    """(library, path) of the least CHECK slack over every library and path group."""
+    pairs = [(name, path) for name, result in results.items() for path in result[check].values()]
+    return min(pairs, key=lambda pair: pair[1].slack)
+
+
+def table(results, libraries=LIBRARIES):
+    """Markdown table of setup and hold slack by library and path group."""
+    conditions = {library.name: library.condition for library in libraries}
+    lines = ["| Library | Path group | Setup slack (ns) | Worst setup path | Hold slack (ns) | Worst hold path |",
+             "|---|---|---|---|---|---|"]
+    for name, result in results.items():
+        for group in sorted(set(result["setup"]) | set(result["hold"])):
+            cells = [conditions.get(name, name), group]
+            for check in ("setup", "hold"):
+                path = result[check].get(group)
+                cells += [f"{path.slack:+.3f}", f"{path.start} to {path.end}"] if path else ["", ""]
+            lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+# FLOW
+def tool_paths():
+    pdk = os.environ.get("PDK_ROOT")
+    flow = os.environ.get("FLOW_HOME")
+    if not pdk or not flow:
+        raise EstimateError("PDK_ROOT and FLOW_HOME must name the kit and the OpenROAD flow")
+    cells = Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    platform = Path(flow) / "platforms" / "sky130hd"
+    paths = {"liberty": cells / "lib", "tech_lef": cells / "techlef" / "sky130_fd_sc_hd__nom.tlef",
+             "cell_lef": cells / "lef" / "sky130_fd_sc_hd.lef", "rc": platform / "setRC.tcl",
+             "tracks": platform / "make_tracks.tcl"}
+    for name in ("tech_lef", "cell_lef", "rc", "tracks"):
+        if not paths[name].is_file():
+            raise EstimateError(f"missing {paths[name]}")
+    for library in LIBRARIES:
+        if not liberty_file(paths, library).is_file():
+            raise EstimateError(f"missing {liberty_file(paths, library)}")
+    return paths
+
+
+def liberty_file(paths, library):
+    return paths["liberty"] / f"sky130_fd_sc_hd__{library.name}.lib"
+
+
+def run(command, out, log, environment):
+    try:
+        done = subprocess.run(command, cwd=out, env=environment, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError as error:
+        raise EstimateError(f"{command[0]}: {error}") from None
+    except subprocess.TimeoutExpired:
+        raise EstimateError(f"{command[0]} did not finish in {TIMEOUT_S} s") from None
+    (out / log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise EstimateError(f"{command[0]} exited with {done.returncode}, see {out / log}")
+
+
+def estimate(out, sdc=SDC, rtl=ROOT / "rtl"):
+    """Synthesis, placement, repair and one report a library into OUT."""
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    paths = tool_paths()
+    sources = sorted(Path(rtl).glob("*.sv"))
+    if not sources:
+        raise EstimateError(f"no SystemVerilog sources in {rtl}")
+    for stale in out.glob("report_*.txt"):
+        stale.unlink()
+    environment = dict(os.environ, TMPDIR="/tmp", ESTIMATE_OUT=str(out), ESTIMATE_SDC=str(Path(sdc).resolve()),
+                       ESTIMATE_DONT_USE=" ".join(DONT_USE), ESTIMATE_PERIOD_PS=str(PERIOD_PS))
+    slow = liberty_file(paths, LIBRARIES[0])
+    run(["yosys", "-q", "-c", str(FLOW / "synthesis.tcl")], out, "synthesis.log",
+        dict(environment, ESTIMATE_LIBERTY=str(slow), ESTIMATE_RTL=" ".join(map(str, sources))))
+
+    corners = " ".join(f"{library.name} {liberty_file(paths, library)}" for library in LIBRARIES)
+    environment.update(ESTIMATE_LIBERTIES=corners, ESTIMATE_TECH_LEF=str(paths["tech_lef"]),
+                       ESTIMATE_CELL_LEF=str(paths["cell_lef"]), ESTIMATE_RC=str(paths["rc"]),
+                       ESTIMATE_TRACKS=str(paths["tracks"]), ESTIMATE_UTILIZATION=str(UTILIZATION),
+                       ESTIMATE_DENSITY=str(DENSITY))
+    run(["openroad", "-exit", "-no_init", str(FLOW / "place.tcl")], out, "place.log", environment)
+    for library in LIBRARIES:
+        run(["openroad", "-exit", "-no_init", str(FLOW / "report.tcl")], out, f"report_{library.name}.log",
+            dict(environment, ESTIMATE_LIBERTY=str(liberty_file(paths, library)),
+                 ESTIMATE_LAUNCH_MIN=str(library.launch_min_ns), ESTIMATE_LAUNCH_MAX=str(library.launch_max_ns),
+                 ESTIMATE_REPORT=str(out / f"report_{library.name}.txt")))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Pre-layout timing estimate of lane_logic on sky130_fd_sc_hd.")
+    parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--sdc", type=Path, default=SDC)
+    parser.add_argument("--reports-only", action="store_true", help="parse the reports already in OUT")
+    arguments = parser.parse_args(argv)
+    try:
+        if not arguments.reports_only:
+            estimate(arguments.out, arguments.sdc)
+        results = read_reports(arguments.out)
+    except EstimateError as error:
+        print(f"timing estimate failed: {error}", file=sys.stderr)
+        return 1
+    text = table(results)
+    (arguments.out / "table.md").write_text(text + "\n")
+    print(text)
+    for check in ("setup", "hold"):
+        name, path = worst(results, check)
+        print(f"worst_{check}_ns = {path.slack:.3f}  ({name}, {path.group}, {path.start} to {path.end})")
+    if not arguments.reports_only:
+        print(f"cpu_seconds = {cpu_seconds():.1f}")
+    negative = [(name, check) for name, result in results.items() for check in ("setup", "hold")
+                if min(path.slack for path in result[check].values()) < 0]
+    if negative:
+        print(f"timing estimate: negative slack in {', '.join(f'{name} {check}' for name, check in negative)}",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
