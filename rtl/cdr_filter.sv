@@ -12,7 +12,8 @@ module cdr_filter #(
 ) (
     input  logic                         clk,
     input  logic                         rst_n,
-    input  logic                         vote_up,        // clock early, word vote late in the word
+    input  logic                         word_enable,
+    input  logic                         vote_up,        // clock early, word vote late in the two cycles
     input  logic                         vote_down,      // clock late
     input  logic [1:0]                   threshold,      // K, 0 reads as 1
     input  logic                         enable,         // loop running
@@ -23,11 +24,10 @@ module cdr_filter #(
     input  logic [6:0]                   walk_code,
     input  logic [6:0]                   code,
     input  logic [2:0]                   taken_for,      // rotator would take each vote's request
-    input  logic                         taken,          // rotator took the request
     output logic [2:0]                   requests_up,    // for a word vote down, none and up
     output logic [2:0]                   requests_down,
     output logic                         prefer_up,
-    output logic                         settled,        // offset reached, nothing pending
+    output logic                         settled,        // nothing pending, the last word's offset reached
     output logic                         locked,
     output logic signed [2:0]            centre_offset,  // code less its recent average, in steps
     output logic signed [FREQ_WIDTH-1:0] frequency
@@ -40,21 +40,21 @@ module cdr_filter #(
     localparam logic signed [FREQ_WIDTH:0] FREQ_MAX = (FREQ_WIDTH + 1)'((1 << (FREQ_WIDTH - 1)) - 1);
     localparam logic signed [FREQ_WIDTH:0] STEP = (FREQ_WIDTH + 1)'(FREQ_GAIN);
 
-    logic signed [2:0]        accumulator, limit, pending, pending_next;
-    logic                     request_up, request_down;
+    logic signed [2:0]        accumulator, limit, pending;
     logic signed [5:0]        applied, applied_next;
     logic signed [7:0]        walk_distance;
     logic [NCO_WIDTH-1:0]     nco;
     logic signed [SUM_WIDTH-1:0] nco_sum;
     logic signed [FREQ_WIDTH:0] widened, raised, lowered;
     logic signed [FREQ_WIDTH-1:0] frequency_up, frequency_down;
-    logic                     phase_active, reach_up, reach_down, phase_up, phase_down, freq_up, freq_down;
-    logic                     external_up, external_down, walk_up, walk_go, offset_up, offset_down;
+    logic                     phase_active, reach_up, reach_down, freq_up, freq_down;
+    logic                     external_up, external_down, walk_step_up, walk_step_down, offset_up, offset_down;
+    logic                     pending_zero;
     logic [1:0]               walk_tick;
     logic                     last_up, last_sign, have_sign;
     logic                     moved_up, moved_down, added_up, added_down, added_both_up, added_both_down;
     logic [WINDOW_BITS-1:0]   window;
-    logic [CHANGE_BITS-1:0]   changes, changes_next;
+    logic [CHANGE_BITS-1:0]   changes;
     logic signed [4:0]        slew, slew_sum;   // the rotator's steps, leaking back to zero
     logic [LEAK_BITS-1:0]     leak;
     logic                     slewing, slewed;
@@ -62,21 +62,20 @@ module cdr_filter #(
     logic signed [9:0]        average, average_error;
 
     // PHASE PATH
-    // The word vote is formed late in the word, so everything it meets is prepared from registers
-    // beforehand for each of its three values, and the vote only selects.
+    // The word vote is formed late in its two cycles, so everything it meets is prepared from
+    // registers beforehand for each of its three values, and the vote only selects.
     assign phase_active = enable & ~freeze;
     assign limit = (threshold == 2'd0) ? 3'sd1 : $signed({1'b0, threshold});
     assign reach_up = accumulator + 3'sd1 >= limit;
     assign reach_down = accumulator - 3'sd1 <= -limit;
-    assign phase_up = phase_active & vote_up & reach_up;
-    assign phase_down = phase_active & vote_down & reach_down;
 
     // EXTERNAL STEPS
     // One at a time and only with nothing pending, so the offset count stays exact. The scan's
     // direction is registered from the offset that this word's step leaves. The sequencer moves
     // its target only once the offset is reached, so a direction a word old never overshoots.
     // The walk steps every fourth word on registered flags, which by then have seen the last
-    // step land even after a select-only word.
+    // step land even after a select-only word. Every flag, and whether anything is pending, is a
+    // register of its own, so that the external step is ready early in the word.
     always_comb begin
         walk_distance = $signed({1'b0, walk_code}) - $signed({1'b0, code});
         if (walk_distance < 0) walk_distance = walk_distance + 8'sd104;
@@ -87,32 +86,21 @@ module cdr_filter #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             walk_tick <= 2'd0;
-            walk_up <= 1'b1;
-            walk_go <= 1'b0;
+            walk_step_up <= 1'b0;
+            walk_step_down <= 1'b0;
             offset_up <= 1'b0;
             offset_down <= 1'b0;
-        end else begin
+        end else if (word_enable) begin
             walk_tick <= walk_tick + 2'd1;
-            walk_up <= walk_distance <= 8'sd52;
-            walk_go <= walk_distance != 8'sd0;
+            walk_step_up <= (walk_tick == 2'd3) && (walk_distance != 8'sd0) && (walk_distance <= 8'sd52);
+            walk_step_down <= (walk_tick == 2'd3) && (walk_distance != 8'sd0) && (walk_distance > 8'sd52);
             offset_up <= applied_next < offset_target;
             offset_down <= applied_next > offset_target;
         end
     end
 
-    always_comb begin
-        external_up = 1'b0;
-        external_down = 1'b0;
-        if (pending == 3'sd0) begin
-            if (walk) begin
-                external_up = (walk_tick == 2'd0) && walk_go && walk_up;
-                external_down = (walk_tick == 2'd0) && walk_go && !walk_up;
-            end else begin
-                external_up = offset_up;
-                external_down = offset_down;
-            end
-        end
-    end
+    assign external_up = pending_zero & (walk ? walk_step_up : offset_up);
+    assign external_down = pending_zero & (walk ? walk_step_down : offset_down);
 
     // ONE STEP A WORD
     // Requests that the rotator cannot take this word stay pending and go first next word. The
@@ -162,11 +150,8 @@ module cdr_filter #(
         end
     end
 
-    assign request_up = vote_up ? requests_up[2] : (vote_down ? requests_up[0] : requests_up[1]);
-    assign request_down = vote_up ? requests_down[2] : (vote_down ? requests_down[0] : requests_down[1]);
-    assign pending_next = vote_up ? pending_for[2] : (vote_down ? pending_for[0] : pending_for[1]);
 
-    assign settled = (applied == offset_target) && (pending == 3'sd0) && !offset_up && !offset_down;
+    assign settled = pending_zero && !offset_up && !offset_down;
 
     always_comb begin
         if (frequency > 0) prefer_up = 1'b1;
@@ -182,29 +167,74 @@ module cdr_filter #(
     assign frequency_down = (lowered < -FREQ_MAX) ? FREQ_WIDTH'(-FREQ_MAX) : lowered[FREQ_WIDTH-1:0];
     assign nco_sum = $signed({2'b00, nco}) + SUM_WIDTH'(frequency);
 
+    // REGISTERS THAT THE VOTE REACHES
+    // Their next values for each vote are kept apart in synthesis, so the vote stays the last
+    // choice ahead of them: the pending count and whether it is zero, the accumulator, the
+    // frequency, the last direction, the rotator's step for the slew sum, and the lock detector's
+    // sign count.
+    localparam int VOTED_BITS = 13 + FREQ_WIDTH + CHANGE_BITS;
+
+    (* keep *) logic [3*VOTED_BITS-1:0] voted_for;    // for a vote down, none and up
+    logic [VOTED_BITS-1:0] voted;
+    logic                  window_end;
+
+    assign window_end = window == WINDOW_BITS'(LOCK_WINDOW - 1);
+
+    for (genvar vote = 0; vote < 3; vote++) begin : votes
+        localparam logic UP = vote == 2, DOWN = vote == 0;
+        logic signed [2:0]            accumulator_next;
+        logic signed [FREQ_WIDTH-1:0] frequency_next;
+        logic [CHANGE_BITS-1:0]       counted, changes_next;
+        logic                         have_sign_next, last_sign_next, locked_next;
+
+        assign accumulator_next = !phase_active ? 3'sd0 :
+                                  UP ? (reach_up ? 3'sd0 : accumulator + 3'sd1) :
+                                  DOWN ? (reach_down ? 3'sd0 : accumulator - 3'sd1) : accumulator;
+        // The frequency learnt in one bring-up does not carry into the next.
+        assign frequency_next = !enable ? '0 :
+                                (phase_active && UP) ? frequency_up :
+                                (phase_active && DOWN) ? frequency_down : frequency;
+
+        // Lock detector: a sign change counts once the window has seen a sign.
+        assign counted = ((UP || DOWN) && have_sign && (UP != last_sign) && (changes != CHANGE_BITS'(LOCK_CHANGES)))
+                         ? changes + 1'b1 : changes;
+        assign have_sign_next = (!enable || restart_lock) ? 1'b0 : (!freeze && (UP || DOWN)) ? 1'b1 : have_sign;
+        assign last_sign_next = (enable && !restart_lock && !freeze && (UP || DOWN)) ? UP : last_sign;
+        assign changes_next = (!enable || restart_lock) ? '0 : freeze ? changes : window_end ? '0 : counted;
+        assign locked_next = (!enable || restart_lock) ? 1'b0 : freeze ? locked :
+                             window_end ? counted == CHANGE_BITS'(LOCK_CHANGES) && !slewed && !slewing : locked;
+
+        assign voted_for[vote*VOTED_BITS +: VOTED_BITS] = {
+            pending_for[vote], pending_for[vote] == 3'sd0, accumulator_next, frequency_next,
+            taken_for[vote] ? requests_up[vote] : last_up, taken_for[vote] & requests_up[vote],
+            taken_for[vote] & requests_down[vote], have_sign_next, last_sign_next, changes_next, locked_next
+        };
+    end
+
+    assign voted = vote_up ? voted_for[2*VOTED_BITS +: VOTED_BITS] :
+                   (vote_down ? voted_for[0 +: VOTED_BITS] : voted_for[VOTED_BITS +: VOTED_BITS]);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             accumulator <= 3'sd0;
             pending <= 3'sd0;
+            pending_zero <= 1'b1;
             applied <= 6'sd0;
             frequency <= '0;
             nco <= '0;
             freq_up <= 1'b0;
             freq_down <= 1'b0;
             last_up <= 1'b1;
-        end else begin
-            pending <= pending_next;
-            if (taken) last_up <= request_up;
+            moved_up <= 1'b0;
+            moved_down <= 1'b0;
+            have_sign <= 1'b0;
+            last_sign <= 1'b0;
+            changes <= '0;
+            locked <= 1'b0;
+        end else if (word_enable) begin
+            {pending, pending_zero, accumulator, frequency, last_up, moved_up, moved_down, have_sign, last_sign,
+             changes, locked} <= voted;
             if (!walk) applied <= applied_next;
-
-            if (phase_up || phase_down || !phase_active) accumulator <= 3'sd0;
-            else if (vote_up) accumulator <= accumulator + 3'sd1;
-            else if (vote_down) accumulator <= accumulator - 3'sd1;
-
-            // The frequency learnt in one bring-up does not carry into the next.
-            if (!enable) frequency <= '0;
-            else if (phase_active && vote_up) frequency <= frequency_up;
-            else if (phase_active && vote_down) frequency <= frequency_down;
 
             if (enable) begin
                 nco <= nco_sum[NCO_WIDTH-1:0];
@@ -234,17 +264,13 @@ module cdr_filter #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            moved_up <= 1'b0;
-            moved_down <= 1'b0;
             added_up <= 1'b0;
             added_down <= 1'b0;
             added_both_up <= 1'b0;
             added_both_down <= 1'b0;
             position <= 6'sd0;
             average <= 10'sd0;
-        end else begin
-            moved_up <= taken & request_up;
-            moved_down <= taken & request_down;
+        end else if (word_enable) begin
             added_up <= freq_up | external_up;
             added_down <= freq_down | external_down;
             added_both_up <= freq_up & external_up;
@@ -272,52 +298,38 @@ module cdr_filter #(
         if (!rst_n) begin
             slew <= 5'sd0;
             leak <= '0;
-        end else if (!enable) begin
-            slew <= 5'sd0;
-        end else begin
-            leak <= leak + 1'b1;
-            if (slew_sum > SLEW_MAX) slew <= SLEW_MAX;
-            else if (slew_sum < -SLEW_MAX) slew <= -SLEW_MAX;
-            else slew <= slew_sum;
+        end else if (word_enable) begin
+            if (!enable) begin
+                slew <= 5'sd0;
+            end else begin
+                leak <= leak + 1'b1;
+                if (slew_sum > SLEW_MAX) slew <= SLEW_MAX;
+                else if (slew_sum < -SLEW_MAX) slew <= -SLEW_MAX;
+                else slew <= slew_sum;
+            end
         end
     end
 
     assign slewing = (slew == SLEW_MAX) || (slew == -SLEW_MAX);
 
-    always_comb begin
-        changes_next = changes;
-        if ((vote_up || vote_down) && have_sign && (vote_up != last_sign) && (changes != CHANGE_BITS'(LOCK_CHANGES)))
-            changes_next = changes + 1'b1;
-    end
-
+    // The window and the slew flag; the sign count and the flag itself are among the vote's
+    // registers above.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            locked <= 1'b0;
             window <= '0;
-            changes <= '0;
-            have_sign <= 1'b0;
-            last_sign <= 1'b0;
             slewed <= 1'b0;
-        end else if (!enable || restart_lock) begin
-            locked <= 1'b0;
-            window <= '0;
-            changes <= '0;
-            have_sign <= 1'b0;
-            slewed <= 1'b0;
-        end else if (!freeze) begin
-            if (vote_up || vote_down) begin
-                have_sign <= 1'b1;
-                last_sign <= vote_up;
-            end
-            if (window == WINDOW_BITS'(LOCK_WINDOW - 1)) begin
+        end else if (word_enable) begin
+            if (!enable || restart_lock) begin
                 window <= '0;
-                changes <= '0;
                 slewed <= 1'b0;
-                locked <= changes_next == CHANGE_BITS'(LOCK_CHANGES) && !slewed && !slewing;
-            end else begin
-                window <= window + 1'b1;
-                changes <= changes_next;
-                if (slewing) slewed <= 1'b1;
+            end else if (!freeze) begin
+                if (window_end) begin
+                    window <= '0;
+                    slewed <= 1'b0;
+                end else begin
+                    window <= window + 1'b1;
+                    if (slewing) slewed <= 1'b1;
+                end
             end
         end
     end

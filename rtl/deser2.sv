@@ -1,22 +1,23 @@
-// Pairs demux words into 16-bit words at clk125 and forms their edge votes.
+// Pairs demux words into 16-bit words every second clk250 cycle and forms their edge votes.
 `timescale 1ns / 1ps
 module deser2 (
     input  logic        clk250,
     input  logic        rst250_n,
-    input  logic        rst125_n,
+    input  logic        rst_word_n,
     input  logic [15:0] d250,
-    output logic        clk125,
+    output logic        word_enable,    // true in the cycle that ends where the pair is taken
+    output logic        strobe,         // 125 MHz, rising midway between the edges where word changes
     output logic [15:0] word,           // word[0] the oldest bit
     output logic [4:0]  early,          // edges that voted early, of 16, one word after the vote
     output logic [4:0]  late,
-    output logic        vote_up,        // more early than late votes, in the clk125 period after the pair
+    output logic        vote_up,        // more early than late votes, in the two cycles after the pair
     output logic        vote_down
 );
-    logic        divider;
+    logic        phase;
     logic [15:0] older;
-    logic [7:0]  older_early, older_late, newer_early, newer_late;
+    logic [7:0]  incoming_early, incoming_late, older_early, older_late, newer_early, newer_late;
     logic [1:0]  newer_tail;            // d14 and d15 of the newer word
-    logic [15:0] older_sorted, newer_sorted;
+    logic [15:0] older_pairs, older_half_sorted, older_halves, older_sorted, newer_pairs, newer_sorted;
 
     // Early and late bits of the eight edges that end a demux word. Edge 0 is the t8 sample of
     // the word before, so no edge waits for the next word.
@@ -38,60 +39,86 @@ module deser2 (
         for (int i = 0; i < 8; i++) data_bits[i] = bits[2 * i];
     endfunction
 
-    // DIVIDER AND OLDER WORD
-    // The older word of a pair is taken on the clk250 edge where clk125 falls and holds until the
-    // clk250 edge after the next rising clk125 edge.
+    // WORD PHASE AND OLDER WORD
+    // The phase flop pairs the words. The older word of a pair is taken on the clk250 edge where
+    // word_enable is false and holds until the edge after the next one, where the pair is taken.
+    // The strobe leaves a flop of its own, half a word from the edges where word changes.
     always_ff @(posedge clk250 or negedge rst250_n) begin
         if (!rst250_n) begin
-            divider <= 1'b0;
+            phase <= 1'b0;
+            strobe <= 1'b1;
             older <= 16'd0;
         end else begin
-            divider <= ~divider;
-            if (divider) older <= d250;
+            phase <= ~phase;
+            strobe <= phase;
+            if (phase) older <= d250;
         end
     end
 
-    assign clk125 = divider;
+    assign word_enable = ~phase;
 
-    // PAIR
-    // The rising clk125 edge takes the edge votes of both words, the newer word's formed on its
-    // way in.
-    always_ff @(posedge clk125 or negedge rst125_n) begin
-        if (!rst125_n) begin
-            newer_tail <= 2'd0;
-            newer_early <= 8'd0;
-            newer_late <= 8'd0;
-            older_early <= 8'd0;
-            older_late <= 8'd0;
-            word <= 16'd0;
-        end else begin
-            newer_tail <= d250[15:14];
+    // EDGE VOTES
+    // Each word's votes are formed on its way in, the older word's on the edge that takes it and
+    // the newer word's on the pair's edge. The vote registers have no reset, so that their load
+    // enable is the flop's own and the votes fit the half cycle after the demux launches a word.
+    // The older word's are read only in the cycle after they are taken, so they load on every
+    // edge, and what they take on the pair's edge is never read.
+    always_ff @(posedge clk250) begin
+        {incoming_late, incoming_early} <= edge_votes(d250[14:0], newer_tail);
+    end
+
+    always_ff @(posedge clk250) begin
+        if (word_enable) begin
             {newer_late, newer_early} <= edge_votes(d250[14:0], older[15:14]);
-            {older_late, older_early} <= edge_votes(older[14:0], newer_tail);
+            {older_late, older_early} <= {incoming_late, incoming_early};
+            older_halves <= older_half_sorted;
+        end
+    end
+
+    always_ff @(posedge clk250 or negedge rst_word_n) begin
+        if (!rst_word_n) begin
+            newer_tail <= 2'd0;
+            word <= 16'd0;
+        end else if (word_enable) begin
+            newer_tail <= d250[15:14];
             word <= {data_bits(d250), data_bits(older)};
         end
     end
 
     // WORD VOTE
-    // Formed in the clk125 period after the pair and used by the loop filter in the same period.
     // An edge votes early, late or not at all, so a word's early bits and inverted late bits hold
     // 8 plus its early less its late votes in ones. The pair votes up when the newer word's count
     // exceeds 8 plus the older word's late less early votes, which is the count of the older
     // word's late bits and inverted early bits. Both counts come from sorting networks as
-    // thermometer codes, in ten levels of two-input gates, where an adder tree and a compare take
-    // about twice as many, and one code exceeds the other where it holds a one over a zero.
-    sort16 u_newer_sort (.bits({newer_early, ~newer_late}), .sorted(newer_sorted));
-    sort16 u_older_sort (.bits({older_late, ~older_early}), .sorted(older_sorted));
+    // thermometer codes, where an adder tree and a compare take about twice as many levels. Each
+    // edge's two bits sit side by side, the one that can be set alone first, so they are already
+    // in order and the networks skip their first layer.
+    //
+    // The older word's halves are sorted in the cycle after it is taken, so only the merge of the
+    // halves is left for the pair's two cycles, and its count is ready long before the newer
+    // word's. The vote then reads the newer code at the older count, one bit picked by early
+    // signals: up where that bit is one, down where the bit below it is zero.
+    for (genvar i = 0; i < 8; i++) begin : pairs
+        assign newer_pairs[2*i +: 2] = {newer_early[i], ~newer_late[i]};
+        assign older_pairs[2*i +: 2] = {incoming_late[i], ~incoming_early[i]};
+    end
 
-    assign vote_up = |(newer_sorted & ~older_sorted);
-    assign vote_down = |(older_sorted & ~newer_sorted);
+    logic [16:0] older_count;           // one-hot, bit c for a count of c
+
+    sort16 #(.FIRST(1), .LAST(5)) u_older_halves (.bits(older_pairs), .sorted(older_half_sorted));
+    sort16 #(.FIRST(6), .LAST(9)) u_older_merge (.bits(older_halves), .sorted(older_sorted));
+    sort16 #(.FIRST(1), .LAST(9)) u_newer_sort (.bits(newer_pairs), .sorted(newer_sorted));
+
+    assign older_count = {older_sorted, 1'b1} & ~{1'b0, older_sorted};
+    assign vote_up = |(older_count[15:0] & newer_sorted);
+    assign vote_down = |(older_count[16:1] & ~newer_sorted);
 
     // EDGE COUNTS FOR THE SCAN
-    always_ff @(posedge clk125 or negedge rst125_n) begin
-        if (!rst125_n) begin
+    always_ff @(posedge clk250 or negedge rst_word_n) begin
+        if (!rst_word_n) begin
             early <= 5'd0;
             late <= 5'd0;
-        end else begin
+        end else if (word_enable) begin
             early <= count16({newer_early, older_early});
             late <= count16({newer_late, older_late});
         end

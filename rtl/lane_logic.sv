@@ -68,7 +68,7 @@ module lane_logic #(
     output logic        ready,
     output logic        fail
 );
-    logic        rst250_n, rst125_n;
+    logic        rst250_n, rst_word_n, word_enable;
     logic [4:0]  early, late;
     logic        vote_up, vote_down;
 
@@ -83,7 +83,7 @@ module lane_logic #(
     logic signed [5:0] offset_target;
     logic signed [2:0] centre_offset;
     logic [2:0]  requests_up, requests_down, taken_for;
-    logic        prefer_up, taken;
+    logic        prefer_up;
     logic signed [FREQ_WIDTH-1:0] frequency;
     logic [4:0]  score_short, score_long;
     logic        locked_short, locked_long, mode_done, prbs_clear_sequence, prbs_locked;
@@ -95,13 +95,15 @@ module lane_logic #(
     logic [HEARTBEAT_BIT:0] heartbeat_count;
 
     // RESETS
-    reset_sync u_reset250 (.clk(clk250), .rst_in_n(rst_n), .rst_out_n(rst250_n));
-    reset_sync u_reset125 (.clk(clk125), .rst_in_n(rst_n), .rst_out_n(rst125_n));
+    // The word logic leaves reset on the second word edge after clk250's reset, as a divided clock
+    // would.
+    reset_sync u_reset250 (.clk(clk250), .enable(1'b1), .rst_in_n(rst_n), .rst_out_n(rst250_n));
+    reset_sync u_reset_word (.clk(clk250), .enable(word_enable), .rst_in_n(rst250_n), .rst_out_n(rst_word_n));
 
     // 1:2 STAGE AND VOTES
     deser2 u_deser2 (
-        .clk250(clk250), .rst250_n(rst250_n), .rst125_n(rst125_n), .d250(d250), .clk125(clk125), .word(word),
-        .early(early), .late(late), .vote_up(vote_up), .vote_down(vote_down)
+        .clk250(clk250), .rst250_n(rst250_n), .rst_word_n(rst_word_n), .d250(d250), .word_enable(word_enable),
+        .strobe(clk125), .word(word), .early(early), .late(late), .vote_up(vote_up), .vote_down(vote_down)
     );
 
     // CDR
@@ -109,17 +111,17 @@ module lane_logic #(
         .NCO_WIDTH(NCO_WIDTH), .FREQ_WIDTH(FREQ_WIDTH), .FREQ_GAIN(FREQ_GAIN), .LOCK_WINDOW(LOCK_WINDOW),
         .LOCK_CHANGES(LOCK_CHANGES), .CENTRE_SHIFT(CENTRE_SHIFT)
     ) u_cdr_filter (
-        .clk(clk125), .rst_n(rst125_n), .vote_up(vote_up), .vote_down(vote_down), .threshold(threshold),
-        .enable(cdr_enable), .freeze(cdr_freeze), .restart_lock(lock_restart), .offset_target(offset_target),
-        .walk(walk_enable & walk), .walk_code(walk_code), .code(rotator_code), .taken_for(taken_for), .taken(taken),
-        .requests_up(requests_up), .requests_down(requests_down), .prefer_up(prefer_up), .settled(cdr_settled),
-        .locked(cdr_locked), .centre_offset(centre_offset), .frequency(frequency)
+        .clk(clk250), .rst_n(rst_word_n), .word_enable(word_enable), .vote_up(vote_up), .vote_down(vote_down),
+        .threshold(threshold), .enable(cdr_enable), .freeze(cdr_freeze), .restart_lock(lock_restart),
+        .offset_target(offset_target), .walk(walk_enable & walk), .walk_code(walk_code), .code(rotator_code),
+        .taken_for(taken_for), .requests_up(requests_up), .requests_down(requests_down), .prefer_up(prefer_up),
+        .settled(cdr_settled), .locked(cdr_locked), .centre_offset(centre_offset), .frequency(frequency)
     );
 
     rotator_map u_rotator_map (
-        .clk(clk125), .rst_n(rst125_n), .request_up(requests_up), .request_down(requests_down), .vote_up(vote_up),
-        .vote_down(vote_down), .prefer_up(prefer_up), .taken_for(taken_for), .taken(taken), .sa(sa), .sb(sb), .w(w),
-        .code(rotator_code)
+        .clk(clk250), .rst_n(rst_word_n), .word_enable(word_enable), .request_up(requests_up),
+        .request_down(requests_down), .vote_up(vote_up), .vote_down(vote_down), .prefer_up(prefer_up),
+        .taken_for(taken_for), .sa(sa), .sb(sb), .w(w), .code(rotator_code)
     );
 
     // DELAY LINE
@@ -128,20 +130,20 @@ module lane_logic #(
         .BRACKET_AGREE(BRACKET_AGREE), .ALIVE_WORDS(ALIVE_WORDS), .TRIM_WINDOW(TRIM_WINDOW),
         .TRIM_AGREE(TRIM_AGREE), .TRIM_PROBE(TRIM_PROBE)
     ) u_dl_cal (
-        .clk(clk125), .rst_n(rst125_n), .pd_fine(pd_fine), .pd_coarse(pd_coarse), .t9_div(t9_div),
-        .run(cal_run), .timeout(cal_timeout), .background(~trim_off), .force_seen(force_seen), .ack(ack),
-        .code(code_register), .done(cal_done), .fail(cal_fail), .fail_reason(cal_reason), .result(cal_result),
-        .lowest(lowest_code), .alive(line_alive), .watchdog_flag(watchdog_flag),
+        .clk(clk250), .rst_n(rst_word_n), .word_enable(word_enable), .pd_fine(pd_fine), .pd_coarse(pd_coarse),
+        .t9_div(t9_div), .run(cal_run), .timeout(cal_timeout), .background(~trim_off), .force_seen(force_seen),
+        .ack(ack), .code(code_register), .done(cal_done), .fail(cal_fail), .fail_reason(cal_reason),
+        .result(cal_result), .lowest(lowest_code), .alive(line_alive), .watchdog_flag(watchdog_flag),
         .watchdog_count(watchdog_count), .dead_code(dead_code)
     );
 
     // Watchdog heartbeat, a counter bit slow enough that the divided die phase cannot alias it
-    always_ff @(posedge clk125 or negedge rst125_n) begin
-        if (!rst125_n) heartbeat_count <= '0;
-        else heartbeat_count <= heartbeat_count + 1'b1;
+    always_ff @(posedge clk250 or negedge rst_word_n) begin
+        if (!rst_word_n) heartbeat_count <= '0;
+        else if (word_enable) heartbeat_count <= heartbeat_count + 1'b1;
     end
 
-    sync2 u_force (.clk(clk125), .rst_n(rst125_n), .d(force_code), .q(force_seen));
+    sync2 u_force (.clk(clk250), .rst_n(rst_word_n), .enable(word_enable), .d(force_code), .q(force_seen));
 
     watchdog #(
         .RESET_CODE(DL_RESET_CODE), .DIVIDE_BITS(WATCHDOG_DIVIDE_BITS), .LIMIT(WATCHDOG_LIMIT)
@@ -154,9 +156,9 @@ module lane_logic #(
     prbs #(
         .SYNC_WORDS(PRBS_SYNC_WORDS), .BAD_BITS(PRBS_BAD_BITS), .RESYNC_WORDS(PRBS_RESYNC_WORDS)
     ) u_prbs (
-        .clk(clk125), .rst_n(rst125_n), .rx_word(word), .order31(prbs31), .loopback(loopback),
-        .inject(prbs_inject), .clear(prbs_clear_command | prbs_clear_sequence), .locked(prbs_locked),
-        .errors(prbs_errors)
+        .clk(clk250), .rst_n(rst_word_n), .word_enable(word_enable), .rx_word(word), .order31(prbs31),
+        .loopback(loopback), .inject(prbs_inject), .clear(prbs_clear_command | prbs_clear_sequence),
+        .locked(prbs_locked), .errors(prbs_errors)
     );
 
     // SEQUENCER
@@ -169,30 +171,28 @@ module lane_logic #(
         .RELOCK_WORDS(RELOCK_WORDS), .FIRST_MODE(FIRST_MODE), .SHORT_BONUS(SHORT_BONUS), .LOCK_TIMEOUT(LOCK_TIMEOUT),
         .PRBS_WORDS(PRBS_WORDS)
     ) u_sequencer (
-        .clk(clk125), .rst_n(rst125_n), .start(start), .mode_force(mode_force), .mode_long(mode_long),
-        .prbs_fail_enable(prbs_fail_enable), .cal_done(cal_done), .cal_fail(cal_fail), .cdr_locked(cdr_locked),
-        .cdr_settled(cdr_settled), .centre_offset(centre_offset), .early(early), .late(late), .prbs_locked(prbs_locked),
-        .prbs_errors(prbs_errors), .state(state), .fail_reason(fail_reason), .ready(ready), .fail(fail),
-        .cal_run(cal_run), .cal_timeout(cal_timeout), .cdr_enable(cdr_enable), .cdr_freeze(cdr_freeze),
-        .lock_restart(lock_restart), .offset_target(offset_target), .walk_enable(walk_enable),
-        .ctle_long(ctle_long), .prbs_clear(prbs_clear_sequence), .score_short(score_short),
-        .score_long(score_long), .locked_short(locked_short), .locked_long(locked_long), .mode_done(mode_done),
-        .elapsed(elapsed)
+        .clk(clk250), .rst_n(rst_word_n), .word_enable(word_enable), .start(start), .mode_force(mode_force),
+        .mode_long(mode_long), .prbs_fail_enable(prbs_fail_enable), .cal_done(cal_done), .cal_fail(cal_fail),
+        .cdr_locked(cdr_locked), .cdr_settled(cdr_settled), .centre_offset(centre_offset), .early(early), .late(late),
+        .prbs_locked(prbs_locked), .prbs_errors(prbs_errors), .state(state), .fail_reason(fail_reason), .ready(ready),
+        .fail(fail), .cal_run(cal_run), .cal_timeout(cal_timeout), .cdr_enable(cdr_enable), .cdr_freeze(cdr_freeze),
+        .lock_restart(lock_restart), .offset_target(offset_target), .walk_enable(walk_enable), .ctle_long(ctle_long),
+        .prbs_clear(prbs_clear_sequence), .score_short(score_short), .score_long(score_long),
+        .locked_short(locked_short), .locked_long(locked_long), .mode_done(mode_done), .elapsed(elapsed)
     );
 
     // REGISTERS
     regs #(.K_DEFAULT(K_DEFAULT), .MODE_K(MODE_K), .FREQ_WIDTH(FREQ_WIDTH)) u_regs (
-        .clk(clk125), .rst_n(rst125_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write),
-        .reg_rdata(reg_rdata), .start(start), .mode_force(mode_force), .mode_long(mode_long),
+        .clk(clk250), .rst_n(rst_word_n), .word_enable(word_enable), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+        .reg_write(reg_write), .reg_rdata(reg_rdata), .start(start), .mode_force(mode_force), .mode_long(mode_long),
         .threshold(threshold), .scanning(state == 3'd2), .prbs31(prbs31), .prbs_fail_enable(prbs_fail_enable),
         .trim_off(trim_off), .loopback(loopback), .walk(walk), .walk_code(walk_code), .prbs_clear(prbs_clear_command),
         .prbs_inject(prbs_inject), .state(state), .fail_reason(fail_reason), .ready(ready), .fail(fail),
-        .cdr_locked(cdr_locked), .prbs_locked(prbs_locked), .rotator_code(rotator_code),
-        .dl_code(code_register), .score_short(score_short), .score_long(score_long),
-        .locked_short(locked_short), .locked_long(locked_long), .mode_done(mode_done), .ctle_long(ctle_long),
-        .prbs_errors(prbs_errors), .watchdog_count(watchdog_count), .watchdog_flag(watchdog_flag),
-        .dead_code(dead_code), .cal_result(cal_result), .cal_done(cal_done), .cal_fail(cal_fail),
-        .cal_reason(cal_reason), .line_alive(line_alive), .lowest_code(lowest_code), .frequency(frequency),
-        .elapsed(elapsed)
+        .cdr_locked(cdr_locked), .prbs_locked(prbs_locked), .rotator_code(rotator_code), .dl_code(code_register),
+        .score_short(score_short), .score_long(score_long), .locked_short(locked_short), .locked_long(locked_long),
+        .mode_done(mode_done), .ctle_long(ctle_long), .prbs_errors(prbs_errors), .watchdog_count(watchdog_count),
+        .watchdog_flag(watchdog_flag), .dead_code(dead_code), .cal_result(cal_result), .cal_done(cal_done),
+        .cal_fail(cal_fail), .cal_reason(cal_reason), .line_alive(line_alive), .lowest_code(lowest_code),
+        .frequency(frequency), .elapsed(elapsed)
     );
 endmodule

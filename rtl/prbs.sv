@@ -7,6 +7,7 @@ module prbs #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        word_enable,
     input  logic [15:0] rx_word,
     input  logic        order31,        // 0 = x^7 + x^6 + 1, 1 = x^31 + x^28 + 1
     input  logic        loopback,       // check the generator instead of rx_word
@@ -80,7 +81,7 @@ module prbs #(
         if (!rst_n) begin
             generator <= '1;
             order_before <= 1'b0;
-        end else begin
+        end else if (word_enable) begin
             order_before <= order31;
             if (order31 != order_before) generator <= '1;
             else generator <= {generator[14:0], generated_reversed};
@@ -113,7 +114,7 @@ module prbs #(
             wrong <= 16'd0;
             counted <= 5'd0;
             errors <= 16'd0;
-        end else begin
+        end else if (word_enable) begin
             received <= {received[14:0], checked_reversed};
             if (filled != 2'd2) filled <= filled + 2'd1;
             clean_word <= clean;

@@ -7,6 +7,7 @@ module regs #(
 ) (
     input  logic                         clk,
     input  logic                         rst_n,
+    input  logic                         word_enable,
     input  logic [3:0]                   reg_addr,
     input  logic [15:0]                  reg_wdata,
     input  logic                         reg_write,
@@ -61,14 +62,18 @@ module regs #(
                            FREQUENCY = 4'd10, ELAPSED = 4'd11, SCRATCH = 4'd12;
     localparam logic [1:0] K_RESET = 2'(K_DEFAULT);
 
-    logic       k_force;
-    logic [1:0] k_value;
-    logic [15:0] control, read_value, scratch;    // scratch is a free word for the host
-
-    assign control = {5'd0, walk, loopback, trim_off, prbs_fail_enable, prbs31, k_value, k_force, mode_long,
-                      mode_force, start};
+    logic        k_force, write_control, write_walk, write_command, write_scratch;
+    logic [1:0]  k_value;
+    logic [15:0] read_value, scratch;               // scratch is a free word for the host
 
     // CONTROL
+    // The port has one clk250 cycle from the host's strobe, so each register loads with the decode of
+    // its own address as its enable, and the pulses of COMMAND last one word.
+    assign write_control = reg_write && reg_addr == CONTROL;
+    assign write_walk = reg_write && reg_addr == WALK;
+    assign write_command = reg_write && reg_addr == COMMAND;
+    assign write_scratch = reg_write && reg_addr == SCRATCH;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start <= 1'b1;
@@ -81,36 +86,37 @@ module regs #(
             trim_off <= 1'b0;
             loopback <= 1'b0;
             walk <= 1'b0;
-            walk_code <= 7'd0;
-            scratch <= 16'd0;
+        end else if (word_enable && write_control) begin
+            start <= reg_wdata[0];
+            mode_force <= reg_wdata[1];
+            mode_long <= reg_wdata[2];
+            k_force <= reg_wdata[3];
+            k_value <= reg_wdata[5:4];
+            prbs31 <= reg_wdata[6];
+            prbs_fail_enable <= reg_wdata[7];
+            trim_off <= reg_wdata[8];
+            loopback <= reg_wdata[9];
+            walk <= reg_wdata[10];
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) walk_code <= 7'd0;
+        else if (word_enable && write_walk) walk_code <= (reg_wdata[6:0] > 7'd103) ? 7'd103 : reg_wdata[6:0];
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) scratch <= 16'd0;
+        else if (word_enable && write_scratch) scratch <= reg_wdata;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             prbs_clear <= 1'b0;
             prbs_inject <= 1'b0;
-        end else begin
-            prbs_clear <= 1'b0;
-            prbs_inject <= 1'b0;
-            if (reg_write) begin
-                case (reg_addr)
-                    CONTROL: begin
-                        start <= reg_wdata[0];
-                        mode_force <= reg_wdata[1];
-                        mode_long <= reg_wdata[2];
-                        k_force <= reg_wdata[3];
-                        k_value <= reg_wdata[5:4];
-                        prbs31 <= reg_wdata[6];
-                        prbs_fail_enable <= reg_wdata[7];
-                        trim_off <= reg_wdata[8];
-                        loopback <= reg_wdata[9];
-                        walk <= reg_wdata[10];
-                    end
-                    WALK: walk_code <= (reg_wdata[6:0] > 7'd103) ? 7'd103 : reg_wdata[6:0];
-                    COMMAND: begin
-                        prbs_clear <= reg_wdata[0];
-                        prbs_inject <= reg_wdata[1];
-                    end
-                    SCRATCH: scratch <= reg_wdata;
-                    default: ;
-                endcase
-            end
+        end else if (word_enable) begin
+            prbs_clear <= write_command & reg_wdata[0];
+            prbs_inject <= write_command & reg_wdata[1];
         end
     end
 
@@ -123,7 +129,8 @@ module regs #(
     // STATUS
     always_comb begin
         case (reg_addr)
-            CONTROL: read_value = control;
+            CONTROL: read_value = {5'd0, walk, loopback, trim_off, prbs_fail_enable, prbs31, k_value, k_force,
+                                   mode_long, mode_force, start};
             WALK: read_value = {9'd0, walk_code};
             STATUS: read_value = {2'd0, threshold, watchdog_flag, cal_fail, prbs_locked, cdr_locked, fail, ready,
                                   fail_reason, state};
@@ -142,6 +149,6 @@ module regs #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) reg_rdata <= 16'd0;
-        else reg_rdata <= read_value;
+        else if (word_enable) reg_rdata <= read_value;
     end
 endmodule

@@ -3,13 +3,13 @@
 module rotator_map (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        word_enable,
     input  logic [2:0]  request_up,     // for a word vote down, none and up (bits 0, 1 and 2)
     input  logic [2:0]  request_down,
-    input  logic        vote_up,        // the word vote, late in the word, chooses among them
+    input  logic        vote_up,        // the word vote, late in the two cycles, chooses among them
     input  logic        vote_down,
     input  logic        prefer_up,      // likely next direction, for an empty side's select
     output logic [2:0]  taken_for,      // the rotator takes each vote's request
-    output logic        taken,
     output logic [3:0]  sa,
     output logic [3:0]  sb,
     output logic [12:0] w,
@@ -59,25 +59,45 @@ module rotator_map (
     assign w_down = (octant[0] ^ boundary) ? w_gain : w_lose;
 
     // ACTION FOR EACH VOTE
-    // The requests come from registers, so the action for each of the three votes is ready before
-    // the vote, which only chooses. A request that waits moves the select its own way, and an idle
-    // word the likely way.
-    logic [2:0] steps_up, steps_down, moves_select, toward_above;
-    logic [1:0] vote;                   // 0 down, 1 none, 2 up
-    logic       step_up, step_down, move_select, toward;
+    // The requests come from registers, so the action and the next state for each of the three
+    // votes are ready before the vote, which only chooses. A request up steps, or moves the empty
+    // side's select toward the phase above where it points the other way; a request down does the
+    // same below; an idle word moves that select the likely way. The three outcomes come from the
+    // state alone, each request chooses among them, and the next states are kept apart in
+    // synthesis so that the vote stays the last choice ahead of the registers.
+    localparam int STATE_BITS = 35;
+
+    logic [2:0] steps_up, steps_down;
+    logic       wrong_likely;
+    logic [STATE_BITS-1:0] moved_above, moved_below, moved_likely, stepped_up, stepped_down, held;
+    logic [STATE_BITS-1:0] after_up, after_down, after_idle;
+    (* keep *) logic [3*STATE_BITS-1:0] next_for;     // for a vote down, none and up
+    logic [STATE_BITS-1:0] next_state;
 
     assign steps_up = request_up & {3{~wrong_above}};
     assign steps_down = request_down & ~request_up & {3{~wrong_below}};
-    assign toward_above = request_up | (~request_down & {3{prefer_up}});
-    assign moves_select = (toward_above & {3{wrong_above}}) | (~toward_above & {3{wrong_below}});
     assign taken_for = steps_up | steps_down;
 
-    assign vote = vote_up ? 2'd2 : (vote_down ? 2'd0 : 2'd1);
-    assign step_up = steps_up[vote];
-    assign step_down = steps_down[vote];
-    assign move_select = moves_select[vote];
-    assign toward = toward_above[vote];
-    assign taken = step_up | step_down;
+    assign wrong_likely = prefer_up ? wrong_above : wrong_below;
+    assign held = {octant, units, code, w, sa, sb};
+    assign stepped_up = {octant_up, units_up, code_up, w_up, sa, sb};
+    assign stepped_down = {octant_down, units_down, code_down, w_down, sa, sb};
+    assign moved_above = empty_is_b ? {octant, units, code, w, sa, select_above}
+                                    : {octant, units, code, w, select_above, sb};
+    assign moved_below = empty_is_b ? {octant, units, code, w, sa, select_below}
+                                    : {octant, units, code, w, select_below, sb};
+    assign moved_likely = prefer_up ? moved_above : moved_below;
+    assign after_up = wrong_above ? moved_above : stepped_up;
+    assign after_down = wrong_below ? moved_below : stepped_down;
+    assign after_idle = wrong_likely ? moved_likely : held;
+
+    for (genvar vote = 0; vote < 3; vote++) begin : votes
+        assign next_for[vote*STATE_BITS +: STATE_BITS] = request_up[vote] ? after_up :
+                                                        (request_down[vote] ? after_down : after_idle);
+    end
+
+    assign next_state = vote_up ? next_for[2*STATE_BITS +: STATE_BITS] :
+                        (vote_down ? next_for[0 +: STATE_BITS] : next_for[STATE_BITS +: STATE_BITS]);
 
     // STATE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -88,19 +108,8 @@ module rotator_map (
             sa <= 4'b0001;
             sb <= 4'b0001;
             w <= 13'd0;
-        end else if (step_up) begin
-            octant <= octant_up;
-            units <= units_up;
-            code <= code_up;
-            w <= w_up;
-        end else if (step_down) begin
-            octant <= octant_down;
-            units <= units_down;
-            code <= code_down;
-            w <= w_down;
-        end else if (move_select) begin
-            if (empty_is_b) sb <= toward ? select_above : select_below;
-            else sa <= toward ? select_above : select_below;
+        end else if (word_enable) begin
+            {octant, units, code, w, sa, sb} <= next_state;
         end
     end
 endmodule

@@ -22,6 +22,7 @@ module sequencer #(
 ) (
     input  logic             clk,
     input  logic             rst_n,
+    input  logic             word_enable,
     input  logic             start,
     input  logic             mode_force,
     input  logic             mode_long,
@@ -29,7 +30,7 @@ module sequencer #(
     input  logic             cal_done,
     input  logic             cal_fail,
     input  logic             cdr_locked,
-    input  logic             cdr_settled,
+    input  logic             cdr_settled,    // nothing pending and the last offset reached
     input  logic signed [2:0] centre_offset,
     input  logic [4:0]       early,          // edge votes of the word, from deser2
     input  logic [4:0]       late,
@@ -184,12 +185,27 @@ module sequencer #(
         if (!rst_n) begin
             score <= 5'd0;
             bound <= 5'd0;
-        end else begin
+        end else if (word_enable) begin
             score <= ((plus_clean == FAR && minus_clean == FAR) || spread >= WIDTH_BASE) ? 5'd0
                                                                                        : 5'(WIDTH_BASE - spread);
             bound <= (spread_bound >= WIDTH_BASE) ? 5'd0 : 5'(WIDTH_BASE - spread_bound);
         end
     end
+
+    // WALK TARGET
+    // A scan point's walk target is its offset less the code's distance from the dither's centre.
+    // That distance comes from the loop filter late in the word, so the two are registered apart
+    // and the target is their difference. The loop filter's offset flags compare its count with
+    // the target of the word before, so the walk has reached the target when the filter reports
+    // that one reached and the target is still the same. A write of the target keeps the old
+    // target's distance from the new offset, which equals the new centre exactly when the target
+    // has not moved.
+    logic signed [5:0] target_offset, target_step;
+    logic signed [2:0] target_centre;
+    logic              target_moved, walk_settled;
+
+    assign offset_target = target_offset - 6'(target_centre);
+    assign walk_settled = cdr_settled && (!target_moved || target_step == 6'(target_centre));
 
     // BIAS HOLD
     // The delay line's starve bias settles within 800 ns of the supply reaching 95 %, and reset may
@@ -197,7 +213,7 @@ module sequencer #(
     // the host finds the bias settled.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) bias_count <= '0;
-        else if (!bias_settled) bias_count <= bias_count + 1'b1;
+        else if (word_enable && !bias_settled) bias_count <= bias_count + 1'b1;
     end
 
     assign bias_settled = bias_count == BIAS_LIMIT;
@@ -215,7 +231,10 @@ module sequencer #(
             cdr_enable <= 1'b0;
             cdr_freeze <= 1'b0;
             lock_restart <= 1'b0;
-            offset_target <= 6'sd0;
+            target_offset <= 6'sd0;
+            target_centre <= 3'sd0;
+            target_step <= 6'sd0;
+            target_moved <= 1'b0;
             ctle_long <= 1'b0;
             prbs_clear <= 1'b0;
             score_short <= 5'd0;
@@ -245,7 +264,8 @@ module sequencer #(
             offset <= 5'd1;
             transitions <= 10'd0;
             wrong <= 10'd0;
-        end else begin
+        end else if (word_enable) begin
+            target_moved <= 1'b0;
             lock_restart <= 1'b0;
             prbs_clear <= 1'b0;
             if (timer != 16'hffff) timer <= timer + 16'd1;
@@ -261,7 +281,7 @@ module sequencer #(
                 cal_run <= 1'b0;
                 cdr_enable <= 1'b0;
                 cdr_freeze <= 1'b0;
-                offset_target <= 6'sd0;
+                clear_target();
                 timer <= 16'd0;
             end else begin
                 case (state)
@@ -346,20 +366,27 @@ module sequencer #(
     end
 
     // SEQUENCE HELPERS
+    task automatic clear_target();
+        target_offset <= 6'sd0;
+        target_centre <= 3'sd0;
+        target_step <= offset_target;
+        target_moved <= 1'b1;
+    endtask
+
     task automatic halt(input logic [2:0] reason);
         state <= FAIL;
         fail <= 1'b1;
         ready <= 1'b0;
         fail_reason <= reason;
         cdr_freeze <= 1'b0;
-        offset_target <= 6'sd0;
+        clear_target();
     endtask
 
     task automatic enter_lock();
         state <= LOCK;
         timer <= 16'd0;
         cdr_freeze <= 1'b0;
-        offset_target <= 6'sd0;
+        clear_target();
         lock_restart <= 1'b1;
     endtask
 
@@ -367,7 +394,7 @@ module sequencer #(
         ctle_long <= long_mode;
         lock_restart <= 1'b1;
         cdr_freeze <= 1'b0;
-        offset_target <= 6'sd0;
+        clear_target();
         phase <= M_LOCK;
         sub_timer <= 12'd0;
     endtask
@@ -399,8 +426,10 @@ module sequencer #(
         offset <= distance;
         if (minus) minus_since <= 7'd0;
         else plus_since <= 7'd0;
-        offset_target <= (minus ? -$signed({1'b0, distance}) : $signed({1'b0, distance}))
-                         - {{3{centre_offset[2]}}, centre_offset};
+        target_offset <= minus ? -$signed({1'b0, distance}) : $signed({1'b0, distance});
+        target_centre <= centre_offset;
+        target_step <= (minus ? -$signed({1'b0, distance}) : $signed({1'b0, distance})) - offset_target;
+        target_moved <= 1'b1;
         cdr_freeze <= 1'b1;
         phase <= M_OUT;
     endtask
@@ -433,7 +462,7 @@ module sequencer #(
             end
 
             M_OUT: begin
-                if (cdr_settled) begin
+                if (walk_settled) begin
                     phase <= M_SKIP;
                     sub_timer <= 12'd0;
                 end
@@ -452,13 +481,13 @@ module sequencer #(
                 transitions <= transitions + {5'd0, early} + {5'd0, late};
                 wrong <= wrong + {5'd0, minus_side ? late : early};
                 if (sub_timer >= SCAN_LIMIT - 12'd1) begin
-                    offset_target <= 6'sd0;
+                    clear_target();
                     phase <= M_BACK;
                 end
             end
 
             M_BACK: begin
-                if (cdr_settled) begin
+                if (walk_settled) begin
                     plus_clean <= plus_clean_next;
                     minus_clean <= minus_clean_next;
                     plus_next <= plus_next_next;
@@ -494,6 +523,6 @@ module sequencer #(
     assign cal_timeout = (state == DL_CAL) && (timer >= CAL_LIMIT);
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) walk_enable <= 1'b0;
-        else walk_enable <= (state == RESET) && !start;
+        else if (word_enable) walk_enable <= (state == RESET) && !start;
     end
 endmodule

@@ -3,6 +3,7 @@
 module sync2 (
     input  logic clk,
     input  logic rst_n,
+    input  logic enable,
     input  logic d,
     output logic q
 );
@@ -12,7 +13,7 @@ module sync2 (
         if (!rst_n) begin
             stage <= 1'b0;
             q <= 1'b0;
-        end else begin
+        end else if (enable) begin
             stage <= d;
             q <= stage;
         end

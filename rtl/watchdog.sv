@@ -1,4 +1,4 @@
-// Forces the delay-line code to its reset value when clk125 stops, timed on a divided die phase.
+// Forces the delay-line code to its reset value when clk250 stops, timed on a divided die phase.
 `timescale 1ns / 1ps
 module watchdog #(
     parameter int RESET_CODE = 128,
@@ -7,49 +7,55 @@ module watchdog #(
 ) (
     input  logic       ph_ref,
     input  logic       rst_n,
-    input  logic       heartbeat,       // clk125 domain, a slow counter bit
-    input  logic       ack,             // clk125 domain, event taken
-    input  logic [7:0] code_in,         // clk125 register
+    input  logic       heartbeat,       // clk250 word logic, a slow counter bit
+    input  logic       ack,             // clk250 word logic, event taken
+    input  logic [7:0] code_in,         // clk250 word register
     output logic [7:0] code_out,
     output logic       force_code
 );
     localparam int COUNT_BITS = $clog2(LIMIT + 1);
     localparam logic [7:0] FORCED = 8'(RESET_CODE);
+    localparam logic [DIVIDE_BITS-1:0] BEFORE_TICK = DIVIDE_BITS'((1 << (DIVIDE_BITS - 1)) - 2);
 
     logic [DIVIDE_BITS-1:0] divider;
     logic [COUNT_BITS-1:0]  quiet;
-    logic                   ref_rst_n, tick_clk, tick_rst_n, beat, beat_before, ack_seen, ack_before, armed;
+    logic                   ref_rst_n, tick, tick_rst_n, beat, beat_before, ack_seen, ack_before, armed;
 
     // DIVIDED DIE PHASE
-    reset_sync u_ref_reset (.clk(ph_ref), .rst_in_n(rst_n), .rst_out_n(ref_rst_n));
+    // Every flop runs on ph_ref. The tick is an enable, true in the ph_ref cycle that ends where the
+    // divider's top bit rises, and is registered so that it leaves a flop.
+    reset_sync u_ref_reset (.clk(ph_ref), .enable(1'b1), .rst_in_n(rst_n), .rst_out_n(ref_rst_n));
 
     always_ff @(posedge ph_ref or negedge ref_rst_n) begin
-        if (!ref_rst_n) divider <= '0;
-        else divider <= divider + 1'b1;
+        if (!ref_rst_n) begin
+            divider <= '0;
+            tick <= 1'b0;
+        end else begin
+            divider <= divider + 1'b1;
+            tick <= divider == BEFORE_TICK;
+        end
     end
 
-    assign tick_clk = divider[DIVIDE_BITS-1];
-
-    reset_sync u_tick_reset (.clk(tick_clk), .rst_in_n(rst_n), .rst_out_n(tick_rst_n));
+    reset_sync u_tick_reset (.clk(ph_ref), .enable(tick), .rst_in_n(rst_n), .rst_out_n(tick_rst_n));
 
     // HEARTBEAT
-    // The heartbeat and the acknowledge are registers in clk125 and pass two flops here.
-    sync2 u_beat (.clk(tick_clk), .rst_n(tick_rst_n), .d(heartbeat), .q(beat));
-    sync2 u_ack (.clk(tick_clk), .rst_n(tick_rst_n), .d(ack), .q(ack_seen));
+    // The heartbeat and the acknowledge are registers of clk250's word logic and pass two flops here.
+    sync2 u_beat (.clk(ph_ref), .rst_n(tick_rst_n), .enable(tick), .d(heartbeat), .q(beat));
+    sync2 u_ack (.clk(ph_ref), .rst_n(tick_rst_n), .enable(tick), .d(ack), .q(ack_seen));
 
     // FORCE
     // Armed by the first heartbeat change, so a clock that has not started yet fires nothing.
-    // The force holds until clk125 runs again and acknowledges. The fall of the acknowledge
+    // The force holds until clk250 runs again and acknowledges. The fall of the acknowledge
     // re-arms with the quiet count cleared, because the clock ran to make it, and the next
     // search trial can stop the line again before another heartbeat change gets through.
-    always_ff @(posedge tick_clk or negedge tick_rst_n) begin
+    always_ff @(posedge ph_ref or negedge tick_rst_n) begin
         if (!tick_rst_n) begin
             beat_before <= 1'b0;
             ack_before <= 1'b0;
             armed <= 1'b0;
             quiet <= '0;
             force_code <= 1'b0;
-        end else begin
+        end else if (tick) begin
             beat_before <= beat;
             ack_before <= ack_seen;
             if (force_code) begin
@@ -72,7 +78,7 @@ module watchdog #(
 
     // CODE TO THE LINE
     // Each bit is one gate of force_code and a register bit, and force_code changes only while
-    // the register is static. clk125 has been quiet for LIMIT ticks when the force rises, and the
+    // the register is static. clk250 has been quiet for LIMIT ticks when the force rises, and the
     // register holds the forced value before the acknowledge that lets it fall, so the line never
     // sees a pulse.
     assign code_out = force_code ? FORCED : code_in;

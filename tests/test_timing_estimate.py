@@ -119,3 +119,95 @@ def test_met_slack_passes_the_command(tmp_path, capsys):
         (tmp_path / f"report_{library.name}.txt").write_text(met)
     assert timing_estimate.main(["--out", str(tmp_path), "--reports-only"]) == 0
     assert "worst_hold_ns = 0.079" in capsys.readouterr().out
+
+
+# ENABLED REGISTERS
+SDC = Path(__file__).parents[1] / "flow" / "estimate" / "lane_logic.sdc"
+RTL = sorted((Path(__file__).parents[1] / "rtl").glob("*.sv"))
+
+
+def test_every_enabled_register_holds_while_its_enable_is_false(tmp_path):
+    named, registers = timing_estimate.check_enabled_registers(SDC.read_text(), RTL, tmp_path)
+    assert {"u_deser2.newer_early", "u_deser2.older_halves"} <= named["vote"]
+    assert {"u_cdr_filter.accumulator", "u_rotator_map.sa", "u_dl_cal.u_fine.stage", "heartbeat_count",
+            "u_deser2.word", "u_deser2.early"} <= named["word"]
+    assert named["tick"] == {"u_watchdog.u_beat.stage", "u_watchdog.u_beat.q", "u_watchdog.u_ack.stage",
+                             "u_watchdog.u_ack.q", "u_watchdog.beat_before", "u_watchdog.ack_before",
+                             "u_watchdog.armed", "u_watchdog.quiet", "u_watchdog.force_code"}
+    single_cycle = {"u_deser2.phase", "u_deser2.strobe", "u_deser2.older", "u_deser2.incoming_early",
+                    "u_deser2.incoming_late", "u_reset250.stage", "u_reset_word.rst_out_n", "u_watchdog.tick"}
+    assert single_cycle <= registers
+    assert not single_cycle & (named["vote"] | named["word"] | named["tick"])
+
+
+@pytest.mark.parametrize("group, pattern, register", [
+    ("word", "u_deser2/older*", "u_deser2.older"),
+    ("vote", "u_deser2/incoming*", "u_deser2.incoming_early"),
+    ("word", "u_deser2/*", "u_deser2.phase"),
+    ("word", "u_reset250/*", "u_reset250.stage"),
+    ("tick", "u_watchdog/divider*", "u_watchdog.divider"),
+])
+def test_a_single_cycle_register_among_the_multicycle_ones_fails(tmp_path, group, pattern, register):
+    text = SDC.read_text().replace(f"set {group}_registers {{", f"set {group}_registers {{{pattern} ", 1)
+    with pytest.raises(EstimateError, match=re.escape(register)):
+        timing_estimate.check_enabled_registers(text, RTL, tmp_path)
+
+
+def test_a_pattern_that_names_no_register_fails(tmp_path):
+    text = SDC.read_text().replace("set tick_registers {", "set tick_registers {u_watchdog/missing* ", 1)
+    with pytest.raises(EstimateError, match="names no register"):
+        timing_estimate.check_enabled_registers(text, RTL, tmp_path)
+
+
+def test_constraints_without_a_group_fail(tmp_path):
+    text = re.sub(r"^set tick_registers \{[^}]*\}", "", SDC.read_text(), flags=re.M)
+    with pytest.raises(EstimateError, match="no tick registers"):
+        timing_estimate.check_enabled_registers(text, RTL, tmp_path)
+
+
+# FLOP NAMES
+def test_flops_take_their_register_names():
+    registers = {"u_rotator_map.octant", "u_rotator_map.code", "heartbeat_count"}
+    timing_estimate.check_flop_names(["u_rotator_map/octant[2]$_DFFE_PN0P_", "u_rotator_map/code[0]$_DFFE_PN0P_",
+                                      "heartbeat_count[1]$_DFFE_PN0P_"], registers)
+    with pytest.raises(EstimateError, match="after no register"):
+        timing_estimate.check_flop_names(["u_rotator_map/after_idle[4]$_DFFE_PN0P_"], registers)
+    with pytest.raises(EstimateError, match="without a flop"):
+        timing_estimate.check_flop_names(["u_rotator_map/octant[2]$_DFFE_PN0P_"], registers)
+    timing_estimate.check_flop_names(["u_rotator_map/octant[2]$_DFFE_PN0P_"], registers,
+                                     {"u_rotator_map.code", "heartbeat_count"})
+
+
+def netlist(cells, netnames):
+    return {"modules": {"deser2$lane_logic.u_deser2": {"cells": cells, "netnames": netnames}}}
+
+
+def test_a_bit_flop_is_named_after_the_register_among_its_names():
+    cells = {"$auto$slice$1": {"type": "$_DFFE_PN0P_", "connections": {"Q": [7]}}}
+    names = {"word": {"bits": [5, 6, 7]}, "view": {"bits": [7]}}
+    commands, merged = timing_estimate.flop_renames(netlist(cells, names), {"deser2$lane_logic.u_deser2": {"word"}})
+    assert commands.splitlines() == ["cd deser2$lane_logic.u_deser2", "rename $auto$slice$1 \\word[2]$_DFFE_PN0P_",
+                                     "cd .."]
+    assert merged == {}
+
+
+def test_two_registers_on_one_flop_keep_the_first_name_in_either_order():
+    cells = {"$auto$slice$1": {"type": "$_DFFE_PN0N_", "connections": {"Q": [9]}}}
+    for names in ({"word": {"bits": [1, 9]}, "newer_tail": {"bits": [9, 2]}},
+                  {"newer_tail": {"bits": [9, 2]}, "word": {"bits": [1, 9]}}):
+        commands, merged = timing_estimate.flop_renames(
+            netlist(cells, names), {"deser2$lane_logic.u_deser2": {"word", "newer_tail"}})
+        assert "rename $auto$slice$1 \\newer_tail[0]$_DFFE_PN0N_" in commands
+        assert merged == {"deser2$lane_logic.u_deser2": {"word": "newer_tail"}}
+
+
+def test_a_flop_of_no_register_fails():
+    cells = {"$auto$slice$1": {"type": "$_DFF_P_", "connections": {"Q": [3]}}}
+    with pytest.raises(EstimateError, match="drives no register"):
+        timing_estimate.flop_renames(netlist(cells, {"view": {"bits": [3]}}), {"deser2$lane_logic.u_deser2": {"word"}})
+
+
+def test_instance_paths_of_the_front_end_modules():
+    assert timing_estimate.instance_path("sync2$lane_logic.u_dl_cal.u_fine") == "u_dl_cal.u_fine"
+    assert timing_estimate.instance_path("deser2$lane_logic.u_deser2") == "u_deser2"
+    assert timing_estimate.instance_path("lane_logic") == ""

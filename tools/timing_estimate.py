@@ -1,5 +1,7 @@
 import argparse
 import dataclasses
+import fnmatch
+import json
 import os
 import re
 import resource
@@ -11,11 +13,16 @@ ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow" / "estimate"
 SDC = FLOW / "lane_logic.sdc"
 OUT = ROOT / "build" / "timing-estimate"
-PERIOD_PS = 4000
+# ABC's delay target, below the 4 ns clk250 period because ABC sees no wire and no load enable
+ABC_DELAY_PS = 2500
 UTILIZATION = 40
 DENSITY = 0.6
-# The platform's list of cells kept out of synthesis and repair
-DONT_USE = ("sky130_fd_sc_hd__lpflow_*", "sky130_fd_sc_hd__probe*")
+# The platform's list of cells kept out of synthesis and repair; the OR and NOR gates of three or
+# four inputs and the AOI and OAI gates with three or four inputs in series, whose stacks are slow at
+# ss -40 C 1.60 V; and the cells of drive 0
+DONT_USE = ("sky130_fd_sc_hd__lpflow_*", "sky130_fd_sc_hd__probe*", "sky130_fd_sc_hd__or3*", "sky130_fd_sc_hd__or4*",
+            "sky130_fd_sc_hd__nor3*", "sky130_fd_sc_hd__nor4*", "sky130_fd_sc_hd__a2111*", "sky130_fd_sc_hd__o2111*",
+            "sky130_fd_sc_hd__a311*", "sky130_fd_sc_hd__o311*", "sky130_fd_sc_hd__*_0")
 TIMEOUT_S = 1800
 
 
@@ -35,6 +42,26 @@ LIBRARIES = (
     Library("ff_n40C_1v95", "ff -40 C 1.95 V", 0.0756, 0.0833),
 )
 SECTIONS = ("setup", "hold", "worst setup", "worst hold", "clocks", "end")
+# The constraints' groups of enabled registers, and for each the register that makes its enable false
+# and the value that does: word_enable is the inverse of deser2's phase flop, and the watchdog's tick
+# is a flop of its own.
+ENABLE_GROUPS = {"vote": ("u_deser2.phase", 1), "word": ("u_deser2.phase", 1), "tick": ("u_watchdog.tick", 0)}
+PATTERNS = re.compile(r"^set (\w+)_registers \{([^}]*)\}", re.M)
+HOLD_SCRIPT = """yosys -import
+read_slang {sources} --top lane_logic
+hierarchy -check -top lane_logic
+yosys proc
+flatten
+yosys rename -wire
+setattr -set keep 1 {{t:$dff}} {{t:$adff}} {{t:$aldff}} {{t:$dffe}} {{t:$adffe}}
+opt_clean
+connect -set {register} 1'b{value}
+opt_expr -mux_undef
+opt_clean
+opt_expr -mux_undef
+opt_clean
+write_json {json}
+"""
 
 
 class EstimateError(Exception):
@@ -196,6 +223,128 @@ def table(results, libraries=LIBRARIES):
     return "\n".join(lines)
 
 
+# ENABLED REGISTERS
+def register_patterns(text):
+    """{group: [pattern]} of the constraints' enabled registers, with the RTL's hierarchy separator."""
+    found = {name: body.split() for name, body in PATTERNS.findall(text)}
+    missing = [group for group in ENABLE_GROUPS if not found.get(group)]
+    if missing:
+        raise EstimateError(f"the constraints name no {', '.join(missing)} registers")
+    return {group: [pattern.replace("/", ".") for pattern in found[group]] for group in ENABLE_GROUPS}
+
+
+def holding(sources, register, value, work):
+    """{register: whether it holds} for every flop of lane_logic with REGISTER tied to VALUE, from Yosys."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    script = work / f"hold_{register}.tcl"
+    netlist = work / f"hold_{register}.json"
+    script.write_text(HOLD_SCRIPT.format(sources=" ".join(str(Path(source).resolve()) for source in sources),
+                                         register=register, value=value,
+                                         json=netlist))
+    run(["yosys", "-q", "-c", str(script)], work, f"hold_{register}.log", dict(os.environ, TMPDIR="/tmp"))
+    try:
+        cells = json.loads(netlist.read_text())["modules"]["lane_logic"]["cells"]
+    except (OSError, ValueError, KeyError) as error:
+        raise EstimateError(f"no netlist from the hold check: {error}") from None
+    flops = {name.split("$")[0]: cell["connections"]["D"] == cell["connections"]["Q"]
+             for name, cell in cells.items() if cell["type"] in ("$dff", "$adff", "$aldff", "$dffe", "$adffe")}
+    if not flops or any(not name or name.startswith("$") for name in flops):
+        raise EstimateError("the hold check found unnamed flops or none")
+    return flops
+
+
+FLOP_NAME = re.compile(r"^((?:[A-Za-z_]\w*/)*[A-Za-z_]\w*)(?:\[\d+\])?\$_[A-Z0-9_]+$")
+
+
+def check_flop_names(names, registers, merged=()):
+    """Raise unless every flop of the netlist carries the name of a register of the RTL and every register has a
+    flop or was MERGED into one, so that the constraints' patterns find the registers that the hold check
+    proved."""
+    found = set(merged)
+    for name in names:
+        match = FLOP_NAME.match(name)
+        register = match.group(1).replace("/", ".") if match else None
+        if register not in registers:
+            raise EstimateError(f"flop {name} is named after no register of the RTL")
+        found.add(register)
+    missing = sorted(set(registers) - found)
+    if missing:
+        raise EstimateError(f"registers without a flop in the netlist: {', '.join(missing[:8])}")
+
+
+def check_enabled_registers(text, sources, work):
+    """Raise unless every pattern of the constraints names a register and every register named holds while its
+    group's enable is false; return {group: registers named} and every register of the RTL."""
+    named, cache = {}, {}
+    for group, patterns in register_patterns(text).items():
+        register, value = ENABLE_GROUPS[group]
+        if (register, value) not in cache:
+            cache[(register, value)] = holding(sources, register, value, work)
+        flops = cache[(register, value)]
+        named[group] = set()
+        for pattern in patterns:
+            matched = {name for name in flops if fnmatch.fnmatchcase(name, pattern)}
+            if not matched:
+                raise EstimateError(f"{group} pattern {pattern} names no register")
+            named[group] |= matched
+        loading = sorted(name for name in named[group] if not flops[name])
+        if loading:
+            raise EstimateError(f"{group} registers that load while {register} is {value}: {', '.join(loading)}")
+    return named, set(next(iter(cache.values())))
+
+
+# FLOP NAMES
+FLOP_TYPES = ("$dff", "$adff", "$aldff", "$dffe", "$adffe")
+
+
+def instance_path(module):
+    """Instance path of a module that the SystemVerilog front end made for one instance, as in the flattened
+    design: sync2$lane_logic.u_dl_cal.u_fine is u_dl_cal.u_fine, and the top has none."""
+    path = module.split("$", 1)[1] if "$" in module else ""
+    return path.split(".", 1)[1] if "." in path else ""
+
+
+def module_registers(netlist):
+    """{module: register names} from the Yosys netlist right after proc, where every flop is named after the
+    register that it drives."""
+    registers = {}
+    for module, body in netlist["modules"].items():
+        registers[module] = {name.lstrip("\\").split("$")[0] for name, cell in body["cells"].items()
+                             if cell["type"] in FLOP_TYPES}
+    return registers
+
+
+def flop_renames(netlist, registers):
+    """Yosys commands that name each one-bit flop of NETLIST after its register and bit, as rename -wire would,
+    and {module: {register: register kept}} for registers that synthesis merged into an equal flop, which takes
+    the first name; a flop whose bit belongs to no register raises."""
+    commands, merged = [], {}
+    for module, body in netlist["modules"].items():
+        bits = {}
+        for name, net in body["netnames"].items():
+            for index, bit in enumerate(net["bits"]):
+                bits.setdefault(bit, []).append((name.lstrip("\\"), index, len(net["bits"])))
+        renames = []
+        for cell_name, cell in body["cells"].items():
+            if not cell["type"].startswith(("$_DFF", "$_SDFF", "$_ALDFF")):
+                continue
+            (bit,) = cell["connections"]["Q"]
+            owners = {(name, index, width) for name, index, width in bits.get(bit, [])
+                      if name in registers.get(module, ())}
+            if not owners:
+                raise EstimateError(f"flop {cell_name} of {module} drives no register")
+            name, index, width = min(owners)
+            for other, _, _ in owners:
+                if other != name:
+                    merged.setdefault(module, {})[other] = name
+            bit_name = f"{name}[{index}]" if width > 1 else name
+            renames.append(f"rename {cell_name} \\{bit_name}{cell['type']}")
+        if renames:
+            commands += [f"cd {module}", *renames, "cd .."]
+    return "\n".join(commands) + "\n", merged
+
+
 # FLOW
 def tool_paths():
     pdk = os.environ.get("PDK_ROOT")
@@ -240,13 +389,22 @@ def estimate(out, sdc=SDC, rtl=ROOT / "rtl"):
     sources = sorted(Path(rtl).glob("*.sv"))
     if not sources:
         raise EstimateError(f"no SystemVerilog sources in {rtl}")
+    _, registers = check_enabled_registers(Path(sdc).read_text(), sources, out)
     for stale in out.glob("report_*.txt"):
         stale.unlink()
     environment = dict(os.environ, TMPDIR="/tmp", ESTIMATE_OUT=str(out), ESTIMATE_SDC=str(Path(sdc).resolve()),
-                       ESTIMATE_DONT_USE=" ".join(DONT_USE), ESTIMATE_PERIOD_PS=str(PERIOD_PS))
+                       ESTIMATE_DONT_USE=" ".join(DONT_USE), ESTIMATE_ABC_DELAY_PS=str(ABC_DELAY_PS))
     slow = liberty_file(paths, LIBRARIES[0])
-    run(["yosys", "-q", "-c", str(FLOW / "synthesis.tcl")], out, "synthesis.log",
-        dict(environment, ESTIMATE_LIBERTY=str(slow), ESTIMATE_RTL=" ".join(map(str, sources))))
+    run(["yosys", "-q", "-c", str(FLOW / "elaborate.tcl")], out, "elaborate.log",
+        dict(environment, ESTIMATE_RTL=" ".join(map(str, sources))))
+    try:
+        renames, merged = flop_renames(json.loads((out / "coarse.json").read_text()),
+                                       module_registers(json.loads((out / "registers.json").read_text())))
+    except (OSError, ValueError, KeyError) as error:
+        raise EstimateError(f"elaboration left no readable netlist: {error}") from None
+    (out / "flop_names.ys").write_text(renames)
+    run(["yosys", "-q", "-c", str(FLOW / "mapping.tcl")], out, "mapping.log",
+        dict(environment, ESTIMATE_LIBERTY=str(slow)))
 
     corners = " ".join(f"{library.name} {liberty_file(paths, library)}" for library in LIBRARIES)
     environment.update(ESTIMATE_LIBERTIES=corners, ESTIMATE_TECH_LEF=str(paths["tech_lef"]),
@@ -254,6 +412,12 @@ def estimate(out, sdc=SDC, rtl=ROOT / "rtl"):
                        ESTIMATE_TRACKS=str(paths["tracks"]), ESTIMATE_UTILIZATION=str(UTILIZATION),
                        ESTIMATE_DENSITY=str(DENSITY))
     run(["openroad", "-exit", "-no_init", str(FLOW / "place.tcl")], out, "place.log", environment)
+    try:
+        flops = (out / "flops.txt").read_text().split()
+    except OSError as error:
+        raise EstimateError(f"placement wrote no list of flops: {error}") from None
+    check_flop_names(flops, registers, {".".join(filter(None, (instance_path(module), register)))
+                                        for module, registers_merged in merged.items() for register in registers_merged})
     for library in LIBRARIES:
         run(["openroad", "-exit", "-no_init", str(FLOW / "report.tcl")], out, f"report_{library.name}.log",
             dict(environment, ESTIMATE_LIBERTY=str(liberty_file(paths, library)),

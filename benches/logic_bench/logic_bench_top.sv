@@ -41,7 +41,7 @@ module logic_bench_top #(
         #33000 rst_n = 1'b1;
     end
 
-    reset_sync u_reset250 (.clk(clk250), .rst_in_n(rst_n), .rst_out_n(rst250_n));
+    reset_sync u_reset250 (.clk(clk250), .enable(1'b1), .rst_in_n(rst_n), .rst_out_n(rst250_n));
 
     always_ff @(posedge clk250 or negedge rst250_n) begin
         if (!rst250_n) divider <= 1'b0;
@@ -59,7 +59,8 @@ module logic_bench_top #(
 
     for (genvar i = 0; i < CASES; i++) begin : lanes
         logic [63:0] bits;
-        logic [15:0] d250, second_held, reg_rdata;
+        logic [15:0] d250 = '0, second_held = '0;  // no word before the bench's first
+        logic [15:0] reg_rdata;
         logic        run, lane_clk250;
         logic [3:0]  sa, sb;
         logic [12:0] w;
@@ -94,14 +95,28 @@ module logic_bench_top #(
             lane_logic lane (`LOGIC_BENCH_PORTS);
         end
 
+        // The lane prepares the rotator's request and step for each word vote and lets the vote choose
+        // at its registers, so the trace fields pick them by the lane's vote here.
+        logic       vote_up, vote_down, taken, request_up, request_down, phase_up, phase_down;
+        logic [1:0] vote;
+
+        assign vote_up = body.lane.vote_up;
+        assign vote_down = body.lane.vote_down;
+        assign vote = vote_up ? 2'd2 : (vote_down ? 2'd0 : 2'd1);
+        assign taken = body.lane.taken_for[vote];
+        assign request_up = body.lane.requests_up[vote];
+        assign request_down = body.lane.requests_down[vote];
+        assign phase_up = body.lane.u_cdr_filter.phase_active & vote_up & body.lane.u_cdr_filter.reach_up;
+        assign phase_down = body.lane.u_cdr_filter.phase_active & vote_down & body.lane.u_cdr_filter.reach_down;
+
         assign observed[64*i +: 64] = {
-            body.lane.u_cdr_filter.request_down,
-            body.lane.u_cdr_filter.request_up,
-            body.lane.taken,
-            body.lane.u_cdr_filter.phase_down,
-            body.lane.u_cdr_filter.phase_up,
-            body.lane.vote_down,
-            body.lane.vote_up,
+            request_down,
+            request_up,
+            taken,
+            phase_down,
+            phase_up,
+            vote_down,
+            vote_up,
             body.lane.force_code,
             body.lane.threshold,
             body.lane.u_cdr_filter.external_down,

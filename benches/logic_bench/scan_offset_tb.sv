@@ -26,8 +26,8 @@ module scan_offset_tb #(
         int               checks = 0, wrong = 0, widest = 0, expected;
 
         sequencer #(.SCAN_MAX(SCAN_MAX)) u (
-            .clk(clk), .rst_n(rst_n), .start(1'b1), .mode_force(1'b0), .mode_long(1'b0), .prbs_fail_enable(1'b0),
-            .cal_done(1'b1), .cal_fail(1'b0), .cdr_locked(1'b1), .cdr_settled(1'b1), .centre_offset(CENTRE),
+            .clk(clk), .rst_n(rst_n), .word_enable(1'b1), .start(1'b1), .mode_force(1'b0), .mode_long(1'b0),
+            .prbs_fail_enable(1'b0), .cal_done(1'b1), .cal_fail(1'b0), .cdr_locked(1'b1), .cdr_settled(1'b1), .centre_offset(CENTRE),
             .early(5'd0), .late(5'd0), .prbs_locked(1'b0), .prbs_errors(16'd0), .state(state),
             .fail_reason(fail_reason), .ready(ready), .fail(fail), .cal_run(cal_run), .cal_timeout(cal_timeout),
             .cdr_enable(cdr_enable), .cdr_freeze(cdr_freeze), .lock_restart(lock_restart),
