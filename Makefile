@@ -104,3 +104,8 @@ jitter-tolerance: venv
 	$(JITTER_RUN)
 	$(PYTHON) -m benches.model_plots doc-jitter build/signoff/jitter-tolerance/spec/jitter_tolerance/ss \
 		--command "$(JITTER_RUN) (make jitter-tolerance)"
+
+# PRE-LAYOUT TIMING ESTIMATE OF THE LOGIC, OUTSIDE CI
+.PHONY: timing-estimate
+timing-estimate: venv
+	$(PYTHON) -m tools.timing_estimate --out build/timing-estimate
