@@ -15,6 +15,7 @@ module cdr_filter #(
     input  logic                         word_enable,
     input  logic                         vote_up,        // clock early, word vote late in the two cycles
     input  logic                         vote_down,      // clock late
+    input  logic                         vote_none,      // neither, so exactly one of the three
     input  logic [1:0]                   threshold,      // K, 0 reads as 1
     input  logic                         enable,         // loop running
     input  logic                         freeze,         // phase path and frequency learning held
@@ -42,7 +43,8 @@ module cdr_filter #(
 
     logic signed [2:0]        accumulator, limit, pending;
     logic signed [5:0]        applied, applied_next;
-    logic signed [7:0]        walk_distance;
+    logic signed [7:0]        walk_difference;
+    logic                     walk_up, walk_down;
     logic [NCO_WIDTH-1:0]     nco;
     logic signed [SUM_WIDTH-1:0] nco_sum;
     logic signed [FREQ_WIDTH:0] widened, raised, lowered;
@@ -76,10 +78,12 @@ module cdr_filter #(
     // The walk steps every fourth word on registered flags, which by then have seen the last
     // step land even after a select-only word. Every flag, and whether anything is pending, is a
     // register of its own, so that the external step is ready early in the word.
-    always_comb begin
-        walk_distance = $signed({1'b0, walk_code}) - $signed({1'b0, code});
-        if (walk_distance < 0) walk_distance = walk_distance + 8'sd104;
-    end
+    // The walk goes the shorter way round the 104 codes, up for 1 to 52 codes ahead. The direction
+    // comes from the plain difference of the codes by compares with constants, without the wrap.
+    assign walk_difference = $signed({1'b0, walk_code}) - $signed({1'b0, code});
+    assign walk_up = (walk_difference < 8'sd0) ? (walk_difference <= -8'sd52)
+                                               : (walk_difference != 8'sd0 && walk_difference <= 8'sd52);
+    assign walk_down = walk_difference != 8'sd0 && !walk_up;
 
     assign applied_next = applied + (external_up ? 6'sd1 : 6'sd0) - (external_down ? 6'sd1 : 6'sd0);
 
@@ -92,8 +96,8 @@ module cdr_filter #(
             offset_down <= 1'b0;
         end else if (word_enable) begin
             walk_tick <= walk_tick + 2'd1;
-            walk_step_up <= (walk_tick == 2'd3) && (walk_distance != 8'sd0) && (walk_distance <= 8'sd52);
-            walk_step_down <= (walk_tick == 2'd3) && (walk_distance != 8'sd0) && (walk_distance > 8'sd52);
+            walk_step_up <= (walk_tick == 2'd3) && walk_up;
+            walk_step_down <= (walk_tick == 2'd3) && walk_down;
             offset_up <= applied_next < offset_target;
             offset_down <= applied_next > offset_target;
         end
@@ -118,6 +122,7 @@ module cdr_filter #(
     logic signed [3:0] base [3];                // external step down, none, up
     logic [2:0]        up_for [3], down_for [3];  // phase step down, none, up
     logic signed [2:0] stay_for [3][3], after_for [3][3], pending_for [3];
+    logic              stay_zero [3][3], after_zero [3][3], pending_zero_for [3];
     logic [1:0]        base_index, phase_for [3];     // phase step for a vote down, none, up
 
     assign frequency_step = freq_up ? 4'sd1 : (freq_down ? -4'sd1 : 4'sd0);
@@ -133,6 +138,8 @@ module cdr_filter #(
                 down_for[b][q] = total < 4'sd0;
                 stay_for[b][q] = held(total);
                 after_for[b][q] = held(total - ((total > 4'sd0) ? 4'sd1 : -4'sd1));
+                stay_zero[b][q] = total == 4'sd0;
+                after_zero[b][q] = total == 4'sd1 || total == -4'sd1;
             end
         end
     end
@@ -147,6 +154,8 @@ module cdr_filter #(
             requests_up[c] = up_for[base_index][phase_for[c]];
             requests_down[c] = down_for[base_index][phase_for[c]];
             pending_for[c] = taken_for[c] ? after_for[base_index][phase_for[c]] : stay_for[base_index][phase_for[c]];
+            pending_zero_for[c] = taken_for[c] ? after_zero[base_index][phase_for[c]]
+                                               : stay_zero[base_index][phase_for[c]];
         end
     end
 
@@ -205,14 +214,15 @@ module cdr_filter #(
                              window_end ? counted == CHANGE_BITS'(LOCK_CHANGES) && !slewed && !slewing : locked;
 
         assign voted_for[vote*VOTED_BITS +: VOTED_BITS] = {
-            pending_for[vote], pending_for[vote] == 3'sd0, accumulator_next, frequency_next,
+            pending_for[vote], pending_zero_for[vote], accumulator_next, frequency_next,
             taken_for[vote] ? requests_up[vote] : last_up, taken_for[vote] & requests_up[vote],
             taken_for[vote] & requests_down[vote], have_sign_next, last_sign_next, changes_next, locked_next
         };
     end
 
-    assign voted = vote_up ? voted_for[2*VOTED_BITS +: VOTED_BITS] :
-                   (vote_down ? voted_for[0 +: VOTED_BITS] : voted_for[VOTED_BITS +: VOTED_BITS]);
+    assign voted = {VOTED_BITS{vote_up}} & voted_for[2*VOTED_BITS +: VOTED_BITS]
+                   | {VOTED_BITS{vote_down}} & voted_for[0 +: VOTED_BITS]
+                   | {VOTED_BITS{vote_none}} & voted_for[VOTED_BITS +: VOTED_BITS];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -10,14 +10,14 @@ module deser2 (
     output logic [15:0] word,           // word[0] the oldest bit
     output logic [4:0]  early,          // edges that voted early, of 16, one word after the vote
     output logic [4:0]  late,
-    output logic        vote_up,        // more early than late votes, in the two cycles after the pair
-    output logic        vote_down
+    output logic [15:0] newer_sorted,   // thermometer counts of the pair's words for the word vote,
+    output logic [15:0] older_sorted    // in the two cycles after the pair
 );
     logic        phase;
     logic [15:0] older;
     logic [7:0]  incoming_early, incoming_late, older_early, older_late, newer_early, newer_late;
     logic [1:0]  newer_tail;            // d14 and d15 of the newer word
-    logic [15:0] older_pairs, older_half_sorted, older_halves, older_sorted, newer_pairs, newer_sorted;
+    logic [15:0] older_pairs, older_half_sorted, older_halves, newer_pairs;
 
     // Early and late bits of the eight edges that end a demux word. Edge 0 is the t8 sample of
     // the word before, so no edge waits for the next word.
@@ -96,22 +96,15 @@ module deser2 (
     //
     // The older word's halves are sorted in the cycle after it is taken, so only the merge of the
     // halves is left for the pair's two cycles, and its count is ready long before the newer
-    // word's. The vote then reads the newer code at the older count, one bit picked by early
-    // signals: up where that bit is one, down where the bit below it is zero.
+    // word's. The counts are compared beside each group of the vote's readers.
     for (genvar i = 0; i < 8; i++) begin : pairs
         assign newer_pairs[2*i +: 2] = {newer_early[i], ~newer_late[i]};
         assign older_pairs[2*i +: 2] = {incoming_late[i], ~incoming_early[i]};
     end
 
-    logic [16:0] older_count;           // one-hot, bit c for a count of c
-
     sort16 #(.FIRST(1), .LAST(5)) u_older_halves (.bits(older_pairs), .sorted(older_half_sorted));
     sort16 #(.FIRST(6), .LAST(9)) u_older_merge (.bits(older_halves), .sorted(older_sorted));
     sort16 #(.FIRST(1), .LAST(9)) u_newer_sort (.bits(newer_pairs), .sorted(newer_sorted));
-
-    assign older_count = {older_sorted, 1'b1} & ~{1'b0, older_sorted};
-    assign vote_up = |(older_count[15:0] & newer_sorted);
-    assign vote_down = |(older_count[16:1] & ~newer_sorted);
 
     // EDGE COUNTS FOR THE SCAN
     always_ff @(posedge clk250 or negedge rst_word_n) begin

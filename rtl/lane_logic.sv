@@ -70,7 +70,8 @@ module lane_logic #(
 );
     logic        rst250_n, rst_word_n, word_enable;
     logic [4:0]  early, late;
-    logic        vote_up, vote_down;
+    logic        vote_up, vote_down, vote_none;
+    logic [15:0] newer_sorted, older_sorted;
 
     // Control and status
     logic        start, mode_force, mode_long, prbs31, prbs_fail_enable, trim_off, loopback, walk;
@@ -103,8 +104,14 @@ module lane_logic #(
     // 1:2 STAGE AND VOTES
     deser2 u_deser2 (
         .clk250(clk250), .rst250_n(rst250_n), .rst_word_n(rst_word_n), .d250(d250), .word_enable(word_enable),
-        .strobe(clk125), .word(word), .early(early), .late(late), .vote_up(vote_up), .vote_down(vote_down)
+        .strobe(clk125), .word(word), .early(early), .late(late), .newer_sorted(newer_sorted),
+        .older_sorted(older_sorted)
     );
+
+    // The vote reaches about sixty registers late in its two cycles, so the rotator map compares
+    // the counts again for its own.
+    word_vote u_vote (.newer_sorted(newer_sorted), .older_sorted(older_sorted), .vote_up(vote_up),
+                      .vote_down(vote_down), .vote_none(vote_none));
 
     // CDR
     cdr_filter #(
@@ -112,15 +119,17 @@ module lane_logic #(
         .LOCK_CHANGES(LOCK_CHANGES), .CENTRE_SHIFT(CENTRE_SHIFT)
     ) u_cdr_filter (
         .clk(clk250), .rst_n(rst_word_n), .word_enable(word_enable), .vote_up(vote_up), .vote_down(vote_down),
-        .threshold(threshold), .enable(cdr_enable), .freeze(cdr_freeze), .restart_lock(lock_restart),
-        .offset_target(offset_target), .walk(walk_enable & walk), .walk_code(walk_code), .code(rotator_code),
-        .taken_for(taken_for), .requests_up(requests_up), .requests_down(requests_down), .prefer_up(prefer_up),
-        .settled(cdr_settled), .locked(cdr_locked), .centre_offset(centre_offset), .frequency(frequency)
+        .vote_none(vote_none), .threshold(threshold), .enable(cdr_enable), .freeze(cdr_freeze),
+        .restart_lock(lock_restart), .offset_target(offset_target), .walk(walk_enable & walk), .walk_code(walk_code),
+        .code(rotator_code), .taken_for(taken_for), .requests_up(requests_up), .requests_down(requests_down),
+        .prefer_up(prefer_up), .settled(cdr_settled), .locked(cdr_locked), .centre_offset(centre_offset),
+        .frequency(frequency)
     );
 
     rotator_map u_rotator_map (
         .clk(clk250), .rst_n(rst_word_n), .word_enable(word_enable), .request_up(requests_up),
-        .request_down(requests_down), .vote_up(vote_up), .vote_down(vote_down), .prefer_up(prefer_up),
+        .request_down(requests_down), .newer_sorted(newer_sorted), .older_sorted(older_sorted),
+        .prefer_up(prefer_up),
         .taken_for(taken_for), .sa(sa), .sb(sb), .w(w), .code(rotator_code)
     );
 

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module prbs #(
     parameter int SYNC_WORDS = 4,       // clean words in a row before lock, at least 2
-    parameter int BAD_BITS = 4,         // wrong bits that make a word bad
+    parameter int BAD_BITS = 4,         // wrong bits that make a word bad, 1 to 16
     parameter int RESYNC_WORDS = 4      // bad words in a row that drop the lock
 ) (
     input  logic        clk,
@@ -22,6 +22,8 @@ module prbs #(
     logic [30:0] generator, received, expected_history;
     logic [15:0] generated, checked, predicted, expected, wrong;
     logic [4:0]  wrong_count, counted;
+    logic [15:0] wrong_sorted;
+    logic [16:0] wrong_at_least;            // bit k set when at least k bits are wrong
     logic [16:0] error_sum;
     logic [1:0]  filled;
     logic [SYNC_BITS-1:0] clean_words;
@@ -68,9 +70,15 @@ module prbs #(
         assign expected_reversed[15 - i] = expected[i];
     end
 
+    // Bits counted by a tree of adders, pairs first
     function automatic logic [4:0] count16(input logic [15:0] bits);
-        count16 = 5'd0;
-        for (int i = 0; i < 16; i++) count16 = count16 + {4'd0, bits[i]};
+        logic [1:0] pairs [8];
+        logic [2:0] fours [4];
+        logic [3:0] eights [2];
+        for (int i = 0; i < 8; i++) pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i+1]};
+        for (int i = 0; i < 4; i++) fours[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
+        for (int i = 0; i < 2; i++) eights[i] = {1'b0, fours[2*i]} + {1'b0, fours[2*i+1]};
+        return {1'b0, eights[0]} + {1'b0, eights[1]};
     endfunction
 
     // GENERATOR
@@ -92,7 +100,8 @@ module prbs #(
     // Unlocked, the checker tests the received bits against their own recurrence. Locked, it
     // runs its own register, so each wrong bit is counted once. The verdict on a word, its count
     // of wrong bits and the sum each take a register stage, so lock comes one word after the
-    // last clean word and the error count trails the word by two.
+    // last clean word and the error count trails the word by two. A sorting network tells whether
+    // a word is bad in fewer levels than the count of its wrong bits.
     assign checked = loopback ? {generated[15:1], generated[0] ^ inject} : rx_word;
     assign predicted = order31 ? predicted_long : predicted_short;
     assign live_history = order31 ? |received : |received[6:0];
@@ -100,6 +109,9 @@ module prbs #(
     assign locking = !locked && clean_word && (clean_words == SYNC_BITS'(SYNC_WORDS - 1));
     assign expected = order31 ? expected_long : expected_short;
     assign wrong_count = count16(wrong);
+    assign wrong_at_least = {wrong_sorted, 1'b1};
+
+    sort16 u_wrong_sort (.bits(wrong), .sorted(wrong_sorted));
     assign error_sum = {1'b0, errors} + {11'd0, counted};
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -138,7 +150,7 @@ module prbs #(
                 end
             end else begin
                 expected_history <= {expected_history[14:0], expected_reversed};
-                if (wrong_count < 5'(BAD_BITS)) begin
+                if (!wrong_at_least[BAD_BITS]) begin
                     bad_words <= '0;
                 end else if (bad_words == BAD_COUNT_BITS'(RESYNC_WORDS - 1)) begin
                     bad_words <= '0;

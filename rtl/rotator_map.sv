@@ -6,8 +6,8 @@ module rotator_map (
     input  logic        word_enable,
     input  logic [2:0]  request_up,     // for a word vote down, none and up (bits 0, 1 and 2)
     input  logic [2:0]  request_down,
-    input  logic        vote_up,        // the word vote, late in the two cycles, chooses among them
-    input  logic        vote_down,
+    input  logic [15:0] newer_sorted,   // the pair's counts, whose word vote, late in the two cycles,
+    input  logic [15:0] older_sorted,   // chooses among them
     input  logic        prefer_up,      // likely next direction, for an empty side's select
     output logic [2:0]  taken_for,      // the rotator takes each vote's request
     output logic [3:0]  sa,
@@ -96,8 +96,27 @@ module rotator_map (
                                                         (request_down[vote] ? after_down : after_idle);
     end
 
-    assign next_state = vote_up ? next_for[2*STATE_BITS +: STATE_BITS] :
-                        (vote_down ? next_for[0 +: STATE_BITS] : next_for[STATE_BITS +: STATE_BITS]);
+    // The vote reaches all 35 state registers, so the weights take a compare of their own.
+    localparam int W_LOW = 8, W_HIGH = 20;  // w within the state
+
+    logic vote_up, vote_down, vote_none, w_vote_up, w_vote_down, w_vote_none;
+
+    word_vote u_vote (.newer_sorted(newer_sorted), .older_sorted(older_sorted), .vote_up(vote_up),
+                      .vote_down(vote_down), .vote_none(vote_none));
+    word_vote u_w_vote (.newer_sorted(newer_sorted), .older_sorted(older_sorted), .vote_up(w_vote_up),
+                        .vote_down(w_vote_down), .vote_none(w_vote_none));
+
+    // Exactly one of the three votes is true, so each bit takes its next value in one AND-OR.
+    for (genvar bit_index = 0; bit_index < STATE_BITS; bit_index++) begin : state_bits
+        localparam bit WEIGHT = bit_index >= W_LOW && bit_index <= W_HIGH;
+        logic up, down, none;
+
+        assign up = WEIGHT ? w_vote_up : vote_up;
+        assign down = WEIGHT ? w_vote_down : vote_down;
+        assign none = WEIGHT ? w_vote_none : vote_none;
+        assign next_state[bit_index] = up & next_for[2*STATE_BITS + bit_index] | down & next_for[bit_index]
+                                       | none & next_for[STATE_BITS + bit_index];
+    end
 
     // STATE
     always_ff @(posedge clk or negedge rst_n) begin

@@ -428,7 +428,9 @@ module sequencer #(
         else plus_since <= 7'd0;
         target_offset <= minus ? -$signed({1'b0, distance}) : $signed({1'b0, distance});
         target_centre <= centre_offset;
-        target_step <= (minus ? -$signed({1'b0, distance}) : $signed({1'b0, distance})) - offset_target;
+        // one sum of three terms, with one carry chain
+        target_step <= 6'(target_centre) - target_offset
+                       + (minus ? -$signed({1'b0, distance}) : $signed({1'b0, distance}));
         target_moved <= 1'b1;
         cdr_freeze <= 1'b1;
         phase <= M_OUT;

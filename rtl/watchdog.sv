@@ -19,11 +19,14 @@ module watchdog #(
 
     logic [DIVIDE_BITS-1:0] divider;
     logic [COUNT_BITS-1:0]  quiet;
-    logic                   ref_rst_n, tick, tick_rst_n, beat, beat_before, ack_seen, ack_before, armed;
+    logic                   ref_rst_n, tick, force_tick, tick_rst_n, beat, beat_before, ack_seen, ack_before, armed;
 
     // DIVIDED DIE PHASE
     // Every flop runs on ph_ref. The tick is an enable, true in the ph_ref cycle that ends where the
-    // divider's top bit rises, and is registered so that it leaves a flop.
+    // divider's top bit rises, and is registered so that it leaves a flop. The force logic takes it
+    // from a copy, so that neither flop drives more enables than the cycle allows. The copy is reset
+    // with the force logic, which keeps it apart from the tick in synthesis and changes nothing that
+    // the force logic sees, and it is low like the tick on the edge that releases that reset.
     reset_sync u_ref_reset (.clk(ph_ref), .enable(1'b1), .rst_in_n(rst_n), .rst_out_n(ref_rst_n));
 
     always_ff @(posedge ph_ref or negedge ref_rst_n) begin
@@ -49,13 +52,18 @@ module watchdog #(
     // re-arms with the quiet count cleared, because the clock ran to make it, and the next
     // search trial can stop the line again before another heartbeat change gets through.
     always_ff @(posedge ph_ref or negedge tick_rst_n) begin
+        if (!tick_rst_n) force_tick <= 1'b0;
+        else force_tick <= divider == BEFORE_TICK;
+    end
+
+    always_ff @(posedge ph_ref or negedge tick_rst_n) begin
         if (!tick_rst_n) begin
             beat_before <= 1'b0;
             ack_before <= 1'b0;
             armed <= 1'b0;
             quiet <= '0;
             force_code <= 1'b0;
-        end else if (tick) begin
+        end else if (force_tick) begin
             beat_before <= beat;
             ack_before <= ack_seen;
             if (force_code) begin

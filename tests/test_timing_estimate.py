@@ -135,17 +135,19 @@ def test_every_enabled_register_holds_while_its_enable_is_false(tmp_path):
                              "u_watchdog.u_ack.q", "u_watchdog.beat_before", "u_watchdog.ack_before",
                              "u_watchdog.armed", "u_watchdog.quiet", "u_watchdog.force_code"}
     single_cycle = {"u_deser2.phase", "u_deser2.strobe", "u_deser2.older", "u_deser2.incoming_early",
-                    "u_deser2.incoming_late", "u_reset250.stage", "u_reset_word.rst_out_n", "u_watchdog.tick"}
+                    "u_deser2.incoming_late", "u_reset250.stage", "u_reset_word.rst_out_n", "u_watchdog.tick",
+                    "u_watchdog.force_tick", "u_watchdog.u_tick_reset.rst_out_n"}
     assert single_cycle <= registers
     assert not single_cycle & (named["vote"] | named["word"] | named["tick"])
 
 
 @pytest.mark.parametrize("group, pattern, register", [
-    ("word", "u_deser2/older*", "u_deser2.older"),
-    ("vote", "u_deser2/incoming*", "u_deser2.incoming_early"),
-    ("word", "u_deser2/*", "u_deser2.phase"),
-    ("word", "u_reset250/*", "u_reset250.stage"),
-    ("tick", "u_watchdog/divider*", "u_watchdog.divider"),
+    ("word", "u_deser2.older*", "u_deser2.older"),
+    ("vote", "u_deser2.incoming*", "u_deser2.incoming_early"),
+    ("word", "u_deser2.*", "u_deser2.phase"),
+    ("word", "u_reset250.*", "u_reset250.stage"),
+    ("tick", "u_watchdog.divider*", "u_watchdog.divider"),
+    ("tick", "u_watchdog.force_tick*", "u_watchdog.force_tick"),
 ])
 def test_a_single_cycle_register_among_the_multicycle_ones_fails(tmp_path, group, pattern, register):
     text = SDC.read_text().replace(f"set {group}_registers {{", f"set {group}_registers {{{pattern} ", 1)
@@ -154,7 +156,7 @@ def test_a_single_cycle_register_among_the_multicycle_ones_fails(tmp_path, group
 
 
 def test_a_pattern_that_names_no_register_fails(tmp_path):
-    text = SDC.read_text().replace("set tick_registers {", "set tick_registers {u_watchdog/missing* ", 1)
+    text = SDC.read_text().replace("set tick_registers {", "set tick_registers {u_watchdog.missing* ", 1)
     with pytest.raises(EstimateError, match="names no register"):
         timing_estimate.check_enabled_registers(text, RTL, tmp_path)
 
@@ -168,13 +170,13 @@ def test_constraints_without_a_group_fail(tmp_path):
 # FLOP NAMES
 def test_flops_take_their_register_names():
     registers = {"u_rotator_map.octant", "u_rotator_map.code", "heartbeat_count"}
-    timing_estimate.check_flop_names(["u_rotator_map/octant[2]$_DFFE_PN0P_", "u_rotator_map/code[0]$_DFFE_PN0P_",
+    timing_estimate.check_flop_names(["u_rotator_map.octant[2]$_DFFE_PN0P_", "u_rotator_map.code[0]$_DFFE_PN0P_",
                                       "heartbeat_count[1]$_DFFE_PN0P_"], registers)
     with pytest.raises(EstimateError, match="after no register"):
-        timing_estimate.check_flop_names(["u_rotator_map/after_idle[4]$_DFFE_PN0P_"], registers)
+        timing_estimate.check_flop_names(["u_rotator_map.after_idle[4]$_DFFE_PN0P_"], registers)
     with pytest.raises(EstimateError, match="without a flop"):
-        timing_estimate.check_flop_names(["u_rotator_map/octant[2]$_DFFE_PN0P_"], registers)
-    timing_estimate.check_flop_names(["u_rotator_map/octant[2]$_DFFE_PN0P_"], registers,
+        timing_estimate.check_flop_names(["u_rotator_map.octant[2]$_DFFE_PN0P_"], registers)
+    timing_estimate.check_flop_names(["u_rotator_map.octant[2]$_DFFE_PN0P_"], registers,
                                      {"u_rotator_map.code", "heartbeat_count"})
 
 

@@ -17,12 +17,15 @@ OUT = ROOT / "build" / "timing-estimate"
 ABC_DELAY_PS = 2500
 UTILIZATION = 40
 DENSITY = 0.6
-# The platform's list of cells kept out of synthesis and repair; the OR and NOR gates of three or
-# four inputs and the AOI and OAI gates with three or four inputs in series, whose stacks are slow at
-# ss -40 C 1.60 V; and the cells of drive 0
+# The platform's list of cells kept out of synthesis and repair; the cells whose stacks or pass gates
+# are slow at ss -40 C 1.60 V: the OR and NOR gates of three or four inputs, the AOI and OAI gates with
+# three or four transistors in series, the majority and three-input XOR gates and the multiplexers
+# but the inverting one of two inputs; and the cells of drive 0
 DONT_USE = ("sky130_fd_sc_hd__lpflow_*", "sky130_fd_sc_hd__probe*", "sky130_fd_sc_hd__or3*", "sky130_fd_sc_hd__or4*",
             "sky130_fd_sc_hd__nor3*", "sky130_fd_sc_hd__nor4*", "sky130_fd_sc_hd__a2111*", "sky130_fd_sc_hd__o2111*",
-            "sky130_fd_sc_hd__a311*", "sky130_fd_sc_hd__o311*", "sky130_fd_sc_hd__*_0")
+            "sky130_fd_sc_hd__a311*", "sky130_fd_sc_hd__o311*", "sky130_fd_sc_hd__a211*", "sky130_fd_sc_hd__a221*",
+            "sky130_fd_sc_hd__a222*", "sky130_fd_sc_hd__maj3*", "sky130_fd_sc_hd__xor3*", "sky130_fd_sc_hd__xnor3*",
+            "sky130_fd_sc_hd__mux2_*", "sky130_fd_sc_hd__mux4*", "sky130_fd_sc_hd__*_0")
 TIMEOUT_S = 1800
 
 
@@ -42,10 +45,11 @@ LIBRARIES = (
     Library("ff_n40C_1v95", "ff -40 C 1.95 V", 0.0756, 0.0833),
 )
 SECTIONS = ("setup", "hold", "worst setup", "worst hold", "clocks", "end")
-# The constraints' groups of enabled registers, and for each the register that makes its enable false
-# and the value that does: word_enable is the inverse of deser2's phase flop, and the watchdog's tick
-# is a flop of its own.
-ENABLE_GROUPS = {"vote": ("u_deser2.phase", 1), "word": ("u_deser2.phase", 1), "tick": ("u_watchdog.tick", 0)}
+# The constraints' groups of enabled registers, and for each the registers that make its enable false
+# and the values that do: word_enable is the inverse of deser2's phase flop, and the watchdog's tick
+# is a flop of its own with a copy for the force logic.
+ENABLE_GROUPS = {"vote": (("u_deser2.phase", 1),), "word": (("u_deser2.phase", 1),),
+                 "tick": (("u_watchdog.tick", 0), ("u_watchdog.force_tick", 0))}
 PATTERNS = re.compile(r"^set (\w+)_registers \{([^}]*)\}", re.M)
 HOLD_SCRIPT = """yosys -import
 read_slang {sources} --top lane_logic
@@ -55,7 +59,7 @@ flatten
 yosys rename -wire
 setattr -set keep 1 {{t:$dff}} {{t:$adff}} {{t:$aldff}} {{t:$dffe}} {{t:$adffe}}
 opt_clean
-connect -set {register} 1'b{value}
+{ties}
 opt_expr -mux_undef
 opt_clean
 opt_expr -mux_undef
@@ -225,24 +229,27 @@ def table(results, libraries=LIBRARIES):
 
 # ENABLED REGISTERS
 def register_patterns(text):
-    """{group: [pattern]} of the constraints' enabled registers, with the RTL's hierarchy separator."""
+    """{group: [pattern]} of the constraints' enabled registers."""
     found = {name: body.split() for name, body in PATTERNS.findall(text)}
     missing = [group for group in ENABLE_GROUPS if not found.get(group)]
     if missing:
         raise EstimateError(f"the constraints name no {', '.join(missing)} registers")
-    return {group: [pattern.replace("/", ".") for pattern in found[group]] for group in ENABLE_GROUPS}
+    return {group: found[group] for group in ENABLE_GROUPS}
 
 
-def holding(sources, register, value, work):
-    """{register: whether it holds} for every flop of lane_logic with REGISTER tied to VALUE, from Yosys."""
+def holding(sources, ties, work):
+    """{register: whether it holds} for every flop of lane_logic with each register of TIES, pairs of a
+    register and its value, tied to that value, from Yosys."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    script = work / f"hold_{register}.tcl"
-    netlist = work / f"hold_{register}.json"
+    name = "_".join(register for register, _ in ties)
+    script = work / f"hold_{name}.tcl"
+    netlist = work / f"hold_{name}.json"
     script.write_text(HOLD_SCRIPT.format(sources=" ".join(str(Path(source).resolve()) for source in sources),
-                                         register=register, value=value,
+                                         ties="\n".join(f"connect -set {register} 1'b{value}"
+                                                        for register, value in ties),
                                          json=netlist))
-    run(["yosys", "-q", "-c", str(script)], work, f"hold_{register}.log", dict(os.environ, TMPDIR="/tmp"))
+    run(["yosys", "-q", "-c", str(script)], work, f"hold_{name}.log", dict(os.environ, TMPDIR="/tmp"))
     try:
         cells = json.loads(netlist.read_text())["modules"]["lane_logic"]["cells"]
     except (OSError, ValueError, KeyError) as error:
@@ -254,7 +261,7 @@ def holding(sources, register, value, work):
     return flops
 
 
-FLOP_NAME = re.compile(r"^((?:[A-Za-z_]\w*/)*[A-Za-z_]\w*)(?:\[\d+\])?\$_[A-Z0-9_]+$")
+FLOP_NAME = re.compile(r"^((?:[A-Za-z_]\w*\.)*[A-Za-z_]\w*)(?:\[\d+\])?\$_[A-Z0-9_]+$")
 
 
 def check_flop_names(names, registers, merged=()):
@@ -264,7 +271,7 @@ def check_flop_names(names, registers, merged=()):
     found = set(merged)
     for name in names:
         match = FLOP_NAME.match(name)
-        register = match.group(1).replace("/", ".") if match else None
+        register = match.group(1) if match else None
         if register not in registers:
             raise EstimateError(f"flop {name} is named after no register of the RTL")
         found.add(register)
@@ -278,10 +285,10 @@ def check_enabled_registers(text, sources, work):
     group's enable is false; return {group: registers named} and every register of the RTL."""
     named, cache = {}, {}
     for group, patterns in register_patterns(text).items():
-        register, value = ENABLE_GROUPS[group]
-        if (register, value) not in cache:
-            cache[(register, value)] = holding(sources, register, value, work)
-        flops = cache[(register, value)]
+        ties = ENABLE_GROUPS[group]
+        if ties not in cache:
+            cache[ties] = holding(sources, ties, work)
+        flops = cache[ties]
         named[group] = set()
         for pattern in patterns:
             matched = {name for name in flops if fnmatch.fnmatchcase(name, pattern)}
@@ -290,7 +297,8 @@ def check_enabled_registers(text, sources, work):
             named[group] |= matched
         loading = sorted(name for name in named[group] if not flops[name])
         if loading:
-            raise EstimateError(f"{group} registers that load while {register} is {value}: {', '.join(loading)}")
+            tied = " and ".join(f"{register} is {value}" for register, value in ties)
+            raise EstimateError(f"{group} registers that load while {tied}: {', '.join(loading)}")
     return named, set(next(iter(cache.values())))
 
 

@@ -27,8 +27,8 @@ module scan_offset_tb #(
 
         sequencer #(.SCAN_MAX(SCAN_MAX)) u (
             .clk(clk), .rst_n(rst_n), .word_enable(1'b1), .start(1'b1), .mode_force(1'b0), .mode_long(1'b0),
-            .prbs_fail_enable(1'b0), .cal_done(1'b1), .cal_fail(1'b0), .cdr_locked(1'b1), .cdr_settled(1'b1), .centre_offset(CENTRE),
-            .early(5'd0), .late(5'd0), .prbs_locked(1'b0), .prbs_errors(16'd0), .state(state),
+            .prbs_fail_enable(1'b0), .cal_done(1'b1), .cal_fail(1'b0), .cdr_locked(1'b1), .cdr_settled(1'b1),
+            .centre_offset(CENTRE), .early(5'd0), .late(5'd0), .prbs_locked(1'b0), .prbs_errors(16'd0), .state(state),
             .fail_reason(fail_reason), .ready(ready), .fail(fail), .cal_run(cal_run), .cal_timeout(cal_timeout),
             .cdr_enable(cdr_enable), .cdr_freeze(cdr_freeze), .lock_restart(lock_restart),
             .offset_target(offset_target), .walk_enable(walk_enable), .ctle_long(ctle_long), .prbs_clear(prbs_clear),

@@ -12,7 +12,8 @@ module slew_lock_tb #(
 
     // The rotator takes every request, so each request is a step.
     cdr_filter dut (
-        .clk(clk), .rst_n(rst_n), .word_enable(1'b1), .vote_up(vote_up), .vote_down(vote_down), .threshold(2'd1),
+        .clk(clk), .rst_n(rst_n), .word_enable(1'b1), .vote_up(vote_up), .vote_down(vote_down),
+        .vote_none(~vote_up & ~vote_down), .threshold(2'd1),
         .enable(enable), .freeze(1'b0), .restart_lock(1'b0), .offset_target(6'sd0), .walk(1'b0), .walk_code(7'd0),
         .code(7'd0), .taken_for(requests_up | requests_down), .requests_up(requests_up),
         .requests_down(requests_down), .prefer_up(prefer_up), .settled(settled), .locked(locked),

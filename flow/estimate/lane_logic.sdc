@@ -6,16 +6,18 @@ create_clock -name ph_ref -period 2.0 [get_ports ph_ref]
 set_clock_groups -asynchronous -group clk250 -group ph_ref
 
 # ENABLED REGISTERS
-# A flop is named by its module instance's path and its register, with a suffix of the flop type.
+# A flop is named by its module instance's path and its register, joined by dots, with a suffix of
+# the flop type.
 # The word registers load only on the clk250 edges where word_enable is true, every second edge,
-# and the tick registers only on the ph_ref edges where the watchdog's tick is true, every eighth.
+# and the tick registers only on the ph_ref edges where the watchdog's tick and its copy are true,
+# every eighth.
 # A test proves that each register named here holds while its enable is false.
-set vote_registers {u_deser2/newer_early* u_deser2/newer_late* u_deser2/older_early* u_deser2/older_late*
-    u_deser2/older_halves*}
-set word_registers {u_deser2/newer_tail* u_deser2/word* u_deser2/early* u_deser2/late* u_cdr_filter/*
-    u_rotator_map/* u_dl_cal/* u_prbs/* u_sequencer/* u_regs/* u_force/* heartbeat_count*}
-set tick_registers {u_watchdog/u_beat/* u_watchdog/u_ack/* u_watchdog/beat_before* u_watchdog/ack_before*
-    u_watchdog/armed* u_watchdog/quiet* u_watchdog/force_code*}
+set vote_registers {u_deser2.newer_early* u_deser2.newer_late* u_deser2.older_early* u_deser2.older_late*
+    u_deser2.older_halves*}
+set word_registers {u_deser2.newer_tail* u_deser2.word* u_deser2.early* u_deser2.late* u_cdr_filter.*
+    u_rotator_map.* u_dl_cal.* u_prbs.* u_sequencer.* u_regs.* u_force.* heartbeat_count*}
+set tick_registers {u_watchdog.u_beat.* u_watchdog.u_ack.* u_watchdog.beat_before* u_watchdog.ack_before*
+    u_watchdog.armed* u_watchdog.quiet* u_watchdog.force_code*}
 
 proc registers {patterns} {
     set cells {}

@@ -10,15 +10,17 @@ foreach pattern $::env(ESTIMATE_DONT_USE) {
 read_liberty -lib $liberty
 read_rtlil $::env(ESTIMATE_OUT)/coarse.il
 
-# The hierarchy stays, so that a flop's name after OpenROAD flattens the netlist is its module
-# instance's path and the register it holds, which the constraints find by pattern.
+# Each flop is named after the register it holds in its module, and flattening puts its module
+# instance's path ahead, which the constraints find by pattern. ABC then maps each path whole from
+# register to register, where the module inputs would hide how late a signal comes.
 script $::env(ESTIMATE_OUT)/flop_names.ys
+flatten
 
 # MAPPING
-# The enable must stay the last gate ahead of the flop: an enabled flop with a reset becomes an
-# inverting multiplexer cell, which ABC leaves in place and which is faster than a plain one, a flop
-# that holds the inverse and an inverter after it. One without a reset maps to a flop with an enable
-# pin.
+# The enable must stay the last gate ahead of the flop: an enabled flop becomes an inverting
+# multiplexer cell, which ABC leaves in place and which is faster than a plain one, of the inverted
+# next value and the flop's own inverted output. ABC folds the inversion into the logic ahead. A
+# flop that sets becomes one that resets and holds the inverse, since those that set are slower.
 techmap -map [file dirname [info script]]/enable_flops.v
 dfflibmap -liberty $liberty {*}$dont_use
 opt

@@ -17,6 +17,9 @@ source $::env(ESTIMATE_RC)
 # FLOORPLAN AND PLACEMENT
 initialize_floorplan -utilization $::env(ESTIMATE_UTILIZATION) -aspect_ratio 1 -core_space 2 -site unithd
 source $::env(ESTIMATE_TRACKS)
+# As the platform's timing-driven placement does, the buffers from synthesis go, and repair buffers
+# the nets again where the cells are.
+remove_buffers
 # The pins go where a first placement without them puts the cells that they reach
 global_placement -density $::env(ESTIMATE_DENSITY) -skip_io
 place_pins -hor_layers met3 -ver_layers met2
@@ -24,9 +27,13 @@ global_placement -density $::env(ESTIMATE_DENSITY) -timing_driven
 estimate_parasitics -placement
 
 # REPAIR
+# Timing is repaired on the legal placement, as the platform's flow does after clock tree
+# synthesis, since legalising the global placement moves cells far enough to undo the repair. The
+# setup repair aims at a margin, which the legalisation after it partly takes back.
 repair_design
+detailed_placement
 estimate_parasitics -placement
-repair_timing -setup -repair_tns 100
+repair_timing -setup -setup_margin 0.15 -repair_tns 100
 repair_timing -hold
 detailed_placement
 estimate_parasitics -placement
