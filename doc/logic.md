@@ -2,20 +2,22 @@
 
 The logic recovers the lane's data from the demux words, closes the bang-bang CDR through the
 rotator controls, calibrates the delay line and brings the lane up. It is synthesisable
-SystemVerilog in `rtl/`, one module a file, and runs entirely on the recovered clock: clk250 from
-the demux and clk125 = clk250 / 2 made by a divider flop inside `deser2`. A divided die phase
-(ph_ref) clocks only the watchdog. Reset is asserted asynchronously and released synchronously in
-each of the four domains (clk250, clk125, ph_ref and the watchdog tick).
+SystemVerilog in `rtl/`, one module a file. Every flop but the watchdog's runs on the recovered
+clock clk250 from the demux, one clock tree with no divided clock inside the lane, and the word
+logic loads on every second edge (see Clocking). The die phase ph_ref clocks only the watchdog.
+Reset is asserted asynchronously and released synchronously, for the word logic on a word edge and
+for the watchdog's force logic on a tick.
 
 | Module | Function |
 |---|---|
 | lane_logic | Top, wiring and the watchdog heartbeat |
-| deser2 | clk125 divider, 1:2 pairing of demux words, edge votes, word vote, data word |
+| deser2 | Word phase and clk125 strobe, 1:2 pairing of demux words, edge votes and their counts, data word |
 | sort16 | Sorting network that turns a word's votes into a thermometer count |
+| word_vote | Word vote from the counts of a pair's two words |
 | cdr_filter | Threshold accumulator, frequency integrator and NCO, one step a word, lock detector, scan offsets |
 | rotator_map | Rotator state (sa, sb, w, code) stepped one unit a word |
 | dl_cal | Detector synchronisers, successive approximation, bracket and guard checks, background trim, watchdog events |
-| watchdog | ph_ref divider, heartbeat monitor, forced delay-line code |
+| watchdog | ph_ref divider and tick, heartbeat monitor, forced delay-line code |
 | prbs | PRBS7 and PRBS31 generator and checker |
 | sequencer | Bring-up states, time-outs, CTLE mode scan |
 | regs | Register port |
@@ -25,31 +27,60 @@ each of the four domains (clk250, clk125, ph_ref and the watchdog tick).
 
 The ports are a table in the datasheet (section Logic).
 
-Every output comes straight from a flop, except dl_code, which is a flop followed by one gate per
-bit with the watchdog's force (see Watchdog).
+Every output comes straight from a flop, clk125 included, except dl_code, which is a flop followed
+by one gate per bit with the watchdog's force (see Watchdog).
+
+## Clocking
+
+The phase flop in deser2 toggles on every clk250 edge, and its inverse is the word enable. A word
+edge is a clk250 edge where the enable is true, every second edge. The loop filter, the rotator
+map, the calibration, the PRBS checker, the sequencer, the registers, the synchronisers into them,
+the heartbeat counter and the data word load only on word edges. This word logic therefore steps
+once a word as it did on the divided clock, and a path from one of its registers to another has two
+clk250 cycles. The phase, the older demux word, the edge votes of a word on its way in and the reset
+synchronisers load on every edge.
+
+The clk125 output is a flop of its own, the strobe. It rises on the clk250 edge midway between two
+word edges and falls on the word edge, so the data word, which changes on word edges, holds for 4 ns
+either side of its rising edge. The host writes the register port on the rising strobe, and the word
+register that takes a write loads on the next word edge, one clk250 cycle later.
+
+rst_n resets everything at once. A reset synchroniser on clk250 releases the phase, the strobe and
+the older word, and a second one, which loads on word edges, then releases the word logic on a word
+edge.
+
+The watchdog's divider makes a tick, an enable that is true on every eighth ph_ref edge, and the
+watchdog's synchronisers and force logic load only on ticks. The force logic takes the tick from a
+copy, so that neither flop drives more enables than the 2 ns cycle allows. One reset synchroniser
+releases the divider and the tick, and a second one, which loads on ticks, releases the rest on a
+tick.
 
 ## Data path and loop delay
 
-A pair of demux words makes one clk125 word. The older word is taken on the clk250 edge where clk125
-falls and holds until the clk250 edge after the next rising clk125 edge. That rising edge takes the
-edge votes of both words, the newer word's formed on its way in. Edge 0 of each demux word is the t8
+A pair of demux words makes one word. The older word is taken on the clk250 edge before a word edge
+and holds until the next word edge. The word edge takes the newer word and the edge votes of both,
+each word's votes formed on its way in. Edge 0 of each demux word is the t8
 sample of the word before, so a word never waits for the one after it. At a data transition an edge
 sample equal to the earlier bit votes early (step up) and one equal to the later bit votes late
 (step down).
 
-The word vote is formed in the next clk125 period and goes straight into the loop filter and the
-rotator map: +1 when early votes outnumber late ones, -1 for the reverse and 0 on a tie. A word's
-early bits and inverted late bits hold 8 plus its early less its late votes, so the vote compares
-two 16-bit counts, one a word. Each count is a thermometer code from a sorting network (sort16),
-ten levels of two-input gates. The filter and the map prepare their next state for each of the
-three votes from registers, so the vote only selects. The rotator controls therefore change on the
-first rising clk125 edge after the one that takes the newer word, 2 clk250 cycles after that word's
-capture and 3 after the older word's.
+The word vote is formed over the two clk250 cycles after the word edge and goes straight into the
+loop filter and the rotator map: +1 when early votes outnumber late ones, -1 for the reverse and 0
+on a tie. A word's early bits and inverted late bits hold 8 plus its early less its late votes, so
+the vote compares two 16-bit counts, one a word. Each count is a thermometer code from a sorting
+network of two-input gates (sort16). The older word's halves are sorted in the cycle after it is
+taken, so its count is ready early and the vote reads the newer word's count at it. The loop filter
+with the lock detector, the rotator map's weights and the rest of the rotator state each compare the
+counts for themselves, so that no copy of the vote reaches more than 26 registers. The filter and
+the map prepare their next state for each of the three votes from registers, and the vote only
+picks one, an AND-OR of its three signals a bit, of which exactly one is true. The rotator controls therefore change on the first word edge after
+the one that takes the newer word, 2 clk250 cycles after that word's capture and 3 after the older
+word's, the same edge as on the divided clock.
 
 Measured in the logic bench from the model's sampling instants, the newest edge sample of a word
-lies 14.4 ns and the oldest 22.0 ns ahead of the first clk_rot edge that runs on the step it asks
-for (model, typical figures, the run named under Logic bench). The newest sample is therefore
-within the two-word budget.
+lies 14.43 ns and the oldest 21.95 ns ahead of the first clk_rot edge that runs on the step it asks
+for, the same as on the divided clock (`signoff sim signoff/lane.toml logic --corner tt` on commit
+5619c6d, model, typical figures, Icarus). The newest sample is therefore within the two-word budget.
 
 ## CDR
 
@@ -92,7 +123,7 @@ point either way:
 
 ## Delay-line calibration
 
-pd_fine, pd_coarse and t9_div each pass two flops into clk125. The line counts as alive when the
+pd_fine, pd_coarse and t9_div each pass two flops that load on word edges. The line counts as alive when the
 synchronised t9_div changed within its last ALIVE_WORDS samples.
 
 The search starts from code 128 and runs successive approximation on pd_fine, the most significant
@@ -137,9 +168,9 @@ On a failure the code returns to 128.
 
 ## Watchdog
 
-A dead line at t8 stops clk250 and clk125 with it, so no time-out in those domains can fire. The
+A dead line at t8 stops clk250, so no time-out of the word logic can fire. The
 watchdog counts ticks of ph_ref / 2^WATCHDOG_DIVIDE_BITS (16 ns) and watches a heartbeat, bit
-HEARTBEAT_BIT of a free-running clk125 counter (a change every 32 ns). A counter bit is used rather
+HEARTBEAT_BIT of a free-running word counter (a change every 32 ns). A counter bit is used rather
 than a toggle every cycle so that the slower tick cannot alias it. After WATCHDOG_LIMIT ticks
 (256 ns) without a heartbeat change the watchdog raises force_code, which drives dl_code to 128 at
 once, without any clock of the line. It is armed by a heartbeat change, so a clock that has not
@@ -147,7 +178,7 @@ started yet fires nothing, and again when the acknowledge of an event falls, wit
 cleared. A search trial that stops the line again before a heartbeat change gets through therefore
 still fires.
 
-When clk125 returns, dl_cal sees the synchronised force. The code register still holds the code at
+When clk250 returns, dl_cal sees the synchronised force. The code register still holds the code at
 which the line died, which is kept as the dead code. The floor rises above it, the flag is set and
 the event is counted. The register is set to 128 and the event acknowledged. The force falls when
 the acknowledge arrives, and the calibration resumes only after that, as follows:
@@ -159,7 +190,7 @@ the acknowledge arrives, and the calibration resumes only after that, as follows
 So the calibration ends above the dead code or in a calibration fail.
 
 Each dl_code bit is one gate of force_code and its register bit. force_code changes only while the
-register is static (clk125 has been quiet for the whole limit when it rises, and the register
+register is static (clk250 has been quiet for the whole limit when it rises, and the register
 already holds 128 when it falls), so the line never sees a pulse. The synthesised netlist must keep
 this structure.
 
@@ -293,39 +324,61 @@ The register map is a table in the datasheet (section Logic).
 | PRBS_WORDS | 250 | Length of PRBS_CHECK |
 | PRBS_SYNC_WORDS, PRBS_BAD_BITS, PRBS_RESYNC_WORDS | 4, 4, 4 | Checker lock and loss, PRBS_SYNC_WORDS at least 2 |
 
-## Notes for timing and the flow
+## Timing
 
-- clk125 is a divide-by-2 generated clock of clk250. Its source flop in deser2 also enables the
-  older word's register, so the generated clock belongs on the buffer after that flop. ph_ref's
-  divided tick is the top bit of a three-bit counter in watchdog.
-- The older word's register loads only on clk250 edges where clk125 falls and feeds clk125 registers
-  through two gate levels. Static timing sees a 4 ns path and a zero-cycle hold check, while the
-  real hold margin is one clk250 period.
-- The newer word reaches clk125 registers from d250 through two gate levels. Its input delays count
-  from the falling clk250 edge like those of the older word.
-- The longest paths are clk125 to clk125: from the edge votes through both sorting networks and
-  their comparison into the word vote, and on through the vote's selection of the loop filter's,
-  the rotator map's and the lock detector's next states. The walk's direction, the scan's direction,
-  the PRBS verdict and error sum, the MODE verdict and score, and the next codes of the calibration
-  are registered a word ahead so that they stay off these paths.
-- A pre-layout estimate of these paths (Yosys and ABC at a depth target of 3 ns to the ss 100 °C
-  1.60 V library, OpenROAD global placement, repair_design and repair_timing, ideal clocks, 5 % late
-  derate; not the project's flow) gave the slack below. The clk125 paths end at the rotator
-  registers, the lock detector and the dither average, and the vote arrives about 5.4 ns after the
-  clock. The flow decides whether the vote fits one clk125 period at the slow corner.
+`make timing-estimate` runs a pre-layout estimate of the logic, not the project's flow. Yosys reads
+the RTL with `read_slang` and ABC maps the flattened design to the ss −40 °C 1.60 V library, without
+the cells whose stacks or pass gates are slow there. OpenROAD places the netlist at 40 %
+utilisation, removes the buffers from synthesis, repairs the design, legalises the placement and
+repairs setup, aiming at 0.15 ns of slack, and hold over the three libraries. OpenSTA then reports
+each library alone with ideal clocks, a 5 % derate (1.05 late and 0.95 early) and placement's wire
+estimates. At ss 100 °C the highest library is at 1.60 V. At ss −40 °C the next one up is at 1.76 V,
+above the specification's lowest supply of 1.71 V, so 1.60 V is the one that binds there too.
 
-| Path group | ss 100 °C 1.60 V | ss −40 °C 1.60 V | tt 25 °C 1.80 V | Vote registered (before), ss 100 °C |
+| Constraint | Value |
+|---|---|
+| clk250 | 4 ns |
+| ph_ref | 2 ns, asynchronous to clk250 |
+| Between word registers | Two clk250 cycles |
+| Between tick registers | Eight ph_ref cycles |
+| Every other path in a clock | One cycle |
+| d250 | Launched after the falling clk250 edge, 0.1377 to 0.1509 ns at ss and 0.0756 to 0.0833 ns at ff (demux bench, clean-clone CI run of commit 4242826, schematic) |
+| Register port | One clk250 cycle, from the rising strobe to the next word edge |
+| pd_fine, pd_coarse, t9_div, rst_n | Not timed, as they change at any time and pass synchronisers |
+| Outputs | Not timed, as each leaves a flop or, for dl_code, one gate after it |
+
+The constraints name the word and tick registers by patterns of their flops' names. The estimate
+ties the phase high, or the tick and its copy low, in Yosys and checks that every register a pattern
+names then holds its value, and a test fails when a pattern takes in a single-cycle register.
+
+The run of commit 5619c6d (`make timing-estimate`, 42 s of CPU) gave the slack below in ns. No slack
+is negative. The vote group holds the paths from the vote's registers through the word vote, and the
+word group the other paths between word registers.
+
+| Path group | ss −40 °C 1.60 V setup | ss 100 °C 1.60 V setup | ff −40 °C 1.95 V setup | Least hold |
 |---|---|---|---|---|
-| clk125 to clk125 | −0.66 ns | −3.50 ns | +1.18 ns | +0.01 ns |
-| clk250 to clk125 | +0.00 ns | −0.31 ns | +0.49 ns | +0.03 ns |
-| d250 to clk250 | +0.11 ns | −0.18 ns | +0.56 ns | +0.11 ns |
-- A testbench must change d250 away from the rising clk250 edge, as the demux does.
+| vote (two clk250 cycles) | +0.268 | +0.761 | +5.838 | +0.277 (ff) |
+| word (two clk250 cycles) | +0.139 | +0.814 | +3.342 | +0.303 (ff) |
+| clk250 (one cycle) | +0.203 | +0.766 | +2.887 | +0.056 (ff) |
+| d250 | +0.484 | +0.731 | +1.554 | +2.173 (ff) |
+| ph_ref (one cycle) | +0.202 | +0.339 | +1.481 | +0.277 (ff) |
+| tick (eight ph_ref cycles) | +12.176 | +12.763 | +14.988 | +0.302 (ff) |
+| asynchronous (recovery, removal) | +1.137 | +1.266 | +1.724 | +0.011 (ss −40 °C) |
+
+At ss −40 °C the worst path runs from the rotator's octant to its next states before the vote
+chooses, and the vote reaches the rotator's octant with 0.27 ns to spare. The worst clk250 path is
+the register port's, and the word enable, which reaches more than 700 flops, arrives with 0.27 ns
+to spare. The clocks are ideal, so no hold slack counts the clock tree's skew yet. The least,
+0.011 ns at ss −40 °C, is the watchdog's reset release into its divider, and the flow's clock tree
+must keep within these margins.
+
+A testbench must change d250 away from the rising clk250 edge, as the demux does.
 
 ## Checks
 
 - `verilator --lint-only -Wall` and Yosys (`read_slang`, `synth -top lane_logic`) read the RTL with
-  no warning and no latch (`tests/test_rtl.py`). Yosys 0.69 maps the design to 5419 generic cells,
-  729 of them flops, without a liberty file.
+  no warning and no latch (`tests/test_rtl.py`). Yosys 0.69 maps the design to 6466 generic cells,
+  788 of them flops, without a liberty file.
 - The reset test (`benches/logic_reset.py`, Icarus) checks every output bit after each rising clk250
   edge from reset through 215 clk125 cycles (the 125 words of the bias hold and five search steps), with d250 = 0x3333, pd_fine = 1, pd_coarse = 0 and
   t9_div = 0, and reads `reset_unknowns = 0`.
