@@ -370,9 +370,10 @@ built, and the item stands in ``signoff/pending``.
      - The model gives the CDR's own error for each data sample (the nominal tap instant against the
        centre of the bit received without random jitter), and the bench holds it at 80 ps as
        ``track_error_ps`` with the combined error beside it as ``phase_error_ps``.
-     - The ``logic`` bench on typical figures (model): 72.2 ps of own error and 77.9 ps combined
-       (``doc/notes/logic-tracking-own-error.md``). The project row at every corner comes with the
-       model bench's long cases and is not yet covered.
+     - Project row ``track_error`` on the ``model`` bench at tt, ss and ff, 10^7 bits a case: 82.2 ps
+       at tt, 74.95 ps at ss and 76.2 ps at ff (runs B-model-tt, -ss and -ff, model), missed at tt
+       and listed in ``signoff/pending`` with the loop-gain attempts
+       (``doc/notes/model-tracking-loop-gain.md``).
    * - DR-33
      - The model's pd_fine read right at any delay, while the circuit's is right only for 8d between
        about T/2 + c and 3T/2 + c, and its pd_coarse threshold was T + 123 ps against T + 2c. At ff
@@ -390,8 +391,12 @@ built, and the item stands in ``signoff/pending``.
      - One clock tree (the 125 MHz logic on clk250 with an enable), the vote spread over the word's
        two clk250 cycles, the other paths retimed, within the loop delay that holds the tracking
        budget.
-     - Not yet covered: the logic still divides clk250, and the pre-layout estimate and the flow are
-       not built (``signoff/pending``).
+     - ``make timing-estimate`` (Yosys to sky130_fd_sc_hd, OpenROAD placement and repair, OpenSTA
+       with ideal clocks and a 5 % derate) on commit 5619c6d: worst setup slack +0.139 ns and worst
+       hold +0.011 ns, both at ss −40 °C 1.60 V, +0.339 ns setup at ss 100 °C 1.60 V and +1.481 ns at
+       ff −40 °C 1.95 V, with the loop delay unchanged at 14.43 and 21.95 ns (logic bench, model,
+       typical figures). The flow's rows are not yet covered (``signoff/pending``), and see T-1 to
+       T-7 below.
    * - Minor
      - Seven measurement slips passed every test: words read on the falling clk250 edge, the spacing
        figure as max(offset, 3σ) or with ddof=0, the ``abs`` dropped from the demux's launch glitch,
@@ -598,3 +603,77 @@ since a search that reads its own detectors never asks pd_coarse at a code the m
        270 ps capture delay at ss −40 °C. The keepers now run at normal speed (their hold gates are off
        while the latch is open). Seed 102's threshold now lies 28.5 to 155.3 ps over one period.
      - Row ``delayline_coarse_short`` at six conditions (delayline bench, runs f1, schematic).
+
+Review of the one-clock timing plan
+-----------------------------------
+
+The plan for DR-34 (every flop of the logic on clk250 with a word enable, the word vote spread over
+the word's two clk250 cycles, the other late paths retimed) was reviewed before it was built by a
+reviewer who had no part in it, with the requirements, the plan and the present RTL in hand. Its
+figures come from its own small synthesis, placement and repair runs to the ss −40 °C 1.60 V library
+with ideal clocks, a 5 % late derate and almost no wire RC, so they are optimistic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T-1
+     - The newer word's count and its comparison do not fit one 4 ns clk250 cycle at ss −40 °C
+       1.60 V: the vote arrived at 5.38 ns against 3.61 ns. Registering the older word's count
+       shortens nothing, since both sorts ran side by side, and an added clk250 stage gives 18.4 and
+       26.0 ns of loop delay, which spends the tracking budget (DR-32).
+     - fatal
+     - No vote register. The older word's two halves are sorted in the cycle after it is taken, so
+       only their merge is left for the pair's cycles, and the newer word's count, the comparison
+       and the choice among prepared next states form one path of two clk250 cycles from the edge
+       that takes the pair. The rotator controls load on the same edge as before.
+     - ``make timing-estimate`` by path group (vote, word), and the logic bench's loop delay
+       (``loop_newest_ns``, ``loop_oldest_ns``).
+   * - T-2
+     - From a registered vote, the choice of the rotator map's next state took 4.89 ns against
+       3.59 ns over seven levels, so the "selection" was not a multiplexer.
+     - serious
+     - The map's, the filter's and the lock detector's next states for each of the three votes are
+       prepared from registers, so the vote drives a choice of one level a bit.
+     - ``make timing-estimate``, group vote.
+   * - T-3
+     - A rule giving every path between enabled registers two cycles hides real one-cycle paths:
+       the scan's edge counts took 6.41 ns from a register loaded one clk250 cycle before theirs.
+     - serious
+     - The multicycle exception names its registers by pattern, and a Yosys proof checks that
+       every register it names holds while its enable is false. Registers that load every cycle
+       (the word phase, the older demux word, the strobe, the incoming edge votes) keep one cycle.
+     - ``tests/test_timing_estimate.py`` (the proof), ``make timing-estimate``.
+   * - T-4
+     - The word output and a 125 MHz clock output leaving flops on the same clk250 edge race each
+       other, so a consumer capturing the word on the rising clock has no hold margin.
+     - moderate
+     - The lane gives a strobe from a flop of its own that rises midway between the edges where the
+       word changes.
+     - Design note Lane logic (Ports and timing). Output delays wait for the flow.
+   * - T-5
+     - With ideal clocks the estimate cannot show the hold failure of DR-34: a trial clock tree had
+       1.42 to 1.64 ns of latency at ss −40 °C, leaving about 0.7 ns of d250 hold, which ideal
+       clocks overstate by 1.6 ns.
+     - minor
+     - One clock tree removes the divided clock's late edge. The estimate stays pre-layout, and the
+       flow's clock tree will give the real figure.
+     - Not yet covered: the flow (``signoff/pending``).
+   * - T-6
+     - The plan said the slow libraries exist only at 1.60 V. ss −40 °C libraries also exist at 1.76,
+       1.44, 1.40, 1.35 and 1.28 V. The 1.60 V one still binds and is conservative against 1.71 V.
+     - minor
+     - The design note states the libraries as they are.
+     - None needed.
+   * - T-7
+     - The bench reads the lane's outputs in its falling-clk125 callback, and the vote and step bits
+       it traces could load on that same clk250 edge, so what it reads would depend on update order.
+     - minor
+     - No vote register remains, and every bit the bench reads loads on the word edges, away from
+       its reads.
+     - The logic bench's trace.

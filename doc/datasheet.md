@@ -44,8 +44,8 @@ Data samplers are clocked by t1, t3, t5 and t7, edge samplers by t2, t4, t6 and 
 
 ## Logic
 
-The logic (`rtl/`, synthesisable SystemVerilog) takes the demux words on clk250, makes clk125 by a
-divider flop, and drives the rotator, the delay-line code and the CTLE mode. After reset it calibrates
+The logic (`rtl/`, synthesisable SystemVerilog) runs on one clock tree, clk250, with its 125 MHz
+registers loading every second cycle on a word enable, and drives the rotator, the delay-line code and the CTLE mode. After reset it calibrates
 the delay line by successive approximation on pd_fine from code 128, scores both CTLE modes by the
 width of the eye that its edge votes see, locks the CDR, checks PRBS and raises ready. A watchdog
 counted on ph0 forces code 128 when clk250 stops. The design note Lane logic gives its timing, states and
@@ -60,11 +60,11 @@ parameters.
 | pd_fine | in | 1 | 1 = eight-stage delay short of one period, asynchronous |
 | pd_coarse | in | 1 | 1 = harmonic (long) reading, asynchronous |
 | t9_div | in | 1 | Tap 9 divided by 16, static on a dead line, asynchronous |
-| reg_addr | in | 4 | Register address, synchronous to clk125 |
+| reg_addr | in | 4 | Register address, written on the rising clk125 strobe, one clk250 cycle to the register that takes it |
 | reg_wdata | in | 16 | Write data |
-| reg_write | in | 1 | Write strobe, one clk125 cycle |
+| reg_write | in | 1 | Write strobe, one word |
 | reg_rdata | out | 16 | Read data of the address seen one clk125 edge earlier |
-| clk125 | out | 1 | Logic clock, a divider flop |
+| clk125 | out | 1 | 125 MHz strobe for the word's consumer, from a flop of its own, rising midway between the clk250 edges where word changes; it clocks nothing inside |
 | word | out | 16 | Recovered data, word[0] the oldest bit |
 | sa, sb | out | 4 each | Rotator side selects, one-hot |
 | w | out | 13 | Rotator units, thermometer, 1 steers a unit to side B |
