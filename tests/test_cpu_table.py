@@ -1,6 +1,6 @@
 import pytest
 
-from tools.cpu_table import bench_runs, table
+from tools.cpu_table import bench_runs, model_rates, rate_table, table
 
 
 def make_run(root, bench, condition, command=None, deck=None):
@@ -63,3 +63,28 @@ def test_fault_runs_and_a_folder_with_two_commands(tmp_path):
     (channel / "post.log.cmd").write_text("python3 -m benches.channel_post\n")
     runs = bench_runs(tmp_path)
     assert runs == {"ctle": [3.0], "ctle (fault switch_gate)": [4.0], "channel": [6.0]}
+
+
+def test_model_rates_by_condition(tmp_path):
+    make_run(tmp_path, "model", "ss", command="cpu_s = 600\ncpu_s_per_mbit = 7.160\n")
+    make_run(tmp_path, "model", "tt", command="cpu_s_per_mbit = 14.3\ncpu_s = 580\n")
+    rates = model_rates(tmp_path)
+    assert rates == {"ss": 7.16, "tt": 14.3}
+    text = rate_table(rates)
+    assert "| ss | 7.16 |" in text and "| tt | 14.30 |" in text
+    assert text.index("| ss |") < text.index("| tt |")
+
+
+def test_model_rate_missing_or_repeated_fails(tmp_path):
+    make_run(tmp_path, "model", "tt", command="cpu_s = 580\n")
+    with pytest.raises(ValueError):
+        model_rates(tmp_path)
+    make_run(tmp_path, "model", "ss", command="cpu_s_per_mbit = 7\ncpu_s_per_mbit = 8\n")
+    with pytest.raises(ValueError):
+        model_rates(tmp_path)
+
+
+def test_no_model_run_fails(tmp_path):
+    make_run(tmp_path, "lane", "tt", command="cpu_s = 600\n")
+    with pytest.raises(ValueError):
+        model_rates(tmp_path)

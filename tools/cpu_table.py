@@ -4,6 +4,8 @@ from pathlib import Path
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 OWN = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.MULTILINE)
+RATE = re.compile(r"^cpu_s_per_mbit = ([0-9.eE+-]+)\s*$", re.MULTILINE)
+RATE_BENCH = "model"
 
 
 def run_seconds(folder):
@@ -55,11 +57,34 @@ def table(runs):
     return "\n".join(lines)
 
 
+def model_rates(run):
+    """CPU seconds per 10^6 bits of the model bench's counts, by condition, from the spec runs of RUN."""
+    rates = {}
+    for log in sorted((run / "spec" / RATE_BENCH).glob("*/command.log")):
+        found = RATE.findall(log.read_text(errors="replace"))
+        if len(found) != 1:
+            raise ValueError(f"{log}: {len(found)} cpu_s_per_mbit lines, expected one")
+        rates[log.parent.name] = float(found[0])
+    if not rates:
+        raise ValueError(f"no run of bench {RATE_BENCH} under {run}")
+    return rates
+
+
+def rate_table(rates):
+    lines = ["| Model bench condition | CPU seconds per 10^6 bits counted |", "|---|---|"]
+    for condition in sorted(rates):
+        lines.append(f"| {condition} | {rates[condition]:.2f} |")
+    return "\n".join(lines)
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: cpu_table.py SIGNOFF_OUTPUT_FOLDER")
     try:
-        print(table(bench_runs(Path(sys.argv[1]))))
+        run = Path(sys.argv[1])
+        print(table(bench_runs(run)))
+        print()
+        print(rate_table(model_rates(run)))
     except (OSError, ValueError) as error:
         sys.exit(f"cpu table: {error}")
 

@@ -77,7 +77,9 @@ def main():
     try:
         readme = Path("README.md")
         text = replace(readme.read_text(), BEGIN, END, table_rows((spec / "table.md").read_text()), args.run)
-        readme.write_text(replace(text, CPU_BEGIN, CPU_END, cpu_table.table(cpu_table.bench_runs(args.run_folder))))
+        cpu = cpu_table.table(cpu_table.bench_runs(args.run_folder)) + "\n\n" \
+            + cpu_table.rate_table(cpu_table.model_rates(args.run_folder))
+        readme.write_text(replace(text, CPU_BEGIN, CPU_END, cpu))
         sheet = Path("doc/datasheet.md")
         text = replace(sheet.read_text(), FIGURES_BEGIN, FIGURES_END, figures((spec / "values.csv").read_text()), args.run)
         text = replace(text, POWER_BEGIN, POWER_END, power((spec / "lane/tt/command.log").read_text()))
