@@ -501,18 +501,22 @@ runs it.
 
 The parameters K_DEFAULT, MODE_K and MODE_SETTLE were set on this bench (design note, Logic:
 parameters tuned on the model), and SHORT_BONUS on the seed sweep. The figures below come from
-`signoff sim signoff/lane.toml logic --corner tt --out build/signoff/a-logic` (model, the typical
-figures named above, Icarus), 55 cases, no failure. Bring-up grew by the 1 µs bias hold, and lock
-by one window where a slew ended early in the first.
+`signoff sim signoff/lane.toml logic --corner tt --out build/signoff/m-logic2` on the one-clock logic
+of commit 5619c6d (model, the typical figures named above, Icarus), 55 cases, no failure. Every case
+line is the same as on the divided clock.
 
 | Figure | Value | Cases |
 |---|---|---|
-| Bring-up, reset to READY | 15.6 µs worst | Bring-up group and seed offset 46, mode chosen |
+| Bring-up, reset to READY | 15.4 µs worst | Bring-up group and seed offset 46, mode chosen |
 | Lock from the start of LOCK | 1.55 µs worst | Lock and bring-up groups, forced K included |
-| Peak CDR tracking error in READY (track_error_ps) | 72.2 ps worst | 2400 words of READY in each of 21 cases, forced K = 1 and 2 left out |
-| Peak combined phase error in READY (phase_error_ps) | 77.9 ps worst | The same cases |
-| Newest edge sample to the first clk_rot edge it moves | 14.4 ns worst | Every case whose loop ran |
-| Oldest edge sample to the same edge | 22.0 ns worst | Every case whose loop ran |
+| Peak CDR tracking error in READY (track_error_ps) | 76.0 ps worst | 2400 words of READY in each of 21 cases, forced K = 1 and 2 left out |
+| Peak combined phase error in READY (phase_error_ps) | 85.1 ps worst | The same cases |
+| Newest edge sample to the first clk_rot edge it moves | 14.43 ns worst | Every case whose loop ran |
+| Oldest edge sample to the same edge | 21.95 ns worst | Every case whose loop ran |
+
+The specification's cases at every corner, with 10^7 bits a case, run in the model bench, which
+uses the same machinery (design note, Model bench: the simulators). Its lean count reads no register
+and checks no loop step once every counting lane has been 16 words in READY.
 
 ## Training
 
