@@ -66,7 +66,7 @@ simulators).
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit 4242826 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 30.4 minutes of wall time and 222.7 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 4fade8c (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 41.8 minutes of wall time and 284.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the model rows and the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,9 +87,9 @@ From the clean-clone CI run of commit 4242826 (`bash .ci/run` with an empty HOME
 | Sampler clock spacing error from 250 ps after calibration | at most 30 | 20.64 | ps | ff temp=-40 | 12.63 | 20.64 | met on the schematic |
 | Sampler edge movement, 50 mVpp at 20 MHz on the supply | at most 70 | 119.9 | ps | ss temp=-40 | 12.37 | 119.9 | missed on the schematic |
 | Sampler edge movement under ripple, stretch | at most 35 | 119.9 | ps | ss temp=-40 | 12.37 | 119.9 | missed on the schematic (stretch) |
-| Model: lock from any rotator code, worst case, both channels, +-300 ppm, SJ and supply noise | at most 20 |  | us |  |  |  | not measured |
-| Model: bit errors after lock, all cases (an estimate) | at most 0 |  |  |  |  |  | not measured |
-| Model: bits compared after lock in the shortest case | at least 1e+07 |  |  |  |  |  | not measured |
+| Model: lock from any rotator code, worst case, both channels, +-300 ppm, SJ and supply noise | at most 20 | 1.552 | us | ff | 1.04 | 1.552 | met on the schematic |
+| Model: bit errors after lock, all cases (an estimate) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Model: bits compared after lock in the shortest case | at least 1e+07 | 1e+07 |  | tt | 1e+07 | 1e+07 | met on the schematic |
 | Transistor lane: PRBS7 bit errors, both channels in their modes, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor lane: PRBS7 bit errors, both channels in their modes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor lane: bits compared, both channels together | at least 500 | 560 |  | tt | 560 | 560 | met on the schematic |
@@ -104,6 +104,7 @@ From the clean-clone CI run of commit 4242826 (`bash .ci/run` with an empty HOME
 | Logic after routing: DRC, antenna and unrouted-net violations | at most 0 |  |  |  |  |  | not measured |
 | Delay line: the logic's code on the model of each sample's curve against the code at which its transistor detectors flip, worst of seven samples | at most 1 | 1 |  | tt temp=125 | 0 | 1 | met on the schematic |
 | Transistor lane: median data crossing against the model's, each from its own sampler clock, worst channel | at most 20 | 11.29 | ps | ss | 0.63 | 11.29 | met on the schematic |
+| Model: the CDR's own peak tracking error in READY, worst case (design review DR-32) | at most 80 | 82.243 | ps | tt | 74.953 | 82.243 | missed on the schematic |
 | Demux: wrong bits against the sampler pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Demux: wrong bits with each sample held only 0.2 ns either side of its capture edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Demux: bits compared | at least 256 | 272 |  | tt | 272 | 272 | met on the schematic |
@@ -172,22 +173,30 @@ figure, or ngspice's analysis time for a deck). The whole run's figures come fro
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
 | Bench | Runs | CPU minutes | Largest run (minutes) |
 |---|---|---|---|
-| delayline | 6 | 149.1 | 28.8 |
-| lane | 3 | 34.5 | 12.7 |
-| ripple | 6 | 18.6 | 3.2 |
-| startup | 6 | 4.3 | 0.7 |
-| rotator | 6 | 3.3 | 0.6 |
-| demux | 3 | 3.2 | 1.1 |
-| eye | 6 | 2.1 | 0.5 |
-| offset | 30 | 1.9 | 0.1 |
+| delayline | 6 | 140.8 | 28.1 |
+| lane | 3 | 37.8 | 14.1 |
+| model | 3 | 33.1 | 11.5 |
+| model (fault rotator_unit_missing) | 3 | 31.5 | 11.3 |
+| ripple | 6 | 19.8 | 3.4 |
+| startup | 6 | 4.4 | 0.8 |
+| demux | 3 | 3.3 | 1.2 |
+| rotator | 6 | 3.1 | 0.6 |
+| eye | 6 | 1.7 | 0.5 |
+| logic | 1 | 1.6 | 1.6 |
 | duty | 2 | 1.6 | 0.8 |
-| logic (fault logic_select_with_step) | 1 | 1.1 | 1.1 |
-| logic | 1 | 1.1 | 1.1 |
+| logic (fault logic_select_with_step) | 1 | 1.5 | 1.5 |
+| offset | 30 | 1.5 | 0.1 |
 | sampler | 6 | 0.1 | 0.0 |
 | channel | 1 | 0.1 | 0.1 |
-| ctle | 6 | 0.0 | 0.0 |
 | ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
-| all benches | 89 | 220.9 | |
+| ctle | 6 | 0.0 | 0.0 |
+| all benches | 95 | 281.8 | |
+
+| Model bench condition | CPU seconds per 10^6 bits counted |
+|---|---|
+| ff | 7.75 |
+| ss | 7.82 |
+| tt | 7.83 |
 <!-- cpu end -->
 
 ## Layout of the repository

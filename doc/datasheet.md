@@ -384,7 +384,7 @@ tables, with the command of each run, are in `crossed-corners.md`.
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
-From the clean-clone CI run of commit 4242826 (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 30.4 minutes of wall time and 222.7 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 4fade8c (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 41.8 minutes of wall time and 284.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the model rows and the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -404,6 +404,9 @@ From the clean-clone CI run of commit 4242826 (`bash .ci/run` with an empty HOME
 | clock_spacing | ps | 12.63 | 16.83 | 15.63 | 15.98 | 20.64 | 13.55 |  |  |  |  |
 | supply_ripple_edges | ps | 76.37 | 45.05 | 119.9 | 86.16 | 46.39 | 12.37 |  |  |  |  |
 | supply_ripple_edges_stretch | ps | 76.37 | 45.05 | 119.9 | 86.16 | 46.39 | 12.37 |  |  |  |  |
+| model_lock | us |  |  |  |  |  |  | 1.04 | 1.04 | 1.552 |  |
+| model_errors |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
+| model_bits |  |  |  |  |  |  |  | 1e+07 | 1e+07 | 1e+07 |  |
 | prbs_typical |  |  |  |  |  |  |  | 0 |  |  |  |
 | prbs |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | prbs_bits |  |  |  |  |  |  |  | 560 | 560 | 560 |  |
@@ -415,6 +418,7 @@ From the clean-clone CI run of commit 4242826 (`bash .ci/run` with an empty HOME
 | logic_reset |  |  |  |  |  |  |  | 0 |  |  |  |
 | dl_code_gap |  | 0 | 1 | 1 | 1 | 1 | 0 |  |  |  |  |
 | crossing_gap | ps |  |  |  |  |  |  | 2.93 | 11.29 | 0.63 |  |
+| track_error | ps |  |  |  |  |  |  | 82.24 | 74.95 | 76.2 |  |
 | demux_errors |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_window |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_bits |  |  |  |  |  |  |  | 272 | 272 | 272 |  |

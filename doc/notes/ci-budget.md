@@ -140,3 +140,12 @@ decks' cost about as it was.
 The run of 4242826, whose decks are those of 231393d (only a configuration outside CI, comments and
 documents changed), gave the same figures in 30.4 minutes and 222.7 CPU-minutes (delayline 149.1), with
 no other work on the machine: the run-to-run spread of about 8 % noted above.
+
+## The model bench and its fault
+
+The model bench measures the blocks at its corner and counts 10^7 bits in each of four cases, about 11
+CPU-minutes a corner (7.7 to 7.8 CPU seconds per 10^6 bits in the count), and the rotator-unit fault runs
+it again at every corner. The clean-clone CI run of 4fade8c, with no other work on the machine, took 41.8
+minutes and 284.2 CPU-minutes: delayline 140.8, lane 37.8, model 33.1, the fault's model runs 31.5, ripple
+19.8. On a 2-core machine this is near CI's 120 minutes, so the fault's rerun, which cannot catch until
+track_error is met, is the first lever.
