@@ -162,8 +162,9 @@ after the crossings and every transition votes late in a noiseless run.
 
 `make training` runs the real logic on the model of the block figures measured at the run's corner, on the
 board trace with the specification's noise: +300 ppm, 0.3 UIpp of sinusoidal jitter at 1 MHz, 2 ps rms of
-random jitter, the neighbours' supply noise, 1 mV rms of sampler noise and sampler offsets drawn at 12 mV
-rms. It is the model bench's own start from reset on the board trace, with the same seeds. At tt the lane
+random jitter, the supply noise of three neighbour lanes, each drawing 0.55 pC a data transition through
+0.2 Ω and 1 nH to 400 pF on the die (the model's package), which does not include the 20 MHz ripple of the
+ripple row, 1 mV rms of sampler noise and sampler offsets drawn at 12 mV rms. It is the model bench's own start from reset on the board trace, with the same seeds. At tt the lane
 reached READY 13.69 µs after reset release, in long mode at delay-line code 89 (run training-trace,
 `signoff sim signoff/outside/lane.toml training_trace --corner tt` at commit c576a78, model on the
 schematic's block figures).
@@ -325,8 +326,8 @@ measured with the rotator as its source and the eight samplers and the demux on 
 `delayline` bench does this for the nominal sample and six fixed mismatch seeds, and judges each of
 the eight spacings (the wrap from t8 to the next t1 included) as the larger of its nominal and mean
 offset from 250 ps plus three standard deviations over the seeds. The worst spacing is the figure of
-row `clock_spacing`: 10.4 to 17.3 ps over the six conditions in the CI run named in the README
-(schematic), worst at ss 125 °C. The lane bench prints its own eight spacings from its PRBS runs at the
+row `clock_spacing`: 12.63 to 20.64 ps over the six conditions in the CI run named in the README
+(schematic), worst at ff −40 °C. The lane bench prints its own eight spacings from its PRBS runs at the
 logic's code (worst spacing 2.3 ps off 250 ps at tt, 5.0 ps at ss and 2.9 ps at ff, the worse of both
 channels).
 

@@ -473,8 +473,9 @@ centres, is printed beside it.
 | PRBS checker | 8 words of wrong bits in READY, which must drop the lock and count, the lock returning; loopback with 5 bits flipped by command |
 | Pairing | The other pairing of demux words into clk125 words, bring-up at -300 ppm with jitter |
 
-Every case carries the model's noise: supply noise from the neighbours, 2 ps rms random jitter,
-1 mV rms sampler noise and sampler offsets drawn at sigma 12 mV, each from its own seed.
+Every case carries the model's noise: the neighbours' supply noise (datasheet, Bring-up and bathtub on
+the model), 2 ps rms random jitter, 1 mV rms sampler noise and sampler offsets drawn at sigma 12 mV, each
+from its own seed.
 
 Neither state time-out of DL_CAL nor of MODE fires on a running clock with the default parameters:
 the search and checks end within 218 words, and the longest MODE took 1527 words in the seed sweep
