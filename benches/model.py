@@ -26,6 +26,8 @@ BRINGUP_LIMIT = BIAS_WORDS + bench_cases.CAL_TIMEOUT + bench_cases.MODE_TIMEOUT 
     + PRBS_WORDS
 LOCK_RUN_WORDS = logic_bench.WALK_LIMIT + logic_bench.WALK_HOLD + BIAS_WORDS + bench_cases.CAL_TIMEOUT \
     + bench_cases.LOCK_TIMEOUT + MARGIN_WORDS
+CHOICE_RUN_WORDS = BRINGUP_LIMIT + bench_cases.CHOICE_COUNT_WORDS + bench_cases.COUNT_AFTER \
+    + len(logic_bench.FINAL_READS) + MARGIN_WORDS
 # A start whose LOCK never ended, or a start from reset that never reached READY, is given the longest time that
 # its time-outs allow plus one word, so that it cannot pass a row.
 NEVER_LOCKED_WORDS = bench_cases.LOCK_TIMEOUT + 1
@@ -69,6 +71,18 @@ def reduce(lines):
     }
 
 
+def choices(lines, channels):
+    """Starts from reset of the mode choice that end in FAIL, never reach READY or reach it in the other channel's
+    mode, from {lane: fields} of jobs.parse_model and {lane: channel}: (count, [names], worst bring-up in words of
+    those that reached READY, or None)."""
+    if not lines or set(lines) != set(channels):
+        raise ModelError("the mode choice's lines and lanes differ")
+    missed = [name for name, fields in lines.items()
+              if fields["fail"] > 0 or fields["ready"] < 0 or fields["ctle_long"] != int(channels[name] == "long")]
+    ready = [fields["bringup_words"] for fields in lines.values() if fields["ready"] >= 0]
+    return len(missed), sorted(missed), max(ready) if ready else None
+
+
 def eyes(figures):
     """Height (V) and width (UI) of each channel's eye in its own mode, from the model's pulse responses."""
     found = {}
@@ -101,8 +115,9 @@ def count_words(argument=None):
 
 
 def simulate(work, figures, words):
-    """The lock starts and the starts from reset with their counts, side by side: ({lane: fields}, CPU seconds of
-    the count run, the loop delay's figures of both runs {name: worst})."""
+    """The lock starts, the starts from reset with their counts and those of the mode choice, side by side:
+    ({lane: fields} of the first two, {lane: fields} of the mode choice, CPU seconds of the count run, the loop
+    delay's figures of every run {name: worst})."""
     paths = model_figures.dump_all(figures, work / "figures")
     lanes = bench_cases.model_lanes(words)
     parts = {"count": ([lane for lane in lanes if lane["walk"] is None], COUNT_SIMULATOR,
@@ -110,6 +125,9 @@ def simulate(work, figures, words):
                        COUNT_OPTIMISE),
              "lock": ([lane for lane in lanes if lane["walk"] is not None], LOCK_SIMULATOR, LOCK_RUN_WORDS,
                       logic.VERILATOR_OPTIMISE)}
+    # the mode choice's starts run one simulation a channel, as the lock starts do
+    for channel, chosen in bench_cases.choice_lanes().items():
+        parts[f"choice_{channel}"] = (chosen, LOCK_SIMULATOR, CHOICE_RUN_WORDS, logic.VERILATOR_OPTIMISE)
     with ProcessPoolExecutor(max_workers=len(parts), mp_context=multiprocessing.get_context("spawn")) as pool:
         futures = {}
         for part, (chosen, simulator, limit, optimise) in parts.items():
@@ -117,17 +135,18 @@ def simulate(work, figures, words):
             job = jobs.write(work / part / "job.json", jobs.MODEL, paths, chosen)
             futures[part] = pool.submit(run_job, work / part / "bench", simulator, limit, job, optimise)
         results = {part: future.result() for part, future in futures.items()}
-    lines, loop = {}, {}
+    lines, chosen_lines, loop = {}, {}, {}
     for part, (chosen, *_) in parts.items():
         text = results[part][0]
         for line in text.splitlines():
             if line.startswith(("info ", "case ")):
                 print(line, file=sys.stderr)
-        lines.update(jobs.parse_model(text, [lane["name"] for lane in chosen]))
+        found = jobs.parse_model(text, [lane["name"] for lane in chosen])
+        (chosen_lines if part.startswith("choice_") else lines).update(found)
         for name, value in checks.parse_log(text)[1].items():
             if name in LOOP_FIGURES:
                 loop[name] = max(loop.get(name, value), value)
-    return lines, results["count"][1], loop
+    return lines, chosen_lines, results["count"][1], loop
 
 
 def main(argv=None):
@@ -148,7 +167,7 @@ def main(argv=None):
         print(line)
 
     # THE LOGIC ON THE MODEL
-    lines, count_cpu, loop = simulate(ctx.dir / "model", figures, words)
+    lines, chosen_lines, count_cpu, loop = simulate(ctx.dir / "model", figures, words)
     found = reduce(lines)
     for name, fields in lines.items():
         print(f"{name}: " + ", ".join(f"{key} {value:g}" for key, value in fields.items()), file=sys.stderr)
@@ -163,6 +182,19 @@ def main(argv=None):
     print("errors: an estimate from the model over the bits counted, with 2 ps rms random jitter, 1 mV rms sampler "
           "noise, sampler offsets drawn at sigma 12 mV, the neighbours' supply noise, +-300 ppm and 0.3 UIpp of "
           "sinusoidal jitter at 1 MHz", file=sys.stderr)
+
+    # MODE CHOICE
+    channels = {lane["name"]: lane["channel"] for chosen in bench_cases.choice_lanes().values() for lane in chosen}
+    for name, fields in chosen_lines.items():
+        print(f"{name}: " + ", ".join(f"{key} {value:g}" for key, value in fields.items()), file=sys.stderr)
+    missed, names, slowest = choices(chosen_lines, channels)
+    print(f"mode_misses = {missed}")
+    print(f"mode_starts = {len(chosen_lines)}")
+    if names:
+        print("mode choice missed in " + ", ".join(names), file=sys.stderr)
+    if slowest is not None:
+        print(f"choice_bringup_us = {slowest * WORD_US:.3f}")
+
     bits = sum(fields["bits"] for fields in lines.values())
     print(f"count_words = {words}")
     print(f"starts = {len(lines)}")

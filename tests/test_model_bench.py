@@ -85,6 +85,21 @@ def test_a_start_from_reset_keeps_the_defaults_and_a_lock_start_forces_its_chann
     assert package.core.sampler_seed == lanes["package_plus300_from_39"]["seed"]
 
 
+def test_the_mode_choice_starts_each_seed_on_each_channel_from_reset_with_the_defaults():
+    made = cases.choice_lanes()
+    assert set(made) == {"long", "short"}
+    for channel, lanes in made.items():
+        assert [lane["seed"] for lane in lanes] == list(range(1, 49))
+        assert all(lane["ppm"] == (300 if lane["seed"] % 2 else -300) for lane in lanes)
+        assert all(lane["channel"] == channel and lane["walk"] is None for lane in lanes)
+        built = cases.model_case(lanes[6])
+        assert built.control is None and built.walk is None and built.mode_long is (channel == "long")
+        assert built.core.sampler_seed == 7 and built.core.link.ppm == 300 and built.core.link.sj_uipp == 0.3
+    names = [lane["name"] for lanes in made.values() for lane in lanes]
+    assert len(set(names)) == len(names) == 96
+    assert "board_choice_seed27" in names and "package_choice_seed48" in names
+
+
 def test_a_model_job_checks_its_lanes(tmp_path):
     paths = {kind: tmp_path / f"{kind}.toml" for kind in figures.KINDS}
     lanes = cases.model_lanes(100)[:3]
@@ -167,6 +182,31 @@ def test_a_start_that_never_locks_or_never_reaches_ready_cannot_pass():
         model.reduce({"a_from_1": lock_start(1)})
     with pytest.raises(model.ModelError):
         model.reduce({})
+
+
+def choice(ready=1700, fail=0, ctle_long=1, bringup_words=None):
+    return fields(ready=ready, fail=fail, ctle_long=ctle_long, state=6 if fail else 5, count_words=64,
+                  counted_words=64 if ready >= 0 else 0, bits=1024 if ready >= 0 else 0,
+                  bringup_words=(ready if bringup_words is None else bringup_words) if ready >= 0 else -1)
+
+
+def test_the_mode_choice_counts_a_fail_a_start_never_ready_and_the_other_channels_mode():
+    channels = {"board_1": "long", "board_2": "long", "package_1": "short", "package_2": "short",
+                "board_3": "long"}
+    lines = {"board_1": choice(ready=1800), "board_2": choice(ctle_long=0, ready=2100),
+             "package_1": choice(ctle_long=0, ready=1200), "package_2": choice(ctle_long=1, ready=1300),
+             "board_3": choice(ready=-1, fail=3, ctle_long=-1)}
+    for order in (list(lines), list(reversed(lines))):
+        missed, names, slowest = model.choices({name: lines[name] for name in order}, channels)
+        assert (missed, names, slowest) == (3, ["board_2", "board_3", "package_2"], 2100)
+    good = {"board_1": choice(ready=1800), "package_1": choice(ctle_long=0, ready=2400)}
+    assert model.choices(good, {"board_1": "long", "package_1": "short"}) == (0, [], 2400)
+    never = {"board_1": choice(ready=-1, ctle_long=-1)}  # no FAIL, never READY
+    assert model.choices(never, {"board_1": "long"}) == (1, ["board_1"], None)
+    with pytest.raises(model.ModelError):
+        model.choices({"board_1": choice()}, {"board_1": "long", "board_2": "long"})
+    with pytest.raises(model.ModelError):
+        model.choices({}, {})
 
 
 def test_the_words_to_count_come_from_the_option_or_the_environment(monkeypatch):

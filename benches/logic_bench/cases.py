@@ -301,3 +301,21 @@ def model_case(lane):
     force = MODE_FORCE | (MODE_LONG if mode_long else 0)
     return BenchCase(lane["name"], core, control=force | PRBS_FAIL, walk=lane["walk"], mode_long=mode_long,
                      until="lock", groups=("lock",))
+
+
+# MODE CHOICE OVER SEEDS
+# Starts from reset with the registers' defaults, each channel at every seed of CHOICE_SEEDS, +300 ppm on
+# odd seeds and -300 ppm on even ones. Only the end of the bring-up is judged, so each counts a few words.
+CHOICE_SEEDS = range(1, 49)
+CHOICE_COUNT_WORDS = 64
+CHOICE_PLACES = (("board", "long"), ("package", "short"))
+
+
+def choice_lanes():
+    """The model bench's starts from reset for the mode choice, as job entries: {channel: [lane, ...]}."""
+    made = {}
+    for place, channel in CHOICE_PLACES:
+        made[channel] = [{"name": f"{place}_choice_seed{seed}", "channel": channel, "ppm": 300 if seed % 2 else -300,
+                          "walk": None, "seed": seed, "count_words": CHOICE_COUNT_WORDS, "delayline": None}
+                         for seed in CHOICE_SEEDS]
+    return made
