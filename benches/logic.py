@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = "logic_bench_top"
 WRAPPER = ROOT / "benches" / "logic_bench" / f"{TOP}.sv"
 TEST_MODULE = "benches.logic_bench.bench"
-WORDS = 4600  # 36.8 us, a limit: the longest cases end near word 4030
+WORDS = 5400  # 43.2 us, a limit: the longest cases end near word 4885
 # Verilator, for comparison: timing for the wrapper's clocks, and only the ports that cocotb uses made
 # public. Each lane's code is scheduled apart, about 14 MB of C++ for 43 lanes, so it is compiled at -O0.
 VERILATOR_ARGS = ["--timing", "-fno-inline", "--unroll-count", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
@@ -37,7 +37,7 @@ def cpu_seconds():
 def parameters(chosen):
     names = [case.name for case in chosen]
     found = {"CASES": len(chosen)}
-    for short, key in (("cal", "CAL_SHORT"), ("mode", "MODE_SHORT")):
+    for short, key in (("cal", "CAL_SHORT"), ("mode", "MODE_SHORT"), ("mode_second", "MODE_SECOND")):
         marked = [index for index, case in enumerate(chosen) if case.short == short]
         if len(marked) > 1:
             raise BenchError(f"more than one case shortens the {short} time-out")
@@ -50,6 +50,7 @@ def parameters(chosen):
         found["OTHER_PAIRING"] = other[0]
     found["CAL_SHORT_TIMEOUT"] = bench_cases.CAL_SHORT_TIMEOUT
     found["MODE_SHORT_TIMEOUT"] = bench_cases.MODE_SHORT_TIMEOUT
+    found["MODE_SECOND_TIMEOUT"] = bench_cases.MODE_SECOND_TIMEOUT
     return found, names
 
 

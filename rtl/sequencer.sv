@@ -7,9 +7,9 @@ module sequencer #(
     parameter int MODE_LOCK_TIMEOUT = 250,   // words for one mode to lock
     parameter int MODE_SETTLE = 64,          // locked words before a mode's scan, for the frequency path
     parameter int SCAN_SKIP = 3,             // words between reaching a scan offset and counting
-    parameter int SCAN_WORDS = 4,            // words counted at a scan point
+    parameter int SCAN_WORDS = 8,            // words counted at a scan point, a PRBS7 period
     parameter int SCAN_MAX = 10,             // largest scan offset in steps, at most 13
-    parameter int SCAN_MIN_TRANSITIONS = 16, // transitions a clean point needs
+    parameter int SCAN_MIN_TRANSITIONS = 32, // transitions a clean point needs
     parameter int SCAN_WRONG_SHIFT = 4,      // clean when wrong votes <= transitions >> shift
     parameter int SCAN_REPEATS = 2,          // clean visits that settle a side, 1 to 4
     parameter int SCAN_MISSES = 2,           // unclean visits that move a side on, 1 to 4
@@ -108,7 +108,8 @@ module sequencer #(
     // taken from the sums as the walk back ends, and the score and the bound are registered, for use
     // at the end of the relock words.
     logic        clean, dirty, plus_open, minus_open, plus_open_next, minus_open_next, pick_minus;
-    logic        plus_ready, minus_ready, go_minus;
+    logic        plus_ready, minus_ready, go_minus, scan_live;
+    logic [4:0]  shown;
     logic [6:0]  plus_since, minus_since;   // words since the side's last visit began
     logic [4:0]  plus_clean_next, minus_clean_next, plus_next_next, minus_next_next, score, bound;
     logic [1:0]  plus_hits, minus_hits, plus_hits_next, minus_hits_next;
@@ -165,6 +166,9 @@ module sequencer #(
     assign minus_ready = minus_open && !((minus_hits != 2'd0 || minus_misses != 2'd0) && minus_since < SPACING);
     assign go_minus = pick_minus ? minus_ready : minus_ready && !plus_ready;
     assign spread = {1'b0, plus_clean} + {1'b0, minus_clean};
+    // The score registered from the clean offsets found so far, an open side counting at SCAN_MAX + 1. It
+    // still holds the first mode's in the second mode's first word of M_OUT, so scan_live rises a word later.
+    assign shown = scan_live ? score : 5'd0;
     // Best score the scan in progress can still reach
     assign spread_bound = {1'b0, plus_done ? plus_clean : plus_next} + {1'b0, minus_done ? minus_clean : minus_next};
 
@@ -261,6 +265,7 @@ module sequencer #(
             plus_since <= 7'h7f;
             minus_since <= 7'h7f;
             first_score <= 5'd0;
+            scan_live <= 1'b0;
             offset <= 5'd1;
             transitions <= 10'd0;
             wrong <= 10'd0;
@@ -324,7 +329,10 @@ module sequencer #(
                         end else if (cal_fail) begin
                             halt(CAL);
                         end else if (timer >= MODE_LIMIT) begin
-                            halt(MODE_TIME);
+                            // Once the first mode has a score, the time-out ends the second mode's scan
+                            // on what it has shown so far.
+                            if (second_mode && (first_score != 5'd0 || shown != 5'd0)) record_score(shown, phase != M_LOCK);
+                            else halt(MODE_TIME);
                         end else begin
                             scan_step();
                         end
@@ -397,6 +405,7 @@ module sequencer #(
         clear_target();
         phase <= M_LOCK;
         sub_timer <= 12'd0;
+        scan_live <= 1'b0;
     endtask
 
     task automatic record_score(input logic [4:0] mode_score, input logic mode_locked);
@@ -464,6 +473,7 @@ module sequencer #(
             end
 
             M_OUT: begin
+                scan_live <= 1'b1;
                 if (walk_settled) begin
                     phase <= M_SKIP;
                     sub_timer <= 12'd0;

@@ -321,6 +321,23 @@ def test_trim_changes_split_into_moves_and_tries(changes, expected):
     assert checks.trim_steps(changes, 70) == expected
 
 
+@pytest.mark.parametrize("latest, ready, expected", [
+    ((2400, 90, 89), 2450, [(2399, 89), (2400, 90)]),  # a try open at the entry keeps the code it left
+    ((2400, 90, 89), 2471, [(2471, 90)]),  # begun more than a window before: the code on entry
+    ((2400, 88, 89), 2450, [(2450, 88)]),  # a step down is no try
+    ((2400, 91, 89), 2450, [(2450, 91)]),
+    ((128, 89, None), 2450, [(2450, 89)]),  # calibration's code, never changed since
+])
+def test_the_code_on_entering_ready_keeps_an_open_try(latest, ready, expected):
+    assert checks.entry_changes(latest, ready, 70) == expected
+
+
+def test_a_try_open_at_ready_that_comes_back_in_ready_is_a_try_and_not_a_move():
+    changes = checks.entry_changes((2400, 90, 89), 2450, 70) + [(2466, 89)]
+    assert checks.trim_steps(changes, 70) == (0, 1)
+    assert checks.trim_steps([(2450, 90), (2466, 89)], 70) == (1, 0)  # as the code on entry alone read it
+
+
 @pytest.mark.parametrize("end, expected", [(130, (0, 1)), (170, (0, 1)), (171, (1, 0)), (None, (1, 0))])
 def test_a_try_still_open_when_the_case_ends_is_a_try(end, expected):
     # the step up at word 100 has not come back by END; within one window it is a try, not a move

@@ -183,6 +183,7 @@ class Lanes:
         self.phase_steps = np.zeros(count, dtype=np.int64)
         self.select_misses = np.zeros(count, dtype=np.int64)
         self.dl_changes = [[] for _ in range(count)]  # (word, code) in READY, the first the code on entry
+        self.dl_latest = [None] * count  # (word, code, code before) of the latest change of the delay-line code
         self.ready_codes = np.zeros((count, ROTATOR_CODES), dtype=np.int64)  # words in READY on each rotator code
         self.recent_codes = [collections.deque(maxlen=LOCK_SLEW_WORDS + 1) for _ in range(count)]
         self.lock_seen = [0] * count  # the CDR's lock flag in the last STATUS read
@@ -449,10 +450,15 @@ class Group:
             ready = lanes.ready_step[index]
             if ready == step:
                 lanes.ctle_at_ready[index] = int(seen["ctle_long"][index])
+            line_code, latest = int(seen["dl_code"][index]), lanes.dl_latest[index]
+            if latest is None or latest[1] != line_code:
+                latest = lanes.dl_latest[index] = (step, line_code, None if latest is None else latest[1])
             if ready is not None and step >= ready and program.end is None:
                 changes = lanes.dl_changes[index]
-                if not changes or changes[-1][1] != seen["dl_code"][index]:
-                    changes.append((step, int(seen["dl_code"][index])))
+                if not changes:
+                    changes.extend(checks.entry_changes(latest, step, TRIM_WINDOW_WORDS + 4))
+                elif changes[-1][1] != line_code:
+                    changes.append((step, line_code))
             lanes.plan_end(index, step, self.bit_now[index])
         if step + len(FINAL_READS) + 1 >= words:
             for program in lanes.programs:
@@ -810,6 +816,11 @@ def judge(lanes, index, typical, figures):
             failures.append(f"never READY (state {status['state']} at the end)")
         elif status["state"] != READY:
             failures.append(f"left READY for state {status['state']}")
+        if case.timeout is not None:
+            state, limit = case.timeout
+            lasted = checks.duration(lanes.states[index], state, state + 1)
+            if lasted is None or abs(lasted - limit) > 4:
+                failures.append(f"state {state} lasted {lasted} words, time-out {limit}")
     elif failed is None:
         failures.append(f"no FAIL (state {status['state']} at the end)")
     else:

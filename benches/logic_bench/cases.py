@@ -21,6 +21,8 @@ CAL_TIMED_OUT, RANGE_HIGH, RANGE_LOW, FLOOR_FAIL, COARSE, BRACKET = range(1, 7)
 # Time-outs of the RTL and the two shortened in the bench (logic_bench_top.sv)
 CAL_TIMEOUT, MODE_TIMEOUT, LOCK_TIMEOUT = 1250, 2500, 2500
 CAL_SHORT_TIMEOUT, MODE_SHORT_TIMEOUT = 150, 400
+# A MODE time-out after the board trace's long mode has been scored and before its short mode's scan ends
+MODE_SECOND_TIMEOUT = 1000
 
 SJ = {"sj_uipp": 0.3, "sj_hz": 1e6}
 LOCK_CODES = (0, 13, 27, 40, 53, 66, 79, 92, 101)
@@ -61,7 +63,7 @@ class BenchCase:
     planted: bool = False  # planted errors, counted exactly
     prbs_lock: bool = True  # the PRBS checker must lock (or never claim a lock)
     k: int = None  # K forced
-    short: str = None  # "cal" or "mode": the time-out shortened for this case
+    short: str = None  # "cal", "mode" or "mode_second": the time-out shortened for this case
     groups: tuple = ()  # figures the case feeds: "bringup", "lock", "tracking"
     curve_note: str = ""
     watchdog_events: int = 1  # least watchdog events when the watchdog must fire
@@ -248,6 +250,11 @@ def build(typical=None, folder=curves.FOLDER):
     # THE OTHER PAIRING OF DEMUX WORDS
     add("bringup_other_pairing", "long", dict(ppm=-300, **SJ), control=PRBS_FAIL, mode_long=True, other_pairing=True,
         groups=("lock", "tracking"))
+
+    # MODE TIME-OUT IN THE SECOND MODE'S SCAN
+    # The long mode has been scored, so the time-out keeps it rather than failing.
+    add("timeout_mode_second_scan", "long", control=PRBS_FAIL, mode_long=True, short="mode_second",
+        timeout=(MODE_STATE, MODE_SECOND_TIMEOUT))
     return made
 
 

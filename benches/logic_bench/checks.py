@@ -174,6 +174,16 @@ def trim_steps(changes, window, end=None):
     return moves, tries
 
 
+def entry_changes(latest, step, window):
+    """The first changes of the delay-line code judged in READY, entered at word STEP, from LATEST (word, code,
+    code before or None), the code's latest change. A try of the code above that began within WINDOW words before
+    the entry is still open, so it is kept with the code that it left, for trim_steps to read as a try."""
+    word, code, previous = latest
+    if previous is not None and code == previous + 1 and step - word <= window:
+        return [(word - 1, previous), (word, code)]
+    return [(step, code)]
+
+
 def drift_factor(drift, words):
     """Factor on the line's delay WORDS after READY, linear between the (words, factor) points of DRIFT and held
     beyond them."""

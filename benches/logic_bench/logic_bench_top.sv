@@ -6,6 +6,8 @@ module logic_bench_top #(
     parameter int CAL_SHORT_TIMEOUT = 150,
     parameter int MODE_SHORT = -1,          // case whose MODE time-out is shortened
     parameter int MODE_SHORT_TIMEOUT = 400,
+    parameter int MODE_SECOND = -1,         // case whose MODE time-out falls in the second mode's scan
+    parameter int MODE_SECOND_TIMEOUT = 1000,
     parameter int OTHER_PAIRING = -1        // case whose lane pairs the two demux words of one model word
 ) (
     input  logic [64*CASES-1:0] stimulus,   // a case's 64 bits: see the field list below
@@ -91,6 +93,8 @@ module logic_bench_top #(
             lane_logic #(.CAL_TIMEOUT(CAL_SHORT_TIMEOUT)) lane (`LOGIC_BENCH_PORTS);
         end else if (i == MODE_SHORT) begin : body
             lane_logic #(.MODE_TIMEOUT(MODE_SHORT_TIMEOUT)) lane (`LOGIC_BENCH_PORTS);
+        end else if (i == MODE_SECOND) begin : body
+            lane_logic #(.MODE_TIMEOUT(MODE_SECOND_TIMEOUT)) lane (`LOGIC_BENCH_PORTS);
         end else begin : body
             lane_logic lane (`LOGIC_BENCH_PORTS);
         end
