@@ -677,3 +677,22 @@ with ideal clocks, a 5 % late derate and almost no wire RC, so they are optimist
      - No vote register remains, and every bit the bench reads loads on the word edges, away from
        its reads.
      - The logic bench's trace.
+
+Found by the model bench
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M-1
+     - Half-period scan visits read the board trace's short-mode eye clean: 6 of 288 model starts chose
+       short mode, one timed out.
+     - serious
+     - Whole-period visits, and a later time-out keeps the scored first mode.
+     - Row ``mode_choice``, case ``timeout_mode_second_scan``.

@@ -53,7 +53,7 @@ hold of the logic's code, where it reads the detectors and measures the eight sp
 samplers and the demux on the taps. No transistor bench searches for a code of its own.
 
 The logic (`rtl/`, SystemVerilog, design note Lane logic) calibrates the delay line, chooses the CTLE
-mode, closes the CDR and checks PRBS. Its bench (`benches/logic.py`, cocotb on Icarus) runs 55 cases of
+mode, closes the CDR and checks PRBS. Its bench (`benches/logic.py`, cocotb on Icarus) runs 56 cases of
 the logic in lock-step around the model's core (`model/core.py`) on typical figures kept beside the
 bench (`benches/logic_bench/figures/`, from a named run at tt, checked against a hash of `circuits/`),
 and its reset test checks every output bit after reset. The `model` bench (`benches/model.py`) measures
@@ -61,7 +61,7 @@ the blocks at its own corner as the lane bench does and runs the real logic on t
 specification's cases: both channels at +300 and -300 ppm with sinusoidal jitter, supply noise, random
 jitter, sampler noise and offsets. Eighty lock starts from codes spread over the rotator run in Icarus, and
 four starts from reset each count 10^7 bits after READY in Verilator (design note, Model bench: the
-simulators).
+simulators). The mode choice is judged over 48 more starts from reset on each channel, in Icarus.
 
 ## Results
 

@@ -235,7 +235,8 @@ edge votes, with the loop at K = MODE_K:
    not lock scores zero.
 2. Run MODE_SETTLE words so the frequency path learns the rate.
 3. For each scan point, freeze the phase path, walk to the offset, wait SCAN_SKIP words, count the
-   edge votes over SCAN_WORDS words, walk back by the same steps and run RELOCK_WORDS locked words.
+   edge votes over SCAN_WORDS = 8 words (128 bits, a whole PRBS7 period), walk back by the same steps
+   and run RELOCK_WORDS locked words.
    Offsets go +1, -1, +2, -2 and so on from the centre of the CDR's dither (an average of the code
    over about 2^CENTRE_SHIFT words), a side stopping at its first clean offset or after SCAN_MAX.
    Visits of one offset start at least SCAN_SPACING words apart, and a side that must wait lets the
@@ -254,6 +255,18 @@ once it can no longer win, so its score is then the best it could still have rea
 modes score zero the sequencer fails with reason 2. A visit
 takes about 2k + SCAN_SKIP + SCAN_WORDS + RELOCK_WORDS + 3 words.
 
+A visit counts a whole period of PRBS7 because the crossings that close an eye belong to a few
+patterns. On the board trace in short mode the eye is 33 mV high (model, typical figures), and its
+late and early crossings come after the longest runs. A visit of half a period could miss them and
+read clean at an offset where the whole period votes about a third of its transitions wrong, so the
+short mode scored within SHORT_BONUS of the long mode in some draws and the lane came up in short
+mode with errors (design note, Logic: the board trace chosen in short mode).
+
+MODE_TIMEOUT bounds the whole choice. When it runs out before the first mode has a score, the
+sequencer fails with reason 3. Once the first mode is scored, the time-out ends the second mode's scan
+instead, and that mode is judged on the clean offsets it has found so far, an open side counting at
+SCAN_MAX + 1. It can then win only with that proven width, and otherwise the first mode is kept.
+
 The repeats and the spacing are there for sinusoidal jitter. While the phase path is frozen the
 crossings keep moving (0.3 UIpp at 1 MHz is up to 0.2 steps a word) and the frequency path
 extrapolates only the rate it held at the freeze, so a single visit near the eye's edge can read
@@ -262,19 +275,24 @@ see different parts of it.
 
 The bonus is there because the package route's eye is about as wide in either mode (0.904 UI long
 and 0.922 UI short in the model's typical pulse responses), so its two scores differ by the scan's
-noise. The rule is judged by its wrong choices over many draws. `make logic-seeds` runs the six
-bring-ups of the logic bench at 32 seed offsets (model, typical figures, Icarus):
+noise. The rule is judged by its wrong choices over many draws. At each corner the model bench starts
+each channel from reset at 48 seeds (+300 ppm on odd seeds, -300 ppm on even ones, with the model's
+noise), and row `mode_choice` counts the starts that end in FAIL, never reach READY or reach it in
+the other channel's mode. `make logic-seeds` runs the six bring-ups of the logic bench at 32 seed
+offsets on its typical figures. Its run on commit b112b75 (model, Icarus) gave:
 
 | Figure | Value |
 |---|---|
 | Bring-ups | 192 |
 | Wrong mode chosen | 0 |
-| Package route, long less short score | -2 to +3 steps |
-| Longest MODE | 1527 words |
-| Slowest bring-up, reset to READY | 16.4 µs |
+| Failed bring-ups | 0 |
+| Package route, long less short score | -5 to +3 steps |
+| Longest MODE | 1978 words |
+| Slowest bring-up, reset to READY | 21.32 µs |
 
 On the board trace the short mode's scan stops as soon as it cannot win, so its score there shows
-only that the long mode won (design note, Logic: the mode choice judged over seed offsets).
+only that the long mode won, by SHORT_BONUS + 1 steps in every bring-up (design note, Logic: the
+mode choice judged over seed offsets).
 
 ## PRBS
 
@@ -314,9 +332,9 @@ The register map is a table in the datasheet (section Logic).
 | BIAS_WORDS | 125 | Words from reset release before the first DL_CAL |
 | CAL_TIMEOUT, MODE_TIMEOUT, LOCK_TIMEOUT | 1250, 2500, 2500 | State time-outs in words |
 | MODE_LOCK_TIMEOUT, MODE_SETTLE | 250, 64 | Words to lock a mode, words before its scan |
-| SCAN_SKIP, SCAN_WORDS, RELOCK_WORDS | 3, 4, 8 | Scan visit timing in words, RELOCK_WORDS at least 2 |
+| SCAN_SKIP, SCAN_WORDS, RELOCK_WORDS | 3, 8, 8 | Scan visit timing in words, RELOCK_WORDS at least 2 |
 | SCAN_MAX | 10 | Largest scan offset, at most 13 |
-| SCAN_MIN_TRANSITIONS, SCAN_WRONG_SHIFT | 16, 4 | Clean visit |
+| SCAN_MIN_TRANSITIONS, SCAN_WRONG_SHIFT | 32, 4 | Clean visit |
 | SCAN_REPEATS, SCAN_MISSES | 2, 2 | Clean visits for a clean offset, unclean visits that pass it, each 1 to 4 |
 | SCAN_SPACING | 42 | Least words from the start of one visit of an offset to the next, at most 127 |
 | FIRST_MODE | 1 | Mode scanned first |
@@ -351,25 +369,27 @@ The constraints name the word and tick registers by patterns of their flops' nam
 ties the phase high, or the tick and its copy low, in Yosys and checks that every register a pattern
 names then holds its value, and a test fails when a pattern takes in a single-cycle register.
 
-The run of commit 5619c6d (`make timing-estimate`, 42 s of CPU) gave the slack below in ns. No slack
-is negative. The vote group holds the paths from the vote's registers through the word vote, and the
-word group the other paths between word registers.
+The run of commit b112b75 (`make timing-estimate`, 97 s of CPU on a busy machine) gave the slack
+below in ns. No slack is negative. The vote group holds the paths from the vote's registers through
+the word vote, and the word group the other paths between word registers.
 
 | Path group | ss −40 °C 1.60 V setup | ss 100 °C 1.60 V setup | ff −40 °C 1.95 V setup | Least hold |
 |---|---|---|---|---|
-| vote (two clk250 cycles) | +0.268 | +0.761 | +5.838 | +0.277 (ff) |
-| word (two clk250 cycles) | +0.139 | +0.814 | +3.342 | +0.303 (ff) |
-| clk250 (one cycle) | +0.203 | +0.766 | +2.887 | +0.056 (ff) |
-| d250 | +0.484 | +0.731 | +1.554 | +2.173 (ff) |
-| ph_ref (one cycle) | +0.202 | +0.339 | +1.481 | +0.277 (ff) |
-| tick (eight ph_ref cycles) | +12.176 | +12.763 | +14.988 | +0.302 (ff) |
-| asynchronous (recovery, removal) | +1.137 | +1.266 | +1.724 | +0.011 (ss −40 °C) |
+| vote (two clk250 cycles) | +0.205 | +0.747 | +5.838 | +0.277 (ff) |
+| word (two clk250 cycles) | +0.152 | +0.884 | +3.356 | +0.297 (ff) |
+| clk250 (one cycle) | +0.279 | +0.784 | +2.915 | +0.056 (ff) |
+| d250 | +0.450 | +0.627 | +1.553 | +2.174 (ff) |
+| ph_ref (one cycle) | +0.128 | +0.319 | +1.474 | +0.280 (ff) |
+| tick (eight ph_ref cycles) | +12.489 | +13.019 | +15.083 | +0.296 (ff) |
+| asynchronous (recovery, removal) | +1.130 | +1.234 | +1.716 | +0.012 (ss −40 °C) |
 
-At ss −40 °C the worst path runs from the rotator's octant to its next states before the vote
-chooses, and the vote reaches the rotator's octant with 0.27 ns to spare. The worst clk250 path is
-the register port's, and the word enable, which reaches more than 700 flops, arrives with 0.27 ns
-to spare. The clocks are ideal, so no hold slack counts the clock tree's skew yet. The least,
-0.011 ns at ss −40 °C, is the watchdog's reset release into its divider, and the flow's clock tree
+At ss −40 °C the worst path is the watchdog's, from its forced tick to its quiet count on ph_ref. In
+the word group the frequency path's step reaches the rotator's unit word with 0.15 ns to spare, and
+in the vote group the newer word's late votes reach the rotator's code with 0.21 ns. Placement
+changes with every change of the netlist, so a path whose logic did not change can move by tens of
+ps between runs (the watchdog's was +0.202 ns on commit 5619c6d). The worst clk250 path is the
+register port's. The clocks are ideal, so no hold slack counts the clock tree's skew yet. The least,
+0.012 ns at ss −40 °C, is the watchdog's reset release into its divider, and the flow's clock tree
 must keep within these margins.
 
 A testbench must change d250 away from the rising clk250 edge, as the demux does.
@@ -464,7 +484,7 @@ centres, is printed beside it.
 | PRBS | PRBS7 and PRBS31 clean and with planted errors; PRBS31 sent to a PRBS7 checker, with and without prbs_fail |
 | Calibration | The model's typical curve and every curve beside the typical figures; t9 dead up to 2 codes below the crossing, and up to 2 codes past it (FAIL on the floor); t8 dead below code 70 (watchdog); the starve current rising as 1 - exp(-t / 151 ns) from reset release, 0.5 % low at 800 ns |
 | Cannot calibrate | pd_fine stuck short and stuck long; a line too long at code 255 and too short at code 0 |
-| Time-outs | DL_CAL and MODE with shortened time-outs; LOCK and no eye on an idle line |
+| Time-outs | DL_CAL and MODE with shortened time-outs, one MODE time-out falling in the second mode's scan; LOCK and no eye on an idle line |
 | Forced | Long mode on the package route, short mode with jitter, K = 1 and K = 2 |
 | Mode choice | The package route at +300 ppm with jitter at seed offset 46; no eye from modes that lock, on a pattern with a transition every 8 bits |
 | Watchdog | t8 dead below code 100 on a curve 4.5 % slower, so that the trials at 64 and 96 both stop the line (two events) |
@@ -478,10 +498,11 @@ the model), 2 ps rms random jitter, 1 mV rms sampler noise and sampler offsets d
 from its own seed.
 
 Neither state time-out of DL_CAL nor of MODE fires on a running clock with the default parameters:
-the search and checks end within 218 words, and the longest MODE took 1527 words in the seed sweep
-and 1244 in the bench, against 2500. Those two cases therefore run one lane each with
-CAL_TIMEOUT = 150 and MODE_TIMEOUT = 400. The lanes of the bring-up group, the lock group, the
-clean PRBS cases, the two forced-mode cases, the case at seed offset 46 and the other pairing stay
+the search and checks end within 218 words, and the longest MODE took 1978 words in the seed sweep
+and 1847 in the bench, against 2500. Their cases therefore run one lane each with CAL_TIMEOUT = 150
+and MODE_TIMEOUT = 400, and one more lane runs with MODE_TIMEOUT = 1000, which falls in the short
+mode's scan after the long mode has been scored, so READY must follow in long mode exactly 1000
+words after MODE began. The lanes of the bring-up group, the lock group, the clean PRBS cases, the two forced-mode cases, the case at seed offset 46 and the other pairing stay
 2400 words in READY, so that the tracking figure covers more than two periods of the 1 MHz jitter
 in each. The other cases in READY stay 400 words, the planted errors 800 and the drift case 3400.
 
@@ -490,9 +511,9 @@ row a code. A code with t9_alive = 0 is taken to keep t8, and so the lane's cloc
 the delayline bench's curves are placed under the same names, the files there are stand-ins that
 scale the typical curve and say so in their first line.
 
-Icarus runs the bench. A whole run of the 55 cases took 147.9 s of CPU with Icarus 13 (the run named
-below), 128 s of it in the simulation, and 98 to 127 s in three runs of `python3 -m benches.logic`
-on a busy machine; the rest is building the wrapper, the reset test and start-up. The sorting networks and the PRBS
+Icarus runs the bench. A whole run of the 56 cases took 213 s of CPU with Icarus 13 (the run named
+below, on a machine busy with other simulations), which includes building the wrapper, the reset
+test and start-up. The sorting networks and the PRBS
 sequences are written as one net a bit, because Icarus is slow to evaluate loops in functions and to
 build deeply nested generate blocks. An earlier bench of 43 cases gave identical case results in
 Icarus and Verilator 5.046, whose run took 146 to 155 s (10 s to verilate, about 120 s to compile
@@ -502,13 +523,14 @@ runs it.
 
 The parameters K_DEFAULT, MODE_K and MODE_SETTLE were set on this bench (design note, Logic:
 parameters tuned on the model), and SHORT_BONUS on the seed sweep. The figures below come from
-`signoff sim signoff/lane.toml logic --corner tt --out build/signoff/m-logic2` on the one-clock logic
-of commit 5619c6d (model, the typical figures named above, Icarus), 55 cases, no failure. Every case
-line is the same as on the divided clock.
+`signoff sim signoff/lane.toml logic --corner tt` (run logic-D) on the logic of commit b112b75 (model,
+the typical figures named above, Icarus), 56 cases, no failure. Every case with a forced mode gives
+the same line as on the logic before the whole-period scan, and the cases that choose the mode run a
+longer MODE.
 
 | Figure | Value | Cases |
 |---|---|---|
-| Bring-up, reset to READY | 15.4 µs worst | Bring-up group and seed offset 46, mode chosen |
+| Bring-up, reset to READY | 19.76 µs worst | Bring-up group and seed offset 46, mode chosen |
 | Lock from the start of LOCK | 1.55 µs worst | Lock and bring-up groups, forced K included |
 | Peak CDR tracking error in READY (track_error_ps) | 76.0 ps worst | 2400 words of READY in each of 21 cases, forced K = 1 and 2 left out |
 | Peak combined phase error in READY (phase_error_ps) | 85.1 ps worst | The same cases |
