@@ -164,23 +164,24 @@ after the crossings and every transition votes late in a noiseless run.
 board trace with the specification's noise: +300 ppm, 0.3 UIpp of sinusoidal jitter at 1 MHz, 2 ps rms of
 random jitter, the supply noise of three neighbour lanes, each drawing 0.55 pC a data transition through
 0.2 Ω and 1 nH to 400 pF on the die (the model's package), which does not include the 20 MHz ripple of the
-ripple row, 1 mV rms of sampler noise and sampler offsets drawn at 12 mV rms. It is the model bench's own start from reset on the board trace, with the same seeds. At tt the lane
-reached READY 13.69 µs after reset release, in long mode at delay-line code 89 (run training-trace,
-`signoff sim signoff/outside/lane.toml training_trace --corner tt` at commit c576a78, model on the
-schematic's block figures).
+ripple row, 1 mV rms of sampler noise and sampler offsets drawn at 12 mV rms. It is the model bench's own
+start from reset on the board trace, with the same seeds. At tt the lane reached READY 14.11 µs after
+reset release, in long mode at delay-line code 89 (run training-trace, `signoff sim
+signoff/outside/lane.toml training_trace --corner tt` at commit eec7a03, model on the schematic's block
+figures).
 
 ![Bring-up on the model at tt](training_trace.png)
 
-At ss and 125 °C the same lane reached READY in long mode after 15.66 µs. Each of its data samples was then
+At ss and 125 °C the same lane reached READY in long mode after 13.42 µs. Each of its data samples was then
 taken again at 81 shifts across the UI, 1/80 UI apart, with its own sampler's offset, noise and resolve
 limit, and judged against the bit of the unshifted sample. The shifted samples never reach the logic, so
 the loop runs as it does without them. The errors are counted over 10^7 bits at every shift, and none was
 counted from −0.225 to +0.225 UI (0.450 UI). Below what the count can show, the rate is an estimate: the
 mean over the counted samples of the probability that the 1 mV rms sampler noise crosses each sample's
 margin to its threshold. The random and sinusoidal jitter, the supply noise, the CDR's tracking and the
-offsets enter as the samples carry them. The estimate gives 0.484 UI open at 10^−6, 0.471 UI at 10^−9 and
-0.467 UI at 10^−12 (run bathtub, `signoff sim signoff/outside/lane.toml bathtub --corner ss` at commit
-c576a78, model on the schematic's block figures). It extrapolates the sampler noise only. The count
+offsets enter as the samples carry them. The estimate gives 0.488 UI open at 10^−6, 0.473 UI at 10^−9 and
+0.472 UI at 10^−12 (run bathtub, `signoff sim signoff/outside/lane.toml bathtub --corner ss` at commit
+eec7a03, model on the schematic's block figures). It extrapolates the sampler noise only. The count
 resolves 10^−7, which is 5.2 sigma of the 2 ps rms random jitter, and 10^−12 lies at 7.0 sigma, about
 3.7 ps (0.007 UI) further into each side, which the estimate leaves out.
 

@@ -200,7 +200,7 @@ this structure.
 |---|---|---|---|
 | RESET | 0 | start = 1, after at least 2 words, and BIAS_WORDS = 125 words after reset release | |
 | DL_CAL | 1 | calibration done, or a calibration fail | CAL_TIMEOUT = 1250 words |
-| MODE | 2 | both modes scored, or a forced mode | MODE_TIMEOUT = 2500 words |
+| MODE | 2 | both modes scored, or a forced mode | MODE_TIMEOUT = 2500 words, which after the first mode's score ends the scan instead |
 | LOCK | 3 | CDR locked | LOCK_TIMEOUT = 2500 words (20 µs) |
 | PRBS_CHECK | 4 | PRBS_WORDS = 250 words (2 µs) | |
 | READY | 5 | | |
@@ -211,7 +211,7 @@ this structure.
 | none | 0 |
 | calibration (reason in the calibration fail code) | 1 |
 | no eye in either mode | 2 |
-| MODE time-out | 3 |
+| MODE time-out before the first mode's score | 3 |
 | LOCK time-out | 4 |
 | PRBS mismatch, with prbs_fail set | 5 |
 

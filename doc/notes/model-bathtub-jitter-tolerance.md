@@ -35,9 +35,13 @@ jitter-tolerance`). Each measures the blocks first and then runs one job of tria
 | | training_trace tt (blocks 266 s, logic 8 s) | c576a78 | 148 s | 279 s |
 | | bathtub ss (blocks 322 s, logic 585 s) | c576a78 | 797 s | 914 s |
 | `make jitter-tolerance` | jitter_tolerance ss (eight steps of 95 to 109 s) | 8802108 | 805 s | 1146 s |
+| the two steps of `make training` again, after the whole-period scan visits | training_trace tt | eec7a03 | 365 s | 794 s |
+| | bathtub ss | eec7a03 | 2116 s | 2541 s |
 
 The bench lines are the benches' own `wall_s` and `cpu_s`, and the target lines are /usr/bin/time's of the
-whole make, plotting included. The machine ran other work beside them.
+whole make, plotting included. The machine ran other work beside the runs at c576a78 and 8802108. The
+bathtub at eec7a03 ran alone and took more than twice the CPU of the first run; the cause was not
+looked into.
 
 ## Two faults of the bench, mended
 
