@@ -93,22 +93,25 @@ zero.
 
 The `logic` bench closes the logic's loops around the model's core on typical figures kept beside the
 bench (`make typical-figures`, a block-figure run at tt 27 °C on the present circuits, checked against
-a hash of `circuits/`): 55 cases, among them bring-up on both channels at ±300 ppm with 0.3 UIpp of
+a hash of `circuits/`): 56 cases, among them bring-up on both channels at ±300 ppm with 0.3 UIpp of
 sinusoidal jitter at 1 MHz, lock from start codes spread over all 104, calibration on the delay curves
 that the delay line's every-code sweep measured at six conditions, a starve bias that rises after
-reset, dead lines, stuck detectors and every time-out. In the CI run named in the README every case
-passed, with no output unknown after reset (model, typical figures):
+reset, dead lines, stuck detectors and every time-out. In `signoff sim signoff/lane.toml logic --corner
+tt` (run logic-D, commit b112b75) every case passed, with no output unknown after reset (model,
+typical figures):
 
 | Figure | Value |
 |---|---|
-| Bring-up from reset release to READY, worst | 15.1 µs, of which 1 µs is the hold for the starve bias |
+| Bring-up from reset release to READY, worst | 19.76 µs, of which 1 µs is the hold for the starve bias |
 | Lock from the start of LOCK, worst | 1.55 µs |
-| The CDR's own peak tracking error over 2400 READY words a case (`track_error_ps`) | 71.0 ps, against 80 ps |
-| Combined peak phase error, with random jitter, supply shift and tap mismatch (`phase_error_ps`) | 76.1 ps |
-| Newest and oldest edge sample to the first clk_rot edge that it moves | 14.4 and 21.9 ns |
+| The CDR's own peak tracking error over 2400 READY words a case (`track_error_ps`) | 76.0 ps, against 80 ps |
+| Combined peak phase error, with random jitter, supply shift and tap mismatch (`phase_error_ps`) | 85.1 ps |
+| Newest and oldest edge sample to the first clk_rot edge that it moves | 14.43 and 21.95 ns |
 
-The bring-up exceeds the plan's 12 µs target by the bias hold and a lock window that waits out a slew;
-the specification bounds lock from any code, which the model's long cases will time at every corner.
+The bring-up exceeds the plan's 12 µs target by the bias hold, by MODE's scan, whose every visit
+counts a whole PRBS7 period, and by a lock window that waits out a slew; the specification bounds lock
+from any code, which the model bench times at every corner, and row `mode_choice` counts its 96 starts
+from reset a corner that end in FAIL or in the other channel's mode.
 These figures are the model's at typical conditions, not the lane's at its corners.
 
 ## Channels and modes
