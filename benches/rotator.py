@@ -219,6 +219,11 @@ def phase_table(ctx):
 def main():
     try:
         ctx = Context()
+        # Its decks run one after another, each under a minute of CPU, and signoff starts its six runs
+        # first (their rows lead the specification), so they take free slots ahead of the queued decks of
+        # the delay-line and ripple benches rather than hold six of signoff's runs for a turn of the queue
+        # a deck: in the clean-clone CI run of 016a48c none of them had finished after 30 minutes.
+        ctx.urgent = True
         started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         result = simulate(ctx)
         figures = phase.rotator_figures(result["phases"], PERIOD_PS)

@@ -163,8 +163,8 @@ means that everything that failed is listed in `signoff/pending`, each with its 
 
 CI's budget is 30 minutes of wall time on 8 cores and 200 CPU-minutes. Every ngspice run of every bench
 takes one of the machine's slots, one run a core (`benches/spice.py`), so that no core holds two of the
-benches' simulations. Waiting runs queue in the order in which they asked, the lane's and the demux's
-first, and `make test` lets signoff start 16 bench runs at once (`signoff run -j 16`) so that the slots
+benches' simulations. Waiting runs queue in the order in which they asked, the lane's, the demux's and
+the rotator's first, and `make test` lets signoff start 16 bench runs at once (`signoff run -j 16`) so that the slots
 stay full (design review, DR-17). signoff's own deck benches run outside the slots, at the start. `make
 test` prints a table of each bench's CPU, user plus system, as its runs report it (the benches' own
 figure, or ngspice's analysis time for a deck). The whole run's figures come from `time` around `bash

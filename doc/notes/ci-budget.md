@@ -61,6 +61,19 @@ f9ca2b2 took 52.9 minutes and 303 CPU-minutes: delayline 150, lane 80, ripple 33
   nodes) from the clock plan's end state, to settle for 20 ns in place of 40 ns: the wrap spacing still
   read 279 ps at 18 ns against 254.7 ps settled, and 264 ps with every node of the three blocks handed
   over (lane, tt; the rotator runs at another code in the lane). The lane keeps its 40 ns.
+- Cutting the kit's transistor file to the size bins that a deck's devices can select. Without
+  ngbehavior=hsa, ngspice took 57 s to expand and 18 s to parse a delayline deck (tt -40 °C, nominal
+  coarse curve) whose analysis took about 180 s, and the cut file brought that to 15 and 6 s with the
+  same waveforms. With the benches' own .spiceinit (hsa) the full file takes 4.1 and 1.4 s there, and
+  5.6 and 2.6 s on seed 105's hold deck against 3.9 and 1.8 s through the cut file, so the cut saves
+  1 to 2 % of a deck. With the kit's mismatch on, dropping whole cards also changed the draws:
+  seed 105's hold at tt -40 °C came out 2.7 ps late at every tap, and the same waveforms needed a
+  stand-in for each dropped card that keeps its braced expressions. Not adopted (scratch decks on
+  commit 016a48c).
+- The model bench's four counts as four simulations side by side, to shorten its wall time. The count's
+  time goes into the Python model, which steps the four lanes together on numpy arrays with one await a
+  word (0.41 ms a word for the four; design note, Model bench: the simulators), so four runs may each
+  pay much of that cost for one lane. Not built; a one-lane count was not timed.
 
 ## The repaired delay line
 
