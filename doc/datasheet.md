@@ -131,29 +131,29 @@ under the 0.7 UI design target and well above the specification's 0.5 UI.
 ![Eye, board trace in long mode](eye_long.png) ![Eye, package route in short mode](eye_short.png)
 
 At each corner the lane bench measures the blocks, trains the logic on the model built from them and
-holds its codes in the whole transistor lane. The figures below come from the CI run named in the
-README (schematic for the lane, model for the hand-off).
+holds its codes in the whole transistor lane. The figures below come from the clean-clone CI run of
+79bff0c, on the whole-period mode scan (schematic for the lane, model for the hand-off).
 
 | Corner | Delay-line code | Rotator code, board / package | Mode, board / package | Bring-up on the model, board / package (µs) |
 |---|---|---|---|---|
-| tt 27 °C | 90 | 0 / 97 | long / short | 13.38 / 9.78 |
-| ss 125 °C | 237 | 97 / 9 | long / short | 14.30 / 11.24 |
-| ff −40 °C | 23 | 8 / 2 | long / short | 11.32 / 9.18 |
+| tt 27 °C | 89 | 1 / 96 | long / short | 13.51 / 10.78 |
+| ss 125 °C | 236 | 98 / 9 | long / short | 16.91 / 11.22 |
+| ff −40 °C | 21 | 8 / 2 | long / short | 11.50 / 10.68 |
 
 The lane carried 360 PRBS7 bits per channel at each corner with no error (560 bits compared, both
 channels together, every bit received after 40 ns compared at one alignment). A noiseless 560-bit
 transient proves no error rate. The eye at the sampler inputs during those runs and the model's eye for
 the same bits agree within 4.9 % in height and width, and the median data crossing from the edge clocks
-within 12.3 ps (rows `model_height_agreement`, `model_width_agreement` and `crossing_gap`).
+within 11.2 ps (rows `model_height_agreement`, `model_width_agreement` and `crossing_gap`).
 
 | Corner | Channel | Eye height, transistors / model (mV) | Eye width, transistors / model (UI) | Crossing gap (ps) | Edge-vote balance |
 |---|---|---|---|---|---|
-| tt 27 °C | board | 661.8 / 661.1 | 0.800 / 0.826 | 3.0 | 0.000 |
-| tt 27 °C | package | 582.2 / 579.8 | 0.926 / 0.920 | 1.9 | −1.000 |
-| ss 125 °C | board | 752.7 / 732.9 | 0.704 / 0.738 | 12.3 | −0.493 |
-| ss 125 °C | package | 623.0 / 648.6 | 0.926 / 0.918 | 2.0 | −1.000 |
-| ff −40 °C | board | 551.3 / 571.6 | 0.870 / 0.872 | 0.2 | −0.486 |
-| ff −40 °C | package | 525.8 / 526.5 | 0.926 / 0.924 | 0.1 | −0.972 |
+| tt 27 °C | board | 662.5 / 662.1 | 0.800 / 0.824 | 2.9 | −0.394 |
+| tt 27 °C | package | 585.8 / 578.9 | 0.926 / 0.920 | 2.4 | −0.734 |
+| ss 125 °C | board | 753.0 / 732.9 | 0.704 / 0.738 | 11.1 | −1.000 |
+| ss 125 °C | package | 622.8 / 648.8 | 0.926 / 0.918 | 0.6 | −1.000 |
+| ff −40 °C | board | 551.3 / 566.4 | 0.870 / 0.868 | 0.6 | −0.597 |
+| ff −40 °C | package | 525.5 / 525.4 | 0.926 / 0.922 | 0.2 | −0.986 |
 
 The crossing gap is the size of the difference, model against transistors. Most of it at ss is the samplers'
 kickback, which the transistor CTLE output carries and the superposed pulses cancel

@@ -162,3 +162,21 @@ it again at every corner. The clean-clone CI run of 4fade8c, with no other work 
 minutes and 284.2 CPU-minutes: delayline 140.8, lane 37.8, model 33.1, the fault's model runs 31.5, ripple
 19.8. On a 2-core machine this is near CI's 120 minutes, so the fault's rerun, which cannot catch until
 track_error is met, is the first lever.
+
+## A slower machine
+
+The clean-clone CI runs of 016a48c and 79bff0c ran on a machine two to three times slower than that of
+4fade8c, with the same decks but for the mode choice's 96 Icarus starts a corner in the model bench: a
+delayline condition took 4046 to 5454 s of CPU against 1408 s on average, and the model bench's count
+17.1 to 23.9 CPU s per 10^6 bits (alone and in CI) against 7.8. One delayline deck (tt -40 °C, nominal coarse curve) took
+254 s of CPU alone on the idle machine.
+
+- 016a48c: 134.5 minutes and 858.8 CPU-minutes. All six rotator runs ran out of their 30 minutes, each
+  short deck queued behind the delay line's and the ripple bench's while its run held one of signoff's
+  16; all three model runs ran out of their 40 minutes, and the delayline run at ss 125 °C out of its 100.
+- 79bff0c, with the rotator's runs ahead in the queue and the model bench's 100 minutes: 127.5 minutes
+  and 904.3 CPU-minutes. The rotator runs took about a minute of CPU each and the model runs 38 to 44
+  minutes, and five of the six delayline runs ran out of their 100 minutes. The faults took 21 minutes.
+
+904 CPU-minutes on 8 cores take 113 minutes at best, before the delay line's unfinished runs, so no
+ordering fits such a machine into CI's 120: the CPU has to come out of the decks (What is left, above).

@@ -28,6 +28,11 @@ on the block figures of runs B-model-tt, -ss and -ff, with one gain changed in a
 | K = 3, FREQ_GAIN = 16 | 88.3 ps | 80.2 ps | 82.6 ps |
 
 FREQ_GAIN = 2 with K = 3 gave 76.9 ps at tt over 250000 words, no better than 4, and was not run further.
+
+The mode scan that visits a whole PRBS7 period (commit b112b75) leaves the loop's gains as they are and
+moves the bring-up, so the counts start at other words: the bench read 81.52 ps at tt, 79.94 ps at ss
+and 75.64 ps at ff (`signoff sim signoff/lane.toml model --corner C`, runs model-final-tt, -ss and -ff,
+model on schematic block figures).
 K = 1 gave 104.3 ps at tt over 250000 words. A lower frequency gain lets the integrator lag the 300 ppm
 ramp plus the jitter, and at ss the board trace at -300 ppm slipped. A higher one wanders more with the
 votes' noise. No setting of the gains meets 80 ps
