@@ -31,8 +31,9 @@ class SimulationError(RuntimeError):
 # run can hold twice as many simulations as cores. Sixteen copies of one deck on eight cores took
 # 1.4 times the CPU of eight copies (23.4 against 17.1 s each), so every run of every bench takes one
 # of the machine's slots, a lock file a core, for its whole life. Waiting runs queue in the order in
-# which they asked, and runs of an urgent bench (the lane, the longest chain, the demux, which
-# signoff starts late, and the rotator, whose short decks come one after another) ahead of the others.
+# which they asked, and runs of an urgent bench (the lane, the longest chain; the model bench, whose
+# block figures start minutes of logic simulation; the demux, which signoff starts late; and the
+# rotator, whose short decks come one after another) ahead of the others.
 POLL_S = 0.2
 
 

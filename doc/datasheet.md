@@ -449,6 +449,12 @@ From the clean-clone CI run of commit 4fade8c (`bash .ci/run` with an empty HOME
 | sampler_offset | mV |  |  |  |  |  |  |  |  |  | -23.35 (tt, 3sigma of 30 samples); 21.25 (tt, 3sigma of 30 samples) |
 <!-- figures end -->
 
+These are the figures of the last clean-clone CI run that ended whole. In that of 79bff0c, on the
+whole-period mode scan and a slower machine, every row whose runs ended read the same but for
+`crossing_gap` (11.12 ps at ss) and `track_error` (81.52 ps at tt, 79.94 at ss, 75.64 at ff), and the
+new row `mode_choice` read 0 at tt, ss and ff (model on schematic block figures); the delay line's rows
+at five of six conditions ran out of their time-out there (README, Results).
+
 ## Power by block
 
 Measured by the lane bench at tt in the long channel's PRBS7 run (board trace, long mode), which gives
