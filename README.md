@@ -132,7 +132,7 @@ From the clean-clone CI run of commit 4fade8c (`bash .ci/run` with an empty HOME
 The tables above are those of the last complete clean-clone CI run, of 4fade8c. Two later clean-clone runs,
 of 016a48c and of 79bff0c, on a machine two to three times slower, ran out of the benches' time-outs (in
 the run of 79bff0c five of the delay line's six conditions at 100 minutes) and gave no whole table. In
-the run of 79bff0c every row whose runs ended read as above but for two on the whole-period mode scan of
+the run of 79bff0c the worst figure of every row whose runs ended read as above but for two on the whole-period mode scan of
 b112b75: `crossing_gap` 11.12 ps at ss, and `track_error` 81.52 ps at tt (79.94 at ss, 75.64 at ff). Its
 new row `mode_choice` read 0 of 96 starts at tt, ss and ff (model on schematic block figures), and the
 logic bench passed its 56 cases.

@@ -450,8 +450,9 @@ From the clean-clone CI run of commit 4fade8c (`bash .ci/run` with an empty HOME
 <!-- figures end -->
 
 These are the figures of the last clean-clone CI run that ended whole. In that of 79bff0c, on the
-whole-period mode scan and a slower machine, every row whose runs ended read the same but for
-`crossing_gap` (11.12 ps at ss) and `track_error` (81.52 ps at tt, 79.94 at ss, 75.64 at ff), and the
+whole-period mode scan and a slower machine, the worst figure of every row whose runs ended read as in
+the README's table but for `crossing_gap` (11.12 ps at ss) and `track_error` (81.52 ps at tt, 79.94 at
+ss, 75.64 at ff; the other conditions were not compared one by one), and the
 new row `mode_choice` read 0 at tt, ss and ff (model on schematic block figures); the delay line's rows
 at five of six conditions ran out of their time-out there (README, Results).
 
