@@ -28,6 +28,7 @@ LOCK_RUN_WORDS = logic_bench.WALK_LIMIT + logic_bench.WALK_HOLD + BIAS_WORDS + b
     + bench_cases.LOCK_TIMEOUT + MARGIN_WORDS
 CHOICE_RUN_WORDS = BRINGUP_LIMIT + bench_cases.CHOICE_COUNT_WORDS + bench_cases.COUNT_AFTER \
     + len(logic_bench.FINAL_READS) + MARGIN_WORDS
+CHOICE_RUN_LANES = 96
 # A start whose LOCK never ended, or a start from reset that never reached READY, is given the longest time that
 # its time-outs allow plus one word, so that it cannot pass a row.
 NEVER_LOCKED_WORDS = bench_cases.LOCK_TIMEOUT + 1
@@ -125,9 +126,13 @@ def simulate(work, figures, words):
                        COUNT_OPTIMISE),
              "lock": ([lane for lane in lanes if lane["walk"] is not None], LOCK_SIMULATOR, LOCK_RUN_WORDS,
                       logic.VERILATOR_OPTIMISE)}
-    # the mode choice's starts run one simulation a channel, as the lock starts do
+    # the mode choice's starts run in Icarus, as the lock starts do, CHOICE_RUN_LANES to a simulation, so that
+    # none takes longer than the count
     for channel, chosen in bench_cases.choice_lanes().items():
-        parts[f"choice_{channel}"] = (chosen, LOCK_SIMULATOR, CHOICE_RUN_WORDS, logic.VERILATOR_OPTIMISE)
+        for first in range(0, len(chosen), CHOICE_RUN_LANES):
+            parts[f"choice_{channel}_{first // CHOICE_RUN_LANES}"] = (chosen[first:first + CHOICE_RUN_LANES],
+                                                                       LOCK_SIMULATOR, CHOICE_RUN_WORDS,
+                                                                       logic.VERILATOR_OPTIMISE)
     with ProcessPoolExecutor(max_workers=len(parts), mp_context=multiprocessing.get_context("spawn")) as pool:
         futures = {}
         for part, (chosen, simulator, limit, optimise) in parts.items():

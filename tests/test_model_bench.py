@@ -89,15 +89,15 @@ def test_the_mode_choice_starts_each_seed_on_each_channel_from_reset_with_the_de
     made = cases.choice_lanes()
     assert set(made) == {"long", "short"}
     for channel, lanes in made.items():
-        assert [lane["seed"] for lane in lanes] == list(range(1, 49))
+        assert [lane["seed"] for lane in lanes] == list(range(1, 193))
         assert all(lane["ppm"] == (300 if lane["seed"] % 2 else -300) for lane in lanes)
         assert all(lane["channel"] == channel and lane["walk"] is None for lane in lanes)
         built = cases.model_case(lanes[6])
         assert built.control is None and built.walk is None and built.mode_long is (channel == "long")
         assert built.core.sampler_seed == 7 and built.core.link.ppm == 300 and built.core.link.sj_uipp == 0.3
     names = [lane["name"] for lanes in made.values() for lane in lanes]
-    assert len(set(names)) == len(names) == 96
-    assert "board_choice_seed27" in names and "package_choice_seed48" in names
+    assert len(set(names)) == len(names) == 384
+    assert "board_choice_seed189" in names and "package_choice_seed192" in names
 
 
 def test_a_model_job_checks_its_lanes(tmp_path):

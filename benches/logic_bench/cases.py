@@ -313,7 +313,9 @@ def model_case(lane):
 # MODE CHOICE OVER SEEDS
 # Starts from reset with the registers' defaults, each channel at every seed of CHOICE_SEEDS, +300 ppm on
 # odd seeds and -300 ppm on even ones. Only the end of the bring-up is judged, so each counts a few words.
-CHOICE_SEEDS = range(1, 49)
+# A wrong choice came in about one draw in 64 on the board trace at tt (seeds 137, 142 and 189 on the logic of
+# b112b75), so 48 seeds a channel often showed none.
+CHOICE_SEEDS = range(1, 193)
 CHOICE_COUNT_WORDS = 64
 CHOICE_PLACES = (("board", "long"), ("package", "short"))
 
