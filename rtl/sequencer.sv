@@ -17,6 +17,7 @@ module sequencer #(
     parameter int RELOCK_WORDS = 8,          // locked words after each scan point, at least 2
     parameter int FIRST_MODE = 1,            // mode scanned first
     parameter int SHORT_BONUS = 4,           // steps added to the short mode's score, which wins a tie
+    parameter int ERROR_MARGIN = 2,          // PRBS errors by which a mode must beat the other, 1 to 15
     parameter int LOCK_TIMEOUT = 2500,       // words, 20 us
     parameter int PRBS_WORDS = 250           // words of PRBS check, 2 us
 ) (
@@ -85,6 +86,8 @@ module sequencer #(
     localparam logic [9:0]  MIN_TRANSITIONS = 10'(SCAN_MIN_TRANSITIONS);
     localparam logic        FIRST = FIRST_MODE != 0;
     localparam logic [5:0]  BONUS = 6'(SHORT_BONUS);
+    localparam logic [3:0]  ERRORS_MAX = 4'd15;
+    localparam logic [4:0]  MARGIN = 5'(ERROR_MARGIN);
 
     logic [15:0] timer;
     logic [11:0] sub_timer;
@@ -94,6 +97,8 @@ module sequencer #(
     logic        second_mode, minus_side, plus_done, minus_done;
     logic [4:0]  plus_next, minus_next, plus_clean, minus_clean, first_score, offset;
     logic [9:0]  transitions, wrong;
+    logic [3:0]  errors_first, errors_now;   // PRBS errors over a mode's settle words
+    logic        count_unlocked;
 
     // SCAN BOOKKEEPING
     // A point is clean when nearly every transition votes the way the offset predicts: late for a
@@ -173,15 +178,19 @@ module sequencer #(
     assign spread_bound = {1'b0, plus_done ? plus_clean : plus_next} + {1'b0, minus_done ? minus_clean : minus_next};
 
     // CHOICE
-    // The short mode's score counts SHORT_BONUS more and wins a tie, so that the long mode is chosen only for a
-    // clearly wider eye. A mode that scored zero never wins. The second mode's scan stops once its bound can
-    // no longer win.
+    // A mode that scored zero never wins. Otherwise a mode with ERROR_MARGIN fewer PRBS errors over its settle
+    // words wins, because the crossings' width does not show an eye too low for the samplers' offsets. Closer
+    // counts, as when the checker cannot follow the transmitter's pattern in either mode, leave it to the width,
+    // where the short mode's score counts SHORT_BONUS more and wins a tie, so that the long mode is chosen only
+    // for a clearly wider eye. The second mode's scan stops once its bound can no longer win.
     function automatic logic second_beats(input logic [4:0] second, input logic [4:0] first);
         logic [5:0] second_weighed, first_weighed;
         second_weighed = {1'b0, second} + (FIRST ? BONUS : 6'd0);
         first_weighed = {1'b0, first} + (FIRST ? 6'd0 : BONUS);
         if (second == 5'd0) return 1'b0;
         if (first == 5'd0) return 1'b1;
+        if ({1'b0, errors_now} + MARGIN <= {1'b0, errors_first}) return 1'b1;
+        if ({1'b0, errors_first} + MARGIN <= {1'b0, errors_now}) return 1'b0;
         return FIRST ? second_weighed >= first_weighed : second_weighed > first_weighed;
     endfunction
 
@@ -265,6 +274,9 @@ module sequencer #(
             plus_since <= 7'h7f;
             minus_since <= 7'h7f;
             first_score <= 5'd0;
+            errors_first <= ERRORS_MAX;
+            errors_now <= ERRORS_MAX;
+            count_unlocked <= 1'b0;
             scan_live <= 1'b0;
             offset <= 5'd1;
             transitions <= 10'd0;
@@ -406,6 +418,7 @@ module sequencer #(
         phase <= M_LOCK;
         sub_timer <= 12'd0;
         scan_live <= 1'b0;
+        errors_now <= ERRORS_MAX;
     endtask
 
     task automatic record_score(input logic [4:0] mode_score, input logic mode_locked);
@@ -418,6 +431,7 @@ module sequencer #(
         end
         if (!second_mode) begin
             first_score <= mode_score;
+            errors_first <= errors_now;
             second_mode <= 1'b1;
             begin_mode(!ctle_long);
         end else begin
@@ -451,13 +465,19 @@ module sequencer #(
                 if (cdr_locked && sub_timer >= 12'd2) begin
                     phase <= M_SETTLE;
                     sub_timer <= 12'd0;
+                    prbs_clear <= 1'b1;
+                    count_unlocked <= 1'b0;
                 end else if (sub_timer >= MODE_LOCK_LIMIT) begin
                     record_score(5'd0, 1'b0);
                 end
             end
 
             M_SETTLE: begin
+                // The checker counts nothing while unlocked, so a count with a gap in its lock is not taken.
+                if (!prbs_locked) count_unlocked <= 1'b1;
                 if (sub_timer >= SETTLE_LIMIT) begin
+                    if (count_unlocked || !prbs_locked || prbs_errors > 16'(ERRORS_MAX)) errors_now <= ERRORS_MAX;
+                    else errors_now <= prbs_errors[3:0];
                     plus_done <= 1'b0;
                     minus_done <= 1'b0;
                     plus_next <= 5'd1;

@@ -31,6 +31,8 @@ BRINGUP = ("bringup_board", "bringup_package", "ppm_plus300_board", "ppm_minus30
            "ppm_minus300_package")
 # The seed offset at which the package route at +300 ppm came up in long mode before the scan's visits were spread
 SEED_46 = 46
+# The seed at which the board trace came up in short mode while MODE judged the crossings' width alone
+SEED_189 = 189
 # Eight-stage delay of the drift case, as a factor on its curve: (words after READY, factor), linear between
 DRIFT = ((100, 1.0), (400, 0.994), (900, 0.994), (1300, 1.006))
 SPARSE = [0] * 8 + [1] * 8  # a transition every eight bits: the loop locks and no scan visit sees enough
@@ -252,9 +254,16 @@ def build(typical=None, folder=curves.FOLDER):
         groups=("lock", "tracking"))
 
     # MODE TIME-OUT IN THE SECOND MODE'S SCAN
-    # The long mode has been scored, so the time-out keeps it rather than failing.
-    add("timeout_mode_second_scan", "long", control=PRBS_FAIL, mode_long=True, short="mode_second",
-        timeout=(MODE_STATE, MODE_SECOND_TIMEOUT))
+    # The long mode has been scored, so the time-out keeps it rather than failing. PRBS31 against the checker's
+    # PRBS7 leaves both modes' error counts at their limit, so the short mode's scan runs on.
+    add("timeout_mode_second_scan", "long", dict(pattern=31), mode_long=True, short="mode_second",
+        timeout=(MODE_STATE, MODE_SECOND_TIMEOUT), prbs_lock=False)
+
+    # MODE CHOICE BY THE DATA'S ERRORS
+    # From reset with the registers' defaults, as the model bench's starts. At this seed the short mode's crossings
+    # scored 18 against the long mode's 20, and the short mode won on its bonus with about 1.5 % of bits wrong.
+    add(f"board_choice_seed{SEED_189}", "long", dict(ppm=300, **SJ), seed=SEED_189, mode_long=True,
+        groups=("bringup",))
     return made
 
 
