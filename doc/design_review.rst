@@ -696,3 +696,8 @@ Found by the model bench
      - serious
      - Whole-period visits, and a later time-out keeps the scored first mode.
      - Row ``mode_choice``, case ``timeout_mode_second_scan``.
+   * - M-2
+     - Width alone missed the board trace's low short-mode eye: 3 of 384 tt starts chose it.
+     - serious
+     - Settle-word PRBS errors decide first, margin 2 (review: margin, unbroken lock).
+     - Row ``mode_choice``, case ``board_choice_seed189``.

@@ -53,7 +53,7 @@ hold of the logic's code, where it reads the detectors and measures the eight sp
 samplers and the demux on the taps. No transistor bench searches for a code of its own.
 
 The logic (`rtl/`, SystemVerilog, design note Lane logic) calibrates the delay line, chooses the CTLE
-mode, closes the CDR and checks PRBS. Its bench (`benches/logic.py`, cocotb on Icarus) runs 56 cases of
+mode, closes the CDR and checks PRBS. Its bench (`benches/logic.py`, cocotb on Icarus) runs 57 cases of
 the logic in lock-step around the model's core (`model/core.py`) on typical figures kept beside the
 bench (`benches/logic_bench/figures/`, from a named run at tt, checked against a hash of `circuits/`),
 and its reset test checks every output bit after reset. The `model` bench (`benches/model.py`) measures
@@ -61,7 +61,7 @@ the blocks at its own corner as the lane bench does and runs the real logic on t
 specification's cases: both channels at +300 and -300 ppm with sinusoidal jitter, supply noise, random
 jitter, sampler noise and offsets. Eighty lock starts from codes spread over the rotator run in Icarus, and
 four starts from reset each count 10^7 bits after READY in Verilator (design note, Model bench: the
-simulators). The mode choice is judged over 48 more starts from reset on each channel, in Icarus.
+simulators). The mode choice is judged over 192 more starts from reset on each channel, in Icarus.
 
 ## Results
 
@@ -135,7 +135,10 @@ the run of 79bff0c five of the delay line's six conditions at 100 minutes) and g
 the run of 79bff0c the worst figure of every row whose runs ended read as above but for two on the whole-period mode scan of
 b112b75: `crossing_gap` 11.12 ps at ss, and `track_error` 81.52 ps at tt (79.94 at ss, 75.64 at ff). Its
 new row `mode_choice` read 0 of 96 starts at tt, ss and ff (model on schematic block figures), and the
-logic bench passed its 56 cases.
+logic bench passed its 56 cases. On the mode choice by PRBS errors of 5959b24, bench runs one corner at
+a time gave `mode_choice` 0 of 384 starts at tt, ss and ff, `track_error` 84.64 ps at tt (79.94 at ss,
+75.64 at ff, listed in signoff/pending), the logic bench's 57 cases passed, and the lane at tt carried
+its bits with no error on the same codes.
 
 ## Use
 

@@ -93,16 +93,16 @@ zero.
 
 The `logic` bench closes the logic's loops around the model's core on typical figures kept beside the
 bench (`make typical-figures`, a block-figure run at tt 27 °C on the present circuits, checked against
-a hash of `circuits/`): 56 cases, among them bring-up on both channels at ±300 ppm with 0.3 UIpp of
+a hash of `circuits/`): 57 cases, among them bring-up on both channels at ±300 ppm with 0.3 UIpp of
 sinusoidal jitter at 1 MHz, lock from start codes spread over all 104, calibration on the delay curves
 that the delay line's every-code sweep measured at six conditions, a starve bias that rises after
 reset, dead lines, stuck detectors and every time-out. In `signoff sim signoff/lane.toml logic --corner
-tt` (run logic-D, commit b112b75) every case passed, with no output unknown after reset (model,
+tt` (run logic-E, commit 5959b24) every case passed, with no output unknown after reset (model,
 typical figures):
 
 | Figure | Value |
 |---|---|
-| Bring-up from reset release to READY, worst | 19.76 µs, of which 1 µs is the hold for the starve bias |
+| Bring-up from reset release to READY, worst | 14.51 µs, of which 1 µs is the hold for the starve bias |
 | Lock from the start of LOCK, worst | 1.55 µs |
 | The CDR's own peak tracking error over 2400 READY words a case (`track_error_ps`) | 76.0 ps, against 80 ps |
 | Combined peak phase error, with random jitter, supply shift and tap mismatch (`phase_error_ps`) | 85.1 ps |
@@ -110,7 +110,7 @@ typical figures):
 
 The bring-up exceeds the plan's 12 µs target by the bias hold, by MODE's scan, whose every visit
 counts a whole PRBS7 period, and by a lock window that waits out a slew; the specification bounds lock
-from any code, which the model bench times at every corner, and row `mode_choice` counts its 96 starts
+from any code, which the model bench times at every corner, and row `mode_choice` counts its 384 starts
 from reset a corner that end in FAIL or in the other channel's mode.
 These figures are the model's at typical conditions, not the lane's at its corners.
 
@@ -139,6 +139,12 @@ holds its codes in the whole transistor lane. The figures below come from the cl
 | tt 27 °C | 89 | 1 / 96 | long / short | 13.51 / 10.78 |
 | ss 125 °C | 236 | 98 / 9 | long / short | 16.91 / 11.22 |
 | ff −40 °C | 21 | 8 / 2 | long / short | 11.50 / 10.68 |
+
+On the mode choice by PRBS errors (commit 5959b24) the hand-off gives the same codes and modes at each
+corner, and the board trace comes up sooner, in 10.11, 11.34 and 9.06 µs at tt, ss and ff (signoff sim
+of `typical_figures` at each corner, model). The lane at tt on those codes carried its bits with no
+error and a crossing gap of 2.93 ps (signoff sim of `lane` at tt, schematic). The lane at ss and ff
+was not run again on that commit, as its codes there are unchanged.
 
 The lane carried 360 PRBS7 bits per channel at each corner with no error (560 bits compared, both
 channels together, every bit received after 40 ns compared at one alignment). A noiseless 560-bit

@@ -233,7 +233,8 @@ edge votes, with the loop at K = MODE_K:
 
 1. Restart the lock detector and wait for lock, at most MODE_LOCK_TIMEOUT words. A mode that does
    not lock scores zero.
-2. Run MODE_SETTLE words so the frequency path learns the rate.
+2. Run MODE_SETTLE words so the frequency path learns the rate, and count the PRBS checker's errors
+   over them.
 3. For each scan point, freeze the phase path, walk to the offset, wait SCAN_SKIP words, count the
    edge votes over SCAN_WORDS = 8 words (128 bits, a whole PRBS7 period), walk back by the same steps
    and run RELOCK_WORDS locked words.
@@ -248,11 +249,13 @@ edge votes, with the loop at K = MODE_K:
 
 With first clean offsets k+ and k-, the crossings spread over about k+ + k- - 1 steps and the score
 is the width left of one UI, 27 - k+ - k- steps. A side that never turns clean counts at SCAN_MAX +
-1, and a mode with no clean offset on either side scores zero. The short mode's score counts
-SHORT_BONUS steps more and wins a tie, so the long mode is chosen only for an eye at least
-SHORT_BONUS + 1 steps wider, and a mode that scored zero never wins. The second mode's scan stops
-once it can no longer win, so its score is then the best it could still have reached. When both
-modes score zero the sequencer fails with reason 2. A visit
+1, and a mode with no clean offset on either side scores zero.
+
+A mode that scored zero never wins. Otherwise a mode whose error count is at least ERROR_MARGIN below
+the other's wins. With closer counts the short mode's score counts SHORT_BONUS steps more and wins a
+tie, so the long mode is chosen only for an eye at least SHORT_BONUS + 1 steps wider. The second
+mode's scan stops once it can no longer win, so its score is then the best it could still have
+reached. When both modes score zero the sequencer fails with reason 2. A visit
 takes about 2k + SCAN_SKIP + SCAN_WORDS + RELOCK_WORDS + 3 words.
 
 A visit counts a whole period of PRBS7 because the crossings that close an eye belong to a few
@@ -261,6 +264,18 @@ late and early crossings come after the longest runs. A visit of half a period c
 read clean at an offset where the whole period votes about a third of its transitions wrong, so the
 short mode scored within SHORT_BONUS of the long mode in some draws and the lane came up in short
 mode with errors (design note, Logic: the board trace chosen in short mode).
+
+The crossings' width does not show the eye's height, and the board trace's short-mode eye is lower
+than the spread of the sampler offsets (σ 12 mV), so its data samples err while its crossings can
+still score within SHORT_BONUS of the long mode (design note, Logic: a low eye chosen for its narrow
+crossings). The error count catches it. The sequencer clears the checker's count as a mode enters
+M_SETTLE and takes it at the end of the settle words, saturated at 15, and at 15 when the checker was
+unlocked at any word of them, since an unlocked checker counts nothing. MODE_SETTLE therefore also
+sets the count's window, about 60 words (960 bits) once the count's two-word lag is taken. The margin
+keeps one stray error from undoing the bonus. The count needs the transmitter's pattern in the PRBS
+order register (PRBS7 after reset). With another pattern, or with other data, both modes count 15 and
+the width decides alone. A host clear of the checker, a loopback or a change of order during MODE
+moves a count, so the host should leave the checker alone until MODE ends.
 
 MODE_TIMEOUT bounds the whole choice. When it runs out before the first mode has a score, the
 sequencer fails with reason 3. Once the first mode is scored, the time-out ends the second mode's scan
@@ -276,10 +291,11 @@ see different parts of it.
 The bonus is there because the package route's eye is about as wide in either mode (0.904 UI long
 and 0.922 UI short in the model's typical pulse responses), so its two scores differ by the scan's
 noise. The rule is judged by its wrong choices over many draws. At each corner the model bench starts
-each channel from reset at 48 seeds (+300 ppm on odd seeds, -300 ppm on even ones, with the model's
-noise), and row `mode_choice` counts the starts that end in FAIL, never reach READY or reach it in
-the other channel's mode. `make logic-seeds` runs the six bring-ups of the logic bench at 32 seed
-offsets on its typical figures. Its run on commit b112b75 (model, Icarus) gave:
+each channel from reset at seeds 1 to 192 (+300 ppm on odd seeds, -300 ppm on even ones, with the
+model's noise), and row `mode_choice` counts the starts that end in FAIL, never reach READY or reach
+it in the other channel's mode. Before the error count a wrong choice came in about one board-trace
+draw in 64 at tt, so 48 seeds often showed none. `make logic-seeds` runs the six bring-ups of the
+logic bench at 32 seed offsets on its typical figures. Its run on commit 5959b24 (model, Icarus) gave:
 
 | Figure | Value |
 |---|---|
@@ -287,12 +303,12 @@ offsets on its typical figures. Its run on commit b112b75 (model, Icarus) gave:
 | Wrong mode chosen | 0 |
 | Failed bring-ups | 0 |
 | Package route, long less short score | -5 to +3 steps |
-| Longest MODE | 1978 words |
-| Slowest bring-up, reset to READY | 21.32 µs |
+| Board trace, long mode's score | 19 to 23 steps |
+| Slowest bring-up, reset to READY | 15.91 µs |
 
-On the board trace the short mode's scan stops as soon as it cannot win, so its score there shows
-only that the long mode won, by SHORT_BONUS + 1 steps in every bring-up (design note, Logic: the
-mode choice judged over seed offsets).
+On the board trace the short mode loses on its errors after its first visit, so the score it shows
+there, 25, is the bound of that visit. The model bench's starts on the seeds of row `mode_choice`
+are in the design note (Logic: a low eye chosen for its narrow crossings).
 
 ## PRBS
 
@@ -339,6 +355,7 @@ The register map is a table in the datasheet (section Logic).
 | SCAN_SPACING | 42 | Least words from the start of one visit of an offset to the next, at most 127 |
 | FIRST_MODE | 1 | Mode scanned first |
 | SHORT_BONUS | 4 | Steps added to the short mode's score, which also wins a tie |
+| ERROR_MARGIN | 2 | PRBS errors over the settle words by which a mode wins before the scores are weighed, 1 to 15 |
 | PRBS_WORDS | 250 | Length of PRBS_CHECK |
 | PRBS_SYNC_WORDS, PRBS_BAD_BITS, PRBS_RESYNC_WORDS | 4, 4, 4 | Checker lock and loss, PRBS_SYNC_WORDS at least 2 |
 
@@ -369,26 +386,26 @@ The constraints name the word and tick registers by patterns of their flops' nam
 ties the phase high, or the tick and its copy low, in Yosys and checks that every register a pattern
 names then holds its value, and a test fails when a pattern takes in a single-cycle register.
 
-The run of commit b112b75 (`make timing-estimate`, 97 s of CPU on a busy machine) gave the slack
+The run of commit 5959b24 (`make timing-estimate`, 54 s of CPU on a busy machine) gave the slack
 below in ns. No slack is negative. The vote group holds the paths from the vote's registers through
 the word vote, and the word group the other paths between word registers.
 
 | Path group | ss −40 °C 1.60 V setup | ss 100 °C 1.60 V setup | ff −40 °C 1.95 V setup | Least hold |
 |---|---|---|---|---|
-| vote (two clk250 cycles) | +0.205 | +0.747 | +5.838 | +0.277 (ff) |
-| word (two clk250 cycles) | +0.152 | +0.884 | +3.356 | +0.297 (ff) |
-| clk250 (one cycle) | +0.279 | +0.784 | +2.915 | +0.056 (ff) |
-| d250 | +0.450 | +0.627 | +1.553 | +2.174 (ff) |
-| ph_ref (one cycle) | +0.128 | +0.319 | +1.474 | +0.280 (ff) |
-| tick (eight ph_ref cycles) | +12.489 | +13.019 | +15.083 | +0.296 (ff) |
-| asynchronous (recovery, removal) | +1.130 | +1.234 | +1.716 | +0.012 (ss −40 °C) |
+| vote (two clk250 cycles) | +0.150 | +0.583 | +5.784 | +0.277 (ff) |
+| word (two clk250 cycles) | +0.172 | +0.842 | +3.371 | +0.303 (ff) |
+| clk250 (one cycle) | +0.357 | +0.929 | +2.915 | +0.055 (ff) |
+| d250 | +0.572 | +0.776 | +1.584 | +2.171 (ff) |
+| ph_ref (one cycle) | +0.107 | +0.308 | +1.469 | +0.279 (ff) |
+| tick (eight ph_ref cycles) | +11.978 | +12.619 | +14.942 | +0.303 (ff) |
+| asynchronous (recovery, removal) | +1.120 | +1.228 | +1.714 | +0.012 (ss −40 °C) |
 
-At ss −40 °C the worst path is the watchdog's, from its forced tick to its quiet count on ph_ref. In
-the word group the frequency path's step reaches the rotator's unit word with 0.15 ns to spare, and
-in the vote group the newer word's late votes reach the rotator's code with 0.21 ns. Placement
-changes with every change of the netlist, so a path whose logic did not change can move by tens of
-ps between runs (the watchdog's was +0.202 ns on commit 5619c6d). The worst clk250 path is the
-register port's. The clocks are ideal, so no hold slack counts the clock tree's skew yet. The least,
+At ss −40 °C the worst path is the watchdog's, from its forced tick to its armed flag on ph_ref. In
+the word group the rotator map's octant reaches its code with 0.17 ns to spare, and in the vote group
+the newer word's late votes reach the loop filter's pending steps with 0.15 ns. Placement changes
+with every change of the netlist, so a path whose logic did not change can move by tens of ps between
+runs (the watchdog's was +0.128 ns on commit b112b75 and +0.202 ns on commit 5619c6d). The worst
+clk250 path is the register port's. The clocks are ideal, so no hold slack counts the clock tree's skew yet. The least,
 0.012 ns at ss −40 °C, is the watchdog's reset release into its divider, and the flow's clock tree
 must keep within these margins.
 
@@ -397,8 +414,8 @@ A testbench must change d250 away from the rising clk250 edge, as the demux does
 ## Checks
 
 - `verilator --lint-only -Wall` and Yosys (`read_slang`, `synth -top lane_logic`) read the RTL with
-  no warning and no latch (`tests/test_rtl.py`). Yosys 0.69 maps the design to 6466 generic cells,
-  788 of them flops, without a liberty file.
+  no warning and no latch (`tests/test_rtl.py`). Yosys 0.69 maps the design to 6550 generic cells,
+  794 of them flops, without a liberty file.
 - The reset test (`benches/logic_reset.py`, Icarus) checks every output bit after each rising clk250
   edge from reset through 215 clk125 cycles (the 125 words of the bias hold and five search steps), with d250 = 0x3333, pd_fine = 1, pd_coarse = 0 and
   t9_div = 0, and reads `reset_unknowns = 0`.
@@ -511,7 +528,7 @@ row a code. A code with t9_alive = 0 is taken to keep t8, and so the lane's cloc
 the delayline bench's curves are placed under the same names, the files there are stand-ins that
 scale the typical curve and say so in their first line.
 
-Icarus runs the bench. A whole run of the 56 cases took 213 s of CPU with Icarus 13 (the run named
+Icarus runs the bench. A whole run of the 57 cases took 114 s of CPU with Icarus 13 (the run named
 below, on a machine busy with other simulations), which includes building the wrapper, the reset
 test and start-up. The sorting networks and the PRBS
 sequences are written as one net a bit, because Icarus is slow to evaluate loops in functions and to
@@ -523,14 +540,13 @@ runs it.
 
 The parameters K_DEFAULT, MODE_K and MODE_SETTLE were set on this bench (design note, Logic:
 parameters tuned on the model), and SHORT_BONUS on the seed sweep. The figures below come from
-`signoff sim signoff/lane.toml logic --corner tt` (run logic-D) on the logic of commit b112b75 (model,
-the typical figures named above, Icarus), 56 cases, no failure. Every case with a forced mode gives
-the same line as on the logic before the whole-period scan, and the cases that choose the mode run a
-longer MODE.
+`signoff sim signoff/lane.toml logic --corner tt` (run logic-E) on the logic of commit 5959b24 (model,
+the typical figures named above, Icarus), 57 cases, no failure. The board trace's bring-ups end
+sooner than on the logic before the error count, as its short mode loses after one visit.
 
 | Figure | Value | Cases |
 |---|---|---|
-| Bring-up, reset to READY | 19.76 µs worst | Bring-up group and seed offset 46, mode chosen |
+| Bring-up, reset to READY | 14.51 µs worst | Bring-up group, seed offset 46 and seed 189, mode chosen |
 | Lock from the start of LOCK | 1.55 µs worst | Lock and bring-up groups, forced K included |
 | Peak CDR tracking error in READY (track_error_ps) | 76.0 ps worst | 2400 words of READY in each of 21 cases, forced K = 1 and 2 left out |
 | Peak combined phase error in READY (phase_error_ps) | 85.1 ps worst | The same cases |

@@ -49,10 +49,10 @@ does not end early.
 ## Status
 
 signoff counts a fault only when a row that passes on the clean copy fails with it, and it judges a
-row over all its corners. track_error misses at tt (81.52 ps on the whole-period mode scan of commit
-b112b75, `signoff sim signoff/lane.toml model --corner tt`, run model-final-tt; 79.94 ps at ss and
+row over all its corners. track_error misses at tt (84.64 ps on the mode choice by PRBS errors of commit
+5959b24, `signoff sim signoff/lane.toml model --corner tt`, run model-new-tt; 79.94 ps at ss and
 75.64 ps at ff), so this fault catches nothing until the tracking is mended. It stays listed until then.
-On that logic the patched copy read track_error 89.50 ps at tt, 182.5 ps at ss and 80.17 ps at ff, and
+On the logic of b112b75 the patched copy read track_error 89.50 ps at tt, 182.5 ps at ss and 80.17 ps at ff, and
 row mode_choice 2 misses of 96 at ss (the faults of the clean-clone CI run of 79bff0c, model on
 schematic block figures), where the clean copy reads 0.
 

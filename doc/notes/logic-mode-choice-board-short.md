@@ -42,8 +42,10 @@ scored, 22.5 µs after reset release.
   case `timeout_mode_second_scan` (MODE_TIMEOUT = 1000) checks it, and fails with reason 3 when
   the fallback is removed in a copy.
 
-The same starts on commit b112b75 chose every mode right at all three corners, 288 starts, with no
-FAIL and no wrong bit, the longest MODE 1862, 1939 and 1719 words. The board trace's long mode scored
+The same starts on commit b112b75, seeds 1 to 48 a channel, chose every mode right at all three
+corners, 288 starts, with no FAIL and no wrong bit, the longest MODE 1862, 1939 and 1719 words. Seeds
+up to 192 still chose the short mode on the board trace at tt at seeds 137, 142 and 189 (design note,
+Logic: a low eye chosen for its narrow crossings). The board trace's long mode scored
 20 to 23 at tt, 17 to 23 at ss and 20 to 24 at ff, where it had scored 16 to 25, 11 to 23 and 19 to
 25. A full period in each visit makes the score a property of the eye more than of where the visit
 fell.

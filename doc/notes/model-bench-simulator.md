@@ -2,7 +2,7 @@
 
 The model bench runs the real logic on the model in cocotb runs side by side. The count runs the four
 starts from reset for 625000 words each after READY (10^7 bits a case) in Verilator at -O2, and the 80 lock
-starts run in Icarus, as do the 96 starts from reset of the mode choice, one run a channel. The count decides the bench's CPU, and there the simulator's share of each word decides
+starts run in Icarus, as do the 384 starts from reset of the mode choice, 96 to a run. The count decides the bench's CPU, and there the simulator's share of each word decides
 the choice. The lock starts last about 520 words, so there the cost of building 80 lanes decides it.
 
 ## The logic bench's own path

@@ -33,6 +33,12 @@ The mode scan that visits a whole PRBS7 period (commit b112b75) leaves the loop'
 moves the bring-up, so the counts start at other words: the bench read 81.52 ps at tt, 79.94 ps at ss
 and 75.64 ps at ff (`signoff sim signoff/lane.toml model --corner C`, runs model-final-tt, -ss and -ff,
 model on schematic block figures).
+The mode choice by PRBS errors (commit 5959b24) ends the board trace's bring-up about 470 words sooner,
+and the same runs (model-new-tt, -ss and -ff) read 84.64 ps at tt, 79.94 ps at ss and 75.64 ps at ff.
+The tt peak is one excursion at word 6841 of READY on the board trace at -300 ppm, where the loop
+stepped five times in 15 words and came back. Over the first 80000 words of READY of both board lanes
+at tt (scratch records, 1000-word windows) the median window peak read 61.7 ps on b112b75 and 61.9 ps
+on 5959b24, so the loop tracks as before and the peak over 10^7 bits moves with the draw.
 K = 1 gave 104.3 ps at tt over 250000 words. A lower frequency gain lets the integrator lag the 300 ppm
 ramp plus the jitter, and at ss the board trace at -300 ppm slipped. A higher one wanders more with the
 votes' noise. No setting of the gains meets 80 ps
