@@ -39,9 +39,10 @@ undo the bonus, and a transmitter whose pattern the checker does not follow leav
 A mode that scored zero still never wins. The second mode's scan stops once its bound cannot win,
 which now includes a mode that loses on errors, so the board trace's short scan ends after one visit.
 
-The same starts on commit 5959b24 (seeds 1 to 192 a channel at tt, ss and ff, 1152 starts, the block
-figures above) chose every mode right, with no FAIL. We read the counts from a copy of the RTL that
-prints them (a scratch run, not a bench):
+The same starts on a copy of the RTL of commit 5959b24 that prints each count (seeds 1 to 192 a channel
+at tt, ss and ff, 1152 starts, the block figures above, a scratch run, not a bench) chose every mode
+right, with no FAIL. Row `mode_choice` read 0 of 384 at each corner (`signoff sim signoff/lane.toml
+model --corner C`, runs model-new-tt, -ss and -ff). The counts were:
 
 | Corner | Board trace, long mode | Board trace, short mode | Package route, both modes |
 |---|---|---|---|
