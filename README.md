@@ -66,7 +66,7 @@ simulators). The mode choice is judged over 192 more starts from reset on each c
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit 4fade8c (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 41.8 minutes of wall time and 284.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the model rows and the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit d425aea (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 66.6 minutes of wall time and 480.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the model rows and the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ From the clean-clone CI run of commit 4fade8c (`bash .ci/run` with an empty HOME
 | Transistor lane: PRBS7 bit errors, both channels in their modes, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor lane: PRBS7 bit errors, both channels in their modes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor lane: bits compared, both channels together | at least 500 | 560 |  | tt | 560 | 560 | met on the schematic |
-| Eye height, model against transistors, worst channel | at most 20 | 4.17 | % | ss | 0.6 | 4.17 | met on the schematic |
+| Eye height, model against transistors, worst channel | at most 20 | 4.17 | % | ss | 1.18 | 4.17 | met on the schematic |
 | Eye width, model against transistors, worst channel | at most 20 | 4.83 | % | ss | 0.43 | 4.83 | met on the schematic |
 | Energy per bit of the whole transistor lane | at most 15 | 6.802 | pJ/bit | tt | 6.802 | 6.802 | met on the schematic |
 | Energy per bit, stretch | at most 10 | 6.802 | pJ/bit | tt | 6.802 | 6.802 | met on the schematic (stretch) |
@@ -103,8 +103,9 @@ From the clean-clone CI run of commit 4fade8c (`bash .ci/run` with an empty HOME
 | Logic after routing: worst setup or hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Logic after routing: DRC, antenna and unrouted-net violations | at most 0 |  |  |  |  |  | not measured |
 | Delay line: the logic's code on the model of each sample's curve against the code at which its transistor detectors flip, worst of seven samples | at most 1 | 1 |  | tt temp=125 | 0 | 1 | met on the schematic |
-| Transistor lane: median data crossing against the model's, each from its own sampler clock, worst channel | at most 20 | 11.29 | ps | ss | 0.63 | 11.29 | met on the schematic |
-| Model: the CDR's own peak tracking error in READY, worst case (design review DR-32) | at most 80 | 82.243 | ps | tt | 74.953 | 82.243 | missed on the schematic |
+| Transistor lane: median data crossing against the model's, each from its own sampler clock, worst channel | at most 20 | 11.12 | ps | ss | 0.63 | 11.12 | met on the schematic |
+| Model: the CDR's own peak tracking error in READY, worst case (design review DR-32) | at most 80 | 84.641 | ps | tt | 75.641 | 84.641 | missed on the schematic |
+| Model: starts from reset that end in FAIL or in the other channel's CTLE mode, 192 seeds on each channel at +-300 ppm with SJ and supply noise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Demux: wrong bits against the sampler pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Demux: wrong bits with each sample held only 0.2 ns either side of its capture edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Demux: bits compared | at least 256 | 272 |  | tt | 272 | 272 | met on the schematic |
@@ -129,16 +130,10 @@ From the clean-clone CI run of commit 4fade8c (`bash .ci/run` with an empty HOME
 | Clocked cells: greatest tap duty at 2 ns that the sampler and the demux flops work at, less 100 ps of low time | at least 67 | 67.94 | % | ss temp=-40 | 67.94 | 73.13 | met on the schematic |
 <!-- results end -->
 
-The tables above are those of the last complete clean-clone CI run, of 4fade8c. Two later clean-clone runs,
-of 016a48c and of 79bff0c, on a machine two to three times slower, ran out of the benches' time-outs (in
-the run of 79bff0c five of the delay line's six conditions at 100 minutes) and gave no whole table. In
-the run of 79bff0c the worst figure of every row whose runs ended read as above but for two on the whole-period mode scan of
-b112b75: `crossing_gap` 11.12 ps at ss, and `track_error` 81.52 ps at tt (79.94 at ss, 75.64 at ff). Its
-new row `mode_choice` read 0 of 96 starts at tt, ss and ff (model on schematic block figures), and the
-logic bench passed its 56 cases. On the mode choice by PRBS errors of 5959b24, bench runs one corner at
-a time gave `mode_choice` 0 of 384 starts at tt, ss and ff, `track_error` 84.64 ps at tt (79.94 at ss,
-75.64 at ff, listed in signoff/pending), the logic bench's 57 cases passed, and the lane at tt carried
-its bits with no error on the same codes.
+The tables above come from the clean-clone CI run of d425aea, on the mode choice by PRBS errors. Row
+`mode_choice` runs 192 seeds on each channel there and reads 0 at every corner. `track_error` reads
+84.64 ps at tt, against 81.52 ps on the whole-period mode scan before it, and stays listed in
+`signoff/pending`.
 
 ## Use
 
@@ -184,30 +179,30 @@ figure, or ngspice's analysis time for a deck). The whole run's figures come fro
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
 | Bench | Runs | CPU minutes | Largest run (minutes) |
 |---|---|---|---|
-| delayline | 6 | 140.8 | 28.1 |
-| lane | 3 | 37.8 | 14.1 |
-| model | 3 | 33.1 | 11.5 |
-| model (fault rotator_unit_missing) | 3 | 31.5 | 11.3 |
-| ripple | 6 | 19.8 | 3.4 |
-| startup | 6 | 4.4 | 0.8 |
-| demux | 3 | 3.3 | 1.2 |
-| rotator | 6 | 3.1 | 0.6 |
-| eye | 6 | 1.7 | 0.5 |
-| logic | 1 | 1.6 | 1.6 |
-| duty | 2 | 1.6 | 0.8 |
-| logic (fault logic_select_with_step) | 1 | 1.5 | 1.5 |
-| offset | 30 | 1.5 | 0.1 |
+| delayline | 6 | 217.8 | 42.5 |
+| model | 3 | 84.7 | 29.1 |
+| model (fault rotator_unit_missing) | 3 | 71.3 | 24.2 |
+| lane | 3 | 56.1 | 20.7 |
+| ripple | 6 | 23.9 | 4.1 |
+| startup | 6 | 5.7 | 1.2 |
+| demux | 3 | 4.1 | 1.4 |
+| rotator | 6 | 3.2 | 0.6 |
+| eye | 6 | 2.4 | 0.6 |
+| logic | 1 | 2.3 | 2.3 |
+| offset | 30 | 2.0 | 0.1 |
+| logic (fault logic_select_with_step) | 1 | 1.8 | 1.8 |
+| duty | 2 | 1.7 | 0.9 |
 | sampler | 6 | 0.1 | 0.0 |
 | channel | 1 | 0.1 | 0.1 |
 | ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
 | ctle | 6 | 0.0 | 0.0 |
-| all benches | 95 | 281.8 | |
+| all benches | 95 | 477.3 | |
 
 | Model bench condition | CPU seconds per 10^6 bits counted |
 |---|---|
-| ff | 7.75 |
-| ss | 7.82 |
-| tt | 7.83 |
+| ff | 9.98 |
+| ss | 10.00 |
+| tt | 10.01 |
 <!-- cpu end -->
 
 ## Layout of the repository

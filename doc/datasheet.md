@@ -132,19 +132,16 @@ under the 0.7 UI design target and well above the specification's 0.5 UI.
 
 At each corner the lane bench measures the blocks, trains the logic on the model built from them and
 holds its codes in the whole transistor lane. The figures below come from the clean-clone CI run of
-79bff0c, on the whole-period mode scan (schematic for the lane, model for the hand-off).
+d425aea, on the mode choice by PRBS errors (schematic for the lane, model for the hand-off).
 
 | Corner | Delay-line code | Rotator code, board / package | Mode, board / package | Bring-up on the model, board / package (µs) |
 |---|---|---|---|---|
-| tt 27 °C | 89 | 1 / 96 | long / short | 13.51 / 10.78 |
-| ss 125 °C | 236 | 98 / 9 | long / short | 16.91 / 11.22 |
-| ff −40 °C | 21 | 8 / 2 | long / short | 11.50 / 10.68 |
+| tt 27 °C | 89 | 1 / 96 | long / short | 10.11 / 10.78 |
+| ss 125 °C | 236 | 98 / 9 | long / short | 11.34 / 11.22 |
+| ff −40 °C | 21 | 8 / 2 | long / short | 9.06 / 10.68 |
 
-On the mode choice by PRBS errors (commit 5959b24) the hand-off gives the same codes and modes at each
-corner, and the board trace comes up sooner, in 10.11, 11.34 and 9.06 µs at tt, ss and ff (signoff sim
-of `typical_figures` at each corner, model). The lane at tt on those codes carried its bits with no
-error and a crossing gap of 2.93 ps (signoff sim of `lane` at tt, schematic). The lane at ss and ff
-was not run again on that commit, as its codes there are unchanged.
+The codes and modes are those of the whole-period mode scan before it, and the board trace comes up
+3.4, 5.6 and 2.4 µs sooner, as its short mode now loses on its errors after one scan visit.
 
 The lane carried 360 PRBS7 bits per channel at each corner with no error (560 bits compared, both
 channels together, every bit received after 40 ns compared at one alignment). A noiseless 560-bit
@@ -395,7 +392,7 @@ tables, with the command of each run, are in `crossed-corners.md`.
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
-From the clean-clone CI run of commit 4fade8c (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 41.8 minutes of wall time and 284.2 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the model rows and the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit d425aea (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 66.6 minutes of wall time and 480.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the model rows and the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -421,15 +418,16 @@ From the clean-clone CI run of commit 4fade8c (`bash .ci/run` with an empty HOME
 | prbs_typical |  |  |  |  |  |  |  | 0 |  |  |  |
 | prbs |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | prbs_bits |  |  |  |  |  |  |  | 560 | 560 | 560 |  |
-| model_height_agreement | % |  |  |  |  |  |  | 0.6 | 4.17 | 2.74 |  |
+| model_height_agreement | % |  |  |  |  |  |  | 1.18 | 4.17 | 2.74 |  |
 | model_width_agreement | % |  |  |  |  |  |  | 3 | 4.83 | 0.43 |  |
 | energy | pJ/bit |  |  |  |  |  |  | 6.802 |  |  |  |
 | energy_stretch | pJ/bit |  |  |  |  |  |  | 6.802 |  |  |  |
 | logic_bench |  |  |  |  |  |  |  | 0 |  |  |  |
 | logic_reset |  |  |  |  |  |  |  | 0 |  |  |  |
 | dl_code_gap |  | 0 | 1 | 1 | 1 | 1 | 0 |  |  |  |  |
-| crossing_gap | ps |  |  |  |  |  |  | 2.93 | 11.29 | 0.63 |  |
-| track_error | ps |  |  |  |  |  |  | 82.24 | 74.95 | 76.2 |  |
+| crossing_gap | ps |  |  |  |  |  |  | 2.93 | 11.12 | 0.63 |  |
+| track_error | ps |  |  |  |  |  |  | 84.64 | 79.94 | 75.64 |  |
+| mode_choice |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_errors |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_window |  |  |  |  |  |  |  | 0 | 0 | 0 |  |
 | demux_bits |  |  |  |  |  |  |  | 272 | 272 | 272 |  |
@@ -455,12 +453,9 @@ From the clean-clone CI run of commit 4fade8c (`bash .ci/run` with an empty HOME
 | sampler_offset | mV |  |  |  |  |  |  |  |  |  | -23.35 (tt, 3sigma of 30 samples); 21.25 (tt, 3sigma of 30 samples) |
 <!-- figures end -->
 
-These are the figures of the last clean-clone CI run that ended whole. In that of 79bff0c, on the
-whole-period mode scan and a slower machine, the worst figure of every row whose runs ended read as in
-the README's table but for `crossing_gap` (11.12 ps at ss) and `track_error` (81.52 ps at tt, 79.94 at
-ss, 75.64 at ff; the other conditions were not compared one by one), and the
-new row `mode_choice` read 0 at tt, ss and ff (model on schematic block figures); the delay line's rows
-at five of six conditions ran out of their time-out there (README, Results).
+These are the figures of the clean-clone CI run of d425aea. `track_error` reads 84.64 ps at tt there,
+where the run of 79bff0c on the whole-period mode scan read 81.52 ps. It stays listed in
+`signoff/pending` (design note, Model: the CDR's own tracking error misses 80 ps at tt).
 
 ## Power by block
 

@@ -180,3 +180,12 @@ delayline condition took 4046 to 5454 s of CPU against 1408 s on average, and th
 
 904 CPU-minutes on 8 cores take 113 minutes at best, before the delay line's unfinished runs, so no
 ordering fits such a machine into CI's 120: the CPU has to come out of the decks (What is left, above).
+
+## Row mode_choice at 192 seeds
+
+Row `mode_choice` runs 384 Icarus starts a corner since commit 2295cec, four runs of 96 beside the count.
+The clean-clone CI run of d425aea, with no other work on the machine, took 66.6 minutes and 480.5
+CPU-minutes (user 28329.7 s, system 498.3 s), verdict SIGNOFF OPEN: delayline 217.8, model 84.7, the
+fault's model runs 71.3, lane 56.1, ripple 23.9. A delayline condition took 1919 to 2552 s of CPU and
+the model bench's count 10.0 CPU s per 10^6 bits, between the run of 4fade8c and those of the slower
+machine above. The model bench's runs took 20 to 22 minutes of wall time each.

@@ -54,7 +54,9 @@ row over all its corners. track_error misses at tt (84.64 ps on the mode choice 
 75.64 ps at ff), so this fault catches nothing until the tracking is mended. It stays listed until then.
 On the logic of b112b75 the patched copy read track_error 89.50 ps at tt, 182.5 ps at ss and 80.17 ps at ff, and
 row mode_choice 2 misses of 96 at ss (the faults of the clean-clone CI run of 79bff0c, model on
-schematic block figures), where the clean copy reads 0.
+schematic block figures), where the clean copy reads 0. On the mode choice by PRBS errors it reads
+track_error 89.50 ps at tt, 88.04 ps at ss and 84.34 ps at ff, and mode_choice 0 of 384 at each corner
+(the faults of the clean-clone CI run of d425aea).
 
 ## Other slips tried
 
