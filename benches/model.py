@@ -126,8 +126,7 @@ def simulate(work, figures, words):
                        COUNT_OPTIMISE),
              "lock": ([lane for lane in lanes if lane["walk"] is not None], LOCK_SIMULATOR, LOCK_RUN_WORDS,
                       logic.VERILATOR_OPTIMISE)}
-    # the mode choice's starts run in Icarus, as the lock starts do, CHOICE_RUN_LANES to a simulation, so that
-    # none takes longer than the count
+    # the mode choice's starts run in Icarus, as the lock starts do, CHOICE_RUN_LANES to a simulation side by side
     for channel, chosen in bench_cases.choice_lanes().items():
         for first in range(0, len(chosen), CHOICE_RUN_LANES):
             parts[f"choice_{channel}_{first // CHOICE_RUN_LANES}"] = (chosen[first:first + CHOICE_RUN_LANES],

@@ -261,7 +261,7 @@ def build(typical=None, folder=curves.FOLDER):
 
     # MODE CHOICE BY THE DATA'S ERRORS
     # From reset with the registers' defaults, as the model bench's starts. At this seed the short mode's crossings
-    # scored 18 against the long mode's 20, and the short mode won on its bonus with about 1.5 % of bits wrong.
+    # scored 18 against the long mode's 20, and the short mode won on its bonus with 18 of 1024 bits wrong.
     add(f"board_choice_seed{SEED_189}", "long", dict(ppm=300, **SJ), seed=SEED_189, mode_long=True,
         groups=("bringup",))
     return made
