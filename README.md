@@ -66,7 +66,7 @@ simulators). The mode choice is judged over 192 more starts from reset on each c
 ## Results
 
 <!-- results: written by tools/results.py from signoff's spec/table.md -->
-From the clean-clone CI run of commit d425aea (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 66.6 minutes of wall time and 480.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the model rows and the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 118e83f (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 81.6 minutes of wall time and 593.6 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the model rows and the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -130,7 +130,7 @@ From the clean-clone CI run of commit d425aea (`bash .ci/run` with an empty HOME
 | Clocked cells: greatest tap duty at 2 ns that the sampler and the demux flops work at, less 100 ps of low time | at least 67 | 67.94 | % | ss temp=-40 | 67.94 | 73.13 | met on the schematic |
 <!-- results end -->
 
-The tables above come from the clean-clone CI run of d425aea, on the mode choice by PRBS errors. Row
+The tables above come from the clean-clone CI run of 118e83f, on the mode choice by PRBS errors. Row
 `mode_choice` runs 192 seeds on each channel there and reads 0 at every corner. `track_error` reads
 84.64 ps at tt, against 81.52 ps on the whole-period mode scan before it, and stays listed in
 `signoff/pending`.
@@ -179,30 +179,30 @@ figure, or ngspice's analysis time for a deck). The whole run's figures come fro
 <!-- cpu: written by tools/results.py from the bench logs of the run -->
 | Bench | Runs | CPU minutes | Largest run (minutes) |
 |---|---|---|---|
-| delayline | 6 | 217.8 | 42.5 |
-| model | 3 | 84.7 | 29.1 |
-| model (fault rotator_unit_missing) | 3 | 71.3 | 24.2 |
-| lane | 3 | 56.1 | 20.7 |
-| ripple | 6 | 23.9 | 4.1 |
-| startup | 6 | 5.7 | 1.2 |
-| demux | 3 | 4.1 | 1.4 |
-| rotator | 6 | 3.2 | 0.6 |
-| eye | 6 | 2.4 | 0.6 |
-| logic | 1 | 2.3 | 2.3 |
-| offset | 30 | 2.0 | 0.1 |
-| logic (fault logic_select_with_step) | 1 | 1.8 | 1.8 |
-| duty | 2 | 1.7 | 0.9 |
+| delayline | 6 | 280.6 | 53.5 |
+| model | 3 | 93.5 | 31.8 |
+| model (fault rotator_unit_missing) | 3 | 87.0 | 30.2 |
+| lane | 3 | 63.0 | 25.1 |
+| ripple | 6 | 37.5 | 7.2 |
+| startup | 6 | 8.9 | 1.6 |
+| demux | 3 | 4.6 | 1.7 |
+| rotator | 6 | 3.1 | 0.6 |
+| logic (fault logic_select_with_step) | 1 | 2.6 | 2.6 |
+| duty | 2 | 2.3 | 1.2 |
+| eye | 6 | 2.2 | 0.6 |
+| logic | 1 | 2.2 | 2.2 |
+| offset | 30 | 1.8 | 0.1 |
 | sampler | 6 | 0.1 | 0.0 |
 | channel | 1 | 0.1 | 0.1 |
-| ctle (fault ctle_switch_gate_vdd) | 6 | 0.0 | 0.0 |
+| ctle (fault ctle_switch_gate_vdd) | 6 | 0.1 | 0.0 |
 | ctle | 6 | 0.0 | 0.0 |
-| all benches | 95 | 477.3 | |
+| all benches | 95 | 589.7 | |
 
 | Model bench condition | CPU seconds per 10^6 bits counted |
 |---|---|
-| ff | 9.98 |
-| ss | 10.00 |
-| tt | 10.01 |
+| ff | 10.76 |
+| ss | 10.51 |
+| tt | 11.34 |
 <!-- cpu end -->
 
 ## Layout of the repository

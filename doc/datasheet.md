@@ -132,7 +132,7 @@ under the 0.7 UI design target and well above the specification's 0.5 UI.
 
 At each corner the lane bench measures the blocks, trains the logic on the model built from them and
 holds its codes in the whole transistor lane. The figures below come from the clean-clone CI run of
-d425aea, on the mode choice by PRBS errors (schematic for the lane, model for the hand-off).
+118e83f, on the mode choice by PRBS errors (schematic for the lane, model for the hand-off).
 
 | Corner | Delay-line code | Rotator code, board / package | Mode, board / package | Bring-up on the model, board / package (µs) |
 |---|---|---|---|---|
@@ -392,7 +392,7 @@ tables, with the command of each run, are in `crossed-corners.md`.
 Each row of the specification table and of the project's own demux rows, at each condition that it runs.
 
 <!-- figures: written by tools/results.py from signoff's spec/values.csv -->
-From the clean-clone CI run of commit d425aea (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 66.6 minutes of wall time and 480.5 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the model rows and the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
+From the clean-clone CI run of commit 118e83f (`bash .ci/run` with an empty HOME and CI=true, which runs `make test` and so `signoff run -j 16 signoff/lane.toml`), 81.6 minutes of wall time and 593.6 CPU-minutes (user plus system) on 8 cores, verdict SIGNOFF OPEN, with no other work on the machine. Every block row stands on the schematic with estimated wire loads; the channel rows stand on the channel models; the model rows and the hand-off and agreement rows stand on the model built from the blocks at each corner and on the transistor lane; the logic rows stand on the RTL around the model's core with typical figures.
 
 | Row | Unit | tt temp=-40 | tt temp=125 | ss temp=-40 | ss temp=125 | ff temp=-40 | ff temp=125 | tt | ss | ff | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -453,7 +453,7 @@ From the clean-clone CI run of commit d425aea (`bash .ci/run` with an empty HOME
 | sampler_offset | mV |  |  |  |  |  |  |  |  |  | -23.35 (tt, 3sigma of 30 samples); 21.25 (tt, 3sigma of 30 samples) |
 <!-- figures end -->
 
-These are the figures of the clean-clone CI run of d425aea. `track_error` reads 84.64 ps at tt there,
+These are the figures of the clean-clone CI run of 118e83f. `track_error` reads 84.64 ps at tt there,
 where the run of 79bff0c on the whole-period mode scan read 81.52 ps. It stays listed in
 `signoff/pending` (design note, Model: the CDR's own tracking error misses 80 ps at tt).
 

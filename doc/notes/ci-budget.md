@@ -189,3 +189,7 @@ CPU-minutes (user 28329.7 s, system 498.3 s), verdict SIGNOFF OPEN: delayline 21
 fault's model runs 71.3, lane 56.1, ripple 23.9. A delayline condition took 1919 to 2552 s of CPU and
 the model bench's count 10.0 CPU s per 10^6 bits, between the run of 4fade8c and those of the slower
 machine above. The model bench's runs took 20 to 22 minutes of wall time each.
+
+The clean-clone CI run of 118e83f, with the same decks and no other work on the machine, took 81.6
+minutes and 593.6 CPU-minutes (user 35022.5 s, system 591.4 s), SIGNOFF OPEN: delayline 280.6, model
+93.5, the fault's model runs 87.0, lane 63.0, ripple 37.5.
